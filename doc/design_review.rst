@@ -1,0 +1,153 @@
+Design review
+=============
+
+The plan for pilot-skew was examined before any design work by reviewers who
+had no part in it. Findings R1 to R8 came from working concrete cases with
+short ngspice, Yosys and OpenSTA runs and small numerical simulations.
+Findings R9 to R11 came from a second review that only read the plan and the
+specification, and nothing was simulated for them.
+
+Every fix is part of the design. Where the part that a finding concerns is not
+built yet, the last column gives its key in ``signoff/pending``. When you build
+that part, its fix is the rule the part must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 31 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With only the five named cells, and also with inv_1 added, Yosys
+       ``abc -liberty`` on a 4-bit adder stops with "ABC failed with status B".
+       The mapping check and the adder path could not run in CI.
+     - high
+     - Characterise inv_1 and buf_1 in both kits in the first release, which
+       lets the adder map.
+     - inv_1 and buf_1 in the nominal stage and ``signoff run`` of both kits
+
+       pending: ``pilot-skew:yosys_map``
+   * - R2
+     - For sky130 nand3_1 A fall (100 ps, 5 fF, 200 mismatch samples,
+       skewness 0.35) the sigmas about the mode are 2.70 and 3.83 ps against
+       3.06 and 3.51 ps about the median, a 0.35 ps miss with no sampling
+       noise. OpenSTA adds k sigma to the nominal, which makes the early
+       3-sigma point optimistic for hold.
+     - high
+     - Write each sigma from the fitted delay marginal's quantile at Phi(-3)
+       or Phi(3), taken relative to the nominal and divided by 3. The LVF gate
+       compares quantiles at Phi(±1) and Phi(±2), and the swap fault is
+       planted in one place only.
+     - pending: ``pilot-skew:lvf``, ``pilot-skew:heldout``
+   * - R3
+     - For one pair with rho = -0.88 and 200 samples in each run, the correct
+       model's worst absolute Y error over the 5 x 5 grid had a median of
+       0.058 and a 99th percentile of 0.13 against the planned 0.035. Linear
+       leakage moved Y by only 0.03 to 0.10 and a swapped sigma by 0.07 to
+       0.14, so neither fault could fail.
+     - high
+     - Set each bound at the 99.9 % point of a parametric bootstrap of the
+       gate's own statistic at CI counts. Judge the swap and linear-leakage
+       faults on sentinel pairs with their own 2000-sample runs, and measure
+       power before a bound is fixed.
+     - pending: ``pilot-skew:heldout``, ``pilot-skew:sentinels``,
+       ``pilot-skew:fault:sigma_swap``, ``pilot-skew:fault:linear_leakage``
+   * - R4
+     - The sky130 ``mc`` section with seeds 1 to 3 left ``sw_nldd`` and
+       every junction capacitance at nominal, because ``GAUSS(0, 0.025, 1)``
+       is relative to a nominal of 0. IHP's PMOS ``muew`` returns 1.052 for
+       every seed because its line lacks a comma, and PMOS ``dphiblw`` has a
+       sigma of 1e-9, yet an audit that reads the text would list all of them
+       as varied.
+     - medium
+     - Run probe decks under several seeds and list as varied only what
+       moves. Only those draws get a z, scaled to the measured sigma.
+     - pending: ``pilot-skew:audit``
+   * - R5
+     - Under ``make ci`` on two cores, mismatch decks need 520 measured edges
+       per kit and sample at 13 points, at 0.1 s an edge with a 2 ps step.
+       Mismatch Monte Carlo alone came to 140 to 340 core-minutes, and fits,
+       response surface and fault builds added 120, against 100 in the plan.
+     - high
+     - Let the transient step follow each point's slew and load, and measure
+       the between points only in the run with another seed. CI runs the
+       Monte Carlo stages on nand3_1 and xor2_1 of each kit while ``make``
+       covers every cell, and a fault's build reruns only what its patch
+       touches.
+     - Slew- and load-dependent step in the nominal decks
+
+       pending: ``pilot-skew:montecarlo`` (benchmark)
+   * - R6
+     - IHP mux2_1 in the ``both`` mode has 82 variables, so screening alone
+       takes 165 decks, and all cells and modes needed 2,190 screening and
+       2,258 CCRD decks. One top-six set for each of mux2_1's 20 responses
+       would need up to 1,540 decks for that cell.
+     - medium
+     - Screen only the draws that the audit found varying and the cell's
+       devices read. Choose one pooled six-variable set per cell and mode by
+       variance explained over all responses, let the rest enter linearly,
+       and report each response's linear-only share.
+     - pending: ``pilot-skew:rsm``
+   * - R7
+     - For a split normal with sigma_left 0.85, sigma_right 1.15 and
+       rho = -0.9 at the budget (0.37, -0.52) in sigma units, the quadrant
+       formula gives 0.03777. Summing masked cells over eight sigma misses by
+       2.0e-3 at 401 points a side and by 5.8e-4 at 1601, at 120 ms an
+       evaluation.
+     - medium
+     - Place every budget on a grid node, span eight times the larger
+       one-sided sigma, and clamp gamma over the whole grid. The closed form
+       in D is kept only where the factors are constant (see R9).
+     - 1e-3 agreement test on this case
+
+       pending: ``pilot-skew:yield``
+   * - R8
+     - A default Dask ``LocalCluster()`` on eight cores runs two threads a
+       worker, and two samples sharing a folder gave two rows of one sample
+       with no error. A sky130 deck run in a folder that had served an IHP job
+       printed eight "Error opening osdi lib" lines and exited 0.
+     - medium
+     - Give each job its own folder with its deck, IHP's ``.spiceinit`` only
+       for IHP jobs, and model paths that resolve on the worker. The deck
+       echoes its seed, the runner checks it, and any error line fails the
+       sample.
+     - Folder and cross-kit tests in ``tests/test_runner.py``
+
+       pending: ``pilot-skew:dask``
+   * - R9
+     - In both skewness models the factor of P depends on D, so the kernel at
+       fixed y is not normal in D. With rho = 0, unit sigmas, modes at 0, a D
+       factor of 1 and a P factor of 1 + 0.3 D, the integral over D at y = 2
+       is 0.40 while the closed form with the factor held at its D = 0 value
+       gives 0.34, and the 1e-3 cross-check passes because it uses only the
+       split normal.
+     - high
+     - Integrate the skewness models numerically over both D and y, and
+       cross-check them against an independent integration with both factors
+       varying.
+     - pending: ``pilot-skew:fit``, ``pilot-skew:yield``
+   * - R10
+     - CI runs the mismatch Monte Carlo only on nand3_1 and xor2_1, so the
+       committed Liberty has LVF tables for two of its seven cells. A path
+       through a21oi_1 or nor2_1 would gain no sigma under POCV and CI would
+       pass, while the requirements ask for sigma tables on all five named
+       cells.
+     - high
+     - Commit the compact LVF fit parameters of a release run for every cell
+       and write the library from them. CI refits its fixed sample afresh and
+       checks it against the run with another seed.
+     - pending: ``pilot-skew:lvf``, ``pilot-skew:heldout``
+   * - R11
+     - Two sentinel pairs a kit at 2000 samples each make 8000 decks, whose
+       parsing alone is 4000 x 0.25 s + 4000 x 0.4 s = 43 core-minutes. The
+       sentinels take about 45 core-minutes rather than a few, and with the
+       mismatch and ``both`` runs CI comes near 97 of the 100 core-minutes
+       that two cores give in 60 minutes.
+     - high
+     - Take both sentinel pairs of a kit from one cell and measure them in the
+       same decks. Count parsing and fault builds in the budget, and set the
+       sentinel count from measured power before the other counts are fixed.
+     - pending: ``pilot-skew:sentinels``

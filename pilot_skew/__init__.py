@@ -1,0 +1,3 @@
+"""Joint delay and leakage statistics for standard cells."""
+
+__version__ = "0.1.0"

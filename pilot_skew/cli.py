@@ -1,0 +1,61 @@
+"""pilot-skew command"""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import models, nominal
+from .kits import KitError, get_kit
+from .runner import RunError, workers_from_environment
+
+# cells of the first step; the other named cells are still pending
+CELLS = ("inv_1", "buf_1", "nand3_1")
+
+
+def stage_kit(args, kit):
+    library = models.prepare(kit, args.build)
+    print(f"{kit.short}: models ready{f' at {library}' if library else ''}", flush=True)
+
+
+def stage_nominal(args, kit):
+    names = [kit.cell_name(cell) for cell in args.cells]
+    nominal.characterise(kit, names, args.build, workers=args.workers)
+
+
+def stage_liberty(args, kit):
+    from .liberty import write_liberty
+
+    source = Path(args.build) / kit.short / kit.corner / "nominal.json"
+    if not source.exists():
+        raise RunError(f"{source} missing: run the nominal stage first")
+    data = json.loads(source.read_text())
+    path = Path(args.build) / "liberty" / f"{kit.short}_{kit.corner}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    write_liberty(data, kit, path)
+    print(f"wrote {path}", flush=True)
+
+
+STAGES = {"kit": stage_kit, "nominal": stage_nominal, "liberty": stage_liberty}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="pilot-skew")
+    parser.add_argument("stage", choices=sorted(STAGES))
+    parser.add_argument("--kit", required=True, action="append",
+                        help="sky130hd or sg13g2; may be given more than once")
+    parser.add_argument("--cells", nargs="+", default=list(CELLS))
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--workers", type=int, default=workers_from_environment())
+    args = parser.parse_args(argv)
+    try:
+        for name in args.kit:
+            STAGES[args.stage](args, get_kit(name))
+    except (KitError, RunError) as error:
+        print(f"pilot-skew {args.stage}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

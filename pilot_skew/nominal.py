@@ -1,0 +1,212 @@
+"""Nominal characterisation"""
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import decks, models
+from .cells import read_cell
+from .runner import RunError, Job, run_jobs
+
+THRESHOLDS = {"delay": 0.5, "slew_low": 0.2, "slew_high": 0.8}
+
+# Index of every table, geometric between the extremes of each kit's range
+# of slews and loads. Points are added where a between-points run misses.
+INDEX = {
+    "sky130hd": {"slew": (0.01e-9, 1.5e-9, 10), "load": (0.5e-15, 260e-15, 10)},
+    "sg13g2": {"slew": (0.0186e-9, 2.5e-9, 10), "load": (1e-15, 300e-15, 10)},
+}
+
+# Rough output resistance of the weakest stage, used only to size the
+# transient's length and step. The step follows the output edge, not the
+# input ramp, because a buffer's output stays sharp under a slow input.
+DRIVE_OHMS = 10e3
+
+START = 50e-12
+SETTLE_TAUS = 8
+
+
+def index_of(kit):
+    spec = INDEX[kit.short]
+    return {axis: [float(v) for v in np.geomspace(low, high, count)]
+            for axis, (low, high, count) in spec.items()}
+
+
+def point_timing(slew, load):
+    """Start, stop and largest step of one transient."""
+    ramp = slew / (THRESHOLDS["slew_high"] - THRESHOLDS["slew_low"])
+    tau = DRIVE_OHMS * load + 10e-12
+    stop = START + ramp + 0.2e-9 + SETTLE_TAUS * tau
+    step = min(max(tau / 25, 0.5e-12), 50e-12)
+    return ramp, stop, step
+
+
+def ramp_pwl(rising, ramp, vdd):
+    low, high = (0.0, vdd) if rising else (vdd, 0.0)
+    return f"0 {low} {START:.6g} {low} {START + ramp:.6g} {high}"
+
+
+def arc_label(arc):
+    side = "".join(f"{pin}{value}" for pin, value in arc.side)
+    return f"{arc.input}_{arc.output}" + (f"_{side}" if side else "")
+
+
+def arc_points(kit, arc, index):
+    points = []
+    for i, slew in enumerate(index["slew"]):
+        for j, load in enumerate(index["load"]):
+            ramp, stop, step = point_timing(slew, load)
+            for input_rises in (True, False):
+                output_rises = input_rises == (arc.sense == "positive_unate")
+                low, high = THRESHOLDS["slew_low"] * kit.vdd, THRESHOLDS["slew_high"] * kit.vdd
+                points.append({
+                    "tag": f"{i}_{j}_{'r' if output_rises else 'f'}",
+                    "pwl": ramp_pwl(input_rises, ramp, kit.vdd),
+                    "load": f"{load:.6g}",
+                    "step": f"{step:.6g}",
+                    "stop": f"{stop:.6g}",
+                    "start": f"{START:.6g}",
+                    "quiet": f"{START * 0.9:.6g}",
+                    "last": f"{stop * 0.9999:.6g}",
+                    "input_edge": "rise" if input_rises else "fall",
+                    "output_edge": "rise" if output_rises else "fall",
+                    "slew_from": f"{low if output_rises else high:.6g}",
+                    "slew_to": f"{high if output_rises else low:.6g}",
+                })
+    return points
+
+
+def arc_deck(kit, cell, arc, index, build, mode="nominal", seed=None, full_models=False):
+    levels = dict(arc.side)
+    sources = decks.supply_levels(kit, cell) + [(pin, kit.vdd * levels[pin]) for pin in levels]
+    supply_pins = [pin for pin, kind in cell.supplies.items() if kind in ("primary_power", "nwell")]
+    return decks.render(
+        "arc.sp.j2",
+        cell=cell.name, kit=kit.short, corner=kit.corner, mode=mode, seed=seed,
+        arc_label=arc_label(arc),
+        models=models.model_lines(kit, build, mode, full=full_models),
+        subckt=decks.subckt_text(cell), temp=kit.temp, sources=sources,
+        input=arc.input, output=arc.output, ports=cell.ports,
+        points=arc_points(kit, arc, index), half=kit.vdd * THRESHOLDS["delay"],
+        supply_sources=supply_pins,
+    )
+
+
+def leakage_deck(kit, cell, build, mode="nominal", seed=None, gmin=1e-17, abstol=1e-19):
+    states = []
+    for number, (vector, when) in enumerate(cell.states()):
+        levels = [(pin, kit.vdd * vector[pin]) for pin in cell.inputs]
+        states.append({"tag": str(number), "levels": levels, "when": when})
+    supplies = decks.supply_levels(kit, cell)
+    return decks.render(
+        "leakage.sp.j2",
+        cell=cell.name, kit=kit.short, corner=kit.corner, mode=mode, seed=seed,
+        models=models.model_lines(kit, build, mode),
+        subckt=decks.subckt_text(cell), temp=kit.temp, sources=supplies,
+        inputs=cell.inputs, ports=cell.ports, states=states,
+        all_sources=[pin for pin, _ in supplies] + list(cell.inputs),
+        gmin=f"{gmin:.3g}", abstol=f"{abstol:.3g}",
+    ), states
+
+
+def table(values, prefix, tag_edge, index):
+    rows = []
+    for i in range(len(index["slew"])):
+        rows.append([values[f"{prefix}_{i}_{j}_{tag_edge}"] for j in range(len(index["load"]))])
+    return rows
+
+
+def arc_tables(kit, cell, arc, values, index):
+    """Delay, slew, energy and input charge tables of one arc."""
+    supply_pins = [pin for pin, kind in cell.supplies.items() if kind in ("primary_power", "nwell")]
+    result = {}
+    for edge, name in (("r", "rise"), ("f", "fall")):
+        result[f"cell_{name}"] = table(values, "d", edge, index)
+        result[f"{name}_transition"] = table(values, "t", edge, index)
+        energy = []
+        for i, slew in enumerate(index["slew"]):
+            row = []
+            for j, load in enumerate(index["load"]):
+                tag = f"{i}_{j}_{edge}"
+                _, stop, _ = point_timing(slew, load)
+                supplied = -kit.vdd * sum(values[f"e{k}_{tag}"] for k in range(1, len(supply_pins) + 1))
+                leak = -kit.vdd * sum(values[f"l{k}a_{tag}"] + values[f"l{k}b_{tag}"]
+                                      for k in range(1, len(supply_pins) + 1)) / 2
+                internal = supplied - leak * (stop - START)
+                if name == "rise":
+                    internal -= load * kit.vdd ** 2
+                row.append(internal)
+            energy.append(row)
+        result[f"{name}_energy"] = energy
+    return result
+
+
+def input_capacitance(kit, values, index):
+    """Charge over swing at the middle slew and the smallest load."""
+    middle = len(index["slew"]) // 2
+    rise, fall = [], []
+    for tag_edge in ("r", "f"):
+        charge = values[f"q_{middle}_0_{tag_edge}"]
+        (rise if charge < 0 else fall).append(abs(charge) / kit.vdd)
+    return rise, fall
+
+
+def characterise(kit, cell_names, build, workers=None):
+    build = Path(build)
+    models.prepare(kit, build)
+    index = index_of(kit)
+    cells = [read_cell(kit, name) for name in cell_names]
+
+    # one deck an arc, one leakage deck a cell
+    jobs, plan = [], []
+    for cell in cells:
+        for arc in cell.arcs:
+            name = f"nominal_{cell.name}_{arc_label(arc)}"
+            deck = arc_deck(kit, cell, arc, index, build)
+            expect = [f"{kind}_{p['tag']}" for p in arc_points(kit, arc, index) for kind in ("d", "t", "q")]
+            jobs.append(Job(name=name, kit=kit.short, deck=deck, expect=tuple(expect)))
+            plan.append((cell, arc, name))
+        deck, states = leakage_deck(kit, cell, build)
+        jobs.append(Job(name=f"leakage_{cell.name}", kit=kit.short, deck=deck,
+                        expect=tuple(f"p_{s['tag']}" for s in states)))
+
+    results, failures = run_jobs(jobs, build / "run" / kit.short, workers, label=f"{kit.short} nominal")
+    if failures:
+        lines = "\n".join(f"  {error}" for _, error in sorted(failures.items()))
+        raise RunError(f"{len(failures)} nominal jobs failed:\n{lines}")
+
+    # assemble the tables
+    output = {"kit": kit.short, "corner": kit.corner, "vdd": kit.vdd, "temp": kit.temp,
+              "thresholds": THRESHOLDS, "index": index, "cells": {}}
+    for cell in cells:
+        entry = {"ports": list(cell.ports), "inputs": list(cell.inputs),
+                 "outputs": list(cell.outputs), "supplies": dict(cell.supplies),
+                 "function": dict(cell.functions), "arcs": [], "capacitance": {}}
+        charges = {pin: ([], []) for pin in cell.inputs}
+        for owner, arc, name in plan:
+            if owner is not cell:
+                continue
+            values = results[name]
+            tables = arc_tables(kit, cell, arc, values, index)
+            entry["arcs"].append({"input": arc.input, "output": arc.output, "sense": arc.sense,
+                                  "when": arc.when, "sdf_cond": arc.sdf_cond, **tables})
+            rise, fall = input_capacitance(kit, values, index)
+            charges[arc.input][0].extend(rise)
+            charges[arc.input][1].extend(fall)
+        for pin, (rise, fall) in charges.items():
+            entry["capacitance"][pin] = {"rise": float(np.mean(rise)), "fall": float(np.mean(fall))}
+        leak = results[f"leakage_{cell.name}"]
+        _, states = leakage_deck(kit, cell, build)
+        entry["leakage"] = [{"when": s["when"], "power": leak[f"p_{s['tag']}"]} for s in states]
+        for item in entry["leakage"]:
+            if not math.isfinite(item["power"]) or item["power"] <= 0:
+                raise RunError(f"{cell.name}: leakage {item['power']} W in state {item['when']}")
+        output["cells"][cell.name] = entry
+
+    path = build / kit.short / kit.corner / "nominal.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(output, indent=1))
+    print(f"wrote {path}", flush=True)
+    return output

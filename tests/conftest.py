@@ -1,0 +1,27 @@
+"""Shared test set-up"""
+
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+
+@pytest.fixture(scope="session")
+def build(tmp_path_factory):
+    """A build folder with the kit stage done for both kits."""
+    from pilot_skew import models
+    from pilot_skew.kits import get_kit
+
+    folder = tmp_path_factory.mktemp("build")
+    for name in ("sky130hd", "sg13g2"):
+        models.prepare(get_kit(name), folder)
+    return folder
+
+
+def pytest_configure(config):
+    if not os.environ.get("PDK_ROOT"):
+        raise pytest.UsageError("PDK_ROOT must point at the process kits")

@@ -1,0 +1,102 @@
+"""Runner tests"""
+
+import pytest
+
+from pilot_skew import models
+from pilot_skew.kits import KitError, get_kit
+from pilot_skew.runner import Job, RunError, parse_output, run_job, run_jobs
+
+INVERTER = {
+    "sky130hd": ("sky130_fd_sc_hd__inv_1", "a vgnd vgnd vpwr vpwr y", "vpwr", 1.8),
+    "sg13g2": ("sg13g2_inv_1", "y a vdd vss", "vdd", 1.2),
+}
+
+
+def inverter_deck(kit, build, seed=7, echo=None, measure="rise=1"):
+    cell, ports, supply, vdd = INVERTER[kit.short]
+    netlist = kit.path(kit.netlist)
+    ground = "vss" if kit.short == "sg13g2" else "vgnd"
+    echo = seed if echo is None else echo
+    return f"""* {cell} {kit.short} runner test seed {seed}
+{models.model_lines(kit, build, "mismatch")}
+.include "{netlist}"
+.option seed={seed}
+v1 {supply} 0 {vdd}
+v2 {ground} 0 0
+va a 0 pwl(0 0 100p 0 200p {vdd})
+x1 {ports} {cell}
+c1 y 0 2f
+.control
+tran 1p 1n
+meas tran tpd trig v(a) val={vdd / 2} rise=1 targ v(y) val={vdd / 2} fall=1
+meas tran late trig v(a) val={vdd / 2} {measure} targ v(y) val={vdd / 2} fall=1
+echo "seed_echo = {echo}"
+.endc
+.end
+"""
+
+
+def test_sky130_after_ihp_in_one_folder(build, tmp_path):
+    print("running an IHP deck, then a sky130 deck in the same folder")
+    ihp, sky = get_kit("sg13g2"), get_kit("sky130hd")
+    first = run_job(Job("shared", "sg13g2", inverter_deck(ihp, build), ("tpd",), seed=7), tmp_path)
+    second = run_job(Job("shared", "sky130hd", inverter_deck(sky, build), ("tpd",), seed=7), tmp_path)
+    assert 5e-12 < first["tpd"] < 100e-12
+    assert 5e-12 < second["tpd"] < 100e-12
+    assert not (tmp_path / "shared" / ".spiceinit").exists()
+
+
+def test_parallel_jobs_of_both_kits(build, tmp_path):
+    print("running four jobs of both kits in parallel")
+    jobs = [Job(f"job{n}_{name}", name, inverter_deck(get_kit(name), build, seed=n), ("tpd",), seed=n)
+            for n in (1, 2) for name in ("sky130hd", "sg13g2")]
+    results, failures = run_jobs(jobs, tmp_path, workers=2)
+    assert failures == {}
+    assert results["job1_sky130hd"]["tpd"] != results["job2_sky130hd"]["tpd"]
+
+
+def test_garbled_deck_fails(build, tmp_path):
+    print("running a garbled deck")
+    kit = get_kit("sky130hd")
+    deck = inverter_deck(kit, build).replace("x1 ", "x1 nonsense(( ")
+    with pytest.raises(RunError):
+        run_job(Job("garbled", "sky130hd", deck, ("tpd",), seed=7), tmp_path)
+
+
+def test_failed_measure_fails(build, tmp_path):
+    print("running a deck whose second measure cannot trigger")
+    kit = get_kit("sg13g2")
+    deck = inverter_deck(kit, build, measure="rise=2")
+    with pytest.raises(RunError, match="failed|missing"):
+        run_job(Job("badmeasure", "sg13g2", deck, ("tpd",), seed=7), tmp_path)
+
+
+def test_missing_expected_value_fails(build, tmp_path):
+    kit = get_kit("sky130hd")
+    with pytest.raises(RunError, match="missing"):
+        run_job(Job("missing", "sky130hd", inverter_deck(kit, build), ("tpd", "absent"), seed=7), tmp_path)
+
+
+def test_seed_echo_is_checked(build, tmp_path):
+    print("running a deck that echoes another seed")
+    kit = get_kit("sky130hd")
+    with pytest.raises(RunError, match="seed"):
+        run_job(Job("seed", "sky130hd", inverter_deck(kit, build, echo=8), ("tpd",), seed=7), tmp_path)
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(KitError, match="nokit"):
+        get_kit("nokit")
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    print("looking for the kit under an empty PDK_ROOT")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match="missing"):
+        get_kit("sg13g2")
+
+
+def test_error_lines_are_collected():
+    values, errors = parse_output("d = 1.5e-11 targ= 2e-10\nError: measure  x  : out of interval\n")
+    assert values == {"d": 1.5e-11}
+    assert len(errors) == 1
