@@ -8,7 +8,7 @@ CELLS := inv_1 buf_1 nand3_1
 BUILD := build
 KIT_FLAGS := $(foreach kit,$(KITS),--kit $(kit))
 
-.PHONY: all ci test venv kit nominal liberty samples signoff clean
+.PHONY: all ci test venv kit nominal liberty samples signoff report clean
 
 all: liberty
 
@@ -42,6 +42,9 @@ test: venv
 signoff:
 	signoff run signoff/sky130hd.toml
 	signoff run signoff/sg13g2.toml
+
+report: venv
+	$(PYTHON) -m pilot_skew.report $(BUILD)
 
 clean:
 	rm -rf $(BUILD)

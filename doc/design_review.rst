@@ -101,9 +101,8 @@ that part, its fix is the rule the part must follow.
      - Place every budget on a grid node, span eight times the larger
        one-sided sigma, and clamp gamma over the whole grid. The closed form
        in D is kept only where the factors are constant (see R9).
-     - 1e-3 agreement test on this case
-
-       pending: ``pilot-skew:yield``
+     - pending: ``pilot-skew:yield`` (the 1e-3 agreement test on this case
+       comes with the Y routine)
    * - R8
      - A default Dask ``LocalCluster()`` on eight cores runs two threads a
        worker, and two samples sharing a folder gave two rows of one sample

@@ -94,7 +94,8 @@ def arc_deck(kit, cell, arc, index, build, mode="nominal", seed=None, full_model
     )
 
 
-def leakage_deck(kit, cell, build, mode="nominal", seed=None, gmin=1e-17, abstol=1e-19):
+def leakage_deck(kit, cell, build, mode="nominal", seed=None, gmin=1e-17, abstol=1e-19,
+                 full_models=False):
     states = []
     for number, (vector, when) in enumerate(cell.states()):
         levels = [(pin, kit.vdd * vector[pin]) for pin in cell.inputs]
@@ -103,7 +104,7 @@ def leakage_deck(kit, cell, build, mode="nominal", seed=None, gmin=1e-17, abstol
     return decks.render(
         "leakage.sp.j2",
         cell=cell.name, kit=kit.short, corner=kit.corner, mode=mode, seed=seed,
-        models=models.model_lines(kit, build, mode),
+        models=models.model_lines(kit, build, mode, full=full_models),
         subckt=decks.subckt_text(cell), temp=kit.temp, sources=supplies,
         inputs=cell.inputs, ports=cell.ports, states=states,
         all_sources=[pin for pin, _ in supplies] + list(cell.inputs),

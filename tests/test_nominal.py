@@ -1,0 +1,118 @@
+"""Nominal measurements against second simulations"""
+
+import pytest
+
+from pilot_skew import models, nominal
+from pilot_skew.cells import read_cell
+from pilot_skew.kits import get_kit
+from pilot_skew.runner import Job, run_job, run_jobs
+
+
+@pytest.mark.parametrize("kit_name", ["sky130hd", "sg13g2"])
+def test_leakage_holds_at_a_tenth_of_the_gmin(kit_name, build, tmp_path):
+    kit = get_kit(kit_name)
+    cell = read_cell(kit, kit.cell_name("nand3_1"))
+    jobs = []
+    for label, gmin in (("base", 1e-17), ("tenth", 1e-18)):
+        deck, states = nominal.leakage_deck(kit, cell, build, gmin=gmin)
+        jobs.append(Job(label, kit.short, deck, tuple(f"p_{s['tag']}" for s in states)))
+    results, failures = run_jobs(jobs, tmp_path, label=f"{kit_name} gmin")
+    assert failures == {}
+    for state in states:
+        name = f"p_{state['tag']}"
+        base, tenth = results["base"][name], results["tenth"][name]
+        print(f"  {kit_name} {state['when']}: {base:.4g} W, {tenth:.4g} W at a tenth of the gmin")
+        assert base > 0
+        assert abs(base - tenth) <= 0.02 * tenth
+
+
+def hand_deck(kit, build, input_rises, load, slew):
+    """An inverter edge written out by hand, integrating the supply current."""
+    vdd = kit.vdd
+    ramp = slew / 0.6
+    low, high = (0, vdd) if input_rises else (vdd, 0)
+    if kit.short == "sky130hd":
+        dut = "x1 a 0 0 vdd vdd y sky130_fd_sc_hd__inv_1"
+    else:
+        dut = "x1 y a vdd 0 sg13g2_inv_1"
+    return f"""* inv_1 {kit.short} hand energy deck
+{models.model_lines(kit, build)}
+.include "{kit.path(kit.netlist)}"
+.temp {kit.temp}
+vsupply vdd 0 {vdd}
+va a 0 pwl(0 {low} 50p {low} {50e-12 + ramp} {high})
+cl y 0 {load}
+{dut}
+.control
+tran 0.5p 6n
+meas tran charge integ i(vsupply) from=50p to=6n
+echo "seed_echo = 0"
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("kit_name", ["sky130hd", "sg13g2"])
+def test_energy_edges_against_hand_deck(kit_name, build, tmp_path):
+    kit = get_kit(kit_name)
+    cell = read_cell(kit, kit.cell_name("inv_1"))
+    slew, load = 50e-12, 50e-15
+    index = {"slew": [slew], "load": [load]}
+    arc = cell.arcs[0]
+    values = run_job(Job("table", kit.short, nominal.arc_deck(kit, cell, arc, index, build),
+                         ("d_0_0_r",)), tmp_path)
+    tables = nominal.arc_tables(kit, cell, arc, values, index)
+
+    # supply energy of each output edge, from a deck written by hand
+    supplied = {}
+    for edge, input_rises in (("rise", False), ("fall", True)):
+        result = run_job(Job(f"hand_{edge}", kit.short, hand_deck(kit, build, input_rises, load, slew),
+                             ("charge",)), tmp_path)
+        supplied[edge] = -kit.vdd * result["charge"]
+    switched = load * kit.vdd ** 2
+    print(f"  {kit_name}: hand deck supplies {supplied['rise'] * 1e15:.3f} fJ on the rise, "
+          f"{supplied['fall'] * 1e15:.3f} fJ on the fall, CV2 is {switched * 1e15:.3f} fJ")
+
+    # the rising output draws about CV2 from the supply, the falling one far less
+    assert 0.9 * switched < supplied["rise"] < 1.3 * switched
+    assert abs(supplied["fall"]) < 0.2 * switched
+
+    # the tables hold the same energy less the load's CV2 on the rise
+    internal_rise = tables["rise_energy"][0][0]
+    internal_fall = tables["fall_energy"][0][0]
+    print(f"  {kit_name}: tables give {internal_rise * 1e15:.3f} fJ rise and {internal_fall * 1e15:.3f} fJ fall")
+    assert abs(internal_rise + switched - supplied["rise"]) < 0.01 * switched
+    assert abs(internal_fall - supplied["fall"]) < 0.01 * switched
+
+
+def test_point_timing_follows_slew_and_load():
+    short = nominal.point_timing(10e-12, 1e-15)
+    long = nominal.point_timing(1e-9, 100e-15)
+    assert short[0] == pytest.approx(10e-12 / 0.6)
+    assert long[1] > short[1]
+    assert long[2] > short[2]
+    assert 0.5e-12 <= short[2] and long[2] <= 50e-12
+
+
+def test_points_of_a_negative_arc():
+    kit = get_kit("sg13g2")
+    cell = read_cell(kit, kit.cell_name("nand3_1"))
+    index = {"slew": [1e-11, 1e-10], "load": [1e-15, 1e-14, 1e-13]}
+    points = nominal.arc_points(kit, cell.arcs[0], index)
+    assert len(points) == 12
+    for point in points:
+        assert (point["input_edge"] == "rise") == (point["output_edge"] == "fall")
+        assert point["tag"].endswith("_r" if point["output_edge"] == "rise" else "_f")
+    assert {p["tag"] for p in points} >= {"0_0_r", "1_2_f"}
+
+
+def test_model_lines_reject_unknown_mode(build):
+    kit = get_kit("sky130hd")
+    with pytest.raises(Exception, match="mode"):
+        models.model_lines(kit, build, "nokit-mode")
+
+
+def test_model_lines_need_kit_stage(tmp_path):
+    kit = get_kit("sky130hd")
+    with pytest.raises(Exception, match="kit stage"):
+        models.model_lines(kit, tmp_path, "nominal")
