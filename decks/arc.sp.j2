@@ -24,6 +24,7 @@ tran {{ point.step }} {{ point.stop }}
 meas tran d_{{ point.tag }} trig v({{ input | lower }}) val={{ half }} {{ point.input_edge }}=1 targ v({{ output | lower }}) val={{ half }} {{ point.output_edge }}=1
 meas tran t_{{ point.tag }} trig v({{ output | lower }}) val={{ point.slew_from }} {{ point.output_edge }}=1 targ v({{ output | lower }}) val={{ point.slew_to }} {{ point.output_edge }}=1
 meas tran q_{{ point.tag }} integ i(vin) from={{ point.start }} to={{ point.stop }}
+meas tran v_{{ point.tag }} find v({{ output | lower }}) at={{ point.last }}
 {% for pin in supply_sources %}
 meas tran e{{ loop.index }}_{{ point.tag }} integ i(v{{ pin | lower }}) from={{ point.start }} to={{ point.stop }}
 meas tran l{{ loop.index }}a_{{ point.tag }} find i(v{{ pin | lower }}) at={{ point.quiet }}

@@ -27,6 +27,10 @@ DRIVE_OHMS = 10e3
 START = 50e-12
 SETTLE_TAUS = 8
 
+# share of the supply by which the output may miss its rail at the end of a
+# transient; a run that misses more was cut short and its energy is short too
+SETTLED = 0.01
+
 
 def index_of(kit):
     spec = INDEX[kit.short]
@@ -119,6 +123,18 @@ def table(values, prefix, tag_edge, index):
     return rows
 
 
+def check_settled(kit, values, tag, output_rises):
+    """The output must reach its rail before the transient ends."""
+    name = f"v_{tag}"
+    if name not in values:
+        raise RunError(f"no final output level {name}")
+    rail = kit.vdd if output_rises else 0.0
+    miss = abs(values[name] - rail) / kit.vdd
+    if miss > SETTLED:
+        raise RunError(f"output at {values[name]:.4g} V when point {tag} ends, "
+                       f"{miss:.1%} of the supply from its rail")
+
+
 def arc_tables(kit, cell, arc, values, index):
     """Delay, slew, energy and input charge tables of one arc."""
     supply_pins = [pin for pin, kind in cell.supplies.items() if kind in ("primary_power", "nwell")]
@@ -131,6 +147,7 @@ def arc_tables(kit, cell, arc, values, index):
             row = []
             for j, load in enumerate(index["load"]):
                 tag = f"{i}_{j}_{edge}"
+                check_settled(kit, values, tag, name == "rise")
                 _, stop, _ = point_timing(slew, load)
                 supplied = -kit.vdd * sum(values[f"e{k}_{tag}"] for k in range(1, len(supply_pins) + 1))
                 leak = -kit.vdd * sum(values[f"l{k}a_{tag}"] + values[f"l{k}b_{tag}"]
@@ -166,7 +183,7 @@ def characterise(kit, cell_names, build, workers=None):
         for arc in cell.arcs:
             name = f"nominal_{cell.name}_{arc_label(arc)}"
             deck = arc_deck(kit, cell, arc, index, build)
-            expect = [f"{kind}_{p['tag']}" for p in arc_points(kit, arc, index) for kind in ("d", "t", "q")]
+            expect = [f"{kind}_{p['tag']}" for p in arc_points(kit, arc, index) for kind in ("d", "t", "q", "v")]
             jobs.append(Job(name=name, kit=kit.short, deck=deck, expect=tuple(expect)))
             plan.append((cell, arc, name))
         deck, states = leakage_deck(kit, cell, build)

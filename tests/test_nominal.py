@@ -5,7 +5,7 @@ import pytest
 from pilot_skew import models, nominal
 from pilot_skew.cells import read_cell
 from pilot_skew.kits import get_kit
-from pilot_skew.runner import Job, run_job, run_jobs
+from pilot_skew.runner import Job, RunError, run_job, run_jobs
 
 
 @pytest.mark.parametrize("kit_name", ["sky130hd", "sg13g2"])
@@ -83,6 +83,25 @@ def test_energy_edges_against_hand_deck(kit_name, build, tmp_path):
     print(f"  {kit_name}: tables give {internal_rise * 1e15:.3f} fJ rise and {internal_fall * 1e15:.3f} fJ fall")
     assert abs(internal_rise + switched - supplied["rise"]) < 0.01 * switched
     assert abs(internal_fall - supplied["fall"]) < 0.01 * switched
+
+
+@pytest.mark.parametrize("rises, level, settled", [
+    (True, 1.8 * 0.991, True), (True, 1.8 * 0.989, False),
+    (False, 1.8 * 0.009, True), (False, 1.8 * 0.011, False),
+])
+def test_output_must_settle(rises, level, settled):
+    kit = get_kit("sky130hd")
+    values = {"v_0_0_r": level}
+    if settled:
+        nominal.check_settled(kit, values, "0_0_r", rises)
+    else:
+        with pytest.raises(RunError, match="from its rail"):
+            nominal.check_settled(kit, values, "0_0_r", rises)
+
+
+def test_missing_final_level_fails():
+    with pytest.raises(RunError, match="final output"):
+        nominal.check_settled(get_kit("sg13g2"), {}, "0_0_f", False)
 
 
 def test_point_timing_follows_slew_and_load():
