@@ -122,7 +122,8 @@ that part, its fix is the rule the part must follow.
        factor of 1 and a P factor of 1 + 0.3 D, the integral over D at y = 2
        is 0.40 while the closed form with the factor held at its D = 0 value
        gives 0.34, and the 1e-3 cross-check passes because it uses only the
-       split normal.
+       split normal. A quadrature of this case with scipy gave 0.400 against
+       0.339, so the case holds.
      - high
      - Integrate the skewness models numerically over both D and y, and
        cross-check them against an independent integration with both factors
@@ -144,7 +145,9 @@ that part, its fix is the rule the part must follow.
        parsing alone is 4000 x 0.25 s + 4000 x 0.4 s = 43 core-minutes. The
        sentinels take about 45 core-minutes rather than a few, and with the
        mismatch and ``both`` runs CI comes near 97 of the 100 core-minutes
-       that two cores give in 60 minutes.
+       that two cores give in 60 minutes. One nand3_1 deck parsed and ran in
+       0.14 s with the pruned sky130 models and 0.43 s with the IHP models,
+       which still puts the sentinel parsing near 38 core-minutes.
      - high
      - Take both sentinel pairs of a kit from one cell and measure them in the
        same decks. Count parsing and fault builds in the budget, and set the
