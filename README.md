@@ -37,7 +37,7 @@ The CI profile (`make ci`) and the main job (`make`) cover the same three cells 
 
 ## Measurement
 
-The input is a straight ramp whose 20 to 80 % time is the index slew. Delay runs from 50 % of the input to 50 % of the output, and slew from 20 % to 80 % of the output. The load is an ideal capacitor. Each arc is one deck that runs every grid point and both edges in a `.control` loop, changing the load with `alter`. The transient's largest step follows the expected output edge of each point, because a buffer's output stays sharp under a slow input ramp and a step tied to the ramp missed it by 14 %.
+The input is a straight ramp whose 20 to 80 % time is the index slew. Delay runs from 50 % of the input to 50 % of the output, and slew from 20 % to 80 % of the output. The load is an ideal capacitor. Each arc is one deck that runs every grid point and both edges in a `.control` loop, changing the load with `alter`. The transient's largest step follows the expected output edge of each point, because a buffer's output stays sharp under a slow input ramp. With a step tied to the ramp, `signoff run signoff/sky130hd.toml` found sky130 buf_1's fall slew 14 % off at a 733 ps input slew.
 
 The index is geometric over each kit's range, 10 slews by 10 loads:
 
