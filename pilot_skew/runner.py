@@ -20,6 +20,12 @@ FAILURE = re.compile(
 # Stop a hung simulator. A job that reaches this fails like any other.
 HANG_SECONDS = 1800
 
+# ngspice sets its OpenMP thread count from its own num_threads variable,
+# which defaults to two and ignores OMP_NUM_THREADS. Two threads made the
+# nominal decks several times slower with identical values, because the
+# parallel runs spin in libgomp.
+THREADS = 1
+
 
 class RunError(Exception):
     pass
@@ -33,6 +39,7 @@ class Job:
     expect: tuple = ()
     seed: int | None = None
     files: dict = field(default_factory=dict)
+    threads: int = THREADS
 
 
 def job_environment(kit):
@@ -41,6 +48,14 @@ def job_environment(kit):
     env["OMP_WAIT_POLICY"] = "passive"
     env.update(kit.env)
     return env
+
+
+def spiceinit_text(kit, threads=THREADS):
+    """The kit's own start-up lines, then the thread count."""
+    lines = kit.path(kit.spiceinit).read_text() if kit.spiceinit else ""
+    if lines and not lines.endswith("\n"):
+        lines += "\n"
+    return lines + f"set num_threads={threads}\n"
 
 
 def parse_output(text):
@@ -67,8 +82,7 @@ def run_job(job, base):
     (folder / "deck.sp").write_text(job.deck)
     for name, text in job.files.items():
         (folder / name).write_text(text)
-    if kit.spiceinit:
-        shutil.copy(kit.path(kit.spiceinit), folder / ".spiceinit")
+    (folder / ".spiceinit").write_text(spiceinit_text(kit, job.threads))
 
     # run ngspice in the folder
     try:

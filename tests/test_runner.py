@@ -43,7 +43,39 @@ def test_sky130_after_ihp_in_one_folder(build, tmp_path):
     second = run_job(Job("shared", "sky130hd", inverter_deck(sky, build), ("tpd",), seed=7), tmp_path)
     assert 5e-12 < first["tpd"] < 100e-12
     assert 5e-12 < second["tpd"] < 100e-12
-    assert not (tmp_path / "shared" / ".spiceinit").exists()
+    start_up = (tmp_path / "shared" / ".spiceinit").read_text()
+    assert "osdi" not in start_up
+    assert start_up.strip() == "set num_threads=1"
+
+
+THREAD_DECK = """* {kit} thread count
+v1 a 0 1
+r1 a 0 1k
+.control
+op
+echo "threads = $num_threads"
+echo "seed_echo = 0"
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("kit_name", ["sky130hd", "sg13g2"])
+def test_deck_runs_one_thread(kit_name, tmp_path):
+    print(f"echoing num_threads from a {kit_name} job folder")
+    values = run_job(Job("threads", kit_name, THREAD_DECK.format(kit=kit_name), ("threads",)), tmp_path)
+    assert values["threads"] == 1
+    start_up = (tmp_path / "threads" / ".spiceinit").read_text().splitlines()
+    assert start_up[-1] == "set num_threads=1"
+    if kit_name == "sg13g2":
+        assert any(line.startswith("osdi") for line in start_up[:-1])
+
+
+def test_unset_thread_count_fails(tmp_path):
+    print("echoing num_threads with the start-up line left out")
+    deck = THREAD_DECK.format(kit="sky130hd").replace("$num_threads", "$pilot_skew_unset")
+    with pytest.raises(RunError, match="no such variable"):
+        run_job(Job("unset", "sky130hd", deck, ("threads",)), tmp_path)
 
 
 def test_parallel_jobs_of_both_kits(build, tmp_path):
