@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from .kits import get_kit
+from .mapping import MappingError, mapping_lines
 
 
 class ReportError(Exception):
@@ -86,6 +87,7 @@ def nominal_report(kits, build):
              "a table and its own ngspice run, on and between grid points.", ""]
     for kit in kits:
         lines += kit_table(kit, build)
+    lines += mapping_lines(build, kits)
     return "\n".join(lines)
 
 
@@ -94,7 +96,7 @@ def main(argv=None):
     build = argv[0] if argv else "build"
     try:
         text = nominal_report(("sky130hd", "sg13g2"), build)
-    except ReportError as error:
+    except (ReportError, MappingError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1
     path = Path("reports") / "nominal.md"

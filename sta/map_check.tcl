@@ -1,0 +1,39 @@
+# Time a mapped netlist
+
+# Take the inputs from the environment, because sta passes no script arguments
+foreach name {LIBERTY_FILE NETLIST_FILE TOP_MODULE INPUT_SLEW OUTPUT_LOAD} {
+  if {![info exists ::env($name)] || $::env($name) eq ""} {
+    puts "Error: set $name before running this script"
+    exit 1
+  }
+}
+foreach name {LIBERTY_FILE NETLIST_FILE} {
+  if {![file readable $::env($name)]} {
+    puts "Error: cannot read $::env($name)"
+    exit 1
+  }
+}
+
+# Read the library and the netlist
+if {[catch {
+  read_liberty $::env(LIBERTY_FILE)
+  read_verilog $::env(NETLIST_FILE)
+  link_design $::env(TOP_MODULE)
+} message]} {
+  puts "Error: reading the design failed: $message"
+  exit 1
+}
+
+# Constrain every port against a virtual clock
+set_cmd_units -time ns -capacitance pF
+create_clock -name virtual_clock -period 100
+set_input_delay 0 -clock virtual_clock [all_inputs]
+set_output_delay 0 -clock virtual_clock [all_outputs]
+set_input_transition $::env(INPUT_SLEW) [all_inputs]
+set_load $::env(OUTPUT_LOAD) [all_outputs]
+
+# Report the setup checks and the slowest path to each output
+check_setup -verbose
+report_checks -path_delay max -format full -fields {slew capacitance fanout input_pin net} \
+  -group_path_count 100 -endpoint_path_count 1 -digits 4
+exit 0
