@@ -4,16 +4,16 @@ PYTHON_BASE ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 KITS := sky130hd sg13g2
-CELLS := inv_1 buf_1 nand3_1
+CELLS := inv_1 buf_1 nand3_1 nor2_1 a21oi_1 mux2_1 xor2_1
 BUILD := build
 KIT_FLAGS := $(foreach kit,$(KITS),--kit $(kit))
 
-.PHONY: all ci test venv kit nominal liberty samples signoff report clean
+.PHONY: all ci test venv kit nominal liberty paths rebuild samples signoff report clean
 
-all: liberty
+all: paths
 
 # CI profile: the same cells as the main job until Monte Carlo lands
-ci: liberty
+ci: paths
 
 $(VENV)/.installed: requirements.txt pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -24,12 +24,21 @@ $(VENV)/.installed: requirements.txt pyproject.toml
 venv: $(VENV)/.installed
 
 kit: venv
-	$(PYTHON) -m pilot_skew.cli kit $(KIT_FLAGS) --build $(BUILD)
+	$(PYTHON) -m pilot_skew.cli kit $(KIT_FLAGS) --cells $(CELLS) --build $(BUILD)
 
 nominal: kit
 	$(PYTHON) -m pilot_skew.cli nominal $(KIT_FLAGS) --cells $(CELLS) --build $(BUILD)
 
 liberty: nominal
+	$(PYTHON) -m pilot_skew.cli liberty $(KIT_FLAGS) --build $(BUILD)
+
+# map the 4-bit adder with each written library and time it
+paths: liberty
+	$(foreach kit,$(KITS),$(PYTHON) -m pilot_skew.mapping --kit $(kit) --liberty $(BUILD)/liberty/$(kit)_tt.lib --build $(BUILD) &&) true
+
+# rerun only the cells in REBUILD and keep the others of the last build
+rebuild: venv
+	$(PYTHON) -m pilot_skew.cli nominal $(KIT_FLAGS) --cells $(REBUILD) --merge --build $(BUILD)
 	$(PYTHON) -m pilot_skew.cli liberty $(KIT_FLAGS) --build $(BUILD)
 
 # copy the built libraries over the committed samples
@@ -45,6 +54,7 @@ signoff:
 
 report: venv
 	$(PYTHON) -m pilot_skew.report $(BUILD)
+	$(PYTHON) -m pilot_skew.audit report $(BUILD)
 
 clean:
 	rm -rf $(BUILD)

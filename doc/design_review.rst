@@ -5,7 +5,8 @@ The plan for pilot-skew was examined before any design work by reviewers who
 had no part in it. Findings R1 to R8 came from working concrete cases with
 short ngspice, Yosys and OpenSTA runs and small numerical simulations.
 Findings R9 to R11 came from a second review that only read the plan and the
-specification, and nothing was simulated for them.
+specification, and nothing was simulated for them. Finding R12 came from timing
+the first cells' nominal decks after they were built.
 
 Every fix is part of the design. Where the part that a finding concerns is not
 built yet, the last column gives its key in ``signoff/pending``. When you build
@@ -27,9 +28,9 @@ that part, its fix is the rule the part must follow.
      - high
      - Characterise inv_1 and buf_1 in both kits in the first release, which
        lets the adder map.
-     - inv_1 and buf_1 in the nominal stage and ``signoff run`` of both kits
-
-       pending: ``pilot-skew:yosys_map``
+     - ``make paths`` maps ``tests/cases/adder4.v`` with each written library
+       in CI, and ``tests/test_mapping.py`` maps it with both committed
+       libraries and times it in OpenSTA
    * - R2
      - For sky130 nand3_1 A fall (100 ps, 5 fF, 200 mismatch samples,
        skewness 0.35) the sigmas about the mode are 2.70 and 3.83 ps against
@@ -65,7 +66,12 @@ that part, its fix is the rule the part must follow.
      - medium
      - Run probe decks under several seeds and list as varied only what
        moves. Only those draws get a z, scaled to the measured sigma.
-     - pending: ``pilot-skew:audit``
+     - The variation audit of the ``kit`` stage and ``tests/test_audit.py``,
+       which checks every listed parameter against two fresh seeds and
+       asserts these cases. The audit also found that sky130's ``mc``
+       section draws ``lint`` and ``wint`` afresh for every transistor rather
+       than once a sample (``reports/variation_audit.md``), which the plan's
+       process mode and its derived variables must follow.
    * - R5
      - Under ``make ci`` on two cores, mismatch decks need 520 measured edges
        per kit and sample at 13 points, at 0.1 s an edge with a 2 ps step.
@@ -113,7 +119,8 @@ that part, its fix is the rule the part must follow.
        for IHP jobs, and model paths that resolve on the worker. The deck
        echoes its seed, the runner checks it, and any error line fails the
        sample.
-     - Folder and cross-kit tests in ``tests/test_runner.py``
+     - Folder and cross-kit tests in ``tests/test_runner.py``, which now also
+       check that a sky130 job's ``.spiceinit`` holds no OSDI line
 
        pending: ``pilot-skew:dask``
    * - R9
@@ -153,3 +160,15 @@ that part, its fix is the rule the part must follow.
        same decks. Count parsing and fault builds in the budget, and set the
        sentinel count from measured power before the other counts are fixed.
      - pending: ``pilot-skew:sentinels``
+   * - R12
+     - ``ngspice -b`` ran the sky130 inv_1 nominal deck (200 transients) on
+       two OpenMP threads although OMP_NUM_THREADS=1 was set, because
+       ngspice takes the count from its own ``num_threads`` variable, which
+       defaults to two. The deck took 22 s, 11.3 s of it system time in futex
+       calls, against 2.0 s with one thread and identical values.
+     - high
+     - Every job folder's ``.spiceinit`` ends with ``set num_threads=1``,
+       after the kit's own lines for IHP jobs.
+     - ``test_deck_runs_one_thread`` in ``tests/test_runner.py`` for both kits,
+       and the side-by-side ratio of ``python -m pilot_skew.benchmark threads``
+       given in the README

@@ -5,22 +5,23 @@ import json
 import sys
 from pathlib import Path
 
-from . import models, nominal
+from . import audit, models, nominal
 from .kits import KitError, get_kit
 from .runner import RunError, workers_from_environment
 
-# cells of the first step; the other named cells are still pending
-CELLS = ("inv_1", "buf_1", "nand3_1")
+# the five named cells, and inv_1 and buf_1 so that Yosys can map a design
+CELLS = ("inv_1", "buf_1", "nand3_1", "nor2_1", "a21oi_1", "mux2_1", "xor2_1")
 
 
 def stage_kit(args, kit):
     library = models.prepare(kit, args.build)
     print(f"{kit.short}: models ready{f' at {library}' if library else ''}", flush=True)
+    audit.run_audit(kit.short, args.cells, args.build, workers=args.workers)
 
 
 def stage_nominal(args, kit):
     names = [kit.cell_name(cell) for cell in args.cells]
-    nominal.characterise(kit, names, args.build, workers=args.workers)
+    nominal.characterise(kit, names, args.build, workers=args.workers, merge=args.merge)
 
 
 def stage_liberty(args, kit):
@@ -46,12 +47,14 @@ def main(argv=None):
                         help="sky130hd or sg13g2; may be given more than once")
     parser.add_argument("--cells", nargs="+", default=list(CELLS))
     parser.add_argument("--build", default="build")
+    parser.add_argument("--merge", action="store_true",
+                        help="nominal: keep the other cells of the last run")
     parser.add_argument("--workers", type=int, default=workers_from_environment())
     args = parser.parse_args(argv)
     try:
         for name in args.kit:
             STAGES[args.stage](args, get_kit(name))
-    except (KitError, RunError) as error:
+    except (KitError, RunError, audit.AuditError) as error:
         print(f"pilot-skew {args.stage}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -171,11 +171,26 @@ def input_capacitance(kit, values, index):
     return rise, fall
 
 
-def characterise(kit, cell_names, build, workers=None):
+def merged(previous, output, names):
+    """The earlier results with the given cells replaced by new ones."""
+    for key in ("kit", "corner", "vdd", "temp", "thresholds", "index"):
+        if previous.get(key) != output[key]:
+            raise RunError(f"earlier nominal results differ in '{key}', rerun every cell")
+    cells = dict(previous.get("cells") or {})
+    if not cells:
+        raise RunError("earlier nominal results hold no cells")
+    cells.update({name: output["cells"][name] for name in names})
+    return {**output, "cells": dict(sorted(cells.items()))}
+
+
+def characterise(kit, cell_names, build, workers=None, merge=False):
     build = Path(build)
     models.prepare(kit, build)
     index = index_of(kit)
     cells = [read_cell(kit, name) for name in cell_names]
+    path = build / kit.short / kit.corner / "nominal.json"
+    if merge and not path.exists():
+        raise RunError(f"{path} missing, so there is nothing to merge the rerun cells into")
 
     # one deck an arc, one leakage deck a cell
     jobs, plan = [], []
@@ -223,7 +238,10 @@ def characterise(kit, cell_names, build, workers=None):
                 raise RunError(f"{cell.name}: leakage {item['power']} W in state {item['when']}")
         output["cells"][cell.name] = entry
 
-    path = build / kit.short / kit.corner / "nominal.json"
+    # keep the other cells of the last run where only some were rerun
+    if merge:
+        output = merged(json.loads(path.read_text()), output, [cell.name for cell in cells])
+        print(f"merged {len(cells)} rerun cells into {len(output['cells'])}", flush=True)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(output, indent=1))
     print(f"wrote {path}", flush=True)

@@ -427,3 +427,17 @@ def test_one_input_cell(nominal, sky130, tmp_path):
     assert not [line for line in lines if "Warning" in line or "Error" in line], lines
     assert code == 0
     assert any(line.startswith("read_liberty: 2 cells") for line in lines)
+
+
+@pytest.mark.parametrize("kit_name", ["sky130hd", "sg13g2"])
+def test_committed_xor2_arcs_of_both_senses(kit_name):
+    kit = get_kit(kit_name)
+    library = read_liberty(ROOT / "liberty" / f"{kit.short}_{kit.corner}.lib")
+    cell = [group for group in library.find("cell") if group.args == [kit.cell_name("xor2_1")]]
+    assert len(cell) == 1
+    pin = [group for group in cell[0].find("pin") if group.args == ["X"]][0]
+    arcs = {(timing.attributes["related_pin"], timing.attributes["when"]): timing.attributes["timing_sense"]
+            for timing in pin.find("timing")}
+    print(f"  {kit_name} xor2_1 arcs: {arcs}")
+    assert arcs == {("A", "!B"): "positive_unate", ("A", "B"): "negative_unate",
+                    ("B", "!A"): "positive_unate", ("B", "A"): "negative_unate"}

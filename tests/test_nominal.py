@@ -135,3 +135,61 @@ def test_model_lines_need_kit_stage(tmp_path):
     kit = get_kit("sky130hd")
     with pytest.raises(Exception, match="kit stage"):
         models.model_lines(kit, tmp_path, "nominal")
+
+
+@pytest.mark.parametrize("kit_name", ["sky130hd", "sg13g2"])
+def test_xor2_arcs_of_opposite_sense(kit_name, build, tmp_path):
+    kit = get_kit(kit_name)
+    cell = read_cell(kit, kit.cell_name("xor2_1"))
+    index = {"slew": [nominal.index_of(kit)["slew"][3]], "load": [nominal.index_of(kit)["load"][3]]}
+    arcs = {arc.when: arc for arc in cell.arcs_of("A")}
+    assert sorted(arcs) == ["!B", "B"]
+
+    # a rising A must end high with B low and low with B high
+    jobs = [Job(f"xor2_{'b1' if when == 'B' else 'b0'}", kit.short,
+                nominal.arc_deck(kit, cell, arc, index, build), ("v_0_0_r", "v_0_0_f"))
+            for when, arc in arcs.items()]
+    results, failures = run_jobs(jobs, tmp_path, label=f"{kit_name} xor2")
+    assert failures == {}
+    for when, arc in arcs.items():
+        points = {point["input_edge"]: point for point in nominal.arc_points(kit, arc, index)}
+        tag = points["rise"]["tag"]
+        level = results[f"xor2_{'b1' if when == 'B' else 'b0'}"][f"v_{tag}"]
+        print(f"  {kit_name} xor2_1 A rising with {when}: output ends at {level:.3f} V ({arc.sense})")
+        assert (level > kit.vdd / 2) == (arc.sense == "positive_unate")
+    assert {arc.sense for arc in arcs.values()} == {"positive_unate", "negative_unate"}
+
+
+@pytest.fixture
+def earlier():
+    return {"kit": "sky130hd", "corner": "tt", "vdd": 1.8, "temp": 25.0, "thresholds": {},
+            "index": {"slew": [1.0], "load": [2.0]},
+            "cells": {"a": {"arcs": "old a"}, "b": {"arcs": "old b"}}}
+
+
+def test_merge_replaces_only_rerun_cells(earlier):
+    new = {**earlier, "cells": {"b": {"arcs": "new b"}}}
+    result = nominal.merged(earlier, new, ["b"])
+    print(f"  merged cells: {result['cells']}")
+    assert result["cells"] == {"a": {"arcs": "old a"}, "b": {"arcs": "new b"}}
+
+
+@pytest.mark.parametrize("key, value", [("index", {"slew": [1.0], "load": [3.0]}),
+                                        ("vdd", 1.62), ("kit", "nokit")])
+def test_merge_refuses_other_settings(earlier, key, value):
+    new = {**earlier, key: value, "cells": {"b": {}}}
+    with pytest.raises(RunError, match=key):
+        nominal.merged(earlier, new, ["b"])
+
+
+def test_merge_refuses_empty_results(earlier):
+    with pytest.raises(RunError, match="no cells"):
+        nominal.merged({**earlier, "cells": {}}, earlier, ["a"])
+
+
+def test_merge_needs_earlier_results(build, tmp_path):
+    kit = get_kit("sky130hd")
+    folder = tmp_path / "empty"
+    models.prepare(kit, folder)
+    with pytest.raises(RunError, match="nothing to merge"):
+        nominal.characterise(kit, [kit.cell_name("inv_1")], folder, merge=True)
