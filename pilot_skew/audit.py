@@ -313,7 +313,8 @@ def run_audit(kit, cell_names, build, workers=None, sections=None, seeds=SEEDS):
     samples = run_probes(kit, sections, seeds, cells, targets, base, workers)
     seconds = time.monotonic() - start
 
-    audit = {"kit": kit.short, "library": str(kit.path(entry["library"])),
+    kit.path(entry["library"])
+    audit = {"kit": kit.short, "library": f"$PDK_ROOT/{entry['library']}",
              "source_revision": source_revision(), "seeds": list(seeds),
              "cells": list(cell_names), "workers": workers, "seconds": round(seconds, 1),
              "devices": {f"{short} {name}": model for (short, name), model in models.items()},

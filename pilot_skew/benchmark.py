@@ -12,7 +12,7 @@ from . import models, nominal
 from .cells import read_cell
 from .kits import get_kit
 from .report import source_revision
-from .runner import Job, RunError, run_job
+from .runner import Job, RunError, run_job, run_jobs, workers_from_environment
 
 KITS = ("sky130hd", "sg13g2")
 CELL = "inv_1"
@@ -66,9 +66,30 @@ def thread_ratio(kit, build, repeats=REPEATS):
     print(f"  {kit.short}: median wall {median[2]['wall']:.2f} s with two threads, "
           f"{median[1]['wall']:.2f} s with one, ratio {ratio:.1f}, {len(first)} values identical",
           flush=True)
+
+    # run one copy a worker at once, as the flow does
+    workers = workers_from_environment()
+    batches = {count: [] for count in THREAD_COUNTS}
+    for repeat in range(repeats):
+        for count in THREAD_COUNTS:
+            jobs = [Job(f"batch{count}_{number}", kit.short, deck, expect, threads=count)
+                    for number in range(workers)]
+            start = time.perf_counter()
+            values, failures = run_jobs(jobs, base, workers=workers, label=f"{count}-thread batch")
+            batches[count].append(time.perf_counter() - start)
+            if failures:
+                raise RunError(f"{kit.short}: {len(failures)} batch jobs failed")
+            if any(result != first for result in values.values()):
+                raise RunError(f"{kit.short}: a {count}-thread batch job gave other values")
+    batch = {count: statistics.median(walls) for count, walls in batches.items()}
+    batch_ratio = batch[2] / batch[1]
+    print(f"  {kit.short}: {workers} jobs at once, median wall {batch[2]:.2f} s with two threads, "
+          f"{batch[1]:.2f} s with one, ratio {batch_ratio:.1f}", flush=True)
     return {"cell": kit.cell_name(CELL), "transients": len(expect), "repeats": repeats,
             "median": {str(count): value for count, value in median.items()},
-            "ratio": ratio, "identical_values": len(first)}
+            "ratio": ratio, "identical_values": len(first), "batch_workers": workers,
+            "batch_median_wall": {str(count): value for count, value in batch.items()},
+            "batch_ratio": batch_ratio}
 
 
 def parse_cost(build, repeats=REPEATS):
