@@ -34,7 +34,7 @@ liberty: nominal
 
 # map the 4-bit adder with each written library and time it
 paths: liberty
-	$(foreach kit,$(KITS),$(PYTHON) -m pilot_skew.mapping --kit $(kit) --liberty $(BUILD)/liberty/$(kit)_tt.lib --build $(BUILD) &&) true
+	$(PYTHON) -m pilot_skew.cli paths $(KIT_FLAGS) --build $(BUILD)
 
 # rerun only the cells in REBUILD and keep the others of the last build
 rebuild: venv

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import audit, models, nominal
 from .kits import KitError, get_kit
+from .mapping import ADDER, MappingError, map_design
 from .runner import RunError, workers_from_environment
 
 # the five named cells, and inv_1 and buf_1 so that Yosys can map a design
@@ -37,7 +38,13 @@ def stage_liberty(args, kit):
     print(f"wrote {path}", flush=True)
 
 
-STAGES = {"kit": stage_kit, "nominal": stage_nominal, "liberty": stage_liberty}
+def stage_paths(args, kit):
+    library = Path(args.build) / "liberty" / f"{kit.short}_{kit.corner}.lib"
+    map_design(kit, library, ADDER, "adder4", Path(args.build) / kit.short / "paths")
+
+
+STAGES = {"kit": stage_kit, "nominal": stage_nominal, "liberty": stage_liberty,
+          "paths": stage_paths}
 
 
 def main(argv=None):
@@ -54,7 +61,7 @@ def main(argv=None):
     try:
         for name in args.kit:
             STAGES[args.stage](args, get_kit(name))
-    except (KitError, RunError, audit.AuditError) as error:
+    except (KitError, RunError, audit.AuditError, MappingError) as error:
         print(f"pilot-skew {args.stage}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -239,3 +239,45 @@ def test_report_covers_both_kits(audits, tmp_path):
         assert f"### {section} (" in text
     assert "PMOS muew did not vary in any instance." in text
     assert "18 % at 16 seeds" in text
+
+
+# Hand calculations of one draw a kit, from the kits' own formulas:
+#   sky130 nfet_01v8, W 0.65 um, L 0.15 um: sigma of swx_vth is
+#   3.356e-3 / sqrt(0.15 * 0.65) = 0.010748 V, and delvto scales it by
+#   (0.064 / 0.15 + 0.992) (0.245 / 0.65 + 0.965) (0.056 / 0.0975 + 0.999) = 2.9953,
+#   which gives 0.032193 V.
+#   IHP sg13_lv_nmos, W 0.74 um, L 0.13 um: 0.0039 / sqrt(0.13 * 0.74) = 0.012574 V.
+HAND_SIGMAS = {
+    "sky130hd": ("tt_mm", "sky130_fd_pr__nfet_01v8", (6.5e-7, 1.5e-7), 0.032193),
+    "sg13g2": ("mos_tt_mismatch", "sg13_lv_nmos", (7.4e-7, 1.3e-7), 0.012574),
+}
+
+
+def pooled_sigma(result, section, device, size):
+    """Root mean variance of delvto over the instances of one device and size."""
+    sizes = {}
+    for record in result["sections"][section]["parameters"]:
+        if record["kind"] == "instance" and record["name"] in ("w", "l"):
+            value = record["value"] if not record["varied"] else record["mean"]
+            sizes.setdefault((record["cell"], record["instance"]), {})[record["name"]] = value
+    variances = [record["sigma"] ** 2
+                 for record in result["sections"][section]["parameters"]
+                 if record["name"] == "delvto" and record["varied"]
+                 and device_of(result, record) == device
+                 and all(abs(sizes[(record["cell"], record["instance"])][name] - wanted) < 0.02 * wanted
+                         for name, wanted in zip(("w", "l"), size))]
+    return (sum(variances) / len(variances)) ** 0.5, len(variances)
+
+
+@pytest.mark.parametrize("kit", ["sky130hd", "sg13g2"])
+def test_delvto_sigma_against_hand_calculation(kit, audits):
+    result, _ = audits(kit)
+    section, device, size, hand = HAND_SIGMAS[kit]
+    sigma, count = pooled_sigma(result, section, device, size)
+    print(f"{kit} {device} delvto: {sigma:.5f} V pooled over {count} instances, "
+          f"{hand:.5f} V by hand")
+    assert count >= 3
+
+    # Pooled over at least three instances of 16 seeds the relative standard
+    # error is under 11 %, so 30 % still catches a factor of 2.
+    assert abs(sigma / hand - 1) < 0.3

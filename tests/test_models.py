@@ -5,7 +5,7 @@ from pilot_skew.cells import read_cell
 from pilot_skew.kits import get_kit
 from pilot_skew.runner import Job, run_jobs
 
-CELLS = ("inv_1", "buf_1", "nand3_1")
+CELLS = ("inv_1", "buf_1", "nand3_1", "nor2_1", "a21oi_1", "mux2_1", "xor2_1")
 SEED = 4242
 
 
