@@ -13,7 +13,8 @@ from .kits import get_kit
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 FAILURE = re.compile(
     r"(\berror\b|failed!|\bfatal\b|timestep too small|singular matrix|"
-    r"not available or has zero length|can't find|could not find|aborted)",
+    r"not available or has zero length|can't find|could not find|aborted|"
+    r"no matching instances or models)",
     re.IGNORECASE,
 )
 

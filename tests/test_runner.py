@@ -128,6 +128,13 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
         get_kit("sg13g2")
 
 
+def test_unknown_device_fails(tmp_path):
+    print("showing a device that the deck does not hold")
+    deck = THREAD_DECK.format(kit="sky130hd").replace("op\n", "show m.absent\nop\n")
+    with pytest.raises(RunError, match="No matching instances"):
+        run_job(Job("absent", "sky130hd", deck, ("threads",)), tmp_path)
+
+
 def test_error_lines_are_collected():
     values, errors = parse_output("d = 1.5e-11 targ= 2e-10\nError: measure  x  : out of interval\n")
     assert values == {"d": 1.5e-11}

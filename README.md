@@ -65,7 +65,7 @@ Every job runs `ngspice -b` in a folder of its own under `build/run/`, holding i
 
 `python -m pilot_skew.benchmark parse` times the sky130 nand3_1 leakage deck with one thread. On the same revision its median was 0.13 s with the pruned models and 5.2 s with the combined library, with identical values. The pruned copy gives the same `.measure` results to every printed digit as the combined library, which a test repeats on a seeded mismatch deck of each of the seven cells.
 
-On source revision 5b742ac, with eight workers, the `kit` stage (pruning and the variation audit) took 40 s of wall time and 3.7 core-minutes, and the `nominal` stage took 94 s and 9.0 core-minutes for the seven cells of both kits. CI_TIME_SENTENCE
+On source revision 5b742ac, with eight workers, the `kit` stage (pruning and the variation audit) took 40 s of wall time and 3.7 core-minutes, and the `nominal` stage took 94 s and 9.0 core-minutes for the seven cells of both kits. A clean clone of source revision 22c7965 passed `.ci/run` in 229 s of wall time and 16 core-minutes on the same machine with an empty HOME, tests, both stages, the mapping and both `signoff run`s included.
 
 ## Variation audit
 
