@@ -54,7 +54,7 @@ signoff:
 
 report: venv
 	$(PYTHON) -m pilot_skew.report $(BUILD)
-	$(PYTHON) -m pilot_skew.audit report $(BUILD)
+	$(PYTHON) -m pilot_skew.audit $(BUILD)
 
 clean:
 	rm -rf $(BUILD)

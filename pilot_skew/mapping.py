@@ -1,18 +1,17 @@
 """Mapping and timing of a small design"""
 
-import argparse
 import json
 import math
 import os
 import re
 import shutil
 import subprocess
-import sys
 import time
 from collections import Counter
 from pathlib import Path
 
 from .kits import Kit, KitError, get_kit
+from .nominal import index_of
 
 ROOT = Path(__file__).resolve().parent.parent
 YOSYS_SCRIPT = ROOT / "yosys" / "map.tcl"
@@ -21,11 +20,6 @@ ADDER = ROOT / "tests" / "cases" / "adder4.v"
 TOOL_TIMEOUT = 600
 
 CELL = re.compile(r'^\s*cell\s*\(\s*"?([^"()\s]+)"?\s*\)\s*\{', re.M)
-TEMPLATE = re.compile(r'lu_table_template\s*\(\s*"?([^"()\s]+)"?\s*\)\s*\{([^{}]*)\}')
-INDEX = re.compile(r'(index_[12])\s*\(\s*"([^"]*)"\s*\)\s*;')
-DELAY_TABLE = re.compile(r'\b(cell_rise|cell_fall|rise_transition|fall_transition)\s*'
-                         r'\(\s*"?([^"()\s]*)"?\s*\)\s*\{([^{}]*)\}')
-VARIABLE = re.compile(r'(variable_[12])\s*:\s*"?(\w+)"?\s*;')
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -78,49 +72,11 @@ def library_cells(liberty):
     return cells
 
 
-def _axes(body, where):
-    axes = dict(INDEX.findall(body))
-    if not axes:
-        return None
-    try:
-        return (tuple(float(value) for value in axes["index_1"].split(",")),
-                tuple(float(value) for value in axes["index_2"].split(",")))
-    except (KeyError, ValueError):
-        raise MappingError(f"{where} has a garbled index") from None
-
-
-def library_index(liberty):
-    """Slew (ns) and load (pF) axes shared by every delay table of the library."""
-    text = Path(liberty).read_text()
-    templates = {}
-    for name, body in TEMPLATE.findall(text):
-        variables = dict(VARIABLE.findall(body))
-        if variables == {"variable_1": "input_net_transition",
-                         "variable_2": "total_output_net_capacitance"}:
-            templates[name] = _axes(body, f"{liberty}: template {name}")
-
-    # Collect the axes of every delay table
-    grids = set()
-    for group, template, body in DELAY_TABLE.findall(text):
-        grid = _axes(body, f"{liberty}: a {group} table") or templates.get(template)
-        if grid is None:
-            raise MappingError(f"{liberty}: a {group} table of template {template} has no "
-                               "slew and load index")
-        grids.add(grid)
-    if not grids:
-        raise MappingError(f"{liberty}: no delay tables")
-    if len(grids) > 1:
-        raise MappingError(f"{liberty}: delay tables use {len(grids)} different grids")
-    return [list(axis) for axis in grids.pop()]
-
-
-def stated_conditions(liberty):
-    """Input slew (ns) and output load (pF) at the middle of the library's index."""
-    slews, loads = library_index(liberty)
-    slew = slews[(len(slews) - 1) // 2]
-    load = loads[(len(loads) - 1) // 2]
-    if not (slew > 0.0 and load > 0.0):
-        raise MappingError(f"{liberty}: index middle gives slew {slew} and load {load}")
+def stated_conditions(kit):
+    """Input slew (ns) and output load (pF) at the middle of the kit's index."""
+    index = index_of(kit)
+    slew = index["slew"][(len(index["slew"]) - 1) // 2] * 1e9
+    load = index["load"][(len(index["load"]) - 1) // 2] * 1e12
     return slew, load
 
 
@@ -285,7 +241,7 @@ def map_design(kit, liberty, verilog, top, folder):
     folder.mkdir(parents=True, exist_ok=True)
     versions = tool_versions()
     cells = library_cells(liberty)
-    slew, load = stated_conditions(liberty)
+    slew, load = stated_conditions(kit)
 
     # Remove the results of an earlier run
     netlist = (folder / f"{top}_mapped.v").resolve()
@@ -378,27 +334,3 @@ def mapping_lines(build, kits):
             lines.append(f"| {cell} | {count} |")
         lines += [f"| total | {result['instances']} |", ""]
     return lines
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="pilot_skew.mapping")
-    parser.add_argument("--kit", required=True, help="sky130hd or sg13g2")
-    parser.add_argument("--liberty", required=True)
-    parser.add_argument("--build", default="build")
-    args = parser.parse_args(argv)
-    try:
-        kit = _kit(args.kit)
-        folder = Path(args.build) / kit.short / "paths"
-        result = map_design(kit, args.liberty, ADDER, "adder4", folder)
-    except MappingError as error:
-        print(f"mapping: {error}", file=sys.stderr)
-        return 1
-
-    # Print the cell counts
-    for cell, count in result["cells"].items():
-        print(f"  {count:3d}  {cell}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

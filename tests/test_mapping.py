@@ -4,14 +4,16 @@ import copy
 import json
 import os
 import re
+import shutil
 from pathlib import Path
 
 import pytest
 
-from pilot_skew import mapping
+from pilot_skew import cli, mapping
 from pilot_skew.kits import get_kit
 from pilot_skew.liberty import write_liberty
 from pilot_skew.mapping import MappingError, map_design, netlist_cells, parse_timing
+from pilot_skew.nominal import index_of
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -104,8 +106,9 @@ def test_adder_timing(mapped, kit_name):
     # Search the log for complaints
     log = (Path(result["netlist"]).parent / "sta.log").read_text()
     assert not [line for line in log.splitlines() if "Warning" in line or "Error" in line]
-    slews, loads = mapping.library_index(result["liberty"])
-    assert result["input_slew_ns"] in slews and result["output_load_pf"] in loads
+    index = index_of(get_kit(kit_name))
+    assert result["input_slew_ns"] in [slew * 1e9 for slew in index["slew"]]
+    assert result["output_load_pf"] in [load * 1e12 for load in index["load"]]
 
 
 def test_mapping_lines(mapped):
@@ -122,21 +125,20 @@ def test_mapping_lines(mapped):
         assert Path(result["liberty"]).name in text
 
 
-def test_command(mapped, tmp_path, capsys):
-    print("running the command for sg13g2")
-    library = built_library(get_kit("sg13g2"))
-    assert mapping.main(["--kit", "sg13g2", "--liberty", str(library), "--build", str(tmp_path)]) == 0
-    output = capsys.readouterr().out
-    assert "sg13g2_xor2_1" in output
+def test_paths_stage(mapped, tmp_path):
+    print("running the paths stage for sg13g2")
+    kit = get_kit("sg13g2")
+    (tmp_path / "liberty").mkdir()
+    shutil.copy(built_library(kit), tmp_path / "liberty")
+    assert cli.main(["paths", "--kit", "sg13g2", "--build", str(tmp_path)]) == 0
     written = json.loads((tmp_path / "sg13g2" / "paths" / "mapping.json").read_text())
     assert written["cells"] == mapped[1]["sg13g2"]["cells"]
 
 
-def test_command_failure(tmp_path, capsys):
-    print("running the command on a missing library")
-    missing = tmp_path / "absent.lib"
-    assert mapping.main(["--kit", "sky130hd", "--liberty", str(missing), "--build", str(tmp_path)]) == 1
-    assert "absent.lib is missing" in capsys.readouterr().err
+def test_paths_stage_without_library(tmp_path, capsys):
+    print("running the paths stage with no written library")
+    assert cli.main(["paths", "--kit", "sky130hd", "--build", str(tmp_path)]) == 1
+    assert "sky130hd_tt.lib is missing" in capsys.readouterr().err
 
 
 # Failures of the flow
