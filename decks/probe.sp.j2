@@ -1,5 +1,5 @@
 * pilot-skew variation audit {{ kit }} {{ section }} seed {{ seed }}
-.lib "{{ library }}" {{ section }}
+{{ models }}
 {% for subckt in subckts %}
 {{ subckt }}
 {% endfor %}

@@ -101,7 +101,10 @@ def probe_targets(kit, cell_names):
     return cells, targets
 
 
-def probe_deck(kit, section, seed, cells, targets):
+def probe_deck(kit, section, seed, cells, targets, models=None):
+    """A probe of one section of the kit's library, or of given model lines labelled section."""
+    if models is None:
+        models = f'.lib "{kit.path(KITS[kit.short]["library"])}" {section}'
     supplies = {}
     for _, cell in cells:
         for pin, level in decks.supply_levels(kit, cell):
@@ -121,8 +124,7 @@ def probe_deck(kit, section, seed, cells, targets):
         placements.append((short, nodes, cell.name))
 
     return decks.render(
-        "probe.sp.j2", kit=kit.short, section=section, seed=seed,
-        library=kit.path(KITS[kit.short]["library"]),
+        "probe.sp.j2", kit=kit.short, section=section, seed=seed, models=models,
         subckts=[decks.subckt_text(cell) for _, cell in cells], temp=kit.temp,
         supplies=list(supplies.items()), placements=placements,
         targets=[(short, name, path) for short, name, _, path in targets], probe_file=PROBE_FILE,

@@ -4,11 +4,14 @@ import argparse
 import json
 import resource
 import statistics
+import subprocess
 import sys
 import time
 from pathlib import Path
 
-from . import models, nominal
+import numpy as np
+
+from . import fit, models, montecarlo, nominal
 from .cells import read_cell
 from .kits import get_kit
 from .report import source_revision
@@ -116,21 +119,240 @@ def parse_cost(build, repeats=REPEATS):
     return {"cell": kit.cell_name("nand3_1"), "repeats": repeats, "median_wall": median}
 
 
+# Monte Carlo cost
+
+MC_CELLS = ("nand3_1", "xor2_1", "nor2_1", "a21oi_1", "mux2_1", "inv_1", "buf_1")
+
+# deck kinds: mode, point sets
+DECK_KINDS = {
+    "mismatch": ("mismatch", ("lvf",)),
+    "mismatch held-out": ("mismatch", ("lvf", "between")),
+    "both": ("both", ("reference",)),
+    "process": ("process", ("reference",)),
+}
+
+
+def deck_cost(kit, build, short, kind, repeats):
+    """CPU seconds of one sample deck, the median over samples 0 to repeats - 1."""
+    mode, sets = DECK_KINDS[kind]
+    cell = read_cell(kit, kit.cell_name(short))
+    points = {}
+    for where in sets:
+        points.update(montecarlo.sample_points(kit, where))
+    base = Path(build) / "run" / kit.short / "benchmark"
+    costs, walls = [], []
+    for sample in range(repeats):
+        deck, seed, columns = montecarlo.sample_deck(kit, cell, build, mode, points, 1, sample)
+        _, wall, user, system = timed_job(Job(f"mc_{short}", kit.short, deck, tuple(columns), seed=seed), base)
+        costs.append(user + system)
+        walls.append(wall)
+    transients = sum(1 for column in columns.values() if column.startswith("delay:"))
+    cost = statistics.median(costs)
+    print(f"  {kit.short} {short} {kind}: {transients} transients, {cost:.2f} s CPU a deck "
+          f"({cost / transients * 1000:.1f} ms a transient), wall {statistics.median(walls):.2f} s",
+          flush=True)
+    return {"cpu": cost, "wall": statistics.median(walls), "transients": transients}
+
+
+def fit_cost(counts=(50, 100, 200), repeats=20):
+    """CPU seconds of one bivariate normal fit and one error histogram."""
+    rng = np.random.default_rng(7)
+    result = {}
+    for count in counts:
+        pairs = [(1 + 0.03 * rng.standard_normal(count), np.exp(0.3 * rng.standard_normal(count)))
+                 for _ in range(repeats)]
+        start = time.process_time()
+        records = [fit.fit_pair(d, p) for d, p in pairs]
+        pair = (time.process_time() - start) / repeats
+        start = time.process_time()
+        for number, record in enumerate(records[:5]):
+            fit.write_error_histogram(record["errors"], Path("/tmp") / f"pilot_skew_benchmark_{number}.png", "cost")
+        plot = (time.process_time() - start) / 5
+        print(f"  fit of {count} samples: {pair * 1000:.0f} ms a pair, {plot * 1000:.0f} ms a histogram",
+              flush=True)
+        result[str(count)] = {"fit": pair, "plot": plot}
+    return result
+
+
+def monte_carlo_cost(build, repeats):
+    output = {"decks": {}, "fits": fit_cost()}
+    for name in KITS:
+        kit = get_kit(name)
+        models.prepare(kit, build)
+        output["decks"][name] = {short: {kind: deck_cost(kit, build, short, kind, repeats)
+                                         for kind in DECK_KINDS}
+                                 for short in MC_CELLS}
+    return output
+
+
+# CI projection
+
+BUDGET_CORE_MINUTES = 100
+
+# Figures for stages not built yet. Each is an estimate, and the projection
+# marks it so.
+ESTIMATES = {
+    # three more joint models a pair, each about 1000 likelihood evaluations at
+    # 0.2 ms with the two-dimensional quadrature
+    "skewness_fit_seconds": 0.2,
+    "later_models": 3,
+    # screening (2T + 1) and the CCRD of t = 6 (77 runs) of nand3_1, mismatch mode
+    "rsm_decks": {"sky130hd": 2 * 6 + 1 + 77, "sg13g2": 2 * 24 + 1 + 77},
+    # three statistical faults a kit, each refitting the sampled cells
+    "statistical_faults": 3,
+    # a path Monte Carlo of three cells at the reference point, 100 samples a kit
+    "path_samples": 100,
+    "path_cells": 3,
+}
+
+
+def pairs_of(kit, short):
+    cell = read_cell(kit, kit.cell_name(short))
+    return 2 * len(cell.arcs) * len(cell.states())
+
+
+def projection(costs, stages, cells, mismatch_count, both_count):
+    """Core-minutes of every CI line on a two-core machine, as (line, minutes, source)."""
+    decks = costs["decks"]
+    fits = costs["fits"]
+    fit_seconds = {int(count): value["fit"] + value["plot"] for count, value in fits.items()}
+
+    def per_fit(count):
+        nearest = min(fit_seconds, key=lambda known: abs(known - count))
+        return fit_seconds[nearest] * count / nearest
+
+    lines = []
+    for name in ("kit", "nominal", "liberty and paths", "tests", "signoff"):
+        if name not in stages:
+            raise RunError(f"no measured CPU time for the {name} step")
+    lines.append(("kit stage (pruning, variation audit)", stages["kit"] / 60, "measured"))
+    lines.append(("nominal, 7 cells of both kits", stages["nominal"] / 60, "measured"))
+
+    # Monte Carlo runs of the sampled cells
+    mismatch = held_out = both = pair_count = reference = 0.0
+    for kit_name in KITS:
+        kit = get_kit(kit_name)
+        for short in cells:
+            entry = decks[kit_name][short]
+            mismatch += mismatch_count * entry["mismatch"]["cpu"]
+            held_out += mismatch_count * entry["mismatch held-out"]["cpu"]
+            both += 2 * both_count * entry["both"]["cpu"]
+            pair_count += pairs_of(kit, short)
+        reference += ESTIMATES["rsm_decks"][kit_name] * decks[kit_name]["nand3_1"]["both"]["cpu"]
+    lines.append((f"mismatch fit run, {mismatch_count} samples a cell", mismatch / 60, "measured decks"))
+    lines.append((f"mismatch held-out run with 4 between points, {mismatch_count} samples",
+                  held_out / 60, "measured decks"))
+    lines.append((f"both mode, fit and held-out runs, {both_count} samples each", both / 60, "measured decks"))
+
+    # fits, refits and the stages still to come
+    bivariate = pair_count * (per_fit(mismatch_count) + per_fit(both_count))
+    lines.append((f"bivariate normal fits, {int(pair_count)} pairs in each of two modes",
+                  bivariate / 60, "measured fit"))
+    later = pair_count * 2 * ESTIMATES["later_models"] * ESTIMATES["skewness_fit_seconds"]
+    lines.append(("split normal and skewness fits with quadrature", later / 60, "estimate"))
+    lines.append(("response surface of nand3_1, mismatch mode", reference / 60, "estimate from measured decks"))
+    refits = 2 * ESTIMATES["statistical_faults"] * (bivariate + later) / 2
+    lines.append(("statistical fault builds' refits", refits / 60, "estimate"))
+    lines.append(("liberty, mapping and timing", stages["liberty and paths"] / 60, "measured"))
+    path = 2 * ESTIMATES["path_samples"] * ESTIMATES["path_cells"] * max(
+        decks[kit_name]["nand3_1"]["both"]["cpu"] for kit_name in KITS)
+    lines.append(("path Monte Carlo", path / 60, "estimate from measured decks"))
+    lines.append(("signoff run of both kits, the fault's clean-copy run included", stages["signoff"] / 60,
+                  "measured"))
+    lines.append(("signoff run of both sample libraries", stages["signoff"] / 60,
+                  "estimate, equal to the main libraries' run"))
+    lines.append(("tests", stages["tests"] / 60, "measured"))
+    return lines
+
+
+def projection_table(lines, budget=BUDGET_CORE_MINUTES):
+    total = sum(minutes for _, minutes, _ in lines)
+    rows = ["| CI line | Core-minutes | Source |", "|---|---|---|"]
+    rows += [f"| {line} | {minutes:.1f} | {source} |" for line, minutes, source in lines]
+    rows.append(f"| total | {total:.1f} | of {budget} on two cores |")
+    return total, "\n".join(rows)
+
+
+def stage_cost(build):
+    """CPU seconds of each CI step outside the Monte Carlo, run in CI's order."""
+    python = sys.executable
+    stage = [python, "-m", "pilot_skew.cli"]
+    kits = ["--kit", "sky130hd", "--kit", "sg13g2", "--build", str(build)]
+    steps = {
+        "tests": [[python, "-m", "pytest", "-q"]],
+        "kit": [stage + ["kit"] + kits],
+        "nominal": [stage + ["nominal"] + kits],
+        "liberty and paths": [stage + ["liberty"] + kits, stage + ["paths"] + kits],
+        "signoff": [["signoff", "run", "signoff/sky130hd.toml"], ["signoff", "run", "signoff/sg13g2.toml"]],
+    }
+    result = {}
+    for name, commands in steps.items():
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        start = time.perf_counter()
+        for command in commands:
+            process = subprocess.run(command, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+            if process.returncode != 0:
+                raise RunError(f"{' '.join(command)} failed: {process.stderr.strip()[-400:]}")
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result[name] = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        print(f"  {name}: {result[name] / 60:.1f} core-minutes, {time.perf_counter() - start:.0f} s wall",
+              flush=True)
+    return result
+
+
+def print_projection(args):
+    """Print the projected CI from the last mc and stages measures."""
+    folder = Path(args.build) / "benchmark"
+    try:
+        measured = {}
+        for name in ("mc", "stages"):
+            path = folder / f"{name}.json"
+            if not path.exists():
+                raise RunError(f"{path} missing: run the '{name}' measure first")
+            measured[name] = json.loads(path.read_text())
+        lines = projection(measured["mc"]["mc"], measured["stages"]["stages"], args.cells,
+                           args.mismatch_count, args.both_count)
+    except (RunError, KeyError) as error:
+        print(f"benchmark: {error}", file=sys.stderr)
+        return 1
+    total, table = projection_table(lines)
+    print(f"Deck and fit costs from revision {measured['mc']['revision']} ({measured['mc']['started']}), "
+          f"steps from revision {measured['stages']['revision']} ({measured['stages']['started']}); "
+          f"CI sample {', '.join(args.cells)}, {args.mismatch_count} mismatch and {args.both_count} "
+          f"both samples a seed\n")
+    print(table)
+    if total > BUDGET_CORE_MINUTES:
+        print(f"benchmark: {total:.0f} core-minutes is over the {BUDGET_CORE_MINUTES} of a two-core CI",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pilot_skew.benchmark")
-    parser.add_argument("measure", choices=["threads", "parse"])
+    parser.add_argument("measure", choices=["threads", "parse", "mc", "stages", "projection"])
     parser.add_argument("--build", default="build")
     parser.add_argument("--repeats", type=int, default=REPEATS)
+    parser.add_argument("--cells", nargs="+", default=["nand3_1", "xor2_1"],
+                        help="projection: the CI sample of cells")
+    parser.add_argument("--mismatch-count", type=int, default=100, help="projection: samples a seed")
+    parser.add_argument("--both-count", type=int, default=200, help="projection: samples a seed")
     args = parser.parse_args(argv)
     if args.repeats < 1:
         parser.error("--repeats must be at least 1")
+    if args.measure == "projection":
+        return print_projection(args)
 
     output = {"revision": source_revision(), "started": time.strftime("%Y-%m-%d %H:%M:%S")}
     try:
         if args.measure == "threads":
             output["kits"] = {name: thread_ratio(get_kit(name), args.build, args.repeats) for name in KITS}
-        else:
+        elif args.measure == "parse":
             output["parse"] = parse_cost(args.build, args.repeats)
+        elif args.measure == "mc":
+            output["mc"] = monte_carlo_cost(args.build, args.repeats)
+        else:
+            output["stages"] = stage_cost(args.build)
     except RunError as error:
         print(f"benchmark: {error}", file=sys.stderr)
         return 1

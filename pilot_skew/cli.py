@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import audit, models, nominal
+from . import audit, fit, models, montecarlo, nominal
 from .kits import KitError, get_kit
 from .mapping import ADDER, MappingError, map_design
 from .runner import RunError, workers_from_environment
@@ -43,7 +43,19 @@ def stage_paths(args, kit):
     map_design(kit, library, ADDER, "adder4", Path(args.build) / kit.short / "paths")
 
 
-STAGES = {"kit": stage_kit, "nominal": stage_nominal, "liberty": stage_liberty,
+def stage_mc(args, kit):
+    if args.count is None:
+        raise RunError("the mc stage needs --count")
+    montecarlo.run_stage(kit, args.cells, args.build, args.mode, args.run_seed, args.count,
+                         between=args.between, workers=args.workers)
+
+
+def stage_fit(args, kit):
+    fit.run_stage(kit, args.cells, args.build, args.mode, args.run_seed)
+
+
+STAGES = {"kit": stage_kit, "nominal": stage_nominal, "mc": stage_mc, "fit": stage_fit,
+          "liberty": stage_liberty,
           "paths": stage_paths}
 
 
@@ -56,12 +68,21 @@ def main(argv=None):
     parser.add_argument("--build", default="build")
     parser.add_argument("--merge", action="store_true",
                         help="nominal: keep the other cells of the last run")
+    parser.add_argument("--mode", choices=montecarlo.MODES, default="mismatch",
+                        help="mc and fit: the kit's variation section")
+    parser.add_argument("--run-seed", type=int, default=montecarlo.FIT_RUN,
+                        help=f"mc and fit: {montecarlo.FIT_RUN} for the fit run, "
+                             f"{montecarlo.HELDOUT_RUN} for the held-out run")
+    parser.add_argument("--count", type=int, help="mc: samples a cell")
+    parser.add_argument("--between", action="store_true",
+                        help="mc: add the points between the LVF grid points (mismatch mode)")
     parser.add_argument("--workers", type=int, default=workers_from_environment())
     args = parser.parse_args(argv)
     try:
         for name in args.kit:
             STAGES[args.stage](args, get_kit(name))
-    except (KitError, RunError, audit.AuditError, MappingError) as error:
+    except (KitError, RunError, audit.AuditError, MappingError, montecarlo.SampleError,
+            fit.FitError) as error:
         print(f"pilot-skew {args.stage}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,11 +2,14 @@
 
 import pytest
 
-from pilot_skew import audit
+from pilot_skew import audit, models
 from pilot_skew.audit import AuditError
+from pilot_skew.kits import get_kit
+from pilot_skew.runner import Job, run_jobs
 
 CELLS = ("inv_1", "nand3_1")
 FRESH_SEEDS = (1001, 1002)
+BOTH_SEEDS = (1, 2)
 
 NFET = ("inv_1", "X0", "sky130_fd_pr__nfet_01v8", "m.xinv_1.x0.msky130_fd_pr__nfet_01v8")
 PFET = ("inv_1", "X1", "sky130_fd_pr__pfet_01v8_hvt", "m.xinv_1.x1.msky130_fd_pr__pfet_01v8_hvt")
@@ -174,6 +177,48 @@ def test_fresh_seeds_agree_with_audit(kit, audits, tmp_path):
               f"{len(still)} varied ones equal under seeds {FRESH_SEEDS}, {len(moved)} fixed ones moved")
         assert still == [], f"varied but equal under both fresh seeds: {still[:5]}"
         assert moved == [], f"fixed but moved under the fresh seeds: {moved[:5]}"
+
+
+@pytest.mark.parametrize("kit_name", ["sky130hd", "sg13g2"])
+def test_both_moves_what_each_section_moves(kit_name, build, tmp_path):
+    """Keys that move between two seeds under both, against those of the kit's two sections.
+
+    The audited mismatch and process sections of the kit's own library and
+    the both model lines are probed under the same two seeds. The keys (cell,
+    instance, kind, parameter) whose printed value moves under both must be
+    exactly the union of those that move under each section alone.
+    """
+    kit = get_kit(kit_name)
+    cells, targets = audit.probe_targets(kit, CELLS)
+    runs = {mode: (section, None) for section, mode in audit.KITS[kit.short]["sections"].items()}
+    runs["both"] = ("both", models.model_lines(kit, build, "both"))
+
+    # probe each section and both under each seed
+    jobs = [Job(f"{section}_seed{seed}", kit.short,
+                audit.probe_deck(kit, section, seed, cells, targets, models=lines), seed=seed)
+            for section, lines in runs.values() for seed in BOTH_SEEDS]
+    print(f"{kit_name}: {len(jobs)} probe decks of {len(targets)} transistors")
+    _, failures = run_jobs(jobs, tmp_path, label=f"{kit_name} both probes")
+    assert failures == {}
+
+    # collect the keys that move between the seeds
+    moved, printed = {}, {}
+    for mode, (section, _) in runs.items():
+        first, second = (audit.parse_probe((tmp_path / f"{section}_seed{seed}" / audit.PROBE_FILE)
+                                           .read_text(), targets, section) for seed in BOTH_SEEDS)
+        printed[mode] = set(first)
+        moved[mode] = {key for key in first if first[key] != second[key]}
+        names = sorted({name for _, _, _, name in moved[mode]})
+        print(f"  {kit_name} {mode} ({section}): {len(moved[mode])} of {len(first)} values "
+              f"moved, names {' '.join(names)}")
+    assert printed["both"] == printed["mismatch"] == printed["process"]
+
+    # compare with the union of the sections
+    union = moved["mismatch"] | moved["process"]
+    assert moved["mismatch"] and moved["process"]
+    assert moved["both"] & moved["mismatch"] and moved["both"] & moved["process"]
+    assert moved["both"] == union, (f"only under both: {sorted(moved['both'] - union)[:5]}, "
+                                    f"not under both: {sorted(union - moved['both'])[:5]}")
 
 
 def test_sky130_cases(audits):

@@ -1,0 +1,307 @@
+"""Monte Carlo samples"""
+
+import hashlib
+import json
+import math
+import time
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from . import decks, models
+from .cells import read_cell
+from .nominal import THRESHOLDS, arc_label, index_of, point_timing, ramp_pwl
+from .report import source_revision
+from .runner import Job, RunError, run_jobs
+
+MODES = ("mismatch", "process", "both")
+
+# run seeds of the two runs that CI makes; sentinel runs take 3 and up
+FIT_RUN = 1
+HELDOUT_RUN = 2
+
+# Sample seeds are run seed x 1 000 000 + sample index, so a run of a million
+# samples or more would reach into the next run's seeds.
+SEEDS_PER_RUN = 1_000_000
+LARGEST_SEED = 2**31 - 1
+
+LEAKAGE_OPTIONS = {"gmin": 1e-17, "abstol": 1e-19}
+
+TABLE = "samples.csv"
+MANIFEST = "samples.json"
+
+
+class SampleError(Exception):
+    pass
+
+
+# Seeds
+
+def sample_seed(run_seed, sample):
+    return SEEDS_PER_RUN * run_seed + sample
+
+
+def check_run(run_seed, count):
+    if not isinstance(count, int) or count < 1:
+        raise SampleError(f"sample count {count!r} must be a positive whole number")
+    if count >= SEEDS_PER_RUN:
+        raise SampleError(f"sample count {count} would reach the seeds of run {run_seed + 1}; "
+                          f"a run holds fewer than {SEEDS_PER_RUN} samples")
+    if not isinstance(run_seed, int) or run_seed < 1:
+        raise SampleError(f"run seed {run_seed!r} must be a whole number from 1")
+    if sample_seed(run_seed, count - 1) > LARGEST_SEED:
+        raise SampleError(f"run seed {run_seed} gives sample seeds past {LARGEST_SEED}")
+
+
+# Points
+
+def lvf_positions(index):
+    """First, middle and last position of each NLDM axis."""
+    return {axis: (0, len(values) // 2, len(values) - 1) for axis, values in index.items()}
+
+
+def position_text(position):
+    return f"{position:g}"
+
+
+def value_at(values, position):
+    """The index value at a whole or half position, geometric between neighbours."""
+    low = math.floor(position)
+    if position == low:
+        return values[low]
+    share = position - low
+    return values[low] ** (1 - share) * values[low + 1] ** share
+
+
+def sample_points(kit, where, index=None):
+    """Points by name as (slew, load) for 'reference', 'lvf' or 'between'."""
+    index = index or index_of(kit)
+    positions = lvf_positions(index)
+    slews, loads = positions["slew"], positions["load"]
+    if where == "reference":
+        pairs = [(slews[1], loads[1])]
+    elif where == "lvf":
+        pairs = [(i, j) for i in slews for j in loads]
+    elif where == "between":
+        pairs = [(i, j) for i in ((slews[0] + slews[1]) / 2, (slews[1] + slews[2]) / 2)
+                 for j in ((loads[0] + loads[1]) / 2, (loads[1] + loads[2]) / 2)]
+    else:
+        raise SampleError(f"unknown point set '{where}' (known: reference, lvf, between)")
+    return {f"{position_text(i)}_{position_text(j)}": (value_at(index["slew"], i),
+                                                      value_at(index["load"], j))
+            for i, j in pairs}
+
+
+def reference_point(kit, index=None):
+    (name, _), = sample_points(kit, "reference", index).items()
+    return name
+
+
+# Decks
+
+def state_label(vector):
+    return "_".join(f"{pin}{level}" for pin, level in vector.items())
+
+
+def deck_plan(kit, cell, points):
+    """Transients of one sample deck, and the table column of each measure."""
+    transients, columns = [], {}
+    low, high = THRESHOLDS["slew_low"] * kit.vdd, THRESHOLDS["slew_high"] * kit.vdd
+    for number, arc in enumerate(cell.arcs):
+        side = dict(arc.side)
+        for point_number, (name, (slew, load)) in enumerate(points.items()):
+            ramp, stop, step = point_timing(slew, load)
+            for input_rises in (True, False):
+                output_rises = input_rises == (arc.sense == "positive_unate")
+                edge = "rise" if output_rises else "fall"
+                tag = f"{number}_{point_number}_{edge[0]}"
+                inputs = []
+                for pin in cell.inputs:
+                    if pin == arc.input:
+                        inputs.append((pin, ramp_pwl(input_rises, ramp, kit.vdd)))
+                    else:
+                        level = kit.vdd * side[pin]
+                        inputs.append((pin, f"0 {level}"))
+                transients.append({
+                    "tag": tag, "inputs": inputs, "input": arc.input,
+                    "load": f"{load:.6g}", "step": f"{step:.6g}", "stop": f"{stop:.6g}",
+                    "input_edge": "rise" if input_rises else "fall", "output_edge": edge,
+                    "slew_from": f"{low if output_rises else high:.6g}",
+                    "slew_to": f"{high if output_rises else low:.6g}",
+                })
+                label = f"{arc_label(arc)}:{edge}:{name}"
+                columns[f"d_{tag}"] = f"delay:{label}"
+                columns[f"t_{tag}"] = f"slew:{label}"
+    states = []
+    for number, (vector, _) in enumerate(cell.states()):
+        states.append({"tag": str(number), "levels": [(pin, kit.vdd * vector[pin]) for pin in cell.inputs]})
+        columns[f"p_{number}"] = f"leakage:{state_label(vector)}"
+    return transients, states, columns
+
+
+def sample_deck(kit, cell, build, mode, points, run_seed=None, sample=None):
+    """One deck that measures every arc at every point and every state's leakage."""
+    if len(cell.outputs) != 1:
+        raise SampleError(f"{cell.name}: a sample deck drives one output, the cell has {len(cell.outputs)}")
+    seed = None if mode == "nominal" else sample_seed(run_seed, sample)
+    transients, states, columns = deck_plan(kit, cell, points)
+    supplies = decks.supply_levels(kit, cell)
+    deck = decks.render(
+        "sample.sp.j2",
+        cell=cell.name, kit=kit.short, corner=kit.corner, mode=mode, run_seed=run_seed,
+        sample=sample, seed=seed, models=models.model_lines(kit, build, mode),
+        subckt=decks.subckt_text(cell), temp=kit.temp, supplies=supplies,
+        inputs=cell.inputs, ports=cell.ports, output=cell.outputs[0],
+        states=states, all_sources=[pin for pin, _ in supplies] + list(cell.inputs),
+        transients=transients, half=kit.vdd * THRESHOLDS["delay"],
+        gmin=f"{LEAKAGE_OPTIONS['gmin']:.3g}", abstol=f"{LEAKAGE_OPTIONS['abstol']:.3g}",
+    )
+    return deck, seed, columns
+
+
+# Samples table
+
+def table_folder(build, kit, mode, run_seed, cell_short):
+    return Path(build) / kit.short / kit.corner / "mc" / f"{mode}_run{run_seed}" / cell_short
+
+
+def file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def write_table(folder, frame, manifest):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    table = folder / TABLE
+    frame.to_csv(table, index=False)
+    manifest = {**manifest, "rows": len(frame), "columns": list(frame.columns),
+                "sha256": file_digest(table)}
+    (folder / MANIFEST).write_text(json.dumps(manifest, indent=1) + "\n")
+    return table
+
+
+def read_table(folder):
+    """The samples of one cell, mode and run seed, refused unless whole."""
+    folder = Path(folder)
+    manifest_path, table = folder / MANIFEST, folder / TABLE
+    if not manifest_path.exists():
+        raise SampleError(f"{manifest_path} missing: run the mc stage first")
+    try:
+        manifest = json.loads(manifest_path.read_text())
+    except json.JSONDecodeError as error:
+        raise SampleError(f"{manifest_path}: not readable ({error})") from None
+    if manifest.get("failures"):
+        first = manifest["failures"][0]
+        where = "the nominal deck" if first["seed"] is None else f"seed {first['seed']}"
+        raise SampleError(f"{folder}: {len(manifest['failures'])} decks failed, "
+                          f"first {where}: {first['error']}")
+    if not table.exists():
+        raise SampleError(f"{table} missing")
+    if file_digest(table) != manifest.get("sha256"):
+        raise SampleError(f"{table} differs from the table its manifest describes (truncated or edited)")
+
+    # check the content too, so a manifest written by hand cannot pass a bad table
+    frame = pd.read_csv(table)
+    if list(frame.columns) != manifest["columns"]:
+        raise SampleError(f"{table}: columns differ from the manifest")
+    if len(frame) != manifest["rows"] or len(frame) != manifest["count"]:
+        raise SampleError(f"{table}: {len(frame)} rows, the manifest says {manifest['count']} samples")
+    expected = [sample_seed(manifest["run_seed"], sample) for sample in range(manifest["count"])]
+    if frame["seed"].tolist() != expected:
+        raise SampleError(f"{table}: seeds are not run seed {manifest['run_seed']} samples 0 to "
+                          f"{manifest['count'] - 1} in order")
+    values = frame.drop(columns=["sample", "seed"])
+    numbers = values.apply(pd.to_numeric, errors="coerce")
+    if not np.isfinite(numbers.to_numpy(dtype=float)).all():
+        column = numbers.columns[~np.isfinite(numbers.to_numpy(dtype=float)).all(axis=0)][0]
+        raise SampleError(f"{table}: column {column} holds a value that is not a finite number")
+    return frame, manifest
+
+
+# Stage
+
+def point_set(mode, between):
+    if mode == "mismatch":
+        return ("lvf", "between") if between else ("lvf",)
+    if between:
+        raise SampleError(f"between points are measured in the mismatch mode only, not in '{mode}'")
+    return ("reference",)
+
+
+def run_stage(kit, cell_names, build, mode, run_seed, count, between=False, workers=None):
+    """Run every sample of every cell and write one table a cell."""
+    if mode not in MODES:
+        raise SampleError(f"unknown mode '{mode}' (known: {', '.join(MODES)})")
+    check_run(run_seed, count)
+    models.prepare(kit, build)
+    index = index_of(kit)
+    points = {}
+    for where in point_set(mode, between):
+        points.update(sample_points(kit, where, index))
+    cells = [(name, read_cell(kit, kit.cell_name(name))) for name in cell_names]
+
+    # one nominal deck a cell, then one deck a sample
+    jobs, plans = [], {}
+    for short, cell in cells:
+        deck, _, columns = sample_deck(kit, cell, build, "nominal", points)
+        jobs.append(Job(f"nominal_{short}", kit.short, deck, tuple(columns)))
+        plans[short] = columns
+        for sample in range(count):
+            deck, seed, _ = sample_deck(kit, cell, build, mode, points, run_seed, sample)
+            jobs.append(Job(f"{short}_{sample:06d}", kit.short, deck, tuple(columns), seed=seed))
+    base = Path(build) / "run" / kit.short / "mc" / f"{mode}_run{run_seed}"
+    label = f"{kit.short} {mode} run {run_seed}"
+    print(f"{label}: {len(cells)} cells, {count} samples each, {len(points)} points, "
+          f"{len(jobs)} decks", flush=True)
+    start = time.monotonic()
+    results, failures = run_jobs(jobs, base, workers, label=label)
+    seconds = time.monotonic() - start
+
+    # write each cell's table, or its failures
+    failed_cells = []
+    for short, cell in cells:
+        columns = plans[short]
+        folder = table_folder(build, kit, mode, run_seed, short)
+        manifest = {"kit": kit.short, "corner": kit.corner, "cell": cell.name, "mode": mode,
+                    "run_seed": run_seed, "count": count, "models": models.model_lines(kit, build, mode),
+                    "points": {name: list(value) for name, value in points.items()},
+                    "reference_point": reference_point(kit, index),
+                    "source_revision": source_revision(), "seconds": round(seconds, 1)}
+        errors = []
+        if f"nominal_{short}" in failures:
+            errors.append({"seed": None, "error": failures[f"nominal_{short}"]})
+        for sample in range(count):
+            name = f"{short}_{sample:06d}"
+            if name in failures:
+                errors.append({"seed": sample_seed(run_seed, sample), "error": failures[name]})
+        if errors:
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / TABLE).unlink(missing_ok=True)
+            (folder / MANIFEST).write_text(json.dumps({**manifest, "failures": errors}, indent=1) + "\n")
+            failed_cells.append((short, errors))
+            continue
+        manifest["nominal"] = {column: results[f"nominal_{short}"][measure]
+                               for measure, column in columns.items()}
+        rows = []
+        for sample in range(count):
+            values = results[f"{short}_{sample:06d}"]
+            row = {"sample": sample, "seed": sample_seed(run_seed, sample)}
+            row.update({column: values[measure] for measure, column in columns.items()})
+            rows.append(row)
+        table = write_table(folder, pd.DataFrame(rows), manifest)
+        print(f"wrote {table} ({count} samples)", flush=True)
+
+    # fail the cells whose samples failed, listing every failed seed
+    if failed_cells:
+        lines = []
+        for short, errors in failed_cells:
+            samples = [error for error in errors if error["seed"] is not None]
+            text = f"  {short}: {len(samples)} of {count} samples failed"
+            if len(samples) < len(errors):
+                text += ", and its nominal deck"
+            lines.append(text)
+            lines += [f"    {'nominal deck' if error['seed'] is None else 'seed ' + str(error['seed'])}: "
+                      f"{error['error']}" for error in errors]
+        raise SampleError(f"{label}: {len(failed_cells)} cells failed\n" + "\n".join(lines))
+    return seconds

@@ -1,0 +1,268 @@
+"""Monte Carlo sample decks and tables"""
+
+import json
+import math
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from pilot_skew import montecarlo, nominal
+from pilot_skew.cells import read_cell
+from pilot_skew.kits import get_kit
+from pilot_skew.montecarlo import SampleError
+from pilot_skew.runner import Job, run_jobs
+
+
+# Seeds
+
+def test_run_seeds_cannot_overlap():
+    largest = montecarlo.SEEDS_PER_RUN - 1
+    montecarlo.check_run(1, largest)
+    last_of_first = montecarlo.sample_seed(1, largest - 1)
+    first_of_second = montecarlo.sample_seed(2, 0)
+    print(f"  run 1 ends at seed {last_of_first}, run 2 starts at {first_of_second}")
+    assert last_of_first < first_of_second
+
+    # one sample more would reach the next run
+    with pytest.raises(SampleError, match="reach the seeds of run 2") as error:
+        montecarlo.check_run(1, largest + 1)
+    print(f"  {largest + 1} samples: {error.value}")
+
+
+@pytest.mark.parametrize("run_seed, count, message", [
+    (0, 10, "run seed 0"), (-1, 10, "run seed -1"), (1, 0, "sample count 0"),
+    (2148, 1, "past 2147483647"), (2147, 483_649, "past 2147483647"),
+    (1, 2.5, "sample count 2.5")])
+def test_bad_run_is_refused(run_seed, count, message):
+    with pytest.raises(SampleError, match=message) as error:
+        montecarlo.check_run(run_seed, count)
+    print(f"  run {run_seed}, count {count}: {error.value}")
+
+
+def test_last_run_seed_that_fits():
+    montecarlo.check_run(2147, 483_648)
+    assert montecarlo.sample_seed(2147, 483_647) == montecarlo.LARGEST_SEED
+
+
+# Points
+
+def test_points_on_and_between_the_lvf_grid():
+    kit = get_kit("sky130hd")
+    index = nominal.index_of(kit)
+    grid = montecarlo.sample_points(kit, "lvf", index)
+    between = montecarlo.sample_points(kit, "between", index)
+    print(f"  grid {list(grid)}, between {list(between)}")
+    assert list(grid) == ["0_0", "0_5", "0_9", "5_0", "5_5", "5_9", "9_0", "9_5", "9_9"]
+    assert grid["9_5"] == (index["slew"][9], index["load"][5])
+    assert list(between) == ["2.5_2.5", "2.5_7", "7_2.5", "7_7"]
+    assert montecarlo.reference_point(kit, index) == "5_5"
+
+    # a between point lies off the grid in both axes, geometrically between neighbours
+    slew, load = between["2.5_7"]
+    assert slew == pytest.approx(math.sqrt(index["slew"][2] * index["slew"][3]), rel=1e-12)
+    assert load == index["load"][7]
+    assert index["slew"][0] < slew < index["slew"][5]
+
+
+def test_index_value_between_positions():
+    values = [1.0, 2.0, 8.0, 9.0, 30.0]
+    cases = {0: 1.0, 4: 30.0, 0.5: math.sqrt(2.0), 1.5: 4.0, 3.5: math.sqrt(270.0),
+             3.25: 9.0 ** 0.75 * 30.0 ** 0.25}
+    for position, expected in cases.items():
+        got = montecarlo.value_at(values, position)
+        print(f"  position {position}: {got:.6g}, expected {expected:.6g}")
+        assert got == pytest.approx(expected, rel=1e-12)
+
+
+def test_unknown_point_set_and_mode_fail(build):
+    kit = get_kit("sg13g2")
+    with pytest.raises(SampleError, match="unknown point set"):
+        montecarlo.sample_points(kit, "corners")
+    with pytest.raises(SampleError, match="unknown mode 'process_mm'"):
+        montecarlo.run_stage(kit, ["nand3_1"], build, "process_mm", 1, 2)
+    with pytest.raises(SampleError, match="mismatch mode only"):
+        montecarlo.run_stage(kit, ["nand3_1"], build, "both", 1, 2, between=True)
+
+
+# Decks
+
+@pytest.mark.parametrize("kit_name, short", [("sky130hd", "nand3_1"), ("sg13g2", "xor2_1")])
+def test_sample_deck_repeats_the_arc_and_leakage_decks(build, tmp_path, kit_name, short):
+    kit = get_kit(kit_name)
+    cell = read_cell(kit, kit.cell_name(short))
+    index = nominal.index_of(kit)
+    points = montecarlo.sample_points(kit, "reference", index)
+    middle = {axis: [values[len(values) // 2]] for axis, values in index.items()}
+    run_seed, sample = 1, 5
+    seed = montecarlo.sample_seed(run_seed, sample)
+
+    # one sample deck against one deck an arc and a leakage deck, same seed
+    jobs = []
+    for mode in ("nominal", "mismatch"):
+        deck, deck_seed, columns = montecarlo.sample_deck(kit, cell, build, mode, points, run_seed, sample)
+        jobs.append(Job(f"sample_{mode}", kit.short, deck, tuple(columns), seed=deck_seed))
+        job_seed = seed if mode == "mismatch" else None
+        for number, arc in enumerate(cell.arcs):
+            deck = nominal.arc_deck(kit, cell, arc, middle, build, mode=mode, seed=job_seed)
+            jobs.append(Job(f"arc{number}_{mode}", kit.short, deck, ("d_0_0_r",), seed=job_seed))
+        deck, _ = nominal.leakage_deck(kit, cell, build, mode=mode, seed=job_seed)
+        jobs.append(Job(f"leakage_{mode}", kit.short, deck, ("p_0",), seed=job_seed))
+    print(f"  {kit.short} {short}: {len(jobs)} decks")
+    results, failures = run_jobs(jobs, tmp_path, label="sample deck")
+    assert failures == {}
+
+    # every value must agree to the last printed digit
+    for mode in ("nominal", "mismatch"):
+        sample_values = results[f"sample_{mode}"]
+        compared = 0
+        for number, arc in enumerate(cell.arcs):
+            single = results[f"arc{number}_{mode}"]
+            for edge in ("r", "f"):
+                for kind in ("d", "t"):
+                    assert sample_values[f"{kind}_{number}_0_{edge}"] == single[f"{kind}_0_0_{edge}"]
+                    compared += 1
+        leakage = results[f"leakage_{mode}"]
+        for name in (key for key in leakage if key.startswith("p_")):
+            assert sample_values[name] == leakage[name]
+            compared += 1
+        print(f"  {mode}: {compared} values identical")
+    assert results["sample_mismatch"]["d_0_0_r"] != results["sample_nominal"]["d_0_0_r"]
+
+
+def test_deck_columns_name_every_arc_edge_point_and_state(build):
+    kit = get_kit("sky130hd")
+    cell = read_cell(kit, kit.cell_name("nand3_1"))
+    points = montecarlo.sample_points(kit, "lvf")
+    deck, seed, columns = montecarlo.sample_deck(kit, cell, build, "mismatch", points, 2, 17)
+    print(f"  {len(columns)} columns, seed {seed}")
+    assert seed == 2_000_017
+    assert ".option seed=2000017" in deck
+    assert len([c for c in columns.values() if c.startswith("delay:")]) == 3 * 2 * 9
+    assert len([c for c in columns.values() if c.startswith("leakage:")]) == 8
+    assert "delay:A_Y_B1C1:fall:5_5" in columns.values()
+    assert "leakage:A0_B1_C1" in columns.values()
+    assert len(set(columns.values())) == len(columns)
+
+
+# Stage and table
+
+@pytest.fixture(scope="module")
+def small_run(tmp_path_factory):
+    from pilot_skew import models
+
+    build = tmp_path_factory.mktemp("mc")
+    kit = get_kit("sg13g2")
+    models.prepare(kit, build)
+    montecarlo.run_stage(kit, ["inv_1"], build, "mismatch", 1, 3, workers=4)
+    return kit, build
+
+
+def test_stage_writes_a_table_that_reads_back(small_run):
+    kit, build = small_run
+    frame, manifest = montecarlo.read_table(montecarlo.table_folder(build, kit, "mismatch", 1, "inv_1"))
+    print(f"  {len(frame)} rows, {len(frame.columns)} columns, seeds {frame['seed'].tolist()}")
+    assert frame["seed"].tolist() == [1_000_000, 1_000_001, 1_000_002]
+    assert manifest["reference_point"] == "5_5"
+    assert set(manifest["nominal"]) == set(frame.columns) - {"sample", "seed"}
+    assert frame["delay:A_Y:fall:5_5"].nunique() == 3
+
+
+def copy_table(small_run, tmp_path):
+    import shutil
+
+    kit, build = small_run
+    source = montecarlo.table_folder(build, kit, "mismatch", 1, "inv_1")
+    target = tmp_path / "inv_1"
+    shutil.copytree(source, target)
+    return target
+
+
+def rewrite_manifest(folder, change):
+    path = folder / montecarlo.MANIFEST
+    manifest = json.loads(path.read_text())
+    change(manifest)
+    path.write_text(json.dumps(manifest))
+
+
+def truncate(folder):
+    table = folder / montecarlo.TABLE
+    text = table.read_text()
+    table.write_text(text[: len(text) - 40])
+
+
+def edit_value(folder):
+    table = folder / montecarlo.TABLE
+    lines = table.read_text().splitlines()
+    fields = lines[2].split(",")
+    fields[3] = "1e-9"
+    lines[2] = ",".join(fields)
+    table.write_text("\n".join(lines) + "\n")
+
+
+def nan_with_matching_digest(folder):
+    frame = pd.read_csv(folder / montecarlo.TABLE)
+    frame.iloc[1, 4] = np.nan
+    frame.to_csv(folder / montecarlo.TABLE, index=False)
+    digest = montecarlo.file_digest(folder / montecarlo.TABLE)
+    rewrite_manifest(folder, lambda manifest: manifest.update(sha256=digest))
+
+
+def dropped_row_with_matching_digest(folder):
+    frame = pd.read_csv(folder / montecarlo.TABLE).drop(index=1)
+    frame.to_csv(folder / montecarlo.TABLE, index=False)
+    digest = montecarlo.file_digest(folder / montecarlo.TABLE)
+    rewrite_manifest(folder, lambda manifest: manifest.update(sha256=digest, rows=2))
+
+
+GARBLED = {
+    "truncated table": (truncate, "differs from the table its manifest describes"),
+    "edited value": (edit_value, "differs from the table its manifest describes"),
+    "missing table": (lambda folder: (folder / montecarlo.TABLE).unlink(), "samples.csv missing"),
+    "missing manifest": (lambda folder: (folder / montecarlo.MANIFEST).unlink(), "run the mc stage first"),
+    "garbled manifest": (lambda folder: (folder / montecarlo.MANIFEST).write_text("{rows: 3"), "not readable"),
+    "NaN under a matching digest": (nan_with_matching_digest, "not a finite number"),
+    "dropped sample under a matching digest": (dropped_row_with_matching_digest, "2 rows, the manifest says 3"),
+    "failed samples listed": (lambda folder: rewrite_manifest(
+        folder, lambda manifest: manifest.update(failures=[{"seed": 1_000_001, "error": "meas failed"}])),
+        "1 decks failed, first seed 1000001"),
+}
+
+
+@pytest.mark.parametrize("label", list(GARBLED))
+def test_garbled_table_is_refused(small_run, tmp_path, label):
+    change, message = GARBLED[label]
+    folder = copy_table(small_run, tmp_path)
+    montecarlo.read_table(folder)
+    change(folder)
+    with pytest.raises(SampleError, match=message) as error:
+        montecarlo.read_table(folder)
+    print(f"  {label}: {error.value}")
+
+
+def test_failed_measure_fails_the_cell(tmp_path, monkeypatch):
+    from pilot_skew import models
+
+    kit = get_kit("sky130hd")
+    models.prepare(kit, tmp_path)
+
+    # end every transient before the output can cross, so each delay measure fails
+    def short_timing(slew, load):
+        ramp, stop, step = nominal.point_timing(slew, load)
+        return ramp, nominal.START + 0.3 * ramp, step
+
+    monkeypatch.setattr(montecarlo, "point_timing", short_timing)
+    with pytest.raises(SampleError) as error:
+        montecarlo.run_stage(kit, ["inv_1"], tmp_path, "mismatch", 1, 2, workers=3)
+    message = str(error.value)
+    print(f"  {message.splitlines()[0]} ... {len(message.splitlines())} lines")
+    assert "inv_1: 2 of 2 samples failed, and its nominal deck" in message
+    assert "seed 1000000:" in message and "seed 1000001:" in message
+
+    # the cell has no table, and its manifest lists every failed seed
+    folder = montecarlo.table_folder(tmp_path, kit, "mismatch", 1, "inv_1")
+    assert not (folder / montecarlo.TABLE).exists()
+    manifest = json.loads((folder / montecarlo.MANIFEST).read_text())
+    assert [entry["seed"] for entry in manifest["failures"]] == [None, 1_000_000, 1_000_001]
+    with pytest.raises(SampleError, match="3 decks failed, first the nominal deck"):
+        montecarlo.read_table(folder)
