@@ -8,12 +8,32 @@ CELLS := inv_1 buf_1 nand3_1 nor2_1 a21oi_1 mux2_1 xor2_1
 BUILD := build
 KIT_FLAGS := $(foreach kit,$(KITS),--kit $(kit))
 
-.PHONY: all ci test venv kit nominal liberty paths rebuild samples signoff report clean
+# Monte Carlo counts a run seed. The CI profile samples a fixed set of cells
+# at counts that fit a two-core machine (see the README); the release
+# profile samples every cell.
+PROFILE ?= release
+ifeq ($(PROFILE),ci)
+MC_CELLS := nand3_1 xor2_1
+MISMATCH_COUNT := 50
+BOTH_COUNT := 200
+MODES := mismatch both
+else
+MC_CELLS := $(CELLS)
+MISMATCH_COUNT := 500
+BOTH_COUNT := 1000
+MODES := mismatch both process
+endif
+FIT_RUN := 1
+HELDOUT_RUN := 2
+MC := $(PYTHON) -m pilot_skew.cli mc $(KIT_FLAGS) --cells $(MC_CELLS) --build $(BUILD)
+FIT := $(PYTHON) -m pilot_skew.cli fit $(KIT_FLAGS) --cells $(MC_CELLS) --build $(BUILD)
 
-all: paths
+.PHONY: all ci test venv kit nominal liberty paths mc fit rebuild samples signoff report clean
 
-# CI profile: the same cells as the main job until Monte Carlo lands
-ci: paths
+all: paths fit
+
+ci:
+	$(MAKE) PROFILE=ci paths fit
 
 $(VENV)/.installed: requirements.txt pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -35,6 +55,21 @@ liberty: nominal
 # map the 4-bit adder with each written library and time it
 paths: liberty
 	$(PYTHON) -m pilot_skew.cli paths $(KIT_FLAGS) --build $(BUILD)
+
+# the fit and held-out runs of each mode; only the held-out mismatch run
+# measures the points between the LVF grid points
+mc: kit
+	$(MC) --mode mismatch --run-seed $(FIT_RUN) --count $(MISMATCH_COUNT)
+	$(MC) --mode mismatch --run-seed $(HELDOUT_RUN) --count $(MISMATCH_COUNT) --between
+	$(MC) --mode both --run-seed $(FIT_RUN) --count $(BOTH_COUNT)
+	$(MC) --mode both --run-seed $(HELDOUT_RUN) --count $(BOTH_COUNT)
+ifneq ($(filter process,$(MODES)),)
+	$(MC) --mode process --run-seed $(FIT_RUN) --count $(BOTH_COUNT)
+endif
+
+# fit the fit run of every mode; no fit reads a held-out sample
+fit: mc
+	$(foreach mode,$(MODES),$(FIT) --mode $(mode) --run-seed $(FIT_RUN) &&) true
 
 # rerun only the cells in REBUILD and keep the others of the last build
 rebuild: venv

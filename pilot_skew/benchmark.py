@@ -140,9 +140,12 @@ def deck_cost(kit, build, short, kind, repeats):
     for where in sets:
         points.update(montecarlo.sample_points(kit, where))
     base = Path(build) / "run" / kit.short / "benchmark"
+    deck, _, columns = montecarlo.sample_deck(kit, cell, build, "nominal", points)
+    measures = run_job(Job(f"mc_{short}_nominal", kit.short, deck, tuple(columns)), base)
     costs, walls = [], []
     for sample in range(repeats):
-        deck, seed, columns = montecarlo.sample_deck(kit, cell, build, mode, points, 1, sample)
+        deck, seed, columns = montecarlo.sample_deck(kit, cell, build, mode, points, 1, sample,
+                                                     nominal=measures)
         _, wall, user, system = timed_job(Job(f"mc_{short}", kit.short, deck, tuple(columns), seed=seed), base)
         costs.append(user + system)
         walls.append(wall)

@@ -240,7 +240,7 @@ def write_error_histogram(errors, path, title):
     axes.set_title(title, fontsize=9)
     axes.set_xlabel("model minus histogram density")
     axes.set_ylabel("bins")
-    figure.tight_layout()
+    figure.subplots_adjust(left=0.17, bottom=0.17, right=0.96, top=0.9)
     figure.savefig(path, dpi=100)
     return path
 

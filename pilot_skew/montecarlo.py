@@ -11,7 +11,7 @@ import pandas as pd
 
 from . import decks, models
 from .cells import read_cell
-from .nominal import THRESHOLDS, arc_label, index_of, point_timing, ramp_pwl
+from .nominal import START, THRESHOLDS, arc_label, index_of, point_timing, ramp_pwl
 from .report import source_revision
 from .runner import Job, RunError, run_jobs
 
@@ -27,6 +27,18 @@ SEEDS_PER_RUN = 1_000_000
 LARGEST_SEED = 2**31 - 1
 
 LEAKAGE_OPTIONS = {"gmin": 1e-17, "abstol": 1e-19}
+
+# A sample's transient ends at this multiple of the time that the nominal
+# output took to pass its far slew threshold, plus a fixed margin. The nominal
+# deck's own length allows for a weak 10 kOhm drive and a settled output,
+# which a delay and slew measure does not need.
+STOP_FACTOR = 1.5
+STOP_MARGIN = 20e-12
+
+# ngspice takes its largest step from a fiftieth and its first step from a
+# thousandth of the transient when those are smaller than the given step, so a
+# transient kept at least this many steps long steps as the nominal deck does.
+STOP_STEPS = 100
 
 TABLE = "samples.csv"
 MANIFEST = "samples.json"
@@ -104,8 +116,18 @@ def state_label(vector):
     return "_".join(f"{pin}{level}" for pin, level in vector.items())
 
 
-def deck_plan(kit, cell, points):
-    """Transients of one sample deck, and the table column of each measure."""
+def sample_stop(ramp, stop, step, delay, slew):
+    """End of a sample's transient from the nominal delay and slew of its point."""
+    far = ramp * THRESHOLDS["delay"] + delay + slew
+    return min(stop, max(START + STOP_FACTOR * far + STOP_MARGIN, STOP_STEPS * step))
+
+
+def deck_plan(kit, cell, points, nominal=None):
+    """Transients of one sample deck, and the table column of each measure.
+
+    With the nominal run's values, each transient ends soon after the output's
+    far slew threshold; without them it runs as long as the nominal deck.
+    """
     transients, columns = [], {}
     low, high = THRESHOLDS["slew_low"] * kit.vdd, THRESHOLDS["slew_high"] * kit.vdd
     for number, arc in enumerate(cell.arcs):
@@ -116,6 +138,9 @@ def deck_plan(kit, cell, points):
                 output_rises = input_rises == (arc.sense == "positive_unate")
                 edge = "rise" if output_rises else "fall"
                 tag = f"{number}_{point_number}_{edge[0]}"
+                end = stop
+                if nominal is not None:
+                    end = sample_stop(ramp, stop, step, nominal[f"d_{tag}"], nominal[f"t_{tag}"])
                 inputs = []
                 for pin in cell.inputs:
                     if pin == arc.input:
@@ -125,7 +150,7 @@ def deck_plan(kit, cell, points):
                         inputs.append((pin, f"0 {level}"))
                 transients.append({
                     "tag": tag, "inputs": inputs, "input": arc.input,
-                    "load": f"{load:.6g}", "step": f"{step:.6g}", "stop": f"{stop:.6g}",
+                    "load": f"{load:.6g}", "step": f"{step:.6g}", "stop": f"{end:.6g}",
                     "input_edge": "rise" if input_rises else "fall", "output_edge": edge,
                     "slew_from": f"{low if output_rises else high:.6g}",
                     "slew_to": f"{high if output_rises else low:.6g}",
@@ -140,12 +165,17 @@ def deck_plan(kit, cell, points):
     return transients, states, columns
 
 
-def sample_deck(kit, cell, build, mode, points, run_seed=None, sample=None):
-    """One deck that measures every arc at every point and every state's leakage."""
+def sample_deck(kit, cell, build, mode, points, run_seed=None, sample=None, nominal=None):
+    """One deck that measures every arc at every point and every state's leakage.
+
+    nominal holds the nominal deck's measures, which shorten each transient.
+    """
     if len(cell.outputs) != 1:
         raise SampleError(f"{cell.name}: a sample deck drives one output, the cell has {len(cell.outputs)}")
     seed = None if mode == "nominal" else sample_seed(run_seed, sample)
-    transients, states, columns = deck_plan(kit, cell, points)
+    if mode != "nominal" and nominal is None:
+        raise SampleError(f"{cell.name}: a {mode} sample deck needs the nominal deck's measures")
+    transients, states, columns = deck_plan(kit, cell, points, nominal)
     supplies = decks.supply_levels(kit, cell)
     deck = decks.render(
         "sample.sp.j2",
@@ -241,21 +271,31 @@ def run_stage(kit, cell_names, build, mode, run_seed, count, between=False, work
         points.update(sample_points(kit, where, index))
     cells = [(name, read_cell(kit, kit.cell_name(name))) for name in cell_names]
 
-    # one nominal deck a cell, then one deck a sample
-    jobs, plans = [], {}
+    # run one nominal deck a cell first, since its measures set the sample decks' lengths
+    base = Path(build) / "run" / kit.short / "mc" / f"{mode}_run{run_seed}"
+    label = f"{kit.short} {mode} run {run_seed}"
+    plans, jobs = {}, []
     for short, cell in cells:
         deck, _, columns = sample_deck(kit, cell, build, "nominal", points)
         jobs.append(Job(f"nominal_{short}", kit.short, deck, tuple(columns)))
         plans[short] = columns
+    start = time.monotonic()
+    results, failures = run_jobs(jobs, base, workers, label=f"{label} nominal")
+
+    # then one deck a sample of every cell whose nominal deck ran
+    jobs = []
+    for short, cell in cells:
+        if f"nominal_{short}" in failures:
+            continue
         for sample in range(count):
-            deck, seed, _ = sample_deck(kit, cell, build, mode, points, run_seed, sample)
-            jobs.append(Job(f"{short}_{sample:06d}", kit.short, deck, tuple(columns), seed=seed))
-    base = Path(build) / "run" / kit.short / "mc" / f"{mode}_run{run_seed}"
-    label = f"{kit.short} {mode} run {run_seed}"
+            deck, seed, _ = sample_deck(kit, cell, build, mode, points, run_seed, sample,
+                                        nominal=results[f"nominal_{short}"])
+            jobs.append(Job(f"{short}_{sample:06d}", kit.short, deck, tuple(plans[short]), seed=seed))
     print(f"{label}: {len(cells)} cells, {count} samples each, {len(points)} points, "
           f"{len(jobs)} decks", flush=True)
-    start = time.monotonic()
-    results, failures = run_jobs(jobs, base, workers, label=label)
+    sampled, sample_failures = run_jobs(jobs, base, workers, label=label)
+    results.update(sampled)
+    failures.update(sample_failures)
     seconds = time.monotonic() - start
 
     # write each cell's table, or its failures
@@ -296,11 +336,10 @@ def run_stage(kit, cell_names, build, mode, run_seed, count, between=False, work
     if failed_cells:
         lines = []
         for short, errors in failed_cells:
-            samples = [error for error in errors if error["seed"] is not None]
-            text = f"  {short}: {len(samples)} of {count} samples failed"
-            if len(samples) < len(errors):
-                text += ", and its nominal deck"
-            lines.append(text)
+            if errors[0]["seed"] is None:
+                lines.append(f"  {short}: the nominal deck failed, so none of its {count} samples ran")
+            else:
+                lines.append(f"  {short}: {len(errors)} of {count} samples failed")
             lines += [f"    {'nominal deck' if error['seed'] is None else 'seed ' + str(error['seed'])}: "
                       f"{error['error']}" for error in errors]
         raise SampleError(f"{label}: {len(failed_cells)} cells failed\n" + "\n".join(lines))

@@ -1,9 +1,13 @@
-"""Nominal report"""
+"""Nominal and statistics reports"""
 
+import argparse
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from .kits import get_kit
 from .mapping import MappingError, mapping_lines
@@ -91,11 +95,515 @@ def nominal_report(kits, build):
     return "\n".join(lines)
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    build = argv[0] if argv else "build"
+# Statistics report
+
+# montecarlo, fit and audit import source_revision from this module, so the
+# functions below import them when they run rather than at the top.
+
+RUN_NAME = re.compile(r"(?P<mode>[a-z]+)_run(?P<seed>\d+)")
+AUDIT_REPORT = "reports/variation_audit.md"
+
+
+def run_folders(base):
+    """Run folders under base by (mode, run seed), in the order of the modes."""
+    from .montecarlo import MODES
+
+    runs = {}
+    if not base.is_dir():
+        return runs
+    for folder in base.iterdir():
+        if not folder.is_dir():
+            continue
+        match = RUN_NAME.fullmatch(folder.name)
+        if not match or match["mode"] not in MODES:
+            raise ReportError(f"{folder} is not a run folder (MODE_runSEED, "
+                              f"MODE one of {', '.join(MODES)})")
+        runs[(match["mode"], int(match["seed"]))] = folder
+    return dict(sorted(runs.items(), key=lambda item: (MODES.index(item[0][0]), item[0][1])))
+
+
+def check_fields(record, wanted, where):
+    for key, value in wanted.items():
+        if key not in record:
+            raise ReportError(f"{where}: no field '{key}'")
+        if value is not None and record[key] != value:
+            raise ReportError(f"{where}: {key} is {record[key]!r}, expected {value!r}")
+
+
+def read_samples(build, kit):
+    """The samples table of every cell, mode and run seed in the build, each checked whole."""
+    from .montecarlo import SampleError, read_table
+
+    base = Path(build) / kit.short / kit.corner / "mc"
+    runs = {}
+    for (mode, seed), folder in run_folders(base).items():
+        cells = sorted(path.name for path in folder.iterdir() if path.is_dir())
+        if not cells:
+            raise ReportError(f"{folder} holds no cell")
+        runs[(mode, seed)] = {}
+        for short in cells:
+            try:
+                frame, manifest = read_table(folder / short)
+            except SampleError as error:
+                raise ReportError(str(error)) from None
+            check_fields(manifest, {"kit": kit.short, "corner": kit.corner, "mode": mode,
+                                    "run_seed": seed, "cell": kit.cell_name(short),
+                                    "count": None, "points": None, "reference_point": None,
+                                    "source_revision": None, "nominal": None},
+                         folder / short / "samples.json")
+            runs[(mode, seed)][short] = (frame, manifest)
+    if not runs:
+        raise ReportError(f"{base} holds no Monte Carlo run of {kit.short}: run the mc stage first")
+    return runs
+
+
+def moments(values):
+    from scipy import stats
+
+    return {"mean": float(np.mean(values)), "sigma": float(np.std(values)),
+            "skewness": float(stats.skew(values, bias=True))}
+
+
+def sample_statistics(frame, manifest, where="samples"):
+    """Moments of delay and ln P at the reference point, and their correlations."""
+    point = manifest["reference_point"]
+    nominal = manifest["nominal"]
+
+    # pick the reference point's delays and every state
+    delays, states = {}, {}
+    for column in frame.columns:
+        parts = column.split(":")
+        if parts[0] == "delay" and parts[-1] == point:
+            if len(parts) != 4 or parts[2] not in ("rise", "fall"):
+                raise ReportError(f"{where}: column {column} is not delay:ARC:rise|fall:POINT")
+            delays[(parts[1], parts[2])] = column
+        elif parts[0] == "leakage":
+            states[column.split(":", 1)[1]] = column
+    if not delays:
+        raise ReportError(f"{where}: no delay column at the reference point {point}")
+    if not states:
+        raise ReportError(f"{where}: no leakage column")
+    for column in list(delays.values()) + list(states.values()):
+        if not nominal.get(column, 0) > 0:
+            raise ReportError(f"{where}: nominal value of {column} is missing or not positive")
+
+    # normalise leakage by the nominal run
+    result = {"point": point, "delay": {}, "leakage": {}, "correlation": {}}
+    logs = {}
+    for state, column in states.items():
+        values = frame[column].to_numpy(dtype=float)
+        if np.any(values <= 0):
+            raise ReportError(f"{where}: {column} holds a leakage sample that is not positive")
+        logs[state] = np.log(values / nominal[column])
+        result["leakage"][state] = {"nominal": float(nominal[column]), **moments(logs[state])}
+
+    # take the delay moments and correlations
+    for (arc, edge), column in delays.items():
+        values = frame[column].to_numpy(dtype=float)
+        entry = {"nominal": float(nominal[column]), **moments(values)}
+        entry["relative"] = entry["sigma"] / entry["nominal"]
+        result["delay"][(arc, edge)] = entry
+        for state, logarithm in logs.items():
+            result["correlation"][(arc, edge, state)] = float(np.corrcoef(values, logarithm)[0, 1])
+    return result
+
+
+def read_fits(build, kit, runs):
+    """Fit files by run and cell, each checked against its samples table."""
+    from .montecarlo import FIT_RUN, TABLE, table_folder
+
+    base = Path(build) / kit.short / kit.corner / "fit"
+    fits = {}
+    for (mode, seed), folder in run_folders(base).items():
+        for path in sorted(folder.glob("*.json")):
+            short = path.stem
+            if short not in runs.get((mode, seed), {}):
+                table = table_folder(build, kit, mode, seed, short) / TABLE
+                raise ReportError(f"{path} has no samples table: {table} missing")
+            try:
+                record = json.loads(path.read_text())
+            except json.JSONDecodeError as error:
+                raise ReportError(f"{path}: not readable ({error})") from None
+            check_fit(record, path, kit, mode, seed, *runs[(mode, seed)][short])
+            fits.setdefault((mode, seed), {})[short] = record
+
+    # require a fit of every fit run
+    for (mode, seed), cells in runs.items():
+        for short in cells:
+            if seed == FIT_RUN and short not in fits.get((mode, seed), {}):
+                raise ReportError(f"{base / f'{mode}_run{seed}' / f'{short}.json'} missing: "
+                                  f"run the fit stage of the {mode} mode")
+    return fits
+
+
+def check_fit(record, path, kit, mode, seed, frame, manifest):
+    """Refuse a fit file that does not describe its samples table."""
+    from .fit import FitError, empirical_yield, summary
+
+    check_fields(record, {"kit": kit.short, "corner": kit.corner, "mode": mode, "run_seed": seed,
+                          "cell": manifest["cell"], "count": manifest["count"],
+                          "point": manifest["reference_point"],
+                          "samples_revision": manifest["source_revision"],
+                          "source_revision": None, "binning": None, "budgets": None,
+                          "summary": None, "pairs": None}, path)
+
+    # check that the pairs are every arc edge against every state
+    point = manifest["reference_point"]
+    delays = [column for column in frame.columns
+              if column.startswith("delay:") and column.endswith(f":{point}")]
+    states = [column for column in frame.columns if column.startswith("leakage:")]
+    wanted = {(*column.split(":")[1:3], state.split(":", 1)[1]) for column in delays for state in states}
+    found = {(pair["arc"], pair["edge"], pair["state"]) for pair in record["pairs"]}
+    if found != wanted or len(record["pairs"]) != len(wanted):
+        raise ReportError(f"{path}: its pairs are not the arc edges and states of its samples table "
+                          f"(run the fit stage again)")
+
+    # check the stored summary against its pairs
     try:
-        text = nominal_report(("sky130hd", "sg13g2"), build)
+        again = summary(record["pairs"])
+    except FitError as error:
+        raise ReportError(f"{path}: {error}") from None
+    if again != record["summary"]:
+        raise ReportError(f"{path}: its summary differs from the one of its pairs")
+
+    # recount the empirical Y of every pair from the table
+    nominal = manifest["nominal"]
+    for pair in record["pairs"]:
+        delay = f"delay:{pair['arc']}:{pair['edge']}:{point}"
+        leakage = f"leakage:{pair['state']}"
+        d = frame[delay].to_numpy(dtype=float) / nominal[delay]
+        p = frame[leakage].to_numpy(dtype=float) / nominal[leakage]
+        counted = empirical_yield(d, p, pair["budgets"]["delay"], pair["budgets"]["leakage"])
+        if not np.allclose(counted, pair["yield_samples"], rtol=0, atol=1e-12):
+            raise ReportError(f"{path}: the empirical Y of {pair['arc']} {pair['edge']} against "
+                              f"{pair['state']} differs from its samples table (run the fit stage again)")
+
+
+def read_audit(build, kit, modes, cells):
+    """The kit's audit, cut to the sampled cells, and its section of each mode."""
+    path = Path(build) / kit.short / "audit.json"
+    if not path.exists():
+        raise ReportError(f"{path} missing: run the kit stage first")
+    try:
+        audit = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: not readable ({error})") from None
+    check_fields(audit, {"kit": kit.short, "source_revision": None, "seeds": None, "cells": None,
+                         "devices": None, "sections": None}, path)
+
+    # find the section of each mode, both reading two
+    sections = {body["mode"]: section for section, body in audit["sections"].items()}
+    for mode in modes:
+        for needed in (("mismatch", "process") if mode == "both" else (mode,)):
+            if needed not in sections:
+                raise ReportError(f"{path} covers no {needed} section, which the {mode} runs read")
+    missing = [short for short in cells if short not in audit["cells"]]
+    if missing:
+        raise ReportError(f"{path} does not cover {', '.join(missing)}: "
+                          "run the kit stage with every sampled cell")
+
+    # keep only the transistors of the sampled cells
+    cut = dict(audit)
+    cut["devices"] = {name: model for name, model in audit["devices"].items()
+                      if name.split(" ", 1)[0] in cells}
+    cut["sections"] = {section: {**body, "parameters": [record for record in body["parameters"]
+                                                        if record["cell"] in cells]}
+                       for section, body in audit["sections"].items()}
+    return cut, sections, path
+
+
+def draws_of(audit, section):
+    devices = audit["devices"]
+    return {(devices[f"{record['cell']} {record['instance']}"], record["kind"], record["name"])
+            for record in audit["sections"][section]["parameters"] if record["varied"]}
+
+
+def variation_lines(build, kit, modes, cells):
+    from . import audit as audit_module
+    from .models import SECTIONS
+
+    audit, sections, path = read_audit(build, kit, modes, cells)
+    read = [section for mode, section in sections.items()
+            if mode in modes or ("both" in modes and mode in ("mismatch", "process"))]
+    lines = ["## Variation", "",
+             f"The variation audit in `{path}` probed the kit's statistical sections with seeds "
+             f"{audit_module.seed_text(audit['seeds'])} on source revision {audit['source_revision']}. "
+             f"The tables below keep only the transistors of {audit_module.joined(cells)}, and "
+             f"`{AUDIT_REPORT}` lists every audited cell. A parameter is varied when its printed "
+             "value moved between seeds. Sigma is the sample standard deviation over the seeds, "
+             "and for a per-instance draw it runs from the instance with the smallest sigma to the "
+             "one with the largest.", ""]
+    for section in read:
+        lines += audit_module.section_lines(audit, section)
+
+    # add the both mode, which reads the two sections at once
+    if "both" in modes:
+        mismatch, process = sections["mismatch"], sections["process"]
+        union = draws_of(audit, mismatch) | draws_of(audit, process)
+        printed = {(record["kind"], record["name"])
+                   for section in (mismatch, process) for record in audit["sections"][section]["parameters"]}
+        moved = {(kind, name) for _, kind, name in union}
+        composed = SECTIONS[(kit.short, "both")]
+        lines += [f"### {composed} (both)", "",
+                  f"The both mode reads {composed}, which the kit stage composes to hold the "
+                  f"variation of {process} and {mismatch} at once. It varies the union of the two "
+                  f"tables above, {len(union)} draws in all, and `tests/test_audit.py` checks under "
+                  "two seeds that it moves exactly what the two sections move. Of the "
+                  f"{len(printed)} parameter names printed, {len(printed - moved)} held the same "
+                  "value in every seed of both sections.", ""]
+    return lines
+
+
+def run_table(runs, fits):
+    from .montecarlo import FIT_RUN, HELDOUT_RUN
+
+    names = {FIT_RUN: "fit", HELDOUT_RUN: "held-out"}
+    lines = ["| Mode | Run seed | Run | Cells | Samples | Samples made on | Fits made on |",
+             "|---|---|---|---|---|---|---|"]
+    for (mode, seed), cells in runs.items():
+        counts = sorted({manifest["count"] for _, manifest in cells.values()})
+        revisions = sorted({manifest["source_revision"] for _, manifest in cells.values()})
+        fitted = fits.get((mode, seed), {})
+        fit_revisions = sorted({record["source_revision"] for record in fitted.values()})
+        lines.append(f"| {mode} | {seed} | {names.get(seed, 'sentinel')} | {', '.join(cells)} | "
+                     f"{', '.join(map(str, counts))} | {', '.join(revisions)} | "
+                     f"{', '.join(fit_revisions) or 'not fitted'} |")
+    return lines
+
+
+def absent_runs(runs):
+    """A sentence on the modes and runs that the build does not hold."""
+    from .audit import joined
+    from .montecarlo import FIT_RUN, HELDOUT_RUN, MODES
+
+    phrases = []
+    for mode in MODES:
+        seeds = {seed for run_mode, seed in runs if run_mode == mode}
+        if not seeds:
+            phrases.append(f"no {mode} run")
+        elif FIT_RUN not in seeds:
+            phrases.append(f"no fit run (run seed {FIT_RUN}) of the {mode} mode")
+        elif HELDOUT_RUN not in seeds:
+            phrases.append(f"no held-out run (run seed {HELDOUT_RUN}) of the {mode} mode")
+    return [f"The build holds {joined(phrases)}."] if phrases else []
+
+
+def point_sentences(runs):
+    """Sentences on the runs that measured more than the reference point."""
+    from .audit import joined
+
+    measured = {}
+    for (mode, seed), cells in runs.items():
+        for _, manifest in cells.values():
+            if len(manifest["points"]) > 1:
+                measured.setdefault(mode, {})[seed] = len(manifest["points"])
+    sentences = []
+    for mode, seeds in measured.items():
+        counts = sorted(set(seeds.values()))
+        if len(seeds) == 1:
+            (seed, count), = seeds.items()
+            text = f"The {mode} run with run seed {seed} measured {count} points"
+        elif len(counts) == 1:
+            text = f"The {mode} runs measured {counts[0]} points each"
+        else:
+            text = f"The {mode} runs measured " + joined(
+                [f"{count} points (run seed {seed})" for seed, count in seeds.items()])
+        sentences.append(text + ", of which only the reference point is reported.")
+    return sentences
+
+
+def opening_lines(build, kit, runs, fits):
+    from .audit import joined
+    from .cli import CELLS
+
+    sampled = sorted({short for cells in runs.values() for short in cells})
+    _, manifest = next(iter(next(iter(runs.values())).values()))
+    point = manifest["reference_point"]
+    slew, load = manifest["points"][point]
+    lines = [f"# Statistics of {kit.library} ({kit.corner})", "",
+             f"This file is generated by `python -m pilot_skew.report {build} --statistics` on "
+             f"source revision {source_revision()}, from the Monte Carlo samples, the fits and the "
+             f"variation audit of {kit.short} in `{build}`. Every delay and leakage figure is taken "
+             f"at the reference point {point}, an input slew of {slew * 1e12:.1f} ps and a load of "
+             f"{load * 1e15:.2f} fF. The build holds these runs:", ""]
+    lines += run_table(runs, fits)
+
+    # name what the build leaves out
+    others = [short for short in CELLS if short not in sampled]
+    if others:
+        verb = "is" if len(sampled) == 1 else "are"
+        scope = (f"Only {joined(sampled)} {verb} sampled, as in the CI profile (`make ci`). The "
+                 f"release profile (`make`) samples every cell, {joined(others)} included.")
+    else:
+        scope = ("Every cell is sampled, as in the release profile (`make`). The CI profile "
+                 "(`make ci`) samples only some of them.")
+    sentences = [scope] + absent_runs(runs) + point_sentences(runs)
+    sentences.append("Output slew was measured in every run and is not reported.")
+    lines += ["", " ".join(sentences), ""]
+    return lines
+
+
+def cell_lines(short, entries):
+    """Tables of one cell's delay, ln P and correlations over its runs."""
+    lines = [f"### {short}", "",
+             "| Arc | Edge | Mode | Run seed | Nominal (ps) | Mean (ps) | Sigma (ps) | Sigma / nominal | Skewness |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    first = entries[0][2]
+    for arc, edge in first["delay"]:
+        shown = None
+        for (mode, seed), _, statistics in entries:
+            entry = statistics["delay"][(arc, edge)]
+            nominal = f"{entry['nominal'] * 1e12:.3f}"
+            lines.append(f"| {arc} | {edge} | {mode} | {seed} | {nominal if nominal != shown else ''} | "
+                         f"{entry['mean'] * 1e12:.3f} | {entry['sigma'] * 1e12:.3f} | "
+                         f"{entry['relative'] * 100:.2f} % | {entry['skewness']:.3f} |")
+            shown = nominal
+
+    # tabulate ln P of each state
+    lines += ["", "| State | Nominal P (pW) | Mode | Run seed | Mean of ln P | Sigma of ln P | Skewness of ln P |",
+              "|---|---|---|---|---|---|---|"]
+    for state in first["leakage"]:
+        shown = None
+        for (mode, seed), _, statistics in entries:
+            entry = statistics["leakage"][state]
+            nominal = f"{entry['nominal'] * 1e12:.4g}"
+            lines.append(f"| {state} | {nominal if nominal != shown else ''} | {mode} | {seed} | "
+                         f"{entry['mean']:.4f} | {entry['sigma']:.4f} | {entry['skewness']:.3f} |")
+            shown = nominal
+
+    # tabulate the correlations of each run
+    for (mode, seed), count, statistics in entries:
+        states = list(statistics["leakage"])
+        lines += ["", f"Correlation of delay and ln P in the {mode} run with run seed {seed} "
+                      f"({count} samples):", "",
+                  "| Arc | Edge | " + " | ".join(states) + " |", "|---|---|" + "---|" * len(states)]
+        for arc, edge in statistics["delay"]:
+            values = " | ".join(f"{statistics['correlation'][(arc, edge, state)]:.3f}" for state in states)
+            lines.append(f"| {arc} | {edge} | {values} |")
+    lines.append("")
+    return lines
+
+
+def samples_lines(runs):
+    from .fit import SKEWNESS
+
+    lines = ["## Samples", "",
+             "Each cell's tables are computed here from its samples tables, of fit and held-out "
+             "runs alike. Delay is given in ps "
+             "beside the nominal delay of a deck without variation. P is the leakage of a state "
+             "divided by the nominal leakage of that state, so ln P is 0 at nominal. Sigma is the "
+             f"standard deviation with ddof 0 (numpy.std), skewness is {SKEWNESS}, and the "
+             "correlation is Pearson's.", ""]
+    cells = sorted({short for entries in runs.values() for short in entries})
+    for short in cells:
+        entries = []
+        for run, tables in runs.items():
+            if short in tables:
+                frame, manifest = tables[short]
+                where = f"{run[0]} run {run[1]} {short}"
+                entries.append((run, manifest["count"], sample_statistics(frame, manifest, where)))
+
+        # require the same arcs and states in every run
+        for _, _, statistics in entries[1:]:
+            if (list(statistics["delay"]) != list(entries[0][2]["delay"])
+                    or list(statistics["leakage"]) != list(entries[0][2]["leakage"])):
+                raise ReportError(f"the runs of {short} measured different arcs or states")
+        lines += cell_lines(short, entries)
+    return lines
+
+
+def yield_lines(pair):
+    budgets = pair["budgets"]
+    heads = [f"P0 {value:.4g} ({quantile * 100:g} %)"
+             for value, quantile in zip(budgets["leakage"], budgets["quantiles"])]
+    lines = ["| D0 | " + " | ".join(heads) + " |", "|---|" + "---|" * len(heads)]
+    for row, (value, quantile) in enumerate(zip(budgets["delay"], budgets["quantiles"])):
+        cells = " | ".join(f"{model:.3f} / {counted:.3f}" for model, counted
+                           in zip(pair["yield_model"][row], pair["yield_samples"][row]))
+        lines.append(f"| {value:.4f} ({quantile * 100:g} %) | {cells} |")
+    return lines
+
+
+def fit_lines(fits):
+    """Figures of merit of every fit file and the Y grid of its worst pair."""
+    records = [record for cells in fits.values() for record in cells.values()]
+    for key, label in (("binning", "binning"), ("budgets", "budget")):
+        texts = {record[key] for record in records}
+        if len(texts) > 1:
+            raise ReportError(f"the fit files state {len(texts)} different {label} rules: "
+                              "run the fit stage again")
+    lines = ["## Bivariate normal fits", "",
+             "The fit stage fits a bivariate normal of D, the delay over its nominal, and ln P to "
+             "every pair of an arc edge and a state, by maximum likelihood on the samples of the fit "
+             "run. R2, RMSE and SSE compare the model's density with the histogram density over "
+             f"every bin, empty bins included, where the binning rule is {records[0]['binning']}. "
+             f"The budgets are {records[0]['budgets']}. Each entry of a Y grid gives "
+             "Y = P(D <= D0, P <= P0) of the model, then the fraction of fit samples within both "
+             "budgets.", ""]
+    for (mode, seed), cells in fits.items():
+        for short, record in cells.items():
+            merit = record["summary"]
+            lines += [f"### {short}, {mode} run seed {seed}", "",
+                      f"The fit covers {merit['pairs']} pairs.", "",
+                      "| Figure | Median | Worst | Worst pair |", "|---|---|---|---|"]
+            for key, label, digits in (("r2", "R2", ".3f"), ("rmse", "RMSE", ".4g"), ("sse", "SSE", ".4g")):
+                entry = merit[key]
+                lines.append(f"| {label} | {entry['median']:{digits}} | {entry['worst']:{digits}} | "
+                             f"{entry['arc']} {entry['edge']}, {entry['state']} |")
+            worst = merit["r2"]
+            pair, = [pair for pair in record["pairs"] if (pair["arc"], pair["edge"], pair["state"])
+                     == (worst["arc"], worst["edge"], worst["state"])]
+            lines += ["", "Y of the worst R2 pair, with D0 in rows and P0 in columns (model / samples):", ""]
+            lines += yield_lines(pair) + [""]
+    return lines
+
+
+def statistics_report(build, kit_name):
+    """Markdown report of one kit's Monte Carlo runs, fits and variation."""
+    kit = get_kit(kit_name)
+    runs = read_samples(build, kit)
+    points = {manifest["reference_point"] for cells in runs.values() for _, manifest in cells.values()}
+    if len(points) > 1:
+        raise ReportError(f"the runs of {kit.short} use different reference points "
+                          f"({', '.join(sorted(points))})")
+    fits = read_fits(build, kit, runs)
+    modes = list(dict.fromkeys(mode for mode, _ in runs))
+    cells = sorted({short for tables in runs.values() for short in tables})
+
+    lines = opening_lines(build, kit, runs, fits)
+    lines += variation_lines(build, kit, modes, cells)
+    lines += samples_lines(runs)
+    if fits:
+        lines += fit_lines(fits)
+    else:
+        lines += ["## Bivariate normal fits", "",
+                  "The build holds no fit, because it holds no fit run.", ""]
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def write_statistics_report(build, kit_name, path):
+    text = statistics_report(build, kit_name)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(f"wrote {path}")
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m pilot_skew.report",
+                                     description="write reports/nominal.md, or with --statistics "
+                                                 "reports/KIT_CORNER.md of each kit")
+    parser.add_argument("build", nargs="?", default="build")
+    parser.add_argument("--statistics", action="store_true",
+                        help="write the statistics report of each kit instead of the nominal report")
+    parser.add_argument("--kit", action="append", choices=("sky130hd", "sg13g2"),
+                        help="with --statistics: the kit, may be given more than once (default: both)")
+    options = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    if options.statistics:
+        return statistics_main(options.build, options.kit or ("sky130hd", "sg13g2"))
+    try:
+        text = nominal_report(("sky130hd", "sg13g2"), options.build)
     except (ReportError, MappingError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1
@@ -103,6 +611,23 @@ def main(argv=None):
     path.parent.mkdir(exist_ok=True)
     path.write_text(text)
     print(f"wrote {path}")
+    return 0
+
+
+def statistics_main(build, kits):
+    # write nothing unless every kit's report is complete
+    texts = {}
+    for name in kits:
+        kit = get_kit(name)
+        try:
+            texts[Path("reports") / f"{kit.short}_{kit.corner}.md"] = statistics_report(build, name)
+        except ReportError as error:
+            print(f"report: {error}", file=sys.stderr)
+            return 1
+    for path, text in texts.items():
+        path.parent.mkdir(exist_ok=True)
+        path.write_text(text)
+        print(f"wrote {path}")
     return 0
 
 

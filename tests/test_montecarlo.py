@@ -87,41 +87,52 @@ def test_unknown_point_set_and_mode_fail(build):
 
 # Decks
 
-@pytest.mark.parametrize("kit_name, short", [("sky130hd", "nand3_1"), ("sg13g2", "xor2_1")])
+@pytest.mark.parametrize("kit_name, short", [("sky130hd", "nand3_1"), ("sg13g2", "nor2_1")])
 def test_sample_deck_repeats_the_arc_and_leakage_decks(build, tmp_path, kit_name, short):
     kit = get_kit(kit_name)
     cell = read_cell(kit, kit.cell_name(short))
     index = nominal.index_of(kit)
-    points = montecarlo.sample_points(kit, "reference", index)
-    middle = {axis: [values[len(values) // 2]] for axis, values in index.items()}
+    grid = montecarlo.sample_points(kit, "lvf", index)
+    points = {name: grid[name] for name in ("5_5", "9_0", "0_9", "5_9")}
+    corners = {axis: [values[position] for position in (0, 5, 9)] for axis, values in index.items()}
     run_seed, sample = 1, 5
     seed = montecarlo.sample_seed(run_seed, sample)
 
-    # one sample deck against one deck an arc and a leakage deck, same seed
+    # one deck an arc and a leakage deck in each mode
     jobs = []
-    for mode in ("nominal", "mismatch"):
-        deck, deck_seed, columns = montecarlo.sample_deck(kit, cell, build, mode, points, run_seed, sample)
-        jobs.append(Job(f"sample_{mode}", kit.short, deck, tuple(columns), seed=deck_seed))
-        job_seed = seed if mode == "mismatch" else None
+    for mode, job_seed in (("nominal", None), ("mismatch", seed)):
         for number, arc in enumerate(cell.arcs):
-            deck = nominal.arc_deck(kit, cell, arc, middle, build, mode=mode, seed=job_seed)
+            deck = nominal.arc_deck(kit, cell, arc, corners, build, mode=mode, seed=job_seed)
             jobs.append(Job(f"arc{number}_{mode}", kit.short, deck, ("d_0_0_r",), seed=job_seed))
         deck, _ = nominal.leakage_deck(kit, cell, build, mode=mode, seed=job_seed)
         jobs.append(Job(f"leakage_{mode}", kit.short, deck, ("p_0",), seed=job_seed))
+    deck, _, columns = montecarlo.sample_deck(kit, cell, build, "nominal", points)
+    jobs.append(Job("sample_nominal", kit.short, deck, tuple(columns)))
     print(f"  {kit.short} {short}: {len(jobs)} decks")
-    results, failures = run_jobs(jobs, tmp_path, label="sample deck")
+    results, failures = run_jobs(jobs, tmp_path, label="single decks")
     assert failures == {}
 
+    # the sample deck, whose transients end early from the nominal measures
+    deck, deck_seed, _ = montecarlo.sample_deck(kit, cell, build, "mismatch", points, run_seed, sample,
+                                                nominal=results["sample_nominal"])
+    sampled, failures = run_jobs([Job("sample_mismatch", kit.short, deck, tuple(columns), seed=deck_seed)],
+                                 tmp_path, label="sample deck")
+    assert failures == {}
+    results.update(sampled)
+
     # every value must agree to the last printed digit
+    positions = {name: tuple(int(part) for part in name.split("_")) for name in points}
     for mode in ("nominal", "mismatch"):
         sample_values = results[f"sample_{mode}"]
         compared = 0
         for number, arc in enumerate(cell.arcs):
             single = results[f"arc{number}_{mode}"]
-            for edge in ("r", "f"):
-                for kind in ("d", "t"):
-                    assert sample_values[f"{kind}_{number}_0_{edge}"] == single[f"{kind}_0_0_{edge}"]
-                    compared += 1
+            for point_number, (slew, load) in enumerate(positions.values()):
+                tag = f"{corners['slew'].index(index['slew'][slew])}_{corners['load'].index(index['load'][load])}"
+                for edge in ("r", "f"):
+                    for kind in ("d", "t"):
+                        assert sample_values[f"{kind}_{number}_{point_number}_{edge}"] == single[f"{kind}_{tag}_{edge}"]
+                        compared += 1
         leakage = results[f"leakage_{mode}"]
         for name in (key for key in leakage if key.startswith("p_")):
             assert sample_values[name] == leakage[name]
@@ -130,11 +141,21 @@ def test_sample_deck_repeats_the_arc_and_leakage_decks(build, tmp_path, kit_name
     assert results["sample_mismatch"]["d_0_0_r"] != results["sample_nominal"]["d_0_0_r"]
 
 
+def test_sample_deck_needs_the_nominal_measures(build):
+    kit = get_kit("sky130hd")
+    cell = read_cell(kit, kit.cell_name("inv_1"))
+    points = montecarlo.sample_points(kit, "reference")
+    with pytest.raises(SampleError, match="needs the nominal deck's measures"):
+        montecarlo.sample_deck(kit, cell, build, "mismatch", points, 1, 0)
+
+
 def test_deck_columns_name_every_arc_edge_point_and_state(build):
     kit = get_kit("sky130hd")
     cell = read_cell(kit, kit.cell_name("nand3_1"))
     points = montecarlo.sample_points(kit, "lvf")
-    deck, seed, columns = montecarlo.sample_deck(kit, cell, build, "mismatch", points, 2, 17)
+    _, _, columns = montecarlo.sample_deck(kit, cell, build, "nominal", points)
+    measures = {name: 1e-10 for name in columns}
+    deck, seed, columns = montecarlo.sample_deck(kit, cell, build, "mismatch", points, 2, 17, nominal=measures)
     print(f"  {len(columns)} columns, seed {seed}")
     assert seed == 2_000_017
     assert ".option seed=2000017" in deck
@@ -246,23 +267,53 @@ def test_failed_measure_fails_the_cell(tmp_path, monkeypatch):
     kit = get_kit("sky130hd")
     models.prepare(kit, tmp_path)
 
-    # end every transient before the output can cross, so each delay measure fails
-    def short_timing(slew, load):
-        ramp, stop, step = nominal.point_timing(slew, load)
-        return ramp, nominal.START + 0.3 * ramp, step
-
-    monkeypatch.setattr(montecarlo, "point_timing", short_timing)
+    # end every sample's transient before the output can cross, so each delay measure fails
+    monkeypatch.setattr(montecarlo, "sample_stop", lambda ramp, stop, step, delay, slew: 0.3 * ramp)
     with pytest.raises(SampleError) as error:
         montecarlo.run_stage(kit, ["inv_1"], tmp_path, "mismatch", 1, 2, workers=3)
     message = str(error.value)
     print(f"  {message.splitlines()[0]} ... {len(message.splitlines())} lines")
-    assert "inv_1: 2 of 2 samples failed, and its nominal deck" in message
+    assert "inv_1: 2 of 2 samples failed" in message
     assert "seed 1000000:" in message and "seed 1000001:" in message
 
     # the cell has no table, and its manifest lists every failed seed
     folder = montecarlo.table_folder(tmp_path, kit, "mismatch", 1, "inv_1")
     assert not (folder / montecarlo.TABLE).exists()
     manifest = json.loads((folder / montecarlo.MANIFEST).read_text())
-    assert [entry["seed"] for entry in manifest["failures"]] == [None, 1_000_000, 1_000_001]
-    with pytest.raises(SampleError, match="3 decks failed, first the nominal deck"):
+    assert [entry["seed"] for entry in manifest["failures"]] == [1_000_000, 1_000_001]
+    with pytest.raises(SampleError, match="2 decks failed, first seed 1000000"):
         montecarlo.read_table(folder)
+
+
+def test_failed_nominal_deck_fails_the_cell(tmp_path, monkeypatch):
+    from pilot_skew import models
+
+    kit = get_kit("sg13g2")
+    models.prepare(kit, tmp_path)
+
+    # end the nominal deck's transients too early
+    def short_timing(slew, load):
+        ramp, stop, step = nominal.point_timing(slew, load)
+        return ramp, nominal.START + 0.3 * ramp, step
+
+    monkeypatch.setattr(montecarlo, "point_timing", short_timing)
+    with pytest.raises(SampleError, match="inv_1: the nominal deck failed, so none of its 2 samples ran") as error:
+        montecarlo.run_stage(kit, ["inv_1"], tmp_path, "both", 1, 2, workers=2)
+    print(f"  {str(error.value).splitlines()[1]}")
+    folder = montecarlo.table_folder(tmp_path, kit, "both", 1, "inv_1")
+    with pytest.raises(SampleError, match="1 decks failed, first the nominal deck"):
+        montecarlo.read_table(folder)
+
+
+def test_sample_stop_follows_the_nominal_measures():
+    ramp, stop, step = nominal.point_timing(1e-9, 50e-15)
+    delay, slew = 300e-12, 400e-12
+    short = montecarlo.sample_stop(ramp, stop, step, delay, slew)
+    expected = nominal.START + 1.5 * (ramp / 2 + delay + slew) + 20e-12
+    print(f"  nominal deck stops at {stop * 1e9:.2f} ns, a sample at {short * 1e9:.2f} ns")
+    assert short == pytest.approx(expected)
+
+    # never longer than the nominal deck, never so short that the step changes
+    assert montecarlo.sample_stop(ramp, stop, step, 50e-9, 50e-9) == stop
+    ramp, stop, step = nominal.point_timing(10e-12, 260e-15)
+    assert montecarlo.sample_stop(ramp, stop, step, 1e-12, 1e-12) == pytest.approx(100 * step)
