@@ -90,6 +90,7 @@ signoff:
 report: venv
 	$(PYTHON) -m pilot_skew.report $(BUILD)
 	$(PYTHON) -m pilot_skew.audit $(BUILD)
+	$(PYTHON) -m pilot_skew.report $(BUILD) --statistics
 
 clean:
 	rm -rf $(BUILD)

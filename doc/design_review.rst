@@ -6,7 +6,9 @@ had no part in it. Findings R1 to R8 came from working concrete cases with
 short ngspice, Yosys and OpenSTA runs and small numerical simulations.
 Findings R9 to R11 came from a second review that only read the plan and the
 specification, and nothing was simulated for them. Finding R12 came from timing
-the first cells' nominal decks after they were built.
+the first cells' nominal decks after they were built. Findings R13 to R16 came
+from one more review of the revised plan, which ran Yosys and small numerical
+simulations but no ngspice decks.
 
 Every fix is part of the design. Where the part that a finding concerns is not
 built yet, the last column gives its key in ``signoff/pending``. When you build
@@ -83,9 +85,13 @@ that part, its fix is the rule the part must follow.
        Monte Carlo stages on nand3_1 and xor2_1 of each kit while ``make``
        covers every cell, and a fault's build reruns only what its patch
        touches.
-     - Slew- and load-dependent step in the nominal decks
-
-       pending: ``pilot-skew:montecarlo`` (benchmark)
+     - The sample decks use the nominal decks' step at every point, and
+       ``test_sample_deck_repeats_the_arc_and_leakage_decks`` in
+       ``tests/test_montecarlo.py`` holds their values equal to the nominal
+       decks' to every digit. Only the held-out run measures the between
+       points (``make mc``). The measured cost and the CI projection are in
+       the README (``python -m pilot_skew.benchmark mc``, ``stages`` and
+       ``projection``), and CI's own duration is printed at its end.
    * - R6
      - IHP mux2_1 in the ``both`` mode has 82 variables, so screening alone
        takes 165 decks, and all cells and modes needed 2,190 screening and
@@ -120,7 +126,9 @@ that part, its fix is the rule the part must follow.
        echoes its seed, the runner checks it, and any error line fails the
        sample.
      - Folder and cross-kit tests in ``tests/test_runner.py``, which now also
-       check that a sky130 job's ``.spiceinit`` holds no OSDI line
+       check that a sky130 job's ``.spiceinit`` holds no OSDI line. Every
+       Monte Carlo sample is a job of its own whose echoed seed the runner
+       checks.
 
        pending: ``pilot-skew:dask``
    * - R9
@@ -159,7 +167,11 @@ that part, its fix is the rule the part must follow.
      - Take both sentinel pairs of a kit from one cell and measure them in the
        same decks. Count parsing and fault builds in the budget, and set the
        sentinel count from measured power before the other counts are fixed.
-     - pending: ``pilot-skew:sentinels``
+     - The measured deck costs include parsing, and the CI projection counts
+       the fault builds (README). The sentinels read the CI runs and have no
+       runs of their own.
+
+       pending: ``pilot-skew:sentinels``
    * - R12
      - ``ngspice -b`` ran the sky130 inv_1 nominal deck (200 transients) on
        two OpenMP threads although OMP_NUM_THREADS=1 was set, because
@@ -172,3 +184,52 @@ that part, its fix is the rule the part must follow.
      - ``test_deck_runs_one_thread`` in ``tests/test_runner.py`` for both kits,
        and the side-by-side ratio of ``python -m pilot_skew.benchmark threads``
        given in the README
+   * - R13
+     - The kits' tt Liberty cut down to nand3_1 and xor2_1 stops Yosys with
+       "Library with only 2 cell classes cannot be used". With inv_1 and
+       buf_1 added ABC fails an assertion, and with inv_1 alone (sky130) it
+       fails with status B. A sample library of the sampled cells alone could
+       not be mapped.
+     - high
+     - The sample library holds every cell of the kit, the sampled ones with
+       CI's fresh LVF and the others with the committed LVF. ``signoff run``
+       judges it as a variant of the kit's configuration, and it is mapped
+       like the main library.
+     - pending: ``pilot-skew:lvf``
+   * - R14
+     - On the R9 case a uniform grid over eight times the clamp's largest
+       sigma first meets 1e-3 at 801 nodes a side, at 33 ms an evaluation. A
+       fit of the linear skewness model (9 parameters, 200 samples) took 370
+       evaluations and 10.3 s, so two skewness models on 160 pairs would take
+       55 to 218 core-minutes.
+     - high
+     - Integrate by composite Gauss-Legendre quadrature on panels split at the
+       modes, at the clamp limits and at each budget. On the R9 case 96 nodes
+       a side gave a relative error of 1.2e-9 in 0.1 ms.
+     - pending: ``pilot-skew:fit`` (the CI projection carries these fits as
+       an estimate until their cost is measured)
+   * - R15
+     - For R3's pair (rho = -0.88, ln P spread 0.6) judged by Y at the 2 % and
+       98 % budgets against the binomial error, the linear-leakage fault was
+       caught with a power of 0.02 at 200 samples and 0.94 at 3000, and 0.99
+       needed about 3800 samples a seed, far past the 50 to 200 that the
+       requirements allow in CI.
+     - high
+     - Judge Y at the leakage-tail budget (P0 at the fit run's 2 % quantile
+       of P, D0 open) with a standard error that combines both runs, which
+       gave a power of 0.994 at 200 samples a seed. Pool the swap sentinel
+       over every arc and LVF point. Sentinels read the CI runs.
+     - pending: ``pilot-skew:sentinels``. The CI profile runs the ``both``
+       mode at 200 samples a seed, the count that this power needs.
+   * - R16
+     - The budget counted 32 core-minutes of mismatch runs but left out the
+       held-out between points (41 core-minutes with them), the ``both``
+       runs, the sentinels and the skewness fits. The listed items came to
+       about 200 core-minutes against 100.
+     - high
+     - Give every stage a line in the budget, the fault builds' refits and
+       each fault's clean-copy run included, and fix the counts only once
+       the whole fits 100 core-minutes.
+     - ``python -m pilot_skew.benchmark projection``, whose table with a line
+       for every planned stage is in the README, and which fails when the
+       total passes 100 core-minutes. CI prints its own duration.

@@ -201,12 +201,25 @@ ESTIMATES = {
     "later_models": 3,
     # screening (2T + 1) and the CCRD of t = 6 (77 runs) of nand3_1, mismatch mode
     "rsm_decks": {"sky130hd": 2 * 6 + 1 + 77, "sg13g2": 2 * 24 + 1 + 77},
-    # three statistical faults a kit, each refitting the sampled cells
-    "statistical_faults": 3,
     # a path Monte Carlo of three cells at the reference point, 100 samples a kit
     "path_samples": 100,
     "path_cells": 3,
+    # one pass of the held-out gates and sentinels over the tables of both kits
+    "gate_seconds": 5.0,
 }
+
+RELEASE_COUNTS = {"mismatch": 500, "both": 1000, "process": 1000}
+
+
+def release_hours(costs):
+    """Core-hours of the release profile's Monte Carlo, every cell of both kits."""
+    seconds = 0.0
+    for cells in costs["decks"].values():
+        for entry in cells.values():
+            seconds += RELEASE_COUNTS["mismatch"] * (entry["mismatch"]["cpu"] + entry["mismatch held-out"]["cpu"])
+            seconds += 2 * RELEASE_COUNTS["both"] * entry["both"]["cpu"]
+            seconds += RELEASE_COUNTS["process"] * entry["process"]["cpu"]
+    return seconds / 3600
 
 
 def pairs_of(kit, short):
@@ -218,11 +231,11 @@ def projection(costs, stages, cells, mismatch_count, both_count):
     """Core-minutes of every CI line on a two-core machine, as (line, minutes, source)."""
     decks = costs["decks"]
     fits = costs["fits"]
-    fit_seconds = {int(count): value["fit"] + value["plot"] for count, value in fits.items()}
+    measured_counts = sorted(int(count) for count in fits)
 
-    def per_fit(count):
-        nearest = min(fit_seconds, key=lambda known: abs(known - count))
-        return fit_seconds[nearest] * count / nearest
+    def per_pair(count, key):
+        nearest = min(measured_counts, key=lambda known: abs(known - count))
+        return fits[str(nearest)][key]
 
     lines = []
     for name in ("kit", "nominal", "liberty and paths", "tests", "signoff"):
@@ -248,14 +261,23 @@ def projection(costs, stages, cells, mismatch_count, both_count):
     lines.append((f"both mode, fit and held-out runs, {both_count} samples each", both / 60, "measured decks"))
 
     # fits, refits and the stages still to come
-    bivariate = pair_count * (per_fit(mismatch_count) + per_fit(both_count))
-    lines.append((f"bivariate normal fits, {int(pair_count)} pairs in each of two modes",
-                  bivariate / 60, "measured fit"))
-    later = pair_count * 2 * ESTIMATES["later_models"] * ESTIMATES["skewness_fit_seconds"]
-    lines.append(("split normal and skewness fits with quadrature", later / 60, "estimate"))
+    bivariate = {count: pair_count * (per_pair(count, "fit") + per_pair(count, "plot"))
+                 for count in (mismatch_count, both_count)}
+    later = {count: pair_count * ESTIMATES["later_models"] * ESTIMATES["skewness_fit_seconds"]
+             for count in (mismatch_count, both_count)}
+    lines.append((f"bivariate normal fits and error histograms, {int(pair_count)} pairs in each of two modes",
+                  sum(bivariate.values()) / 60, "measured fit"))
+    lines.append(("split normal and skewness fits with quadrature", sum(later.values()) / 60, "estimate"))
     lines.append(("response surface of nand3_1, mismatch mode", reference / 60, "estimate from measured decks"))
-    refits = 2 * ESTIMATES["statistical_faults"] * (bivariate + later) / 2
-    lines.append(("statistical fault builds' refits", refits / 60, "estimate"))
+
+    # The scaled-sigma fault rewrites only the library. The swap fault refits
+    # the mismatch run and the linear-leakage fault the both run, with every
+    # model and without histograms.
+    refits = (pair_count * per_pair(mismatch_count, "fit") + later[mismatch_count]
+              + pair_count * per_pair(both_count, "fit") + later[both_count])
+    lines.append(("statistical fault builds' refits", refits / 60, "estimate from the measured fit"))
+    lines.append(("held-out gates and sentinels, in CI and in each fault's patched and clean copy",
+                  ESTIMATES["gate_seconds"] * 7 / 60, "estimate"))
     lines.append(("liberty, mapping and timing", stages["liberty and paths"] / 60, "measured"))
     path = 2 * ESTIMATES["path_samples"] * ESTIMATES["path_cells"] * max(
         decks[kit_name]["nand3_1"]["both"]["cpu"] for kit_name in KITS)
@@ -324,6 +346,11 @@ def print_projection(args):
           f"CI sample {', '.join(args.cells)}, {args.mismatch_count} mismatch and {args.both_count} "
           f"both samples a seed\n")
     print(table)
+    hours = release_hours(measured["mc"]["mc"])
+    print(f"\nThe release profile's Monte Carlo ({RELEASE_COUNTS['mismatch']} mismatch samples a seed in "
+          f"the fit and held-out runs, {RELEASE_COUNTS['both']} both samples a seed, "
+          f"{RELEASE_COUNTS['process']} process samples, every cell of both kits) comes to "
+          f"{hours:.1f} core-hours, {hours / 8:.1f} hours on eight cores.")
     if total > BUDGET_CORE_MINUTES:
         print(f"benchmark: {total:.0f} core-minutes is over the {BUDGET_CORE_MINUTES} of a two-core CI",
               file=sys.stderr)

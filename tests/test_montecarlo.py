@@ -317,3 +317,19 @@ def test_sample_stop_follows_the_nominal_measures():
     assert montecarlo.sample_stop(ramp, stop, step, 50e-9, 50e-9) == stop
     ramp, stop, step = nominal.point_timing(10e-12, 260e-15)
     assert montecarlo.sample_stop(ramp, stop, step, 1e-12, 1e-12) == pytest.approx(100 * step)
+
+
+def test_process_mode_moves_the_reference_point(tmp_path):
+    from pilot_skew import models
+
+    kit = get_kit("sky130hd")
+    models.prepare(kit, tmp_path)
+    montecarlo.run_stage(kit, ["inv_1"], tmp_path, "process", 3, 2, workers=3)
+    frame, manifest = montecarlo.read_table(montecarlo.table_folder(tmp_path, kit, "process", 3, "inv_1"))
+    delays = frame["delay:A_Y:rise:5_5"].tolist()
+    print(f"  process run 3: points {list(manifest['points'])}, seeds {frame['seed'].tolist()}, "
+          f"A rise {delays} against nominal {manifest['nominal']['delay:A_Y:rise:5_5']}")
+    assert list(manifest["points"]) == ["5_5"]
+    assert frame["seed"].tolist() == [3_000_000, 3_000_001]
+    assert delays[0] != delays[1]
+    assert manifest["models"].endswith(" mc")
