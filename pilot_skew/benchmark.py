@@ -157,6 +157,41 @@ def deck_cost(kit, build, short, kind, repeats):
     return {"cpu": cost, "wall": statistics.median(walls), "transients": transients}
 
 
+def stop_ratio(build, repeats, cells=("nand3_1", "xor2_1")):
+    """Mismatch decks with the nominal deck's transient length and with the sample's, alternating."""
+    output = {}
+    for name in KITS:
+        kit = get_kit(name)
+        models.prepare(kit, build)
+        base = Path(build) / "run" / kit.short / "benchmark"
+        points = montecarlo.sample_points(kit, "lvf")
+        for short in cells:
+            cell = read_cell(kit, kit.cell_name(short))
+            deck, _, columns = montecarlo.sample_deck(kit, cell, build, "nominal", points)
+            measures = run_job(Job(f"stop_{short}_nominal", kit.short, deck, tuple(columns)), base)
+
+            # a delay and slew of a second never shorten a transient
+            lengths = {"nominal length": {measure: 1.0 for measure in measures}, "sample length": measures}
+            costs = {label: [] for label in lengths}
+            for sample in range(repeats):
+                values = {}
+                for label, nominal in lengths.items():
+                    deck, seed, _ = montecarlo.sample_deck(kit, cell, build, "mismatch", points, 1, sample,
+                                                           nominal=nominal)
+                    job = Job(f"stop_{short}", kit.short, deck, tuple(columns), seed=seed)
+                    values[label], _, user, system = timed_job(job, base)
+                    costs[label].append(user + system)
+                if values["nominal length"] != values["sample length"]:
+                    raise RunError(f"{kit.short} {short} sample {sample}: the shorter transients changed a value")
+            median = {label: statistics.median(values) for label, values in costs.items()}
+            ratio = median["nominal length"] / median["sample length"]
+            print(f"  {kit.short} {short}: {median['nominal length']:.2f} s with the nominal length, "
+                  f"{median['sample length']:.2f} s with the sample's, ratio {ratio:.2f}, values identical",
+                  flush=True)
+            output[f"{kit.short} {short}"] = {"median_cpu": median, "ratio": ratio}
+    return output
+
+
 def fit_cost(counts=(50, 100, 200), repeats=20):
     """CPU seconds of one bivariate normal fit and one error histogram."""
     rng = np.random.default_rng(7)
@@ -360,7 +395,7 @@ def print_projection(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pilot_skew.benchmark")
-    parser.add_argument("measure", choices=["threads", "parse", "mc", "stages", "projection"])
+    parser.add_argument("measure", choices=["threads", "parse", "mc", "stop", "stages", "projection"])
     parser.add_argument("--build", default="build")
     parser.add_argument("--repeats", type=int, default=REPEATS)
     parser.add_argument("--cells", nargs="+", default=["nand3_1", "xor2_1"],
@@ -381,6 +416,8 @@ def main(argv=None):
             output["parse"] = parse_cost(args.build, args.repeats)
         elif args.measure == "mc":
             output["mc"] = monte_carlo_cost(args.build, args.repeats)
+        elif args.measure == "stop":
+            output["stop"] = stop_ratio(args.build, args.repeats)
         else:
             output["stages"] = stage_cost(args.build)
     except RunError as error:

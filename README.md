@@ -2,13 +2,15 @@
 
 pilot-skew characterises standard cells of the sky130 and IHP sg13g2 kits from the project's own ngspice runs and writes Liberty that OpenSTA and Yosys read. It is being built towards joint delay and leakage statistics, where a reliability engineer asks for the yield Y = P(D <= D0, P <= P0) of a cell rather than two separate sigmas, with LVF `ocv_sigma` tables in the written library.
 
-This release characterises the nominal corner of the five named cells (nand3_1, nor2_1, a21oi_1, mux2_1 and xor2_1) and of inv_1 and buf_1 in both kits, maps a small design with each written library, and audits what each kit's statistical sections really vary. The Monte Carlo, the joint models, Y, the response surface and LVF are not built yet, and each stands as a row in `signoff/pending`.
+This release characterises the nominal corner of the five named cells (nand3_1, nor2_1, a21oi_1, mux2_1 and xor2_1) and of inv_1 and buf_1 in both kits, maps a small design with each written library, and audits what each kit's statistical sections really vary. It runs the Monte Carlo of each cell in the kits' mismatch and process sections and in both at once, and fits the first joint model of delay and log leakage, the bivariate normal, with its Y on a grid of budgets. The other three joint models, the response surface, LVF and the held-out gates are not built yet, and each stands as a row in `signoff/pending`.
 
 ## Set-up and use
 
 You need the process kits under `$PDK_ROOT`, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` on your PATH, GNU make and Python 3.11. Two commands do the rest on a fresh machine:
 
-    make          # characterise the cells, write build/liberty/KIT_CORNER.lib and map the adder
+    make          # characterise every cell, write build/liberty/KIT_CORNER.lib, map the adder,
+                  # run the Monte Carlo at release counts and fit it
+    make ci       # the same with the Monte Carlo of the CI sample of cells at CI counts
     make test     # the test suite (pytest)
 
 Both create a virtual environment in `.venv` with the pinned packages of `requirements.txt` the first time. `PILOT_SKEW_WORKERS` sets the number of parallel ngspice runs (default: one a core).
@@ -18,13 +20,15 @@ Both create a virtual environment in `.venv` with the pinned packages of `requir
 | `make kit` | pruned sky130 device models in `build/models/`, and the variation audit in `build/KIT/audit.json` |
 | `make nominal` | `build/KIT/tt/nominal.json` with every table, capacitance and leakage state |
 | `make liberty` | `build/liberty/sky130hd_tt.lib` and `build/liberty/sg13g2_tt.lib` |
-| `make paths` (the default) | the 4-bit adder mapped and timed with each library, `build/KIT/paths/mapping.json` |
+| `make paths` | the 4-bit adder mapped and timed with each library, `build/KIT/paths/mapping.json` |
+| `make mc` | the fit and held-out runs of every mode, one samples table a cell in `build/KIT/tt/mc/MODE_runSEED/CELL/` |
+| `make fit` | the bivariate normal of every pair of the fit runs in `build/KIT/tt/fit/MODE_run1/CELL.json`, with error histograms beside it |
 | `make rebuild REBUILD="nand3_1"` | reruns only the named cells, keeps the others of the last build, and writes the libraries again |
 | `make samples` | copies the built libraries over the committed ones in `liberty/` |
 | `make signoff` | `signoff run` for both kits |
-| `make report` | `reports/nominal.md` and `reports/variation_audit.md` from the build and the last `signoff run` |
+| `make report` | `reports/nominal.md`, `reports/variation_audit.md` and the statistics of each kit in `reports/KIT_tt.md`, from the build and the last `signoff run` |
 
-The stages are also subcommands of `python -m pilot_skew.cli` (`kit`, `nominal`, `liberty`, `paths`), each taking `--kit` once or more and `--cells`. `python -m pilot_skew.benchmark threads` and `python -m pilot_skew.benchmark parse` repeat the timing figures below.
+The stages are also subcommands of `python -m pilot_skew.cli` (`kit`, `nominal`, `mc`, `fit`, `liberty`, `paths`), each taking `--kit` once or more and `--cells`. `mc` also takes `--mode`, `--run-seed`, `--count` and `--between`, and `fit` takes `--mode` and `--run-seed`. `python -m pilot_skew.benchmark` with `threads`, `parse`, `mc`, `stages` or `projection` repeats the timing figures below.
 
 ## Kits and cells
 
@@ -35,7 +39,7 @@ The stages are also subcommands of `python -m pilot_skew.cli` (`kit`, `nominal`,
 
 Each cell is read from the kit's own SPICE netlist. Its pins, its logic function (by switch-level evaluation of the transistors) and its arcs all come from that netlist. Every sensitising side state, found by the Boolean difference, becomes its own timing arc with `when` and `sdf_cond`. a21oi_1 B1 therefore has three arcs, mux2_1 S has two of opposite sense, and xor2_1 has a positive and a negative arc from each input. The device models are the ones that `signoff` simulates with.
 
-The CI profile (`make ci`) and the main job (`make`) cover the same seven cells in both kits in this release.
+Both profiles characterise all seven cells of both kits at the nominal corner. The CI profile (`make ci`) runs the Monte Carlo on nand3_1 and xor2_1 of each kit only, and the release profile (`make`) runs it on every cell (see Budget).
 
 ## Measurement
 
@@ -51,6 +55,62 @@ The index is geometric over each kit's range, 10 slews by 10 loads:
 With an 8 by 8 index the worst between-points error in `signoff` was 3.5 % of the 5 % allowed for sg13g2 inv_1. On the 10 by 10 index every cell but one stays under 3 % (`reports/nominal.md`). The exception is sky130 nor2_1, whose B fall delay misses by 4.69 % (5.46 ps) between grid points, inside the bound but with little margin.
 
 Leakage is the power of every source (supplies and inputs) at an operating point of each input state, with gmin at 1e-17 S and abstol at 1e-19 A in that operating point only. At ngspice's default gmin the sky130 nand3_1 would show the gmin current (a few pA) rather than its 33 fA. Internal energy is the supply energy of an edge less leakage and, on a rising output, the load's CV2. Pin capacitance is the input charge over the swing at the middle slew and the smallest load.
+
+## Monte Carlo
+
+A Monte Carlo sample is one deck with `.option seed=S`, where S = 1 000 000 x run seed + sample index. The fit run has run seed 1 and the held-out run run seed 2, and a run of a million samples or more is refused, so no two runs share a sample. The deck first runs the operating point of every input state with the leakage options of the nominal stage, and then restores the transient tolerances and runs one transient for every arc, point and edge of the cell, changing the inputs and the load with `alter`. The draw is made once when ngspice reads the deck, so every arc, point and state of a sample sees the same devices. `tests/test_montecarlo.py` holds a sample deck equal, to every printed digit, to the nominal stage's arc and leakage decks with the same seed, in the nominal and the mismatch modes of both kits.
+
+The transient step at each point is the nominal decks' step. A sample's transient ends at 1.5 times the time that the nominal output took to pass its far slew threshold, plus 20 ps, but never later than the nominal deck ends and never before 100 steps have passed. ngspice takes its largest step from a fiftieth and its first step from a thousandth of a shorter transient, which is why the values stay identical only with that floor. A sample whose output has not crossed when its transient ends fails, like any other failed measure.
+
+| Mode | Models | Points |
+|---|---|---|
+| `mismatch` | sky130 `tt_mm` (pruned), IHP `mos_tt_mismatch` | the LVF grid, the first, middle and last slew and load of the NLDM index (9 points); the held-out run adds the 4 points between them |
+| `process` | sky130 `mc` (pruned), IHP `mos_tt_stat` | the reference point (middle slew and middle load) |
+| `both` | sky130 `mc` with MC_MM_SWITCH=1 (pruned), IHP `mos_tt_stat` parameters with the mismatch subcircuits, composed by the `kit` stage | the reference point |
+
+The kit ships no section with both at once. The `kit` stage composes it from the kit's own files as the table gives, and `tests/test_audit.py` shows for each kit, under two seeds, that the `both` models move exactly the parameters that the two sections move alone. The pruned sky130 sections with process variation also read the kit's legacy `parameters/critical.spice` and `parameters/montecarlo.spice`, because their draws come ahead of the transistors' own, and without them a seed gives other devices than the kit's section.
+
+Each cell, mode and run seed gives one samples table, `samples.csv`, with one row a sample and its seed, and a manifest `samples.json` that holds the points, the nominal deck's values and the table's SHA-256. A table that differs from its digest, has other seeds or fewer rows, or holds a value that is not a finite number is refused. A failed sample fails its cell: the table is not written, the manifest lists every failed seed with its error, and the stage exits with an error once every cell has run. A sample is never dropped or given a default.
+
+## Joint model and yield
+
+For every arc edge and leakage state of a cell the `fit` stage fits the pair (D, y) of the fit run, where D is the delay at the reference point divided by the nominal delay and y = ln P, with P the state's leakage divided by its nominal leakage. The nominal values come from a deck of the same kind without variation, run by the `mc` stage. A reference point with a non-positive nominal delay is an error.
+
+The model in this release is the bivariate normal of (D, y). lmfit finds it by maximum likelihood, started from the sample moments, and its standard errors come from the numerical Hessian at the optimum. A fit that does not converge or gives no standard errors fails its cell. For each pair the stage writes R2, RMSE and SSE of the fitted density against the two-dimensional histogram density of the samples (ceil(n^(1/3)) equal bins on each axis over the samples' range, every bin scored, empty ones included), a PNG histogram of the per-bin errors, and Y = P(D <= D0, P <= P0) on a 5 x 5 grid of D0 and P0 at the 10, 25, 50, 75 and 90 % quantiles of the fit samples, beside the fraction of fit samples that meet each budget. No fit reads a held-out sample. `reports/KIT_tt.md` gives, for each cell, mode and run, the mean, sigma and skewness of each arc's delay and of each state's ln P, the correlation of each pair, the fits' median and worst figures of merit, and what the audit found varied.
+
+## Budget
+
+CI must end within 60 minutes on a two-core machine, which leaves about 100 core-minutes, and the requirements hold every Monte Carlo run in CI to 50 to 200 samples a seed. `python -m pilot_skew.benchmark mc` times one sample deck of every cell, kind and kit (the median CPU time of three samples, parsing included) and one fit and error histogram, `stages` times every other CI step as CI runs it, and `projection` adds them up for a sample of cells and counts, with a line for each stage that is planned but not built yet. It exits with an error when the total passes 100 core-minutes. On source revision 55b6f07 the decks of the CI sample cost this much CPU time:
+
+| Kit | Cell | Mismatch, 9 points | Held-out, 13 points | Both or process, reference point |
+|---|---|---|---|---|
+| sky130hd | nand3_1 | 2.54 s | 2.70 s | 0.51 s, 0.52 s |
+| sky130hd | xor2_1 | 4.54 s | 6.13 s | 0.70 s, 0.66 s |
+| sg13g2 | nand3_1 | 4.23 s | 5.22 s | 0.18 s, 0.65 s |
+| sg13g2 | xor2_1 | 8.41 s | 12.75 s | 0.42 s, 0.57 s |
+
+A bivariate normal fit took 16 to 43 ms a pair and its error histogram 70 to 94 ms. From these figures the CI profile samples nand3_1 and xor2_1 of each kit, 50 samples a seed in the mismatch runs and 200 in the `both` runs, whose count the planned leakage sentinel needs. The projection on the same revision:
+
+| CI line | Core-minutes | Source |
+|---|---|---|
+| kit stage (pruning, variation audit) | 3.2 | measured |
+| nominal, 7 cells of both kits | 10.6 | measured |
+| mismatch fit run, 50 samples a cell | 16.4 | measured decks |
+| mismatch held-out run with 4 between points, 50 samples | 22.3 | measured decks |
+| both mode, fit and held-out runs, 200 samples each | 12.0 | measured decks |
+| bivariate normal fits and error histograms, 160 pairs in each of two modes | 0.6 | measured fit |
+| split normal and skewness fits with quadrature | 3.2 | estimate |
+| response surface of nand3_1, mismatch mode | 1.1 | estimate from measured decks |
+| statistical fault builds' refits | 3.4 | estimate from the measured fit |
+| held-out gates and sentinels, in CI and in each fault's patched and clean copy | 0.6 | estimate |
+| liberty, mapping and timing | 0.2 | measured |
+| path Monte Carlo | 5.1 | estimate from measured decks |
+| signoff run of both kits, the fault's clean-copy run included | 2.4 | measured |
+| signoff run of both sample libraries | 2.4 | estimate, equal to the main libraries' run |
+| tests | 7.6 | measured |
+| total | 91.2 | of 100 on two cores |
+
+The estimates assume 0.2 s for each fit of the three joint models still to come, the 90 and 126 decks of a response surface with six variables for sky130 and IHP nand3_1, and a path Monte Carlo of three cells at 100 samples a kit. A third cell would add about 12 core-minutes (nor2_1, the cheapest of the others), so the budget holds no more. The release profile (`make`) samples every cell of both kits, 500 mismatch samples a seed in each of the fit and held-out runs, 1000 `both` samples a seed and 1000 `process` samples. The same figures project its Monte Carlo at 25.4 core-hours, about 3.2 hours on eight cores. It has not been run yet, and stands in `signoff/pending`.
 
 ## Running ngspice
 
@@ -71,7 +131,7 @@ On source revision 5b742ac, with eight workers, the `kit` stage (pruning and the
 
 The `kit` stage runs probe decks of each kit's statistical sections (sky130 `tt_mm` and `mc`, IHP `mos_tt_mismatch` and `mos_tt_stat`) from the kit's own library files under 16 fixed seeds. Each deck places every cell once and prints the instance and model parameters of every transistor with `show` and `showmod`. A parameter is listed as varied only when its printed value moves between seeds. `reports/variation_audit.md` gives what was varied and what was not, with the sigma measured for each draw and the run that made it, and `tests/test_audit.py` checks the listing of each kit against two fresh seeds.
 
-The audit found that sky130's `mc` section draws `lint` and `wint` afresh for every transistor rather than once a sample, because the random term of `sw_polycd` and `sw_activecd` lies outside the braces of its `.param` line and is evaluated again in every model card. The process mode and its derived variables are still to be built on that finding (see `signoff/pending`).
+The audit found that sky130's `mc` section draws `lint` and `wint` afresh for every transistor rather than once a sample, because the random term of `sw_polycd` and `sw_activecd` lies outside the braces of its `.param` line and is evaluated again in every model card. The `process` and `both` modes run that section as the kit ships it, so sky130's process variation acts on each transistor's length and width separately and holds no die-wide draw. The variation section of each statistics report shows the draws of each mode.
 
 ## Mapping
 
@@ -95,11 +155,16 @@ Checks of our own stand beside it where signoff compares only roughly or not at 
 | sense of the xor2_1 arcs | the final output level of a rising A with B low and with B high | opposite rails |
 | mapped adder | Yosys and OpenSTA logs of each library | no warning |
 | audited delvto sigma | the kit's mismatch formula by hand, for sky130 nfet_01v8 at 0.65/0.15 um and IHP NMOS at 0.74/0.13 um | 30 % |
+| Monte Carlo delay, slew and leakage | the nominal stage's arc and leakage decks with the same seed, at four points including a slow ramp and the largest load | identical digits |
+| the `both` models | the kit's mismatch and process sections probed alone under the same two seeds | the same parameters move |
+| Y of the bivariate normal | the product of the marginal CDFs at rho = 0, and `scipy.stats.multivariate_normal.cdf` at rho = -0.6 and 0.85 | 1e-6 |
+| maximum-likelihood fit | the closed-form moment estimates | 1e-4 of a sigma |
+| mean, sigma, skewness and correlation in the statistics report | a separate numpy calculation on the same table | 1e-12 |
 
 ## CI
 
-`.ci/run` installs the apt packages and the virtual environment, runs `make test`, runs `make ci`, runs `signoff run` on both configurations, prints `signoff/pending`, and fails when any of these fails. It needs nothing from the home folder.
+`.ci/run` installs the apt packages and the virtual environment, runs `make test`, runs `make ci` (the nominal stage of every cell, the Monte Carlo and fits of the CI sample, the libraries and the mapping), writes the statistics report of each kit into its own work tree, runs `signoff run` on both configurations, prints `signoff/pending`, and fails when any of these fails. It prints the time of each step and its total. It needs nothing from the home folder.
 
 ## Packages
 
-Python 3.11 with numpy 2.4.6, scipy 1.17.1, pandas 3.1.2, lmfit 1.3.4, matplotlib 3.11.2, pytest 9.2.0 and Jinja2 3.1.6. scipy 1.17.1 is the newest release served for Python 3.11 (1.18 needs 3.12).
+Python 3.11 with numpy 2.4.6, scipy 1.17.1, pandas 3.1.2, lmfit 1.3.4, numdifftools 0.11.2, matplotlib 3.11.2, pytest 9.2.0 and Jinja2 3.1.6. lmfit takes the standard errors of a fit by a scalar method from a numdifftools Hessian, and gives none without it. scipy 1.17.1 is the newest release served for Python 3.11 (1.18 needs 3.12).
