@@ -60,7 +60,7 @@ Leakage is the power of every source (supplies and inputs) at an operating point
 
 A Monte Carlo sample is one deck with `.option seed=S`, where S = 1 000 000 x run seed + sample index. The fit run has run seed 1 and the held-out run run seed 2, and a run of a million samples or more is refused, so no two runs share a sample. The deck first runs the operating point of every input state with the leakage options of the nominal stage, and then restores the transient tolerances and runs one transient for every arc, point and edge of the cell, changing the inputs and the load with `alter`. The draw is made once when ngspice reads the deck, so every arc, point and state of a sample sees the same devices. `tests/test_montecarlo.py` holds a sample deck equal, to every printed digit, to the nominal stage's arc and leakage decks with the same seed, in the nominal and the mismatch modes of both kits.
 
-The transient step at each point is the nominal decks' step. A sample's transient ends at 1.5 times the time that the nominal output took to pass its far slew threshold, plus 20 ps, but never later than the nominal deck ends and never before 100 steps have passed. ngspice takes its largest step from a fiftieth and its first step from a thousandth of a shorter transient, which is why the values stay identical only with that floor. A sample whose output has not crossed when its transient ends fails, like any other failed measure.
+The transient step at each point is the nominal decks' step. A sample's transient ends at 1.5 times the time that the nominal output took to pass its far slew threshold, plus 20 ps, but never later than the nominal deck ends and never before 100 steps have passed. ngspice takes its largest step from a fiftieth and its first step from a thousandth of a shorter transient, which is why the values stay identical only with that floor. A sample whose output has not crossed when its transient ends fails, like any other failed measure. `python -m pilot_skew.benchmark stop` runs mismatch decks of the CI sample with the nominal deck's length and with the sample's, alternating, and on source revision 9b70205 the shorter transients made a deck 1.26 (sky130 nand3_1), 1.56 (sky130 xor2_1), 1.25 (IHP nand3_1) and 1.45 (IHP xor2_1) times cheaper, with every value identical. The slowest point is the slowest ramp into the smallest load, whose step is set by the load while its ramp takes 2.5 ns (sky130) to 4.2 ns (IHP).
 
 | Mode | Models | Points |
 |---|---|---|
