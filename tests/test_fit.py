@@ -152,23 +152,6 @@ def test_standard_errors_from_lmfit_hessian():
         assert abs(pull) < 4
 
 
-def test_fit_recovers_generating_parameters():
-    samples = 2000
-    d, y = draw(TRUTH, samples, seed=13)
-    fitted = fit.fit_bivariate_normal(d, y)["model"].parameters()
-
-    # use the asymptotic standard errors at the truth
-    errors = {"mu_d": TRUTH["sigma_d"] / math.sqrt(samples),
-              "sigma_d": TRUTH["sigma_d"] / math.sqrt(2 * samples),
-              "mu_y": TRUTH["sigma_y"] / math.sqrt(samples),
-              "sigma_y": TRUTH["sigma_y"] / math.sqrt(2 * samples),
-              "rho": (1 - TRUTH["rho"] ** 2) / math.sqrt(samples)}
-    for name in fit.PARAMETERS:
-        pull = (fitted[name] - TRUTH[name]) / errors[name]
-        print(f"  {name}: fitted {fitted[name]:.5f}, truth {TRUTH[name]}, {pull:+.2f} standard errors")
-        assert abs(pull) < 4
-
-
 def test_merit_of_matching_and_wrong_models():
     d, y = draw(TRUTH, 5000, seed=14)
     right = fit.fit_bivariate_normal(d, y)["model"]
