@@ -13,11 +13,11 @@ from . import decks, models
 from .cells import read_cell
 from .nominal import START, THRESHOLDS, arc_label, index_of, point_timing, ramp_pwl
 from .report import source_revision
-from .runner import Job, RunError, run_jobs
+from .runner import Job, run_jobs
 
 MODES = ("mismatch", "process", "both")
 
-# run seeds of the two runs that CI makes; sentinel runs take 3 and up
+# run seeds of the fit and held-out runs; any other run takes 3 and up
 FIT_RUN = 1
 HELDOUT_RUN = 2
 
@@ -78,7 +78,7 @@ def position_text(position):
 
 
 def value_at(values, position):
-    """The index value at a whole or half position, geometric between neighbours."""
+    """The index value at a whole or fractional position, geometric between neighbours."""
     low = math.floor(position)
     if position == low:
         return values[low]

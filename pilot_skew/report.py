@@ -581,15 +581,6 @@ def statistics_report(build, kit_name):
     return "\n".join(lines).rstrip() + "\n"
 
 
-def write_statistics_report(build, kit_name, path):
-    text = statistics_report(build, kit_name)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    print(f"wrote {path}")
-    return path
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pilot_skew.report",
                                      description="write reports/nominal.md, or with --statistics "

@@ -28,7 +28,7 @@ def test_projection_adds_every_line():
     total, table = benchmark.projection_table(lines)
     print(table)
 
-    # mismatch runs by hand: 2 kits x 2 cells x 50 samples x 2 s, and 1.5 times that held out
+    # mismatch runs from the deck costs: 2 kits x 2 cells x 50 samples x 2 s, and 1.5 times that held out
     assert named["mismatch fit run, 50 samples a cell"] == pytest.approx(2 * 2 * 50 * 2.0 / 60)
     assert named["mismatch held-out run with 4 between points, 50 samples"] == pytest.approx(2 * 2 * 50 * 3.0 / 60)
     assert named["both mode, fit and held-out runs, 200 samples each"] == pytest.approx(2 * 2 * 2 * 200 * 0.5 / 60)

@@ -11,7 +11,7 @@ import pytest
 from pilot_skew import fit, montecarlo
 from pilot_skew.kits import get_kit
 from pilot_skew.report import (ReportError, arc_errors, main, sample_statistics, source_revision,
-                               statistics_report, write_statistics_report)
+                               statistics_report)
 
 
 def item(name, table, measured):
@@ -220,7 +220,7 @@ def test_missing_or_garbled_input_fails(small_build, tmp_path, label):
 
 def test_report_names_runs_and_revisions(small_build, tmp_path, monkeypatch):
     build, _, _ = small_build
-    text = write_statistics_report(build, KIT, tmp_path / "statistics.md").read_text()
+    text = statistics_report(build, KIT)
     print(f"  report of {len(text.splitlines())} lines on {source_revision()}")
     assert f"| mismatch | 1 | fit | inv_1 | {COUNT} | {SAMPLES_REVISION} | {FIT_REVISION} |" in text
     assert f"| mismatch | 2 | held-out | inv_1 | {COUNT} | {SAMPLES_REVISION} | not fitted |" in text
