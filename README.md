@@ -60,7 +60,7 @@ Leakage is the power of every source (supplies and inputs) at an operating point
 
 A Monte Carlo sample is one deck with `.option seed=S`, where S = 1 000 000 x run seed + sample index. The fit run has run seed 1 and the held-out run run seed 2, and a run of a million samples or more is refused, so no two runs share a sample. The deck first runs the operating point of every input state with the leakage options of the nominal stage, and then restores the transient tolerances and runs one transient for every arc, point and edge of the cell, changing the inputs and the load with `alter`. The draw is made once when ngspice reads the deck, so every arc, point and state of a sample sees the same devices. `tests/test_montecarlo.py` holds a sample deck equal, to every printed digit, to the nominal stage's arc and leakage decks with the same seed, in the nominal and the mismatch modes of both kits.
 
-The transient step at each point is the nominal decks' step. A sample's transient ends at 1.5 times the time that the nominal output took to pass its far slew threshold, plus 20 ps, but never later than the nominal deck ends and never before 100 steps have passed. ngspice takes its largest step from a fiftieth and its first step from a thousandth of a shorter transient, which is why the values stay identical only with that floor. A sample whose output has not crossed when its transient ends fails, like any other failed measure. `python -m pilot_skew.benchmark stop` runs mismatch decks of the CI sample with the nominal deck's length and with the sample's, alternating, and on source revision 9b70205 the shorter transients made a deck 1.26 (sky130 nand3_1), 1.56 (sky130 xor2_1), 1.25 (IHP nand3_1) and 1.45 (IHP xor2_1) times cheaper, with every value identical. The slowest point is the slowest ramp into the smallest load, whose step is set by the load while its ramp takes 2.5 ns (sky130) to 4.2 ns (IHP).
+The transient step at each point is the nominal decks' step. A sample's transient ends at 1.5 times the time that the nominal output took to pass its far slew threshold, plus 20 ps, but never later than the nominal deck ends and never before 100 steps have passed. ngspice takes its largest step from a fiftieth and its first step from a thousandth of a shorter transient, which is why the values stay identical only with that floor. A sample whose output has not crossed when its transient ends fails, like any other failed measure. `python -m pilot_skew.benchmark stop` runs mismatch decks of the CI sample with the nominal deck's length and with the sample's, alternating, and on source revision 9b70205 the shorter transients made a deck 1.26 (sky130 nand3_1), 1.56 (sky130 xor2_1), 1.25 (IHP nand3_1) and 1.45 (IHP xor2_1) times cheaper, with every value identical.
 
 | Mode | Models | Points |
 |---|---|---|
@@ -125,7 +125,7 @@ Every job runs `ngspice -b` in a folder of its own under `build/run/`, holding i
 
 `python -m pilot_skew.benchmark parse` times the sky130 nand3_1 leakage deck with one thread. On the same revision its median was 0.13 s with the pruned models and 5.2 s with the combined library, with identical values. The pruned copy gives the same `.measure` results to every printed digit as the combined library, which a test repeats on a seeded mismatch deck of each of the seven cells.
 
-On source revision 5b742ac, with eight workers, the `kit` stage (pruning and the variation audit) took 40 s of wall time and 3.7 core-minutes, and the `nominal` stage took 94 s and 9.0 core-minutes for the seven cells of both kits. A clean clone of source revision 22c7965 passed `.ci/run` in 229 s of wall time and 16 core-minutes on the same machine with an empty HOME, tests, both stages, the mapping and both `signoff run`s included.
+On source revision 55b6f07, with eight workers, `python -m pilot_skew.benchmark stages` measured the `kit` stage (pruning and the variation audit) at 36 s of wall time and 3.2 core-minutes, and the `nominal` stage at 103 s and 10.6 core-minutes for the seven cells of both kits. A clean clone of source revision 0dbde54 passed `.ci/run` in 878 s of wall time and 79 core-minutes of CPU time on the same machine with an empty HOME, with the tests, the nominal stage, the Monte Carlo and fits of the CI sample, the mapping and both `signoff run`s. The lines of the projection in Budget that are built so far add up to 75.4 core-minutes.
 
 ## Variation audit
 
