@@ -333,3 +333,17 @@ def test_process_mode_moves_the_reference_point(tmp_path):
     assert frame["seed"].tolist() == [3_000_000, 3_000_001]
     assert delays[0] != delays[1]
     assert manifest["models"].endswith(" mc")
+
+
+def test_stage_commands_refuse_bad_requests(tmp_path, capsys):
+    from pilot_skew import cli
+
+    common = ["--kit", "sg13g2", "--cells", "inv_1", "--build", str(tmp_path)]
+    assert cli.main(["mc"] + common) == 1
+    assert "needs --count" in capsys.readouterr().err
+    assert cli.main(["mc", "--count", "1000000"] + common) == 1
+    assert "reach the seeds of run 2" in capsys.readouterr().err
+    assert cli.main(["fit", "--run-seed", "2"] + common) == 1
+    message = capsys.readouterr().err
+    print(f"  fit without samples: {message.strip().splitlines()[-1]}")
+    assert "samples.json missing" in message
