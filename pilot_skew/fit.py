@@ -245,7 +245,8 @@ def write_error_histogram(errors, path, title):
     return path
 
 
-def _moments(values):
+def moments(values):
+    """Mean, sigma (ddof 0) and skewness of one variable."""
     return {"mean": float(np.mean(values)), "sigma": float(np.std(values)),
             "skewness": float(stats.skew(values, bias=True))}
 
@@ -259,7 +260,7 @@ def fit_pair(d, p):
     d, y = _samples(d, y)
 
     # fit and score
-    moments = moment_estimates(d, y)
+    estimates = moment_estimates(d, y)
     result = fit_bivariate_normal(d, y)
     model = result["model"]
     merit = figures_of_merit(model, d, y)
@@ -268,14 +269,14 @@ def fit_pair(d, p):
     d0s, p0s = budget_grid(d, p)
     return {
         "samples": int(len(d)),
-        "delay": _moments(d),
-        "log_leakage": _moments(y),
-        "correlation": moments["rho"],
+        "delay": moments(d),
+        "log_leakage": moments(y),
+        "correlation": estimates["rho"],
         "fit": model.parameters(),
         "stderr": result["stderr"],
         "success": result["success"],
         "message": result["message"],
-        "moments": moments,
+        "moments": estimates,
         "merit": {key: merit[key] for key in ("sse", "rmse", "r2", "bins", "bins_per_axis")},
         "errors": [float(error) for error in merit["errors"]],
         "budgets": {"quantiles": list(QUANTILES), "delay": [float(v) for v in d0s],

@@ -157,15 +157,10 @@ def read_samples(build, kit):
     return runs
 
 
-def moments(values):
-    from scipy import stats
-
-    return {"mean": float(np.mean(values)), "sigma": float(np.std(values)),
-            "skewness": float(stats.skew(values, bias=True))}
-
-
 def sample_statistics(frame, manifest, where="samples"):
     """Moments of delay and ln P at the reference point, and their correlations."""
+    from .fit import moments
+
     point = manifest["reference_point"]
     nominal = manifest["nominal"]
 
