@@ -1,4 +1,4 @@
-"""ngspice cost benchmark"""
+"""CI cost benchmark"""
 
 import argparse
 import json
@@ -6,6 +6,7 @@ import resource
 import statistics
 import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -13,6 +14,7 @@ import numpy as np
 
 from . import fit, models, montecarlo, nominal
 from .cells import read_cell
+from .density import BivariateNormal, LinearSkewness, LogarithmicSkewness, SkewedNormal, SplitNormal
 from .kits import get_kit
 from .report import source_revision
 from .runner import Job, RunError, run_job, run_jobs, workers_from_environment
@@ -192,34 +194,130 @@ def stop_ratio(build, repeats, cells=("nand3_1", "xor2_1")):
     return output
 
 
-def fit_cost(counts=(50, 100, 200), repeats=20):
-    """CPU seconds of one bivariate normal fit and one error histogram."""
-    rng = np.random.default_rng(7)
-    result = {}
-    for count in counts:
-        pairs = [(1 + 0.03 * rng.standard_normal(count), np.exp(0.3 * rng.standard_normal(count)))
-                 for _ in range(repeats)]
-        start = time.process_time()
-        records = [fit.fit_pair(d, p) for d, p in pairs]
-        pair = (time.process_time() - start) / repeats
-        start = time.process_time()
-        for number, record in enumerate(records[:5]):
-            fit.write_error_histogram(record["errors"], Path("/tmp") / f"pilot_skew_benchmark_{number}.png", "cost")
-        plot = (time.process_time() - start) / 5
-        print(f"  fit of {count} samples: {pair * 1000:.0f} ms a pair, {plot * 1000:.0f} ms a histogram",
-              flush=True)
-        result[str(count)] = {"fit": pair, "plot": plot}
-    return result
-
-
 def monte_carlo_cost(build, repeats):
-    output = {"decks": {}, "fits": fit_cost()}
+    output = {"decks": {}}
     for name in KITS:
         kit = get_kit(name)
         models.prepare(kit, build)
         output["decks"][name] = {short: {kind: deck_cost(kit, build, short, kind, repeats)
                                          for kind in DECK_KINDS}
                                  for short in MC_CELLS}
+    return output
+
+
+# Fit cost
+
+FIT_REPEATS = 10
+FIT_SEED = 1
+
+# Shapes like the characterised pairs, with factors of 1.1 on D and 1.15 on y at the
+# mode in every skewed model. The timed fits take their samples from the logarithmic one.
+SHAPE = {"mu_d": 1.0, "sigma_d": 0.04, "mu_y": 0.0, "sigma_y": 0.25, "rho": -0.5}
+SHAPES = {
+    BivariateNormal: SHAPE,
+    SplitNormal: {**SHAPE, "gamma_d": 1.1, "gamma_y": 1.15},
+    LinearSkewness: {**SHAPE, "a_d": 0.3, "b_d": 0.8, "a_y": 1.5, "b_y": -0.35},
+    LogarithmicSkewness: {**SHAPE, "a_d": 0.3, "b_d": 1.1, "a_y": 1.5, "b_y": 1.15},
+}
+SOURCE = LogarithmicSkewness
+ROUTINES = {
+    BivariateNormal: "closed-form Y grid",
+    SplitNormal: "closed-form ln Z gradient and Y grid by quadrants",
+    LinearSkewness: "ln Z gradient and Y grid on the panel grid",
+    LogarithmicSkewness: "ln Z gradient and Y grid on the panel grid",
+}
+
+
+def cpu_seconds(call):
+    start = time.process_time()
+    result = call()
+    return time.process_time() - start, result
+
+
+def integrate(model, d0s, p0s):
+    """ln Z with its gradient and the Y grid, as one likelihood evaluation and the scoring need them."""
+    if isinstance(model, SkewedNormal):
+        model.log_normalisation_gradient()
+    return fit.yield_grid(model, d0s, p0s)
+
+
+def integration_cost(cls, d0s, p0s, repeats):
+    """Median CPU seconds of one integration, each repeat on a fresh model."""
+    seconds, panel_seconds = [], []
+    for _ in range(repeats):
+        model = cls(**SHAPES[cls])
+        seconds.append(cpu_seconds(lambda: integrate(model, d0s, p0s))[0])
+
+        # time the split normal's panel grid too, which its closed form replaces in the fit
+        if cls is SplitNormal:
+            model, y0s = cls(**SHAPES[cls]), np.log(p0s)
+            panel_seconds.append(cpu_seconds(lambda: SkewedNormal.yield_grid(model, d0s, y0s))[0])
+    entry = {"routine": ROUTINES[cls], "cpu": statistics.median(seconds)}
+    if panel_seconds:
+        entry["panel grid Y"] = statistics.median(panel_seconds)
+    return entry
+
+
+def fit_cost(counts, repeats=FIT_REPEATS):
+    """CPU seconds of each model's integration and fit, and of one error histogram."""
+    source = SOURCE(**SHAPES[SOURCE])
+    draws = {(count, repeat): source.draw(count, FIT_SEED + repeat)
+             for count in counts for repeat in range(repeats)}
+    output = {"source": {"model": SOURCE.name, "parameters": source.parameters(), "first_seed": FIT_SEED},
+              "counts": list(counts), "repeats": repeats, "models": {}, "histogram": {}}
+
+    # integrate on the budgets of the largest first draw
+    d, y = draws[(max(counts), 0)]
+    d0s, p0s = fit.budget_grid(d, np.exp(y))
+    for cls in fit.MODELS:
+        entry = integration_cost(cls, d0s, p0s, repeats)
+        output["models"][cls.name] = {"integration": entry, "fit": {}}
+        panel = ""
+        if "panel grid Y" in entry:
+            panel = f", {entry['panel grid Y'] * 1000:.2f} ms for Y on the panel grid"
+        print(f"  {cls.name}: {entry['cpu'] * 1000:.2f} ms an integration ({entry['routine']}){panel}",
+              flush=True)
+
+    # fit every draw with each model in turn, so a busy spell hits all alike
+    results = {key: {} for key in draws}
+    seconds = {(cls.name, count): [] for cls in fit.MODELS for count in counts}
+    for count in counts:
+        for repeat in range(repeats):
+            d, y = draws[(count, repeat)]
+            d0s, p0s = fit.budget_grid(d, np.exp(y))
+            for cls in fit.MODELS:
+                spent, result = cpu_seconds(lambda: fit.fit_model(cls, d, y, d0s, p0s))
+                seconds[(cls.name, count)].append(spent)
+                results[(count, repeat)][cls.name] = result
+
+    # keep failed fits in the medians, because CI spends their time too
+    for cls in fit.MODELS:
+        for count in counts:
+            failures = [{"seed": FIT_SEED + repeat, "failure": results[(count, repeat)][cls.name]["failure"]}
+                        for repeat in range(repeats) if "failure" in results[(count, repeat)][cls.name]]
+            median = statistics.median(seconds[(cls.name, count)])
+            output["models"][cls.name]["fit"][str(count)] = {"cpu": median, "fits": repeats,
+                                                             "failures": failures}
+            print(f"  {cls.name}, {count} samples: {median * 1000:.0f} ms a fit, "
+                  f"{len(failures)} of {repeats} did not converge", flush=True)
+            for failure in failures:
+                print(f"    seed {failure['seed']}: {failure['failure']}", flush=True)
+
+    # Write one histogram untimed first, because matplotlib loads its fonts on the first
+    # figure of a process and CI pays that once a stage rather than once a pair.
+    with tempfile.TemporaryDirectory() as folder:
+        def write(count, repeat):
+            errors = {name: result.get("errors") for name, result in results[(count, repeat)].items()}
+            path = Path(folder) / f"{count}_{repeat}.png"
+            return fit.write_error_histograms(errors, path, f"{count} samples, seed {FIT_SEED + repeat}")
+
+        write(counts[0], 0)
+        for count in counts:
+            median = statistics.median(cpu_seconds(lambda: write(count, repeat))[0]
+                                       for repeat in range(repeats))
+            output["histogram"][str(count)] = {"cpu": median, "histograms": repeats}
+            print(f"  error histogram of {len(fit.MODELS)} models, {count} samples: {median * 1000:.0f} ms",
+                  flush=True)
     return output
 
 
@@ -230,10 +328,6 @@ BUDGET_CORE_MINUTES = 100
 # Figures for stages not built yet. Each is an estimate, and the projection
 # marks it so.
 ESTIMATES = {
-    # three more joint models a pair, each about 1000 likelihood evaluations at
-    # 0.2 ms with the two-dimensional quadrature
-    "skewness_fit_seconds": 0.2,
-    "later_models": 3,
     # screening (2T + 1) and the CCRD of t = 6 (77 runs) of nand3_1, mismatch mode
     "rsm_decks": {"sky130hd": 2 * 6 + 1 + 77, "sg13g2": 2 * 24 + 1 + 77},
     # a path Monte Carlo of three cells at the reference point, 100 samples a kit
@@ -262,15 +356,29 @@ def pairs_of(kit, short):
     return 2 * len(cell.arcs) * len(cell.states())
 
 
-def projection(costs, stages, cells, mismatch_count, both_count):
+def fit_seconds(fits, count):
+    """Median CPU seconds of a fit of each model at count samples with its failures, and of a histogram."""
+    models = {}
+    for cls in fit.MODELS:
+        try:
+            entry = fits["models"][cls.name]["fit"][str(count)]
+            models[cls.name] = (entry["cpu"], len(entry["failures"]), entry["fits"])
+        except KeyError:
+            raise RunError(f"the fits measure has no {cls.name} fit cost at {count} samples: "
+                           f"run the 'fits' measure with this count") from None
+    try:
+        histogram = fits["histogram"][str(count)]["cpu"]
+    except KeyError:
+        raise RunError(f"the fits measure has no error histogram cost at {count} samples: "
+                       f"run the 'fits' measure with this count") from None
+    return models, histogram
+
+
+def projection(costs, fits, stages, cells, mismatch_count, both_count):
     """Core-minutes of every CI line on a two-core machine, as (line, minutes, source)."""
     decks = costs["decks"]
-    fits = costs["fits"]
-    measured_counts = sorted(int(count) for count in fits)
-
-    def per_pair(count, key):
-        nearest = min(measured_counts, key=lambda known: abs(known - count))
-        return fits[str(nearest)][key]
+    counts = (mismatch_count, both_count)
+    measured = {count: fit_seconds(fits, count) for count in counts}
 
     lines = []
     for name in ("kit", "nominal", "liberty and paths", "tests", "signoff"):
@@ -295,22 +403,24 @@ def projection(costs, stages, cells, mismatch_count, both_count):
                   held_out / 60, "measured decks"))
     lines.append((f"both mode, fit and held-out runs, {both_count} samples each", both / 60, "measured decks"))
 
-    # fits, refits and the stages still to come
-    bivariate = {count: pair_count * (per_pair(count, "fit") + per_pair(count, "plot"))
-                 for count in (mismatch_count, both_count)}
-    later = {count: pair_count * ESTIMATES["later_models"] * ESTIMATES["skewness_fit_seconds"]
-             for count in (mismatch_count, both_count)}
-    lines.append((f"bivariate normal fits and error histograms, {int(pair_count)} pairs in each of two modes",
-                  sum(bivariate.values()) / 60, "measured fit"))
-    lines.append(("split normal and skewness fits with quadrature", sum(later.values()) / 60, "estimate"))
+    # fits and error histograms of the CI pairs
+    pairs = int(pair_count)
+    for cls in fit.MODELS:
+        seconds = pair_count * sum(measured[count][0][cls.name][0] for count in counts)
+        failed = sum(measured[count][0][cls.name][1] for count in counts)
+        timed = sum(measured[count][0][cls.name][2] for count in counts)
+        lines.append((f"{cls.name} fits, {pairs} pairs at {mismatch_count} and at {both_count} samples",
+                      seconds / 60, f"measured fits, {failed} of {timed} did not converge"))
+    histograms = pair_count * sum(measured[count][1] for count in counts)
+    lines.append((f"error histograms of {len(fit.MODELS)} models, {pairs} pairs in each of two modes",
+                  histograms / 60, "measured histograms"))
     lines.append(("response surface of nand3_1, mismatch mode", reference / 60, "estimate from measured decks"))
 
     # The scaled-sigma fault rewrites only the library. The swap fault refits
     # the mismatch run and the linear-leakage fault the both run, with every
     # model and without histograms.
-    refits = (pair_count * per_pair(mismatch_count, "fit") + later[mismatch_count]
-              + pair_count * per_pair(both_count, "fit") + later[both_count])
-    lines.append(("statistical fault builds' refits", refits / 60, "estimate from the measured fit"))
+    refits = pair_count * sum(seconds for count in counts for seconds, _, _ in measured[count][0].values())
+    lines.append(("statistical fault builds' refits of every model", refits / 60, "measured fits"))
     lines.append(("held-out gates and sentinels, in CI and in each fault's patched and clean copy",
                   ESTIMATES["gate_seconds"] * 7 / 60, "estimate"))
     lines.append(("liberty, mapping and timing", stages["liberty and paths"] / 60, "measured"))
@@ -361,25 +471,25 @@ def stage_cost(build):
 
 
 def print_projection(args):
-    """Print the projected CI from the last mc and stages measures."""
+    """Print the projected CI from the last mc, fits and stages measures."""
     folder = Path(args.build) / "benchmark"
     try:
         measured = {}
-        for name in ("mc", "stages"):
+        for name in ("mc", "fits", "stages"):
             path = folder / f"{name}.json"
             if not path.exists():
                 raise RunError(f"{path} missing: run the '{name}' measure first")
             measured[name] = json.loads(path.read_text())
-        lines = projection(measured["mc"]["mc"], measured["stages"]["stages"], args.cells,
-                           args.mismatch_count, args.both_count)
+        lines = projection(measured["mc"]["mc"], measured["fits"]["fits"], measured["stages"]["stages"],
+                           args.cells, args.mismatch_count, args.both_count)
     except (RunError, KeyError) as error:
         print(f"benchmark: {error}", file=sys.stderr)
         return 1
     total, table = projection_table(lines)
-    print(f"Deck and fit costs from revision {measured['mc']['revision']} ({measured['mc']['started']}), "
-          f"steps from revision {measured['stages']['revision']} ({measured['stages']['started']}); "
-          f"CI sample {', '.join(args.cells)}, {args.mismatch_count} mismatch and {args.both_count} "
-          f"both samples a seed\n")
+    sources = ", ".join(f"{label} from revision {measured[name]['revision']} ({measured[name]['started']})"
+                        for name, label in (("mc", "deck costs"), ("fits", "fit costs"), ("stages", "steps")))
+    print(f"CI sample {', '.join(args.cells)} with {args.mismatch_count} mismatch and {args.both_count} "
+          f"both samples a seed, {sources}\n")
     print(table)
     hours = release_hours(measured["mc"]["mc"])
     print(f"\nThe release profile's Monte Carlo ({RELEASE_COUNTS['mismatch']} mismatch samples a seed in "
@@ -395,14 +505,19 @@ def print_projection(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pilot_skew.benchmark")
-    parser.add_argument("measure", choices=["threads", "parse", "mc", "stop", "stages", "projection"])
+    parser.add_argument("measure", choices=["threads", "parse", "mc", "fits", "stop", "stages", "projection"])
     parser.add_argument("--build", default="build")
-    parser.add_argument("--repeats", type=int, default=REPEATS)
+    parser.add_argument("--repeats", type=int,
+                        help=f"{FIT_REPEATS} for the fits measure and {REPEATS} for the others unless given")
     parser.add_argument("--cells", nargs="+", default=["nand3_1", "xor2_1"],
                         help="projection: the CI sample of cells")
-    parser.add_argument("--mismatch-count", type=int, default=100, help="projection: samples a seed")
-    parser.add_argument("--both-count", type=int, default=200, help="projection: samples a seed")
+    parser.add_argument("--mismatch-count", type=int, default=50,
+                        help="fits and projection: samples a seed of the mismatch runs")
+    parser.add_argument("--both-count", type=int, default=200,
+                        help="fits and projection: samples a seed of the both runs")
     args = parser.parse_args(argv)
+    if args.repeats is None:
+        args.repeats = FIT_REPEATS if args.measure == "fits" else REPEATS
     if args.repeats < 1:
         parser.error("--repeats must be at least 1")
     if args.measure == "projection":
@@ -416,6 +531,9 @@ def main(argv=None):
             output["parse"] = parse_cost(args.build, args.repeats)
         elif args.measure == "mc":
             output["mc"] = monte_carlo_cost(args.build, args.repeats)
+        elif args.measure == "fits":
+            counts = sorted({args.mismatch_count, args.both_count})
+            output["fits"] = fit_cost(counts, args.repeats)
         elif args.measure == "stop":
             output["stop"] = stop_ratio(args.build, args.repeats)
         else:

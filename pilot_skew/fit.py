@@ -1,4 +1,4 @@
-"""Bivariate normal of delay and log leakage"""
+"""Joint models of delay and log leakage"""
 
 import json
 import math
@@ -10,13 +10,12 @@ import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from scipy import stats
-from scipy.special import ndtr
 
+from .density import (CLAMP, BivariateNormal, FitError, LinearSkewness, LogarithmicSkewness,
+                      SplitNormal, bivariate_cdf)
 from .report import source_revision
 
 MIN_SAMPLES = 20
-# Sixty-four nodes keep the CDF within 1e-13 of an adaptive quadrature out to |rho| = 0.9999
-NODES = 64
 FIT_TOLERANCE = 1e-10
 QUANTILES = (0.10, 0.25, 0.50, 0.75, 0.90)
 QUANTILE_METHOD = "linear"
@@ -24,70 +23,17 @@ BINNING = "k = ceil(n^(1/3)) equal bins on each axis over the samples' range"
 BUDGETS = ("D0 and P0 at the 10, 25, 50, 75 and 90 % quantiles of the fitted samples "
            "(numpy.quantile, method 'linear')")
 SKEWNESS = "scipy.stats.skew with bias=True"
-PARAMETERS = ("mu_d", "sigma_d", "mu_y", "sigma_y", "rho")
+PARAMETERS = BivariateNormal.PARAMETERS
+SKEWED = (SplitNormal, LinearSkewness, LogarithmicSkewness)
+MODELS = (BivariateNormal,) + SKEWED
+GRADIENT_TOLERANCE = 1e-6
+LIMIT_MARGIN = 1e-6
+STEP_GAIN = 0.01
+RESTARTS = 3
+MAX_ITERATIONS = 2000
 
-_NODES, _WEIGHTS = np.polynomial.legendre.leggauss(NODES)
-
-
-class FitError(Exception):
-    pass
-
-
-def bivariate_cdf(h, k, rho):
-    """P(X <= h, Y <= k) for standard normals X and Y with correlation rho."""
-    rho = float(rho)
-    if not -1.0 < rho < 1.0:
-        raise FitError(f"correlation {rho} is not inside (-1, 1)")
-    h, k = np.broadcast_arrays(np.asarray(h, dtype=float), np.asarray(k, dtype=float))
-    result = np.full(h.shape, np.nan)
-
-    # map the nodes onto 0 .. arcsin(rho)
-    top = math.asin(rho)
-    angles = 0.5 * top * (_NODES + 1.0)
-    weights = 0.5 * top * _WEIGHTS
-    sines, cosines = np.sin(angles), np.cos(angles) ** 2
-
-    # integrate where both limits are finite
-    finite = np.isfinite(h) & np.isfinite(k)
-    hf, kf = h[finite][:, None], k[finite][:, None]
-    terms = np.exp(-(hf * hf + kf * kf - 2.0 * hf * kf * sines) / (2.0 * cosines))
-    result[finite] = ndtr(hf[:, 0]) * ndtr(kf[:, 0]) + terms @ weights / (2.0 * np.pi)
-
-    # fill the infinite limits
-    result[(h == np.inf) & ~np.isnan(k)] = ndtr(k[(h == np.inf) & ~np.isnan(k)])
-    result[(k == np.inf) & ~np.isnan(h)] = ndtr(h[(k == np.inf) & ~np.isnan(h)])
-    result[(h == -np.inf) | (k == -np.inf)] = 0.0
-    return result if result.ndim else float(result)
-
-
-class BivariateNormal:
-    """Bivariate normal of normalised delay D and log leakage y = ln P."""
-
-    def __init__(self, mu_d, sigma_d, mu_y, sigma_y, rho):
-        if not (sigma_d > 0 and sigma_y > 0):
-            raise FitError(f"sigmas must be positive, got {sigma_d} and {sigma_y}")
-        if not -1.0 < rho < 1.0:
-            raise FitError(f"correlation {rho} is not inside (-1, 1)")
-        self.mu_d, self.sigma_d = float(mu_d), float(sigma_d)
-        self.mu_y, self.sigma_y = float(mu_y), float(sigma_y)
-        self.rho = float(rho)
-
-    def parameters(self):
-        return {name: getattr(self, name) for name in PARAMETERS}
-
-    def pdf(self, d, y):
-        u = (np.asarray(d, dtype=float) - self.mu_d) / self.sigma_d
-        v = (np.asarray(y, dtype=float) - self.mu_y) / self.sigma_y
-        spread = 1.0 - self.rho ** 2
-        quadratic = (u * u - 2.0 * self.rho * u * v + v * v) / spread
-        scale = 2.0 * np.pi * self.sigma_d * self.sigma_y * math.sqrt(spread)
-        return np.exp(-0.5 * quadratic) / scale
-
-    def yield_at(self, d0, y0):
-        """P(D <= d0, y <= y0)."""
-        h = (np.asarray(d0, dtype=float) - self.mu_d) / self.sigma_d
-        k = (np.asarray(y0, dtype=float) - self.mu_y) / self.sigma_y
-        return bivariate_cdf(h, k, self.rho)
+__all__ = ["BivariateNormal", "FitError", "SplitNormal", "LinearSkewness", "LogarithmicSkewness",
+           "bivariate_cdf"]
 
 
 def _samples(d, y):
@@ -167,6 +113,172 @@ def fit_bivariate_normal(d, y, start=None):
             "evaluations": int(result.nfev)}
 
 
+# Skewed models
+#
+# The fit works in the samples' own units (each mean and sigma from the moments moves to
+# 0 and 1), so the quasi-Newton steps see parameters of one size.
+
+def _scaled_names(cls):
+    return [{"mu_d": "shift_d", "sigma_d": "scale_d", "mu_y": "shift_y",
+             "sigma_y": "scale_y"}.get(name, name) for name in cls.PARAMETERS]
+
+
+def _unscale(cls, values, moments):
+    """Model parameters from the scaled ones."""
+    result = {}
+    for name in cls.PARAMETERS:
+        if name in ("mu_d", "mu_y"):
+            axis = name[-1]
+            result[name] = moments[f"mu_{axis}"] + moments[f"sigma_{axis}"] * values[f"shift_{axis}"]
+        elif name in ("sigma_d", "sigma_y"):
+            axis = name[-1]
+            result[name] = moments[f"sigma_{axis}"] * values[f"scale_{axis}"]
+        else:
+            result[name] = values[name]
+    return result
+
+
+def _unit(cls, moments):
+    """d(model parameter) / d(scaled parameter) for each parameter."""
+    return np.array([moments[f"sigma_{name[-1]}"] if name in ("mu_d", "mu_y", "sigma_d", "sigma_y")
+                     else 1.0 for name in cls.PARAMETERS])
+
+
+def _objective(cls, vector, d, y, moments):
+    """-2 ln L and its gradient by the scaled parameters."""
+    names = _scaled_names(cls)
+    model = cls(**_unscale(cls, dict(zip(names, vector)), moments))
+    value, gradient = model.log_kernel_gradient(d, y)
+    log_total, total_gradient = model.log_normalisation_gradient()
+    count = len(d)
+    objective = -2.0 * float(np.sum(value)) + 2.0 * count * log_total
+    by_parameter = np.array([-2.0 * float(np.sum(gradient[name])) + 2.0 * count * total_gradient[name]
+                             for name in cls.PARAMETERS])
+    return objective, by_parameter * _unit(cls, moments)
+
+
+def skewed_start(cls, moments):
+    """Scaled start at the sample moments with every factor at 1."""
+    start = {"shift_d": 0.0, "scale_d": 1.0, "shift_y": 0.0, "scale_y": 1.0, "rho": moments["rho"]}
+    if cls is SplitNormal:
+        start.update(gamma_d=1.0, gamma_y=1.0)
+    else:
+        start.update(a_d=0.0, b_d=1.0, a_y=0.0, b_y=1.0)
+    return start
+
+
+def _curvature(cls, vector, d, y, moments):
+    """Model, covariance of the scaled parameters and the best point of a scoring step.
+
+    The covariance is the inverse Fisher information of the fitted model over the samples,
+    integrated on its grid. The likelihood has a kink along each mode wherever rho is not 0
+    and at each sample whose factor meets the clamp, so a Hessian from differences of the
+    samples' own gradient is not reliable, and the optimum may sit on a kink where the
+    gradient is not 0. The step is therefore judged by the gain it makes, tried at full
+    length and at halves down to an eighth.
+    """
+    unit = _unit(cls, moments)
+    model = cls(**_unscale(cls, dict(zip(_scaled_names(cls), vector)), moments))
+    information = len(d) * model.information() * np.outer(unit, unit)
+    try:
+        np.linalg.cholesky(information)
+    except np.linalg.LinAlgError:
+        raise FitError("the Fisher information is not positive definite at the optimum, "
+                       "so there are no standard errors") from None
+    covariance = np.linalg.inv(information)
+
+    # try the scoring step of -2 ln L, whose expected Hessian is twice the information
+    here, gradient = _objective(cls, vector, d, y, moments)
+    step = -0.5 * covariance @ gradient
+    best, gain = vector, 0.0
+    for length in (1.0, 0.5, 0.25, 0.125):
+        try:
+            value = _objective(cls, vector + length * step, d, y, moments)[0]
+        except FitError:
+            continue
+        if here - value > gain:
+            best, gain = vector + length * step, here - value
+    return model, covariance, best, gain
+
+
+def fit_skewed(cls, d, y):
+    """Maximum-likelihood fit of a split normal or skewness model by lmfit.
+
+    Returns the model, the standard errors and covariance from the inverse Fisher
+    information, lmfit's last message and the count of evaluations and restarts.
+    """
+    d, y = _samples(d, y)
+    moments = moment_estimates(d, y)
+    start = skewed_start(cls, moments)
+    names = _scaled_names(cls)
+
+    # bound the sigmas, rho and the split normal's factors
+    params = lmfit.Parameters()
+    for name in names:
+        limits = {"scale_d": (0.0, np.inf), "scale_y": (0.0, np.inf), "rho": (-1.0, 1.0),
+                  "gamma_d": CLAMP, "gamma_y": CLAMP}.get(name, (-np.inf, np.inf))
+        params.add(name, value=start[name], min=limits[0], max=limits[1])
+
+    # keep the last value and gradient, because L-BFGS-B asks for them one after the other
+    last = {}
+
+    def evaluate(params):
+        vector = tuple(params[name].value for name in names)
+        if last.get("vector") != vector:
+            last["vector"], last["result"] = vector, _objective(cls, vector, d, y, moments)
+        return last["result"]
+
+    def objective(params):
+        try:
+            return evaluate(params)[0]
+        except FitError:
+            return np.inf
+
+    def gradient(params):
+        try:
+            return evaluate(params)[1]
+        except FitError:
+            return np.zeros(len(names))
+
+    # restart L-BFGS-B from a scoring step that still gains, because the kinks can end
+    # its line search early; the fit has converged when that step gains no more than
+    # STEP_GAIN, whatever L-BFGS-B reported
+    evaluations = 0
+    for attempt in range(1 + RESTARTS):
+        try:
+            result = lmfit.minimize(objective, params, method="lbfgsb", jac=gradient,
+                                    calc_covar=False,
+                                    options={"ftol": FIT_TOLERANCE * 1e-3,
+                                             "gtol": GRADIENT_TOLERANCE,
+                                             "maxiter": MAX_ITERATIONS})
+        except (ValueError, FitError) as error:
+            raise FitError(f"likelihood could not be evaluated ({error})") from None
+        evaluations += int(result.nfev)
+        params = result.params
+
+        # refuse an optimum on a bound, where the Hessian gives no standard error
+        for name in names:
+            parameter = params[name]
+            if min(abs(parameter.value - parameter.min),
+                   abs(parameter.value - parameter.max)) < LIMIT_MARGIN:
+                raise FitError(f"{name} reached its limit ({parameter.value:.6g})")
+        vector = np.array([params[name].value for name in names])
+        model, covariance, better, gain = _curvature(cls, vector, d, y, moments)
+        if gain <= STEP_GAIN:
+            break
+        for name, value in zip(names, better):
+            params[name].value = value
+    else:
+        raise FitError(f"after {RESTARTS} restarts a scoring step from the optimum still "
+                       f"lowered -2 ln L by {gain:.3g}, more than {STEP_GAIN}")
+    unit = _unit(cls, moments)
+    errors = np.sqrt(np.diag(covariance)) * unit
+    return {"model": model, "stderr": dict(zip(cls.PARAMETERS, map(float, errors))),
+            "covariance": (covariance * np.outer(unit, unit)).tolist(),
+            "success": bool(result.success), "message": str(result.message),
+            "evaluations": evaluations, "restarts": attempt}
+
+
 def bins_per_axis(samples):
     """Smallest k with k^3 >= n."""
     k = max(1, round(samples ** (1.0 / 3.0)))
@@ -216,11 +328,18 @@ def budget_grid(d, p):
 
 
 def yield_grid(model, d0s, p0s):
-    """Model Y for each D0 (rows) and P0 (columns)."""
+    """Model Y for each D0 (rows) and P0 (columns).
+
+    The bivariate and split normals take Y in closed form from bivariate normal CDFs, the
+    skewness models from the quadrature grid with every budget on a panel edge.
+    """
     p0s = np.asarray(p0s, dtype=float)
     if np.any(p0s <= 0):
         raise FitError("leakage budgets must be positive")
-    return model.yield_at(np.asarray(d0s, dtype=float)[:, None], np.log(p0s)[None, :])
+    d0s, y0s = np.asarray(d0s, dtype=float), np.log(p0s)
+    if isinstance(model, (LinearSkewness, LogarithmicSkewness)):
+        return model.yield_grid(d0s, y0s)
+    return model.yield_at(d0s[:, None], y0s[None, :])
 
 
 def empirical_yield(d, p, d0s, p0s):
@@ -231,16 +350,29 @@ def empirical_yield(d, p, d0s, p0s):
     return (below_d.astype(float) @ below_p.T.astype(float)) / len(d)
 
 
-def write_error_histogram(errors, path, title):
-    """Write a PNG histogram of the per-bin density errors."""
-    figure = Figure(figsize=(4.0, 3.0))
+def write_error_histograms(errors, path, title):
+    """Write one PNG with the per-bin density errors of every model as overlaid step histograms.
+
+    errors maps a model name to its errors, or to None where the model was not fitted.
+    """
+    figure = Figure(figsize=(5.0, 3.6))
     FigureCanvasAgg(figure)
     axes = figure.add_subplot()
-    axes.hist(np.asarray(errors, dtype=float), bins="auto", color="tab:blue")
+    fitted = {name: np.asarray(values, dtype=float) for name, values in errors.items() if values is not None}
+
+    # share the bins so that the models compare bar by bar
+    if fitted:
+        edges = np.histogram_bin_edges(np.concatenate(list(fitted.values())), bins="auto")
+    for name, values in errors.items():
+        if values is None:
+            axes.plot([], [], label=f"{name} (not fitted)")
+        else:
+            axes.hist(fitted[name], bins=edges, histtype="step", label=name)
+    axes.legend(fontsize=7)
     axes.set_title(title, fontsize=9)
     axes.set_xlabel("model minus histogram density")
     axes.set_ylabel("bins")
-    figure.subplots_adjust(left=0.17, bottom=0.17, right=0.96, top=0.9)
+    figure.subplots_adjust(left=0.14, bottom=0.14, right=0.97, top=0.9)
     figure.savefig(path, dpi=100)
     return path
 
@@ -251,38 +383,49 @@ def moments(values):
             "skewness": float(stats.skew(values, bias=True))}
 
 
-def fit_pair(d, p):
-    """One record for normalised delay D and normalised leakage P."""
+def fit_model(cls, d, y, d0s, p0s):
+    """Fit one model and score it, or give the reason it could not be fitted."""
+    start = time.process_time()
+    try:
+        result = fit_bivariate_normal(d, y) if cls is BivariateNormal else fit_skewed(cls, d, y)
+        model = result["model"]
+        merit = figures_of_merit(model, d, y)
+        grid = yield_grid(model, d0s, p0s)
+    except FitError as error:
+        return {"failure": str(error)}
+    return {
+        "fit": model.parameters(),
+        "stderr": result["stderr"],
+        "message": result["message"],
+        "evaluations": result["evaluations"],
+        "seconds": round(time.process_time() - start, 3),
+        "merit": {key: merit[key] for key in ("sse", "rmse", "r2", "bins", "bins_per_axis")},
+        "errors": [float(error) for error in merit["errors"]],
+        "yield_model": grid.tolist(),
+    }
+
+
+def fit_pair(d, p, models=MODELS):
+    """One record for normalised delay D and normalised leakage P, with a fit of each model.
+
+    A model that cannot be fitted holds its reason under "failure" and no figures.
+    """
     d, p = np.asarray(d, dtype=float), np.asarray(p, dtype=float)
     if np.any(~np.isfinite(p)) or np.any(p <= 0):
         raise FitError("leakage samples must be finite and positive")
     y = np.log(p)
     d, y = _samples(d, y)
-
-    # fit and score
-    estimates = moment_estimates(d, y)
-    result = fit_bivariate_normal(d, y)
-    model = result["model"]
-    merit = figures_of_merit(model, d, y)
-
-    # evaluate the yield grids
     d0s, p0s = budget_grid(d, p)
     return {
         "samples": int(len(d)),
         "delay": moments(d),
         "log_leakage": moments(y),
-        "correlation": estimates["rho"],
-        "fit": model.parameters(),
-        "stderr": result["stderr"],
-        "success": result["success"],
-        "message": result["message"],
-        "moments": estimates,
-        "merit": {key: merit[key] for key in ("sse", "rmse", "r2", "bins", "bins_per_axis")},
-        "errors": [float(error) for error in merit["errors"]],
+        "correlation": moment_estimates(d, y)["rho"],
+        "moments": moment_estimates(d, y),
         "budgets": {"quantiles": list(QUANTILES), "delay": [float(v) for v in d0s],
                     "leakage": [float(v) for v in p0s]},
-        "yield_model": yield_grid(model, d0s, p0s).tolist(),
         "yield_samples": empirical_yield(d, p, d0s, p0s).tolist(),
+        "models": {cls.name: fit_model(cls, d, y, d0s, p0s) for cls in models},
     }
 
 
@@ -300,7 +443,7 @@ def _column(frame, nominal, column):
     return values, reference
 
 
-def fit_cell(frame, nominal, point):
+def fit_cell(frame, nominal, point, models=MODELS):
     """Records for every delay arc edge at point against every leakage state."""
     for column in ("sample", "seed"):
         if column not in frame.columns:
@@ -337,7 +480,7 @@ def fit_cell(frame, nominal, point):
             raise FitError(f"{column} has a non-positive nominal delay {reference}")
         for state in states:
             try:
-                record = fit_pair(values / reference, leakages[state])
+                record = fit_pair(values / reference, leakages[state], models)
             except FitError as error:
                 raise FitError(f"{column} against {state}: {error}") from None
             records.append({"arc": parts[1], "edge": parts[2], "state": state.split(":", 1)[1],
@@ -346,16 +489,26 @@ def fit_cell(frame, nominal, point):
 
 
 def summary(records):
-    """Median and worst R2, RMSE and SSE over the records, with the worst pair."""
+    """Per model, the median and worst R2, RMSE and SSE over its fitted pairs, with the worst pair."""
     if not records:
         raise FitError("no records to summarise")
-    result = {"pairs": len(records)}
-    for key, pick in (("r2", np.argmin), ("rmse", np.argmax), ("sse", np.argmax)):
-        values = np.array([record["merit"][key] for record in records])
-        index = int(pick(values))
-        worst = records[index]
-        result[key] = {"median": float(np.median(values)), "worst": float(values[index]),
-                       "arc": worst["arc"], "edge": worst["edge"], "state": worst["state"]}
+    result = {}
+    for name in records[0]["models"]:
+        fitted = [record for record in records if "failure" not in record["models"][name]]
+        entry = {"pairs": len(records), "fitted": len(fitted),
+                 "failed": [{"arc": record["arc"], "edge": record["edge"], "state": record["state"],
+                             "failure": record["models"][name]["failure"]}
+                            for record in records if "failure" in record["models"][name]]}
+        for key, pick in (("r2", np.argmin), ("rmse", np.argmax), ("sse", np.argmax)):
+            if not fitted:
+                entry[key] = None
+                continue
+            values = np.array([record["models"][name]["merit"][key] for record in fitted])
+            index = int(pick(values))
+            worst = fitted[index]
+            entry[key] = {"median": float(np.median(values)), "worst": float(values[index]),
+                          "arc": worst["arc"], "edge": worst["edge"], "state": worst["state"]}
+        result[name] = entry
     return result
 
 
@@ -370,7 +523,7 @@ def run_stage(kit, cell_names, build, mode, run_seed):
     from .montecarlo import SampleError, read_table, reference_point, table_folder
 
     folder = fit_folder(build, kit, mode, run_seed)
-    failed = []
+    failed, unfitted = [], []
     for short in cell_names:
         start = time.monotonic()
         try:
@@ -391,18 +544,30 @@ def run_stage(kit, cell_names, build, mode, run_seed):
         plots.mkdir(parents=True, exist_ok=True)
         for record in records:
             name = f"{record['arc']}_{record['edge']}_{record['state']}"
-            write_error_histogram(record["errors"], plots / f"{name}.png",
-                                  f"{short} {record['arc']} {record['edge']} / {record['state']}")
+            errors = {model: entry.get("errors") for model, entry in record["models"].items()}
+            write_error_histograms(errors, plots / f"{name}.png",
+                                   f"{short} {record['arc']} {record['edge']} / {record['state']}")
         output = {"kit": kit.short, "corner": kit.corner, "cell": manifest["cell"], "mode": mode,
                   "run_seed": run_seed, "count": manifest["count"], "point": point,
                   "samples_revision": manifest["source_revision"], "source_revision": source_revision(),
-                  "model": "bivariate normal", "binning": BINNING, "budgets": BUDGETS,
+                  "models": [cls.name for cls in MODELS], "binning": BINNING, "budgets": BUDGETS,
                   "skewness": SKEWNESS, "seconds": round(seconds, 2),
                   "summary": summary(records), "pairs": records}
         path = folder / f"{short}.json"
         path.write_text(json.dumps(output, indent=1) + "\n")
+
+        # list every pair that a model could not fit
+        medians = []
+        for model, entry in output["summary"].items():
+            for miss in entry["failed"]:
+                unfitted.append(f"  {short} {miss['arc']} {miss['edge']} / {miss['state']}, "
+                                f"{model}: {miss['failure']}")
+            if entry["r2"]:
+                medians.append(f"{model} {entry['r2']['median']:.3f}")
         print(f"{kit.short} {mode} run {run_seed} {short}: {len(records)} pairs fitted in "
-              f"{seconds:.1f} s, median R2 {output['summary']['r2']['median']:.3f}, wrote {path}",
-              flush=True)
+              f"{seconds:.1f} s, median R2 {', '.join(medians)}, wrote {path}", flush=True)
+    if unfitted:
+        print(f"{kit.short} {mode} run {run_seed}: {len(unfitted)} fits did not converge and are "
+              f"listed in the fit files\n" + "\n".join(unfitted), flush=True)
     if failed:
         raise FitError(f"{kit.short} {mode} run {run_seed}: {len(failed)} cells failed\n" + "\n".join(failed))

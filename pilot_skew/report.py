@@ -122,6 +122,12 @@ def run_folders(base):
     return dict(sorted(runs.items(), key=lambda item: (MODES.index(item[0][0]), item[0][1])))
 
 
+def model_names():
+    from .fit import MODELS
+
+    return [cls.name for cls in MODELS]
+
+
 def check_fields(record, wanted, where):
     for key, value in wanted.items():
         if key not in record:
@@ -235,12 +241,13 @@ def check_fit(record, path, kit, mode, seed, frame, manifest):
     """Refuse a fit file that does not describe its samples table."""
     from .fit import FitError, empirical_yield, summary
 
+    names = model_names()
     check_fields(record, {"kit": kit.short, "corner": kit.corner, "mode": mode, "run_seed": seed,
                           "cell": manifest["cell"], "count": manifest["count"],
                           "point": manifest["reference_point"],
                           "samples_revision": manifest["source_revision"],
-                          "source_revision": None, "binning": None, "budgets": None,
-                          "summary": None, "pairs": None}, path)
+                          "source_revision": None, "models": names, "binning": None,
+                          "budgets": None, "summary": None, "pairs": None}, path)
 
     # check that the pairs are every arc edge against every state
     point = manifest["reference_point"]
@@ -252,6 +259,26 @@ def check_fit(record, path, kit, mode, seed, frame, manifest):
     if found != wanted or len(record["pairs"]) != len(wanted):
         raise ReportError(f"{path}: its pairs are not the arc edges and states of its samples table "
                           f"(run the fit stage again)")
+
+    # check that every pair holds a fit or a failure of every model
+    for pair in record["pairs"]:
+        where = f"{path}: {pair['arc']} {pair['edge']} against {pair['state']}"
+        models = pair.get("models", {})
+        for name in names:
+            if name not in models:
+                raise ReportError(f"{where} holds neither a {name} fit nor its failure "
+                                  "(run the fit stage again)")
+        for name in models:
+            if name not in names:
+                raise ReportError(f"{where} holds a {name} fit, which is not a model of the fit stage")
+        for name, entry in models.items():
+            if "failure" in entry:
+                continue
+            merit = entry.get("merit", {})
+            if any(key not in merit for key in ("r2", "rmse", "sse")) or "yield_model" not in entry:
+                raise ReportError(f"{where}: the {name} fit has no figures of merit or no Y grid")
+            if np.shape(entry["yield_model"]) != np.shape(pair["yield_samples"]):
+                raise ReportError(f"{where}: the {name} Y grid is not the shape of the samples' grid")
 
     # check the stored summary against its pairs
     try:
@@ -507,50 +534,252 @@ def samples_lines(runs):
     return lines
 
 
-def yield_lines(pair):
+# Joint model fits
+
+PAPER = ("Estimation of Joint Probability Density Function of Delay and Leakage Power with "
+         "Variable Skewness")
+PAPER_RATIOS = {"linear skewness": {"r2": 23.3},
+                "logarithmic skewness": {"r2": 38.5, "rmse": 14.6, "sse": 26.2}}
+FIGURES = (("r2", "R2", ".3f"), ("rmse", "RMSE", ".4g"), ("sse", "SSE", ".4g"))
+
+
+def fitted(pair, name):
+    return "failure" not in pair["models"][name]
+
+
+def pair_name(pair):
+    return f"{pair['arc']} {pair['edge']}, {pair['state']}"
+
+
+def pooled_figures(pairs, name):
+    """Fitted count, and median and worst of each figure of one model over the pairs."""
+    merits = [pair["models"][name]["merit"] for pair in pairs if fitted(pair, name)]
+    result = {"pairs": len(pairs), "fitted": len(merits)}
+    for key, pick in (("r2", min), ("rmse", max), ("sse", max)):
+        values = [merit[key] for merit in merits]
+        result[key] = (float(np.median(values)), float(pick(values))) if values else None
+    return result
+
+
+def model_ratios(pairs, name, reference):
+    """R2 ratio and RMSE and SSE reductions (%) of a model over the pairs both models fitted."""
+    both = [pair for pair in pairs if fitted(pair, name) and fitted(pair, reference)]
+    result = {"compared": len(both), "r2": None, "rmse": None, "sse": None}
+    if not both:
+        return result
+
+    def values(model, key):
+        return np.array([pair["models"][model]["merit"][key] for pair in both])
+
+    # leave the R2 ratio out when the reference median is not positive
+    if np.median(values(reference, "r2")) > 0:
+        result["r2"] = float(np.median(values(name, "r2")) / np.median(values(reference, "r2")))
+
+    # take RMSE and SSE pair by pair, because a pair's density scales with 1 / (sigma_D sigma_y)
+    for key in ("rmse", "sse"):
+        reference_values = values(reference, key)
+        if np.all(reference_values > 0):
+            result[key] = float((1.0 - np.median(values(name, key) / reference_values)) * 100)
+    return result
+
+
+def largest_yield_error(pairs, name):
+    """Largest |model Y - sample Y| of one model over (cell, pair) items and every budget."""
+    largest = None
+    for short, pair in pairs:
+        if not fitted(pair, name):
+            continue
+        difference = np.abs(np.asarray(pair["models"][name]["yield_model"], dtype=float)
+                            - np.asarray(pair["yield_samples"], dtype=float))
+        row, column = np.unravel_index(int(np.argmax(difference)), difference.shape)
+        if largest is None or difference[row, column] > largest["value"]:
+            largest = {"value": float(difference[row, column]), "cell": short, "pair": pair,
+                       "row": int(row), "column": int(column)}
+    return largest
+
+
+def budget_text(pair, axis, index):
     budgets = pair["budgets"]
-    heads = [f"P0 {value:.4g} ({quantile * 100:g} %)"
-             for value, quantile in zip(budgets["leakage"], budgets["quantiles"])]
+    digits = ".4f" if axis == "delay" else ".4g"
+    return f"{budgets[axis][index]:{digits}} ({budgets['quantiles'][index] * 100:g} %)"
+
+
+def ratio_text(value, paper, digits, unit):
+    text = "-" if value is None else f"{value:{digits}}{unit}"
+    return text if paper is None else f"{text} ({paper:g}{unit})"
+
+
+def yield_lines(pair, names):
+    budgets = pair["budgets"]
+    heads = [f"P0 {budget_text(pair, 'leakage', index)}" for index in range(len(budgets["leakage"]))]
     lines = ["| D0 | " + " | ".join(heads) + " |", "|---|" + "---|" * len(heads)]
-    for row, (value, quantile) in enumerate(zip(budgets["delay"], budgets["quantiles"])):
-        cells = " | ".join(f"{model:.3f} / {counted:.3f}" for model, counted
-                           in zip(pair["yield_model"][row], pair["yield_samples"][row]))
-        lines.append(f"| {value:.4f} ({quantile * 100:g} %) | {cells} |")
+    for row in range(len(budgets["delay"])):
+        entries = []
+        for column, counted in enumerate(pair["yield_samples"][row]):
+            values = [f"{pair['models'][name]['yield_model'][row][column]:.3f}" if fitted(pair, name)
+                      else "-" for name in names]
+            entries.append(" / ".join(values + [f"{counted:.3f}"]))
+        lines.append(f"| {budget_text(pair, 'delay', row)} | " + " | ".join(entries) + " |")
     return lines
 
 
+def run_model_lines(mode, seed, cells):
+    """Pooled figures, ratios and largest Y error of every model in one run."""
+    from .audit import joined
+
+    names = model_names()
+    reference = names[0]
+    items = [(short, pair) for short, record in cells.items() for pair in record["pairs"]]
+    pairs = [pair for _, pair in items]
+    revisions = sorted({record["source_revision"] for record in cells.values()})
+    samples = sorted({record["samples_revision"] for record in cells.values()})
+    lines = [f"### {mode} run seed {seed}", "",
+             f"The fits of {joined(list(cells))} in the {mode} run with run seed {seed} were made on "
+             f"source revision {', '.join(revisions)} from samples of source revision "
+             f"{', '.join(samples)}. The table pools their {len(pairs)} pairs.", "",
+             "| Model | Fitted | Median R2 | Worst R2 | Median RMSE | Worst RMSE | Median SSE | "
+             "Worst SSE | Compared | R2 ratio (paper) | RMSE reduction (paper) | SSE reduction (paper) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name in names:
+        figures = pooled_figures(pairs, name)
+        values = []
+        for key, _, digits in FIGURES:
+            if figures[key] is None:
+                values += ["-", "-"]
+            else:
+                values += [f"{value:{digits}}" for value in figures[key]]
+        if name == reference:
+            against = ["-", "reference", "reference", "reference"]
+        else:
+            ratios = model_ratios(pairs, name, reference)
+            paper = PAPER_RATIOS.get(name, {})
+            against = [str(ratios["compared"]), ratio_text(ratios["r2"], paper.get("r2"), ".3f", ""),
+                       ratio_text(ratios["rmse"], paper.get("rmse"), ".1f", " %"),
+                       ratio_text(ratios["sse"], paper.get("sse"), ".1f", " %")]
+        lines.append(f"| {name} | {figures['fitted']} of {figures['pairs']} | "
+                     + " | ".join(values + against) + " |")
+
+    # find the largest Y error of each model
+    lines += ["", f"Largest absolute dY of each model over every pair and budget of the {mode} run "
+                  f"with run seed {seed}:", "",
+              "| Model | Largest dY | Cell | Pair | D0 | P0 |", "|---|---|---|---|---|---|"]
+    for name in names:
+        largest = largest_yield_error(items, name)
+        if largest is None:
+            lines.append(f"| {name} | - | not fitted | | | |")
+            continue
+        pair = largest["pair"]
+        lines.append(f"| {name} | {largest['value']:.3f} | {largest['cell']} | {pair_name(pair)} | "
+                     f"{budget_text(pair, 'delay', largest['row'])} | "
+                     f"{budget_text(pair, 'leakage', largest['column'])} |")
+    lines.append("")
+    return lines
+
+
+def cell_model_lines(short, mode, seed, record):
+    """Figure table of one cell's fits and the Y grid of its worst bivariate normal pair."""
+    from .audit import joined
+
+    names = model_names()
+    reference = names[0]
+    merit = record["summary"]
+    counts = {name: merit[name]["fitted"] for name in names}
+    total = len(record["pairs"])
+    if all(count == total for count in counts.values()):
+        fitted_text = f"Every model was fitted on each of the {total} pairs."
+    else:
+        fitted_text = ("The models were fitted on "
+                       + joined([f"{count} ({name})" for name, count in counts.items()])
+                       + f" of the {total} pairs.")
+    lines = [f"#### {short}, {mode} run seed {seed}", "", fitted_text, "",
+             "| Model | Figure | Median | Worst | Worst pair |", "|---|---|---|---|---|"]
+    for name in names:
+        for key, label, digits in FIGURES:
+            entry = merit[name][key]
+            if entry is None:
+                lines.append(f"| {name} | {label} | - | - | not fitted |")
+            else:
+                lines.append(f"| {name} | {label} | {entry['median']:{digits}} | "
+                             f"{entry['worst']:{digits}} | {pair_name(entry)} |")
+
+    # show the Y grid of the worst bivariate normal pair
+    worst = merit[reference]["r2"]
+    if worst is None:
+        return lines + ["", f"The {reference} was fitted on no pair of {short}, so no Y grid is given.", ""]
+    pair, = [pair for pair in record["pairs"] if (pair["arc"], pair["edge"], pair["state"])
+             == (worst["arc"], worst["edge"], worst["state"])]
+    lines += ["", f"Y of the pair with the worst {reference} R2 ({pair_name(pair)}), with D0 in rows "
+                  "and P0 in columns. Each entry gives Y in the order "
+                  f"{' / '.join(names)} / samples, where samples is the fraction of fit samples within "
+                  "both budgets and - marks a model that was not fitted on this pair:", ""]
+    return lines + yield_lines(pair, names) + [""]
+
+
+def failure_lines(fits):
+    """Table of every fit that did not converge, or a sentence when none failed."""
+    names = model_names()
+    rows = []
+    for (mode, seed), cells in fits.items():
+        for short, record in cells.items():
+            for pair in record["pairs"]:
+                for name in names:
+                    if not fitted(pair, name):
+                        reason = " ".join(pair["models"][name]["failure"].split()).replace("|", "\\|")
+                        rows.append(f"| {mode} | {seed} | {short} | {pair['arc']} | {pair['edge']} | "
+                                    f"{pair['state']} | {name} | {reason} |")
+    lines = ["### Fits that did not converge", ""]
+    if not rows:
+        return lines + ["Every model converged on every pair of every run above.", ""]
+    if len(rows) == 1:
+        counted = "One fit did not converge, and the figures above leave it out."
+    else:
+        counted = f"{len(rows)} fits did not converge, and the figures above leave them out."
+    lines += [counted, "",
+              "| Mode | Run seed | Cell | Arc | Edge | State | Model | Reason |",
+              "|---|---|---|---|---|---|---|---|"]
+    return lines + rows + [""]
+
+
 def fit_lines(fits):
-    """Figures of merit of every fit file and the Y grid of its worst pair."""
+    """Figures of merit of every model in every fit run, with its failures."""
+    from .audit import joined
+
     records = [record for cells in fits.values() for record in cells.values()]
     for key, label in (("binning", "binning"), ("budgets", "budget")):
         texts = {record[key] for record in records}
         if len(texts) > 1:
             raise ReportError(f"the fit files state {len(texts)} different {label} rules: "
                               "run the fit stage again")
-    lines = ["## Bivariate normal fits", "",
-             "The fit stage fits a bivariate normal of D, the delay over its nominal, and ln P to "
-             "every pair of an arc edge and a state, by maximum likelihood on the samples of the fit "
-             "run. R2, RMSE and SSE compare the model's density with the histogram density over "
+    names = model_names()
+    reference = names[0]
+    paper = [f"{values['r2']:g} times the R2 with {name}" for name, values in PAPER_RATIOS.items()]
+    lines = ["## Joint model fits", "",
+             f"The fit stage fits joint models of D, the delay over its nominal, and y = ln P "
+             f"to every pair of an arc edge and a state, by maximum likelihood on the samples of the "
+             f"fit run. The models are {joined(names)}. A model that does not converge on a pair "
+             "fails only that pair, is left out of every figure and is listed at the end of this "
+             "section. R2, RMSE and SSE compare a model's density with the histogram density over "
              f"every bin, empty bins included, where the binning rule is {records[0]['binning']}. "
-             f"The budgets are {records[0]['budgets']}. Each entry of a Y grid gives "
-             "Y = P(D <= D0, P <= P0) of the model, then the fraction of fit samples within both "
-             "budgets.", ""]
+             f"The budgets are {records[0]['budgets']}. dY is Y = P(D <= D0, P <= P0) of a model "
+             "minus the fraction of fit samples within both budgets.", "",
+             f"Each run's table pools the pairs of every sampled cell. The R2 ratio of a model is its "
+             f"median R2 divided by the median R2 of the {reference}. Its RMSE and SSE reductions are 1 "
+             f"minus the median over the pairs of its RMSE or SSE divided by that of the {reference} on "
+             f"the same pair, in percent, because the density of a pair scales with 1 / (sigma_D "
+             f"sigma_y) and pooled medians would mix those scales. Each "
+             f"is taken over the pairs where both models were fitted (Compared). Note that R2 is at "
+             f"most 1, so the R2 ratio cannot exceed 1 divided by the median R2 of the {reference}. "
+             f"In parentheses are the improvements against the {reference} given in the abstract of "
+             f"\"{PAPER}\": {joined(paper)}, and "
+             f"{PAPER_RATIOS['logarithmic skewness']['rmse']:g} % lower RMSE and "
+             f"{PAPER_RATIOS['logarithmic skewness']['sse']:g} % lower SSE with logarithmic "
+             "skewness. They are printed for comparison only and no figure here is required to "
+             "reach them.", ""]
     for (mode, seed), cells in fits.items():
+        lines += run_model_lines(mode, seed, cells)
         for short, record in cells.items():
-            merit = record["summary"]
-            lines += [f"### {short}, {mode} run seed {seed}", "",
-                      f"The fit covers {merit['pairs']} pairs.", "",
-                      "| Figure | Median | Worst | Worst pair |", "|---|---|---|---|"]
-            for key, label, digits in (("r2", "R2", ".3f"), ("rmse", "RMSE", ".4g"), ("sse", "SSE", ".4g")):
-                entry = merit[key]
-                lines.append(f"| {label} | {entry['median']:{digits}} | {entry['worst']:{digits}} | "
-                             f"{entry['arc']} {entry['edge']}, {entry['state']} |")
-            worst = merit["r2"]
-            pair, = [pair for pair in record["pairs"] if (pair["arc"], pair["edge"], pair["state"])
-                     == (worst["arc"], worst["edge"], worst["state"])]
-            lines += ["", "Y of the worst R2 pair, with D0 in rows and P0 in columns (model / samples):", ""]
-            lines += yield_lines(pair) + [""]
-    return lines
+            lines += cell_model_lines(short, mode, seed, record)
+    return lines + failure_lines(fits)
 
 
 def statistics_report(build, kit_name):
@@ -571,7 +800,7 @@ def statistics_report(build, kit_name):
     if fits:
         lines += fit_lines(fits)
     else:
-        lines += ["## Bivariate normal fits", "",
+        lines += ["## Joint model fits", "",
                   "The build holds no fit, because it holds no fit run.", ""]
     return "\n".join(lines).rstrip() + "\n"
 

@@ -4,10 +4,16 @@ import json
 
 import pytest
 
-from pilot_skew import benchmark
+from pilot_skew import benchmark, fit
 from pilot_skew.runner import RunError
 
 STEPS = {"kit": 60.0, "nominal": 120.0, "liberty and paths": 6.0, "tests": 300.0, "signoff": 90.0}
+CELLS = ["nand3_1", "xor2_1"]
+
+# CPU seconds of one fit at 50 and at 200 samples
+FIT_SECONDS = {"bivariate normal": (0.01, 0.012), "split normal": (0.012, 0.02),
+               "linear skewness": (0.1, 0.15), "logarithmic skewness": (0.09, 0.11)}
+HISTOGRAM_SECONDS = (0.15, 0.2)
 
 
 def deck(cpu):
@@ -17,35 +23,65 @@ def deck(cpu):
 def costs(mismatch=2.0):
     cells = {short: {"mismatch": deck(mismatch), "mismatch held-out": deck(1.5 * mismatch),
                      "both": deck(0.5), "process": deck(0.6)}
-             for short in ("nand3_1", "xor2_1")}
-    return {"decks": {"sky130hd": cells, "sg13g2": cells},
-            "fits": {"50": {"fit": 0.02, "plot": 0.07}, "200": {"fit": 0.03, "plot": 0.07}}}
+             for short in CELLS}
+    return {"decks": {"sky130hd": cells, "sg13g2": cells}}
+
+
+def fit_costs():
+    failures = [{"seed": 1, "failure": "test"}]
+    models = {name: {"integration": {"routine": "test", "cpu": 0.001},
+                     "fit": {str(count): {"cpu": cpu, "fits": 10, "failures": failures}
+                             for count, cpu in zip((50, 200), seconds)}}
+              for name, seconds in FIT_SECONDS.items()}
+    histogram = {str(count): {"cpu": cpu, "histograms": 10}
+                 for count, cpu in zip((50, 200), HISTOGRAM_SECONDS)}
+    return {"counts": [50, 200], "repeats": 10, "models": models, "histogram": histogram}
 
 
 def test_projection_adds_every_line():
-    lines = benchmark.projection(costs(), STEPS, ["nand3_1", "xor2_1"], 50, 200)
+    lines = benchmark.projection(costs(), fit_costs(), STEPS, CELLS, 50, 200)
     named = {line: minutes for line, minutes, _ in lines}
+    sources = {line: source for line, _, source in lines}
     total, table = benchmark.projection_table(lines)
     print(table)
 
     # mismatch runs from the deck costs: 2 kits x 2 cells x 50 samples x 2 s, and 1.5 times that held out
-    assert named["mismatch fit run, 50 samples a cell"] == pytest.approx(2 * 2 * 50 * 2.0 / 60)
-    assert named["mismatch held-out run with 4 between points, 50 samples"] == pytest.approx(2 * 2 * 50 * 3.0 / 60)
-    assert named["both mode, fit and held-out runs, 200 samples each"] == pytest.approx(2 * 2 * 2 * 200 * 0.5 / 60)
-    assert named["tests"] == pytest.approx(5.0)
+    expected = {
+        "mismatch fit run, 50 samples a cell": 2 * 2 * 50 * 2.0 / 60,
+        "mismatch held-out run with 4 between points, 50 samples": 2 * 2 * 50 * 3.0 / 60,
+        "both mode, fit and held-out runs, 200 samples each": 2 * 2 * 2 * 200 * 0.5 / 60,
+        "tests": 5.0,
+    }
+
+    # fits of 2 kits x (48 nand3_1 + 32 xor2_1) pairs in each mode, and the refits of every model
+    pairs = 2 * (48 + 32)
+    for name, (mismatch, both) in FIT_SECONDS.items():
+        expected[f"{name} fits, {pairs} pairs at 50 and at 200 samples"] = pairs * (mismatch + both) / 60
+    expected[f"error histograms of 4 models, {pairs} pairs in each of two modes"] = pairs * 0.35 / 60
+    expected["statistical fault builds' refits of every model"] = (
+        pairs * sum(sum(seconds) for seconds in FIT_SECONDS.values()) / 60)
+    for line, minutes in expected.items():
+        print(f"  {line}: {named[line]:.4f} core-minutes, expected {minutes:.4f}")
+        assert named[line] == pytest.approx(minutes)
+
+    # every model line counts its failed fits
+    source = sources[f"linear skewness fits, {pairs} pairs at 50 and at 200 samples"]
+    print(f"  source of the linear skewness line: {source}")
+    assert source == "measured fits, 2 of 20 did not converge"
+    print(f"  total {total:.4f}, sum of lines {sum(named.values()):.4f}, {len(lines)} lines")
     assert total == pytest.approx(sum(named.values()))
-    assert len(lines) == 15
+    assert len(lines) == 18
 
 
 def write_measures(build, mismatch):
     folder = build / "benchmark"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "mc.json").write_text(json.dumps({"revision": "test", "started": "now", "mc": costs(mismatch)}))
-    (folder / "stages.json").write_text(json.dumps({"revision": "test", "started": "now", "stages": STEPS}))
+    for name, value in (("mc", costs(mismatch)), ("fits", fit_costs()), ("stages", STEPS)):
+        (folder / f"{name}.json").write_text(json.dumps({"revision": "test", "started": "now", name: value}))
 
 
 def total_for(mismatch):
-    lines = benchmark.projection(costs(mismatch), STEPS, ["nand3_1", "xor2_1"], 50, 200)
+    lines = benchmark.projection(costs(mismatch), fit_costs(), STEPS, CELLS, 50, 200)
     return benchmark.projection_table(lines)[0]
 
 
@@ -64,14 +100,40 @@ def test_budget_just_past_the_limit_fails(tmp_path):
     assert benchmark.main(arguments) == 1
 
 
-def test_missing_measure_fails(tmp_path):
+@pytest.mark.parametrize("measure", ["mc", "fits", "stages"])
+def test_missing_measure_fails(tmp_path, capsys, measure):
     write_measures(tmp_path, 1.0)
-    (tmp_path / "benchmark" / "stages.json").unlink()
+    (tmp_path / "benchmark" / f"{measure}.json").unlink()
     assert benchmark.main(["projection", "--build", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    print(f"  without {measure}.json: {error.strip()}")
+    assert f"{measure}.json missing" in error
 
 
 def test_missing_step_fails():
     steps = dict(STEPS)
     del steps["signoff"]
     with pytest.raises(RunError, match="signoff"):
-        benchmark.projection(costs(), steps, ["nand3_1", "xor2_1"], 50, 200)
+        benchmark.projection(costs(), fit_costs(), steps, CELLS, 50, 200)
+
+
+def test_missing_model_cost_is_refused(tmp_path, capsys):
+    write_measures(tmp_path, 1.0)
+    path = tmp_path / "benchmark" / "fits.json"
+    measured = json.loads(path.read_text())
+    del measured["fits"]["models"]["logarithmic skewness"]["fit"]["200"]
+    path.write_text(json.dumps(measured))
+    assert benchmark.main(["projection", "--build", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    print(f"  without the logarithmic skewness fit at 200 samples: {error.strip()}")
+    assert "no logarithmic skewness fit cost at 200 samples" in error
+
+
+def test_fits_measure_feeds_the_projection(tmp_path, capsys):
+    write_measures(tmp_path, 1.0)
+    assert benchmark.main(["fits", "--build", str(tmp_path), "--repeats", "1"]) == 0
+    measured = json.loads((tmp_path / "benchmark" / "fits.json").read_text())
+    print(f"  measured models {sorted(measured['fits']['models'])} at counts {measured['fits']['counts']}")
+    assert sorted(measured["fits"]["models"]) == sorted(cls.name for cls in fit.MODELS)
+    assert benchmark.main(["projection", "--build", str(tmp_path)]) == 0
+    print(capsys.readouterr().out)

@@ -1,4 +1,4 @@
-"""Bivariate normal fit of delay and log leakage"""
+"""Fits of the joint models of delay and log leakage"""
 
 import json
 import math
@@ -10,7 +10,8 @@ import pytest
 from scipy.stats import multivariate_normal, norm
 
 from pilot_skew import fit
-from pilot_skew.fit import BivariateNormal, FitError
+from pilot_skew.fit import (BivariateNormal, FitError, LinearSkewness, LogarithmicSkewness,
+                            SplitNormal)
 
 TRUTH = {"mu_d": 1.02, "sigma_d": 0.04, "mu_y": 0.1, "sigma_y": 0.35, "rho": -0.6}
 PNG_MAGIC = b"\x89PNG\r\n\x1a\n"
@@ -233,8 +234,11 @@ def frame_and_nominal(samples=200, seed=21):
 def test_cell_records():
     frame, nominal = frame_and_nominal()
     records = fit.fit_cell(frame, nominal, "5_5")
+    first = records[0]["models"]
     print(f"  {len(records)} records, first: {records[0]['arc']} {records[0]['edge']} "
-          f"{records[0]['state']}, R2 {records[0]['merit']['r2']:.3f}")
+          f"{records[0]['state']}, R2 " + ", ".join(f"{name} {entry['merit']['r2']:.3f}"
+                                                    for name, entry in first.items()))
+    assert list(first) == [cls.name for cls in fit.MODELS]
     assert len(records) == 2 * 2 * 2
     assert {(r["arc"], r["edge"], r["state"]) for r in records} == {
         (arc, edge, state) for arc in ("A_Y_B1_C1", "B_Y_A1_C1") for edge in ("rise", "fall")
@@ -242,7 +246,8 @@ def test_cell_records():
     record = records[0]
     expected = frame["delay:A_Y_B1_C1:rise:5_5"] / nominal["delay:A_Y_B1_C1:rise:5_5"]
     assert record["delay"]["mean"] == pytest.approx(expected.mean())
-    assert np.array(record["yield_model"]).shape == (5, 5)
+    for entry in record["models"].values():
+        assert np.array(entry["yield_model"]).shape == (5, 5)
     assert np.array(record["yield_samples"]).shape == (5, 5)
     json.dumps(records)
 
@@ -291,7 +296,7 @@ def test_garbled_input_fails(label):
     change, message = GARBLED[label]
     frame, nominal = garble(change)
     with pytest.raises(FitError) as error:
-        fit.fit_cell(frame, nominal, "5_5")
+        fit.fit_cell(frame, nominal, "5_5", models=(BivariateNormal,))
     print(f"  {label}: {error.value}")
     assert message in str(error.value)
 
@@ -299,45 +304,190 @@ def test_garbled_input_fails(label):
 def test_point_without_delay_fails():
     frame, nominal = frame_and_nominal()
     with pytest.raises(FitError, match="9_9") as error:
-        fit.fit_cell(frame, nominal, "9_9")
+        fit.fit_cell(frame, nominal, "9_9", models=(BivariateNormal,))
     print(f"  point 9_9: {error.value}")
 
 
 def test_sample_count_limit():
     d, y = draw(TRUTH, 20, seed=16)
-    print(f"  pair of 20 samples: R2 {fit.fit_pair(d, np.exp(y))['merit']['r2']:.3f}")
+    record = fit.fit_pair(d, np.exp(y))
+    print("  pair of 20 samples: " + ", ".join(
+        f"{name} {entry['merit']['r2']:.3f}" if "merit" in entry else f"{name} {entry['failure']}"
+        for name, entry in record["models"].items()))
     with pytest.raises(FitError, match="19 samples"):
         fit.fit_pair(d[:19], np.exp(y[:19]))
 
     # repeat through a cell frame
     frame, nominal = frame_and_nominal()
-    records = fit.fit_cell(frame.head(20), nominal, "5_5")
+    records = fit.fit_cell(frame.head(20), nominal, "5_5", models=(BivariateNormal,))
     print(f"  20 samples: {len(records)} records")
     with pytest.raises(FitError, match="19 samples") as error:
-        fit.fit_cell(frame.head(19), nominal, "5_5")
+        fit.fit_cell(frame.head(19), nominal, "5_5", models=(BivariateNormal,))
     print(f"  19 samples: {error.value}")
 
 
-def merit_record(arc, r2, rmse, sse):
-    return {"arc": arc, "edge": "rise", "state": "A0", "merit": {"r2": r2, "rmse": rmse, "sse": sse}}
+def merit_record(arc, r2, rmse, sse, failure=None):
+    entry = {"failure": failure} if failure else {"merit": {"r2": r2, "rmse": rmse, "sse": sse}}
+    return {"arc": arc, "edge": "rise", "state": "A0", "models": {"split normal": entry}}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_summary_picks_the_worst_in_either_order(order):
     records = [merit_record("low_r2", 0.42, 0.3, 2.0), merit_record("high_rmse", 0.80, 0.9, 0.5),
-               merit_record("high_sse", 0.97, 0.1, 7.0)][::order]
-    result = fit.summary(records)
+               merit_record("high_sse", 0.97, 0.1, 7.0),
+               merit_record("unfitted", None, None, None, "did not converge")][::order]
+    result = fit.summary(records)["split normal"]
     print(f"  order {order}: {result}")
     for key, arc, worst, median in (("r2", "low_r2", 0.42, 0.80), ("rmse", "high_rmse", 0.9, 0.3),
                                     ("sse", "high_sse", 7.0, 2.0)):
         assert result[key]["arc"] == arc
         assert result[key]["worst"] == worst
         assert result[key]["median"] == median
+    assert (result["pairs"], result["fitted"]) == (4, 3)
+    assert result["failed"] == [{"arc": "unfitted", "edge": "rise", "state": "A0",
+                                 "failure": "did not converge"}]
 
 
-def test_error_histogram_is_png(tmp_path):
+def test_summary_of_a_model_that_fitted_nothing():
+    result = fit.summary([merit_record("only", None, None, None, "reached its limit")])["split normal"]
+    print(f"  {result}")
+    assert result["fitted"] == 0 and result["r2"] is None
+
+
+def test_error_histograms_are_one_png(tmp_path):
     path = tmp_path / "errors.png"
-    fit.write_error_histogram(np.random.default_rng(3).normal(size=100), path, "A_Y rise / A0")
+    errors = {cls.name: np.random.default_rng(3).normal(size=100) for cls in fit.MODELS}
+    errors["logarithmic skewness"] = None
+    fit.write_error_histograms(errors, path, "A_Y rise / A0")
     head = path.read_bytes()[:8]
     print(f"  wrote {path.stat().st_size} bytes, header {head!r}")
     assert head == PNG_MAGIC
+
+
+# Skewed models
+
+SPLIT_TRUTH = {"mu_d": 1.0, "sigma_d": 0.04, "gamma_d": 1.3, "mu_y": 0.1, "sigma_y": 0.3,
+               "gamma_y": 0.8, "rho": -0.6}
+LINEAR_TRUTH = {"mu_d": 1.0, "sigma_d": 0.04, "mu_y": 0.1, "sigma_y": 0.3, "rho": -0.6,
+                "a_d": 0.5, "b_d": 0.8, "a_y": 2.0, "b_y": -0.8}
+LOGARITHMIC_TRUTH = {"mu_d": 1.0, "sigma_d": 0.04, "mu_y": 0.1, "sigma_y": 0.3, "rho": -0.6,
+                     "a_d": 0.8, "b_d": 1.1, "a_y": 5.0, "b_y": 1.2}
+TRUTHS = {SplitNormal: SPLIT_TRUTH, LinearSkewness: LINEAR_TRUTH, LogarithmicSkewness: LOGARITHMIC_TRUTH}
+
+# Parameters of the recovery test (2000 samples, seed 31) that lie more than one
+# standard error from the truth. About a third of the pulls of a correct fit do.
+KNOWN_MISSES = {
+    ("split normal", "mu_y"): 1.26,
+    ("linear skewness", "sigma_d"): -1.07,
+    ("linear skewness", "rho"): 1.28,
+    ("linear skewness", "a_d"): -1.15,
+    ("logarithmic skewness", "mu_y"): 1.07,
+    ("logarithmic skewness", "a_y"): -1.14,
+    ("logarithmic skewness", "b_y"): -1.30,
+}
+
+
+@pytest.mark.parametrize("cls", list(TRUTHS))
+def test_fit_recovers_a_known_model(cls):
+    truth = TRUTHS[cls]
+    d, y = cls(**truth).draw(2000, seed=31)
+    result = fit.fit_skewed(cls, d, y)
+    fitted, errors = result["model"].parameters(), result["stderr"]
+    print(f"  {cls.name}: {result['evaluations']} evaluations, {result['restarts']} restarts")
+    misses = set()
+    for name, value in truth.items():
+        pull = (fitted[name] - value) / errors[name]
+        listed = (cls.name, name) in KNOWN_MISSES
+        print(f"    {name}: fitted {fitted[name]:.5f} +- {errors[name]:.2e}, truth {value}, "
+              f"{pull:+.2f} standard errors{' (listed miss)' if listed else ''}")
+        if abs(pull) > 1:
+            misses.add((cls.name, name))
+
+        # a pull of four or more means a wrong error or a wrong parameter
+        assert abs(pull) < 4
+    unlisted = {miss for miss in misses if miss not in KNOWN_MISSES}
+    assert not unlisted, f"misses not in KNOWN_MISSES: {unlisted}"
+
+
+def test_standard_errors_follow_the_bivariate_normal_at_unit_factors():
+    d, y = draw(TRUTH, 2000, seed=12)
+    split = fit.fit_skewed(SplitNormal, d, y)
+    plain = fit.fit_bivariate_normal(d, y)
+    print(f"  split normal factors {split['model'].parameters()['gamma_d']:.4f}, "
+          f"{split['model'].parameters()['gamma_y']:.4f}")
+    for name in ("sigma_d", "sigma_y", "rho"):
+        print(f"  {name}: split normal {split['stderr'][name]:.3e}, bivariate normal "
+              f"{plain['stderr'][name]:.3e}")
+
+    # the factors correlate with the modes, whose errors therefore grow, but not with
+    # the sigmas and rho
+    for name in ("sigma_d", "sigma_y", "rho"):
+        assert split["stderr"][name] == pytest.approx(plain["stderr"][name], rel=0.02)
+    assert split["stderr"]["mu_d"] > plain["stderr"]["mu_d"]
+
+
+def split_samples(gamma, count, seed):
+    """D from a split normal of factor gamma (any value) and an independent normal y."""
+    rng = np.random.default_rng(seed)
+    left, right = 0.04 / gamma, 0.04 * gamma
+    upper = rng.random(count) < right / (left + right)
+    d = 1.0 + np.abs(rng.standard_normal(count)) * np.where(upper, right, -left)
+    return d, 0.3 * rng.standard_normal(count)
+
+
+def test_factor_at_its_limit_fails_the_pair():
+    # a factor of 5.5 lies past the clamp at 5, one of 4.5 inside it
+    d, y = split_samples(5.5, 4000, seed=41)
+    with pytest.raises(FitError, match="gamma_d reached its limit") as error:
+        fit.fit_skewed(SplitNormal, d, y)
+    print(f"  factor 5.5: {error.value}")
+    d, y = split_samples(4.5, 4000, seed=41)
+    result = fit.fit_skewed(SplitNormal, d, y)
+    print(f"  factor 4.5: fitted {result['model'].parameters()['gamma_d']:.3f} "
+          f"+- {result['stderr']['gamma_d']:.3f}")
+    assert abs(result["model"].parameters()["gamma_d"] - 4.5) < 4 * result["stderr"]["gamma_d"]
+
+
+def test_unfinished_fit_fails(monkeypatch):
+    d, y = LinearSkewness(**LINEAR_TRUTH).draw(400, seed=42)
+    monkeypatch.setattr(fit, "RESTARTS", 0)
+    monkeypatch.setattr(fit, "MAX_ITERATIONS", 2)
+    with pytest.raises(FitError, match="scoring step") as error:
+        fit.fit_skewed(LinearSkewness, d, y)
+    print(f"  two iterations: {error.value}")
+    monkeypatch.undo()
+    result = fit.fit_skewed(LinearSkewness, d, y)
+    print(f"  full fit: {result['evaluations']} evaluations")
+
+
+def test_factor_clamped_over_all_mass_has_no_information():
+    d, y = LinearSkewness(**LINEAR_TRUTH).draw(200, seed=43)
+    moments = fit.moment_estimates(d, y)
+
+    # a D factor of 10 everywhere is clamped to 5, so a_d and b_d carry no information
+    vector = [0.0, 1.0, 0.0, 1.0, moments["rho"], 0.0, 10.0, 0.0, 1.0]
+    with pytest.raises(FitError, match="Fisher information is not positive definite") as error:
+        fit._curvature(LinearSkewness, np.array(vector), d, y, moments)
+    print(f"  clamped factor: {error.value}")
+
+
+def test_failed_model_is_listed_without_figures(monkeypatch):
+    d, y = draw(TRUTH, 200, seed=44)
+    monkeypatch.setattr(fit, "RESTARTS", 0)
+    monkeypatch.setattr(fit, "MAX_ITERATIONS", 1)
+    record = fit.fit_pair(d, np.exp(y), models=(BivariateNormal, LinearSkewness))
+    entries = record["models"]
+    print(f"  {', '.join(f'{name}: {sorted(entry)}' for name, entry in entries.items())}")
+    assert "merit" in entries["bivariate normal"]
+    assert set(entries["linear skewness"]) == {"failure"}
+
+
+def test_yield_grid_of_each_model():
+    budgets_d, budgets_p = [0.97, 1.0, 1.04], [0.8, 1.1, 1.6]
+    for cls, truth in TRUTHS.items():
+        model = cls(**truth)
+        grid = fit.yield_grid(model, budgets_d, budgets_p)
+        single = [[model.yield_at(d0, math.log(p0)) for p0 in budgets_p] for d0 in budgets_d]
+        print(f"  {cls.name}: Y at the middle budgets {grid[1, 1]:.6f}")
+        assert np.allclose(grid, single, atol=1e-9)
+        assert np.all(np.diff(grid, axis=0) > 0) and np.all(np.diff(grid, axis=1) > 0)

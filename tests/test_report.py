@@ -10,7 +10,8 @@ import pytest
 
 from pilot_skew import fit, montecarlo
 from pilot_skew.kits import get_kit
-from pilot_skew.report import (ReportError, arc_errors, main, sample_statistics, source_revision,
+from pilot_skew.report import (ReportError, arc_errors, fit_lines, largest_yield_error, main,
+                               model_ratios, pooled_figures, sample_statistics, source_revision,
                                statistics_report)
 
 
@@ -49,6 +50,9 @@ POINT = "5_5"
 SAMPLES_REVISION = "1a2b3c4"
 FIT_REVISION = "5d6e7f8"
 
+NAMES = [cls.name for cls in fit.MODELS]
+NORMAL = NAMES[0]
+
 # nominal value, mean and sigma of each measure, rise and fall far apart
 DELAYS = {"rise": (40e-12, 41e-12, 2e-12), "fall": (30e-12, 29.5e-12, 3e-12)}
 LEAKAGES = {"A0": (2e-12, 0.3), "A1": (5e-12, 0.1)}
@@ -72,12 +76,24 @@ def sample_frame(run_seed):
     return pd.DataFrame(columns), nominal
 
 
+def skewed_by_hand(pair, index):
+    """Add the skewed models to a bivariate normal record, with figures moved by hand."""
+    normal = pair["models"][NORMAL]
+    for step, name in enumerate(NAMES[1:], start=1):
+        gain = 1.0 - 0.1 * step
+        merit = dict(normal["merit"], r2=1.0 - (1.0 - normal["merit"]["r2"]) * gain,
+                     rmse=normal["merit"]["rmse"] * gain, sse=normal["merit"]["sse"] * gain ** 2)
+        grid = np.clip(np.array(normal["yield_model"]) + 0.001 * step * (index + 1), 0.0, 1.0)
+        pair["models"][name] = {**normal, "merit": merit, "yield_model": grid.tolist()}
+    return pair
+
+
 def write_fit(build, kit, pairs, order=1):
     _, manifest = montecarlo.read_table(montecarlo.table_folder(build, kit, "mismatch", 1, "inv_1"))
     records = pairs[::order]
     record = {"kit": kit.short, "corner": kit.corner, "cell": manifest["cell"], "mode": "mismatch",
               "run_seed": 1, "count": COUNT, "point": POINT, "samples_revision": manifest["source_revision"],
-              "source_revision": FIT_REVISION, "model": "bivariate normal", "binning": fit.BINNING,
+              "source_revision": FIT_REVISION, "models": NAMES, "binning": fit.BINNING,
               "budgets": fit.BUDGETS, "skewness": fit.SKEWNESS, "seconds": 0.1,
               "summary": fit.summary(records), "pairs": records}
     folder = fit.fit_folder(build, kit, "mismatch", 1)
@@ -104,11 +120,19 @@ def small_build(tmp_path_factory):
         montecarlo.write_table(montecarlo.table_folder(build, kit, "mismatch", run_seed, "inv_1"),
                                frame, manifest)
 
-    # fit the fit run
+    # fit the bivariate normal of the fit run and make up the other models
     frame, manifest = montecarlo.read_table(montecarlo.table_folder(build, kit, "mismatch", 1, "inv_1"))
-    pairs = fit.fit_cell(frame, manifest["nominal"], POINT)
+    nominal = manifest["nominal"]
+    pairs = []
+    for edge in DELAYS:
+        delay = f"delay:A_Y:{edge}:{POINT}"
+        for state in LEAKAGES:
+            leakage = f"leakage:{state}"
+            record = fit.fit_pair(frame[delay] / nominal[delay], frame[leakage] / nominal[leakage],
+                                  models=fit.MODELS[:1])
+            pairs.append(skewed_by_hand({"arc": "A_Y", "edge": edge, "state": state, **record}, len(pairs)))
     write_fit(build, kit, pairs)
-    print(f"small build at {build}: {len(pairs)} pairs fitted")
+    print(f"small build at {build}: {len(pairs)} pairs, the bivariate normal fitted")
     return build, kit, pairs
 
 
@@ -159,18 +183,107 @@ def test_statistics_match_numpy(small_build):
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_r2_pair_is_named_in_either_order(small_build, tmp_path, order):
     build, kit, pairs = copy_build(small_build, tmp_path)
-    values = [pair["merit"]["r2"] for pair in pairs]
+    values = [pair["models"][NORMAL]["merit"]["r2"] for pair in pairs]
     assert len(set(values)) == len(values)
-    worst = min(pairs, key=lambda pair: pair["merit"]["r2"])
+    worst = min(pairs, key=lambda pair: pair["models"][NORMAL]["merit"]["r2"])
     write_fit(build, kit, pairs, order)
     text = statistics_report(build, KIT)
-    row = [line for line in text.splitlines() if line.startswith("| R2 |")]
-    print(f"  order {order}: {row[0]}, first pair R2 {pairs[::order][0]['merit']['r2']:.3f}")
-    assert row[0].endswith(f"| {worst['merit']['r2']:.3f} | A_Y {worst['edge']}, {worst['state']} |")
+    row, = [line for line in text.splitlines() if line.startswith(f"| {NORMAL} | R2 |")]
+    print(f"  order {order}: {row}, first pair R2 {pairs[::order][0]['models'][NORMAL]['merit']['r2']:.3f}")
+    assert row.endswith(f"| {min(values):.3f} | A_Y {worst['edge']}, {worst['state']} |")
 
-    # check that the Y grid is that pair's
-    grid = f"{worst['yield_model'][2][2]:.3f} / {worst['yield_samples'][2][2]:.3f}"
-    assert grid in text.split("Y of the worst R2 pair")[1]
+    # check that the Y grid is that pair's, every model in order
+    entry = " / ".join([f"{worst['models'][name]['yield_model'][2][2]:.3f}" for name in NAMES]
+                       + [f"{worst['yield_samples'][2][2]:.3f}"])
+    print(f"  middle entry of the Y grid: {entry}")
+    assert entry in text.split(f"Y of the pair with the worst {NORMAL} R2")[1]
+
+
+# Hand-made model records
+
+def hand_pair(state, figures, grids=None):
+    """A pair of A_Y rise with (R2, RMSE, SSE) of each model in order, None for a failed fit."""
+    samples = [[0.1, 0.2], [0.3, 0.6]]
+    models = {}
+    for name, values in zip(NAMES, figures):
+        if values is None:
+            models[name] = {"failure": "made to fail"}
+        else:
+            r2, rmse, sse = values
+            models[name] = {"merit": {"r2": r2, "rmse": rmse, "sse": sse},
+                            "yield_model": (grids or {}).get(name, samples)}
+    return {"arc": "A_Y", "edge": "rise", "state": state, "yield_samples": samples, "models": models,
+            "budgets": {"quantiles": [0.25, 0.75], "delay": [0.9, 1.1], "leakage": [0.5, 2.0]}}
+
+
+def hand_fits(pairs):
+    record = {"source_revision": FIT_REVISION, "samples_revision": SAMPLES_REVISION,
+              "binning": fit.BINNING, "budgets": fit.BUDGETS, "models": NAMES,
+              "summary": fit.summary(pairs), "pairs": pairs}
+    return {("mismatch", 1): {"inv_1": record}}
+
+
+# R2, RMSE and SSE of the bivariate normal and of the skewed models (all alike) in three pairs
+NORMAL_FIGURES = [(0.50, 2.0, 20.0), (0.80, 4.0, 60.0), (0.60, 3.0, 40.0)]
+SKEWED_FIGURES = [(0.90, 1.5, 10.0), (0.70, 3.0, 50.0), (0.95, 2.4, 36.0)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ratios_against_the_bivariate_normal(order):
+    pairs = [hand_pair(f"S{index}", [normal] + [skewed] * 3)
+             for index, (normal, skewed) in enumerate(zip(NORMAL_FIGURES, SKEWED_FIGURES))][::order]
+
+    # median R2 0.9 against 0.6; RMSE ratios 0.75, 0.75 and 0.8; SSE ratios 0.5, 0.83 and 0.9
+    ratios = model_ratios(pairs, "linear skewness", NORMAL)
+    figures = pooled_figures(pairs, "linear skewness")
+    print(f"  order {order}: {ratios}, {figures}")
+    assert ratios["compared"] == 3
+    assert ratios["r2"] == pytest.approx(0.9 / 0.6)
+    assert ratios["rmse"] == pytest.approx((1 - 0.75) * 100)
+    assert ratios["sse"] == pytest.approx((1 - 50.0 / 60.0) * 100)
+    assert figures["r2"] == (0.9, 0.7) and figures["rmse"] == (2.4, 3.0) and figures["sse"] == (36.0, 50.0)
+
+    # find the printed row
+    text = "\n".join(fit_lines(hand_fits(pairs)))
+    row = "| linear skewness | 3 of 3 | 0.900 | 0.700 | 2.4 | 3 | 36 | 50 | 3 | 1.500 (23.3) | 25.0 % | 16.7 % |"
+    print(f"  {row}")
+    assert row in text
+    assert f"| {NORMAL} | 3 of 3 | 0.600 | 0.500 | 3 | 4 | 40 | 60 | - |" in text
+    assert "Every model converged on every pair" in text
+
+
+def test_failed_fit_is_left_out_and_listed():
+    pairs = [hand_pair(f"S{index}", [normal] + [skewed] * 3)
+             for index, (normal, skewed) in enumerate(zip(NORMAL_FIGURES, SKEWED_FIGURES))]
+
+    # fail linear skewness on a pair whose bivariate normal R2 would move the median to 0.55
+    pairs.append(hand_pair("S3", [(0.10, 9.0, 90.0), (0.2, 8.0, 80.0), None, (0.2, 8.0, 80.0)]))
+    ratios = model_ratios(pairs, "linear skewness", NORMAL)
+    print(f"  linear skewness against {NORMAL} over {ratios['compared']} pairs: {ratios}")
+    assert ratios["compared"] == 3
+    assert ratios["r2"] == pytest.approx(0.9 / 0.6)
+    text = "\n".join(fit_lines(hand_fits(pairs)))
+    assert "| linear skewness | 3 of 4 | 0.900 | 0.700 | 2.4 | 3 | 36 | 50 | 3 | 1.500 (23.3) |" in text
+    assert "| split normal | 4 of 4 | 0.800 | 0.200 |" in text
+    assert "One fit did not converge" in text
+    assert "| mismatch | 1 | inv_1 | A_Y | rise | S3 | linear skewness | made to fail |" in text
+    assert "The models were fitted on 4 (bivariate normal), 4 (split normal), 3 (linear skewness)" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_yield_error(order):
+    # dY of 0.02, 0.06, 0.01 and 0.05 in S0, and of -0.09 at the second D0 and first P0 in S1
+    grids = [[[0.12, 0.26], [0.31, 0.55]], [[0.10, 0.20], [0.21, 0.60]]]
+    pairs = [hand_pair(f"S{index}", [(0.5, 1.0, 1.0)] * 4, {"linear skewness": grid})
+             for index, grid in enumerate(grids)][::order]
+    largest = largest_yield_error([("inv_1", pair) for pair in pairs], "linear skewness")
+    print(f"  order {order}: {largest['value']:.3f} at {largest['pair']['state']} "
+          f"row {largest['row']} column {largest['column']}")
+    assert largest["value"] == pytest.approx(0.09)
+    assert (largest["pair"]["state"], largest["row"], largest["column"]) == ("S1", 1, 0)
+    assert largest_yield_error([("inv_1", pair) for pair in pairs], NORMAL)["value"] == 0
+    text = "\n".join(fit_lines(hand_fits(pairs)))
+    assert "| linear skewness | 0.090 | inv_1 | A_Y rise, S1 | 1.1000 (75 %) | 0.5 (25 %) |" in text
 
 
 def drop_section(build, mode):
@@ -180,13 +293,17 @@ def drop_section(build, mode):
     path.write_text(json.dumps(audit))
 
 
-def swap_worst_pair(build):
+def change_fit(build, change):
     path = build / KIT / "tt" / "fit" / "mismatch_run1" / "inv_1.json"
     record = json.loads(path.read_text())
-    worst = record["summary"]["r2"]
+    change(record)
+    path.write_text(json.dumps(record))
+
+
+def swap_worst_pair(record):
+    worst = record["summary"][NORMAL]["r2"]
     other = next(pair for pair in record["pairs"] if pair["state"] != worst["state"])
     worst.update(edge=other["edge"], state=other["state"])
-    path.write_text(json.dumps(record))
 
 
 def truncate_table(build):
@@ -202,7 +319,16 @@ FAULTS = {
                             "inv_1.json has no samples table.*samples.csv missing"),
     "fit run without fit": (lambda build: (build / KIT / "tt" / "fit" / "mismatch_run1" / "inv_1.json")
                             .unlink(), "inv_1.json missing: run the fit stage"),
-    "summary naming another pair": (swap_worst_pair, "summary differs from the one of its pairs"),
+    "summary naming another pair": (lambda build: change_fit(build, swap_worst_pair),
+                                    "summary differs from the one of its pairs"),
+    "summary with a fit more": (lambda build: change_fit(build, lambda record: record["summary"]
+                                                         ["linear skewness"].update(fitted=5)),
+                                "summary differs from the one of its pairs"),
+    "pair without a model": (lambda build: change_fit(build, lambda record: record["pairs"][1]["models"]
+                                                      .pop("logarithmic skewness")),
+                             "A_Y rise against A1 holds neither a logarithmic skewness fit"),
+    "other models": (lambda build: change_fit(build, lambda record: record.update(models=NAMES[:3])),
+                     "models is .* expected"),
     "truncated table": (truncate_table, "differs from the table its manifest describes"),
     "no runs": (lambda build: shutil.rmtree(build / KIT / "tt"), "holds no Monte Carlo run"),
 }
