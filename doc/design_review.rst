@@ -113,8 +113,12 @@ that part, its fix is the rule the part must follow.
      - Place every budget on a grid node, span eight times the larger
        one-sided sigma, and clamp gamma over the whole grid. The closed form
        in D is kept only where the factors are constant (see R9).
-     - pending: ``pilot-skew:yield`` (the 1e-3 agreement test on this case
-       comes with the Y routine)
+     - ``test_split_normal_yield_by_quadrants_and_grid`` in
+       ``tests/test_density.py``. The quadrant formula gives 0.03777 when only
+       D is split and y has unit sigma, which is the case the figure above
+       describes, and the grid routine agrees with it within 1e-10. With
+       both variables split the two agree within 1e-6 at budgets in every
+       quadrant.
    * - R8
      - A default Dask ``LocalCluster()`` on eight cores runs two threads a
        worker, and two samples sharing a folder gave two rows of one sample
@@ -143,7 +147,10 @@ that part, its fix is the rule the part must follow.
      - Integrate the skewness models numerically over both D and y, and
        cross-check them against an independent integration with both factors
        varying.
-     - pending: ``pilot-skew:fit``, ``pilot-skew:yield``
+     - ``test_skewness_model_against_adaptive_quadrature`` (normalisation
+       and Y at three budgets against ``scipy.integrate.dblquad``) and
+       ``test_marginal_follows_the_varying_factor`` (0.400 against 0.339) in
+       ``tests/test_density.py``
    * - R10
      - CI runs the mismatch Monte Carlo only on nand3_1 and xor2_1, so the
        committed Liberty has LVF tables for two of its seven cells. A path

@@ -76,7 +76,20 @@ Each cell, mode and run seed gives one samples table, `samples.csv`, with one ro
 
 For every arc edge and leakage state of a cell the `fit` stage fits the pair (D, y) of the fit run, where D is the delay at the reference point divided by the nominal delay and y = ln P, with P the state's leakage divided by its nominal leakage. The nominal values come from a deck of the same kind without variation, run by the `mc` stage. A reference point with a non-positive nominal delay is an error.
 
-The model in this release is the bivariate normal of (D, y). lmfit finds it by maximum likelihood, started from the sample moments, and its standard errors come from the numerical Hessian at the optimum. A fit that does not converge or gives no standard errors fails its cell. For each pair the stage writes R2, RMSE and SSE of the fitted density against the two-dimensional histogram density of the samples (ceil(n^(1/3)) equal bins on each axis over the samples' range, every bin scored, empty ones included), a PNG histogram of the per-bin errors, and Y = P(D <= D0, P <= P0) on a 5 x 5 grid of D0 and P0 at the 10, 25, 50, 75 and 90 % quantiles of the fit samples, beside the fraction of fit samples that meet each budget. No fit reads a held-out sample. `reports/KIT_tt.md` gives, for each cell, mode and run, the mean, sigma and skewness of each arc's delay and of each state's ln P, the correlation of each pair, the fits' median and worst figures of merit, and what the audit found varied.
+The stage fits four models of (D, y) to every pair. They follow "Estimation of Joint Probability Density Function of Delay and Leakage Power with Variable Skewness" (section 2, model 1 of each kind).
+
+| Model | Density | Parameters |
+|---|---|---|
+| bivariate normal | normal in D and y | mu_d, sigma_d, mu_y, sigma_y, rho |
+| split normal | the bivariate normal kernel with sigma / gamma below each mode and sigma x gamma above it | mu_d, sigma_d, gamma_d, mu_y, sigma_y, gamma_y, rho |
+| linear skewness | split normal whose factor of D is a_d P + b_d and whose factor of y is a_y D + b_y | mu_d, sigma_d, mu_y, sigma_y, rho, a_d, b_d, a_y, b_y |
+| logarithmic skewness | split normal whose factor of D is a_d ln P + b_d and whose factor of y is a_y ln D + b_y | as linear skewness |
+
+Every factor is clamped between 0.2 and 5, and at D <= 0, where ln D has no value, the logarithmic model's factor of y takes the limit that it approaches as D falls to 0. The split normal is normalised in closed form over its four quadrants, and its Y is the sum of bivariate normal CDFs over the quadrants. In the two skewness models the factor of y moves with D and the factor of D with y, so the kernel at a fixed y is not normal in D. Their normalisation, its gradient and Y are integrated over both D and y by composite Gauss-Legendre quadrature with 8 nodes a panel. The panels are split at the modes, at the points where a factor meets the clamp, at each budget, and at distances from each mode that double from the smallest one-sided sigma that the clamped factors allow, out to 8 times the largest one.
+
+lmfit fits each model by maximum likelihood, started from the sample moments with every factor at 1. The bivariate normal is fitted by Powell's method with standard errors from numdifftools' Hessian. The other three are fitted by L-BFGS-B with the exact gradient of -2 ln L, in parameters scaled by the samples' means and sigmas. Their standard errors come from the inverse Fisher information of the fitted model, integrated on the same grid, because the likelihood has a kink along each mode when rho is not 0 and at each sample whose factor meets the clamp, and a Hessian from the samples alone is not reliable there. For the same reason the optimum can sit on a kink with a gradient that is not 0, so a fit counts as converged when a scoring step (tried at full length and at halves down to an eighth) lowers -2 ln L by no more than 0.01. L-BFGS-B is restarted from a step that gains more, at most three times. A fit that does not converge, ends on a bound (a split normal factor at 0.2 or 5) or has a singular information matrix fails its pair. It is listed with its reason in the fit file, in the stage's output and in the statistics report, and it is never given a default. A cell fails only on a missing or garbled samples table.
+
+For each pair and model the stage writes R2, RMSE and SSE of the fitted density against the two-dimensional histogram density of the samples (ceil(n^(1/3)) equal bins on each axis over the samples' range, every bin scored, empty ones included), and Y = P(D <= D0, P <= P0) on a 5 x 5 grid of D0 and P0 at the 10, 25, 50, 75 and 90 % quantiles of the fit samples, beside the fraction of fit samples that meet each budget. One PNG a pair overlays the histograms of the per-bin errors of the four models. No fit reads a held-out sample. `reports/KIT_tt.md` gives, for each cell, mode and run, the mean, sigma and skewness of each arc's delay and of each state's ln P, the correlation of each pair, what the audit found varied, and each model's median and worst figures of merit with its ratios against the bivariate normal. The paper's improvement ratios are printed beside the project's own and are never required.
 
 ## Budget
 
@@ -158,7 +171,14 @@ Checks of our own stand beside it where signoff compares only roughly or not at 
 | Monte Carlo delay, slew and leakage | the nominal stage's arc and leakage decks with the same seed, at four points including a slow ramp and the largest load | identical digits |
 | the `both` models | the kit's mismatch and process sections probed alone under the same two seeds | the same parameters move |
 | Y of the bivariate normal | the product of the marginal CDFs at rho = 0, and `scipy.stats.multivariate_normal.cdf` at rho = -0.6 and 0.85 | 1e-6 |
-| maximum-likelihood fit | the closed-form moment estimates | 1e-4 of a sigma |
+| maximum-likelihood fit of the bivariate normal | the closed-form moment estimates | 1e-4 of a sigma |
+| Y of the split normal | the quadrature grid, on the design review's case with sigma_left 0.85, sigma_right 1.15 and rho = -0.9 | 1e-3 |
+| normalisation and Y of the skewness models | `scipy.integrate.dblquad` on a case whose two factors both vary, at three budgets | 1e-3 |
+| marginal of that case over D at y = 2 | `scipy.integrate.quad` and the value 0.400 (0.339 with the factor held at D = 0) | 1e-6 relative |
+| gradient of the kernel and of ln Z | central differences of each parameter | 1e-5 relative |
+| standard errors of the skewed fits | the bivariate normal's information at unit factors, and the bivariate normal fit's errors on the same samples | 1e-6 and 2 % |
+| fits of the three skewed models | samples drawn from each known model (2000, seed 31) | every parameter within 4 standard errors, and beyond 1 only where listed |
+| samples drawn from a skewed model | its Y on the quadrature grid at three budgets | 4 binomial errors |
 | mean, sigma, skewness and correlation in the statistics report | a separate numpy calculation on the same table | 1e-12 |
 
 ## CI
