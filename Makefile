@@ -23,6 +23,11 @@ MISMATCH_COUNT := 500
 BOTH_COUNT := 1000
 MODES := mismatch both process
 endif
+# One BLAS thread a process, because idle threads spin on the fits' small matrices
+OMP_NUM_THREADS ?= 1
+OMP_WAIT_POLICY ?= passive
+export OMP_NUM_THREADS OMP_WAIT_POLICY
+
 FIT_RUN := 1
 HELDOUT_RUN := 2
 MC := $(PYTHON) -m pilot_skew.cli mc $(KIT_FLAGS) --cells $(MC_CELLS) --build $(BUILD)

@@ -129,11 +129,16 @@ def test_missing_model_cost_is_refused(tmp_path, capsys):
     assert "no logarithmic skewness fit cost at 200 samples" in error
 
 
-def test_fits_measure_feeds_the_projection(tmp_path, capsys):
+def test_fits_measure_feeds_the_projection(tmp_path):
     write_measures(tmp_path, 1.0)
     assert benchmark.main(["fits", "--build", str(tmp_path), "--repeats", "1"]) == 0
     measured = json.loads((tmp_path / "benchmark" / "fits.json").read_text())
     print(f"  measured models {sorted(measured['fits']['models'])} at counts {measured['fits']['counts']}")
     assert sorted(measured["fits"]["models"]) == sorted(cls.name for cls in fit.MODELS)
-    assert benchmark.main(["projection", "--build", str(tmp_path)]) == 0
-    print(capsys.readouterr().out)
+
+    # the projection must read the file; its total depends on the machine, so it is not judged
+    lines = benchmark.projection(costs(1.0), measured["fits"], STEPS, ["nand3_1", "xor2_1"], 50, 200)
+    names = [line for line, _, _ in lines]
+    print("\n".join(names))
+    for cls in fit.MODELS:
+        assert f"{cls.name} fits, 160 pairs at 50 and at 200 samples" in names
