@@ -24,6 +24,7 @@ class Kit:
     env: dict = field(default_factory=dict)
     spiceinit: str = ""
     devices: tuple = ()
+    leakage_abstol: float = 1e-19   # A, abstol of the leakage operating points
 
     @property
     def root(self):
@@ -82,6 +83,11 @@ KITS = {
         env={"PDK": "ihp-sg13g2"},
         spiceinit="ihp-sg13g2/libs.tech/ngspice/.spiceinit",
         devices=("sg13_lv_nmos", "sg13_lv_pmos"),
+        # Below about 1e-16 A Newton fails on some mismatch draws of a stack with
+        # inputs high and low, and ngspice falls back to a transient snapshot with
+        # the inputs at 0 V, which leaked up to 2400 times the true value. The
+        # kit's leakage currents are above 1e-11 A.
+        leakage_abstol=1e-15,
     ),
 }
 

@@ -11,7 +11,7 @@ import pandas as pd
 
 from . import decks, models
 from .cells import read_cell
-from .nominal import START, THRESHOLDS, arc_label, index_of, point_timing, ramp_pwl
+from .nominal import LEAKAGE_GMIN, START, THRESHOLDS, arc_label, index_of, point_timing, ramp_pwl
 from .report import source_revision
 from .runner import Job, run_jobs
 
@@ -25,8 +25,6 @@ HELDOUT_RUN = 2
 # samples or more would reach into the next run's seeds.
 SEEDS_PER_RUN = 1_000_000
 LARGEST_SEED = 2**31 - 1
-
-LEAKAGE_OPTIONS = {"gmin": 1e-17, "abstol": 1e-19}
 
 # A sample's transient ends at this multiple of the time that the nominal
 # output took to pass its far slew threshold, plus a fixed margin. The nominal
@@ -185,7 +183,7 @@ def sample_deck(kit, cell, build, mode, points, run_seed=None, sample=None, nomi
         inputs=cell.inputs, ports=cell.ports, output=cell.outputs[0],
         states=states, all_sources=[pin for pin, _ in supplies] + list(cell.inputs),
         transients=transients, half=kit.vdd * THRESHOLDS["delay"],
-        gmin=f"{LEAKAGE_OPTIONS['gmin']:.3g}", abstol=f"{LEAKAGE_OPTIONS['abstol']:.3g}",
+        gmin=f"{LEAKAGE_GMIN:.3g}", abstol=f"{kit.leakage_abstol:.3g}",
     )
     return deck, seed, columns
 

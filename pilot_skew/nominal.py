@@ -12,6 +12,9 @@ from .runner import RunError, Job, run_jobs
 
 THRESHOLDS = {"delay": 0.5, "slew_low": 0.2, "slew_high": 0.8}
 
+# gmin of the leakage operating points, in S; each kit sets their abstol
+LEAKAGE_GMIN = 1e-17
+
 # Index of every table, geometric between the extremes of each kit's range
 # of slews and loads. Points are added where a between-points run misses.
 INDEX = {
@@ -98,8 +101,7 @@ def arc_deck(kit, cell, arc, index, build, mode="nominal", seed=None, full_model
     )
 
 
-def leakage_deck(kit, cell, build, mode="nominal", seed=None, gmin=1e-17, abstol=1e-19,
-                 full_models=False):
+def leakage_deck(kit, cell, build, mode="nominal", seed=None, gmin=LEAKAGE_GMIN, full_models=False):
     states = []
     for number, (vector, when) in enumerate(cell.states()):
         levels = [(pin, kit.vdd * vector[pin]) for pin in cell.inputs]
@@ -112,7 +114,7 @@ def leakage_deck(kit, cell, build, mode="nominal", seed=None, gmin=1e-17, abstol
         subckt=decks.subckt_text(cell), temp=kit.temp, sources=supplies,
         inputs=cell.inputs, ports=cell.ports, states=states,
         all_sources=[pin for pin, _ in supplies] + list(cell.inputs),
-        gmin=f"{gmin:.3g}", abstol=f"{abstol:.3g}",
+        gmin=f"{gmin:.3g}", abstol=f"{kit.leakage_abstol:.3g}",
     ), states
 
 

@@ -11,10 +11,13 @@ from pathlib import Path
 from .kits import get_kit
 
 VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
+# When Newton, gmin and source stepping all fail, ngspice takes the end of a
+# short transient as the operating point and says only "Transient op started".
+# That snapshot is no operating point, so it fails the job.
 FAILURE = re.compile(
     r"(\berror\b|failed!|\bfatal\b|timestep too small|singular matrix|"
     r"not available or has zero length|can't find|could not find|aborted|"
-    r"no matching instances or models)",
+    r"no matching instances or models|transient op started)",
     re.IGNORECASE,
 )
 

@@ -1,5 +1,7 @@
 """Nominal measurements against second simulations"""
 
+import dataclasses
+
 import pytest
 
 from pilot_skew import models, nominal
@@ -24,6 +26,34 @@ def test_leakage_holds_at_a_tenth_of_the_gmin(kit_name, build, tmp_path):
         print(f"  {kit_name} {state['when']}: {base:.4g} W, {tenth:.4g} W at a tenth of the gmin")
         assert base > 0
         assert abs(base - tenth) <= 0.02 * tenth
+
+
+def test_leakage_snapshot_fallback_fails(build, tmp_path):
+    # mismatch sample 4 of run 1 in IHP nand3_1, whose A1_B0_C0 operating point fails
+    # Newton at an abstol of 1e-19 A
+    kit = get_kit("sg13g2")
+    cell = read_cell(kit, kit.cell_name("nand3_1"))
+    tight = dataclasses.replace(kit, leakage_abstol=1e-19)
+    jobs = []
+    for label, variant in (("tight", tight), ("kit", kit)):
+        deck, states = nominal.leakage_deck(variant, cell, build, mode="mismatch", seed=1000004)
+        jobs.append(Job(label, kit.short, deck, tuple(f"p_{s['tag']}" for s in states)))
+    results, failures = run_jobs(jobs, tmp_path, label="sg13g2 abstol")
+    print(f"  abstol 1e-19: {failures.get('tight')}")
+    assert "tight" in failures and "Transient op started" in failures["tight"]
+
+    # the kit's own abstol converges, and the state leaks like the nominal cell
+    assert "kit" not in failures
+    nominal_deck, _ = nominal.leakage_deck(kit, cell, build)
+    reference, reference_failures = run_jobs([Job("nominal", kit.short, nominal_deck,
+                                                  tuple(f"p_{s['tag']}" for s in states))],
+                                             tmp_path / "nominal", label="sg13g2 nominal")
+    assert reference_failures == {}
+    for state in states:
+        name = f"p_{state['tag']}"
+        ratio = results["kit"][name] / reference["nominal"][name]
+        print(f"  {state['when']}: {results['kit'][name]:.4g} W, {ratio:.3f} of nominal")
+        assert 0.5 < ratio < 2.0
 
 
 def hand_deck(kit, build, input_rises, load, slew):

@@ -54,7 +54,7 @@ The index is geometric over each kit's range, 10 slews by 10 loads:
 
 With an 8 by 8 index the worst between-points error in `signoff` was 3.5 % of the 5 % allowed for sg13g2 inv_1. On the 10 by 10 index every cell but one stays under 3 % (`reports/nominal.md`). The exception is sky130 nor2_1, whose B fall delay misses by 4.69 % (5.46 ps) between grid points, inside the bound but with little margin.
 
-Leakage is the power of every source (supplies and inputs) at an operating point of each input state, with gmin at 1e-17 S and abstol at 1e-19 A in that operating point only. At ngspice's default gmin the sky130 nand3_1 would show the gmin current (a few pA) rather than its 33 fA. Internal energy is the supply energy of an edge less leakage and, on a rising output, the load's CV2. Pin capacitance is the input charge over the swing at the middle slew and the smallest load.
+Leakage is the power of every source (supplies and inputs) at an operating point of each input state, with gmin at 1e-17 S in that operating point only, and abstol at 1e-19 A for sky130 and 1e-15 A for IHP. At ngspice's default gmin the sky130 nand3_1 would show the gmin current (a few pA) rather than its 33 fA. With an abstol of 1e-19 A Newton failed on some IHP mismatch draws of nand3_1 in states with the stack partly off, and ngspice fell back to the end of a short transient in which the inputs sat at 0 V, which gave up to 2400 times the leakage. At 1e-15 A every such draw of the CI runs on source revision 623950b converges, and the values that had converged before moved by at most 4.4e-6 of their value (mismatch fit run of IHP nand3_1). Any job whose log says "Transient op started" now fails. Internal energy is the supply energy of an edge less leakage and, on a rising output, the load's CV2. Pin capacitance is the input charge over the swing at the middle slew and the smallest load.
 
 ## Monte Carlo
 
