@@ -213,8 +213,14 @@ that part, its fix is the rule the part must follow.
      - Integrate by composite Gauss-Legendre quadrature on panels split at the
        modes, at the clamp limits and at each budget. On the R9 case 96 nodes
        a side gave a relative error of 1.2e-9 in 0.1 ms.
-     - pending: ``pilot-skew:fit`` (the CI projection carries these fits as
-       an estimate until their cost is measured)
+     - The cross-checks of R7 and R9 in ``tests/test_density.py``, and the
+       ``fits`` measure of ``python -m pilot_skew.benchmark``. The panels
+       double in width from each mode out to eight times the largest one-sided
+       sigma, with 8 nodes a panel (up to 160 a side). On source revision
+       623950b one evaluation of ln Z with its gradient and a 5 x 5 Y grid
+       took 2.4 ms (linear) and 3.0 ms (logarithmic), and a whole fit 124 to
+       151 ms at 50 and 200 samples. The fit takes the exact gradient, so
+       it needs about 50 to 200 evaluations rather than 370.
    * - R15
      - For R3's pair (rho = -0.88, ln P spread 0.6) judged by Y at the 2 % and
        98 % budgets against the binomial error, the linear-leakage fault was

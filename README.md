@@ -91,39 +91,66 @@ lmfit fits each model by maximum likelihood, started from the sample moments wit
 
 For each pair and model the stage writes R2, RMSE and SSE of the fitted density against the two-dimensional histogram density of the samples (ceil(n^(1/3)) equal bins on each axis over the samples' range, every bin scored, empty ones included), and Y = P(D <= D0, P <= P0) on a 5 x 5 grid of D0 and P0 at the 10, 25, 50, 75 and 90 % quantiles of the fit samples, beside the fraction of fit samples that meet each budget. One PNG a pair overlays the histograms of the per-bin errors of the four models. No fit reads a held-out sample. `reports/KIT_tt.md` gives, for each cell, mode and run, the mean, sigma and skewness of each arc's delay and of each state's ln P, the correlation of each pair, what the audit found varied, and each model's median and worst figures of merit with its ratios against the bivariate normal. The paper's improvement ratios are printed beside the project's own and are never required.
 
+In the CI runs on source revision 85d1b47 (`reports/sky130hd_tt.md` and `reports/sg13g2_tt.md`, 80 pairs a run) the median R2 of each model was:
+
+| Kit, mode | Bivariate normal | Split normal | Linear skewness | Logarithmic skewness |
+|---|---|---|---|---|
+| sky130hd, mismatch (50 samples) | 0.680 | 0.771 | 0.750 | 0.744 |
+| sky130hd, both (200 samples) | 0.912 | 0.925 | 0.929 | 0.930 |
+| sg13g2, mismatch (50 samples) | 0.661 | 0.720 | 0.715 | 0.715 |
+| sg13g2, both (200 samples) | 0.883 | 0.920 | 0.920 | 0.913 |
+
+Pair by pair, logarithmic skewness lowered the RMSE against the bivariate normal by a median of 7.3 to 17.5 % and the SSE by 14.1 to 31.9 % over the four runs, where the paper gives 14.6 % and 26.2 %. The paper's R2 ratios of 23.3 and 38.5 cannot occur here, because R2 is at most 1 and the bivariate normal's median R2 is above 0.66. The largest |Y - sample Y| of a run over every pair and budget fell from 0.125 to 0.071 in the IHP `both` run and stayed near 0.15 in the sky130 mismatch run. One fit of the four runs did not converge (sky130 xor2_1 B_X_A1 fall against A0_B1, logarithmic skewness, whose Fisher information was singular), and it stands in `signoff/pending`.
+
+Fits of 2000 samples drawn from each known model (`tests/test_fit.py`, seed 31) put 7 of the 25 parameters more than one standard error from the truth, about the third that correct errors give, and none beyond 1.3. The test lists those seven, and any other parameter past one standard error, or any past four, fails it.
+
 ## Budget
 
-CI must end within 60 minutes on a two-core machine, which leaves about 100 core-minutes, and the requirements hold every Monte Carlo run in CI to 50 to 200 samples a seed. `python -m pilot_skew.benchmark mc` times one sample deck of every cell, kind and kit (the median CPU time of three samples, parsing included) and one fit and error histogram, `stages` times every other CI step as CI runs it, and `projection` adds them up for a sample of cells and counts, with a line for each stage that is planned but not built yet. It exits with an error when the total passes 100 core-minutes. On source revision 55b6f07 the decks of the CI sample cost this much CPU time:
+CI must end within 60 minutes on a two-core machine, which leaves about 100 core-minutes, and the requirements hold every Monte Carlo run in CI to 50 to 200 samples a seed. `python -m pilot_skew.benchmark mc` times one sample deck of every cell, kind and kit (the median CPU time of three samples, parsing included), `fits` times each joint model's integration, fit and error histogram on samples drawn from a known logarithmic skewness model, `stages` times every other CI step as CI runs it, and `projection` adds them up for a sample of cells and counts, with a line for each stage that is planned but not built yet. It exits with an error when the total passes 100 core-minutes. On source revision 623950b the decks of the CI sample cost this much CPU time:
 
 | Kit | Cell | Mismatch, 9 points | Held-out, 13 points | Both or process, reference point |
 |---|---|---|---|---|
-| sky130hd | nand3_1 | 2.54 s | 2.70 s | 0.51 s, 0.52 s |
-| sky130hd | xor2_1 | 4.54 s | 6.13 s | 0.70 s, 0.66 s |
-| sg13g2 | nand3_1 | 4.23 s | 5.22 s | 0.18 s, 0.65 s |
-| sg13g2 | xor2_1 | 8.41 s | 12.75 s | 0.42 s, 0.57 s |
+| sky130hd | nand3_1 | 1.65 s | 2.19 s | 0.50 s, 0.47 s |
+| sky130hd | xor2_1 | 3.38 s | 3.56 s | 0.38 s, 0.46 s |
+| sg13g2 | nand3_1 | 3.25 s | 4.64 s | 0.24 s, 0.97 s |
+| sg13g2 | xor2_1 | 9.89 s | 13.13 s | 0.38 s, 0.40 s |
 
-A bivariate normal fit took 16 to 43 ms a pair and its error histogram 70 to 94 ms. From these figures the CI profile samples nand3_1 and xor2_1 of each kit, 50 samples a seed in the mismatch runs and 200 in the `both` runs, whose count the planned leakage sentinel needs. The projection on the same revision:
+The decks did not change between source revisions 55b6f07 and 623950b, and on 55b6f07 the same decks measured up to 1.5 times these figures (2.54 s for sky130 nand3_1 in the mismatch mode), so a deck cost on this shared machine is good to about that factor. On the same revision the `fits` measure gave these CPU times, medians of ten draws at each count, with every fit converged:
+
+| Model | One integration | Fit, 50 samples | Fit, 200 samples |
+|---|---|---|---|
+| bivariate normal | 0.19 ms | 17 ms | 21 ms |
+| split normal | 1.65 ms | 19 ms | 23 ms |
+| linear skewness | 2.42 ms | 151 ms | 124 ms |
+| logarithmic skewness | 2.99 ms | 132 ms | 134 ms |
+
+An integration is what one likelihood evaluation costs besides the samples (ln Z with its gradient) together with the 5 x 5 Y grid. For the bivariate and split normals both are in closed form. The PNG of a pair's error histograms took 137 to 142 ms. From these figures the CI profile samples nand3_1 and xor2_1 of each kit, 50 samples a seed in the mismatch runs and 200 in the `both` runs, whose count the planned leakage sentinel needs. The projection on the same revision:
 
 | CI line | Core-minutes | Source |
 |---|---|---|
-| kit stage (pruning, variation audit) | 3.2 | measured |
-| nominal, 7 cells of both kits | 10.6 | measured |
-| mismatch fit run, 50 samples a cell | 16.4 | measured decks |
-| mismatch held-out run with 4 between points, 50 samples | 22.3 | measured decks |
-| both mode, fit and held-out runs, 200 samples each | 12.0 | measured decks |
-| bivariate normal fits and error histograms, 160 pairs in each of two modes | 0.6 | measured fit |
-| split normal and skewness fits with quadrature | 3.2 | estimate |
-| response surface of nand3_1, mismatch mode | 1.1 | estimate from measured decks |
-| statistical fault builds' refits | 3.4 | estimate from the measured fit |
+| kit stage (pruning, variation audit) | 3.1 | measured |
+| nominal, 7 cells of both kits | 9.2 | measured |
+| mismatch fit run, 50 samples a cell | 15.1 | measured decks |
+| mismatch held-out run with 4 between points, 50 samples | 19.6 | measured decks |
+| both mode, fit and held-out runs, 200 samples each | 10.0 | measured decks |
+| bivariate normal fits, 160 pairs at 50 and at 200 samples | 0.1 | measured fits |
+| split normal fits, 160 pairs at 50 and at 200 samples | 0.1 | measured fits |
+| linear skewness fits, 160 pairs at 50 and at 200 samples | 0.7 | measured fits |
+| logarithmic skewness fits, 160 pairs at 50 and at 200 samples | 0.7 | measured fits |
+| error histograms of 4 models, 160 pairs in each of two modes | 0.7 | measured histograms |
+| response surface of nand3_1, mismatch mode | 1.3 | estimate from measured decks |
+| statistical fault builds' refits of every model | 1.7 | measured fits |
 | held-out gates and sentinels, in CI and in each fault's patched and clean copy | 0.6 | estimate |
-| liberty, mapping and timing | 0.2 | measured |
-| path Monte Carlo | 5.1 | estimate from measured decks |
-| signoff run of both kits, the fault's clean-copy run included | 2.4 | measured |
-| signoff run of both sample libraries | 2.4 | estimate, equal to the main libraries' run |
-| tests | 7.6 | measured |
-| total | 91.2 | of 100 on two cores |
+| liberty, mapping and timing | 0.1 | measured |
+| path Monte Carlo | 5.0 | estimate from measured decks |
+| signoff run of both kits, the fault's clean-copy run included | 2.5 | measured |
+| signoff run of both sample libraries | 2.5 | estimate, equal to the main libraries' run |
+| tests | 7.2 | measured |
+| total | 80.3 | of 100 on two cores |
 
-The estimates assume 0.2 s for each fit of the three joint models still to come, the 90 and 126 decks of a response surface with six variables for sky130 and IHP nand3_1, and a path Monte Carlo of three cells at 100 samples a kit. A third cell would add about 12 core-minutes (nor2_1, the cheapest of the others), so the budget holds no more. The release profile (`make`) samples every cell of both kits, 500 mismatch samples a seed in each of the fit and held-out runs, 1000 `both` samples a seed and 1000 `process` samples. The same figures project its Monte Carlo at 25.4 core-hours, about 3.2 hours on eight cores. It has not been run yet, and stands in `signoff/pending`.
+The estimates assume the 90 and 126 decks of a response surface with six variables for sky130 and IHP nand3_1, and a path Monte Carlo of three cells at 100 samples a kit. On revision 55b6f07, with the slower deck figures and an estimate for the skewed fits, the projection came to 91.2, so a third cell (about 12 core-minutes for nor2_1, the cheapest of the others) does not fit. The release profile (`make`) samples every cell of both kits, 500 mismatch samples a seed in each of the fit and held-out runs, 1000 `both` samples a seed and 1000 `process` samples. The same figures project its Monte Carlo at 21.8 core-hours, about 2.7 hours on eight cores. It has not been run yet, and stands in `signoff/pending`.
+
+Every job runs with OMP_NUM_THREADS=1 and OMP_WAIT_POLICY=passive, which `.ci/run` and the Makefile set. Without them numpy's BLAS threads spin on the fits' small matrices, and a linear skewness fit of 200 samples took 2.35 s of CPU against 0.17 s, side by side on source revision 623950b.
 
 ## Running ngspice
 
@@ -138,7 +165,7 @@ Every job runs `ngspice -b` in a folder of its own under `build/run/`, holding i
 
 `python -m pilot_skew.benchmark parse` times the sky130 nand3_1 leakage deck with one thread. On the same revision its median was 0.13 s with the pruned models and 5.2 s with the combined library, with identical values. The pruned copy gives the same `.measure` results to every printed digit as the combined library, which a test repeats on a seeded mismatch deck of each of the seven cells.
 
-On source revision 55b6f07, with eight workers, `python -m pilot_skew.benchmark stages` measured the `kit` stage (pruning and the variation audit) at 36 s of wall time and 3.2 core-minutes, and the `nominal` stage at 103 s and 10.6 core-minutes for the seven cells of both kits. A clean clone of source revision 0dbde54 passed `.ci/run` in 878 s of wall time and 79 core-minutes of CPU time on the same machine with an empty HOME, with the tests, the nominal stage, the Monte Carlo and fits of the CI sample, the mapping and both `signoff run`s. The lines of the projection in Budget that are built so far add up to 75.4 core-minutes.
+On source revision 623950b, with eight workers, `python -m pilot_skew.benchmark stages` measured the `kit` stage (pruning and the variation audit) at 37 s of wall time and 3.1 core-minutes, and the `nominal` stage at 94 s and 9.2 core-minutes for the seven cells of both kits. A clean clone of source revision 85d1b47 passed `.ci/run` in 888 s of wall time and 70 core-minutes of CPU time on the same machine with an empty HOME, with the tests, the nominal stage, the Monte Carlo and the four models' fits of the CI sample, the mapping and both `signoff run`s. The lines of the projection in Budget that are built so far add up to 69.1 core-minutes.
 
 ## Variation audit
 
