@@ -415,13 +415,14 @@ def fit_pair(d, p, models=MODELS):
         raise FitError("leakage samples must be finite and positive")
     y = np.log(p)
     d, y = _samples(d, y)
+    estimates = moment_estimates(d, y)
     d0s, p0s = budget_grid(d, p)
     return {
         "samples": int(len(d)),
         "delay": moments(d),
         "log_leakage": moments(y),
-        "correlation": moment_estimates(d, y)["rho"],
-        "moments": moment_estimates(d, y),
+        "correlation": estimates["rho"],
+        "moments": estimates,
         "budgets": {"quantiles": list(QUANTILES), "delay": [float(v) for v in d0s],
                     "leakage": [float(v) for v in p0s]},
         "yield_samples": empirical_yield(d, p, d0s, p0s).tolist(),
