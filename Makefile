@@ -14,11 +14,13 @@ KIT_FLAGS := $(foreach kit,$(KITS),--kit $(kit))
 PROFILE ?= release
 ifeq ($(PROFILE),ci)
 MC_CELLS := nand3_1 xor2_1
+RSM_CELLS := nand3_1
 MISMATCH_COUNT := 50
 BOTH_COUNT := 200
 MODES := mismatch both
 else
 MC_CELLS := $(CELLS)
+RSM_CELLS := $(CELLS)
 MISMATCH_COUNT := 500
 BOTH_COUNT := 1000
 MODES := mismatch both process
@@ -32,13 +34,14 @@ FIT_RUN := 1
 HELDOUT_RUN := 2
 MC := $(PYTHON) -m pilot_skew.cli mc $(KIT_FLAGS) --cells $(MC_CELLS) --build $(BUILD)
 FIT := $(PYTHON) -m pilot_skew.cli fit $(KIT_FLAGS) --cells $(MC_CELLS) --build $(BUILD)
+RSM := $(PYTHON) -m pilot_skew.cli rsm $(KIT_FLAGS) --cells $(RSM_CELLS) --build $(BUILD)
 
-.PHONY: all ci test venv kit nominal liberty paths mc fit rebuild samples signoff report clean
+.PHONY: all ci test venv kit nominal liberty paths mc fit rsm rebuild samples signoff report clean
 
-all: paths fit
+all: paths fit rsm
 
 ci:
-	$(MAKE) PROFILE=ci paths fit
+	$(MAKE) PROFILE=ci paths fit rsm
 
 $(VENV)/.installed: requirements.txt pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -75,6 +78,10 @@ endif
 # fit the fit run of every mode; no fit reads a held-out sample
 fit: mc
 	$(foreach mode,$(MODES),$(FIT) --mode $(mode) --run-seed $(FIT_RUN) &&) true
+
+# the response surface of the mismatch mode, compared with its fit run
+rsm: mc
+	$(RSM) --mode mismatch
 
 # rerun only the cells in REBUILD and keep the others of the last build
 rebuild: venv

@@ -101,8 +101,11 @@ def probe_targets(kit, cell_names):
     return cells, targets
 
 
-def probe_deck(kit, section, seed, cells, targets, models=None):
-    """A probe of one section of the kit's library, or of given model lines labelled section."""
+def probe_deck(kit, section, seed, cells, targets, models=None, subckts=None):
+    """A probe of one section of the kit's library, or of given model lines labelled section.
+
+    subckts replaces the cells' own subcircuit texts, in the order of cells.
+    """
     if models is None:
         models = f'.lib "{kit.path(KITS[kit.short]["library"])}" {section}'
     supplies = {}
@@ -125,7 +128,7 @@ def probe_deck(kit, section, seed, cells, targets, models=None):
 
     return decks.render(
         "probe.sp.j2", kit=kit.short, section=section, seed=seed, models=models,
-        subckts=[decks.subckt_text(cell) for _, cell in cells], temp=kit.temp,
+        subckts=subckts or [decks.subckt_text(cell) for _, cell in cells], temp=kit.temp,
         supplies=list(supplies.items()), placements=placements,
         targets=[(short, name, path) for short, name, _, path in targets], probe_file=PROBE_FILE,
     )

@@ -328,8 +328,9 @@ BUDGET_CORE_MINUTES = 100
 # Figures for stages not built yet. Each is an estimate, and the projection
 # marks it so.
 ESTIMATES = {
-    # screening (2T + 1) and the CCRD of t = 6 (77 runs) of nand3_1, mismatch mode
-    "rsm_decks": {"sky130hd": 2 * 6 + 1 + 77, "sg13g2": 2 * 24 + 1 + 77},
+    # the nominal deck, screening (2T + 1) and the CCRD of t = 6 (77 runs) of
+    # nand3_1 in the mismatch mode, each costed as a deck of the both mode
+    "rsm_decks": {"sky130hd": 1 + 2 * 6 + 1 + 77, "sg13g2": 1 + 2 * 24 + 1 + 77},
     # a path Monte Carlo of three cells at the reference point, 100 samples a kit
     "path_samples": 100,
     "path_cells": 3,

@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import audit, fit, models, montecarlo, nominal
+from . import audit, fit, models, montecarlo, nominal, rsm, surface
 from .kits import KitError, get_kit
 from .mapping import ADDER, MappingError, map_design
 from .runner import RunError, workers_from_environment
@@ -54,7 +54,11 @@ def stage_fit(args, kit):
     fit.run_stage(kit, args.cells, args.build, args.mode, args.run_seed)
 
 
-STAGES = {"kit": stage_kit, "nominal": stage_nominal, "mc": stage_mc, "fit": stage_fit,
+def stage_rsm(args, kit):
+    surface.run_stage(kit, args.cells, args.build, args.mode, workers=args.workers)
+
+
+STAGES = {"kit": stage_kit, "nominal": stage_nominal, "mc": stage_mc, "fit": stage_fit, "rsm": stage_rsm,
           "liberty": stage_liberty,
           "paths": stage_paths}
 
@@ -69,7 +73,7 @@ def main(argv=None):
     parser.add_argument("--merge", action="store_true",
                         help="nominal: keep the other cells of the last run")
     parser.add_argument("--mode", choices=montecarlo.MODES, default="mismatch",
-                        help="mc and fit: the kit's variation section")
+                        help="mc, fit and rsm: the kit's variation section")
     parser.add_argument("--run-seed", type=int, default=montecarlo.FIT_RUN,
                         help=f"mc and fit: {montecarlo.FIT_RUN} for the fit run, "
                              f"{montecarlo.HELDOUT_RUN} for the held-out run")
@@ -82,7 +86,7 @@ def main(argv=None):
         for name in args.kit:
             STAGES[args.stage](args, get_kit(name))
     except (KitError, RunError, audit.AuditError, MappingError, montecarlo.SampleError,
-            fit.FitError) as error:
+            fit.FitError, surface.SurfaceError, rsm.RsmError) as error:
         print(f"pilot-skew {args.stage}: {error}", file=sys.stderr)
         return 1
     return 0

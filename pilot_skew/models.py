@@ -36,6 +36,19 @@ IHP_COMPOSED_FILE = "cornerMOSlv_stat_mismatch.lib"
 IHP_COMPOSED_INCLUDES = ("sg13g2_moslv_stat.lib", "sg13g2_moslv_mismatch.lib",
                          "sg13g2_moslv_mod_mismatch.lib")
 
+# Explicit variables of the response surface. The kit stage writes a copy of
+# each kit's mismatch models in which every draw is a subcircuit parameter z
+# (default 0) that a deck sets per instance; z = 1 is one sigma of the draw.
+VARIABLE_SECTIONS = {("sky130hd", "mismatch"): "tt_mm_z", ("sg13g2", "mismatch"): "mos_tt_mismatch_z"}
+SKY130_MISMATCH_DRAW = "MC_MM_SWITCH*AGAUSS(0,1.0,1)"
+SKY130_VARIABLES = {"delvto": "zvth"}
+IHP_MISMATCH = "mos_tt_mismatch"
+IHP_MISMATCH_MODELS = "sg13g2_moslv_mod_mismatch.lib"
+IHP_VARIABLE_MODELS = "sg13g2_moslv_mod_mismatch_z.lib"
+IHP_VARIABLE_FILE = "cornerMOSlv_variables.lib"
+IHP_VARIABLES = {"w": "zw", "l": "zl", "delvto": "zvt", "factuo": "zu"}
+VARIABLES = {"sky130hd": SKY130_VARIABLES, "sg13g2": IHP_VARIABLES}
+
 SECTIONS = {
     ("sky130hd", "nominal"): "tt",
     ("sky130hd", "mismatch"): "tt_mm",
@@ -124,6 +137,7 @@ def prune_sky130(kit, build):
     if missing:
         raise KitError(f"devices not in {SKY130_COMBINED}: {', '.join(sorted(missing))}")
     (folder / "models_fet_pruned.spice").write_text("\n".join(kept) + "\n")
+    (folder / "models_fet_variables.spice").write_text(sky130_variable_text(kept, kit) + "\n")
 
     # check the kit's own sections
     for section, switches in SKY130_SECTIONS.items():
@@ -145,9 +159,34 @@ def prune_sky130(kit, build):
             lines += [f'.include "{kit.path(f"{SKY130_COMBINED}/{name}")}"' for name in SKY130_LEGACY]
         lines.append(f".endl {section}")
         lines.append("")
+
+    # add the mismatch section of the explicit variables
+    section = VARIABLE_SECTIONS[(kit.short, "mismatch")]
+    lines.append(f".lib {section}")
+    lines += [f".param {name}={value}" for name, value in SKY130_SECTIONS["tt_mm"].items()]
+    lines += [f".param {name}=1" for name in SKY130_FACTORS]
+    lines += [f'.include "{combined / "continuous" / name}"' for name in SKY130_PARAMETERS]
+    lines += [f'.include "{folder / "models_fet_variables.spice"}"', f".endl {section}", ""]
     library = folder / "sky130.lib.spice"
     library.write_text("\n".join(lines))
     return library
+
+
+def sky130_variable_text(lines, kit):
+    """The pruned fet models with each device's mismatch draw made the parameter zvth."""
+    (variable,) = SKY130_VARIABLES.values()
+    result, replaced = [], 0
+    for line in lines:
+        if re.match(r"\.subckt\s", line, re.IGNORECASE):
+            line = f"{line.rstrip()} {variable}=0"
+        elif not line.startswith("*") and SKY130_MISMATCH_DRAW in line:
+            replaced += line.count(SKY130_MISMATCH_DRAW)
+            line = line.replace(SKY130_MISMATCH_DRAW, f"MC_MM_SWITCH*{variable}")
+        result.append(line)
+    if replaced != len(kit.devices):
+        raise KitError(f"{SKY130_COMBINED}/continuous/models_fet.spice: found {replaced} mismatch "
+                       f"draws '{SKY130_MISMATCH_DRAW}' in {len(kit.devices)} devices, expected one each")
+    return "\n".join(result)
 
 
 def sky130_full_composed(kit):
@@ -226,16 +265,117 @@ def compose_ihp(kit, build):
     return library
 
 
+def agauss_as_variable(line, variable):
+    """Turn agauss(nominal, sigma, n) on a line into (nominal + (sigma) * variable)."""
+    start = line.lower().index("agauss(")
+    depth, position = 0, start + len("agauss")
+    for position in range(start + len("agauss"), len(line)):
+        depth += {"(": 1, ")": -1}.get(line[position], 0)
+        if depth == 0:
+            break
+    inner = line[start + len("agauss("):position]
+
+    # split the arguments at the commas outside parentheses
+    arguments, depth, begin = [], 0, 0
+    for index, character in enumerate(inner):
+        depth += {"(": 1, ")": -1}.get(character, 0)
+        if character == "," and depth == 0:
+            arguments.append(inner[begin:index].strip())
+            begin = index + 1
+    arguments.append(inner[begin:].strip())
+    if len(arguments) != 3:
+        raise KitError(f"agauss with {len(arguments)} arguments: {line.strip()}")
+    return f"{line[:start]}({arguments[0]}+({arguments[1]})*{variable}){line[position + 1:]}"
+
+
+def ihp_variable_text(kit):
+    """The kit's mismatch subcircuits with each agauss draw made an instance parameter z."""
+    models = kit.path(IHP_MODELS)
+    source = models / IHP_MISMATCH_MODELS
+    result, device, header, seen = [], None, False, {}
+    for line in source.read_text().splitlines():
+        text = line.strip()
+        subckt, include = re.match(r"\.subckt\s+(\S+)", text, re.IGNORECASE), INCLUDE.match(text)
+        if subckt:
+            device = subckt.group(1) if subckt.group(1) in kit.devices else None
+            header = device is not None
+        elif re.match(r"\.ends\b", text, re.IGNORECASE):
+            device = None
+        elif header and text.startswith("+"):
+            line = f"{line.rstrip()} " + " ".join(f"{variable}=0" for variable in IHP_VARIABLES.values())
+            header = False
+        elif include:
+            line = f'.include "{models / include.group(1)}"'
+        elif device and "agauss(" in text.lower():
+            name = re.match(r"\+\s*(\w+)\s*=", text)
+            if not name or name.group(1) not in IHP_VARIABLES:
+                raise KitError(f"{source}: an agauss draw of an unknown parameter: {text}")
+            line = agauss_as_variable(line, IHP_VARIABLES[name.group(1)])
+            seen.setdefault(device, set()).add(name.group(1))
+        result.append(line)
+
+    # every device must have drawn each of the four parameters
+    for device in kit.devices:
+        missing = set(IHP_VARIABLES) - seen.get(device, set())
+        if missing:
+            raise KitError(f"{source}: {device} draws no {', '.join(sorted(missing))}")
+    return "\n".join(result)
+
+
+def write_ihp_variables(kit, build):
+    """Write the derived mismatch models and their library section."""
+    models = kit.path(IHP_MODELS)
+    folder = model_folder(build) / kit.short
+    folder.mkdir(parents=True, exist_ok=True)
+    derived = folder / IHP_VARIABLE_MODELS
+    derived.write_text(ihp_variable_text(kit) + "\n")
+
+    # take the kit's mismatch section with the derived subcircuits
+    source = f"{IHP_MODELS}/cornerMOSlv.lib section {IHP_MISMATCH}"
+    section = VARIABLE_SECTIONS[(kit.short, "mismatch")]
+    lines = [f"* {source} with explicit mismatch variables, by pilot-skew kit stage", "",
+             f".lib {section}"]
+    for text in section_lines(models / "cornerMOSlv.lib", IHP_MISMATCH):
+        include = INCLUDE.match(text)
+        if include and include.group(1) == IHP_MISMATCH_MODELS:
+            text = f'.include "{derived}"'
+        elif include and include.group(1) == "sg13g2_moslv_mismatch.lib":
+            text = f'.include "{models / include.group(1)}"'
+        elif include or not PARAM.match(text):
+            raise KitError(f"{source}: unexpected statement '{text}'")
+        lines.append(text)
+    lines.append(f".endl {section}")
+    library = folder / IHP_VARIABLE_FILE
+    library.write_text("\n".join(lines) + "\n")
+    return library
+
+
 # Model lines
 
 def prepare(kit, build):
     if kit.short == "sky130hd":
         return prune_sky130(kit, build)
+    write_ihp_variables(kit, build)
     return compose_ihp(kit, build)
 
 
-def model_lines(kit, build, mode="nominal", full=False):
-    """SPICE lines that load the device models of a kit for a mode."""
+def model_lines(kit, build, mode="nominal", full=False, variables=False):
+    """SPICE lines that load the device models of a kit for a mode.
+
+    With variables the mode's draws are the instance parameters of VARIABLES.
+    """
+    if variables:
+        try:
+            section = VARIABLE_SECTIONS[(kit.short, mode)]
+        except KeyError:
+            raise KitError(f"kit {kit.short} has no explicit variables for mode '{mode}'") from None
+        if kit.short == "sky130hd":
+            library = model_folder(build) / kit.short / "sky130.lib.spice"
+        else:
+            library = model_folder(build) / kit.short / IHP_VARIABLE_FILE
+        if not library.exists():
+            raise KitError(f"models with explicit variables missing at {library}: run the kit stage first")
+        return f'.lib "{library}" {section}'
     try:
         section = SECTIONS[(kit.short, mode)]
     except KeyError:

@@ -163,23 +163,50 @@ def deck_plan(kit, cell, points, nominal=None):
     return transients, states, columns
 
 
-def sample_deck(kit, cell, build, mode, points, run_seed=None, sample=None, nominal=None):
+def variable_subckt(kit, cell, values):
+    """The cell's subcircuit with each variable 'INSTANCE:parameter' set on its instance."""
+    names = models.VARIABLES[kit.short]
+    settings = {}
+    for variable, value in values.items():
+        instance, _, parameter = variable.partition(":")
+        if parameter not in names:
+            raise SampleError(f"{cell.name}: {variable} is not a variable of {kit.short} "
+                              f"(parameters {', '.join(names)})")
+        settings.setdefault(instance.upper(), []).append(f"{names[parameter]}={float(value):.10g}")
+    lines = []
+    for line in decks.subckt_text(cell).splitlines():
+        instance = line.split()[0].upper() if line.strip() else ""
+        if instance in settings:
+            line = f"{line} {' '.join(settings.pop(instance))}"
+        lines.append(line)
+    if settings:
+        raise SampleError(f"{cell.name} has no instance {', '.join(sorted(settings))}")
+    return "\n".join(lines)
+
+
+def sample_deck(kit, cell, build, mode, points, run_seed=None, sample=None, nominal=None, variables=None):
     """One deck that measures every arc at every point and every state's leakage.
 
-    nominal holds the nominal deck's measures, which shorten each transient.
+    nominal holds the nominal deck's measures, which shorten each transient. With
+    variables ({'INSTANCE:parameter': z}) the deck draws nothing and sets each z.
     """
     if len(cell.outputs) != 1:
         raise SampleError(f"{cell.name}: a sample deck drives one output, the cell has {len(cell.outputs)}")
-    seed = None if mode == "nominal" else sample_seed(run_seed, sample)
+    seed = None if mode == "nominal" or variables is not None else sample_seed(run_seed, sample)
     if mode != "nominal" and nominal is None:
         raise SampleError(f"{cell.name}: a {mode} sample deck needs the nominal deck's measures")
     transients, states, columns = deck_plan(kit, cell, points, nominal)
     supplies = decks.supply_levels(kit, cell)
+    if variables is None:
+        model_text, subckt = models.model_lines(kit, build, mode), decks.subckt_text(cell)
+    else:
+        model_text = models.model_lines(kit, build, mode, variables=True)
+        subckt = variable_subckt(kit, cell, variables)
     deck = decks.render(
         "sample.sp.j2",
         cell=cell.name, kit=kit.short, corner=kit.corner, mode=mode, run_seed=run_seed,
-        sample=sample, seed=seed, models=models.model_lines(kit, build, mode),
-        subckt=decks.subckt_text(cell), temp=kit.temp, supplies=supplies,
+        sample=sample, seed=seed, models=model_text,
+        subckt=subckt, temp=kit.temp, supplies=supplies,
         inputs=cell.inputs, ports=cell.ports, output=cell.outputs[0],
         states=states, all_sources=[pin for pin, _ in supplies] + list(cell.inputs),
         transients=transients, half=kit.vdd * THRESHOLDS["delay"],

@@ -782,6 +782,72 @@ def fit_lines(fits):
     return lines + failure_lines(fits)
 
 
+# Response surface
+
+SURFACE_FIELDS = ("kit", "cell", "mode", "point", "variables", "chosen", "decks", "monte_carlo",
+                  "predictions", "prediction_seed", "responses", "pairs", "source_revision")
+
+
+def read_surfaces(build, kit):
+    """Response surface records by mode and cell."""
+    base = Path(build) / kit.short / kit.corner / "rsm"
+    surfaces = {}
+    for folder in sorted(base.glob("*")) if base.exists() else []:
+        for path in sorted(folder.glob("*.json")):
+            try:
+                record = json.loads(path.read_text())
+            except json.JSONDecodeError as error:
+                raise ReportError(f"{path}: not readable ({error})") from None
+            missing = [key for key in SURFACE_FIELDS if key not in record]
+            if missing:
+                raise ReportError(f"{path} lacks {', '.join(missing)}: run the rsm stage again")
+            if record["kit"] != kit.short or record["mode"] != folder.name:
+                raise ReportError(f"{path} describes {record['kit']} {record['mode']}")
+            surfaces.setdefault(folder.name, {})[path.stem] = record
+    return surfaces
+
+
+def surface_lines(surfaces):
+    """Deck counts and the predicted distributions against the Monte Carlo fit run."""
+    lines = ["## Response surface", ""]
+    if not surfaces:
+        return lines + ["The build holds no response surface.", ""]
+    lines += ["The rsm stage screens every variable that the audit found varying in a cell at z = -1 "
+              "and +1, chooses the six (or all, if fewer) that explain most of the linear variance "
+              "summed over every response, and fits a quadratic in them on a central composite "
+              "rotatable design. The other variables enter linearly with their screening slopes. "
+              "Each response's distribution is the surface at seeded N(0, 1) draws, compared here "
+              "with the samples of the Monte Carlo fit run of the same mode. D is the delay over its "
+              "nominal and y = ln(P / nominal P). Each pair of a figure gives the surface, then the "
+              "Monte Carlo run. The linear-only share is the part of the surface's variance that only "
+              "the unchosen variables carry.", ""]
+    for mode, cells in surfaces.items():
+        for short, record in cells.items():
+            decks = record["decks"]
+            samples = record["monte_carlo"]
+            lines += [f"### {short}, {mode} mode", "",
+                      f"Made on source revision {record['source_revision']} at the reference point "
+                      f"{record['point']}. The surface screened {len(record['variables'])} variables "
+                      f"and chose {', '.join(record['chosen'])}. It took {decks['total']} decks "
+                      f"(1 nominal, {decks['screening']} screening, {decks['ccrd']} CCRD) against "
+                      f"{samples['count']} Monte Carlo samples of run seed {samples['run_seed']}, and "
+                      f"{record['predictions']} draws of seed {record['prediction_seed']}.", "",
+                      "| Response | Mean | Sigma | Skewness | 1 % | 50 % | 99 % | KS | Linear-only share |",
+                      "|---|---|---|---|---|---|---|---|---|"]
+            for name, entry in record["responses"].items():
+                ours, theirs = entry["predicted"], entry["monte_carlo"]
+                figures = [f"{ours[key]:.4g} / {theirs[key]:.4g}"
+                           for key in ("mean", "sigma", "skewness", "q01", "q50", "q99")]
+                lines.append(f"| {name} | " + " | ".join(figures)
+                             + f" | {entry['ks']:.3f} | {entry['linear_only_share']:.3f} |")
+            worst = max(record["pairs"], key=lambda pair: pair["largest_difference"])
+            lines += ["", f"Over the {len(record['pairs'])} pairs of an arc edge and a state and the budget "
+                          f"grid of the fit run's samples, the largest |Y of the surface - Y of the samples| "
+                          f"is {worst['largest_difference']:.3f} ({worst['delay']} against "
+                          f"{worst['leakage']}).", ""]
+    return lines
+
+
 def statistics_report(build, kit_name):
     """Markdown report of one kit's Monte Carlo runs, fits and variation."""
     kit = get_kit(kit_name)
@@ -802,6 +868,7 @@ def statistics_report(build, kit_name):
     else:
         lines += ["## Joint model fits", "",
                   "The build holds no fit, because it holds no fit run.", ""]
+    lines += surface_lines(read_surfaces(build, kit))
     return "\n".join(lines).rstrip() + "\n"
 
 

@@ -8,7 +8,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from pilot_skew import fit, montecarlo
+from pilot_skew import fit, montecarlo, report
 from pilot_skew.kits import get_kit
 from pilot_skew.report import (ReportError, arc_errors, fit_lines, largest_yield_error, main,
                                model_ratios, pooled_figures, sample_statistics, source_revision,
@@ -358,3 +358,48 @@ def test_report_names_runs_and_revisions(small_build, tmp_path, monkeypatch):
     assert main([str(build), "--statistics", "--kit", KIT]) == 0
     written = (tmp_path / "reports" / f"{KIT}_tt.md").read_text()
     assert written.startswith("# Statistics of sky130_fd_sc_hd (tt)")
+
+
+# Response surface records
+
+def surface_record(**changes):
+    statistics = {"mean": 1.01, "sigma": 0.02, "skewness": 0.3, "q01": 0.96, "q50": 1.0, "q99": 1.06}
+    samples = {"mean": 1.0, "sigma": 0.025, "skewness": 0.1, "q01": 0.95, "q50": 0.99, "q99": 1.07}
+    pairs = [{"delay": "delay:A_Y:rise:5_5", "leakage": f"leakage:{state}", "largest_difference": value}
+             for state, value in (("A0", 0.04), ("A1", 0.09), ("A2", 0.02))]
+    record = {"kit": KIT, "cell": "sky130_fd_sc_hd__inv_1", "mode": "mismatch", "point": POINT,
+              "variables": ["XN0:delvto", "XP0:delvto"], "chosen": ["XN0:delvto", "XP0:delvto"],
+              "decks": {"nominal": 1, "screening": 5, "ccrd": 9, "total": 15},
+              "monte_carlo": {"run_seed": 1, "count": 50}, "predictions": 1000, "prediction_seed": 1,
+              "responses": {"delay:A_Y:rise:5_5": {"predicted": statistics, "monte_carlo": samples,
+                                                   "ks": 0.125, "linear_only_share": 0.0}},
+              "pairs": pairs, "source_revision": FIT_REVISION}
+    record.update(changes)
+    return record
+
+
+def write_surface(build, record):
+    folder = build / KIT / "tt" / "rsm" / "mismatch"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "inv_1.json").write_text(json.dumps(record))
+
+
+def test_surface_section_gives_each_figure(tmp_path):
+    write_surface(tmp_path, surface_record())
+    kit = get_kit(KIT)
+    text = "\n".join(report.surface_lines(report.read_surfaces(tmp_path, kit)))
+    row = ("| delay:A_Y:rise:5_5 | 1.01 / 1 | 0.02 / 0.025 | 0.3 / 0.1 | 0.96 / 0.95 | 1 / 0.99 | "
+           "1.06 / 1.07 | 0.125 | 0.000 |")
+    print(f"  {row}")
+    assert row in text
+    assert "It took 15 decks (1 nominal, 5 screening, 9 CCRD) against 50 Monte Carlo samples" in text
+    assert "is 0.090 (delay:A_Y:rise:5_5 against leakage:A1)" in text
+
+
+def test_surface_record_without_a_field_fails(tmp_path):
+    record = surface_record()
+    del record["decks"]
+    write_surface(tmp_path, record)
+    with pytest.raises(ReportError, match="lacks decks") as error:
+        report.read_surfaces(tmp_path, get_kit(KIT))
+    print(f"  {error.value}")
