@@ -73,7 +73,12 @@ that part, its fix is the rule the part must follow.
        asserts these cases. The audit also found that sky130's ``mc``
        section draws ``lint`` and ``wint`` afresh for every transistor rather
        than once a sample (``reports/variation_audit.md``), which the plan's
-       process mode and its derived variables must follow.
+       process mode and its derived variables must follow. The response
+       surface gives a variable only to a draw that the audit lists as
+       varied in the cell (``test_variables_follow_the_audit`` and
+       ``test_variables_refuse_a_garbled_audit`` in ``tests/test_surface.py``),
+       and ``test_one_variable_moves_its_parameter_by_the_audited_sigma``
+       checks that z = 1 moves only its own parameter, by the audited sigma.
    * - R5
      - Under ``make ci`` on two cores, mismatch decks need 520 measured edges
        per kit and sample at 13 points, at 0.1 s an edge with a 2 ps step.
@@ -102,7 +107,15 @@ that part, its fix is the rule the part must follow.
        devices read. Choose one pooled six-variable set per cell and mode by
        variance explained over all responses, let the rest enter linearly,
        and report each response's linear-only share.
-     - pending: ``pilot-skew:rsm``
+     - The Response surface section of ``reports/sky130hd_tt.md`` and
+       ``reports/sg13g2_tt.md`` from the CI run on source revision 5008722:
+       nand3_1 in the mismatch mode took 91 decks in sky130 (T = 6) and 127 in
+       IHP (T = 24, six chosen), against 50 Monte Carlo samples, with each
+       response's linear-only share. ``tests/test_rsm.py`` checks the design
+       (9 runs at t = 2, 77 at t = 6), the pooled choice in both orders and
+       the refusal of more than six variables.
+
+       pending: ``pilot-skew:rsm:both``
    * - R7
      - For a split normal with sigma_left 0.85, sigma_right 1.15 and
        rho = -0.9 at the budget (0.37, -0.52) in sigma units, the quadrant

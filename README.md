@@ -91,7 +91,7 @@ lmfit fits each model by maximum likelihood, started from the sample moments wit
 
 For each pair and model the stage writes R2, RMSE and SSE of the fitted density against the two-dimensional histogram density of the samples (ceil(n^(1/3)) equal bins on each axis over the samples' range, every bin scored, empty ones included), and Y = P(D <= D0, P <= P0) on a 5 x 5 grid of D0 and P0 at the 10, 25, 50, 75 and 90 % quantiles of the fit samples, beside the fraction of fit samples that meet each budget. One PNG a pair overlays the histograms of the per-bin errors of the four models. No fit reads a held-out sample. `reports/KIT_tt.md` gives, for each cell, mode and run, the mean, sigma and skewness of each arc's delay and of each state's ln P, the correlation of each pair, what the audit found varied, and each model's median and worst figures of merit with its ratios against the bivariate normal. The paper's improvement ratios are printed beside the project's own and are never required.
 
-In the CI runs on source revision 85d1b47 (`reports/sky130hd_tt.md` and `reports/sg13g2_tt.md`, 80 pairs a run) the median R2 of each model was:
+In the CI runs on source revisions 85d1b47 and 5008722, which gave the same figures (`reports/sky130hd_tt.md` and `reports/sg13g2_tt.md`, 80 pairs a run), the median R2 of each model was:
 
 | Kit, mode | Bivariate normal | Split normal | Linear skewness | Logarithmic skewness |
 |---|---|---|---|---|
@@ -103,6 +103,28 @@ In the CI runs on source revision 85d1b47 (`reports/sky130hd_tt.md` and `reports
 Pair by pair, logarithmic skewness lowered the RMSE against the bivariate normal by a median of 7.3 to 17.5 % and the SSE by 14.1 to 31.9 % over the four runs, where the paper gives 14.6 % and 26.2 %. The paper's R2 ratios of 23.3 and 38.5 cannot occur here, because R2 is at most 1 and the bivariate normal's median R2 is above 0.66. The largest |Y - sample Y| of a run over every pair and budget fell from 0.125 to 0.071 in the IHP `both` run and stayed near 0.15 in the sky130 mismatch run. One fit of the four runs did not converge (sky130 xor2_1 B_X_A1 fall against A0_B1, logarithmic skewness, whose Fisher information was singular), and it stands in `signoff/pending`.
 
 Fits of 2000 samples drawn from each known model (`tests/test_fit.py`, seed 31) put 7 of the 25 parameters more than one standard error from the truth, about the third that correct errors give, and none beyond 1.3. The test lists those seven, and any other parameter past one standard error, or any past four, fails it.
+
+## Response surface
+
+The `rsm` stage is the cheaper peer of the Monte Carlo, after "Accurate Leakage/Delay Estimation for FinFET Standard Cells under PVT Variations using the Response Surface Methodology" (sections 3 and 4). The kit stage writes a second copy of each kit's mismatch models in which every random draw is a subcircuit parameter z with a default of 0:
+
+| Kit | Draw in the kit | Variables |
+|---|---|---|
+| sky130 | `AGAUSS(0,1.0,1)` in each device's Vth0 term | `zvth`, one an instance |
+| IHP | `agauss` in w, l, delvto and factuo | `zw`, `zl`, `zvt` and `zu`, four an instance |
+
+Both kits draw a standard normal times the draw's sigma, so z = 1 is exactly one sigma. A deck sets z on each device instance of the cell. With every z at 0 the copy gives the nominal deck's values to every printed digit, which the stage checks on each cell's centre run. At z = 1 only the probed parameter moves, by 0.945 (sky130 nand3_1 X1 delvto) and 0.997 (IHP XN1 delvto) of the sigma that the audit measured over 16 seeds (`tests/test_surface.py`, which allows 1 plus or minus three standard errors of that sigma).
+
+Only draws that the audit found varying in the cell become variables. The stage runs the nominal deck and screens each of the T variables at -1 and +1 with the others at 0 (2T + 1 decks at the reference point). It then chooses the t = min(6, T) variables whose shares of linear variance, summed over every response, are largest. The responses are every arc edge's D and every state's y. The stage runs a CCRD of 2t + 2^t + 1 runs with alpha = 2^(t/4) from pyDOE's `ccdesign`, and fits a quadratic in the chosen variables to every response by least squares. The other variables enter linearly with their screening slopes. The surface at 100 000 draws of z (seed 1) is compared with the Monte Carlo fit run of the same mode by mean, sigma, skewness, the 1, 50 and 99 % quantiles, the Kolmogorov-Smirnov distance and Y on the fit run's budget grid. A failed deck or a garbled result fails the cell.
+
+CI runs nand3_1 of each kit in the mismatch mode, and `make` every cell. In the CI run on source revision 5008722 (`reports/KIT_tt.md`):
+
+| Kit | Variables | Chosen | Decks | Monte Carlo samples | KS distance | Largest \|dY\| |
+|---|---|---|---|---|---|---|
+| sky130hd | 6 | all 6 delvto | 91 | 50 | 0.104 to 0.175 | 0.194 |
+| sg13g2 | 24 | the 6 delvto | 127 | 50 | 0.069 to 0.132 | 0.181 |
+
+At 50 samples the KS distance that one sample set reaches by chance 5 % of the time is about 0.19, and the samples' own Y has a binomial error up to 0.07, so these figures mostly show the Monte Carlo run's noise. In IHP the rise delays keep 57 to 59 % of their variance in the unchosen variables, which the surface carries only linearly. The process draws have no explicit variables yet (sky130's lint and wint of every transistor, IHP's 32 process parameters), so the `both` mode has no surface, and it stands in `signoff/pending`.
 
 ## Budget
 
@@ -148,7 +170,7 @@ An integration is what one likelihood evaluation costs besides the samples (ln Z
 | tests | 7.2 | measured |
 | total | 80.3 | of 100 on two cores |
 
-The estimates assume the 90 and 126 decks of a response surface with six variables for sky130 and IHP nand3_1, and a path Monte Carlo of three cells at 100 samples a kit. On revision 55b6f07, with the slower deck figures and an estimate for the skewed fits, the projection came to 91.2, so a third cell (about 12 core-minutes for nor2_1, the cheapest of the others) does not fit. The release profile (`make`) samples every cell of both kits, 500 mismatch samples a seed in each of the fit and held-out runs, 1000 `both` samples a seed and 1000 `process` samples. The same figures project its Monte Carlo at 21.8 core-hours, about 2.7 hours on eight cores. It has not been run yet, and stands in `signoff/pending`.
+The estimates cost the response surface of sky130 and IHP nand3_1 at its 91 and 127 decks (built and run in CI, but not yet timed by the benchmark) at the price of a `both` deck, and a path Monte Carlo of three cells at 100 samples a kit. On revision 55b6f07, with the slower deck figures and an estimate for the skewed fits, the projection came to 91.2, so a third cell (about 12 core-minutes for nor2_1, the cheapest of the others) does not fit. The release profile (`make`) samples every cell of both kits, 500 mismatch samples a seed in each of the fit and held-out runs, 1000 `both` samples a seed and 1000 `process` samples. The same figures project its Monte Carlo at 21.8 core-hours, about 2.7 hours on eight cores. It has not been run yet, and stands in `signoff/pending`.
 
 Every job runs with OMP_NUM_THREADS=1 and OMP_WAIT_POLICY=passive, which `.ci/run` and the Makefile set. Without them numpy's BLAS threads spin on the fits' small matrices, and a linear skewness fit of 200 samples took 2.35 s of CPU against 0.17 s, side by side on source revision 623950b.
 
@@ -165,7 +187,7 @@ Every job runs `ngspice -b` in a folder of its own under `build/run/`, holding i
 
 `python -m pilot_skew.benchmark parse` times the sky130 nand3_1 leakage deck with one thread. On the same revision its median was 0.13 s with the pruned models and 5.2 s with the combined library, with identical values. The pruned copy gives the same `.measure` results to every printed digit as the combined library, which a test repeats on a seeded mismatch deck of each of the seven cells.
 
-On source revision 623950b, with eight workers, `python -m pilot_skew.benchmark stages` measured the `kit` stage (pruning and the variation audit) at 37 s of wall time and 3.1 core-minutes, and the `nominal` stage at 94 s and 9.2 core-minutes for the seven cells of both kits. A clean clone of source revision 85d1b47 passed `.ci/run` in 888 s of wall time and 70 core-minutes of CPU time on the same machine with an empty HOME, with the tests, the nominal stage, the Monte Carlo and the four models' fits of the CI sample, the mapping and both `signoff run`s. The lines of the projection in Budget that are built so far add up to 69.1 core-minutes.
+On source revision 623950b, with eight workers, `python -m pilot_skew.benchmark stages` measured the `kit` stage (pruning and the variation audit) at 37 s of wall time and 3.1 core-minutes, and the `nominal` stage at 94 s and 9.2 core-minutes for the seven cells of both kits. A clean clone of source revision 5008722 passed `.ci/run` in 694 s of wall time and 54 core-minutes of CPU time on the same machine with an empty HOME, with the tests, the nominal stage, the Monte Carlo, the four models' fits and the response surface of the CI sample, the mapping and both `signoff run`s. The lines of the projection in Budget that are built so far add up to 69.1 core-minutes.
 
 ## Variation audit
 
@@ -214,4 +236,4 @@ Checks of our own stand beside it where signoff compares only roughly or not at 
 
 ## Packages
 
-Python 3.11 with numpy 2.4.6, scipy 1.17.1, pandas 3.1.2, lmfit 1.3.4, numdifftools 0.11.2, matplotlib 3.11.2, pytest 9.2.0 and Jinja2 3.1.6. lmfit takes the standard errors of a fit by a scalar method from a numdifftools Hessian, and gives none without it. scipy 1.17.1 is the newest release served for Python 3.11 (1.18 needs 3.12).
+Python 3.11 with numpy 2.4.6, scipy 1.17.1, pandas 3.1.2, lmfit 1.3.4, numdifftools 0.11.2, pyDOE 1.8.0, matplotlib 3.11.2, pytest 9.2.0 and Jinja2 3.1.6. pyDOE installs as the module `pydoe`. lmfit takes the standard errors of a fit by a scalar method from a numdifftools Hessian, and gives none without it. scipy 1.17.1 is the newest release served for Python 3.11 (1.18 needs 3.12).
