@@ -132,6 +132,19 @@ def _results(labels, results, responses=None, reference="the centre run"):
     return responses, checked
 
 
+def _runs(runs, names, design, stray):
+    """The runs as a list with their labels, refusing a repeated label or a stray variable."""
+    runs = list(runs)
+    labels = [label for label, _ in runs]
+    if len(set(labels)) != len(labels):
+        raise RsmError(f"{design} runs repeat a label")
+    for label, point in runs:
+        others = sorted(set(point) - set(names))
+        if others:
+            raise RsmError(f"{design} run {label} sets {stray} variables {', '.join(others)}")
+    return runs, labels
+
+
 def screening_runs(variables):
     """The 2T + 1 screening runs, the centre first, then each variable at -1 and at +1."""
     names = _names(variables, "screening")
@@ -155,14 +168,7 @@ def _find_run(runs, names, name, z):
 def screen(variables, runs, results):
     """Linear slopes, curvatures, variance shares and pooled scores of every variable."""
     names = _names(variables, "screening")
-    runs = list(runs)
-    labels = [label for label, _ in runs]
-    if len(set(labels)) != len(labels):
-        raise RsmError("screening runs repeat a label")
-    for label, point in runs:
-        unknown = sorted(set(point) - set(names))
-        if unknown:
-            raise RsmError(f"screening run {label} sets unknown variables {', '.join(unknown)}")
+    runs, labels = _runs(runs, names, "screening", "unknown")
 
     # locate the centre and the -1 and +1 runs of each variable
     centre = _find_run(runs, names, None, 0.0)
@@ -274,14 +280,7 @@ def fit_surface(chosen, runs, results, screening):
     unchosen = tuple(name for name in screening.variables if name not in chosen)
 
     # coded matrix of the CCRD runs
-    runs = list(runs)
-    labels = [label for label, _ in runs]
-    if len(set(labels)) != len(labels):
-        raise RsmError("CCRD runs repeat a label")
-    for label, point in runs:
-        stray = sorted(set(point) - set(chosen))
-        if stray:
-            raise RsmError(f"CCRD run {label} sets unchosen variables {', '.join(stray)}")
+    runs, labels = _runs(runs, chosen, "CCRD", "unchosen")
     z = np.array([[point.get(name, 0.0) for name in chosen] for _, point in runs], dtype=float)
     z = z.reshape(-1, len(chosen))
     pairs, count = _terms(chosen)
