@@ -128,7 +128,7 @@ def probe_deck(kit, section, seed, cells, targets, models=None, subckts=None):
 
     return decks.render(
         "probe.sp.j2", kit=kit.short, section=section, seed=seed, models=models,
-        subckts=subckts or [decks.subckt_text(cell) for _, cell in cells], temp=kit.temp,
+        subckts=[decks.subckt_text(cell) for _, cell in cells] if subckts is None else subckts, temp=kit.temp,
         supplies=list(supplies.items()), placements=placements,
         targets=[(short, name, path) for short, name, _, path in targets], probe_file=PROBE_FILE,
     )

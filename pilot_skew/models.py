@@ -144,9 +144,13 @@ def prune_sky130(kit, build):
         if section != SKY130_COMPOSED:
             check_sky130_section(kit, section, switches)
 
-    # write one section a mode, as the kit's library does
+    # write one section a mode, as the kit's library does, then the mismatch
+    # section of the explicit variables
+    sections = [(section, switches, "models_fet_pruned.spice") for section, switches in SKY130_SECTIONS.items()]
+    sections.append((VARIABLE_SECTIONS[(kit.short, "mismatch")], SKY130_SECTIONS["tt_mm"],
+                     "models_fet_variables.spice"))
     lines = [f"* pruned from {SKY130_COMBINED}/sky130.lib.spice by pilot-skew kit stage", ""]
-    for section, switches in SKY130_SECTIONS.items():
+    for section, switches, fets in sections:
         lines.append(f".lib {section}")
         for name, value in switches.items():
             lines.append(f".param {name}={value}")
@@ -154,19 +158,11 @@ def prune_sky130(kit, build):
             lines.append(f".param {name}=1")
         for name in SKY130_PARAMETERS:
             lines.append(f'.include "{combined / "continuous" / name}"')
-        lines.append(f'.include "{folder / "models_fet_pruned.spice"}"')
+        lines.append(f'.include "{folder / fets}"')
         if switches["MC_PR_SWITCH"]:
             lines += [f'.include "{kit.path(f"{SKY130_COMBINED}/{name}")}"' for name in SKY130_LEGACY]
         lines.append(f".endl {section}")
         lines.append("")
-
-    # add the mismatch section of the explicit variables
-    section = VARIABLE_SECTIONS[(kit.short, "mismatch")]
-    lines.append(f".lib {section}")
-    lines += [f".param {name}={value}" for name, value in SKY130_SECTIONS["tt_mm"].items()]
-    lines += [f".param {name}=1" for name in SKY130_FACTORS]
-    lines += [f'.include "{combined / "continuous" / name}"' for name in SKY130_PARAMETERS]
-    lines += [f'.include "{folder / "models_fet_variables.spice"}"', f".endl {section}", ""]
     library = folder / "sky130.lib.spice"
     library.write_text("\n".join(lines))
     return library
@@ -273,6 +269,8 @@ def agauss_as_variable(line, variable):
         depth += {"(": 1, ")": -1}.get(line[position], 0)
         if depth == 0:
             break
+    if depth != 0:
+        raise KitError(f"agauss without its closing parenthesis: {line.strip()}")
     inner = line[start + len("agauss("):position]
 
     # split the arguments at the commas outside parentheses
@@ -311,6 +309,8 @@ def ihp_variable_text(kit):
             if not name or name.group(1) not in IHP_VARIABLES:
                 raise KitError(f"{source}: an agauss draw of an unknown parameter: {text}")
             line = agauss_as_variable(line, IHP_VARIABLES[name.group(1)])
+            if "agauss(" in line.lower():
+                raise KitError(f"{source}: a second agauss draw on one line: {text}")
             seen.setdefault(device, set()).add(name.group(1))
         result.append(line)
 

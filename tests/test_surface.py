@@ -7,7 +7,7 @@ import pytest
 
 from pilot_skew import audit, models, montecarlo, surface
 from pilot_skew.cells import read_cell
-from pilot_skew.kits import get_kit
+from pilot_skew.kits import KitError, get_kit
 from pilot_skew.nominal import index_of
 from pilot_skew.runner import Job, run_job, run_jobs
 
@@ -134,3 +134,14 @@ def test_responses_refuse_a_non_positive_leakage():
     assert values == {"delay:A_Y:rise:5_5": 2.0, "leakage:A0": pytest.approx(math.log(3.0))}
     with pytest.raises(surface.SurfaceError, match="leakage:A0 is not positive"):
         surface.responses({"d_0": 2e-11, "p_0": 0.0}, columns, {"d_0": 1e-11, "p_0": 1e-12})
+
+
+def test_agauss_becomes_a_variable():
+    line = "  + delvto='agauss(0, mm_vt/sqrt(m*l*w*1e12), (mm_ok != 1 ? 0 : 1))'"
+    result = models.agauss_as_variable(line, "zvt")
+    print(f"  {result.strip()}")
+    assert result == "  + delvto='(0+(mm_vt/sqrt(m*l*w*1e12))*zvt)'"
+    with pytest.raises(KitError, match="closing parenthesis"):
+        models.agauss_as_variable("  + w='agauss(w, dw, (1)'", "zw")
+    with pytest.raises(KitError, match="2 arguments"):
+        models.agauss_as_variable("  + w='agauss(w, dw)'", "zw")
