@@ -30,13 +30,16 @@ OMP_NUM_THREADS ?= 1
 OMP_WAIT_POLICY ?= passive
 export OMP_NUM_THREADS OMP_WAIT_POLICY
 
+# samples a cell in the release LVF run; see the README's Budget for its cost
+LVF_COUNT := 400
+
 FIT_RUN := 1
 HELDOUT_RUN := 2
 MC := $(PYTHON) -m pilot_skew.cli mc $(KIT_FLAGS) --cells $(MC_CELLS) --build $(BUILD)
 FIT := $(PYTHON) -m pilot_skew.cli fit $(KIT_FLAGS) --cells $(MC_CELLS) --build $(BUILD)
 RSM := $(PYTHON) -m pilot_skew.cli rsm $(KIT_FLAGS) --cells $(RSM_CELLS) --build $(BUILD)
 
-.PHONY: all ci test venv kit nominal liberty paths mc fit rsm rebuild samples signoff report clean
+.PHONY: all ci test venv kit nominal liberty paths mc fit rsm lvf-release rebuild samples signoff report clean
 
 all: paths fit rsm
 
@@ -82,6 +85,11 @@ fit: mc
 # the response surface of the mismatch mode, compared with its fit run
 rsm: mc
 	$(RSM) --mode mismatch
+
+# the mismatch fit run of each cell at the release count, fitted and merged
+# into liberty/lvf/KIT_tt.json cell by cell; cells already current are skipped
+lvf-release: nominal
+	$(PYTHON) -m pilot_skew.cli lvf-release $(KIT_FLAGS) --cells $(CELLS) --count $(LVF_COUNT) --build $(BUILD)
 
 # rerun only the cells in REBUILD and keep the others of the last build
 rebuild: venv

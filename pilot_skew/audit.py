@@ -12,7 +12,7 @@ from pathlib import Path
 from . import decks
 from .cells import read_cell
 from .kits import ALIASES, get_kit
-from .report import source_revision
+from .project import source_revision
 from .runner import Job, run_jobs, workers_from_environment
 
 # Statistical sections of each kit, read from its shipped library

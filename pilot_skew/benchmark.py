@@ -16,7 +16,7 @@ from . import fit, models, montecarlo, nominal
 from .cells import read_cell
 from .density import BivariateNormal, LinearSkewness, LogarithmicSkewness, SkewedNormal, SplitNormal
 from .kits import get_kit
-from .report import source_revision
+from .project import source_revision
 from .runner import Job, RunError, run_job, run_jobs, workers_from_environment
 
 KITS = ("sky130hd", "sg13g2")

@@ -5,13 +5,11 @@ import json
 import sys
 from pathlib import Path
 
-from . import audit, fit, models, montecarlo, nominal, rsm, surface
+from . import audit, fit, lvf, models, montecarlo, nominal, rsm, surface
 from .kits import KitError, get_kit
 from .mapping import ADDER, MappingError, map_design
+from .project import CELLS
 from .runner import RunError, workers_from_environment
-
-# the five named cells, and inv_1 and buf_1 so that Yosys can map a design
-CELLS = ("inv_1", "buf_1", "nand3_1", "nor2_1", "a21oi_1", "mux2_1", "xor2_1")
 
 
 def stage_kit(args, kit):
@@ -54,12 +52,22 @@ def stage_fit(args, kit):
     fit.run_stage(kit, args.cells, args.build, args.mode, args.run_seed)
 
 
+def stage_lvf(args, kit):
+    lvf.run_sample(kit, args.cells, args.build)
+
+
+def stage_lvf_release(args, kit):
+    if args.count is None:
+        raise RunError("the lvf-release stage needs --count")
+    lvf.run_release(kit, args.cells, args.build, args.count, workers=args.workers)
+
+
 def stage_rsm(args, kit):
     surface.run_stage(kit, args.cells, args.build, args.mode, workers=args.workers)
 
 
 STAGES = {"kit": stage_kit, "nominal": stage_nominal, "mc": stage_mc, "fit": stage_fit, "rsm": stage_rsm,
-          "liberty": stage_liberty,
+          "lvf": stage_lvf, "lvf-release": stage_lvf_release, "liberty": stage_liberty,
           "paths": stage_paths}
 
 
@@ -77,7 +85,7 @@ def main(argv=None):
     parser.add_argument("--run-seed", type=int, default=montecarlo.FIT_RUN,
                         help=f"mc and fit: {montecarlo.FIT_RUN} for the fit run, "
                              f"{montecarlo.HELDOUT_RUN} for the held-out run")
-    parser.add_argument("--count", type=int, help="mc: samples a cell")
+    parser.add_argument("--count", type=int, help="mc and lvf-release: samples a cell")
     parser.add_argument("--between", action="store_true",
                         help="mc: add the points between the LVF grid points (mismatch mode)")
     parser.add_argument("--workers", type=int, default=workers_from_environment())
@@ -86,7 +94,7 @@ def main(argv=None):
         for name in args.kit:
             STAGES[args.stage](args, get_kit(name))
     except (KitError, RunError, audit.AuditError, MappingError, montecarlo.SampleError,
-            fit.FitError, surface.SurfaceError, rsm.RsmError) as error:
+            fit.FitError, surface.SurfaceError, rsm.RsmError, lvf.LvfError) as error:
         print(f"pilot-skew {args.stage}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -13,7 +13,7 @@ from scipy import stats
 
 from .density import (CLAMP, BivariateNormal, FitError, LinearSkewness, LogarithmicSkewness,
                       SplitNormal, bivariate_cdf)
-from .report import source_revision
+from .project import source_revision
 
 MIN_SAMPLES = 20
 FIT_TOLERANCE = 1e-10

@@ -12,7 +12,7 @@ import pandas as pd
 from . import decks, models
 from .cells import read_cell
 from .nominal import LEAKAGE_GMIN, START, THRESHOLDS, arc_label, index_of, point_timing, ramp_pwl
-from .report import source_revision
+from .project import source_revision
 from .runner import Job, run_jobs
 
 MODES = ("mismatch", "process", "both")

@@ -3,29 +3,23 @@
 import argparse
 import json
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from . import audit as audit_module
+from .audit import joined
+from .fit import MODELS, SKEWNESS, FitError, empirical_yield, moments, summary
 from .kits import get_kit
 from .mapping import MappingError, mapping_lines
+from .models import SECTIONS
+from .montecarlo import FIT_RUN, HELDOUT_RUN, MODES, TABLE, SampleError, read_table, table_folder
+from .project import CELLS, source_revision
 
 
 class ReportError(Exception):
     pass
-
-
-def source_revision():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                              text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown revision"
-    return head + (" with uncommitted changes" if dirty else "")
 
 
 def arc_errors(report):
@@ -97,16 +91,12 @@ def nominal_report(kits, build):
 
 # Statistics report
 
-# montecarlo, fit and audit import source_revision from this module, so the
-# functions below import them when they run rather than at the top.
-
 RUN_NAME = re.compile(r"(?P<mode>[a-z]+)_run(?P<seed>\d+)")
 AUDIT_REPORT = "reports/variation_audit.md"
 
 
 def run_folders(base):
     """Run folders under base by (mode, run seed), in the order of the modes."""
-    from .montecarlo import MODES
 
     runs = {}
     if not base.is_dir():
@@ -123,7 +113,6 @@ def run_folders(base):
 
 
 def model_names():
-    from .fit import MODELS
 
     return [cls.name for cls in MODELS]
 
@@ -138,7 +127,6 @@ def check_fields(record, wanted, where):
 
 def read_samples(build, kit):
     """The samples table of every cell, mode and run seed in the build, each checked whole."""
-    from .montecarlo import SampleError, read_table
 
     base = Path(build) / kit.short / kit.corner / "mc"
     runs = {}
@@ -165,7 +153,6 @@ def read_samples(build, kit):
 
 def sample_statistics(frame, manifest, where="samples"):
     """Moments of delay and ln P at the reference point, and their correlations."""
-    from .fit import moments
 
     point = manifest["reference_point"]
     nominal = manifest["nominal"]
@@ -211,7 +198,6 @@ def sample_statistics(frame, manifest, where="samples"):
 
 def read_fits(build, kit, runs):
     """Fit files by run and cell, each checked against its samples table."""
-    from .montecarlo import FIT_RUN, TABLE, table_folder
 
     base = Path(build) / kit.short / kit.corner / "fit"
     fits = {}
@@ -239,7 +225,6 @@ def read_fits(build, kit, runs):
 
 def check_fit(record, path, kit, mode, seed, frame, manifest):
     """Refuse a fit file that does not describe its samples table."""
-    from .fit import FitError, empirical_yield, summary
 
     names = model_names()
     check_fields(record, {"kit": kit.short, "corner": kit.corner, "mode": mode, "run_seed": seed,
@@ -341,8 +326,6 @@ def draws_of(audit, section):
 
 
 def variation_lines(build, kit, modes, cells):
-    from . import audit as audit_module
-    from .models import SECTIONS
 
     audit, sections, path = read_audit(build, kit, modes, cells)
     read = [section for mode, section in sections.items()
@@ -377,7 +360,6 @@ def variation_lines(build, kit, modes, cells):
 
 
 def run_table(runs, fits):
-    from .montecarlo import FIT_RUN, HELDOUT_RUN
 
     names = {FIT_RUN: "fit", HELDOUT_RUN: "held-out"}
     lines = ["| Mode | Run seed | Run | Cells | Samples | Samples made on | Fits made on |",
@@ -395,8 +377,6 @@ def run_table(runs, fits):
 
 def absent_runs(runs):
     """A sentence on the modes and runs that the build does not hold."""
-    from .audit import joined
-    from .montecarlo import FIT_RUN, HELDOUT_RUN, MODES
 
     phrases = []
     for mode in MODES:
@@ -412,7 +392,6 @@ def absent_runs(runs):
 
 def point_sentences(runs):
     """Sentences on the runs that measured more than the reference point."""
-    from .audit import joined
 
     measured = {}
     for (mode, seed), cells in runs.items():
@@ -435,8 +414,6 @@ def point_sentences(runs):
 
 
 def opening_lines(build, kit, runs, fits):
-    from .audit import joined
-    from .cli import CELLS
 
     sampled = sorted({short for cells in runs.values() for short in cells})
     _, manifest = next(iter(next(iter(runs.values())).values()))
@@ -507,7 +484,6 @@ def cell_lines(short, entries):
 
 
 def samples_lines(runs):
-    from .fit import SKEWNESS
 
     lines = ["## Samples", "",
              "Each cell's tables are computed here from its samples tables, of fit and held-out "
@@ -625,7 +601,6 @@ def yield_lines(pair, names):
 
 def run_model_lines(mode, seed, cells):
     """Pooled figures, ratios and largest Y error of every model in one run."""
-    from .audit import joined
 
     names = model_names()
     reference = names[0]
@@ -678,7 +653,6 @@ def run_model_lines(mode, seed, cells):
 
 def cell_model_lines(short, mode, seed, record):
     """Figure table of one cell's fits and the Y grid of its worst bivariate normal pair."""
-    from .audit import joined
 
     names = model_names()
     reference = names[0]
@@ -742,7 +716,6 @@ def failure_lines(fits):
 
 def fit_lines(fits):
     """Figures of merit of every model in every fit run, with its failures."""
-    from .audit import joined
 
     records = [record for cells in fits.values() for record in cells.values()]
     for key, label in (("binning", "binning"), ("budgets", "budget")):

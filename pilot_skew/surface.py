@@ -13,7 +13,7 @@ from .fit import budget_grid, empirical_yield
 from .montecarlo import (FIT_RUN, SampleError, read_table, reference_point, sample_deck, sample_points,
                          table_folder)
 from .nominal import index_of
-from .report import source_revision
+from .project import source_revision
 from .runner import Job, run_jobs
 
 PREDICTIONS = 100_000

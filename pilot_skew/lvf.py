@@ -1,0 +1,420 @@
+"""LVF sigmas from the mismatch fit run"""
+
+import hashlib
+import json
+import math
+import os
+import re
+import resource
+import tempfile
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import models, sigma
+from .cells import read_cell
+from .montecarlo import FIT_RUN, SampleError, lvf_positions, read_table, sample_points, table_folder
+from .nominal import arc_label
+from .project import ROOT, source_revision
+from .sigma import K, LvfError, fit_split_normal, sigmas
+
+QUANTITIES = {"delay": {"rise": "cell_rise", "fall": "cell_fall"},
+              "slew": {"rise": "rise_transition", "fall": "fall_transition"}}
+EDGES = ("rise", "fall")
+DECK = ROOT / "decks" / "sample.sp.j2"
+GENERATOR = "make lvf-release"
+
+# the mismatch fit run against the nominal stage's tables at one point
+NOMINAL_TOLERANCE = 1e-6
+
+# a file that .include names, or that .lib names with a section (".lib NAME" alone opens a section)
+DIRECTIVE = re.compile(r"^\s*\.(?:include|inc\s|lib\s+\S+\s+\S)", re.IGNORECASE)
+FILE_NAME = re.compile(r"^\s*\.\w+\s+\"?([^\"\s]+)")
+
+
+# Cell fit
+
+def template(index):
+    """Slews and loads of the 3 x 3 LVF template, the first, middle and last of the NLDM index."""
+    positions = lvf_positions(index)
+    return {axis: [index[axis][position] for position in positions[axis]] for axis in ("slew", "load")}
+
+
+def _arc_key(arc):
+    return (arc["input"], arc["output"], arc.get("when", ""))
+
+
+def fit_cell(kit, cell_name, frame, manifest, nominal):
+    """LVF sigmas of every arc edge of one cell at each LVF point.
+
+    nominal is the nominal stage's results, whose tables the sigmas are taken
+    about; the fit run's own nominal deck must agree with them.
+    """
+    index = nominal["index"]
+    if nominal["cells"].get(cell_name) is None:
+        raise LvfError(f"{cell_name} is not in the nominal results")
+    tables = {_arc_key(arc): arc for arc in nominal["cells"][cell_name]["arcs"]}
+    points = sample_points(kit, "lvf", index)
+    positions = lvf_positions(index)
+    missing = sorted(set(points) - set(manifest["points"]))
+    if missing:
+        raise LvfError(f"{cell_name}: the samples lack LVF points {', '.join(missing)}")
+
+    arcs = []
+    for arc in read_cell(kit, cell_name).arcs:
+        label = arc_label(arc)
+        key = (arc.input, arc.output, arc.when)
+        if key not in tables:
+            raise LvfError(f"{cell_name}: arc {label} is not in the nominal results")
+        entry = {"label": label, "input": arc.input, "output": arc.output, "when": arc.when,
+                 "edges": {}}
+        try:
+            for edge in EDGES:
+                entry["edges"][edge] = {}
+                for point in points:
+                    slew_position, load_position = (int(part) for part in point.split("_"))
+                    if slew_position not in positions["slew"] or load_position not in positions["load"]:
+                        raise LvfError(f"point {point} is not on the LVF template")
+                    values = {}
+                    for quantity, groups in QUANTITIES.items():
+                        column = f"{quantity}:{label}:{edge}:{point}"
+                        if column not in frame.columns or column not in manifest["nominal"]:
+                            raise LvfError(f"samples have no column {column}")
+                        reference = float(tables[key][groups[edge]][slew_position][load_position])
+                        own = float(manifest["nominal"][column])
+                        if abs(own - reference) > NOMINAL_TOLERANCE * abs(reference):
+                            raise LvfError(f"{column}: the fit run's nominal deck gives {own:.7g}, "
+                                           f"the nominal stage {reference:.7g}")
+                        try:
+                            fitted = fit_split_normal(frame[column].to_numpy(dtype=float))
+                            early, late = sigmas(fitted, reference)
+                        except LvfError as error:
+                            raise LvfError(f"{quantity} {edge} at {point}: {error}") from None
+                        values[quantity] = {"nominal": reference, "early": early, "late": late, **fitted}
+                    entry["edges"][edge][point] = values
+        except LvfError as error:
+            entry = {key_: entry[key_] for key_ in ("label", "input", "output", "when")}
+            entry["failure"] = str(error)
+        arcs.append(entry)
+    return arcs
+
+
+# Digests of what the sigmas depend on beyond the nominal values
+
+def _portable(text, build):
+    """File text with the kit and build folders replaced by names, so digests travel."""
+    text = text.replace(str(Path(build).resolve()), "$BUILD")
+    root = os.environ.get("PDK_ROOT")
+    return text.replace(root.rstrip("/"), "$PDK_ROOT") if root else text
+
+
+def _section(text, name):
+    """Lines of one .lib section, or every line when name is None."""
+    if name is None:
+        return text.splitlines()
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib" and words[1].lower() == name.lower():
+            inside = True
+        elif inside and words and words[0].lower() == ".endl":
+            return lines
+        elif inside:
+            lines.append(line)
+    raise LvfError(f"section {name} not found")
+
+
+def model_files(first, section=None):
+    """The file that a .lib line names and every file that its section includes, in the order reached."""
+    found, queue = [], [(Path(first), section)]
+    while queue:
+        path, name = queue.pop(0)
+        if path in found:
+            continue
+        if not path.exists():
+            raise LvfError(f"model file {path} is missing")
+        found.append(path)
+        try:
+            lines = _section(path.read_text(errors="replace"), name)
+        except LvfError as error:
+            raise LvfError(f"{path}: {error}") from None
+        for line in lines:
+            if DIRECTIVE.match(line):
+                words = line.split()
+                target = Path(FILE_NAME.match(line).group(1))
+                inner = words[2] if words[0].lower() == ".lib" else None
+                queue.append((target if target.is_absolute() else path.parent / target, inner))
+    return found
+
+
+def digests(kit, build):
+    """SHA-256 of the mismatch model files, the sample deck template and this module."""
+    line = models.model_lines(kit, build, "mismatch")
+    first = line.splitlines()[0]
+    if not DIRECTIVE.match(first):
+        raise LvfError(f"cannot read the model file from '{line}'")
+    files = {}
+    for path in model_files(FILE_NAME.match(first).group(1), first.split()[-1]):
+        text = _portable(path.read_text(errors="replace"), build)
+        files[_portable(str(path.resolve()), build)] = hashlib.sha256(text.encode()).hexdigest()
+    return {"models": files,
+            "deck": hashlib.sha256(DECK.read_bytes()).hexdigest(),
+            "module": hashlib.sha256(Path(sigma.__file__).read_bytes()).hexdigest()}
+
+
+# Parameter files
+
+def release_path(kit, folder=ROOT / "liberty" / "lvf"):
+    return Path(folder) / f"{kit.short}_{kit.corner}.json"
+
+
+def sample_path(build, kit):
+    return Path(build) / kit.short / kit.corner / "lvf" / f"mismatch_run{FIT_RUN}.json"
+
+
+def empty_file(kit, index, generator=GENERATOR):
+    return {"generator": generator, "kit": kit.short, "corner": kit.corner, "mode": "mismatch",
+            "k": K, "template": template(index), "cells": {}}
+
+
+def _positive(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise LvfError(f"{where}: {value!r} is not a positive number")
+    return float(value)
+
+
+def _check_arc(arc, points, where):
+    for key in ("label", "input", "output", "when"):
+        if not isinstance(arc.get(key), str):
+            raise LvfError(f"{where}: arc without a '{key}'")
+    where = f"{where} arc {arc['label']}"
+    if "failure" in arc:
+        if not isinstance(arc["failure"], str) or "edges" in arc:
+            raise LvfError(f"{where}: a failed arc holds its reason and no sigmas")
+        return
+    edges = arc.get("edges")
+    if not isinstance(edges, dict) or sorted(edges) != sorted(EDGES):
+        raise LvfError(f"{where}: edges must be {' and '.join(EDGES)}")
+    for edge in EDGES:
+        if not isinstance(edges[edge], dict) or sorted(edges[edge]) != sorted(points):
+            raise LvfError(f"{where} {edge}: points must be the template's {len(points)}")
+        for point in points:
+            for quantity in QUANTITIES:
+                values = edges[edge][point].get(quantity) if isinstance(edges[edge][point], dict) else None
+                if not isinstance(values, dict):
+                    raise LvfError(f"{where} {edge} {point}: no {quantity}")
+                for name in ("nominal", "early", "late", "left", "right"):
+                    _positive(values.get(name), f"{where} {edge} {point} {quantity} {name}")
+                if not isinstance(values.get("mode"), (int, float)) or not math.isfinite(values["mode"]):
+                    raise LvfError(f"{where} {edge} {point} {quantity}: mode is not a number")
+
+
+def check_file(data, kit, index, where):
+    """Refuse a parameter file that is not whole."""
+    if not isinstance(data, dict):
+        raise LvfError(f"{where}: not a mapping")
+    for key, value in (("kit", kit.short), ("corner", kit.corner), ("mode", "mismatch"), ("k", K)):
+        if data.get(key) != value:
+            raise LvfError(f"{where}: {key} is {data.get(key)!r}, not {value!r}")
+    if not isinstance(data.get("generator"), str):
+        raise LvfError(f"{where}: no generator")
+    expected = template(index)
+    if data.get("template") != expected:
+        raise LvfError(f"{where}: template {data.get('template')} is not the LVF points of the "
+                       f"NLDM index {expected}")
+    cells = data.get("cells")
+    if not isinstance(cells, dict):
+        raise LvfError(f"{where}: no cells")
+    points = list(sample_points(kit, "lvf", index))
+    for name, entry in cells.items():
+        if not isinstance(entry, dict):
+            raise LvfError(f"{where} {name}: not a mapping")
+        for key, kind in (("count", int), ("run_seed", int), ("source_revision", str),
+                          ("digests", dict), ("arcs", list)):
+            if not isinstance(entry.get(key), kind) or isinstance(entry.get(key), bool):
+                raise LvfError(f"{where} {name}: '{key}' missing or not a {kind.__name__}")
+        digest = entry["digests"]
+        if not (isinstance(digest.get("models"), dict) and digest["models"]
+                and isinstance(digest.get("deck"), str) and isinstance(digest.get("module"), str)):
+            raise LvfError(f"{where} {name}: digests must name the models, the deck and the module")
+        verdict = entry.get("verdict")
+        if verdict is not None and not (isinstance(verdict, dict) and isinstance(verdict.get("pass"), bool)
+                                        and isinstance(verdict.get("error"), str)):
+            raise LvfError(f"{where} {name}: verdict must be null or {{pass, error}}")
+        if not entry["arcs"]:
+            raise LvfError(f"{where} {name}: no arcs")
+        for arc in entry["arcs"]:
+            if not isinstance(arc, dict):
+                raise LvfError(f"{where} {name}: an arc is not a mapping")
+            _check_arc(arc, points, f"{where} {name}")
+    return data
+
+
+def read_file(path, kit, index):
+    path = Path(path)
+    if not path.exists():
+        raise LvfError(f"{path} missing")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise LvfError(f"{path}: not readable JSON ({error})") from None
+    return check_file(data, kit, index, str(path))
+
+
+def write_file(path, data):
+    """Write beside the target and rename, so a stop never leaves half a file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+    with os.fdopen(handle, "w") as stream:
+        stream.write(json.dumps(data, indent=1, sort_keys=False) + "\n")
+    os.replace(temporary, path)
+
+
+# Stale entries
+
+def stale_reason(entry, cell_name, nominal, current):
+    """Why an entry no longer fits the nominal stage and files of this build, or None."""
+    for key in ("deck", "module"):
+        if entry["digests"][key] != current[key]:
+            return f"the {'sample deck template' if key == 'deck' else 'LVF module'} changed"
+    stored, now = entry["digests"]["models"], current["models"]
+    if stored != now:
+        changed = sorted(set(stored) ^ set(now) | {name for name in set(stored) & set(now)
+                                                   if stored[name] != now[name]})
+        return f"model files changed ({', '.join(changed)})"
+    cell = nominal["cells"].get(cell_name)
+    if cell is None:
+        return "the cell is not in the nominal results"
+    tables = {_arc_key(arc): arc for arc in cell["arcs"]}
+    keys = {(arc["input"], arc["output"], arc["when"]) for arc in entry["arcs"]}
+    if keys != set(tables):
+        return "its arcs are not the nominal stage's arcs"
+    for arc in entry["arcs"]:
+        for edge, points in arc.get("edges", {}).items():
+            for point, values in points.items():
+                slew_position, load_position = (int(part) for part in point.split("_"))
+                for quantity, groups in QUANTITIES.items():
+                    table = tables[(arc["input"], arc["output"], arc["when"])][groups[edge]]
+                    if values[quantity]["nominal"] != float(table[slew_position][load_position]):
+                        return (f"nominal {quantity} of {arc['label']} {edge} at {point} is "
+                                f"{float(table[slew_position][load_position]):.7g}, the entry was fitted "
+                                f"about {values[quantity]['nominal']:.7g}")
+    return None
+
+
+def select(data, nominal, current, cells=None):
+    """The arcs whose LVF a library may carry, and a note for every cell or arc left out or open.
+
+    Notes are (cell, kind, text) with kind 'missing', 'stale', 'failed', 'arc' or 'not judged'.
+    """
+    chosen, notes = {}, []
+    for name in sorted(cells if cells is not None else nominal["cells"]):
+        entry = data["cells"].get(name)
+        if entry is None:
+            notes.append((name, "missing", "no LVF entry"))
+            continue
+        reason = stale_reason(entry, name, nominal, current)
+        if reason:
+            notes.append((name, "stale", reason))
+            continue
+        verdict = entry.get("verdict")
+        if verdict is not None and not verdict["pass"]:
+            notes.append((name, "failed", f"held-out verdict failed, {verdict['error']}"))
+            continue
+        if verdict is None:
+            notes.append((name, "not judged", "the release held-out run has not judged it"))
+        arcs = {}
+        for arc in entry["arcs"]:
+            if "failure" in arc:
+                notes.append((name, "arc", f"{arc['label']}: {arc['failure']}"))
+            else:
+                arcs[(arc["input"], arc["output"], arc["when"])] = arc
+        chosen[name] = arcs
+    return chosen, notes
+
+
+# Stages
+
+def read_nominal(build, kit):
+    path = Path(build) / kit.short / kit.corner / "nominal.json"
+    if not path.exists():
+        raise LvfError(f"{path} missing: run the nominal stage first")
+    return json.loads(path.read_text())
+
+
+def _cpu_seconds():
+    return sum(getattr(resource.getrusage(who), field) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
+               for field in ("ru_utime", "ru_stime"))
+
+
+def cell_entry(kit, short, build, nominal, current, generator_run):
+    """Fit one cell's mismatch fit run into an entry of the parameter file."""
+    name = kit.cell_name(short)
+    try:
+        frame, manifest = read_table(table_folder(build, kit, "mismatch", FIT_RUN, short))
+    except SampleError as error:
+        raise LvfError(str(error)) from None
+    arcs = fit_cell(kit, name, frame, manifest, nominal)
+    return {"count": int(manifest["count"]), "run_seed": int(manifest["run_seed"]),
+            "source_revision": source_revision(), "samples_revision": manifest["source_revision"],
+            **generator_run, "digests": current, "verdict": None, "arcs": arcs}
+
+
+def _report(kit, name, entry):
+    failed = [arc for arc in entry["arcs"] if "failure" in arc]
+    print(f"{kit.short} {name}: LVF of {len(entry['arcs']) - len(failed)} of {len(entry['arcs'])} arcs "
+          f"from {entry['count']} samples", flush=True)
+    for arc in failed:
+        print(f"  {name} {arc['label']}: LVF fit failed, {arc['failure']}", flush=True)
+
+
+def run_release(kit, cells, build, count, path=None, workers=None):
+    """The mismatch fit run of each cell at count, merged into the committed file cell by cell."""
+    from .montecarlo import run_stage
+
+    path = Path(path) if path else release_path(kit)
+    nominal = read_nominal(build, kit)
+    models.prepare(kit, build)
+    current = digests(kit, build)
+    data = read_file(path, kit, nominal["index"]) if path.exists() else empty_file(kit, nominal["index"])
+    for short in cells:
+        name = kit.cell_name(short)
+        entry = data["cells"].get(name)
+        if (entry and entry["count"] == count and entry["run_seed"] == FIT_RUN
+                and stale_reason(entry, name, nominal, current) is None):
+            print(f"{kit.short} {name}: LVF entry of {count} samples is current, skipped", flush=True)
+            continue
+
+        # run and fit one cell, then merge it at once so a stop loses only this cell
+        cpu, wall = _cpu_seconds(), time.monotonic()
+        try:
+            run_stage(kit, [short], build, "mismatch", FIT_RUN, count, workers=workers)
+        except SampleError as error:
+            raise LvfError(str(error)) from None
+        timing = {"cpu_seconds": round(_cpu_seconds() - cpu, 1),
+                  "seconds": round(time.monotonic() - wall, 1)}
+        entry = cell_entry(kit, short, build, nominal, current, timing)
+        data["cells"][name] = entry
+        data["cells"] = dict(sorted(data["cells"].items()))
+        write_file(path, data)
+        _report(kit, name, entry)
+        print(f"{kit.short} {name}: merged into {path} ({timing['cpu_seconds']} CPU s, "
+              f"{timing['seconds']} s)", flush=True)
+    return path
+
+
+def run_sample(kit, cells, build):
+    """Fit the CI run's sampled cells into the build's own parameter file."""
+    nominal = read_nominal(build, kit)
+    current = digests(kit, build)
+    data = empty_file(kit, nominal["index"], generator="make ci (python -m pilot_skew.cli lvf)")
+    for short in cells:
+        entry = cell_entry(kit, short, build, nominal, current, {})
+        data["cells"][kit.cell_name(short)] = entry
+        _report(kit, kit.cell_name(short), entry)
+    path = sample_path(build, kit)
+    write_file(path, data)
+    print(f"wrote {path}", flush=True)
+    return path
