@@ -1,14 +1,14 @@
 """pilot-skew command"""
 
 import argparse
-import json
 import sys
 from pathlib import Path
 
-from . import audit, fit, lvf, models, montecarlo, nominal, rsm, surface
+from . import audit, fit, lvf, models, montecarlo, nominal, pending, rsm, surface
 from .kits import KitError, get_kit
+from .liberty import LibertyError, write_liberty
 from .mapping import ADDER, MappingError, map_design
-from .project import CELLS
+from .project import CELLS, ROOT
 from .runner import RunError, workers_from_environment
 
 
@@ -24,16 +24,29 @@ def stage_nominal(args, kit):
 
 
 def stage_liberty(args, kit):
-    from .liberty import write_liberty
+    nominal_data = lvf.read_nominal(args.build, kit)
+    folder = Path(args.build) / "liberty"
+    variants = [("", False)]
+    if lvf.sample_path(args.build, kit).exists():
+        variants.append(("_sample", True))
+    for suffix, sample in variants:
+        sigmas, notes = lvf.library_lvf(kit, args.build, nominal_data, sample=sample)
+        path = folder / f"{kit.short}_{kit.corner}{suffix}.lib"
+        write_liberty(nominal_data, kit, path, lvf=sigmas)
+        print(f"wrote {path} with LVF of {len(sigmas['cells'])} of {len(nominal_data['cells'])} cells",
+              flush=True)
+        for line in lvf.note_lines(kit, notes):
+            print(f"  {line}", flush=True)
 
-    source = Path(args.build) / kit.short / kit.corner / "nominal.json"
-    if not source.exists():
-        raise RunError(f"{source} missing: run the nominal stage first")
-    data = json.loads(source.read_text())
-    path = Path(args.build) / "liberty" / f"{kit.short}_{kit.corner}.lib"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    write_liberty(data, kit, path)
-    print(f"wrote {path}", flush=True)
+
+def stage_lvf_check(args, kit):
+    rows = pending.read_rows((ROOT / "signoff" / "pending").read_text())
+    problems = lvf.check_stale(kit, args.build, rows)
+    for problem in problems:
+        print(f"{kit.short} lvf-check: {problem}", file=sys.stderr, flush=True)
+    if problems:
+        raise lvf.LvfError(f"{kit.short}: {len(problems)} LVF entries are stale or differ from signoff/pending")
+    print(f"{kit.short} lvf-check: every committed entry is current and every open cell is listed", flush=True)
 
 
 def stage_paths(args, kit):
@@ -67,7 +80,8 @@ def stage_rsm(args, kit):
 
 
 STAGES = {"kit": stage_kit, "nominal": stage_nominal, "mc": stage_mc, "fit": stage_fit, "rsm": stage_rsm,
-          "lvf": stage_lvf, "lvf-release": stage_lvf_release, "liberty": stage_liberty,
+          "lvf": stage_lvf, "lvf-release": stage_lvf_release, "lvf-check": stage_lvf_check,
+          "liberty": stage_liberty,
           "paths": stage_paths}
 
 
@@ -94,7 +108,8 @@ def main(argv=None):
         for name in args.kit:
             STAGES[args.stage](args, get_kit(name))
     except (KitError, RunError, audit.AuditError, MappingError, montecarlo.SampleError,
-            fit.FitError, surface.SurfaceError, rsm.RsmError, lvf.LvfError) as error:
+            fit.FitError, surface.SurfaceError, rsm.RsmError, lvf.LvfError, pending.PendingError,
+            LibertyError) as error:
         print(f"pilot-skew {args.stage}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -20,6 +20,9 @@ DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ENERGY_TABLES = {"rise_energy": "rise_power", "fall_energy": "fall_power"}
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 PG_LEVELS = {"primary_power": "vdd", "nwell": "vdd", "primary_ground": "0", "pwell": "0"}
+LVF_TEMPLATE = "lvf_3x3"
+LVF_GROUPS = {"delay": {"rise": "ocv_sigma_cell_rise", "fall": "ocv_sigma_cell_fall"},
+              "slew": {"rise": "ocv_sigma_rise_transition", "fall": "ocv_sigma_fall_transition"}}
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_\[\]]*")
 
 
@@ -190,15 +193,51 @@ def _check_cell(name, cell, shape):
         _scalar(_require(state, "power", f"{name} leakage {when}"), f"{name} leakage {when}")
 
 
+# LVF
+
+def _check_lvf(lvf, slews, loads, names, nominal):
+    """The template's positions on the NLDM index, and every written sigma positive."""
+    template = _require(lvf, "template", "lvf")
+    positions = {}
+    for axis, index in (("slew", slews), ("load", loads)):
+        values = _array(_require(template, axis, "lvf template"), f"lvf template {axis}")
+        found = [int(np.flatnonzero(np.isclose(index, value, rtol=1e-12, atol=0))[0])
+                 if np.any(np.isclose(index, value, rtol=1e-12, atol=0)) else None for value in values]
+        if None in found or found != sorted(set(found)):
+            raise LibertyError(f"lvf template {axis} {values.tolist()} is not a rising subset of the NLDM index")
+        positions[axis] = found
+    cells = _require(lvf, "cells", "lvf")
+    for name, arcs in cells.items():
+        if name not in names:
+            raise LibertyError(f"lvf names {name}, which is not written")
+        known = {(arc["input"], arc["output"], arc.get("when", "")) for arc in nominal["cells"][name]["arcs"]}
+        for key, arc in arcs.items():
+            if key not in known:
+                raise LibertyError(f"{name}: lvf arc {key} is not among the cell's arcs")
+            for edge in ("rise", "fall"):
+                for i in positions["slew"]:
+                    for j in positions["load"]:
+                        for quantity in LVF_GROUPS:
+                            values = _require(_require(_require(arc, "edges", name), edge, name), f"{i}_{j}",
+                                              f"{name} {key} {edge}")[quantity]
+                            for side in ("early", "late"):
+                                if _scalar(values[side], f"{name} {key} {edge} {side}") <= 0:
+                                    raise LibertyError(f"{name} {key} {edge} {i}_{j}: {side} {quantity} "
+                                                       f"sigma is not positive")
+    return {**lvf, "template": {**template, "slew_positions": positions["slew"],
+                                "load_positions": positions["load"]}}
+
+
 # Text
 
 def _values_row(values, scale):
     return ", ".join(_number(value * scale) for value in values)
 
 
-def _table(lines, indent, group, template, table, slews, loads, scale):
+def _table(lines, indent, group, template, table, slews, loads, scale, attributes=()):
     pad = " " * indent
     lines.append(f"{pad}{group} ({_quoted(template)}) {{")
+    lines.extend(f"{pad}  {attribute}" for attribute in attributes)
     lines.append(f'{pad}  index_1 ("{_values_row(slews, NANOSECOND)}");')
     lines.append(f'{pad}  index_2 ("{_values_row(loads, PICOFARAD)}");')
     rows = [f'"{_values_row(row, scale)}"' for row in table]
@@ -210,7 +249,7 @@ def _table(lines, indent, group, template, table, slews, loads, scale):
     lines.append(f"{pad}}}")
 
 
-def _header(lines, kit, vdd, temp, thresholds, slews, loads, supplies, templates):
+def _header(lines, kit, vdd, temp, thresholds, slews, loads, supplies, templates, lvf=None):
     delay = _number(100.0 * thresholds["delay"])
     low = _number(100.0 * thresholds["slew_low"])
     high = _number(100.0 * thresholds["slew_high"])
@@ -222,6 +261,10 @@ def _header(lines, kit, vdd, temp, thresholds, slews, loads, supplies, templates
         f"   corner {kit.corner}, {_number(vdd)} V and {_number(temp)} C. Delays are taken at {delay} % of",
         f"   the supply and transitions between {low} % and {high} %, with input slews",
         f"   given as {low}-{high} % times of a straight ramp. */",
+    ]
+    if lvf is not None:
+        lines += [f"/* {line} */" for line in lvf["comment"]]
+    lines += [
         f"library ({_quoted(kit.liberty_name())}) {{",
         '  technology ("cmos");',
         '  delay_model : "table_lookup";',
@@ -277,9 +320,29 @@ def _header(lines, kit, vdd, temp, thresholds, slews, loads, supplies, templates
             f'    index_2 ("{_values_row(loads, PICOFARAD)}");',
             "  }",
         ]
+    if lvf is not None:
+        lines += [
+            f"  lu_table_template ({_quoted(LVF_TEMPLATE)}) {{",
+            '    variable_1 : "input_net_transition";',
+            '    variable_2 : "total_output_net_capacitance";',
+            f'    index_1 ("{_values_row(lvf["template"]["slew"], NANOSECOND)}");',
+            f'    index_2 ("{_values_row(lvf["template"]["load"], PICOFARAD)}");',
+            "  }",
+        ]
 
 
-def _cell(lines, name, cell, kit, slews, loads, templates):
+def _sigma_tables(lines, arc, template):
+    """ocv_sigma tables of one arc, early and late, on the LVF template."""
+    points = [[f"{i}_{j}" for j in template["load_positions"]] for i in template["slew_positions"]]
+    for quantity, groups in LVF_GROUPS.items():
+        for edge, group in groups.items():
+            for side in ("early", "late"):
+                table = [[arc["edges"][edge][point][quantity][side] for point in row] for row in points]
+                _table(lines, 8, group, LVF_TEMPLATE, table, template["slew"], template["load"], NANOSECOND,
+                       attributes=(f'sigma_type : "{side}";',))
+
+
+def _cell(lines, name, cell, kit, slews, loads, templates, lvf=None):
     delay_template, energy_template = templates
     inputs = list(cell["inputs"])
     outputs = list(cell["outputs"])
@@ -354,6 +417,9 @@ def _cell(lines, name, cell, kit, slews, loads, templates):
                 lines.append(f"        sdf_cond : {_quoted(sdf_cond)};")
             for group in DELAY_TABLES:
                 _table(lines, 8, group, delay_template, arc[group], slews, loads, NANOSECOND)
+            sigma = (lvf or {}).get("cells", {}).get(name, {}).get((arc["input"], arc["output"], when))
+            if sigma is not None:
+                _sigma_tables(lines, sigma, lvf["template"])
             lines.append("      }")
 
         for arc in arcs:
@@ -390,8 +456,12 @@ def _selected(nominal, kit, cells):
     return names
 
 
-def render_liberty(nominal, kit, cells=None):
-    """Liberty text for the nominal results, cells sorted by name."""
+def render_liberty(nominal, kit, cells=None, lvf=None):
+    """Liberty text for the nominal results, cells sorted by name.
+
+    lvf holds the template, the header comment and, by cell and arc key
+    (input, output, when), the sigma entries of each arc that carries LVF.
+    """
     vdd, temp = _check_kit(nominal, kit)
     thresholds = _thresholds(nominal)
     slews, loads = _index(nominal)
@@ -407,18 +477,20 @@ def render_liberty(nominal, kit, cells=None):
             if supplies.setdefault(pin, kind) != kind:
                 raise LibertyError(f"supply {pin} is both {supplies[pin]} and {kind}")
 
+    if lvf is not None:
+        lvf = _check_lvf(lvf, slews, loads, names, nominal)
     templates = (f"delay_{shape[0]}x{shape[1]}", f"energy_{shape[0]}x{shape[1]}")
     lines = []
-    _header(lines, kit, vdd, temp, thresholds, slews, loads, supplies, templates)
+    _header(lines, kit, vdd, temp, thresholds, slews, loads, supplies, templates, lvf)
     for name in names:
-        _cell(lines, name, nominal["cells"][name], kit, slews, loads, templates)
+        _cell(lines, name, nominal["cells"][name], kit, slews, loads, templates, lvf)
     lines.append("}")
     return "\n".join(lines) + "\n"
 
 
-def write_liberty(nominal, kit, path, cells=None):
+def write_liberty(nominal, kit, path, cells=None, lvf=None):
     """Write the Liberty file for the nominal results and return its path."""
-    text = render_liberty(nominal, kit, cells)
+    text = render_liberty(nominal, kit, cells, lvf)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
 

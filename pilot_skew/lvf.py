@@ -349,7 +349,7 @@ def _cpu_seconds():
                for field in ("ru_utime", "ru_stime"))
 
 
-def cell_entry(kit, short, build, nominal, current, generator_run):
+def cell_entry(kit, short, build, nominal, current, generator_run, revision):
     """Fit one cell's mismatch fit run into an entry of the parameter file."""
     name = kit.cell_name(short)
     try:
@@ -358,7 +358,7 @@ def cell_entry(kit, short, build, nominal, current, generator_run):
         raise LvfError(str(error)) from None
     arcs = fit_cell(kit, name, frame, manifest, nominal)
     return {"count": int(manifest["count"]), "run_seed": int(manifest["run_seed"]),
-            "source_revision": source_revision(), "samples_revision": manifest["source_revision"],
+            "source_revision": revision, "samples_revision": manifest["source_revision"],
             **generator_run, "digests": current, "verdict": None, "arcs": arcs}
 
 
@@ -375,6 +375,7 @@ def run_release(kit, cells, build, count, path=None, workers=None):
     from .montecarlo import run_stage
 
     path = Path(path) if path else release_path(kit)
+    revision = source_revision()
     nominal = read_nominal(build, kit)
     models.prepare(kit, build)
     current = digests(kit, build)
@@ -395,7 +396,7 @@ def run_release(kit, cells, build, count, path=None, workers=None):
             raise LvfError(str(error)) from None
         timing = {"cpu_seconds": round(_cpu_seconds() - cpu, 1),
                   "seconds": round(time.monotonic() - wall, 1)}
-        entry = cell_entry(kit, short, build, nominal, current, timing)
+        entry = cell_entry(kit, short, build, nominal, current, timing, revision)
         data["cells"][name] = entry
         data["cells"] = dict(sorted(data["cells"].items()))
         write_file(path, data)
@@ -410,11 +411,97 @@ def run_sample(kit, cells, build):
     nominal = read_nominal(build, kit)
     current = digests(kit, build)
     data = empty_file(kit, nominal["index"], generator="make ci (python -m pilot_skew.cli lvf)")
+    revision = source_revision()
     for short in cells:
-        entry = cell_entry(kit, short, build, nominal, current, {})
+        entry = cell_entry(kit, short, build, nominal, current, {}, revision)
         data["cells"][kit.cell_name(short)] = entry
         _report(kit, kit.cell_name(short), entry)
     path = sample_path(build, kit)
     write_file(path, data)
     print(f"wrote {path}", flush=True)
     return path
+
+
+# Libraries
+
+def _revisions(entries):
+    return ", ".join(sorted({entry["source_revision"] for entry in entries})) or "none"
+
+
+def _cell_names(kit, names):
+    return ", ".join(name[len(kit.prefix):] for name in names)
+
+
+def library_lvf(kit, build, nominal, sample=False):
+    """What the main or the sample library writes as LVF, and the notes of what it leaves out.
+
+    The main library takes every cell from the committed file. The sample
+    library takes the cells of the build's own fit run from that run and the
+    others from the committed file.
+    """
+    current = digests(kit, build)
+    path = release_path(kit)
+    committed = read_file(path, kit, nominal["index"])
+    chosen, notes = select(committed, nominal, current)
+    sources = [f"{path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} ({committed['generator']}, "
+               f"{_counts(committed)}, source revisions {_revisions(committed['cells'].values())})"]
+    if sample:
+        own_path = sample_path(build, kit)
+        own = read_file(own_path, kit, nominal["index"])
+        sampled = sorted(own["cells"])
+        own_chosen, own_notes = select(own, nominal, current, cells=sampled)
+        for name in sampled:
+            chosen.pop(name, None)
+        notes = [note for note in notes if note[0] not in sampled]
+        notes += [note for note in own_notes if note[1] != "not judged"]
+        chosen.update(own_chosen)
+        sources.insert(0, f"{_cell_names(kit, sampled)} from this build's fit run ({_counts(own)})")
+    comment = [f"LVF: ocv_sigma tables give early and late sigmas for sta_pocv_quantile k = {K:g},",
+               "   taken from the split normal fitted to each arc's delay and slew in the mismatch",
+               f"   Monte Carlo fit run (run seed {FIT_RUN}) about the nominal tables. Sources:"]
+    comment += [f"   {source}" for source in sources]
+    left = sorted({name for name, kind, _ in notes if kind in ("missing", "stale", "failed")})
+    if left:
+        comment.append(f"   Cells without LVF: {_cell_names(kit, left)}.")
+    return {"template": committed["template"], "cells": chosen, "comment": comment}, notes
+
+
+def _counts(data):
+    counts = sorted({entry["count"] for entry in data["cells"].values()})
+    return f"{' or '.join(map(str, counts)) or 'no'} samples a cell"
+
+
+def note_lines(kit, notes):
+    lines = []
+    for name, kind, text in notes:
+        action = {"missing": "written without LVF", "stale": "written without LVF",
+                  "failed": "written without LVF", "arc": "arc written without LVF",
+                  "not judged": "written with LVF"}[kind]
+        lines.append(f"{kit.short} {name}: {action}, {kind}: {text}")
+    return lines
+
+
+# Stale check
+
+RENEW = "make lvf-release KITS={kit} CELLS={cell}"
+
+
+def check_stale(kit, build, pending_rows):
+    """Problems with the committed file against this build and the open items list."""
+    nominal = read_nominal(build, kit)
+    _, notes = library_lvf(kit, build, nominal)
+    problems = []
+    for name, kind, text in notes:
+        if kind == "stale":
+            problems.append(f"{name}: committed LVF entry is stale ({text}); renew it with "
+                            + RENEW.format(kit=kit.short, cell=name[len(kit.prefix):]))
+    keys = {key for key, _ in pending_rows}
+    open_cells = {name for name, kind, _ in notes if kind != "stale"}
+    for name in sorted(open_cells):
+        if f"pilot-skew:lvf:{name}" not in keys:
+            problems.append(f"{name}: its LVF is open ({'; '.join(t for n, _, t in notes if n == name)}) "
+                            f"but signoff/pending has no row pilot-skew:lvf:{name}")
+    for key in sorted(keys):
+        if key.startswith(f"pilot-skew:lvf:{kit.prefix}") and key.split(":", 2)[2] not in open_cells:
+            problems.append(f"signoff/pending row {key} stands, but the cell's LVF is written and judged")
+    return problems
