@@ -336,9 +336,13 @@ ESTIMATES = {
     "path_cells": 3,
     # one pass of the held-out gates and sentinels over the tables of both kits
     "gate_seconds": 5.0,
+    # the LVF fit of the four sampled cells, the stale check's digests and two
+    # start-ups; the fits of IHP nand3_1 and xor2_1 at 50 samples took 0.37
+    # and 0.48 s on source revision 5336154
+    "lvf_seconds": 6.0,
 }
 
-RELEASE_COUNTS = {"mismatch": 500, "both": 1000, "process": 1000}
+RELEASE_COUNTS = {"mismatch": 500, "both": 1000, "process": 1000, "lvf": 400}
 
 
 def release_hours(costs):
@@ -350,6 +354,12 @@ def release_hours(costs):
             seconds += 2 * RELEASE_COUNTS["both"] * entry["both"]["cpu"]
             seconds += RELEASE_COUNTS["process"] * entry["process"]["cpu"]
     return seconds / 3600
+
+
+def lvf_release_hours(costs):
+    """Core-hours of make lvf-release, the mismatch fit run of every cell of both kits."""
+    return sum(RELEASE_COUNTS["lvf"] * entry["mismatch"]["cpu"]
+               for cells in costs["decks"].values() for entry in cells.values()) / 3600
 
 
 def pairs_of(kit, short):
@@ -424,14 +434,14 @@ def projection(costs, fits, stages, cells, mismatch_count, both_count):
     lines.append(("statistical fault builds' refits of every model", refits / 60, "measured fits"))
     lines.append(("held-out gates and sentinels, in CI and in each fault's patched and clean copy",
                   ESTIMATES["gate_seconds"] * 7 / 60, "estimate"))
+    lines.append(("LVF fits of the sampled cells and the stale check", ESTIMATES["lvf_seconds"] / 60,
+                  "estimate from measured fits"))
     lines.append(("liberty, mapping and timing", stages["liberty and paths"] / 60, "measured"))
     path = 2 * ESTIMATES["path_samples"] * ESTIMATES["path_cells"] * max(
         decks[kit_name]["nand3_1"]["both"]["cpu"] for kit_name in KITS)
     lines.append(("path Monte Carlo", path / 60, "estimate from measured decks"))
-    lines.append(("signoff run of both kits, the fault's clean-copy run included", stages["signoff"] / 60,
-                  "measured"))
-    lines.append(("signoff run of both sample libraries", stages["signoff"] / 60,
-                  "estimate, equal to the main libraries' run"))
+    lines.append(("signoff run of the main and sample libraries of both kits, the faults' clean-copy "
+                  "runs included", stages["signoff"] / 60, "measured"))
     lines.append(("tests", stages["tests"] / 60, "measured"))
     return lines
 
@@ -454,7 +464,8 @@ def stage_cost(build):
         "kit": [stage + ["kit"] + kits],
         "nominal": [stage + ["nominal"] + kits],
         "liberty and paths": [stage + ["liberty"] + kits, stage + ["paths"] + kits],
-        "signoff": [["signoff", "run", "signoff/sky130hd.toml"], ["signoff", "run", "signoff/sg13g2.toml"]],
+        "signoff": [["signoff", "run", f"signoff/{kit}.toml", *variant] for kit in KITS
+                    for variant in ([], ["-D", "variant=_sample"])],
     }
     result = {}
     for name, commands in steps.items():
@@ -496,7 +507,9 @@ def print_projection(args):
     print(f"\nThe release profile's Monte Carlo ({RELEASE_COUNTS['mismatch']} mismatch samples a seed in "
           f"the fit and held-out runs, {RELEASE_COUNTS['both']} both samples a seed, "
           f"{RELEASE_COUNTS['process']} process samples, every cell of both kits) comes to "
-          f"{hours:.1f} core-hours, {hours / 8:.1f} hours on eight cores.")
+          f"{hours:.1f} core-hours, {hours / 8:.1f} hours on eight cores. Its LVF part, make lvf-release "
+          f"at {RELEASE_COUNTS['lvf']} mismatch samples a cell, comes to {lvf_release_hours(measured['mc']['mc']):.1f} "
+          f"core-hours.")
     if total > BUDGET_CORE_MINUTES:
         print(f"benchmark: {total:.0f} core-minutes is over the {BUDGET_CORE_MINUTES} of a two-core CI",
               file=sys.stderr)

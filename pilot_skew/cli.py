@@ -50,8 +50,14 @@ def stage_lvf_check(args, kit):
 
 
 def stage_paths(args, kit):
-    library = Path(args.build) / "liberty" / f"{kit.short}_{kit.corner}.lib"
+    folder = Path(args.build) / "liberty"
+    library = folder / f"{kit.short}_{kit.corner}.lib"
     map_design(kit, library, ADDER, "adder4", Path(args.build) / kit.short / "paths")
+
+    # map the sample library too where the build has one
+    sample = folder / f"{kit.short}_{kit.corner}_sample.lib"
+    if lvf.sample_path(args.build, kit).exists():
+        map_design(kit, sample, ADDER, "adder4", Path(args.build) / kit.short / "paths_sample")
 
 
 def stage_mc(args, kit):

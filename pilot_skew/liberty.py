@@ -263,7 +263,9 @@ def _header(lines, kit, vdd, temp, thresholds, slews, loads, supplies, templates
         f"   given as {low}-{high} % times of a straight ramp. */",
     ]
     if lvf is not None:
-        lines += [f"/* {line} */" for line in lvf["comment"]]
+        comment = list(lvf["comment"])
+        lines += [("/* " if number == 0 else "") + line + (" */" if number == len(comment) - 1 else "")
+                  for number, line in enumerate(comment)]
     lines += [
         f"library ({_quoted(kit.liberty_name())}) {{",
         '  technology ("cmos");',

@@ -102,11 +102,29 @@ def fit_cell(kit, cell_name, frame, manifest, nominal):
 
 # Digests of what the sigmas depend on beyond the nominal values
 
-def _portable(text, build):
-    """File text with the kit and build folders replaced by names, so digests travel."""
-    text = text.replace(str(Path(build).resolve()), "$BUILD")
+def _file_label(path):
+    """A model file's name below $PDK_ROOT, or its last three parts for the build's own copies."""
+    path = Path(path).resolve()
     root = os.environ.get("PDK_ROOT")
-    return text.replace(root.rstrip("/"), "$PDK_ROOT") if root else text
+    if root and path.is_relative_to(Path(root).resolve()):
+        return "$PDK_ROOT/" + str(path.relative_to(Path(root).resolve()))
+    return "$BUILD/" + "/".join(path.parts[-3:])
+
+
+def _model_text(path):
+    """A model file's text with each included path cut to its file name.
+
+    The build's pruned copies name the folder they were written in, and a
+    clean clone or a fault's copy writes them elsewhere, so only the contents
+    of the files, each digested on its own, may count.
+    """
+    lines = []
+    for line in Path(path).read_text(errors="replace").splitlines():
+        if DIRECTIVE.match(line):
+            named = FILE_NAME.match(line).group(1)
+            line = line.replace(named, Path(named).name, 1)
+        lines.append(line)
+    return "\n".join(lines)
 
 
 def _section(text, name):
@@ -156,8 +174,7 @@ def digests(kit, build):
         raise LvfError(f"cannot read the model file from '{line}'")
     files = {}
     for path in model_files(FILE_NAME.match(first).group(1), first.split()[-1]):
-        text = _portable(path.read_text(errors="replace"), build)
-        files[_portable(str(path.resolve()), build)] = hashlib.sha256(text.encode()).hexdigest()
+        files[_file_label(path)] = hashlib.sha256(_model_text(path).encode()).hexdigest()
     return {"models": files,
             "deck": hashlib.sha256(DECK.read_bytes()).hexdigest(),
             "module": hashlib.sha256(Path(sigma.__file__).read_bytes()).hexdigest()}
@@ -432,7 +449,7 @@ def _cell_names(kit, names):
     return ", ".join(name[len(kit.prefix):] for name in names)
 
 
-def library_lvf(kit, build, nominal, sample=False):
+def library_lvf(kit, build, nominal, sample=False, path=None):
     """What the main or the sample library writes as LVF, and the notes of what it leaves out.
 
     The main library takes every cell from the committed file. The sample
@@ -440,7 +457,7 @@ def library_lvf(kit, build, nominal, sample=False):
     others from the committed file.
     """
     current = digests(kit, build)
-    path = release_path(kit)
+    path = Path(path) if path else release_path(kit)
     committed = read_file(path, kit, nominal["index"])
     chosen, notes = select(committed, nominal, current)
     sources = [f"{path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} ({committed['generator']}, "
@@ -458,11 +475,15 @@ def library_lvf(kit, build, nominal, sample=False):
         sources.insert(0, f"{_cell_names(kit, sampled)} from this build's fit run ({_counts(own)})")
     comment = [f"LVF: ocv_sigma tables give early and late sigmas for sta_pocv_quantile k = {K:g},",
                "   taken from the split normal fitted to each arc's delay and slew in the mismatch",
-               f"   Monte Carlo fit run (run seed {FIT_RUN}) about the nominal tables. Sources:"]
+               f"   Monte Carlo fit run (run seed {FIT_RUN}) about the nominal tables, from"]
     comment += [f"   {source}" for source in sources]
-    left = sorted({name for name, kind, _ in notes if kind in ("missing", "stale", "failed")})
+    left = sorted(set(nominal["cells"]) - {name for name, arcs in chosen.items() if arcs})
     if left:
         comment.append(f"   Cells without LVF: {_cell_names(kit, left)}.")
+    partial = [f"{name[len(kit.prefix):]} {text.split(':')[0]}" for name, kind, text in notes
+               if kind == "arc" and name not in left]
+    if partial:
+        comment.append(f"   Arcs without LVF: {', '.join(partial)}.")
     return {"template": committed["template"], "cells": chosen, "comment": comment}, notes
 
 
@@ -486,10 +507,10 @@ def note_lines(kit, notes):
 RENEW = "make lvf-release KITS={kit} CELLS={cell}"
 
 
-def check_stale(kit, build, pending_rows):
+def check_stale(kit, build, pending_rows, path=None):
     """Problems with the committed file against this build and the open items list."""
     nominal = read_nominal(build, kit)
-    _, notes = library_lvf(kit, build, nominal)
+    _, notes = library_lvf(kit, build, nominal, path=path)
     problems = []
     for name, kind, text in notes:
         if kind == "stale":
