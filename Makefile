@@ -39,12 +39,14 @@ MC := $(PYTHON) -m pilot_skew.cli mc $(KIT_FLAGS) --cells $(MC_CELLS) --build $(
 FIT := $(PYTHON) -m pilot_skew.cli fit $(KIT_FLAGS) --cells $(MC_CELLS) --build $(BUILD)
 RSM := $(PYTHON) -m pilot_skew.cli rsm $(KIT_FLAGS) --cells $(RSM_CELLS) --build $(BUILD)
 
-.PHONY: all ci test venv kit nominal liberty paths mc fit rsm lvf-release rebuild samples signoff report clean
+.PHONY: all ci test venv kit nominal liberty paths mc fit rsm lvf lvf-release lvf-check rebuild samples \
+	signoff report clean
 
-all: paths fit rsm
+# lvf comes ahead of paths, so that liberty writes the sample library too
+all: lvf paths fit rsm
 
 ci:
-	$(MAKE) PROFILE=ci paths fit rsm
+	$(MAKE) PROFILE=ci lvf paths fit rsm
 
 $(VENV)/.installed: requirements.txt pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -86,6 +88,14 @@ fit: mc
 rsm: mc
 	$(RSM) --mode mismatch
 
+# LVF of the sampled cells from their own mismatch fit run, for the sample library
+lvf: mc nominal
+	$(PYTHON) -m pilot_skew.cli lvf $(KIT_FLAGS) --cells $(MC_CELLS) --build $(BUILD)
+
+# fail on a committed LVF entry that this build's nominal stage or files make stale
+lvf-check: venv
+	$(PYTHON) -m pilot_skew.cli lvf-check $(KIT_FLAGS) --build $(BUILD)
+
 # the mismatch fit run of each cell at the release count, fitted and merged
 # into liberty/lvf/KIT_tt.json cell by cell; cells already current are skipped
 lvf-release: nominal
@@ -97,15 +107,15 @@ rebuild: venv
 	$(PYTHON) -m pilot_skew.cli liberty $(KIT_FLAGS) --build $(BUILD)
 
 # copy the built libraries over the committed samples
-samples: liberty
-	cp $(BUILD)/liberty/sky130hd_tt.lib $(BUILD)/liberty/sg13g2_tt.lib liberty/
+samples:
+	cp $(foreach kit,$(KITS),$(BUILD)/liberty/$(kit)_tt.lib $(BUILD)/liberty/$(kit)_tt_sample.lib) liberty/
 
 test: venv
 	$(PYTHON) -m pytest -q
 
 signoff:
-	signoff run signoff/sky130hd.toml
-	signoff run signoff/sg13g2.toml
+	$(foreach kit,$(KITS),signoff run signoff/$(kit).toml && \
+	  signoff run signoff/$(kit).toml -D variant=_sample &&) true
 
 report: venv
 	$(PYTHON) -m pilot_skew.report $(BUILD)

@@ -10,8 +10,9 @@ import pytest
 
 from pilot_skew import fit, montecarlo, report
 from pilot_skew.kits import get_kit
+from pilot_skew.project import source_revision
 from pilot_skew.report import (ReportError, arc_errors, fit_lines, largest_yield_error, main,
-                               model_ratios, pooled_figures, sample_statistics, source_revision,
+                               model_ratios, pooled_figures, sample_statistics,
                                statistics_report)
 
 
