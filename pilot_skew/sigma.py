@@ -58,8 +58,13 @@ def fit_split_normal(values):
     c = sqrt((A^(1/3) + B^(1/3)) / n), so the fit minimises A^(1/3) + B^(1/3)
     over the mode alone.
     """
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size < MIN_SAMPLES:
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise LvfError("samples are not numbers") from None
+    if values.ndim != 1:
+        raise LvfError(f"samples must form one list, not an array of shape {values.shape}")
+    if values.size < MIN_SAMPLES:
         raise LvfError(f"{values.size} samples, at least {MIN_SAMPLES} are needed")
     if not np.all(np.isfinite(values)):
         raise LvfError("samples hold a NaN or infinite value")
@@ -82,11 +87,11 @@ def fit_split_normal(values):
         if not 0 <= step < modes.size or profile[step] >= profile[best]:
             break
         best = step
-    if best in (0, modes.size - 1):
-        raise LvfError("the likelihood rises to the end of the mode's range, so no split normal fits")
     result = optimize.minimize_scalar(lambda mode: float(_profile(ordered, mode)[0][0]),
-                                      bounds=(modes[best - 1], modes[best + 1]), method="bounded",
-                                      options={"xatol": 1e-10})
+                                      bounds=(modes[max(best - 1, 0)], modes[min(best + 1, modes.size - 1)]),
+                                      method="bounded", options={"xatol": 1e-10})
+    if min(result.x - modes[0], modes[-1] - result.x) < 1e-8 * (modes[-1] - modes[0]):
+        raise LvfError("the likelihood rises to the end of the mode's range, so no split normal fits")
     total, below, above = _profile(ordered, result.x)
     scale = math.sqrt(float(total[0]) / ordered.size)
     left, right = float(np.cbrt(below[0])) * scale, float(np.cbrt(above[0])) * scale
