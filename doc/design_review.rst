@@ -8,7 +8,9 @@ Findings R9 to R11 came from a second review that only read the plan and the
 specification, and nothing was simulated for them. Finding R12 came from timing
 the first cells' nominal decks after they were built. Findings R13 to R16 came
 from one more review of the revised plan, which ran Yosys and small numerical
-simulations but no ngspice decks.
+simulations but no ngspice decks. Findings R17 to R22 came from planning the
+LVF tables once the first cells were built, and their figures come from the
+project's own benchmark and CI runs.
 
 Every fix is part of the design. Where the part that a finding concerns is not
 built yet, the last column gives its key in ``signoff/pending``. When you build
@@ -259,3 +261,67 @@ that part, its fix is the rule the part must follow.
      - ``python -m pilot_skew.benchmark projection``, whose table with a line
        for every planned stage is in the README, and which fails when the
        total passes 100 core-minutes. CI prints its own duration.
+   * - R17
+     - The release profile needed committed LVF parameters of every cell from
+       one run (500 mismatch samples a seed in the fit and held-out runs, 1000
+       ``both`` and 1000 ``process`` samples), which the benchmark on source
+       revision 623950b put at 21.8 core-hours. A run cut short left nothing,
+       because only the compact parameters are committed.
+     - high
+     - Take LVF from the mismatch fit run alone. ``make lvf-release`` runs and
+       fits one cell at a time and merges each finished cell into
+       ``liberty/lvf/KIT_tt.json`` at once, skipping a cell that is already
+       current, so the run resumes after a stop on any machine.
+     - RELEASE_RUN
+   * - R18
+     - In a CI fit run of 50 samples the delay sigma at the smallest load ran
+       from 0.35 ps (sky130 nand3_1 A rise at 10 ps) to 44.3 ps (xor2_1 B
+       fall at 1.5 ns). A bound in ps set by the largest standard error would
+       pass a sigma scaled by 171 at a fast slew.
+     - high
+     - Take every quantile error in units of the held-out sigma at its point,
+       and add a pooled sigma-scale class for each arc edge.
+     - pending: ``pilot-skew:heldout``
+   * - R19
+     - With nand3_1 committed, the doubled-length fault reruns nand3_1's
+       nominal stage, whose A fall moves by about 21 %. A Liberty build that
+       stopped on the stale entry would exit non-zero, and ``signoff`` counts
+       a failed build as no catch.
+     - high
+     - Write a stale cell without LVF and name it in the build's output, and
+       fail CI's clean build on any stale entry with a check of the project's
+       own.
+     - STALE_TESTS. The ``length_doubled`` fault is still caught in both kits
+       on the main and the sample library by ``signoff run`` in CI.
+   * - R20
+     - A new mismatch factor, sample deck, k or quantile code moves every
+       sigma and no nominal digit, because the nominal deck sets
+       MC_MM_SWITCH=0. An entry keyed on count, seed and nominal values would
+       be skipped by the release run and accepted by the build.
+     - high
+     - Store the SHA-256 of the mismatch model files that the sample deck
+       reads, of the sample deck template and of the module that fits the
+       sigmas (``pilot_skew/sigma.py``, which holds k), and compare them in
+       both the skip rule and the stale check.
+     - DIGEST_TESTS
+   * - R21
+     - A committed mux2_1 late sigma twice too large passes CI, which samples
+       only nand3_1 and xor2_1, and a release verdict that is only reported
+       lets the library ship with it.
+     - high
+     - Each entry carries its release held-out verdict and error. The writer
+       leaves out a cell whose verdict failed and lists an entry not yet
+       judged.
+     - VERDICT_TESTS
+
+       pending: ``pilot-skew:release``, and a ``pilot-skew:lvf:CELL`` row for
+       every cell not yet judged
+   * - R22
+     - A sitting commits 4 of 14 cells, and a test that every cell carries
+       ``ocv_sigma`` tables fails on the other ten, so cells could not land
+       one at a time.
+     - high
+     - Accept a cell without LVF only when it has no entry and stands in
+       ``signoff/pending`` as not built. A cell whose entry misses a gate is
+       left out and listed with its error.
+     - COMMITTED_TEST

@@ -1,17 +1,18 @@
 # pilot-skew
 
-pilot-skew characterises standard cells of the sky130 and IHP sg13g2 kits from the project's own ngspice runs and writes Liberty that OpenSTA and Yosys read. It is being built towards joint delay and leakage statistics, where a reliability engineer asks for the yield Y = P(D <= D0, P <= P0) of a cell rather than two separate sigmas, with LVF `ocv_sigma` tables in the written library.
+pilot-skew characterises standard cells of the sky130 and IHP sg13g2 kits from the project's own ngspice runs and writes Liberty that OpenSTA and Yosys read. Its user is a reliability engineer who asks for the yield Y = P(D <= D0, P <= P0) of a cell, the probability that it meets a delay budget and a leakage budget together, rather than two separate sigmas.
 
-This release characterises the nominal corner of the five named cells (nand3_1, nor2_1, a21oi_1, mux2_1 and xor2_1) and of inv_1 and buf_1 in both kits, maps a small design with each written library, and audits what each kit's statistical sections really vary. It runs the Monte Carlo of each cell in the kits' mismatch and process sections and in both at once, and fits the first joint model of delay and log leakage, the bivariate normal, with its Y on a grid of budgets. The other three joint models, the response surface, LVF and the held-out gates are not built yet, and each stands as a row in `signoff/pending`.
+This release characterises the nominal corner of the five named cells (nand3_1, nor2_1, a21oi_1, mux2_1 and xor2_1) and of inv_1 and buf_1 in both kits, maps a small design with each written library, and audits what each kit's statistical sections really vary. It runs the Monte Carlo of each cell in the kits' mismatch and process sections and in both at once, fits four joint models of delay and log leakage (the bivariate normal, the split normal and the linear and logarithmic skewness models) with their Y on a grid of budgets, and builds a quadratic response surface of the mismatch mode from a screened central composite rotatable design. The written libraries carry LVF `ocv_sigma` tables fitted to a release run of the mismatch Monte Carlo, one cell at a time. The held-out gates, the sentinels and the statistical faults are not built yet, and each stands as a row in `signoff/pending`, as does every cell or arc without LVF.
 
 ## Set-up and use
 
 You need the process kits under `$PDK_ROOT`, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` on your PATH, GNU make and Python 3.11. Two commands do the rest on a fresh machine:
 
-    make          # characterise every cell, write build/liberty/KIT_CORNER.lib, map the adder,
-                  # run the Monte Carlo at release counts and fit it
-    make ci       # the same with the Monte Carlo of the CI sample of cells at CI counts
-    make test     # the test suite (pytest)
+    make              # characterise every cell, write build/liberty/KIT_CORNER.lib, map the adder,
+                      # run the Monte Carlo at release counts and fit it
+    make ci           # the same with the Monte Carlo of the CI sample of cells at CI counts
+    make lvf-release  # the release LVF fit of every cell, merged into liberty/lvf/ cell by cell
+    make test         # the test suite (pytest)
 
 Both create a virtual environment in `.venv` with the pinned packages of `requirements.txt` the first time. `PILOT_SKEW_WORKERS` sets the number of parallel ngspice runs (default: one a core).
 
@@ -19,16 +20,19 @@ Both create a virtual environment in `.venv` with the pinned packages of `requir
 |---|---|
 | `make kit` | pruned sky130 device models in `build/models/`, and the variation audit in `build/KIT/audit.json` |
 | `make nominal` | `build/KIT/tt/nominal.json` with every table, capacitance and leakage state |
-| `make liberty` | `build/liberty/sky130hd_tt.lib` and `build/liberty/sg13g2_tt.lib` |
+| `make liberty` | `build/liberty/sky130hd_tt.lib` and `build/liberty/sg13g2_tt.lib` with LVF from `liberty/lvf/`, and the sample libraries `build/liberty/KIT_tt_sample.lib` where `make lvf` has run |
+| `make lvf` | the LVF fit of the sampled cells' mismatch fit run in `build/KIT/tt/lvf/mismatch_run1.json` |
+| `make lvf-release` | the mismatch fit run of every cell in `CELLS` at the release count, fitted and merged into `liberty/lvf/KIT_tt.json` cell by cell |
+| `make lvf-check` | fails on a committed LVF entry that the build makes stale, and on a cell whose open LVF has no row in `signoff/pending` |
 | `make paths` | the 4-bit adder mapped and timed with each library, `build/KIT/paths/mapping.json` |
 | `make mc` | the fit and held-out runs of every mode, one samples table a cell in `build/KIT/tt/mc/MODE_runSEED/CELL/` |
 | `make fit` | the bivariate normal of every pair of the fit runs in `build/KIT/tt/fit/MODE_run1/CELL.json`, with error histograms beside it |
 | `make rebuild REBUILD="nand3_1"` | reruns only the named cells, keeps the others of the last build, and writes the libraries again |
-| `make samples` | copies the built libraries over the committed ones in `liberty/` |
-| `make signoff` | `signoff run` for both kits |
+| `make samples` | copies the built main and sample libraries over the committed ones in `liberty/` |
+| `make signoff` | `signoff run` for both kits, on the main and on the sample library |
 | `make report` | `reports/nominal.md`, `reports/variation_audit.md` and the statistics of each kit in `reports/KIT_tt.md`, from the build and the last `signoff run` |
 
-The stages are also subcommands of `python -m pilot_skew.cli` (`kit`, `nominal`, `mc`, `fit`, `liberty`, `paths`), each taking `--kit` once or more and `--cells`. `mc` also takes `--mode`, `--run-seed`, `--count` and `--between`, and `fit` takes `--mode` and `--run-seed`. `python -m pilot_skew.benchmark` with `threads`, `parse`, `mc`, `stages` or `projection` repeats the timing figures below.
+The stages are also subcommands of `python -m pilot_skew.cli` (`kit`, `nominal`, `mc`, `fit`, `rsm`, `lvf`, `lvf-release`, `lvf-check`, `liberty`, `paths`), each taking `--kit` once or more and `--cells`. `mc` also takes `--mode`, `--run-seed`, `--count` and `--between`, and `fit` takes `--mode` and `--run-seed`. `python -m pilot_skew.benchmark` with `threads`, `parse`, `mc`, `stages` or `projection` repeats the timing figures below.
 
 ## Kits and cells
 
