@@ -56,7 +56,6 @@ def fit_cell(kit, cell_name, frame, manifest, nominal):
         raise LvfError(f"{cell_name} is not in the nominal results")
     tables = {_arc_key(arc): arc for arc in nominal["cells"][cell_name]["arcs"]}
     points = sample_points(kit, "lvf", index)
-    positions = lvf_positions(index)
     missing = sorted(set(points) - set(manifest["points"]))
     if missing:
         raise LvfError(f"{cell_name}: the samples lack LVF points {', '.join(missing)}")
@@ -67,34 +66,36 @@ def fit_cell(kit, cell_name, frame, manifest, nominal):
         key = (arc.input, arc.output, arc.when)
         if key not in tables:
             raise LvfError(f"{cell_name}: arc {label} is not in the nominal results")
-        entry = {"label": label, "input": arc.input, "output": arc.output, "when": arc.when,
-                 "edges": {}}
+
+        # check every column against the nominal stage first, because a mismatch fails the cell
+        columns = {}
+        for edge in EDGES:
+            for point in points:
+                slew_position, load_position = (int(part) for part in point.split("_"))
+                for quantity, groups in QUANTITIES.items():
+                    column = f"{quantity}:{label}:{edge}:{point}"
+                    if column not in frame.columns or column not in manifest["nominal"]:
+                        raise LvfError(f"{cell_name}: samples have no column {column}")
+                    reference = float(tables[key][groups[edge]][slew_position][load_position])
+                    own = float(manifest["nominal"][column])
+                    if abs(own - reference) > NOMINAL_TOLERANCE * abs(reference):
+                        raise LvfError(f"{cell_name} {column}: the fit run's nominal deck gives {own:.7g}, "
+                                       f"the nominal stage {reference:.7g}")
+                    columns[(edge, point, quantity)] = (column, reference)
+
+        # fit each column; one that fails takes its whole arc out
+        entry = {"label": label, "input": arc.input, "output": arc.output, "when": arc.when}
+        edges = {edge: {point: {} for point in points} for edge in EDGES}
         try:
-            for edge in EDGES:
-                entry["edges"][edge] = {}
-                for point in points:
-                    slew_position, load_position = (int(part) for part in point.split("_"))
-                    if slew_position not in positions["slew"] or load_position not in positions["load"]:
-                        raise LvfError(f"point {point} is not on the LVF template")
-                    values = {}
-                    for quantity, groups in QUANTITIES.items():
-                        column = f"{quantity}:{label}:{edge}:{point}"
-                        if column not in frame.columns or column not in manifest["nominal"]:
-                            raise LvfError(f"samples have no column {column}")
-                        reference = float(tables[key][groups[edge]][slew_position][load_position])
-                        own = float(manifest["nominal"][column])
-                        if abs(own - reference) > NOMINAL_TOLERANCE * abs(reference):
-                            raise LvfError(f"{column}: the fit run's nominal deck gives {own:.7g}, "
-                                           f"the nominal stage {reference:.7g}")
-                        try:
-                            fitted = fit_split_normal(frame[column].to_numpy(dtype=float))
-                            early, late = sigmas(fitted, reference)
-                        except LvfError as error:
-                            raise LvfError(f"{quantity} {edge} at {point}: {error}") from None
-                        values[quantity] = {"nominal": reference, "early": early, "late": late, **fitted}
-                    entry["edges"][edge][point] = values
+            for (edge, point, quantity), (column, reference) in columns.items():
+                try:
+                    fitted = fit_split_normal(frame[column].to_numpy(dtype=float))
+                    early, late = sigmas(fitted, reference)
+                except LvfError as error:
+                    raise LvfError(f"{quantity} {edge} at {point}: {error}") from None
+                edges[edge][point][quantity] = {"nominal": reference, "early": early, "late": late, **fitted}
+            entry["edges"] = edges
         except LvfError as error:
-            entry = {key_: entry[key_] for key_ in ("label", "input", "output", "when")}
             entry["failure"] = str(error)
         arcs.append(entry)
     return arcs
@@ -518,11 +519,13 @@ def check_stale(kit, build, pending_rows, path=None):
                             + RENEW.format(kit=kit.short, cell=name[len(kit.prefix):]))
     keys = {key for key, _ in pending_rows}
     open_cells = {name for name, kind, _ in notes if kind != "stale"}
-    for name in sorted(open_cells):
+    stale_cells = {name for name, kind, _ in notes if kind == "stale"}
+    for name in sorted(open_cells - stale_cells):
         if f"pilot-skew:lvf:{name}" not in keys:
             problems.append(f"{name}: its LVF is open ({'; '.join(t for n, _, t in notes if n == name)}) "
                             f"but signoff/pending has no row pilot-skew:lvf:{name}")
     for key in sorted(keys):
-        if key.startswith(f"pilot-skew:lvf:{kit.prefix}") and key.split(":", 2)[2] not in open_cells:
+        if (key.startswith(f"pilot-skew:lvf:{kit.prefix}")
+                and key.split(":", 2)[2] not in open_cells | stale_cells):
             problems.append(f"signoff/pending row {key} stands, but the cell's LVF is written and judged")
     return problems

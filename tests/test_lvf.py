@@ -1,0 +1,649 @@
+"""LVF sigmas and their parameter files"""
+
+import copy
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+import pytest
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString
+
+from pilot_skew import lvf, models, sigma
+from pilot_skew.cells import read_cell
+from pilot_skew.kits import get_kit
+from pilot_skew.liberty import write_liberty
+from pilot_skew.montecarlo import sample_points
+from pilot_skew.nominal import arc_label
+from pilot_skew.pending import read_rows
+from pilot_skew.sigma import LvfError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+NAND2 = "sky130_fd_sc_hd__nand2_1"
+LABELS = ("A_Y_B1", "B_Y_A1")
+EDGES = ("rise", "fall")
+TABLES = {"delay": {"rise": "cell_rise", "fall": "cell_fall"},
+          "slew": {"rise": "rise_transition", "fall": "fall_transition"}}
+OCV_GROUPS = {("delay", "rise"): "ocv_sigma_cell_rise", ("delay", "fall"): "ocv_sigma_cell_fall",
+              ("slew", "rise"): "ocv_sigma_rise_transition", ("slew", "fall"): "ocv_sigma_fall_transition"}
+COUNT = 200
+DRAW_SEED = 20
+RENEW = "make lvf-release KITS=sky130hd CELLS=nand2_1"
+PENDING_ROW = f"pilot-skew:lvf:{NAND2}"
+
+# Cases that fail against lvf.py as it stands
+KNOWN_MISSES = set()
+
+
+# Samples and entries
+
+def sample_columns(kit, nominal):
+    """(column, nominal table value) of every arc, edge, LVF point and quantity of the NAND2."""
+    tables = {(arc["input"], arc["output"], arc["when"]): arc for arc in nominal["cells"][NAND2]["arcs"]}
+    columns = []
+    for arc in read_cell(kit, NAND2).arcs:
+        table = tables[(arc.input, arc.output, arc.when)]
+        for edge in EDGES:
+            for point in sample_points(kit, "lvf", nominal["index"]):
+                slew, load = (int(part) for part in point.split("_"))
+                for quantity, groups in TABLES.items():
+                    columns.append((f"{quantity}:{arc_label(arc)}:{edge}:{point}",
+                                    table[groups[edge]][slew][load]))
+    return columns
+
+
+def samples(kit, nominal, count=COUNT, spaced=False):
+    """A samples frame and its manifest, each column skewed about its nominal value.
+
+    The draws are split normal with sigma 0.7 below the mode and 1.4 above,
+    random from a fixed seed, or at evenly spaced quantiles in a shuffled order
+    when spaced.
+    """
+    generator = np.random.default_rng(DRAW_SEED)
+    points = sample_points(kit, "lvf", nominal["index"])
+    data = {"sample": np.arange(count), "seed": 1_000_000 + np.arange(count)}
+    own = {}
+    for column, reference in sample_columns(kit, nominal):
+        if spaced:
+            draws = generator.permutation(
+                sigma.split_normal_quantile((np.arange(count) + 0.5) / count, 0.0, 0.7, 1.4))
+        else:
+            normal = generator.standard_normal(count)
+            draws = np.where(normal < 0, 0.7 * normal, 1.4 * normal)
+        data[column] = reference * (1 + 0.05 * draws)
+        own[column] = reference
+    manifest = {"points": {name: list(value) for name, value in points.items()}, "nominal": own,
+                "count": count, "run_seed": 1, "source_revision": "test"}
+    return pd.DataFrame(data), manifest
+
+
+def cell_entry(arcs, current, verdict=None):
+    return {"count": COUNT, "run_seed": 1, "source_revision": "test", "digests": copy.deepcopy(current),
+            "verdict": copy.deepcopy(verdict), "arcs": copy.deepcopy(arcs)}
+
+
+def parameter_file(kit, nominal, cells):
+    data = lvf.empty_file(kit, nominal["index"])
+    data["cells"].update(copy.deepcopy(cells))
+    return data
+
+
+def arc_by_label(arcs, label):
+    found = [arc for arc in arcs if arc["label"] == label]
+    assert len(found) == 1, f"expected one arc {label}, found {len(found)}"
+    return found[0]
+
+
+# Liberty reading
+
+def text(value):
+    return value.value if isinstance(value, EscapedString) else str(value)
+
+
+def read_library(path):
+    return parse_liberty(Path(path).read_text())
+
+
+def timing_groups(library, cell_name):
+    cells = library.get_groups("cell", cell_name)
+    assert len(cells) == 1, f"{cell_name}: {len(cells)} cell groups"
+    return [timing for pin in cells[0].get_groups("pin") for timing in pin.get_groups("timing")]
+
+
+def ocv_tables(timing):
+    return [group for group in timing.groups if group.group_name.startswith("ocv_sigma")]
+
+
+def write_library(kit, stage, nominal, committed, path):
+    """The main library written from a committed file at path, and the notes of what it leaves out."""
+    content, notes = lvf.library_lvf(kit, stage, nominal, path=committed)
+    write_liberty(nominal, kit, path, lvf=content)
+    return read_library(path), content, notes
+
+
+# Fixtures
+
+@pytest.fixture(scope="module")
+def kit():
+    return get_kit("sky130hd")
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    return json.loads((CASES / "nominal_small.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def fitted(kit, nominal):
+    frame, manifest = samples(kit, nominal)
+    return frame, manifest, lvf.fit_cell(kit, NAND2, frame, manifest, nominal)
+
+
+@pytest.fixture
+def stage(tmp_path, kit, nominal):
+    """A build folder of its own, with the kit stage's models and the nominal results."""
+    folder = tmp_path / "build"
+    models.prepare(kit, folder)
+    path = folder / kit.short / kit.corner / "nominal.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(nominal))
+    return folder
+
+
+@pytest.fixture
+def judged(fitted, stage, kit):
+    """An entry that select() accepts, judged and passed."""
+    return cell_entry(fitted[2], lvf.digests(kit, stage), {"pass": True, "error": "0.8 %"})
+
+
+# Cell fit
+
+def test_fit_gives_every_arc_edge_point_and_quantity(kit, nominal, fitted):
+    frame, _, arcs = fitted
+    points = list(sample_points(kit, "lvf", nominal["index"]))
+    assert points == [f"{i}_{j}" for i in range(3) for j in range(3)]
+    assert lvf.template(nominal["index"]) == nominal["index"]
+    assert [arc["label"] for arc in arcs] == list(LABELS)
+    print(f"  {len(frame)} samples, {len(frame.columns) - 2} columns, arcs {[arc['label'] for arc in arcs]}")
+
+    # check every sigma and nominal value
+    tables = {(arc["input"], arc["output"], arc["when"]): arc for arc in nominal["cells"][NAND2]["arcs"]}
+    ratios, later = [], 0
+    for arc in arcs:
+        assert "failure" not in arc, arc.get("failure")
+        table = tables[(arc["input"], arc["output"], arc["when"])]
+        assert sorted(arc["edges"]) == sorted(EDGES)
+        for edge in EDGES:
+            assert sorted(arc["edges"][edge]) == points
+            for point in points:
+                slew, load = (int(part) for part in point.split("_"))
+                for quantity, groups in TABLES.items():
+                    values = arc["edges"][edge][point][quantity]
+                    assert values["nominal"] == table[groups[edge]][slew][load]
+                    assert values["early"] > 0 and values["late"] > 0
+                    ratios += [values["early"] / values["nominal"], values["late"] / values["nominal"]]
+                    later += values["late"] > values["early"]
+    print(f"  72 sigma pairs, sigma / nominal {min(ratios):.4f} .. {max(ratios):.4f}, "
+          f"late above early in {later}")
+
+    # the draws put the longer tail late, so no pair may come out the other way round
+    assert later == 72
+
+    # fit one column by hand about its nominal stage value
+    column = "slew:B_Y_A1:fall:2_1"
+    by_hand = sigma.sigmas(sigma.fit_split_normal(frame[column].to_numpy()), 5.247e-11)
+    values = arc_by_label(arcs, "B_Y_A1")["edges"]["fall"]["2_1"]["slew"]
+    print(f"  {column}: early {values['early']:.5e}, late {values['late']:.5e}, "
+          f"by hand {by_hand[0]:.5e}, {by_hand[1]:.5e}")
+    assert (values["early"], values["late"]) == by_hand
+    assert values["nominal"] == 5.247e-11
+
+
+def test_fit_run_nominal_must_agree_with_the_nominal_stage(kit, nominal, fitted):
+    frame, manifest, _ = fitted
+    column = "delay:B_Y_A1:fall:2_1"
+    misses = set()
+
+    # offsets past the limit fail the cell
+    for offset in (2e-6, -2e-6, 1.01e-6, -1.01e-6):
+        changed = copy.deepcopy(manifest)
+        changed["nominal"][column] *= 1 + offset
+        try:
+            arcs = lvf.fit_cell(kit, NAND2, frame, changed, nominal)
+        except LvfError as error:
+            print(f"  {offset:+.2e}: {error}")
+            assert column in str(error)
+            continue
+
+        # the arc must fail at least, naming the column
+        failure = arc_by_label(arcs, "B_Y_A1").get("failure", "")
+        listed = ("nominal", offset) in KNOWN_MISSES
+        print(f"  {offset:+.2e}: the cell did not fail, arc B_Y_A1 failed with '{failure}'"
+              f"{' (listed miss)' if listed else ''}")
+        assert column in failure
+        assert "failure" not in arc_by_label(arcs, "A_Y_B1")
+        misses.add(("nominal", offset))
+
+    # offsets inside the limit fit, about the nominal stage's value
+    for offset in (0.5e-6, -0.5e-6, 0.99e-6, -0.99e-6):
+        changed = copy.deepcopy(manifest)
+        changed["nominal"][column] *= 1 + offset
+        arcs = lvf.fit_cell(kit, NAND2, frame, changed, nominal)
+        values = arc_by_label(arcs, "B_Y_A1")["edges"]["fall"]["2_1"]["delay"]
+        print(f"  {offset:+.2e}: fitted, nominal {values['nominal']:.7g}, late {values['late']:.4e}")
+        assert all("failure" not in arc for arc in arcs)
+        assert values["nominal"] == 7.847e-11
+
+    # a column the samples or the manifest lack fails the cell
+    for where in ("dropped from the samples", "dropped from the manifest"):
+        table, changed = frame, copy.deepcopy(manifest)
+        if where == "dropped from the samples":
+            table = frame.drop(columns=[column])
+        else:
+            del changed["nominal"][column]
+        try:
+            arcs = lvf.fit_cell(kit, NAND2, table, changed, nominal)
+        except LvfError as error:
+            print(f"  column {where}: {error}")
+            assert column in str(error)
+            continue
+        failure = arc_by_label(arcs, "B_Y_A1").get("failure", "")
+        listed = ("column", where) in KNOWN_MISSES
+        print(f"  column {where}: the cell did not fail, arc B_Y_A1 failed with '{failure}'"
+              f"{' (listed miss)' if listed else ''}")
+        assert column in failure
+        misses.add(("column", where))
+
+    unlisted = misses - KNOWN_MISSES
+    assert not unlisted, f"misses not in KNOWN_MISSES: {unlisted}"
+
+
+def test_lvf_points_missing_from_the_samples_fail_the_cell(kit, nominal, fitted):
+    frame, manifest, _ = fitted
+    changed = copy.deepcopy(manifest)
+    del changed["points"]["2_2"]
+    with pytest.raises(LvfError, match="lack LVF points 2_2") as error:
+        lvf.fit_cell(kit, NAND2, frame, changed, nominal)
+    print(f"  {error.value}")
+
+
+@pytest.mark.parametrize("broken, kept", [("A_Y_B1", "B_Y_A1"), ("B_Y_A1", "A_Y_B1")])
+def test_failed_fit_fails_only_its_arc(kit, nominal, fitted, broken, kept):
+    frame, manifest, _ = fitted
+    column = f"slew:{broken}:rise:1_2"
+    table = frame.copy()
+    table[column] = manifest["nominal"][column]
+    arcs = lvf.fit_cell(kit, NAND2, table, manifest, nominal)
+    failed = arc_by_label(arcs, broken)
+    print(f"  {column} constant: {broken} '{failed.get('failure')}'")
+    assert sorted(failed) == ["failure", "input", "label", "output", "when"]
+    assert "no spread" in failed["failure"] and "1_2" in failed["failure"]
+
+    # the other arc keeps every sigma
+    other = arc_by_label(arcs, kept)
+    assert "failure" not in other
+    assert other == arc_by_label(fitted[2], kept)
+    print(f"  {kept} keeps its {sum(len(points) for points in other['edges'].values())} points")
+
+
+def test_fit_needs_twenty_samples(kit, nominal):
+    frame, manifest = samples(kit, nominal, count=20, spaced=True)
+    arcs = lvf.fit_cell(kit, NAND2, frame.head(19), {**manifest, "count": 19}, nominal)
+    print(f"  19 samples: {[(arc['label'], arc.get('failure')) for arc in arcs]}")
+    assert all("19 samples, at least 20" in arc.get("failure", "") for arc in arcs)
+
+    arcs = lvf.fit_cell(kit, NAND2, frame, manifest, nominal)
+    late = [arc["edges"]["rise"]["1_1"]["delay"]["late"] for arc in arcs if "failure" not in arc]
+    print(f"  20 samples: failures {[arc.get('failure') for arc in arcs]}, late sigmas at 1_1 {late}")
+    assert all("failure" not in arc for arc in arcs)
+
+
+# Parameter files
+
+@pytest.fixture(scope="module")
+def parameter_data(kit, nominal, fitted, build):
+    arcs = copy.deepcopy(fitted[2])
+    failed = {key: arcs[1][key] for key in ("label", "input", "output", "when")}
+    entry = cell_entry([arcs[0], {**failed, "failure": "slew rise at 1_2: samples have no spread"}],
+                       lvf.digests(kit, build))
+    return parameter_file(kit, nominal, {NAND2: entry})
+
+
+def test_file_round_trip(kit, nominal, parameter_data, tmp_path):
+    path = tmp_path / "lvf" / "sky130hd_tt.json"
+    lvf.write_file(path, parameter_data)
+    back = lvf.read_file(path, kit, nominal["index"])
+    print(f"  wrote and read {path.stat().st_size} bytes, {len(back['cells'][NAND2]['arcs'])} arcs")
+    assert back == parameter_data
+    assert [item.name for item in path.parent.iterdir()] == [path.name]
+
+
+def _entry(data):
+    return data["cells"][NAND2]
+
+
+def _sigmas(data):
+    return _entry(data)["arcs"][0]["edges"]["fall"]["2_1"]["delay"]
+
+
+GARBLED = {
+    "wrong kit": lambda data: data.update(kit="sg13g2"),
+    "made-up kit": lambda data: data.update(kit="nokit"),
+    "wrong k": lambda data: data.update(k=2.0),
+    "k just off 3": lambda data: data.update(k=3.000001),
+    "wrong mode": lambda data: data.update(mode="both"),
+    "no generator": lambda data: data.pop("generator"),
+    "template off the index": lambda data: data["template"]["slew"].__setitem__(1, 1.1e-10),
+    "template of two points": lambda data: data["template"]["load"].pop(),
+    "no digests": lambda data: _entry(data).pop("digests"),
+    "digests without models": lambda data: _entry(data)["digests"].pop("models"),
+    "digests without the deck": lambda data: _entry(data)["digests"].pop("deck"),
+    "zero early sigma": lambda data: _sigmas(data).update(early=0.0),
+    "negative late sigma": lambda data: _sigmas(data).update(late=-1e-13),
+    "point missing": lambda data: _entry(data)["arcs"][0]["edges"]["rise"].pop("1_1"),
+    "edge missing": lambda data: _entry(data)["arcs"][0]["edges"].pop("fall"),
+    "failed arc with sigmas": lambda data: _entry(data)["arcs"][1].update(edges={}),
+    "no arcs": lambda data: _entry(data).update(arcs=[]),
+    "count as text": lambda data: _entry(data).update(count="200"),
+    "verdict as text": lambda data: _entry(data).update(verdict="pass"),
+    "verdict without error": lambda data: _entry(data).update(verdict={"pass": True}),
+    "verdict pass as a number": lambda data: _entry(data).update(verdict={"pass": 1, "error": "0.8 %"}),
+}
+
+
+@pytest.mark.parametrize("case", list(GARBLED))
+def test_garbled_file_fails(kit, nominal, parameter_data, tmp_path, case):
+    data = copy.deepcopy(parameter_data)
+    GARBLED[case](data)
+    path = tmp_path / "garbled.json"
+    lvf.write_file(path, data)
+    with pytest.raises(LvfError) as error:
+        lvf.read_file(path, kit, nominal["index"])
+    print(f"  {case}: {error.value}")
+
+
+@pytest.mark.parametrize("verdict", [None, {"pass": True, "error": "0.8 %"}, {"pass": False, "error": "6.1 %"}])
+def test_verdict_null_or_pass_and_error_is_read(kit, nominal, parameter_data, tmp_path, verdict):
+    data = copy.deepcopy(parameter_data)
+    _entry(data)["verdict"] = verdict
+    lvf.write_file(tmp_path / "file.json", data)
+    assert _entry(lvf.read_file(tmp_path / "file.json", kit, nominal["index"]))["verdict"] == verdict
+    print(f"  verdict {verdict} read")
+
+
+def test_truncated_and_missing_files_fail(kit, nominal, parameter_data, tmp_path):
+    path = tmp_path / "file.json"
+    lvf.write_file(path, parameter_data)
+    whole = path.read_text()
+    path.write_text(whole[:len(whole) // 2])
+    with pytest.raises(LvfError, match="not readable JSON") as error:
+        lvf.read_file(path, kit, nominal["index"])
+    print(f"  half of {len(whole)} characters: {str(error.value)[:100]}")
+
+    with pytest.raises(LvfError, match="missing") as error:
+        lvf.read_file(tmp_path / "absent.json", kit, nominal["index"])
+    print(f"  absent file: {error.value}")
+
+
+# Stale entries
+
+def test_digests_travel_between_build_folders(kit, build, stage):
+    here, there = lvf.digests(kit, build), lvf.digests(kit, stage)
+    print(f"  {len(here['models'])} model files: {sorted(here['models'])}")
+    assert here == there
+    assert all(name.startswith(("$BUILD/", "$PDK_ROOT/")) for name in here["models"])
+
+
+def test_accepted_entry_is_written(kit, nominal, judged, stage, tmp_path):
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
+    chosen, notes = lvf.select(lvf.read_file(committed, kit, nominal["index"]), nominal,
+                               lvf.digests(kit, stage))
+    assert notes == [] and sorted(chosen) == [NAND2] and len(chosen[NAND2]) == 2
+
+    library, _, notes = write_library(kit, stage, nominal, committed, tmp_path / "main.lib")
+    counts = [len(ocv_tables(timing)) for timing in timing_groups(library, NAND2)]
+    problems = lvf.check_stale(kit, stage, [], path=committed)
+    print(f"  notes {notes}, ocv tables a timing group {counts}, problems {problems}")
+    assert counts == [8, 8] and notes == [] and problems == []
+
+
+def _nominal_digit(entry, stage):
+    values = arc_by_label(entry["arcs"], "B_Y_A1")["edges"]["fall"]["2_2"]["slew"]
+    assert values["nominal"] == 1.476e-10
+    values["nominal"] = 1.476001e-10
+
+
+def _model_digest(entry, stage):
+    name = "$PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice"
+    stored = entry["digests"]["models"][name]
+    entry["digests"]["models"][name] = stored[:-1] + ("0" if stored[-1] != "0" else "1")
+
+
+def _model_added(entry, stage):
+    del entry["digests"]["models"]["$BUILD/models/sky130hd/models_fet_pruned.spice"]
+
+
+def _model_dropped(entry, stage):
+    entry["digests"]["models"]["$PDK_ROOT/sky130A/libs.tech/combined/continuous/extra.spice"] = "0" * 64
+
+
+def _model_edited(entry, stage):
+    with open(stage / "models" / "sky130hd" / "sky130.lib.spice", "a") as stream:
+        stream.write("* one more line\n")
+
+
+STALE = {
+    "nominal seventh digit": (_nominal_digit, "nominal slew of B_Y_A1 fall at 2_2"),
+    "model file digest": (_model_digest, "model files changed"),
+    "model file added": (_model_added, "models_fet_pruned.spice"),
+    "model file dropped": (_model_dropped, "extra.spice"),
+    "model file edited in the build": (_model_edited, "sky130.lib.spice"),
+    "deck digest": (lambda entry, stage: entry["digests"].update(deck="0" * 64), "sample deck template changed"),
+    "module digest": (lambda entry, stage: entry["digests"].update(module="0" * 64), "LVF module changed"),
+}
+
+
+@pytest.mark.parametrize("case", list(STALE))
+def test_stale_entry_is_left_out_and_reported(kit, nominal, judged, stage, tmp_path, case):
+    change, reason = STALE[case]
+    entry = copy.deepcopy(judged)
+    change(entry, stage)
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: entry}))
+
+    # the stale reason names what changed
+    stale = lvf.stale_reason(entry, NAND2, nominal, lvf.digests(kit, stage))
+    print(f"  {case}: {stale}")
+    assert stale is not None and reason in stale
+
+    # the library carries no sigmas of the cell
+    library, content, notes = write_library(kit, stage, nominal, committed, tmp_path / "main.lib")
+    counts = [len(ocv_tables(timing)) for timing in timing_groups(library, NAND2)]
+    print(f"  notes {notes}, ocv tables a timing group {counts}")
+    assert notes == [(NAND2, "stale", stale)]
+    assert NAND2 not in content["cells"] and counts == [0, 0]
+
+    # CI names the cell and the command that renews it
+    problems = lvf.check_stale(kit, stage, [], path=committed)
+    print(f"  problems {problems}")
+    assert len(problems) == 1 and NAND2 in problems[0] and problems[0].endswith(RENEW)
+
+
+# Open cells and the pending list
+
+def test_missing_entry_wants_a_pending_row(kit, nominal, stage, tmp_path):
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, parameter_file(kit, nominal, {}))
+    library, _, notes = write_library(kit, stage, nominal, committed, tmp_path / "main.lib")
+    counts = [len(ocv_tables(timing)) for timing in timing_groups(library, NAND2)]
+    print(f"  notes {notes}, ocv tables a timing group {counts}")
+    assert notes == [(NAND2, "missing", "no LVF entry")] and counts == [0, 0]
+
+    problems = lvf.check_stale(kit, stage, [], path=committed)
+    print(f"  without a row: {problems}")
+    assert len(problems) == 1 and f"no row {PENDING_ROW}" in problems[0]
+
+    problems = lvf.check_stale(kit, stage, [(PENDING_ROW, "not built: no LVF entry")], path=committed)
+    print(f"  with the row: {problems}")
+    assert problems == []
+
+
+def test_row_for_a_judged_cell_stands_wrongly(kit, nominal, judged, stage, tmp_path):
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
+    problems = lvf.check_stale(kit, stage, [(PENDING_ROW, "not built: no LVF entry")], path=committed)
+    print(f"  {problems}")
+    assert len(problems) == 1 and PENDING_ROW in problems[0] and "written and judged" in problems[0]
+
+    # a row of the other kit's cells is no concern of this kit
+    assert lvf.check_stale(kit, stage, [("pilot-skew:lvf:sg13g2_nand2_1", "not built: no LVF entry")],
+                           path=committed) == []
+
+
+@pytest.mark.parametrize("verdict, kind, written", [
+    ({"pass": False, "error": "6.1 % against 5 %"}, "failed", False),
+    (None, "not judged", True)])
+def test_verdict_decides_what_is_written(kit, nominal, judged, stage, tmp_path, verdict, kind, written):
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: {**judged, "verdict": verdict}}))
+    library, _, notes = write_library(kit, stage, nominal, committed, tmp_path / "main.lib")
+    counts = [len(ocv_tables(timing)) for timing in timing_groups(library, NAND2)]
+    print(f"  verdict {verdict}: notes {notes}, ocv tables a timing group {counts}")
+    assert [note[:2] for note in notes] == [(NAND2, kind)]
+    assert counts == ([8, 8] if written else [0, 0])
+
+    # the cell stays open either way
+    assert len(lvf.check_stale(kit, stage, [], path=committed)) == 1
+    assert lvf.check_stale(kit, stage, [(PENDING_ROW, "left out: held-out run")], path=committed) == []
+
+
+def test_failed_arc_leaves_the_other_written(kit, nominal, judged, stage, tmp_path):
+    entry = copy.deepcopy(judged)
+    arc = arc_by_label(entry["arcs"], "A_Y_B1")
+    del arc["edges"]
+    arc["failure"] = "slew rise at 1_2: samples have no spread"
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: entry}))
+    library, _, notes = write_library(kit, stage, nominal, committed, tmp_path / "main.lib")
+    counts = {text(timing["related_pin"]): len(ocv_tables(timing)) for timing in timing_groups(library, NAND2)}
+    print(f"  notes {notes}, ocv tables by related pin {counts}")
+    assert counts == {"A": 0, "B": 8}
+    assert notes == [(NAND2, "arc", "A_Y_B1: slew rise at 1_2: samples have no spread")]
+    assert len(lvf.check_stale(kit, stage, [], path=committed)) == 1
+
+
+def test_sample_library_takes_the_build_fit_first(kit, nominal, judged, stage, tmp_path):
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, parameter_file(kit, nominal, {}))
+
+    # the sample library needs the build's own fit file
+    with pytest.raises(LvfError, match="missing") as error:
+        lvf.library_lvf(kit, stage, nominal, sample=True, path=committed)
+    print(f"  no fit file: {error.value}")
+
+    own = parameter_file(kit, nominal, {NAND2: {**judged, "verdict": None}})
+    lvf.write_file(lvf.sample_path(stage, kit), own)
+    content, notes = lvf.library_lvf(kit, stage, nominal, sample=True, path=committed)
+    print(f"  sample library: cells {sorted(content['cells'])}, notes {notes}")
+    assert sorted(content["cells"]) == [NAND2] and len(content["cells"][NAND2]) == 2 and notes == []
+
+    # the main library still leaves the cell out
+    content, notes = lvf.library_lvf(kit, stage, nominal, path=committed)
+    print(f"  main library: cells {sorted(content['cells'])}, notes {notes}")
+    assert content["cells"] == {} and notes == [(NAND2, "missing", "no LVF entry")]
+
+
+# Liberty
+
+def test_library_carries_the_sigmas(kit, nominal, judged, stage, tmp_path):
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
+    library, content, _ = write_library(kit, stage, nominal, committed, tmp_path / "main.lib")
+    slews = [value * 1e9 for value in content["template"]["slew"]]
+    loads = [value * 1e12 for value in content["template"]["load"]]
+    template = library.get_group("lu_table_template", "lvf_3x3")
+    assert np.allclose(template.get_array("index_1")[0], slews, rtol=1e-7, atol=0)
+    assert np.allclose(template.get_array("index_2")[0], loads, rtol=1e-7, atol=0)
+
+    # compare every table with the entry
+    arcs = {arc["input"]: arc for arc in judged["arcs"]}
+    checked = 0
+    for timing in timing_groups(library, NAND2):
+        arc = arcs[text(timing["related_pin"])]
+        found = sorted((group.group_name, text(group["sigma_type"])) for group in ocv_tables(timing))
+        assert found == sorted((group, side) for group in OCV_GROUPS.values() for side in ("early", "late"))
+        for (quantity, edge), name in OCV_GROUPS.items():
+            for group in timing.get_groups(name):
+                side = text(group["sigma_type"])
+                assert text(group.args[0]) == "lvf_3x3"
+                assert np.allclose(group.get_array("index_1")[0], slews, rtol=1e-7, atol=0)
+                assert np.allclose(group.get_array("index_2")[0], loads, rtol=1e-7, atol=0)
+                expected = [[arc["edges"][edge][f"{i}_{j}"][quantity][side] * 1e9 for j in range(3)]
+                            for i in range(3)]
+                assert np.allclose(group.get_array("values"), expected, rtol=1e-7, atol=0)
+                checked += 1
+    print(f"  {checked} ocv tables match the entry, template {slews} ns by {loads} pF")
+    assert checked == 16
+
+    # read one value by hand, B to Y falling, late delay sigma at the last slew and middle load
+    timing = [timing for timing in timing_groups(library, NAND2) if text(timing["related_pin"]) == "B"][0]
+    group = [group for group in timing.get_groups("ocv_sigma_cell_fall") if text(group["sigma_type"]) == "late"][0]
+    value = group.get_array("values")[2][1]
+    entry_value = arc_by_label(judged["arcs"], "B_Y_A1")["edges"]["fall"]["2_1"]["delay"]["late"]
+    print(f"  B fall late 2_1: {value} ns, entry {entry_value:.8e} s")
+    assert value == pytest.approx(entry_value * 1e9, rel=1e-7)
+
+
+def test_opensta_reads_the_library_without_warnings(kit, nominal, judged, stage, tmp_path):
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
+    path = tmp_path / "main.lib"
+    write_library(kit, stage, nominal, committed, path)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"set sta_pocv_mode normal\nread_liberty {path}\n"
+                      f"puts \"cells [llength [get_lib_cells */*]]\"\n")
+
+    if shutil.which("sta") is None:
+        pytest.fail("sta is not on PATH")
+    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True,
+                            timeout=120)
+    lines = (result.stdout + result.stderr).splitlines()
+    print("  " + "\n  ".join(lines[-3:]))
+    assert result.returncode == 0
+    assert not [line for line in lines if re.search(r"\b(Warning|Error)\b", line)]
+    assert "cells 1" in lines
+
+
+# Committed libraries
+
+NO_ENTRY = re.compile(r"\bno (LVF )?entry\b", re.IGNORECASE)
+ARC_FAILED = re.compile(r"\barcs?\b.*\bfail", re.IGNORECASE)
+
+
+@pytest.mark.parametrize("name", ["sky130hd_tt.lib", "sg13g2_tt.lib"])
+def test_committed_library_carries_lvf_or_names_the_cell(name):
+    library = read_library(ROOT / "liberty" / name)
+    reasons = {key.split(":", 2)[2]: reason for key, reason in read_rows((ROOT / "signoff" / "pending").read_text())
+               if key.startswith("pilot-skew:lvf:")}
+    wrong = []
+    for cell in library.get_groups("cell"):
+        cell_name = text(cell.args[0])
+        counts = [len(ocv_tables(timing)) for timing in timing_groups(library, cell_name)]
+        reason = reasons.get(cell_name)
+        print(f"  {cell_name}: ocv tables a timing group {counts}, pending {reason!r}")
+        if reason is not None and NO_ENTRY.search(reason) and any(counts):
+            wrong.append(f"{cell_name} carries ocv tables but its row says it has no entry")
+        elif all(count == 8 for count in counts):
+            continue
+        elif reason is None:
+            wrong.append(f"{cell_name} lacks ocv tables in {counts.count(0)} of {len(counts)} timing groups "
+                         f"and signoff/pending has no row pilot-skew:lvf:{cell_name}")
+        elif not (NO_ENTRY.search(reason) or ARC_FAILED.search(reason)):
+            wrong.append(f"{cell_name} lacks ocv tables, and its row says neither no entry nor a failed arc")
+    assert not wrong, "\n".join(wrong)
