@@ -464,7 +464,7 @@ def _library_arc(cells, record):
     return arcs[0]
 
 
-def hand_path(cells, records, output_load, sigma_scale=1.0, swap_sides=False):
+def hand_path(cells, records, output_load):
     """Arrival of one path from the tables, at the slews and loads OpenSTA reports.
 
     Each stage's delay and sigma are looked up at the input slew and load that
@@ -476,15 +476,13 @@ def hand_path(cells, records, output_load, sigma_scale=1.0, swap_sides=False):
     """
     analysis = records[0]["analysis"]
     side = SIDES[analysis]
-    if swap_sides:
-        side = "early" if side == "late" else "late"
     stages, mean, variance = [], 0.0, 0.0
     for position, record in enumerate(records):
         arc = _library_arc(cells, record)
         rf = record["to_edge"]
         slew, load = record["input_slew"], record["load"]
         delay = arc.tables[f"cell_{rf}"].lookup(slew, load)
-        sigma = arc.sigmas[(f"ocv_sigma_cell_{rf}", side)].lookup(slew, load) * sigma_scale
+        sigma = arc.sigmas[(f"ocv_sigma_cell_{rf}", side)].lookup(slew, load)
         if position + 1 < len(records):
             following = records[position + 1]
             expected_load = cells[following["cell"]].inputs[following["from"]][rf]
@@ -501,8 +499,8 @@ def hand_path(cells, records, output_load, sigma_scale=1.0, swap_sides=False):
             "arrival": mean + sign * QUANTILE * math.sqrt(variance)}
 
 
-def hand_arrivals(cells, report, **options):
+def hand_arrivals(cells, report):
     """Hand arrival of every path in a report, keyed as the report is."""
     output_load = report["chain"]["output_load"]
-    return {key: hand_path(cells, records, output_load, **options)
+    return {key: hand_path(cells, records, output_load)
             for key, records in report["stages"].items()}

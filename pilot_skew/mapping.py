@@ -10,6 +10,9 @@ import time
 from collections import Counter
 from pathlib import Path
 
+from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_liberty
+from liberty.types import EscapedString
+
 from .kits import Kit, KitError, get_kit
 from .nominal import index_of
 
@@ -19,7 +22,6 @@ STA_SCRIPT = ROOT / "sta" / "map_check.tcl"
 ADDER = ROOT / "tests" / "cases" / "adder4.v"
 TOOL_TIMEOUT = 600
 
-CELL = re.compile(r'^\s*cell\s*\(\s*"?([^"()\s]+)"?\s*\)\s*\{', re.M)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -66,7 +68,24 @@ def tool_versions():
 # Library
 
 def library_cells(liberty):
-    cells = set(CELL.findall(Path(liberty).read_text()))
+    """Names of the cells of a Liberty file, read with liberty-parser."""
+    liberty = _existing(liberty, "Liberty file")
+    try:
+        library = parse_liberty(liberty.read_text())
+    except ExceptionWithLineNum as error:
+        # liberty-parser counts lines from 0
+        raise MappingError(f"cannot parse {liberty} at line {error.line_num + 1}: "
+                           f"{error.e!r}") from None
+    except (LibertyParserError, UnicodeDecodeError) as error:
+        raise MappingError(f"cannot parse {liberty}: {error}") from None
+    if library.group_name != "library":
+        raise MappingError(f"{liberty} holds a {library.group_name} group, not a library")
+    cells = set()
+    for cell in library.get_groups("cell"):
+        if len(cell.args) != 1:
+            raise MappingError(f"{liberty}: a cell group has {len(cell.args)} names")
+        name = cell.args[0]
+        cells.add(name.value if isinstance(name, EscapedString) else str(name))
     if not cells:
         raise MappingError(f"{liberty} holds no cells")
     return cells
@@ -240,7 +259,6 @@ def map_design(kit, liberty, verilog, top, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     versions = tool_versions()
-    cells = library_cells(liberty)
     slew, load = stated_conditions(kit)
 
     # Remove the results of an earlier run
@@ -249,6 +267,9 @@ def map_design(kit, liberty, verilog, top, folder):
     for stale in (netlist, stat_file, folder / "mapping.json", folder / "yosys.log",
                   folder / "sta.log"):
         stale.unlink(missing_ok=True)
+
+    # Read the cell names
+    cells = library_cells(liberty)
 
     # Map with Yosys. ABC hangs on a long TMPDIR when there is no terminal, so it gets /tmp.
     environment = dict(os.environ, TMPDIR="/tmp", LIBERTY_FILE=str(liberty),

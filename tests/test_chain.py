@@ -1,5 +1,7 @@
 """POCV chain tests"""
 
+import copy
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -291,11 +293,52 @@ def test_slews_and_loads_follow_the_tables(timed, name, point):
                 assert close(records[position + 1]["input_slew"], stage["slew"])
 
 
+def doubled_sigmas(cells):
+    """A copy of the cells with every ocv_sigma table scaled by 2."""
+    changed = copy.deepcopy(cells)
+    for cell in changed.values():
+        for arc in cell.arcs:
+            for key, table in arc.sigmas.items():
+                rows = tuple(tuple(2.0 * value for value in row) for row in table.values)
+                arc.sigmas[key] = dataclasses.replace(table, values=rows)
+    return changed
+
+
+def swapped_sigmas(cells):
+    """A copy of the cells with the early and late ocv_sigma tables exchanged."""
+    changed = copy.deepcopy(cells)
+    for cell in changed.values():
+        for arc in cell.arcs:
+            for kind in {kind for kind, side in arc.sigmas if side == "early"}:
+                early, late = (kind, "early"), (kind, "late")
+                if late in arc.sigmas:
+                    arc.sigmas[early], arc.sigmas[late] = arc.sigmas[late], arc.sigmas[early]
+    return changed
+
+
+def test_changed_copies_leave_the_library_alone(tmp_path):
+    cells = read(tmp_path, library_text(buffer()))
+    sigmas = cells["one_buf"].arcs[0].sigmas
+    sigmas[("ocv_sigma_cell_rise", "late")] = dataclasses.replace(
+        sigmas[("ocv_sigma_cell_rise", "late")], values=((9.0,) * 4,) * 3)
+    doubled = doubled_sigmas(cells)["one_buf"].arcs[0].sigmas
+    swapped = swapped_sigmas(cells)["one_buf"].arcs[0].sigmas
+    late = ("ocv_sigma_cell_rise", "late")
+    early = ("ocv_sigma_cell_rise", "early")
+    print(f"  late at (0.2, 4): {sigmas[late].lookup(0.2, 4)}, doubled "
+          f"{doubled[late].lookup(0.2, 4)}, swapped {swapped[late].lookup(0.2, 4)}")
+    assert doubled[late].lookup(0.2, 4) == 18.0
+    assert doubled[early].lookup(0.2, 4) == 16.0
+    assert swapped[late].lookup(0.2, 4) == 8.0
+    assert swapped[early].lookup(0.2, 4) == 9.0
+    assert sigmas[late].lookup(0.2, 4) == 9.0 and sigmas[early].lookup(0.2, 4) == 8.0
+
+
 @pytest.mark.parametrize("name", list(LIBRARIES))
 def test_margin_catches_doubled_and_swapped_sigmas(timed, name):
     cells, report, _ = timed(name, "inside")
-    doubled = chain.hand_arrivals(cells, report, sigma_scale=2.0)
-    swapped = chain.hand_arrivals(cells, report, swap_sides=True)
+    doubled = chain.hand_arrivals(doubled_sigmas(cells), report)
+    swapped = chain.hand_arrivals(swapped_sigmas(cells), report)
     for key, path in sorted(report["paths"].items()):
         shifts = [abs(variant[key]["arrival"] - path["arrival"]) / path["arrival"]
                   for variant in (doubled, swapped)]

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString
 
 from pilot_skew.kits import get_kit
 from pilot_skew.lef import LefError, cell_area
@@ -20,76 +22,44 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 READ_SCRIPT = ROOT / "sta" / "read_liberty.tcl"
 NAND2 = "sky130_fd_sc_hd__nand2_1"
-TOKEN = re.compile(r'"[^"]*"|[{}();:,]|[^\s{}();:,"]+')
 
 
-# Liberty reader for the checks
+# Liberty reading
 
-class Group:
-    def __init__(self, kind, args):
-        self.kind = kind
-        self.args = args
-        self.attributes = {}
-        self.complex = {}
-        self.groups = []
-
-    def find(self, kind, **attributes):
-        return [group for group in self.groups if group.kind == kind
-                and all(group.attributes.get(key) == value for key, value in attributes.items())]
-
-    def one(self, kind, **attributes):
-        found = self.find(kind, **attributes)
-        assert len(found) == 1, f"expected one {kind} {attributes} in {self.kind}, found {len(found)}"
-        return found[0]
-
-    def table(self, kind):
-        group = self.one(kind)
-        rows = [[float(value) for value in row.split(",")] for row in group.complex["values"]]
-        index_1 = [float(value) for value in group.complex["index_1"][0].split(",")]
-        index_2 = [float(value) for value in group.complex["index_2"][0].split(",")]
-        return np.array(rows), np.array(index_1), np.array(index_2)
-
-
-def _unquote(token):
-    return token[1:-1] if token.startswith('"') else token
-
-
-def _parse_body(tokens, position, group):
-    while tokens[position] != "}":
-        name = tokens[position]
-        position += 1
-        if tokens[position] == ":":
-            group.attributes[name] = _unquote(tokens[position + 1])
-            assert tokens[position + 2] == ";", f"missing ';' after {name}"
-            position += 3
-            continue
-
-        assert tokens[position] == "(", f"unexpected token after {name}"
-        args = []
-        position += 1
-        while tokens[position] != ")":
-            if tokens[position] != ",":
-                args.append(_unquote(tokens[position]))
-            position += 1
-        position += 1
-        if tokens[position] == "{":
-            child = Group(name, args)
-            position = _parse_body(tokens, position + 1, child)
-            group.groups.append(child)
-        else:
-            assert tokens[position] == ";", f"missing ';' after {name}"
-            group.complex[name] = args
-            position += 1
-    return position + 1
+def text(value):
+    return value.value if isinstance(value, EscapedString) else str(value)
 
 
 def read_liberty(path):
-    text = Path(path).read_text()
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S).replace("\\\n", " ")
-    tokens = TOKEN.findall(text) + ["}"]
-    top = Group("file", [])
-    _parse_body(tokens, 0, top)
-    return top.one("library")
+    library = parse_liberty(Path(path).read_text())
+    assert library.group_name == "library", f"{path} holds a {library.group_name} group"
+    return library
+
+
+def find(group, kind, name=None, **attributes):
+    """Child groups of one kind, picked by first argument and attribute text."""
+    return [child for child in group.get_groups(kind)
+            if (name is None or (child.args and text(child.args[0]) == name))
+            and all(key in child and text(child[key]) == value for key, value in attributes.items())]
+
+
+def one(group, kind, name=None, **attributes):
+    found = find(group, kind, name, **attributes)
+    assert len(found) == 1, f"expected one {kind} {name or ''} {attributes} in {group.group_name}, found {len(found)}"
+    return found[0]
+
+
+def numbers(value):
+    """Every item of a quoted list, refused unless each is a number."""
+    return [float(item) for item in text(value).split(",")]
+
+
+def table(group, kind):
+    """Values, index_1 and index_2 of one table group."""
+    found = one(group, kind)
+    (index_1,), (index_2,) = found["index_1"], found["index_2"]
+    rows = [numbers(row) for row in found["values"]]
+    return np.array(rows), np.array(numbers(index_1)), np.array(numbers(index_2))
 
 
 # Fixtures and helpers
@@ -171,37 +141,37 @@ def test_area_bad_lef(sky130, cell, message):
 def test_values_in_liberty_units(nominal, sky130, tmp_path):
     print("writing nominal_small.json and reading the numbers back")
     library = read_liberty(write_liberty(nominal, sky130, tmp_path / "small.lib"))
-    assert library.attributes["time_unit"] == "1ns"
-    assert library.attributes["leakage_power_unit"] == "1nW"
-    assert library.complex["capacitive_load_unit"] == ["1", "pf"]
+    assert text(library["time_unit"]) == "1ns"
+    assert text(library["leakage_power_unit"]) == "1nW"
+    assert [text(value) for value in library["capacitive_load_unit"]] == ["1", "pf"]
 
-    cell = library.one("cell")
-    output = cell.one("pin", direction="output")
-    timing = output.one("timing", related_pin="A")
-    power = output.one("internal_power", related_pin="A")
+    cell = one(library, "cell")
+    output = one(cell, "pin", direction="output")
+    timing = one(output, "timing", related_pin="A")
+    power = one(output, "internal_power", related_pin="A")
 
     # Hand-converted numbers catch a factor of 1000 in any conversion
     print("checking one delay, load, energy and leakage by hand")
-    cell_rise, slews, loads = timing.table("cell_rise")
+    cell_rise, slews, loads = table(timing, "cell_rise")
     assert cell_rise[1, 2] == pytest.approx(0.1505, rel=1e-7)          # 1.505e-10 s
     assert slews[1] == pytest.approx(0.1, rel=1e-7)                    # 1e-10 s
     assert loads[2] == pytest.approx(0.03, rel=1e-7)                   # 3e-14 F
-    rise_power, _, _ = power.table("rise_power")
+    rise_power, _, _ = table(power, "rise_power")
     assert rise_power[2, 1] == pytest.approx(0.003923, rel=1e-7)       # 3.923e-15 J
-    leakage = cell.one("leakage_power", when="A&B")
-    assert float(leakage.attributes["value"]) == pytest.approx(0.008036, rel=1e-7)   # 8.036e-12 W
-    pin_a = [pin for pin in cell.find("pin") if pin.args == ["A"]][0]
-    assert float(pin_a.attributes["rise_capacitance"]) == pytest.approx(0.002371, rel=1e-7)
+    leakage = one(cell, "leakage_power", when="A&B")
+    assert float(leakage["value"]) == pytest.approx(0.008036, rel=1e-7)   # 8.036e-12 W
+    pin_a = one(cell, "pin", "A")
+    assert float(pin_a["rise_capacitance"]) == pytest.approx(0.002371, rel=1e-7)
 
     # Compare every table with the input
     print("checking every table against the input")
     source = nominal["cells"][NAND2]
     for arc in source["arcs"]:
-        timing = output.one("timing", related_pin=arc["input"], when=arc["when"])
-        power = output.one("internal_power", related_pin=arc["input"], when=arc["when"])
-        assert timing.attributes["sdf_cond"] == arc["sdf_cond"]
-        assert timing.attributes["timing_sense"] == arc["sense"]
-        assert timing.attributes["timing_type"] == "combinational"
+        timing = one(output, "timing", related_pin=arc["input"], when=arc["when"])
+        power = one(output, "internal_power", related_pin=arc["input"], when=arc["when"])
+        assert text(timing["sdf_cond"]) == arc["sdf_cond"]
+        assert text(timing["timing_sense"]) == arc["sense"]
+        assert text(timing["timing_type"]) == "combinational"
         for group, key, group_node, scale in [
             ("cell_rise", "cell_rise", timing, 1e9),
             ("cell_fall", "cell_fall", timing, 1e9),
@@ -210,7 +180,7 @@ def test_values_in_liberty_units(nominal, sky130, tmp_path):
             ("rise_power", "rise_energy", power, 1e12),
             ("fall_power", "fall_energy", power, 1e12),
         ]:
-            values, slews, loads = group_node.table(group)
+            values, slews, loads = table(group_node, group)
             np.testing.assert_allclose(values, np.array(arc[key]) * scale, rtol=1e-7)
             np.testing.assert_allclose(slews, np.array(nominal["index"]["slew"]) * 1e9, rtol=1e-7)
             np.testing.assert_allclose(loads, np.array(nominal["index"]["load"]) * 1e12, rtol=1e-7)
@@ -218,65 +188,65 @@ def test_values_in_liberty_units(nominal, sky130, tmp_path):
     # Leakage, capacitance, area
     print("checking leakage, capacitance and area")
     states = {state["when"]: state["power"] for state in source["leakage"]}
-    for group in cell.find("leakage_power"):
-        assert float(group.attributes["value"]) == pytest.approx(states.pop(group.attributes["when"]) * 1e9, rel=1e-7)
+    for group in find(cell, "leakage_power"):
+        assert float(group["value"]) == pytest.approx(states.pop(text(group["when"])) * 1e9, rel=1e-7)
     assert not states
     mean = np.mean([state["power"] for state in source["leakage"]]) * 1e9
-    assert float(cell.attributes["cell_leakage_power"]) == pytest.approx(mean, rel=1e-7)
-    for pin in cell.find("pin", direction="input"):
-        rise = source["capacitance"][pin.args[0]]["rise"] * 1e12
-        fall = source["capacitance"][pin.args[0]]["fall"] * 1e12
-        assert float(pin.attributes["rise_capacitance"]) == pytest.approx(rise, rel=1e-7)
-        assert float(pin.attributes["fall_capacitance"]) == pytest.approx(fall, rel=1e-7)
-        assert float(pin.attributes["capacitance"]) == pytest.approx(0.5 * (rise + fall), rel=1e-7)
-        assert pin.attributes["related_power_pin"] == "VPWR"
-        assert pin.attributes["related_ground_pin"] == "VGND"
-    assert float(cell.attributes["area"]) == pytest.approx(1.38 * 2.72, rel=1e-9)
-    assert float(output.attributes["max_capacitance"]) == pytest.approx(0.03, rel=1e-7)
-    assert output.attributes["function"] == "!(A&B)"
+    assert float(cell["cell_leakage_power"]) == pytest.approx(mean, rel=1e-7)
+    for pin in find(cell, "pin", direction="input"):
+        rise = source["capacitance"][text(pin.args[0])]["rise"] * 1e12
+        fall = source["capacitance"][text(pin.args[0])]["fall"] * 1e12
+        assert float(pin["rise_capacitance"]) == pytest.approx(rise, rel=1e-7)
+        assert float(pin["fall_capacitance"]) == pytest.approx(fall, rel=1e-7)
+        assert float(pin["capacitance"]) == pytest.approx(0.5 * (rise + fall), rel=1e-7)
+        assert text(pin["related_power_pin"]) == "VPWR"
+        assert text(pin["related_ground_pin"]) == "VGND"
+    assert float(cell["area"]) == pytest.approx(1.38 * 2.72, rel=1e-9)
+    assert float(output["max_capacitance"]) == pytest.approx(0.03, rel=1e-7)
+    assert text(output["function"]) == "!(A&B)"
 
 
 def test_library_header(nominal, sky130, tmp_path):
     print("checking the library header")
     path = write_liberty(nominal, sky130, tmp_path / "small.lib")
     library = read_liberty(path)
-    attributes = library.attributes
-    assert library.args == [sky130.liberty_name()]
-    assert attributes["delay_model"] == "table_lookup"
-    assert attributes["current_unit"] == "1mA"
-    assert attributes["voltage_unit"] == "1V"
-    assert attributes["pulling_resistance_unit"] == "1kohm"
+    assert [text(value) for value in library.args] == [sky130.liberty_name()]
+    assert text(library["delay_model"]) == "table_lookup"
+    assert text(library["current_unit"]) == "1mA"
+    assert text(library["voltage_unit"]) == "1V"
+    assert text(library["pulling_resistance_unit"]) == "1kohm"
     for edge in ("rise", "fall"):
-        assert float(attributes[f"input_threshold_pct_{edge}"]) == 50
-        assert float(attributes[f"output_threshold_pct_{edge}"]) == 50
-        assert float(attributes[f"slew_lower_threshold_pct_{edge}"]) == 20
-        assert float(attributes[f"slew_upper_threshold_pct_{edge}"]) == 80
-    assert float(attributes["slew_derate_from_library"]) == 1
-    assert float(attributes["nom_voltage"]) == pytest.approx(1.8)
-    assert float(attributes["nom_temperature"]) == pytest.approx(25.0)
-    assert float(attributes["default_max_transition"]) <= 0.5 * (1 + 1e-9)
-    conditions = library.one("operating_conditions")
-    assert conditions.args == [attributes["default_operating_conditions"]]
-    assert float(conditions.attributes["voltage"]) == pytest.approx(1.8)
+        assert float(library[f"input_threshold_pct_{edge}"]) == 50
+        assert float(library[f"output_threshold_pct_{edge}"]) == 50
+        assert float(library[f"slew_lower_threshold_pct_{edge}"]) == 20
+        assert float(library[f"slew_upper_threshold_pct_{edge}"]) == 80
+    assert float(library["slew_derate_from_library"]) == 1
+    assert float(library["nom_voltage"]) == pytest.approx(1.8)
+    assert float(library["nom_temperature"]) == pytest.approx(25.0)
+    assert float(library["default_max_transition"]) <= 0.5 * (1 + 1e-9)
+    conditions = one(library, "operating_conditions")
+    assert [text(value) for value in conditions.args] == [text(library["default_operating_conditions"])]
+    assert float(conditions["voltage"]) == pytest.approx(1.8)
 
     # Supplies
     voltages = {}
-    text = path.read_text()
-    for pin, level in re.findall(r'voltage_map \("(\w+)", ([^)]+)\);', text):
-        voltages[pin] = float(level)
+    for pin, level in library.get_attributes("voltage_map"):
+        voltages[text(pin)] = float(level)
     assert voltages == {"VPWR": 1.8, "VPB": 1.8, "VGND": 0.0, "VNB": 0.0}
-    cell = library.one("cell")
-    kinds = {pin.args[0]: pin.attributes["pg_type"] for pin in cell.find("pg_pin")}
+    cell = one(library, "cell")
+    kinds = {text(pin.args[0]): text(pin["pg_type"]) for pin in find(cell, "pg_pin")}
     assert kinds == nominal["cells"][NAND2]["supplies"]
-    assert all(pin.attributes["voltage_name"] == pin.args[0] for pin in cell.find("pg_pin"))
+    assert all(text(pin["voltage_name"]) == text(pin.args[0]) for pin in find(cell, "pg_pin"))
 
-    # Templates and the comment
-    delay = library.one("lu_table_template")
-    assert delay.attributes["variable_1"] == "input_net_transition"
-    assert delay.attributes["variable_2"] == "total_output_net_capacitance"
-    energy = library.one("power_lut_template")
-    assert energy.attributes["variable_2"] == "total_output_net_capacitance"
-    comment = re.search(r"/\*(.*?)\*/", text, flags=re.S).group(1)
+    # Templates
+    delay = one(library, "lu_table_template")
+    assert text(delay["variable_1"]) == "input_net_transition"
+    assert text(delay["variable_2"]) == "total_output_net_capacitance"
+    energy = one(library, "power_lut_template")
+    assert text(energy["variable_2"]) == "total_output_net_capacitance"
+
+    # Read the comment from the text, because liberty-parser drops comments
+    comment = re.search(r"/\*(.*?)\*/", path.read_text(), flags=re.S).group(1)
     assert "pilot-skew" in comment and "ngspice" in comment
     assert "50 %" in comment and "20 %" in comment and "80 %" in comment
 
@@ -292,18 +262,23 @@ def test_cell_selection_and_order(nominal, sky130, tmp_path):
     nominal["cells"] = {"sky130_fd_sc_hd__nand2_2": shuffled, NAND2: original}
 
     both = write_liberty(nominal, sky130, tmp_path / "both.lib")
-    names = [cell.args[0] for cell in read_liberty(both).find("cell")]
+    cells = find(read_liberty(both), "cell")
+    names = [text(cell.args[0]) for cell in cells]
     assert names == [NAND2, "sky130_fd_sc_hd__nand2_2"]
 
-    # Arc and state order must not change the text
-    bodies = re.split(r'\n  cell \("\w+"\) \{\n', both.read_text())[1:]
-    bodies = [re.sub(r"area : .*\n", "", body).rstrip("}\n") for body in bodies]
+    # Arc and state order must not change the cell, name and area aside
+    bodies = []
+    for cell in cells:
+        body = copy.deepcopy(cell)
+        body.args = []
+        del body["area"]
+        bodies.append(str(body))
     assert bodies[0] == bodies[1]
     again = write_liberty(nominal, sky130, tmp_path / "again.lib")
     assert again.read_text() == both.read_text()
 
     only = write_liberty(nominal, sky130, tmp_path / "only.lib", cells=["sky130_fd_sc_hd__nand2_2"])
-    assert [cell.args[0] for cell in read_liberty(only).find("cell")] == ["sky130_fd_sc_hd__nand2_2"]
+    assert [text(cell.args[0]) for cell in find(read_liberty(only), "cell")] == ["sky130_fd_sc_hd__nand2_2"]
     assert NAND2 not in only.read_text()
 
     with pytest.raises(LibertyError, match="not in the nominal"):
@@ -334,9 +309,11 @@ def test_yosys_reads_clean(library_file):
 def test_sg13g2_supplies(nominal, tmp_path):
     print("checking the sg13g2 supplies")
     kit = get_kit("sg13g2")
-    text = write_liberty(sg13g2_nominal(nominal), kit, tmp_path / "sg13g2.lib").read_text()
-    assert re.findall(r'voltage_map \("(\w+)", ([^)]+)\);', text) == [("VDD", "1.2"), ("VSS", "0")]
-    assert 'related_power_pin : "VDD";' in text
+    library = read_liberty(write_liberty(sg13g2_nominal(nominal), kit, tmp_path / "sg13g2.lib"))
+    supplies = [(text(pin), text(level)) for pin, level in library.get_attributes("voltage_map")]
+    assert supplies == [("VDD", "1.2"), ("VSS", "0")]
+    pins = find(one(library, "cell"), "pin")
+    assert pins and {text(pin["related_power_pin"]) for pin in pins} == {"VDD"}
 
 
 # Errors
@@ -417,10 +394,11 @@ def test_one_input_cell(nominal, sky130, tmp_path):
     nominal["cells"]["sky130_fd_sc_hd__inv_1"] = inverter
     path = write_liberty(nominal, sky130, tmp_path / "two.lib")
 
-    cell = [group for group in read_liberty(path).find("cell") if group.args == ["sky130_fd_sc_hd__inv_1"]][0]
-    timing = cell.one("pin", direction="output").one("timing")
-    assert "when" not in timing.attributes and "sdf_cond" not in timing.attributes
-    assert "when" not in cell.one("pin", direction="output").one("internal_power").attributes
+    cell = one(read_liberty(path), "cell", "sky130_fd_sc_hd__inv_1")
+    output = one(cell, "pin", direction="output")
+    timing = one(output, "timing")
+    assert "when" not in timing and "sdf_cond" not in timing
+    assert "when" not in one(output, "internal_power")
 
     environment = dict(os.environ, LIBERTY_FILE=str(path))
     code, lines = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(READ_SCRIPT)], environment)
@@ -433,11 +411,11 @@ def test_one_input_cell(nominal, sky130, tmp_path):
 def test_committed_xor2_arcs_of_both_senses(kit_name):
     kit = get_kit(kit_name)
     library = read_liberty(ROOT / "liberty" / f"{kit.short}_{kit.corner}.lib")
-    cell = [group for group in library.find("cell") if group.args == [kit.cell_name("xor2_1")]]
+    cell = find(library, "cell", kit.cell_name("xor2_1"))
     assert len(cell) == 1
-    pin = [group for group in cell[0].find("pin") if group.args == ["X"]][0]
-    arcs = {(timing.attributes["related_pin"], timing.attributes["when"]): timing.attributes["timing_sense"]
-            for timing in pin.find("timing")}
+    pin = one(cell[0], "pin", "X")
+    arcs = {(text(timing["related_pin"]), text(timing["when"])): text(timing["timing_sense"])
+            for timing in find(pin, "timing")}
     print(f"  {kit_name} xor2_1 arcs: {arcs}")
     assert arcs == {("A", "!B"): "positive_unate", ("A", "B"): "negative_unate",
                     ("B", "!A"): "positive_unate", ("B", "A"): "negative_unate"}

@@ -8,6 +8,8 @@ import shutil
 from pathlib import Path
 
 import pytest
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString
 
 from pilot_skew import cli, mapping
 from pilot_skew.kits import get_kit
@@ -46,7 +48,9 @@ def inverter_library(folder):
 
 
 def library_cell_names(path):
-    return set(re.findall(r'^  cell \("(\w+)"\) \{', Path(path).read_text(), flags=re.M))
+    library = parse_liberty(Path(path).read_text())
+    names = [cell.args[0] for cell in library.get_groups("cell")]
+    return {name.value if isinstance(name, EscapedString) else str(name) for name in names}
 
 
 @pytest.fixture(scope="module")
@@ -162,6 +166,67 @@ def test_garbled_verilog(tmp_path):
     (tmp_path / "mapping.json").write_text("{}")
     with pytest.raises(MappingError, match="yosys exited with status 1(.|\n)*syntax error"):
         map_design(get_kit("sky130hd"), library, CASES / "mapping_garbled.v", "adder4", tmp_path)
+    assert not (tmp_path / "mapping.json").exists()
+
+
+def test_library_cells(tmp_path):
+    library = inverter_library(tmp_path)
+    cells = mapping.library_cells(library)
+    print(f"cells of {library.name}: {sorted(cells)}")
+    assert cells == {"sky130_fd_sc_hd__inv_1"}
+
+
+def line_of(text, part):
+    return text[:text.index(part)].count("\n") + 1
+
+
+# Damage to the inverter library, and the message it must raise
+GARBLED_LIBRARIES = {
+    "a missing colon": (
+        lambda text: text.replace('direction : "input";', 'direction "input";', 1),
+        lambda text: f"cannot parse .* at line {line_of(text, 'direction')}:"),
+    "a cut-off file": (lambda text: text[:len(text) // 2], lambda text: "cannot parse .* at line"),
+    "a word before the library": (
+        lambda text: "junk " + text,
+        lambda text: f"cannot parse .* at line {line_of(text, 'library (')}:"),
+    "two libraries": (lambda text: text + text,
+                      lambda text: "cannot parse .*exactly one top group"),
+    "a cell group as the top": (lambda text: 'cell ("lone") { area : 1; }\n',
+                                lambda text: "holds a cell group, not a library"),
+    "no cells": (lambda text: 'library ("empty") { time_unit : "1ns"; }\n',
+                 lambda text: "holds no cells"),
+    "a cell of two names": (
+        lambda text: text.replace('cell ("sky130_fd_sc_hd__inv_1")',
+                                  'cell ("sky130_fd_sc_hd__inv_1", "other")', 1),
+        lambda text: "a cell group has 2 names"),
+    "bytes that are not text": (lambda text: "\udcff", lambda text: "cannot parse"),
+}
+
+
+@pytest.mark.parametrize("case", list(GARBLED_LIBRARIES))
+def test_garbled_library_fails(tmp_path, case):
+    damage, message = GARBLED_LIBRARIES[case]
+    text = inverter_library(tmp_path).read_text()
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(damage(text), errors="surrogateescape")
+    with pytest.raises(MappingError, match=message(text)) as error:
+        mapping.library_cells(garbled)
+    print(f"{case}: {error.value}")
+
+
+def test_missing_library_cells(tmp_path):
+    print("reading the cells of a missing library")
+    with pytest.raises(MappingError, match="Liberty file .*absent.lib is missing"):
+        mapping.library_cells(tmp_path / "absent.lib")
+
+
+def test_garbled_library_over_an_earlier_record(tmp_path):
+    print("mapping onto a garbled library over an earlier record")
+    library = tmp_path / "garbled.lib"
+    library.write_text(inverter_library(tmp_path).read_text().replace("{", "(", 3))
+    (tmp_path / "mapping.json").write_text("{}")
+    with pytest.raises(MappingError, match="cannot parse .*garbled.lib"):
+        map_design(get_kit("sky130hd"), library, ADDER, "adder4", tmp_path)
     assert not (tmp_path / "mapping.json").exists()
 
 
