@@ -46,7 +46,17 @@ that part, its fix is the rule the part must follow.
        or Phi(3), taken relative to the nominal and divided by 3. The LVF gate
        compares quantiles at Phi(±1) and Phi(±2), and the swap fault is
        planted in one place only.
-     - pending: ``pilot-skew:lvf``, ``pilot-skew:heldout``
+     - ``test_sigmas_match_quantiles_by_root_finding`` in
+       ``tests/test_sigma.py`` holds each written sigma to the fitted split
+       normal's quantile at Phi(-3) and Phi(3), found again by root-finding on
+       a CDF integrated from the density, on a case whose sigmas differ by
+       67 %, so a swap of early and late fails. ``tests/test_chain.py`` times
+       a chain of three cells of each committed library in OpenSTA's normal
+       POCV mode and holds its late and early arrivals to the hand
+       calculation within 1e-5, where a doubled sigma moves them by 3e-2 and
+       a swap by 4e-3 or more.
+
+       pending: ``pilot-skew:heldout``
    * - R3
      - For one pair with rho = -0.88 and 200 samples in each run, the correct
        model's worst absolute Y error over the 5 x 5 grid had a median of
@@ -176,7 +186,14 @@ that part, its fix is the rule the part must follow.
      - Commit the compact LVF fit parameters of a release run for every cell
        and write the library from them. CI refits its fixed sample afresh and
        checks it against the run with another seed.
-     - pending: ``pilot-skew:lvf``, ``pilot-skew:heldout``
+     - ``liberty/lvf/sky130hd_tt.json`` and ``liberty/lvf/sg13g2_tt.json``
+       from ``make lvf-release``, which every Liberty build reads, and
+       ``test_committed_library_carries_lvf_or_names_the_cell`` in
+       ``tests/test_lvf.py``. Each cell or arc without LVF stands in
+       ``signoff/pending`` as ``pilot-skew:lvf:CELL``, which ``make
+       lvf-check`` holds to the build in CI.
+
+       pending: ``pilot-skew:heldout``
    * - R11
      - Two sentinel pairs a kit at 2000 samples each make 8000 decks, whose
        parsing alone is 4000 x 0.25 s + 4000 x 0.4 s = 43 core-minutes. The
@@ -217,7 +234,10 @@ that part, its fix is the rule the part must follow.
        CI's fresh LVF and the others with the committed LVF. ``signoff run``
        judges it as a variant of the kit's configuration, and it is mapped
        like the main library.
-     - pending: ``pilot-skew:lvf``
+     - CI writes ``build/liberty/KIT_tt_sample.lib``, maps the adder with it
+       (``make paths``) and runs ``signoff run signoff/KIT.toml -D
+       variant=_sample`` on it. ``test_sample_library_takes_the_build_fit_first``
+       in ``tests/test_lvf.py`` checks which file each cell's LVF comes from.
    * - R14
      - On the R9 case a uniform grid over eight times the clamp's largest
        sigma first meets 1e-3 at 801 nodes a side, at 33 ms an evaluation. A
@@ -291,7 +311,8 @@ that part, its fix is the rule the part must follow.
      - Write a stale cell without LVF and name it in the build's output, and
        fail CI's clean build on any stale entry with a check of the project's
        own.
-     - STALE_TESTS. The ``length_doubled`` fault is still caught in both kits
+     - ``test_stale_entry_is_left_out_and_reported`` in ``tests/test_lvf.py``
+       and ``make lvf-check`` in CI. The ``length_doubled`` fault is still caught in both kits
        on the main and the sample library by ``signoff run`` in CI.
    * - R20
      - A new mismatch factor, sample deck, k or quantile code moves every
@@ -303,7 +324,11 @@ that part, its fix is the rule the part must follow.
        reads, of the sample deck template and of the module that fits the
        sigmas (``pilot_skew/sigma.py``, which holds k), and compare them in
        both the skip rule and the stale check.
-     - DIGEST_TESTS
+     - ``test_stale_entry_is_left_out_and_reported`` changes one stored
+       nominal digit and each digest in turn (a model file's, one added or
+       dropped, the deck's, the module's), and
+       ``test_digests_travel_between_build_folders`` holds the digests of two
+       build folders equal, both in ``tests/test_lvf.py``.
    * - R21
      - A committed mux2_1 late sigma twice too large passes CI, which samples
        only nand3_1 and xor2_1, and a release verdict that is only reported
@@ -312,7 +337,7 @@ that part, its fix is the rule the part must follow.
      - Each entry carries its release held-out verdict and error. The writer
        leaves out a cell whose verdict failed and lists an entry not yet
        judged.
-     - VERDICT_TESTS
+     - ``test_verdict_decides_what_is_written`` in ``tests/test_lvf.py``
 
        pending: ``pilot-skew:release``, and a ``pilot-skew:lvf:CELL`` row for
        every cell not yet judged
@@ -324,4 +349,5 @@ that part, its fix is the rule the part must follow.
      - Accept a cell without LVF only when it has no entry and stands in
        ``signoff/pending`` as not built. A cell whose entry misses a gate is
        left out and listed with its error.
-     - COMMITTED_TEST
+     - ``test_committed_library_carries_lvf_or_names_the_cell`` and
+       ``test_missing_entry_wants_a_pending_row`` in ``tests/test_lvf.py``

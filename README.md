@@ -130,6 +130,37 @@ CI runs nand3_1 of each kit in the mismatch mode, and `make` every cell. In the 
 
 At 50 samples the KS distance that one sample set reaches by chance 5 % of the time is about 0.19, and the samples' own Y has a binomial error up to 0.07, so these figures mostly show the Monte Carlo run's noise. In IHP the rise delays keep 57 to 59 % of their variance in the unchosen variables, which the surface carries only linearly. The process draws have no explicit variables yet (sky130's lint and wint of every transistor, IHP's 32 process parameters), so the `both` mode has no surface, and it stands in `signoff/pending`.
 
+## LVF
+
+Every written library carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` in each timing group whose arc has LVF, each once with `sigma_type : "early"` and once with `"late"`, on a 3 x 3 template `lvf_3x3` at the first, middle and last slew and load of the NLDM index. OpenSTA applies a sigma as the nominal table value plus or minus k sigma, with k its `sta_pocv_quantile`. The tables are written for k = 3, which the library's header comment states with the run that made them:
+
+    sigma_early = (nominal - q(Phi(-3))) / 3
+    sigma_late  = (q(Phi(3)) - nominal) / 3
+
+Here nominal is the nominal stage's table value at the point, and q is the quantile function of a split normal (sigma left below the mode, sigma right above it) fitted to the delay or the slew of that arc edge and point in the mismatch Monte Carlo fit run (run seed 1). OpenSTA's k-sigma bound then lands on the fitted distribution's own 3-sigma quantiles, whatever its skew, and a skewed arc gets different early and late sigmas. Only the mismatch mode feeds LVF, because LVF describes on-chip random variation and the global part belongs to corners. Set `sta_pocv_mode` and `sta_pocv_quantile` before `read_liberty`, because OpenSTA 3.1 aborts when the mode changes after a timing update.
+
+The split normal is fitted by maximum likelihood. For a trial mode the best left and right sigmas follow in closed form from the summed squared offsets below and above it, so the fit searches the mode alone (`pilot_skew/sigma.py`). The search descends from the median within the sample quantiles that a skewness factor gamma = sqrt(right / left) between 0.2 and 5 allows, the clamp of the joint models. At 50 samples the likelihood's largest value often lies on the outermost sample, where one sigma is zero, and that half normal is no fit of the data. A column whose likelihood still rises at the end of that range, whose gamma lies outside the clamp, or whose sigma about the nominal is not positive fails, and its whole arc is written without LVF. Such arcs stand in `signoff/pending` by name with the reason, and they are never given a default.
+
+### Committed parameters
+
+The main library takes its sigmas from `liberty/lvf/KIT_tt.json`, which `make lvf-release` writes. It runs the mismatch fit run of one cell at the release count, fits it, and merges the cell into the file before it starts the next, so a stop loses only the cell in progress. For every arc, edge and LVF point an entry holds the nominal delay and slew it was fitted about, the fitted mode and sigmas and the early and late sigma of each. For every cell it holds the count, the run seed, the source revision, the CPU time of the run, the release held-out verdict (null until the release held-out run judges it) and the SHA-256 of what the sigmas depend on beyond the nominal values:
+
+| Digest | Of |
+|---|---|
+| `models` | every mismatch model file that the sample deck reads, from the `.lib` line through each `.include` and sectioned `.lib` in the section used, each with its included paths cut to file names so that a clean clone's copies digest alike |
+| `deck` | `decks/sample.sp.j2` |
+| `module` | `pilot_skew/sigma.py`, which holds k and the fit |
+
+A cell already in the file with the same count, run seed, nominal values and digests is skipped, so you can stop the run and start it again with the same command on any machine. `make lvf-release KITS=sg13g2 CELLS="mux2_1"` renews one cell.
+
+Every Liberty build, CI's included, writes LVF from the committed file. The writer compares each entry with the build's own nominal tables and files. A cell whose stored nominal values or digests differ is stale. It is written without LVF and named in the build's output, so that a fault's build that reruns a cell's nominal stage still yields a library to judge. `make lvf-check` fails on any stale entry, naming the cell and the command that renews it, and CI runs it on its clean build. A cell with no entry, a cell whose verdict failed and an arc whose fit failed are written without LVF. Each of these, and every entry not yet judged, must stand in `signoff/pending` as `pilot-skew:lvf:CELL`, and `make lvf-check` also fails when such a row is missing or stands for a cell that is written and judged.
+
+### Sample library
+
+CI reruns the mismatch fit run of its sampled cells (nand3_1 and xor2_1 of each kit, 50 samples) and fits them afresh (`make lvf`). `build/liberty/KIT_tt_sample.lib` then holds every cell of the kit, the sampled ones with LVF from that fit and the others from the committed file, because Yosys cannot map a design onto two cells. `signoff run signoff/KIT.toml -D variant=_sample` judges it with the main library's limits, and `make paths` maps the adder with it. The committed `liberty/KIT_tt_sample.lib` is CI's output, which `[[rebuilt]]` holds equal to the fresh build.
+
+LVF_RESULTS
+
 ## Budget
 
 CI must end within 60 minutes on a two-core machine, which leaves about 100 core-minutes, and the requirements hold every Monte Carlo run in CI to 50 to 200 samples a seed. `python -m pilot_skew.benchmark mc` times one sample deck of every cell, kind and kit (the median CPU time of three samples, parsing included), `fits` times each joint model's integration, fit and error histogram on samples drawn from a known logarithmic skewness model, `stages` times every other CI step as CI runs it, and `projection` adds them up for a sample of cells and counts, with a line for each stage that is planned but not built yet. It exits with an error when the total passes 100 core-minutes. On source revision 623950b the decks of the CI sample cost this much CPU time:
