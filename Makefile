@@ -30,8 +30,10 @@ OMP_NUM_THREADS ?= 1
 OMP_WAIT_POLICY ?= passive
 export OMP_NUM_THREADS OMP_WAIT_POLICY
 
-# samples a cell in the release LVF run; see the README's Budget for its cost
-LVF_COUNT := 400
+# samples a cell in each kit's release LVF run, sized so that the 14 cells
+# take about eight core-hours (see the README's LVF section)
+LVF_COUNT_sky130hd := 400
+LVF_COUNT_sg13g2 := 250
 
 FIT_RUN := 1
 HELDOUT_RUN := 2
@@ -99,7 +101,8 @@ lvf-check: venv
 # the mismatch fit run of each cell at the release count, fitted and merged
 # into liberty/lvf/KIT_tt.json cell by cell; cells already current are skipped
 lvf-release: nominal
-	$(PYTHON) -m pilot_skew.cli lvf-release $(KIT_FLAGS) --cells $(CELLS) --count $(LVF_COUNT) --build $(BUILD)
+	$(foreach kit,$(KITS),$(PYTHON) -m pilot_skew.cli lvf-release --kit $(kit) --cells $(CELLS) \
+	  --count $(LVF_COUNT_$(kit)) --build $(BUILD) &&) true
 
 # rerun only the cells in REBUILD and keep the others of the last build
 rebuild: venv

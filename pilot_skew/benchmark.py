@@ -342,7 +342,10 @@ ESTIMATES = {
     "lvf_seconds": 6.0,
 }
 
-RELEASE_COUNTS = {"mismatch": 500, "both": 1000, "process": 1000, "lvf": 400}
+RELEASE_COUNTS = {"mismatch": 500, "both": 1000, "process": 1000}
+
+# samples a cell of make lvf-release in each kit, as the Makefile sets them
+LVF_COUNTS = {"sky130hd": 400, "sg13g2": 250}
 
 
 def release_hours(costs):
@@ -358,8 +361,8 @@ def release_hours(costs):
 
 def lvf_release_hours(costs):
     """Core-hours of make lvf-release, the mismatch fit run of every cell of both kits."""
-    return sum(RELEASE_COUNTS["lvf"] * entry["mismatch"]["cpu"]
-               for cells in costs["decks"].values() for entry in cells.values()) / 3600
+    return sum(LVF_COUNTS[kit] * entry["mismatch"]["cpu"]
+               for kit, cells in costs["decks"].items() for entry in cells.values()) / 3600
 
 
 def pairs_of(kit, short):
@@ -508,8 +511,8 @@ def print_projection(args):
           f"the fit and held-out runs, {RELEASE_COUNTS['both']} both samples a seed, "
           f"{RELEASE_COUNTS['process']} process samples, every cell of both kits) comes to "
           f"{hours:.1f} core-hours, {hours / 8:.1f} hours on eight cores. Its LVF part, make lvf-release "
-          f"at {RELEASE_COUNTS['lvf']} mismatch samples a cell, comes to {lvf_release_hours(measured['mc']['mc']):.1f} "
-          f"core-hours.")
+          f"at {LVF_COUNTS['sky130hd']} (sky130hd) and {LVF_COUNTS['sg13g2']} (sg13g2) mismatch samples a cell, "
+          f"comes to {lvf_release_hours(measured['mc']['mc']):.1f} core-hours.")
     if total > BUDGET_CORE_MINUTES:
         print(f"benchmark: {total:.0f} core-minutes is over the {BUDGET_CORE_MINUTES} of a two-core CI",
               file=sys.stderr)

@@ -1,18 +1,8 @@
 # Time a mapped netlist
 
-# Take the inputs from the environment, because sta passes no script arguments
-foreach name {LIBERTY_FILE NETLIST_FILE TOP_MODULE INPUT_SLEW OUTPUT_LOAD} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    puts "Error: set $name before running this script"
-    exit 1
-  }
-}
-foreach name {LIBERTY_FILE NETLIST_FILE} {
-  if {![file readable $::env($name)]} {
-    puts "Error: cannot read $::env($name)"
-    exit 1
-  }
-}
+# Check the inputs
+source [file join [file dirname [info script]] inputs.tcl]
+require_inputs {LIBERTY_FILE NETLIST_FILE TOP_MODULE INPUT_SLEW OUTPUT_LOAD} {LIBERTY_FILE NETLIST_FILE}
 
 # Read the library and the netlist
 if {[catch {

@@ -1,18 +1,8 @@
 # Time a chain of cells in POCV mode
 
-# Take the inputs from the environment, because sta passes no script arguments
-foreach name {LIBERTY_FILE NETLIST_FILE TOP_MODULE INPUT_SLEW OUTPUT_LOAD} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    puts "Error: set $name before running this script"
-    exit 1
-  }
-}
-foreach name {LIBERTY_FILE NETLIST_FILE} {
-  if {![file readable $::env($name)]} {
-    puts "Error: cannot read $::env($name)"
-    exit 1
-  }
-}
+# Check the inputs
+source [file join [file dirname [info script]] inputs.tcl]
+require_inputs {LIBERTY_FILE NETLIST_FILE TOP_MODULE INPUT_SLEW OUTPUT_LOAD} {LIBERTY_FILE NETLIST_FILE}
 foreach name {INPUT_SLEW OUTPUT_LOAD} {
   if {![string is double -strict $::env($name)] || $::env($name) < 0} {
     puts "Error: $name must be a number of at least 0, not '$::env($name)'"

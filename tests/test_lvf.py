@@ -36,9 +36,6 @@ DRAW_SEED = 20
 RENEW = "make lvf-release KITS=sky130hd CELLS=nand2_1"
 PENDING_ROW = f"pilot-skew:lvf:{NAND2}"
 
-# Cases that fail against lvf.py as it stands
-KNOWN_MISSES = set()
-
 
 # Samples and entries
 
@@ -207,27 +204,15 @@ def test_fit_gives_every_arc_edge_point_and_quantity(kit, nominal, fitted):
 def test_fit_run_nominal_must_agree_with_the_nominal_stage(kit, nominal, fitted):
     frame, manifest, _ = fitted
     column = "delay:B_Y_A1:fall:2_1"
-    misses = set()
 
     # offsets past the limit fail the cell
     for offset in (2e-6, -2e-6, 1.01e-6, -1.01e-6):
         changed = copy.deepcopy(manifest)
         changed["nominal"][column] *= 1 + offset
-        try:
-            arcs = lvf.fit_cell(kit, NAND2, frame, changed, nominal)
-        except LvfError as error:
-            print(f"  {offset:+.2e}: {error}")
-            assert column in str(error)
-            continue
-
-        # the arc must fail at least, naming the column
-        failure = arc_by_label(arcs, "B_Y_A1").get("failure", "")
-        listed = ("nominal", offset) in KNOWN_MISSES
-        print(f"  {offset:+.2e}: the cell did not fail, arc B_Y_A1 failed with '{failure}'"
-              f"{' (listed miss)' if listed else ''}")
-        assert column in failure
-        assert "failure" not in arc_by_label(arcs, "A_Y_B1")
-        misses.add(("nominal", offset))
+        with pytest.raises(LvfError) as caught:
+            lvf.fit_cell(kit, NAND2, frame, changed, nominal)
+        print(f"  {offset:+.2e}: {caught.value}")
+        assert column in str(caught.value)
 
     # offsets inside the limit fit, about the nominal stage's value
     for offset in (0.5e-6, -0.5e-6, 0.99e-6, -0.99e-6):
@@ -246,21 +231,10 @@ def test_fit_run_nominal_must_agree_with_the_nominal_stage(kit, nominal, fitted)
             table = frame.drop(columns=[column])
         else:
             del changed["nominal"][column]
-        try:
-            arcs = lvf.fit_cell(kit, NAND2, table, changed, nominal)
-        except LvfError as error:
-            print(f"  column {where}: {error}")
-            assert column in str(error)
-            continue
-        failure = arc_by_label(arcs, "B_Y_A1").get("failure", "")
-        listed = ("column", where) in KNOWN_MISSES
-        print(f"  column {where}: the cell did not fail, arc B_Y_A1 failed with '{failure}'"
-              f"{' (listed miss)' if listed else ''}")
-        assert column in failure
-        misses.add(("column", where))
-
-    unlisted = misses - KNOWN_MISSES
-    assert not unlisted, f"misses not in KNOWN_MISSES: {unlisted}"
+        with pytest.raises(LvfError) as caught:
+            lvf.fit_cell(kit, NAND2, table, changed, nominal)
+        print(f"  column {where}: {caught.value}")
+        assert column in str(caught.value)
 
 
 def test_lvf_points_missing_from_the_samples_fail_the_cell(kit, nominal, fitted):
