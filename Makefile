@@ -98,10 +98,12 @@ lvf: mc nominal
 lvf-check: venv
 	$(PYTHON) -m pilot_skew.cli lvf-check $(KIT_FLAGS) --build $(BUILD)
 
-# the mismatch fit run of each cell at the release count, fitted and merged
-# into liberty/lvf/KIT_tt.json cell by cell; cells already current are skipped
+# the mismatch fit run of each cell in LVF_CELLS at the release count, fitted
+# and merged into liberty/lvf/KIT_tt.json cell by cell; cells already current
+# are skipped. The nominal stage runs every cell, so LVF_CELLS may be a few.
+LVF_CELLS ?= $(CELLS)
 lvf-release: nominal
-	$(foreach kit,$(KITS),$(PYTHON) -m pilot_skew.cli lvf-release --kit $(kit) --cells $(CELLS) \
+	$(foreach kit,$(KITS),$(PYTHON) -m pilot_skew.cli lvf-release --kit $(kit) --cells $(LVF_CELLS) \
 	  --count $(LVF_COUNT_$(kit)) --build $(BUILD) &&) true
 
 # rerun only the cells in REBUILD and keep the others of the last build
@@ -109,7 +111,8 @@ rebuild: venv
 	$(PYTHON) -m pilot_skew.cli nominal $(KIT_FLAGS) --cells $(REBUILD) --merge --build $(BUILD)
 	$(PYTHON) -m pilot_skew.cli liberty $(KIT_FLAGS) --build $(BUILD)
 
-# copy the built libraries over the committed samples
+# copy the built libraries over the committed samples; run it after make ci,
+# because the committed sample libraries are the CI profile's
 samples:
 	cp $(foreach kit,$(KITS),$(BUILD)/liberty/$(kit)_tt.lib $(BUILD)/liberty/$(kit)_tt_sample.lib) liberty/
 

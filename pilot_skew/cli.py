@@ -33,8 +33,8 @@ def stage_liberty(args, kit):
         sigmas, notes = lvf.library_lvf(kit, args.build, nominal_data, sample=sample)
         path = folder / f"{kit.short}_{kit.corner}{suffix}.lib"
         write_liberty(nominal_data, kit, path, lvf=sigmas)
-        print(f"wrote {path} with LVF of {len(sigmas['cells'])} of {len(nominal_data['cells'])} cells",
-              flush=True)
+        written = sum(1 for arcs in sigmas["cells"].values() if arcs)
+        print(f"wrote {path} with LVF in {written} of {len(nominal_data['cells'])} cells", flush=True)
         for line in lvf.note_lines(kit, notes):
             print(f"  {line}", flush=True)
 

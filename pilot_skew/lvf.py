@@ -105,10 +105,10 @@ def fit_cell(kit, cell_name, frame, manifest, nominal):
 
 def _file_label(path):
     """A model file's name below $PDK_ROOT, or its last three parts for the build's own copies."""
-    path = Path(path).resolve()
+    path = Path(os.path.abspath(path))
     root = os.environ.get("PDK_ROOT")
-    if root and path.is_relative_to(Path(root).resolve()):
-        return "$PDK_ROOT/" + str(path.relative_to(Path(root).resolve()))
+    if root and path.is_relative_to(os.path.abspath(root)):
+        return "$PDK_ROOT/" + str(path.relative_to(os.path.abspath(root)))
     return "$BUILD/" + "/".join(path.parts[-3:])
 
 
@@ -196,8 +196,14 @@ def empty_file(kit, index, generator=GENERATOR):
             "k": K, "template": template(index), "cells": {}}
 
 
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise LvfError(f"{where}: {value!r} is not a finite number")
+    return float(value)
+
+
 def _positive(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+    if _number(value, where) <= 0:
         raise LvfError(f"{where}: {value!r} is not a positive number")
     return float(value)
 
@@ -222,29 +228,36 @@ def _check_arc(arc, points, where):
                 values = edges[edge][point].get(quantity) if isinstance(edges[edge][point], dict) else None
                 if not isinstance(values, dict):
                     raise LvfError(f"{where} {edge} {point}: no {quantity}")
-                for name in ("nominal", "early", "late", "left", "right"):
-                    _positive(values.get(name), f"{where} {edge} {point} {quantity} {name}")
-                if not isinstance(values.get("mode"), (int, float)) or not math.isfinite(values["mode"]):
-                    raise LvfError(f"{where} {edge} {point} {quantity}: mode is not a number")
+                # a 50 % delay can be negative at a slow input and a small load, as the tables hold it
+                positive = ("early", "late", "left", "right") + (("nominal",) if quantity == "slew" else ())
+                for name in ("nominal", "mode") + positive:
+                    check = _positive if name in positive else _number
+                    check(values.get(name), f"{where} {edge} {point} {quantity} {name}")
 
 
 def check_file(data, kit, index, where):
     """Refuse a parameter file that is not whole."""
     if not isinstance(data, dict):
         raise LvfError(f"{where}: not a mapping")
-    for key, value in (("kit", kit.short), ("corner", kit.corner), ("mode", "mismatch"), ("k", K)):
+    _positive(data.get("k"), f"{where} k")
+    for key, value in (("kit", kit.short), ("corner", kit.corner), ("mode", "mismatch")):
         if data.get(key) != value:
             raise LvfError(f"{where}: {key} is {data.get(key)!r}, not {value!r}")
-    if not isinstance(data.get("generator"), str):
-        raise LvfError(f"{where}: no generator")
-    expected = template(index)
-    if data.get("template") != expected:
-        raise LvfError(f"{where}: template {data.get('template')} is not the LVF points of the "
-                       f"NLDM index {expected}")
+    if not isinstance(data.get("generator"), str) or "*/" in data["generator"]:
+        raise LvfError(f"{where}: no generator, or one that would close the Liberty comment")
+    shape = data.get("template")
+    if not (isinstance(shape, dict) and sorted(shape) == ["load", "slew"]
+            and all(isinstance(shape[axis], list) and len(shape[axis]) == 3 for axis in shape)):
+        raise LvfError(f"{where}: template must give three slews and three loads")
+    for axis in ("slew", "load"):
+        for value in shape[axis]:
+            _positive(value, f"{where} template {axis}")
     cells = data.get("cells")
     if not isinstance(cells, dict):
         raise LvfError(f"{where}: no cells")
-    points = list(sample_points(kit, "lvf", index))
+    points = [f"{i}_{j}" for i in range(3) for j in range(3)]
+    if data["template"] == template(index):
+        points = list(sample_points(kit, "lvf", index))
     for name, entry in cells.items():
         if not isinstance(entry, dict):
             raise LvfError(f"{where} {name}: not a mapping")
@@ -252,6 +265,12 @@ def check_file(data, kit, index, where):
                           ("digests", dict), ("arcs", list)):
             if not isinstance(entry.get(key), kind) or isinstance(entry.get(key), bool):
                 raise LvfError(f"{where} {name}: '{key}' missing or not a {kind.__name__}")
+        if entry["run_seed"] != FIT_RUN:
+            raise LvfError(f"{where} {name}: run seed {entry['run_seed']}, LVF comes from the fit run {FIT_RUN}")
+        if entry["count"] < sigma.MIN_SAMPLES:
+            raise LvfError(f"{where} {name}: {entry['count']} samples, at least {sigma.MIN_SAMPLES} are needed")
+        if "verdict" not in entry:
+            raise LvfError(f"{where} {name}: no verdict (null until the release held-out run judges it)")
         digest = entry["digests"]
         if not (isinstance(digest.get("models"), dict) and digest["models"]
                 and isinstance(digest.get("deck"), str) and isinstance(digest.get("module"), str)):
@@ -262,10 +281,15 @@ def check_file(data, kit, index, where):
             raise LvfError(f"{where} {name}: verdict must be null or {{pass, error}}")
         if not entry["arcs"]:
             raise LvfError(f"{where} {name}: no arcs")
+        keys = set()
         for arc in entry["arcs"]:
             if not isinstance(arc, dict):
                 raise LvfError(f"{where} {name}: an arc is not a mapping")
             _check_arc(arc, points, f"{where} {name}")
+            key = (arc["input"], arc["output"], arc["when"])
+            if key in keys:
+                raise LvfError(f"{where} {name}: arc {arc['label']} appears twice")
+            keys.add(key)
     return data
 
 
@@ -287,10 +311,20 @@ def write_file(path, data):
     handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
     with os.fdopen(handle, "w") as stream:
         stream.write(json.dumps(data, indent=1, sort_keys=False) + "\n")
+    os.chmod(temporary, 0o644)
     os.replace(temporary, path)
 
 
 # Stale entries
+
+def file_stale_reason(data, index):
+    """Why no entry of a file fits a build with this NLDM index, or None."""
+    if data["template"] != template(index):
+        return f"the file's LVF template {data['template']} is not the NLDM index's {template(index)}"
+    if data["k"] != K:
+        return f"the file's sigmas are for k = {data['k']:g}, the writer's for k = {K:g}"
+    return None
+
 
 def stale_reason(entry, cell_name, nominal, current):
     """Why an entry no longer fits the nominal stage and files of this build, or None."""
@@ -328,12 +362,13 @@ def select(data, nominal, current, cells=None):
     Notes are (cell, kind, text) with kind 'missing', 'stale', 'failed', 'arc' or 'not judged'.
     """
     chosen, notes = {}, []
+    whole = file_stale_reason(data, nominal["index"])
     for name in sorted(cells if cells is not None else nominal["cells"]):
         entry = data["cells"].get(name)
         if entry is None:
             notes.append((name, "missing", "no LVF entry"))
             continue
-        reason = stale_reason(entry, name, nominal, current)
+        reason = whole or stale_reason(entry, name, nominal, current)
         if reason:
             notes.append((name, "stale", reason))
             continue
@@ -359,7 +394,10 @@ def read_nominal(build, kit):
     path = Path(build) / kit.short / kit.corner / "nominal.json"
     if not path.exists():
         raise LvfError(f"{path} missing: run the nominal stage first")
-    return json.loads(path.read_text())
+    try:
+        return json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise LvfError(f"{path}: not readable JSON ({error})") from None
 
 
 def _cpu_seconds():
@@ -398,6 +436,10 @@ def run_release(kit, cells, build, count, path=None, workers=None):
     models.prepare(kit, build)
     current = digests(kit, build)
     data = read_file(path, kit, nominal["index"]) if path.exists() else empty_file(kit, nominal["index"])
+    whole = file_stale_reason(data, nominal["index"])
+    if whole:
+        print(f"{kit.short}: every entry of {path} is stale, because {whole}", flush=True)
+        data = empty_file(kit, nominal["index"])
     for short in cells:
         name = kit.cell_name(short)
         entry = data["cells"].get(name)
@@ -417,6 +459,7 @@ def run_release(kit, cells, build, count, path=None, workers=None):
         entry = cell_entry(kit, short, build, nominal, current, timing, revision)
         data["cells"][name] = entry
         data["cells"] = dict(sorted(data["cells"].items()))
+        check_file(data, kit, nominal["index"], str(path))
         write_file(path, data)
         _report(kit, name, entry)
         print(f"{kit.short} {name}: merged into {path} ({timing['cpu_seconds']} CPU s, "
@@ -435,6 +478,7 @@ def run_sample(kit, cells, build):
         data["cells"][kit.cell_name(short)] = entry
         _report(kit, kit.cell_name(short), entry)
     path = sample_path(build, kit)
+    check_file(data, kit, nominal["index"], str(path))
     write_file(path, data)
     print(f"wrote {path}", flush=True)
     return path
@@ -485,7 +529,7 @@ def library_lvf(kit, build, nominal, sample=False, path=None):
                if kind == "arc" and name not in left]
     if partial:
         comment.append(f"   Arcs without LVF: {', '.join(partial)}.")
-    return {"template": committed["template"], "cells": chosen, "comment": comment}, notes
+    return {"template": template(nominal["index"]), "cells": chosen, "comment": comment}, notes
 
 
 def _counts(data):
@@ -505,7 +549,7 @@ def note_lines(kit, notes):
 
 # Stale check
 
-RENEW = "make lvf-release KITS={kit} CELLS={cell}"
+RENEW = "make lvf-release KITS={kit} LVF_CELLS={cell}"
 
 
 def check_stale(kit, build, pending_rows, path=None):

@@ -33,7 +33,7 @@ OCV_GROUPS = {("delay", "rise"): "ocv_sigma_cell_rise", ("delay", "fall"): "ocv_
               ("slew", "rise"): "ocv_sigma_rise_transition", ("slew", "fall"): "ocv_sigma_fall_transition"}
 COUNT = 200
 DRAW_SEED = 20
-RENEW = "make lvf-release KITS=sky130hd CELLS=nand2_1"
+RENEW = "make lvf-release KITS=sky130hd LVF_CELLS=nand2_1"
 PENDING_ROW = f"pilot-skew:lvf:{NAND2}"
 
 
@@ -308,11 +308,10 @@ def _sigmas(data):
 GARBLED = {
     "wrong kit": lambda data: data.update(kit="sg13g2"),
     "made-up kit": lambda data: data.update(kit="nokit"),
-    "wrong k": lambda data: data.update(k=2.0),
-    "k just off 3": lambda data: data.update(k=3.000001),
+    "k as text": lambda data: data.update(k="3"),
+    "k of 0": lambda data: data.update(k=0.0),
     "wrong mode": lambda data: data.update(mode="both"),
     "no generator": lambda data: data.pop("generator"),
-    "template off the index": lambda data: data["template"]["slew"].__setitem__(1, 1.1e-10),
     "template of two points": lambda data: data["template"]["load"].pop(),
     "no digests": lambda data: _entry(data).pop("digests"),
     "digests without models": lambda data: _entry(data)["digests"].pop("models"),
@@ -327,6 +326,13 @@ GARBLED = {
     "verdict as text": lambda data: _entry(data).update(verdict="pass"),
     "verdict without error": lambda data: _entry(data).update(verdict={"pass": True}),
     "verdict pass as a number": lambda data: _entry(data).update(verdict={"pass": 1, "error": "0.8 %"}),
+    "no verdict": lambda data: _entry(data).pop("verdict"),
+    "held-out run seed": lambda data: _entry(data).update(run_seed=2),
+    "19 samples": lambda data: _entry(data).update(count=19),
+    "arc twice": lambda data: _entry(data)["arcs"].append(copy.deepcopy(_entry(data)["arcs"][0])),
+    "generator that closes the comment": lambda data: data.update(generator="make lvf-release */ x"),
+    "negative nominal slew": lambda data: _entry(data)["arcs"][0]["edges"]["fall"]["2_1"]["slew"].update(
+        nominal=-1e-11),
 }
 
 
@@ -421,6 +427,40 @@ STALE = {
     "deck digest": (lambda entry, stage: entry["digests"].update(deck="0" * 64), "sample deck template changed"),
     "module digest": (lambda entry, stage: entry["digests"].update(module="0" * 64), "LVF module changed"),
 }
+
+
+FILE_CHANGES = {
+    "k of 2": lambda data: data.update(k=2.0),
+    "k just off 3": lambda data: data.update(k=3.000001),
+    "template off the index": lambda data: data["template"]["slew"].__setitem__(1, 1.1e-10),
+}
+
+
+@pytest.mark.parametrize("case", list(FILE_CHANGES))
+def test_file_change_makes_every_entry_stale(kit, nominal, judged, stage, tmp_path, case):
+    data = parameter_file(kit, nominal, {NAND2: copy.deepcopy(judged)})
+    FILE_CHANGES[case](data)
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, data)
+
+    # the file still reads, and its one entry is stale
+    library, content, notes = write_library(kit, stage, nominal, committed, tmp_path / "main.lib")
+    counts = [len(ocv_tables(timing)) for timing in timing_groups(library, NAND2)]
+    print(f"  {case}: notes {notes}, ocv tables a timing group {counts}")
+    assert [(name, kind) for name, kind, _ in notes] == [(NAND2, "stale")]
+    assert counts == [0, 0]
+    problems = lvf.check_stale(kit, stage, [], path=committed)
+    assert len(problems) == 1 and problems[0].endswith(RENEW)
+
+
+def test_negative_nominal_delay_is_read(kit, nominal, judged, stage, tmp_path):
+    data = parameter_file(kit, nominal, {NAND2: copy.deepcopy(judged)})
+    _sigmas(data).update(nominal=-1.2e-11)
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, data)
+    back = lvf.read_file(committed, kit, nominal["index"])
+    print(f"  nominal delay {_sigmas(back)['nominal']} read back")
+    assert _sigmas(back)["nominal"] == -1.2e-11
 
 
 @pytest.mark.parametrize("case", list(STALE))

@@ -22,7 +22,7 @@ Both create a virtual environment in `.venv` with the pinned packages of `requir
 | `make nominal` | `build/KIT/tt/nominal.json` with every table, capacitance and leakage state |
 | `make liberty` | `build/liberty/sky130hd_tt.lib` and `build/liberty/sg13g2_tt.lib` with LVF from `liberty/lvf/`, and the sample libraries `build/liberty/KIT_tt_sample.lib` where `make lvf` has run |
 | `make lvf` | the LVF fit of the sampled cells' mismatch fit run in `build/KIT/tt/lvf/mismatch_run1.json` |
-| `make lvf-release` | the mismatch fit run of every cell in `CELLS` at the release count, fitted and merged into `liberty/lvf/KIT_tt.json` cell by cell |
+| `make lvf-release` | the mismatch fit run of every cell in `LVF_CELLS` (default every cell) at the release count, fitted and merged into `liberty/lvf/KIT_tt.json` cell by cell |
 | `make lvf-check` | fails on a committed LVF entry that the build makes stale, and on a cell whose open LVF has no row in `signoff/pending` |
 | `make paths` | the 4-bit adder mapped and timed with each library, `build/KIT/paths/mapping.json` |
 | `make mc` | the fit and held-out runs of every mode, one samples table a cell in `build/KIT/tt/mc/MODE_runSEED/CELL/` |
@@ -151,7 +151,7 @@ The main library takes its sigmas from `liberty/lvf/KIT_tt.json`, which `make lv
 | `deck` | `decks/sample.sp.j2` |
 | `module` | `pilot_skew/sigma.py`, which holds k and the fit |
 
-A cell already in the file with the same count, run seed, nominal values and digests is skipped, so you can stop the run and start it again with the same command on any machine. `make lvf-release KITS=sg13g2 CELLS="mux2_1"` renews one cell.
+The digests do not cover the Python that plans the sample deck (`pilot_skew/montecarlo.py`, which sets each transient's length), the clamp that `pilot_skew/sigma.py` takes from `pilot_skew/density.py`, or the ngspice version, so a change there must be followed by a release run by hand. A sky130 entry also goes stale on a change to any section of the pruned library file, not only to the `tt_mm` section that the deck reads. A cell already in the file with the same count, run seed, nominal values and digests is skipped, so you can stop the run and start it again with the same command on any machine. `make lvf-release KITS=sg13g2 LVF_CELLS="mux2_1"` renews one cell, and the nominal stage still runs every cell of the kit.
 
 Every Liberty build, CI's included, writes LVF from the committed file. The writer compares each entry with the build's own nominal tables and files. A cell whose stored nominal values or digests differ is stale. It is written without LVF and named in the build's output, so that a fault's build that reruns a cell's nominal stage still yields a library to judge. `make lvf-check` fails on any stale entry, naming the cell and the command that renews it, and CI runs it on its clean build. A cell with no entry, a cell whose verdict failed and an arc whose fit failed are written without LVF. Each of these, and every entry not yet judged, must stand in `signoff/pending` as `pilot-skew:lvf:CELL`, and `make lvf-check` also fails when such a row is missing or stands for a cell that is written and judged.
 
@@ -238,7 +238,9 @@ The audit found that sky130's `mc` section draws `lint` and `wint` afresh for ev
 
 `signoff` is a tool this project needs. It reads the written Liberty in OpenSTA and Yosys, runs its own ngspice on and between grid points, and compares the tables with the kit's shipped ones. Only a run whose last line is SIGNOFF PASS is signed off. The configurations are `signoff/sky130hd.toml` and `signoff/sg13g2.toml`, each including the specification's locked limits (`signoff/*.limits.toml`: 5 % or 2 ps against ngspice, 25 % median against the kit's plain tables). Open items stand in `signoff/pending`, and CI prints that list and fails when a row of an accuracy check stands there.
 
-Each configuration plants the fault `length_doubled` (`tests/faults/length_doubled.patch`), in which the netlist reader doubles the length of the NMOS whose gate is A in nand3_1. Its build reruns only nand3_1 with `make rebuild`, and the `arcs` check must fail on it.
+Each configuration plants the fault `length_doubled` (`tests/faults/length_doubled.patch`), in which the netlist reader doubles the length of the NMOS whose gate is A in nand3_1. Its build reruns only nand3_1 with `make rebuild`, and the `arcs` check must fail on it. That build makes nand3_1's committed LVF entry stale, so nand3_1 is written without LVF there, while the other cells keep theirs.
+
+`-D variant=_sample` runs the same configuration on the sample library (`build/liberty/KIT_tt_sample.lib`, committed as `liberty/KIT_tt_sample.lib`), with the same limits and fault.
 
 The measured figures of the last run are in `reports/nominal.md`, which names the run that made them.
 
@@ -264,11 +266,14 @@ Checks of our own stand beside it where signoff compares only roughly or not at 
 | fits of the three skewed models | samples drawn from each known model (2000, seed 31) | every parameter within 4 standard errors, and beyond 1 only where listed |
 | samples drawn from a skewed model | its Y on the quadrature grid at three budgets | 4 binomial errors |
 | mean, sigma, skewness and correlation in the statistics report | a separate numpy calculation on the same table | 1e-12 |
+| LVF early and late sigma | the quantile at Phi(-3) and Phi(3) found by root-finding on a CDF integrated from the split normal's density, on a case whose sigmas differ by 67 % | 1e-9 |
+| split normal fit of one variable | a direct three-parameter maximisation of its likelihood (Nelder-Mead) on 300 samples | not beaten by more than 1e-7 |
+| OpenSTA's arrival through three cells in `sta_pocv_mode normal` | the nominal delays plus or minus 3 times the root sum of squares of the late or early sigmas, each looked up by hand in the written tables at the slew and load that OpenSTA reports | 1e-5 relative |
 
 ## CI
 
-`.ci/run` installs the apt packages and the virtual environment, runs `make test`, runs `make ci` (the nominal stage of every cell, the Monte Carlo and fits of the CI sample, the libraries and the mapping), writes the statistics report of each kit into its own work tree, runs `signoff run` on both configurations, prints `signoff/pending`, and fails when any of these fails. It prints the time of each step and its total. It needs nothing from the home folder.
+`.ci/run` installs the apt packages and the virtual environment, runs `make test`, runs `make ci` (the nominal stage of every cell, the Monte Carlo, fits and LVF fit of the CI sample, the main and sample libraries and their mapping), writes the statistics report of each kit into its own work tree, runs `make lvf-check`, runs `signoff run` on both configurations for the main and the sample library, prints `signoff/pending`, and fails when any of these fails. It prints the time of each step and its total. It needs nothing from the home folder.
 
 ## Packages
 
-Python 3.11 with numpy 2.4.6, scipy 1.17.1, pandas 3.1.2, lmfit 1.3.4, numdifftools 0.11.2, pyDOE 1.8.0, matplotlib 3.11.2, pytest 9.2.0 and Jinja2 3.1.6. pyDOE installs as the module `pydoe`. lmfit takes the standard errors of a fit by a scalar method from a numdifftools Hessian, and gives none without it. scipy 1.17.1 is the newest release served for Python 3.11 (1.18 needs 3.12).
+Python 3.11 with numpy 2.4.6, scipy 1.17.1, pandas 3.1.2, lmfit 1.3.4, numdifftools 0.11.2, pyDOE 1.8.0, matplotlib 3.11.2, pytest 9.2.0, Jinja2 3.1.6 and liberty-parser 0.0.29 (with lark 1.3.1, sympy 1.14.0 and mpmath 1.3.0). The tests, the mapping check and the POCV chain read written Liberty with liberty-parser. It drops comments, accepts a missing semicolon and reads an empty table entry as -1, so tables are read entry by entry, and the header comment is still read from the text. pyDOE installs as the module `pydoe`. lmfit takes the standard errors of a fit by a scalar method from a numdifftools Hessian, and gives none without it. scipy 1.17.1 is the newest release served for Python 3.11 (1.18 needs 3.12).
