@@ -10,11 +10,10 @@ import tempfile
 import time
 from pathlib import Path
 
-import numpy as np
-
 from . import models, sigma
 from .cells import read_cell
-from .montecarlo import FIT_RUN, SampleError, lvf_positions, read_table, sample_points, table_folder
+from .montecarlo import (FIT_RUN, SampleError, lvf_positions, read_table, run_stage, sample_points,
+                         table_folder)
 from .nominal import arc_label
 from .project import ROOT, source_revision
 from .sigma import K, LvfError, fit_split_normal, sigmas
@@ -428,8 +427,6 @@ def _report(kit, name, entry):
 
 def run_release(kit, cells, build, count, path=None, workers=None):
     """The mismatch fit run of each cell at count, merged into the committed file cell by cell."""
-    from .montecarlo import run_stage
-
     path = Path(path) if path else release_path(kit)
     revision = source_revision()
     nominal = read_nominal(build, kit)
@@ -440,6 +437,7 @@ def run_release(kit, cells, build, count, path=None, workers=None):
     if whole:
         print(f"{kit.short}: every entry of {path} is stale, because {whole}", flush=True)
         data = empty_file(kit, nominal["index"])
+    failed = []
     for short in cells:
         name = kit.cell_name(short)
         entry = data["cells"].get(name)
@@ -450,10 +448,13 @@ def run_release(kit, cells, build, count, path=None, workers=None):
 
         # run and fit one cell, then merge it at once so a stop loses only this cell
         cpu, wall = _cpu_seconds(), time.monotonic()
+        # a cell whose samples failed gets no entry, and the run goes on with the others
         try:
             run_stage(kit, [short], build, "mismatch", FIT_RUN, count, workers=workers)
         except SampleError as error:
-            raise LvfError(str(error)) from None
+            failed.append(f"  {name}: {error}")
+            print(f"{kit.short} {name}: FAILED, no entry written", flush=True)
+            continue
         timing = {"cpu_seconds": round(_cpu_seconds() - cpu, 1),
                   "seconds": round(time.monotonic() - wall, 1)}
         entry = cell_entry(kit, short, build, nominal, current, timing, revision)
@@ -464,6 +465,8 @@ def run_release(kit, cells, build, count, path=None, workers=None):
         _report(kit, name, entry)
         print(f"{kit.short} {name}: merged into {path} ({timing['cpu_seconds']} CPU s, "
               f"{timing['seconds']} s)", flush=True)
+    if failed:
+        raise LvfError(f"{kit.short}: {len(failed)} cells failed\n" + "\n".join(failed))
     return path
 
 

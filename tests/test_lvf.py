@@ -13,7 +13,7 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
-from pilot_skew import lvf, models, sigma
+from pilot_skew import lvf, models, montecarlo, sigma
 from pilot_skew.cells import read_cell
 from pilot_skew.kits import get_kit
 from pilot_skew.liberty import write_liberty
@@ -661,3 +661,49 @@ def test_committed_library_carries_lvf_or_names_the_cell(name):
         elif not (NO_ENTRY.search(reason) or ARC_FAILED.search(reason)):
             wrong.append(f"{cell_name} lacks ocv tables, and its row says neither no entry nor a failed arc")
     assert not wrong, "\n".join(wrong)
+
+
+# Release run
+
+def test_release_run_merges_skips_and_goes_on(kit, nominal, stage, tmp_path, monkeypatch):
+    calls = []
+
+    # stand in for the Monte Carlo: write the synthetic table, or fail one cell's samples
+    def run_stage(kit_, cells, build, mode, run_seed, count, workers=None):
+        calls.extend(cells)
+        if cells == ["nand2_1"] and fail["now"]:
+            raise montecarlo.SampleError("nand2_1: 1 of 200 samples failed")
+        frame, manifest = samples(kit_, nominal, count)
+        folder = montecarlo.table_folder(build, kit_, mode, run_seed, cells[0])
+        montecarlo.write_table(folder, frame, manifest)
+
+    monkeypatch.setattr(lvf, "run_stage", run_stage)
+    committed = tmp_path / "committed.json"
+    fail = {"now": True}
+
+    # a cell whose samples fail gets no entry and fails the run
+    with pytest.raises(LvfError, match="1 cells failed"):
+        lvf.run_release(kit, ["nand2_1"], stage, COUNT, path=committed)
+    print(f"  failed run: calls {calls}, file written {committed.exists()}")
+    assert not committed.exists()
+
+    # the first run merges the cell, and a second one skips it
+    fail["now"] = False
+    lvf.run_release(kit, ["nand2_1"], stage, COUNT, path=committed)
+    lvf.run_release(kit, ["nand2_1"], stage, COUNT, path=committed)
+    data = lvf.read_file(committed, kit, nominal["index"])
+    print(f"  calls {calls}, entry of {data['cells'][NAND2]['count']} samples")
+    assert calls == ["nand2_1", "nand2_1"]
+    assert data["cells"][NAND2]["verdict"] is None
+
+    # another count, or a changed nominal digit, runs it again
+    lvf.run_release(kit, ["nand2_1"], stage, COUNT + 1, path=committed)
+    changed = copy.deepcopy(nominal)
+    changed["cells"][NAND2]["arcs"][0]["cell_rise"][0][0] *= 1 + 1e-7
+    (stage / kit.short / kit.corner / "nominal.json").write_text(json.dumps(changed))
+    lvf.run_release(kit, ["nand2_1"], stage, COUNT + 1, path=committed)
+    entry = lvf.read_file(committed, kit, nominal["index"])["cells"][NAND2]
+    stored = entry["arcs"][0]["edges"]["rise"]["0_0"]["delay"]["nominal"]
+    print(f"  calls {calls}, nominal now {stored!r}")
+    assert calls == ["nand2_1"] * 4
+    assert stored == changed["cells"][NAND2]["arcs"][0]["cell_rise"][0][0]
