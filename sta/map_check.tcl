@@ -5,14 +5,7 @@ source [file join [file dirname [info script]] inputs.tcl]
 require_inputs {LIBERTY_FILE NETLIST_FILE TOP_MODULE INPUT_SLEW OUTPUT_LOAD} {LIBERTY_FILE NETLIST_FILE}
 
 # Read the library and the netlist
-if {[catch {
-  read_liberty $::env(LIBERTY_FILE)
-  read_verilog $::env(NETLIST_FILE)
-  link_design $::env(TOP_MODULE)
-} message]} {
-  puts "Error: reading the design failed: $message"
-  exit 1
-}
+read_design
 
 # Constrain every port against a virtual clock
 set_cmd_units -time ns -capacitance pF

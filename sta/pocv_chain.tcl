@@ -16,14 +16,7 @@ set sta_pocv_mode normal
 set sta_pocv_quantile 3
 
 # Read the library and the netlist
-if {[catch {
-  read_liberty $::env(LIBERTY_FILE)
-  read_verilog $::env(NETLIST_FILE)
-  link_design $::env(TOP_MODULE)
-} message]} {
-  puts "Error: reading the design failed: $message"
-  exit 1
-}
+read_design
 
 # Find the chain's two ports
 set inputs [all_inputs]

@@ -614,15 +614,11 @@ def test_library_carries_the_sigmas(kit, nominal, judged, stage, tmp_path):
     assert value == pytest.approx(entry_value * 1e9, rel=1e-7)
 
 
-def test_opensta_reads_the_library_without_warnings(kit, nominal, judged, stage, tmp_path):
-    committed = tmp_path / "committed.json"
-    lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
-    path = tmp_path / "main.lib"
-    write_library(kit, stage, nominal, committed, path)
-    script = tmp_path / "read.tcl"
-    script.write_text(f"set sta_pocv_mode normal\nread_liberty {path}\n"
+def read_in_pocv_mode(path, folder):
+    """OpenSTA's output on reading a library with sta_pocv_mode normal set first."""
+    script = folder / "read.tcl"
+    script.write_text(f"set sta_pocv_mode normal\nset sta_pocv_quantile 3\nread_liberty {path}\n"
                       f"puts \"cells [llength [get_lib_cells */*]]\"\n")
-
     if shutil.which("sta") is None:
         pytest.fail("sta is not on PATH")
     result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True,
@@ -631,7 +627,21 @@ def test_opensta_reads_the_library_without_warnings(kit, nominal, judged, stage,
     print("  " + "\n  ".join(lines[-3:]))
     assert result.returncode == 0
     assert not [line for line in lines if re.search(r"\b(Warning|Error)\b", line)]
-    assert "cells 1" in lines
+    return lines
+
+
+def test_opensta_reads_the_library_without_warnings(kit, nominal, judged, stage, tmp_path):
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
+    path = tmp_path / "main.lib"
+    write_library(kit, stage, nominal, committed, path)
+    assert "cells 1" in read_in_pocv_mode(path, tmp_path)
+
+
+@pytest.mark.parametrize("name", ["sky130hd_tt.lib", "sky130hd_tt_sample.lib", "sg13g2_tt.lib",
+                                  "sg13g2_tt_sample.lib"])
+def test_opensta_reads_each_committed_library_in_pocv_mode(name, tmp_path):
+    assert "cells 7" in read_in_pocv_mode(ROOT / "liberty" / name, tmp_path)
 
 
 # Committed libraries

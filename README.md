@@ -232,7 +232,7 @@ The audit found that sky130's `mc` section draws `lint` and `wint` afresh for ev
 
 ## Mapping
 
-`make paths` maps `tests/cases/adder4.v`, a 4-bit ripple adder, with each written library (`synth`, then `abc -liberty`) and times the mapped netlist in OpenSTA with the same library. Any Yosys or OpenSTA warning, an unmapped internal cell or a cell outside the library fails the step. `reports/nominal.md` gives the count of each cell used. ABC picks only inv_1, nor2_1, a21oi_1 and xor2_1 for this adder, so the mapped design does not use nand3_1, mux2_1 or buf_1.
+`make paths` maps `tests/cases/adder4.v`, a 4-bit ripple adder, with each written library, the sample library included (`synth`, then `abc -liberty`), and times the mapped netlist in OpenSTA with the same library. Any Yosys or OpenSTA warning, an unmapped internal cell or a cell outside the library fails the step. `reports/nominal.md` gives the count of each cell used. ABC picks only inv_1, nor2_1, a21oi_1 and xor2_1 for this adder, so the mapped design does not use nand3_1, mux2_1 or buf_1.
 
 ## Sign-off
 
