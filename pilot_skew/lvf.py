@@ -555,24 +555,46 @@ def note_lines(kit, notes):
 RENEW = "make lvf-release KITS={kit} LVF_CELLS={cell}"
 
 
+def _row_problems(notes, allowed, keys, prefix, settled):
+    """Open cells without their pending row, and rows for cells that are neither open nor allowed."""
+    problems = []
+    open_cells = {name for name, _, _ in notes}
+    for name in sorted(open_cells):
+        if f"{prefix}{name}" not in keys:
+            problems.append(f"{name}: open ({'; '.join(t for n, _, t in notes if n == name)}) "
+                            f"but signoff/pending has no row {prefix}{name}")
+    for key in sorted(keys):
+        if key.startswith(prefix) and key[len(prefix):] not in open_cells | allowed:
+            problems.append(f"signoff/pending row {key} stands, but {settled}")
+    return problems
+
+
 def check_stale(kit, build, pending_rows, path=None):
-    """Problems with the committed file against this build and the open items list."""
+    """Problems with the committed file and the sample fit against this build and the open items list.
+
+    Every open cell of the main library needs a row pilot-skew:lvf:CELL, and every
+    sampled cell with an arc left out of the sample library a row pilot-skew:lvf-sample:CELL.
+    """
     nominal = read_nominal(build, kit)
     _, notes = library_lvf(kit, build, nominal, path=path)
-    problems = []
-    for name, kind, text in notes:
-        if kind == "stale":
-            problems.append(f"{name}: committed LVF entry is stale ({text}); renew it with "
-                            + RENEW.format(kit=kit.short, cell=name[len(kit.prefix):]))
-    keys = {key for key, _ in pending_rows}
-    open_cells = {name for name, kind, _ in notes if kind != "stale"}
-    stale_cells = {name for name, kind, _ in notes if kind == "stale"}
-    for name in sorted(open_cells - stale_cells):
-        if f"pilot-skew:lvf:{name}" not in keys:
-            problems.append(f"{name}: its LVF is open ({'; '.join(t for n, _, t in notes if n == name)}) "
-                            f"but signoff/pending has no row pilot-skew:lvf:{name}")
-    for key in sorted(keys):
-        if (key.startswith(f"pilot-skew:lvf:{kit.prefix}")
-                and key.split(":", 2)[2] not in open_cells | stale_cells):
-            problems.append(f"signoff/pending row {key} stands, but the cell's LVF is written and judged")
+    problems = [f"{name}: committed LVF entry is stale ({text}); renew it with "
+                + RENEW.format(kit=kit.short, cell=name[len(kit.prefix):])
+                for name, kind, text in notes if kind == "stale"]
+    keys = {key for key, _ in pending_rows if key.startswith(("pilot-skew:lvf:", "pilot-skew:lvf-sample:"))}
+    keys = {key for key in keys if key.split(":", 2)[2].startswith(kit.prefix)}
+    stale = {name for name, kind, _ in notes if kind == "stale"}
+    problems += _row_problems([note for note in notes if note[1] != "stale"], stale,
+                              {key for key in keys if key.startswith("pilot-skew:lvf:")},
+                              "pilot-skew:lvf:", "the cell's LVF is written and judged")
+
+    # the build's own fit of the sampled cells, where there is one
+    if sample_path(build, kit).exists():
+        _, sample_notes = library_lvf(kit, build, nominal, sample=True, path=path)
+        sampled = set(read_file(sample_path(build, kit), kit, nominal["index"])["cells"])
+        own = [note for note in sample_notes if note[0] in sampled]
+        problems += [f"{name}: this build's own LVF fit is {kind} ({text})" for name, kind, text in own
+                     if kind not in ("arc",)]
+        problems += _row_problems([note for note in own if note[1] == "arc"], set(),
+                                  {key for key in keys if key.startswith("pilot-skew:lvf-sample:")},
+                                  "pilot-skew:lvf-sample:", "every arc of the cell has LVF in the sample library")
     return problems

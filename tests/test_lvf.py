@@ -573,6 +573,27 @@ def test_sample_library_takes_the_build_fit_first(kit, nominal, judged, stage, t
     assert content["cells"] == {} and notes == [(NAND2, "missing", "no LVF entry")]
 
 
+def test_failed_arc_of_the_build_fit_wants_a_sample_row(kit, nominal, judged, stage, tmp_path):
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
+    own = {**copy.deepcopy(judged), "verdict": None}
+    arc = arc_by_label(own["arcs"], "B_Y_A1")
+    del arc["edges"]
+    arc["failure"] = "slew fall at 2_0: the likelihood rises to the end of the mode's range"
+    lvf.write_file(lvf.sample_path(stage, kit), parameter_file(kit, nominal, {NAND2: own}))
+    row = f"pilot-skew:lvf-sample:{NAND2}"
+
+    # without the row, with it, and with it where the fit has every arc
+    without = lvf.check_stale(kit, stage, [], path=committed)
+    with_row = lvf.check_stale(kit, stage, [(row, "left out: B_Y_A1")], path=committed)
+    print(f"  without the row: {without}\n  with it: {with_row}")
+    assert len(without) == 1 and row in without[0] and with_row == []
+    lvf.write_file(lvf.sample_path(stage, kit), parameter_file(kit, nominal, {NAND2: judged}))
+    standing = lvf.check_stale(kit, stage, [(row, "left out: B_Y_A1")], path=committed)
+    print(f"  row for a whole fit: {standing}")
+    assert len(standing) == 1 and "stands" in standing[0]
+
+
 # Liberty
 
 def test_library_carries_the_sigmas(kit, nominal, judged, stage, tmp_path):
