@@ -292,7 +292,13 @@ that part, its fix is the rule the part must follow.
        fits one cell at a time and merges each finished cell into
        ``liberty/lvf/KIT_tt.json`` at once, skipping a cell that is already
        current, so the run resumes after a stop on any machine.
-     - RELEASE_RUN
+     - ``liberty/lvf/sky130hd_tt.json`` (400 samples a cell) and
+       ``liberty/lvf/sg13g2_tt.json`` (250), which ``make lvf-release`` wrote
+       one cell at a time in 7.66 core-hours, and were committed as cells
+       landed. The sky130hd run was started again after a stop and skipped
+       its four finished cells.
+       ``test_release_run_merges_skips_and_goes_on`` in ``tests/test_lvf.py``
+       covers the merge, the skip and the renewal.
    * - R18
      - In a CI fit run of 50 samples the delay sigma at the smallest load ran
        from 0.35 ps (sky130 nand3_1 A rise at 10 ps) to 44.3 ps (xor2_1 B

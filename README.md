@@ -159,7 +159,31 @@ Every Liberty build, CI's included, writes LVF from the committed file. The writ
 
 CI reruns the mismatch fit run of its sampled cells (nand3_1 and xor2_1 of each kit, 50 samples) and fits them afresh (`make lvf`). `build/liberty/KIT_tt_sample.lib` then holds every cell of the kit, the sampled ones with LVF from that fit and the others from the committed file, because Yosys cannot map a design onto two cells. `signoff run signoff/KIT.toml -D variant=_sample` judges it with the main library's limits, and `make paths` maps the adder with it. The committed `liberty/KIT_tt_sample.lib` is CI's output, which `[[rebuilt]]` holds equal to the fresh build.
 
-LVF_RESULTS
+### Release run
+
+The committed files come from `make lvf-release`, run cell by cell on this eight-core machine with one thread a ngspice run. sky130hd took 400 samples a cell and sg13g2 250, sized so that the 14 cells come to about eight core-hours here. Counted as a cell's CPU time over its samples, nand3_1 and xor2_1 cost 3.4 and 6.0 s a sample in sky130hd and 6.8 and 14.1 s in sg13g2, about twice the deck costs that Budget gives for source revision 623950b, so sg13g2 was set to 250 samples once the first sky130hd cells had been timed. These figures include each cell's nominal deck and the run's own Python, and eight ngspice runs shared the machine's cores. The source revisions are d1bef33 for sky130hd inv_1, buf_1, nor2_1 and nand3_1, de24210 for the other sky130hd cells and 20a666f for sg13g2. Between these revisions no file that the sample decks, the models or the fit are made from changed (`git diff` of `pilot_skew/sigma.py`, `montecarlo.py`, `density.py`, `models.py`, `runner.py`, `nominal.py`, `cells.py` and `decks/` is empty), and every entry of a kit holds the same digests.
+
+| Kit | Cell | Samples | Arcs with LVF | CPU minutes | Late delay sigma at the middle point (ps) | Late over early there |
+|---|---|---|---|---|---|---|
+| sky130hd | inv_1 | 400 | 0 of 1 | 5.0 | none | none |
+| sky130hd | buf_1 | 400 | 1 of 1 | 6.7 | 5.91 to 8.37 | 1.02 to 1.26 |
+| sky130hd | nand3_1 | 400 | 3 of 3 | 22.6 | 3.78 to 7.96 | 0.91 to 1.21 |
+| sky130hd | nor2_1 | 400 | 2 of 2 | 11.7 | 5.33 to 5.94 | 0.96 to 1.09 |
+| sky130hd | a21oi_1 | 400 | 5 of 5 | 32.9 | 4.93 to 7.27 | 1.01 to 1.10 |
+| sky130hd | mux2_1 | 400 | 6 of 6 | 67.9 | 6.82 to 11.55 | 0.94 to 1.23 |
+| sky130hd | xor2_1 | 400 | 4 of 4 | 40.1 | 4.86 to 8.50 | 1.09 to 1.21 |
+| sg13g2 | inv_1 | 250 | 1 of 1 | 5.1 | 3.34 to 5.41 | 0.95 to 1.05 |
+| sg13g2 | buf_1 | 250 | 1 of 1 | 7.4 | 3.94 to 6.52 | 1.05 to 1.14 |
+| sg13g2 | nand3_1 | 250 | 3 of 3 | 28.3 | 3.30 to 6.63 | 0.87 to 1.16 |
+| sg13g2 | nor2_1 | 250 | 2 of 2 | 14.0 | 3.36 to 5.51 | 0.83 to 1.11 |
+| sg13g2 | a21oi_1 | 250 | 5 of 5 | 48.4 | 2.92 to 5.87 | 0.78 to 1.06 |
+| sg13g2 | mux2_1 | 250 | 6 of 6 | 110.8 | 3.41 to 6.48 | 0.73 to 1.25 |
+| sg13g2 | xor2_1 | 250 | 4 of 4 | 58.8 | 3.49 to 7.40 | 0.72 to 1.20 |
+
+The whole run took 7.66 core-hours of CPU (3.11 for sky130hd and 4.55 for sg13g2), and 1.9 hours of wall time with two runs of three and four workers side by side. The middle point is the middle slew and load of the NLDM index, and the late and early sigmas there differ by up to 28 % (sg13g2 xor2_1), so the skew that the split normal carries is not small.
+
+One arc has no LVF. The fall slew of sky130hd inv_1 at the slowest input slew and the smallest load (1.5 ns, 0.5 fF) has a skewness of 1.95 and an excess kurtosis of 8.3 over 400 samples. No split normal reaches a skewness above 0.995, and the fit's likelihood still rises at the end of the mode's range, so inv_1 is written without LVF and stands in `signoff/pending`. Every other column of the 14 cells was fitted. No entry has a release held-out verdict yet, because that run is part of the held-out stage, so every cell also stands in `signoff/pending` as not yet judged.
+
 
 ## Budget
 
