@@ -545,7 +545,7 @@ def note_lines(kit, notes):
     for name, kind, text in notes:
         action = {"missing": "written without LVF", "stale": "written without LVF",
                   "failed": "written without LVF", "arc": "arc written without LVF",
-                  "not judged": "written with LVF"}[kind]
+                  "not judged": "LVF entry"}[kind]
         lines.append(f"{kit.short} {name}: {action}, {kind}: {text}")
     return lines
 
