@@ -180,10 +180,9 @@ The committed files come from `make lvf-release`, run cell by cell on this eight
 | sg13g2 | mux2_1 | 250 | 6 of 6 | 110.8 | 3.41 to 6.48 | 0.73 to 1.25 |
 | sg13g2 | xor2_1 | 250 | 4 of 4 | 58.8 | 3.49 to 7.40 | 0.72 to 1.20 |
 
-The whole run took 7.66 core-hours of CPU (3.11 for sky130hd and 4.55 for sg13g2), and 1.9 hours of wall time with two runs of three and four workers side by side. The middle point is the middle slew and load of the NLDM index, and the late and early sigmas there differ by up to 28 % (sg13g2 xor2_1), so the skew that the split normal carries is not small.
+The whole run took 7.66 core-hours of CPU (3.11 for sky130hd and 4.55 for sg13g2). The cells' wall times add up to 0.72 hours for sky130hd and 1.19 hours for sg13g2, and the two kits ran side by side for most of the run with three to seven workers each. The middle point is the middle slew and load of the NLDM index. There the late sigma runs from 0.72 to 1.26 times the early one, so the skew that the split normal carries is not small.
 
 One arc has no LVF. The fall slew of sky130hd inv_1 at the slowest input slew and the smallest load (1.5 ns, 0.5 fF) has a skewness of 1.95 and an excess kurtosis of 8.3 over 400 samples. No split normal reaches a skewness above 0.995, and the fit's likelihood still rises at the end of the mode's range, so inv_1 is written without LVF and stands in `signoff/pending`. Every other column of the 14 cells was fitted. No entry has a release held-out verdict yet, because that run is part of the held-out stage, so every cell also stands in `signoff/pending` as not yet judged.
-
 
 ## Budget
 
@@ -229,7 +228,20 @@ An integration is what one likelihood evaluation costs besides the samples (ln Z
 | tests | 7.2 | measured |
 | total | 80.3 | of 100 on two cores |
 
-The estimates cost the response surface of sky130 and IHP nand3_1 at its 91 and 127 decks (built and run in CI, but not yet timed by the benchmark) at the price of a `both` deck, and a path Monte Carlo of three cells at 100 samples a kit. On revision 55b6f07, with the slower deck figures and an estimate for the skewed fits, the projection came to 91.2, so a third cell (about 12 core-minutes for nor2_1, the cheapest of the others) does not fit. The release profile (`make`) samples every cell of both kits, 500 mismatch samples a seed in each of the fit and held-out runs, 1000 `both` samples a seed and 1000 `process` samples. The same figures project its Monte Carlo at 21.8 core-hours, about 2.7 hours on eight cores. It has not been run yet, and stands in `signoff/pending`.
+The estimates cost the response surface of sky130 and IHP nand3_1 at its 91 and 127 decks (built and run in CI, but not yet timed by the benchmark) at the price of a `both` deck, and a path Monte Carlo of three cells at 100 samples a kit. On revision 55b6f07, with the slower deck figures and an estimate for the skewed fits, the projection came to 91.2, so a third cell (about 12 core-minutes for nor2_1, the cheapest of the others) does not fit. The release profile (`make`) samples every cell of both kits, 500 mismatch samples a seed in each of the fit and held-out runs, 1000 `both` samples a seed and 1000 `process` samples. The same figures project its Monte Carlo at 21.8 core-hours, about 2.7 hours on eight cores. Its LVF part has been run (see LVF), and the rest stands in `signoff/pending`.
+
+### Renewed on the machine of the LVF release
+
+The machine that ran the LVF release and the CI of source revision d72100a is slower than the one above. `python -m pilot_skew.benchmark parse` gave a median of 0.27 s for the pruned sky130 leakage deck and 8.0 s with the combined library on the idle machine, against 0.13 and 5.2 s. The benchmark, run in the clean clone of d72100a after its CI had built it, measured these deck costs:
+
+| Kit | Cell | Mismatch, 9 points | Held-out, 13 points | Both or process, reference point |
+|---|---|---|---|---|
+| sky130hd | nand3_1 | 2.28 s | 3.23 s | 0.63 s, 0.47 s |
+| sky130hd | xor2_1 | 4.85 s | 5.69 s | 0.52 s, 0.54 s |
+| sg13g2 | nand3_1 | 5.70 s | 7.93 s | 0.25 s, 0.38 s |
+| sg13g2 | xor2_1 | 12.21 s | 13.70 s | 0.28 s, 0.42 s |
+
+With them, the measured fits and the measured steps (the tests 13.2 core-minutes, the kit stage 4.5, the nominal stage 15.7 and the four `signoff run`s, main and sample library of both kits, 7.2), `projection` comes to 114.0 core-minutes, over the 100 that two cores give in 60 minutes. CI itself measured 116.5 core-minutes (111.1 user and 5.4 system, printed by `times`) and 1687 s of wall time on eight cores, on a clean clone of d72100a with an empty HOME. Of that, the LVF stage added about 0.1 core-minutes, the sample libraries' two `signoff run`s about 3.6 (half of the four runs' 7.2) and the new tests under 1 (the tests' line was 7.2 core-minutes on the faster machine). The budget is therefore not met on this machine, and it stands in `signoff/pending` with these figures. The release profile's Monte Carlo comes to 30.9 core-hours there, and `make lvf-release` at its counts to 6.7 core-hours by the benchmark (7.66 measured, with eight runs sharing the cores).
 
 Every job runs with OMP_NUM_THREADS=1 and OMP_WAIT_POLICY=passive, which `.ci/run` and the Makefile set. Without them numpy's BLAS threads spin on the fits' small matrices, and a linear skewness fit of 200 samples took 2.35 s of CPU against 0.17 s, side by side on source revision 623950b.
 
