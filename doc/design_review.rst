@@ -53,7 +53,8 @@ that part, its fix is the rule the part must follow.
        67 %, so a swap of early and late fails. ``tests/test_chain.py`` times
        a chain of three cells of each committed library in OpenSTA's normal
        POCV mode and holds its late and early arrivals to the hand
-       calculation within 1e-5 relative. On the committed libraries a
+       calculation within 1e-5 relative. On the libraries committed in source
+       revision d72100a a
        doubled sigma moves those arrivals by 4.2e-2 to 7.0e-2 and a swap of
        early and late by 5.5e-4 to 1.1e-2 (sky130hd a21oi_1, buf_1 and
        nand3_1, sg13g2 a21oi_1, buf_1 and inv_1, at an interior point and

@@ -9,7 +9,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_liberty
 
 from .project import ROOT
 
@@ -238,7 +238,7 @@ def read_library(path):
         raise ChainError(f"Liberty file {path} is missing")
     try:
         library = parse_liberty(path.read_text())
-    except Exception as error:
+    except (LibertyParserError, ExceptionWithLineNum, UnicodeDecodeError) as error:
         raise ChainError(f"cannot parse {path}: {error}") from None
     templates = {_text(group.args[0]): group for group in library.get_groups("lu_table_template")}
     cells = {}

@@ -8,8 +8,6 @@ import shutil
 from pathlib import Path
 
 import pytest
-from liberty.parser import parse_liberty
-from liberty.types import EscapedString
 
 from pilot_skew import cli, mapping
 from pilot_skew.kits import get_kit
@@ -47,12 +45,6 @@ def inverter_library(folder):
     return write_liberty(nominal, get_kit("sky130hd"), Path(folder) / "inverter.lib")
 
 
-def library_cell_names(path):
-    library = parse_liberty(Path(path).read_text())
-    names = [cell.args[0] for cell in library.get_groups("cell")]
-    return {name.value if isinstance(name, EscapedString) else str(name) for name in names}
-
-
 @pytest.fixture(scope="module")
 def mapped(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
@@ -75,7 +67,7 @@ def test_adder_maps(mapped, kit_name):
     print(f"{kit_name}: cells {result['cells']}")
 
     # Check every cell against the library
-    library = library_cell_names(result["liberty"])
+    library = mapping.library_cells(result["liberty"])
     assert {kit.cell_name(cell) for cell in CELLS} <= library
     assert set(result["cells"]) <= library
     assert all(count > 0 for count in result["cells"].values())
