@@ -12,11 +12,14 @@ KIT_FLAGS := $(foreach kit,$(KITS),--kit $(kit))
 # at counts that fit a two-core machine (see the README); the release
 # profile samples every cell.
 PROFILE ?= release
+CI_MC_CELLS := nand3_1 xor2_1
+CI_MISMATCH_COUNT := 50
+CI_BOTH_COUNT := 200
 ifeq ($(PROFILE),ci)
-MC_CELLS := nand3_1 xor2_1
+MC_CELLS := $(CI_MC_CELLS)
 RSM_CELLS := nand3_1
-MISMATCH_COUNT := 50
-BOTH_COUNT := 200
+MISMATCH_COUNT := $(CI_MISMATCH_COUNT)
+BOTH_COUNT := $(CI_BOTH_COUNT)
 MODES := mismatch both
 else
 MC_CELLS := $(CELLS)
@@ -40,15 +43,22 @@ HELDOUT_RUN := 2
 MC := $(PYTHON) -m pilot_skew.cli mc $(KIT_FLAGS) --cells $(MC_CELLS) --build $(BUILD)
 FIT := $(PYTHON) -m pilot_skew.cli fit $(KIT_FLAGS) --cells $(MC_CELLS) --build $(BUILD)
 RSM := $(PYTHON) -m pilot_skew.cli rsm $(KIT_FLAGS) --cells $(RSM_CELLS) --build $(BUILD)
+HELDOUT := $(PYTHON) -m pilot_skew.cli heldout $(KIT_FLAGS) --cells $(CI_MC_CELLS) --build $(BUILD)
 
-.PHONY: all ci test venv kit nominal liberty paths mc fit rsm lvf lvf-release lvf-check rebuild samples \
-	signoff report clean
+# the bounds of the held-out gates, derived at the CI counts, and the cell of
+# each kit whose bootstrap confirms them
+BOUNDS := doc/bounds.json
+BOOTSTRAP_CELL := nand3_1
+BOOTSTRAP_REPLICATES := 1000
+
+.PHONY: all ci test venv kit nominal liberty libraries paths mc fit rsm lvf lvf-release lvf-check \
+	heldout heldout-gate bounds bootstrap rebuild samples signoff report clean
 
 # lvf comes ahead of paths, so that liberty writes the sample library too
 all: lvf paths fit rsm
 
 ci:
-	$(MAKE) PROFILE=ci lvf paths fit rsm
+	$(MAKE) PROFILE=ci lvf paths fit rsm heldout
 
 $(VENV)/.installed: requirements.txt pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -65,6 +75,10 @@ nominal: kit
 	$(PYTHON) -m pilot_skew.cli nominal $(KIT_FLAGS) --cells $(CELLS) --build $(BUILD)
 
 liberty: nominal
+	$(PYTHON) -m pilot_skew.cli liberty $(KIT_FLAGS) --build $(BUILD)
+
+# write the libraries again from what is built, for a fault's build
+libraries: venv
 	$(PYTHON) -m pilot_skew.cli liberty $(KIT_FLAGS) --build $(BUILD)
 
 # map the 4-bit adder with each written library and time it
@@ -93,6 +107,25 @@ rsm: mc
 # LVF of the sampled cells from their own mismatch fit run, for the sample library
 lvf: mc nominal
 	$(PYTHON) -m pilot_skew.cli lvf $(KIT_FLAGS) --cells $(MC_CELLS) --build $(BUILD)
+
+# judge both libraries' LVF and the split normal's Y against the held-out runs
+heldout: lvf fit liberty
+	$(HELDOUT)
+
+# the same gates on what is built, for a fault's build
+heldout-gate: venv
+	$(HELDOUT)
+
+# derive the gates' bounds from the CI fit runs; run it after make ci, never in CI
+bounds: venv
+	$(PYTHON) -m pilot_skew.bounds $(KIT_FLAGS) --cells $(CI_MC_CELLS) --build $(BUILD) \
+	  --mismatch-heldout $(CI_MISMATCH_COUNT) --both-heldout $(CI_BOTH_COUNT) --output $(BOUNDS)
+
+# confirm the bounds by a parametric bootstrap of the whole gate statistic on
+# one cell of each kit; it resumes where it stopped, and never runs in CI
+bootstrap: venv
+	$(PYTHON) -m pilot_skew.bootstrap $(KIT_FLAGS) --cell $(BOOTSTRAP_CELL) --replicates $(BOOTSTRAP_REPLICATES) \
+	  --build $(BUILD) --bounds $(BOUNDS) --output doc/bootstrap.json
 
 # fail on a committed LVF entry that this build's nominal stage or files make stale
 lvf-check: venv

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import audit, fit, lvf, models, montecarlo, nominal, pending, rsm, surface
+from . import audit, fit, heldout, lvf, models, montecarlo, nominal, pending, rsm, surface
 from .kits import KitError, get_kit
 from .liberty import LibertyError, write_liberty
 from .mapping import ADDER, MappingError, map_design
@@ -81,12 +81,17 @@ def stage_lvf_release(args, kit):
     lvf.run_release(kit, args.cells, args.build, args.count, workers=args.workers)
 
 
+def stage_heldout(args, kit):
+    heldout.run_stage(kit, args.cells, args.build)
+
+
 def stage_rsm(args, kit):
     surface.run_stage(kit, args.cells, args.build, args.mode, workers=args.workers)
 
 
 STAGES = {"kit": stage_kit, "nominal": stage_nominal, "mc": stage_mc, "fit": stage_fit, "rsm": stage_rsm,
           "lvf": stage_lvf, "lvf-release": stage_lvf_release, "lvf-check": stage_lvf_check,
+          "heldout": stage_heldout,
           "liberty": stage_liberty,
           "paths": stage_paths}
 
@@ -115,7 +120,7 @@ def main(argv=None):
             STAGES[args.stage](args, get_kit(name))
     except (KitError, RunError, audit.AuditError, MappingError, montecarlo.SampleError,
             fit.FitError, surface.SurfaceError, rsm.RsmError, lvf.LvfError, pending.PendingError,
-            LibertyError) as error:
+            LibertyError, heldout.HeldoutError) as error:
         print(f"pilot-skew {args.stage}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -108,7 +108,9 @@ def fit_bivariate_normal(d, y, start=None):
     if not all(error is not None and np.isfinite(error) and error > 0 for error in errors.values()):
         raise FitError("lmfit gave no standard errors, because the Hessian at the optimum "
                        "could not be inverted")
-    return {"model": model, "stderr": errors,
+    if result.covar is None or list(result.var_names) != list(PARAMETERS):
+        raise FitError("lmfit gave no covariance in the model's parameter order")
+    return {"model": model, "stderr": errors, "covariance": np.asarray(result.covar).tolist(),
             "success": bool(result.success), "message": str(result.message),
             "evaluations": int(result.nfev)}
 
@@ -396,6 +398,7 @@ def fit_model(cls, d, y, d0s, p0s):
     return {
         "fit": model.parameters(),
         "stderr": result["stderr"],
+        "covariance": result["covariance"],
         "message": result["message"],
         "evaluations": result["evaluations"],
         "seconds": round(time.process_time() - start, 3),
