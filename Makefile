@@ -52,7 +52,7 @@ BOOTSTRAP_CELL := nand3_1
 BOOTSTRAP_REPLICATES := 1000
 
 .PHONY: all ci test venv kit nominal liberty libraries paths mc fit rsm lvf lvf-release lvf-check \
-	heldout heldout-gate bounds bootstrap rebuild samples signoff report clean
+	heldout heldout-gate heldout-record bounds bootstrap rebuild samples signoff report clean
 
 # lvf comes ahead of paths, so that liberty writes the sample library too
 all: lvf paths fit rsm
@@ -115,6 +115,11 @@ heldout: lvf fit liberty
 # the same gates on what is built, for a fault's build
 heldout-gate: venv
 	$(HELDOUT)
+
+# record every LVF arc that misses the gates, so that the libraries leave it out;
+# write the libraries again afterwards (make libraries), then make samples
+heldout-record: venv
+	$(HELDOUT) --record
 
 # derive the gates' bounds from the CI fit runs; run it after make ci, never in CI
 bounds: venv

@@ -10,7 +10,8 @@ the first cells' nominal decks after they were built. Findings R13 to R16 came
 from one more review of the revised plan, which ran Yosys and small numerical
 simulations but no ngspice decks. Findings R17 to R22 came from planning the
 LVF tables once the first cells were built, and their figures come from the
-project's own benchmark and CI runs.
+project's own benchmark and CI runs. Finding R23 came from the first run of
+the held-out gates on CI's build.
 
 Every fix is part of the design. Where the part that a finding concerns is not
 built yet, the last column gives its key in ``signoff/pending``. When you build
@@ -60,7 +61,15 @@ that part, its fix is the rule the part must follow.
        nand3_1, sg13g2 a21oi_1, buf_1 and inv_1, at an interior point and
        past the last one).
 
-       pending: ``pilot-skew:heldout``
+       The held-out stage (``make heldout``, run by ``make ci``) compares
+       each library's implied quantiles at Phi(±1) and Phi(±2) with the
+       held-out run's sample quantiles at the 9 LVF points and the 4 between
+       points, in held-out sigmas. ``tests/test_gates.py`` checks the sample
+       quantile and the implied quantiles against hand calculations, and
+       ``tests/test_heldout.py`` puts a case just inside and just outside the
+       quantile bound. In the CI build judged on source revision ead4e94 the
+       worst delay error was 1.77 held-out sigmas (sky130hd) and 2.15
+       (sg13g2), against a bound of 3.18.
    * - R3
      - For one pair with rho = -0.88 and 200 samples in each run, the correct
        model's worst absolute Y error over the 5 x 5 grid had a median of
@@ -72,8 +81,22 @@ that part, its fix is the rule the part must follow.
        gate's own statistic at CI counts. Judge the swap and linear-leakage
        faults on sentinel pairs with their own 2000-sample runs, and measure
        power before a bound is fixed.
-     - pending: ``pilot-skew:heldout``, ``pilot-skew:sentinels``,
-       ``pilot-skew:fault:sigma_swap``, ``pilot-skew:fault:linear_leakage``
+     - Each bound of ``doc/bounds.json`` (``make bounds``) is the largest
+       standard error of its class at the CI counts times the normal quantile
+       of a family-wise false-alarm rate of 1e-3 over 13,936 comparisons. The
+       standard errors combine the held-out run's binomial or order-statistic
+       error with the fit's own covariance by the delta method.
+       ``tests/test_bounds.py`` holds the split normal's information matrix,
+       standard deviation and quantile gradient to quadrature and
+       differences, and the fitted 3-sigma quantile's error to a Monte Carlo
+       of 300 fits (ratio 1.022). ``make bootstrap`` refits every model in
+       1000 replicates of nand3_1 in each kit and puts each class's 99th
+       percentile under its bound (``doc/bounds.rst``). The Y bound of 0.506
+       catches a shift of Y of about 0.5 at the CI counts, so this finding's
+       small faults are left to the sentinels.
+
+       pending: ``pilot-skew:sentinels``, ``pilot-skew:fault:sigma_swap``,
+       ``pilot-skew:fault:linear_leakage``
    * - R4
      - The sky130 ``mc`` section with seeds 1 to 3 left ``sw_nldd`` and
        every junction capacitance at nominal, because ``GAUSS(0, 0.025, 1)``
@@ -311,7 +334,14 @@ that part, its fix is the rule the part must follow.
      - high
      - Take every quantile error in units of the held-out sigma at its point,
        and add a pooled sigma-scale class for each arc edge.
-     - pending: ``pilot-skew:heldout``
+     - ``pilot_skew/gates.py`` divides every quantile error by the held-out
+       sigma at its point and pools the scale of each arc edge over its 13
+       points and both sides. ``tests/test_gates.py`` and
+       ``tests/test_heldout.py`` put cases just inside and outside each
+       class's bound. The ``sigma_scaled`` fault, nand3_1's late delay sigma
+       of the A arc written 1000 times too large, is caught in both kits by
+       ``signoff run`` in CI. ``doc/bounds.rst`` gives the smallest sigma
+       factor that the gates catch with power 0.99, from the bootstrap.
    * - R19
      - With nand3_1 committed, the doubled-length fault reruns nand3_1's
        nominal stage, whose A fall moves by about 21 %. A Liberty build that
@@ -347,7 +377,13 @@ that part, its fix is the rule the part must follow.
      - Each entry carries its release held-out verdict and error. The writer
        leaves out a cell whose verdict failed and lists an entry not yet
        judged.
-     - ``test_verdict_decides_what_is_written`` in ``tests/test_lvf.py``
+     - ``test_verdict_decides_what_is_written`` in ``tests/test_lvf.py``.
+       The held-out stage's judging functions (``judge_lvf``,
+       ``judge_yield``, ``summarise`` and ``verdict`` in
+       ``pilot_skew/heldout.py``) take the runs, counts and bounds as
+       arguments, and the release held-out run must use them. An arc that
+       CI's gate misses is recorded by ``make heldout-record`` in
+       ``liberty/lvf/KIT_tt_misses.json`` and left out of the library.
 
        pending: ``pilot-skew:release``, and a ``pilot-skew:lvf:CELL`` row for
        every cell not yet judged
@@ -361,3 +397,25 @@ that part, its fix is the rule the part must follow.
        left out and listed with its error.
      - ``test_committed_library_carries_lvf_or_names_the_cell`` and
        ``test_missing_entry_wants_a_pending_row`` in ``tests/test_lvf.py``
+   * - R23
+     - At the between point 7_2.5 (the NLDM index's 8th slew and a load
+       between its 3rd and 4th) the slew sigma of sky130 xor2_1 is 0.42 ps
+       for B_X_A1 rise, while the 3 x 3 LVF template's neighbours run from
+       0.14 ps (5_0) to 6.6 ps (5_5), so the bilinear look-up gives about
+       four times the measured sigma. The held-out gate found the slew
+       quantiles of three main-library arcs and one sample-library arc up to
+       6.68 held-out sigmas off, against a bound of 3.50.
+     - high
+     - Leave the missed arcs out of the written library: ``make
+       heldout-record`` writes them with their errors into
+       ``liberty/lvf/KIT_tt_misses.json``, the Liberty writer leaves them
+       out, and ``make lvf-check`` fails when the record goes stale or an arc
+       lacks its row in ``signoff/pending``. The LVF template must gain slews
+       between its middle and last one, which the mismatch runs must then
+       measure.
+     - ``make heldout`` in CI, and the record tests in ``tests/test_lvf.py``
+       and ``tests/test_heldout.py``
+
+       pending: ``pilot-skew:lvf:sky130_fd_sc_hd__xor2_1``,
+       ``pilot-skew:lvf-sample:sky130_fd_sc_hd__xor2_1``,
+       ``pilot-skew:lvf-template``

@@ -334,8 +334,8 @@ ESTIMATES = {
     # a path Monte Carlo of three cells at the reference point, 100 samples a kit
     "path_samples": 100,
     "path_cells": 3,
-    # one pass of the held-out gates and sentinels over the tables of both kits
-    "gate_seconds": 5.0,
+    # one pass of the sentinels over the tables of both kits, not built yet
+    "sentinel_seconds": 5.0,
     # the LVF fit of the four sampled cells, the stale check's digests and two
     # start-ups; the fits of IHP nand3_1 and xor2_1 at 50 samples took 0.37
     # and 0.48 s on source revision 5336154
@@ -395,7 +395,7 @@ def projection(costs, fits, stages, cells, mismatch_count, both_count):
     measured = {count: fit_seconds(fits, count) for count in counts}
 
     lines = []
-    for name in ("kit", "nominal", "liberty and paths", "tests", "signoff"):
+    for name in ("kit", "nominal", "liberty and paths", "heldout", "tests", "signoff"):
         if name not in stages:
             raise RunError(f"no measured CPU time for the {name} step")
     lines.append(("kit stage (pruning, variation audit)", stages["kit"] / 60, "measured"))
@@ -435,8 +435,9 @@ def projection(costs, fits, stages, cells, mismatch_count, both_count):
     # model and without histograms.
     refits = pair_count * sum(seconds for count in counts for seconds, _, _ in measured[count][0].values())
     lines.append(("statistical fault builds' refits of every model", refits / 60, "measured fits"))
-    lines.append(("held-out gates and sentinels, in CI and in each fault's patched and clean copy",
-                  ESTIMATES["gate_seconds"] * 7 / 60, "estimate"))
+    lines.append(("held-out gates of both kits", stages["heldout"] / 60, "measured"))
+    lines.append(("sentinels, in CI and in each statistical fault's patched and clean copy",
+                  ESTIMATES["sentinel_seconds"] * 5 / 60, "estimate"))
     lines.append(("LVF fits of the sampled cells and the stale check", ESTIMATES["lvf_seconds"] / 60,
                   "estimate from measured fits"))
     lines.append(("liberty, mapping and timing", stages["liberty and paths"] / 60, "measured"))
@@ -467,6 +468,7 @@ def stage_cost(build):
         "kit": [stage + ["kit"] + kits],
         "nominal": [stage + ["nominal"] + kits],
         "liberty and paths": [stage + ["liberty"] + kits, stage + ["paths"] + kits],
+        "heldout": [stage + ["heldout"] + kits + ["--cells", "nand3_1", "xor2_1"]],
         "signoff": [["signoff", "run", f"signoff/{kit}.toml", *variant] for kit in KITS
                     for variant in ([], ["-D", "variant=_sample"])],
     }

@@ -82,7 +82,8 @@ def stage_lvf_release(args, kit):
 
 
 def stage_heldout(args, kit):
-    heldout.run_stage(kit, args.cells, args.build)
+    record = lvf.misses_path(kit) if args.record else None
+    heldout.run_stage(kit, args.cells, args.build, record=record)
 
 
 def stage_rsm(args, kit):
@@ -113,6 +114,8 @@ def main(argv=None):
     parser.add_argument("--count", type=int, help="mc and lvf-release: samples a cell")
     parser.add_argument("--between", action="store_true",
                         help="mc: add the points between the LVF grid points (mismatch mode)")
+    parser.add_argument("--record", action="store_true",
+                        help="heldout: add each LVF arc that misses to liberty/lvf/KIT_CORNER_misses.json")
     parser.add_argument("--workers", type=int, default=workers_from_environment())
     args = parser.parse_args(argv)
     try:

@@ -440,10 +440,42 @@ def _write(path, data):
     temporary.replace(path)
 
 
+def record_misses(kit, build, misses, bounds, counts, release, path):
+    """Add every LVF arc that missed to the kit's record, which the Liberty writer leaves out.
+
+    Each arc is recorded once a library, with its worst miss and the digests and
+    count of the fit that it judged, so that a new fit makes the record stale.
+    """
+    record = lvf.read_misses(path, kit)
+    current = lvf.digests(kit, build)
+    worst = {}
+    for miss in misses:
+        label = miss["label"]
+        if miss["class"] == "yield":
+            continue
+        key = (label["library"], label["cell"], label["arc"])
+        if key not in worst or abs(miss["value"]) / miss["bound"] > abs(worst[key]["value"]) / worst[key]["bound"]:
+            worst[key] = miss
+    kept = [entry for entry in record["arcs"] if (entry["library"], entry["cell"], entry["arc"]) not in worst]
+    for (library, cell, arc), miss in sorted(worst.items()):
+        count = counts[(cell, "release" if library == "main" else "mismatch_fit")]
+        kept.append({"library": library, "cell": cell, "arc": arc, "error": miss["text"][len("FAIL "):],
+                     "count": count, "digests": current, "revision": source_revision(),
+                     "bounds_revision": bounds["source_revision"]})
+    record["arcs"] = kept
+    lvf.check_misses(record, kit, str(path))
+    lvf.write_file(path, record)
+    return sorted(worst)
+
+
 # Stage
 
-def run_stage(kit, cells, build, bounds_path=BOUNDS, libraries=LIBRARIES, release=None):
-    """Judge the libraries' LVF and the fit files' Y against the held-out runs of the sampled cells."""
+def run_stage(kit, cells, build, bounds_path=BOUNDS, libraries=LIBRARIES, release=None, record=None):
+    """Judge the libraries' LVF and the fit files' Y against the held-out runs of the sampled cells.
+
+    With record, the path of the kit's record of missed arcs, every LVF arc that
+    misses is added to it instead of failing the stage; a Y miss still fails.
+    """
     build = Path(build)
     path = output_path(build, kit)
 
@@ -552,6 +584,12 @@ def run_stage(kit, cells, build, bounds_path=BOUNDS, libraries=LIBRARIES, releas
         print(f"  {name:<15} {entry['worst']:>10.4g} {entry['bound']:>8.4g} {entry['judged']:>7} "
               f"{entry['misses']:>7}  {entry['text']}", flush=True)
     print(f"wrote {path}", flush=True)
+    if record is not None and any(miss["class"] != "yield" for miss in misses):
+        recorded = record_misses(kit, build, misses, bounds, counts, release, Path(record))
+        for library, cell, arc in recorded:
+            print(f"{kit.short} {library} {cell} {arc}: recorded as missed in {record}; write the libraries "
+                  f"again, and the arc is left out", flush=True)
+        misses = [miss for miss in misses if miss["class"] == "yield"]
     if misses:
         raise HeldoutError(f"{kit.short}: {len(misses)} held-out values miss their bounds\n"
                            + "\n".join(f"  {miss['text']}" for miss in misses))

@@ -190,6 +190,10 @@ def sample_path(build, kit):
     return Path(build) / kit.short / kit.corner / "lvf" / f"mismatch_run{FIT_RUN}.json"
 
 
+def misses_path(kit, folder=ROOT / "liberty" / "lvf"):
+    return Path(folder) / f"{kit.short}_{kit.corner}_misses.json"
+
+
 def empty_file(kit, index, generator=GENERATOR):
     return {"generator": generator, "kit": kit.short, "corner": kit.corner, "mode": "mismatch",
             "k": K, "template": template(index), "cells": {}}
@@ -314,6 +318,90 @@ def write_file(path, data):
     os.replace(temporary, path)
 
 
+# Arcs that CI's held-out gate missed
+
+MISSES_GENERATOR = "make heldout-record"
+LIBRARIES = ("main", "sample")
+
+
+def empty_misses(kit):
+    return {"generator": MISSES_GENERATOR, "kit": kit.short, "corner": kit.corner, "arcs": []}
+
+
+def check_misses(data, kit, where):
+    """Refuse a record of missed arcs that is not whole."""
+    if not isinstance(data, dict):
+        raise LvfError(f"{where}: not a mapping")
+    for key, value in (("generator", MISSES_GENERATOR), ("kit", kit.short), ("corner", kit.corner)):
+        if data.get(key) != value:
+            raise LvfError(f"{where}: {key} is {data.get(key)!r}, not {value!r}")
+    if not isinstance(data.get("arcs"), list):
+        raise LvfError(f"{where}: no list of arcs")
+    seen = set()
+    for number, record in enumerate(data["arcs"], 1):
+        place = f"{where} arc {number}"
+        if not isinstance(record, dict):
+            raise LvfError(f"{place}: not a mapping")
+        for key in ("cell", "arc", "error", "revision", "bounds_revision"):
+            if not isinstance(record.get(key), str) or not record[key]:
+                raise LvfError(f"{place}: '{key}' missing or not text")
+        if record.get("library") not in LIBRARIES:
+            raise LvfError(f"{place}: library {record.get('library')!r} is not one of {', '.join(LIBRARIES)}")
+        if not record["cell"].startswith(kit.prefix):
+            raise LvfError(f"{place}: {record['cell']} is not a {kit.short} cell")
+        digest = record.get("digests")
+        if not (isinstance(digest, dict) and isinstance(digest.get("models"), dict)
+                and isinstance(digest.get("deck"), str) and isinstance(digest.get("module"), str)):
+            raise LvfError(f"{place}: digests must name the models, the deck and the module")
+        count = record.get("count")
+        if isinstance(count, bool) or not isinstance(count, int) or count < sigma.MIN_SAMPLES:
+            raise LvfError(f"{place}: count {count!r} is not the whole count of the judged fit")
+        key = (record["library"], record["cell"], record["arc"])
+        if key in seen:
+            raise LvfError(f"{place}: {record['library']} {record['cell']} {record['arc']} appears twice")
+        seen.add(key)
+    return data
+
+
+def read_misses(path, kit):
+    """The record of missed arcs; a kit with no record has none."""
+    path = Path(path)
+    if not path.exists():
+        return empty_misses(kit)
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise LvfError(f"{path}: not readable JSON ({error})") from None
+    return check_misses(data, kit, str(path))
+
+
+def missed_arcs(data, library):
+    """{cell: {arc label: error}} of one library."""
+    arcs = {}
+    for record in data["arcs"]:
+        if record["library"] == library:
+            arcs.setdefault(record["cell"], {})[record["arc"]] = record["error"]
+    return arcs
+
+
+def miss_stale_reason(record, entry, current):
+    """Why a missed arc's record no longer describes the LVF it judged, or None.
+
+    entry is the cell's entry in the file that the record's library takes its LVF
+    from: the committed file for the main library, the build's own fit for the sample one.
+    """
+    source = "the committed file" if record["library"] == "main" else "this build's own fit"
+    if record["digests"] != current:
+        return "the models, the sample deck or the fit module changed since it was judged"
+    if entry is None:
+        return f"its cell has no entry in {source}"
+    if record["count"] != entry["count"]:
+        return f"it judged a fit of {record['count']} samples, {source} has {entry['count']}"
+    if record["arc"] not in {arc["label"] for arc in entry["arcs"]}:
+        return f"{source} has no arc {record['arc']} in the cell"
+    return None
+
+
 # Stale entries
 
 def file_stale_reason(data, index):
@@ -355,11 +443,13 @@ def stale_reason(entry, cell_name, nominal, current):
     return None
 
 
-def select(data, nominal, current, cells=None):
+def select(data, nominal, current, cells=None, missed=None):
     """The arcs whose LVF a library may carry, and a note for every cell or arc left out or open.
 
-    Notes are (cell, kind, text) with kind 'missing', 'stale', 'failed', 'arc' or 'not judged'.
+    Notes are (cell, kind, text) with kind 'missing', 'stale', 'failed', 'arc', 'missed' or
+    'not judged'. missed maps a cell to the labels of its arcs that CI's held-out gate missed.
     """
+    missed = missed or {}
     chosen, notes = {}, []
     whole = file_stale_reason(data, nominal["index"])
     for name in sorted(cells if cells is not None else nominal["cells"]):
@@ -381,6 +471,9 @@ def select(data, nominal, current, cells=None):
         for arc in entry["arcs"]:
             if "failure" in arc:
                 notes.append((name, "arc", f"{arc['label']}: {arc['failure']}"))
+            elif arc["label"] in missed.get(name, {}):
+                notes.append((name, "missed", f"{arc['label']}: CI's held-out gate missed it, "
+                                              f"{missed[name][arc['label']]}"))
             else:
                 arcs[(arc["input"], arc["output"], arc["when"])] = arc
         chosen[name] = arcs
@@ -497,24 +590,28 @@ def _cell_names(kit, names):
     return ", ".join(name[len(kit.prefix):] for name in names)
 
 
-def library_lvf(kit, build, nominal, sample=False, path=None):
+def library_lvf(kit, build, nominal, sample=False, path=None, misses=None):
     """What the main or the sample library writes as LVF, and the notes of what it leaves out.
 
     The main library takes every cell from the committed file. The sample
     library takes the cells of the build's own fit run from that run and the
-    others from the committed file.
+    others from the committed file. An arc that CI's held-out gate missed in a
+    library is left out of it; the sample library's committed cells follow the
+    main library's record.
     """
     current = digests(kit, build)
     path = Path(path) if path else release_path(kit)
     committed = read_file(path, kit, nominal["index"])
-    chosen, notes = select(committed, nominal, current)
+    record = read_misses(Path(misses) if misses else misses_path(kit, path.parent), kit)
+    chosen, notes = select(committed, nominal, current, missed=missed_arcs(record, "main"))
     sources = [f"{path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} ({committed['generator']}, "
                f"{_counts(committed)}, source revisions {_revisions(committed['cells'].values())})"]
     if sample:
         own_path = sample_path(build, kit)
         own = read_file(own_path, kit, nominal["index"])
         sampled = sorted(own["cells"])
-        own_chosen, own_notes = select(own, nominal, current, cells=sampled)
+        own_chosen, own_notes = select(own, nominal, current, cells=sampled,
+                                       missed=missed_arcs(record, "sample"))
         for name in sampled:
             chosen.pop(name, None)
         notes = [note for note in notes if note[0] not in sampled]
@@ -529,7 +626,7 @@ def library_lvf(kit, build, nominal, sample=False, path=None):
     if left:
         comment.append(f"   Cells without LVF: {_cell_names(kit, left)}.")
     partial = [f"{name[len(kit.prefix):]} {text.split(':')[0]}" for name, kind, text in notes
-               if kind == "arc" and name not in left]
+               if kind in ("arc", "missed") and name not in left]
     if partial:
         comment.append(f"   Arcs without LVF: {', '.join(partial)}.")
     return {"template": template(nominal["index"]), "cells": chosen, "comment": comment}, notes
@@ -545,7 +642,7 @@ def note_lines(kit, notes):
     for name, kind, text in notes:
         action = {"missing": "written without LVF", "stale": "written without LVF",
                   "failed": "written without LVF", "arc": "arc written without LVF",
-                  "not judged": "LVF entry"}[kind]
+                  "missed": "arc written without LVF", "not judged": "LVF entry"}[kind]
         lines.append(f"{kit.short} {name}: {action}, {kind}: {text}")
     return lines
 
@@ -580,6 +677,22 @@ def check_stale(kit, build, pending_rows, path=None):
     problems = [f"{name}: committed LVF entry is stale ({text}); renew it with "
                 + RENEW.format(kit=kit.short, cell=name[len(kit.prefix):])
                 for name, kind, text in notes if kind == "stale"]
+
+    # a missed arc's record holds only while the LVF it judged is unchanged
+    release = Path(path) if path else release_path(kit)
+    sources = {"main": read_file(release, kit, nominal["index"])}
+    if sample_path(build, kit).exists():
+        sources["sample"] = read_file(sample_path(build, kit), kit, nominal["index"])
+    current = digests(kit, build)
+    for record in read_misses(misses_path(kit, release.parent), kit)["arcs"]:
+        # a build without its own fit has no sample library for a sample record to act on
+        if record["library"] not in sources:
+            continue
+        reason = miss_stale_reason(record, sources[record["library"]]["cells"].get(record["cell"]), current)
+        if reason:
+            problems.append(f"{record['cell']} {record['arc']}: the record that CI's held-out gate missed it "
+                            f"in the {record['library']} library is stale ({reason}); remove it and judge "
+                            f"again with make heldout-record")
     keys = {key for key, _ in pending_rows if key.startswith(("pilot-skew:lvf:", "pilot-skew:lvf-sample:"))}
     keys = {key for key in keys if key.split(":", 2)[2].startswith(kit.prefix)}
     stale = {name for name, kind, _ in notes if kind == "stale"}
@@ -593,8 +706,8 @@ def check_stale(kit, build, pending_rows, path=None):
         sampled = set(read_file(sample_path(build, kit), kit, nominal["index"])["cells"])
         own = [note for note in sample_notes if note[0] in sampled]
         problems += [f"{name}: this build's own LVF fit is {kind} ({text})" for name, kind, text in own
-                     if kind not in ("arc",)]
-        problems += _row_problems([note for note in own if note[1] == "arc"], set(),
+                     if kind not in ("arc", "missed")]
+        problems += _row_problems([note for note in own if note[1] in ("arc", "missed")], set(),
                                   {key for key in keys if key.startswith("pilot-skew:lvf-sample:")},
                                   "pilot-skew:lvf-sample:", "every arc of the cell has LVF in the sample library")
     return problems

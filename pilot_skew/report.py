@@ -15,7 +15,7 @@ from .kits import get_kit
 from .mapping import MappingError, mapping_lines
 from .models import SECTIONS
 from .montecarlo import FIT_RUN, HELDOUT_RUN, MODES, TABLE, SampleError, read_table, table_folder
-from .project import CELLS, source_revision
+from .project import CELLS, ROOT, source_revision
 
 
 class ReportError(Exception):
@@ -821,8 +821,111 @@ def surface_lines(surfaces):
     return lines
 
 
-def statistics_report(build, kit_name):
-    """Markdown report of one kit's Monte Carlo runs, fits and variation."""
+# Held-out gates
+
+CLASS_NAMES = {"delay_quantile": "delay quantile", "slew_quantile": "slew quantile",
+               "delay_scale": "delay scale", "slew_scale": "slew scale", "yield": "Y"}
+
+
+def _read_json(path, what):
+    if not path.is_file():
+        raise ReportError(f"{path} missing: {what}")
+    try:
+        return json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ReportError(f"{path}: not readable JSON ({error})") from None
+
+
+def _limit(value, sign=""):
+    return "not reached" if value is None else f"{sign}{value:.3g}"
+
+
+def _extent(entry, sign=""):
+    low, high = _limit(entry["smallest"], sign), _limit(entry["largest"], sign)
+    return low if low == high else f"{low} to {high}"
+
+
+def _percentile(value):
+    return "not finite" if value is None else f"{value:.3f}"
+
+
+def heldout_lines(build, kit, bootstrap_path=ROOT / "doc" / "bootstrap.json"):
+    """The held-out gates' worst error of each class beside its bound and what the bound catches."""
+    gates = _read_json(Path(build) / kit.short / kit.corner / "heldout" / "gates.json",
+                       "run the heldout stage first")
+    bootstrap = _read_json(Path(bootstrap_path), "run make bootstrap")
+    try:
+        return _heldout_text(kit, gates, bootstrap)
+    except (KeyError, TypeError, AttributeError) as error:
+        raise ReportError(f"held-out results of {kit.short} lack a field or hold a wrong one ({error!r})") from None
+
+
+def _heldout_text(kit, gates, bootstrap):
+    runs, classes, confirmed = gates["runs"], gates["classes"], bootstrap["kits"][kit.short]
+    power = confirmed["power"]
+    missing = [name for name in CLASS_NAMES if name not in classes or name not in confirmed["classes"]]
+    if missing:
+        raise ReportError(f"held-out results of {kit.short} lack the classes {', '.join(missing)}")
+
+    # hold the two inputs to one kit, one cell set and one set of bounds
+    cell = confirmed["cell"]
+    if gates["kit"] != kit.short:
+        raise ReportError(f"the held-out results are of {gates['kit']}, not {kit.short}")
+    if cell not in gates["cells"]:
+        raise ReportError(f"the bootstrap cell {cell} is not one of the judged cells")
+    if confirmed["bounds"]["source_revision"] != gates["bounds"]["source_revision"]:
+        raise ReportError(f"the bootstrap confirmed the bounds of source revision "
+                          f"{confirmed['bounds']['source_revision']}, the gates used those of "
+                          f"{gates['bounds']['source_revision']}")
+
+    mismatch, both = runs["mismatch_heldout"], runs["both_heldout"]
+    short = cell[len(kit.prefix):]
+    lines = ["## Held-out gates", "",
+             f"The held-out stage judged the LVF of both libraries and the {gates['yield_model']}'s Y of "
+             f"{joined([name[len(kit.prefix):] for name in gates['cells']])} against the held-out runs "
+             f"(run seed {mismatch['run_seed']}) on source revision {gates['source_revision']}: the mismatch "
+             f"run of {mismatch['count']} samples at the 9 LVF points and the 4 points between them, and the "
+             f"both run of {both['count']} samples at the reference point. The {gates['yield_model']} is the "
+             f"project's joint model, whose Y the report gives the user. The bounds come from "
+             f"`{gates['bounds']['path']}` (source revision {gates['bounds']['source_revision']}), derived "
+             f"from the standard errors of the fit runs at these counts with a family-wise false-alarm rate "
+             f"of {gates['bounds']['false_alarm']:g}, and a value misses when its magnitude passes the bound. "
+             f"The bootstrap of {short} ({confirmed['replicates']} replicates) gives the 99th percentile of "
+             f"each class's worst value.", "",
+             "| Class | Judged | Worst | Where | Bound | Misses | Bootstrap 99th percentile |",
+             "|---|---|---|---|---|---|---|"]
+    for name, label in CLASS_NAMES.items():
+        entry = classes[name]
+        lines.append(f"| {label} ({entry['unit']}) | {entry['judged']} | {entry['worst']:+.3f} | "
+                     f"{entry['text']} | {entry['bound']:.3f} | {entry['misses']} | "
+                     f"{_percentile(confirmed['classes'][name]['p99'])} |")
+
+    # state what the bounds catch
+    lines += ["", f"With power {power['power']:g} the LVF gates catch a sigma of one arc edge of {short} "
+                  "scaled by these factors, early and late together, and the Y gate a shift of Y at the "
+                  "median budget (D0 and P0 at the fit run's medians), found by the same bootstrap:", "",
+              "| Error | Caught above | Caught below |", "|---|---|---|"]
+    for library in ("main", "sample"):
+        factors = power["sigma_factors"][library]
+        lines.append(f"| sigma factor, {library} library | {_extent(factors['above'])} | "
+                     f"{_extent(factors['below'])} |")
+    for run in ("both", "mismatch"):
+        shifts = power["yield_shifts"][run]
+        lines.append(f"| Y shift, {run} run | {_extent(shifts['raise'], '+')} | "
+                     f"{_extent(shifts['lower'], '-')} |")
+
+    # list what was not judged
+    if gates["not_judged"]:
+        lines += ["", "Not judged:", ""]
+        for entry in gates["not_judged"]:
+            where = entry.get("library") or entry.get("mode")
+            pair = f" {entry['edge']} / {entry['state']}" if "state" in entry else ""
+            lines.append(f"- {where} {entry['cell']} {entry['arc']}{pair}: {entry['reason']}")
+    return lines + [""]
+
+
+def statistics_report(build, kit_name, bootstrap_path=ROOT / "doc" / "bootstrap.json"):
+    """Markdown report of one kit's Monte Carlo runs, fits, variation and held-out gates."""
     kit = get_kit(kit_name)
     runs = read_samples(build, kit)
     points = {manifest["reference_point"] for cells in runs.values() for _, manifest in cells.values()}
@@ -842,6 +945,7 @@ def statistics_report(build, kit_name):
         lines += ["## Joint model fits", "",
                   "The build holds no fit, because it holds no fit run.", ""]
     lines += surface_lines(read_surfaces(build, kit))
+    lines += heldout_lines(build, kit, bootstrap_path)
     return "\n".join(lines).rstrip() + "\n"
 
 

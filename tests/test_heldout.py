@@ -11,7 +11,7 @@ import pandas as pd
 import pytest
 from scipy.special import ndtr, ndtri
 
-from pilot_skew import gates, heldout, lvf
+from pilot_skew import gates, heldout, lvf, models
 from pilot_skew.bounds import normal_quantile
 from pilot_skew.cells import read_cell
 from pilot_skew.chain import Table, read_library
@@ -21,6 +21,7 @@ from pilot_skew.kits import get_kit
 from pilot_skew.liberty import LVF_GROUPS, write_liberty
 from pilot_skew.montecarlo import read_table, sample_points, sample_seed, state_label, table_folder, write_table
 from pilot_skew.nominal import arc_label
+from pilot_skew.sigma import LvfError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -134,6 +135,7 @@ class Case:
         self.build = self.root / "build"
         self.bounds = self.root / "bounds.json"
         self.release = self.root / "lvf" / "sky130hd_tt.json"
+        self.misses = lvf.misses_path(kit, self.release.parent)
         self.contents = copy.deepcopy(contents)
 
     def library(self, name):
@@ -181,8 +183,8 @@ class Case:
     def write_fit(self, mode, data):
         self.fit_path(mode).write_text(json.dumps(data, indent=1))
 
-    def run(self):
-        return heldout.run_stage(self.kit, [CELL], self.build, self.bounds, release=self.release)
+    def run(self, record=None):
+        return heldout.run_stage(self.kit, [CELL], self.build, self.bounds, release=self.release, record=record)
 
     def output(self):
         return json.loads(heldout.output_path(self.build, self.kit).read_text())
@@ -761,3 +763,155 @@ def test_unreadable_input_fails(case, name):
     print(f"  {name}: {caught.value}")
     assert message in str(caught.value)
     assert not heldout.output_path(case.build, case.kit).exists()
+
+
+# Record of missed arcs
+
+RECORD_COUNTS = {(NAND2, run): count for run, count in COUNTS.items()}
+
+
+@pytest.fixture
+def recording(case):
+    """The case with the kit stage's models in its build, whose digests a record holds."""
+    models.prepare(case.kit, case.build)
+    return case
+
+
+def lvf_miss(name, value, bound, library="main", arc="A_Y_B1"):
+    """One LVF miss as summarise gives it."""
+    label = {"kit": "sky130hd", "library": library, "cell": NAND2, "arc": arc, "edge": "fall",
+             "quantity": name.split("_")[0]}
+    if name.endswith("_quantile"):
+        label.update(point="2_2", level=2.0)
+    return {"class": name, "value": value, "bound": bound, "label": label,
+            "text": f"FAIL {heldout.describe(name, label)} {heldout.value_text(name, value)} beyond {bound:.3g}"}
+
+
+def yield_miss(value, bound):
+    label = {"kit": "sky130hd", "mode": "both", "cell": NAND2, "arc": "A_Y_B1", "edge": "fall", "state": "A1_B1",
+             "d0": 1.02, "d0_quantile": 0.9, "p0": 1.3, "p0_quantile": 0.9}
+    return {"class": "yield", "value": value, "bound": bound, "label": label,
+            "text": f"FAIL {heldout.describe('yield', label)} {heldout.value_text('yield', value)} beyond {bound:.3g}"}
+
+
+def record(case, misses):
+    """Record the misses, and read the record back as the Liberty writer does."""
+    recorded = heldout.record_misses(case.kit, case.build, misses, case.write_bounds(), RECORD_COUNTS,
+                                     case.release, case.misses)
+    return recorded, lvf.read_misses(case.misses, case.kit)
+
+
+def error_of(miss):
+    return miss["text"][len("FAIL "):]
+
+
+@pytest.mark.parametrize("order", ["first", "second"])
+def test_record_keeps_the_miss_furthest_past_its_bound(recording, order):
+    # the quantile goes further in its own unit, the scale a hair further relative to its bound
+    quantile = lvf_miss("delay_quantile", -4.2, 3.5)
+    scale = lvf_miss("delay_scale", 0.48 * (1 + JUST), 0.4)
+    misses = [quantile, scale] if order == "first" else [scale, quantile]
+    recorded, data = record(recording, misses)
+    print(f"  {order}: recorded {recorded}, error '{data['arcs'][0]['error']}'")
+    assert recorded == [("main", NAND2, "A_Y_B1")]
+    (entry,) = data["arcs"]
+    assert entry["error"] == error_of(scale)
+    assert entry["count"] == COUNTS["release"] and entry["bounds_revision"] == "test"
+    assert entry["digests"] == lvf.digests(recording.kit, recording.build)
+
+
+def test_record_keeps_libraries_and_arcs_apart(recording):
+    misses = [lvf_miss("slew_quantile", 3.9, 3.5), lvf_miss("slew_quantile", 4.4, 3.5, library="sample"),
+              lvf_miss("delay_scale", -0.6, 0.4, arc="B_Y_A1")]
+    recorded, data = record(recording, misses)
+    found = {(entry["library"], entry["arc"]): (entry["count"], entry["error"]) for entry in data["arcs"]}
+    print(f"  recorded {recorded}\n  counts {[entry['count'] for entry in data['arcs']]}")
+    assert recorded == [("main", NAND2, "A_Y_B1"), ("main", NAND2, "B_Y_A1"), ("sample", NAND2, "A_Y_B1")]
+    assert found == {("main", "A_Y_B1"): (COUNTS["release"], error_of(misses[0])),
+                     ("sample", "A_Y_B1"): (COUNTS["mismatch_fit"], error_of(misses[1])),
+                     ("main", "B_Y_A1"): (COUNTS["release"], error_of(misses[2]))}
+
+
+def test_record_keeps_other_arcs_and_replaces_the_same_arc(recording):
+    earlier = {"library": "main", "cell": NAND2, "arc": "B_Y_A1", "error": "earlier miss", "count": COUNTS["release"],
+               "digests": lvf.digests(recording.kit, recording.build), "revision": "earlier",
+               "bounds_revision": "earlier"}
+    others = [earlier, {**earlier, "library": "sample", "arc": "A_Y_B1", "count": COUNTS["mismatch_fit"]}]
+    data = lvf.empty_misses(recording.kit)
+    data["arcs"] = others + [{**earlier, "arc": "A_Y_B1"}]
+    lvf.write_file(recording.misses, data)
+
+    miss = lvf_miss("delay_quantile", 3.8, 3.5)
+    recorded, data = record(recording, [miss])
+    now = [(entry["library"], entry["arc"], entry["error"]) for entry in data["arcs"]]
+    print(f"  recorded {recorded}, record now {now}")
+    assert recorded == [("main", NAND2, "A_Y_B1")]
+    assert data["arcs"][:2] == others
+    assert data["arcs"][2]["arc"] == "A_Y_B1" and data["arcs"][2]["library"] == "main"
+    assert data["arcs"][2]["error"] == error_of(miss) and data["arcs"][2]["bounds_revision"] == "test"
+    assert len(data["arcs"]) == 3
+
+
+def test_yield_misses_are_not_recorded(recording):
+    recorded, data = record(recording, [yield_miss(0.2, 0.1)])
+    print(f"  Y miss alone: recorded {recorded}, arcs {data['arcs']}")
+    assert recorded == [] and data["arcs"] == []
+
+    miss = lvf_miss("slew_scale", -0.5, 0.4, library="sample", arc="B_Y_A1")
+    recorded, data = record(recording, [yield_miss(0.2, 0.1), miss, yield_miss(-0.3, 0.1)])
+    print(f"  with an LVF miss: recorded {recorded}")
+    assert recorded == [("sample", NAND2, "B_Y_A1")]
+    assert [(entry["library"], entry["arc"], entry["error"]) for entry in data["arcs"]] == [
+        ("sample", "B_Y_A1", error_of(miss))]
+
+
+def test_garbled_record_fails_and_is_kept(recording):
+    recording.misses.parent.mkdir(parents=True, exist_ok=True)
+    recording.misses.write_text('{"generator": "make heldout-record", "arcs": [')
+    with pytest.raises(LvfError, match="not readable JSON") as caught:
+        record(recording, [lvf_miss("delay_quantile", 3.8, 3.5)])
+    print(f"  {caught.value}")
+    assert recording.misses.read_text() == '{"generator": "make heldout-record", "arcs": ['
+
+
+@pytest.mark.parametrize("name", ["delay_quantile", "slew_scale"])
+def test_recording_run_returns_after_recording_lvf_misses(recording, name, capsys):
+    value, line = PLANTS[name](recording)
+    recording.write_bounds({name: abs(value) * (1 - JUST)})
+    data = recording.run(record=recording.misses)
+    printed = capsys.readouterr().out
+    library, arc = line.split()[2], line.split()[4]
+    lines = [text for text in printed.splitlines() if "recorded as missed" in text]
+    print(f"  {name}: {lines}")
+    assert lines == [f"sky130hd {library} {NAND2} {arc}: recorded as missed in {recording.misses}; write the "
+                     f"libraries again, and the arc is left out"]
+    assert [miss["class"] for miss in data["misses"]] == [name] and data == recording.output()
+
+    # the record holds the one arc with the count of the fit it judged
+    (entry,) = lvf.read_misses(recording.misses, recording.kit)["arcs"]
+    assert (entry["library"], entry["cell"], entry["arc"]) == (library, NAND2, arc)
+    assert f"FAIL {entry['error']}".startswith(line)
+    assert entry["count"] == COUNTS["release" if library == "main" else "mismatch_fit"]
+
+
+def test_recording_run_still_fails_on_a_yield_miss(recording):
+    value, _ = plant_delay_quantile(recording)
+    error, line = plant_yield_error(recording)
+    recording.write_bounds({"delay_quantile": abs(value) * (1 - JUST), "yield": abs(error) * (1 - JUST)})
+    with pytest.raises(HeldoutError, match="1 held-out values miss their bounds") as caught:
+        recording.run(record=recording.misses)
+    print(f"  {caught.value}")
+    assert line[len("FAIL "):] in str(caught.value) and "delay quantile" not in str(caught.value)
+
+    # the LVF miss is recorded all the same
+    data = lvf.read_misses(recording.misses, recording.kit)
+    assert [(entry["library"], entry["arc"]) for entry in data["arcs"]] == [("main", "A_Y_B1")]
+
+
+def test_recording_run_with_only_a_yield_miss_writes_no_record(recording):
+    error, _ = plant_yield_error(recording)
+    recording.write_bounds({"yield": abs(error) * (1 - JUST)})
+    with pytest.raises(HeldoutError, match="1 held-out values miss their bounds") as caught:
+        recording.run(record=recording.misses)
+    print(f"  {caught.value}")
+    assert not recording.misses.exists()

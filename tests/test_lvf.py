@@ -594,6 +594,271 @@ def test_failed_arc_of_the_build_fit_wants_a_sample_row(kit, nominal, judged, st
     assert len(standing) == 1 and "stands" in standing[0]
 
 
+# Arcs that CI's held-out gate missed
+
+def missed_arc(current, library="main", arc="A_Y_B1", count=COUNT, cell=NAND2):
+    return {"library": library, "cell": cell, "arc": arc,
+            "error": f"sky130hd {library} {cell} {arc} fall delay quantile at 2_2 k=+2 error +4.1 sigma beyond 3.5",
+            "count": count, "digests": copy.deepcopy(current), "revision": "test", "bounds_revision": "test"}
+
+
+def write_misses(kit, folder, arcs):
+    """The kit's record of missed arcs in folder, where a committed file there looks for it."""
+    data = lvf.empty_misses(kit)
+    data["arcs"] = copy.deepcopy(list(arcs))
+    path = lvf.misses_path(kit, folder)
+    lvf.write_file(path, data)
+    return path
+
+
+def pin_counts(library):
+    return {text(timing["related_pin"]): len(ocv_tables(timing)) for timing in timing_groups(library, NAND2)}
+
+
+@pytest.fixture(scope="module")
+def misses_data(kit, build):
+    current = lvf.digests(kit, build)
+    data = lvf.empty_misses(kit)
+    data["arcs"] = [missed_arc(current), missed_arc(current, library="sample", count=50),
+                    missed_arc(current, arc="B_Y_A1")]
+    return data
+
+
+def test_absent_record_has_no_missed_arcs(kit, tmp_path):
+    data = lvf.read_misses(tmp_path / "absent.json", kit)
+    print(f"  absent record: {data}")
+    assert data == {"generator": "make heldout-record", "kit": "sky130hd", "corner": "tt", "arcs": []}
+
+
+def test_record_round_trip(kit, misses_data, tmp_path):
+    path = tmp_path / "misses.json"
+    lvf.write_file(path, misses_data)
+    back = lvf.read_misses(path, kit)
+    print(f"  read back {[(entry['library'], entry['arc']) for entry in back['arcs']]}")
+    assert back == misses_data
+
+    # one arc in both libraries is no repeat
+    errors = {entry["arc"]: entry["error"] for entry in misses_data["arcs"] if entry["library"] == "main"}
+    assert lvf.missed_arcs(back, "main") == {NAND2: errors}
+    assert lvf.missed_arcs(back, "sample") == {NAND2: {"A_Y_B1": misses_data["arcs"][1]["error"]}}
+
+
+def test_record_of_twenty_samples_is_read(kit, misses_data, tmp_path):
+    data = copy.deepcopy(misses_data)
+    data["arcs"][1]["count"] = 20
+    lvf.write_file(tmp_path / "misses.json", data)
+    back = lvf.read_misses(tmp_path / "misses.json", kit)
+    print(f"  counts {[entry['count'] for entry in back['arcs']]}")
+    assert back == data
+
+
+@pytest.mark.parametrize("case, message", [("truncated", "not readable JSON"), ("garbled", "not readable JSON"),
+                                           ("a list", "not a mapping")])
+def test_unreadable_record_fails(kit, misses_data, tmp_path, case, message):
+    path = tmp_path / "misses.json"
+    lvf.write_file(path, misses_data)
+    whole = path.read_text()
+    path.write_text({"truncated": whole[:len(whole) // 2], "garbled": whole.replace('"arcs":', "arcs =", 1),
+                     "a list": json.dumps([misses_data])}[case])
+    with pytest.raises(LvfError, match=message) as error:
+        lvf.read_misses(path, kit)
+    print(f"  {case}: {str(error.value)[:120]}")
+
+
+def _missed(data):
+    return data["arcs"][0]
+
+
+GARBLED_MISSES = {
+    "no generator": (lambda data: data.pop("generator"), "generator is None"),
+    "another generator": (lambda data: data.update(generator="make lvf-release"), "generator is 'make lvf-release'"),
+    "made-up kit": (lambda data: data.update(kit="nokit"), "kit is 'nokit'"),
+    "no kit": (lambda data: data.pop("kit"), "kit is None"),
+    "another corner": (lambda data: data.update(corner="ss"), "corner is 'ss'"),
+    "no arcs": (lambda data: data.pop("arcs"), "no list of arcs"),
+    "arcs as a mapping": (lambda data: data.update(arcs={}), "no list of arcs"),
+    "arc as text": (lambda data: data["arcs"].__setitem__(0, "A_Y_B1"), "arc 1: not a mapping"),
+    "no cell": (lambda data: _missed(data).pop("cell"), "'cell' missing"),
+    "cell of a made-up kit": (lambda data: _missed(data).update(cell="nokit_nand2_1"), "is not a sky130hd cell"),
+    "no arc": (lambda data: _missed(data).pop("arc"), "'arc' missing"),
+    "empty arc": (lambda data: _missed(data).update(arc=""), "'arc' missing"),
+    "no library": (lambda data: _missed(data).pop("library"), "library None is not one of main, sample"),
+    "library both": (lambda data: _missed(data).update(library="both"), "library 'both' is not one of"),
+    "library in capitals": (lambda data: _missed(data).update(library="Main"), "library 'Main' is not one of"),
+    "no error": (lambda data: _missed(data).pop("error"), "'error' missing"),
+    "error as a number": (lambda data: _missed(data).update(error=4.1), "'error' missing"),
+    "no revision": (lambda data: _missed(data).pop("revision"), "'revision' missing"),
+    "no bounds revision": (lambda data: _missed(data).pop("bounds_revision"), "'bounds_revision' missing"),
+    "no digests": (lambda data: _missed(data).pop("digests"), "digests must name"),
+    "digests without models": (lambda data: _missed(data)["digests"].pop("models"), "digests must name"),
+    "digests without the deck": (lambda data: _missed(data)["digests"].pop("deck"), "digests must name"),
+    "digests without the module": (lambda data: _missed(data)["digests"].pop("module"), "digests must name"),
+    "deck digest as a number": (lambda data: _missed(data)["digests"].update(deck=0), "digests must name"),
+    "no count": (lambda data: _missed(data).pop("count"), "count None"),
+    "19 samples": (lambda data: _missed(data).update(count=19), "count 19"),
+    "count as text": (lambda data: _missed(data).update(count="200"), "count '200'"),
+    "count as a float": (lambda data: _missed(data).update(count=200.0), "count 200.0"),
+    "count true": (lambda data: _missed(data).update(count=True), "count True"),
+    "arc twice": (lambda data: data["arcs"].append(copy.deepcopy(_missed(data))), "A_Y_B1 appears twice"),
+}
+
+
+@pytest.mark.parametrize("case", list(GARBLED_MISSES))
+def test_garbled_record_fails(kit, misses_data, tmp_path, case):
+    change, message = GARBLED_MISSES[case]
+    data = copy.deepcopy(misses_data)
+    change(data)
+    path = tmp_path / "misses.json"
+    lvf.write_file(path, data)
+    with pytest.raises(LvfError) as error:
+        lvf.read_misses(path, kit)
+    print(f"  {case}: {error.value}")
+    assert message in str(error.value)
+
+
+def test_missed_main_arc_is_left_out_of_the_main_library(kit, nominal, judged, stage, tmp_path):
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
+    record = missed_arc(lvf.digests(kit, stage))
+    write_misses(kit, tmp_path, [record])
+
+    # the main library leaves the arc out and names it
+    library, content, notes = write_library(kit, stage, nominal, committed, tmp_path / "main.lib")
+    print(f"  main library: notes {notes}, ocv tables by related pin {pin_counts(library)}")
+    assert pin_counts(library) == {"A": 0, "B": 8}
+    assert notes == [(NAND2, "missed", f"A_Y_B1: CI's held-out gate missed it, {record['error']}")]
+    assert "   Arcs without LVF: nand2_1 A_Y_B1." in content["comment"]
+    assert "Arcs without LVF: nand2_1 A_Y_B1." in (tmp_path / "main.lib").read_text()
+
+    # a cell the build did not sample follows the main record in the sample library too
+    lvf.write_file(lvf.sample_path(stage, kit), parameter_file(kit, nominal, {}))
+    content, notes = lvf.library_lvf(kit, stage, nominal, sample=True, path=committed)
+    print(f"  sample library, cell not sampled: arcs {[arc['label'] for arc in content['cells'][NAND2].values()]}")
+    assert [arc["label"] for arc in content["cells"][NAND2].values()] == ["B_Y_A1"]
+    assert [note[:2] for note in notes] == [(NAND2, "missed")]
+
+    # a sampled cell takes the arc from the build's own fit
+    lvf.write_file(lvf.sample_path(stage, kit), parameter_file(kit, nominal, {NAND2: {**judged, "verdict": None}}))
+    content, notes = lvf.library_lvf(kit, stage, nominal, sample=True, path=committed)
+    print(f"  sample library, cell sampled: {len(content['cells'][NAND2])} arcs, notes {notes}")
+    assert len(content["cells"][NAND2]) == 2 and notes == []
+    assert not any("Arcs without LVF" in line for line in content["comment"])
+
+    # unless the sample record lists it as well
+    write_misses(kit, tmp_path, [record, {**record, "library": "sample", "count": 50}])
+    content, notes = lvf.library_lvf(kit, stage, nominal, sample=True, path=committed)
+    print(f"  sample library, arc recorded there: notes {notes}")
+    assert [arc["label"] for arc in content["cells"][NAND2].values()] == ["B_Y_A1"]
+    assert [note[:2] for note in notes] == [(NAND2, "missed")]
+    assert "   Arcs without LVF: nand2_1 A_Y_B1." in content["comment"]
+
+
+def test_missed_sample_arc_is_left_out_of_the_sample_library_only(kit, nominal, judged, stage, tmp_path):
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
+    lvf.write_file(lvf.sample_path(stage, kit), parameter_file(kit, nominal, {NAND2: {**judged, "verdict": None}}))
+    record = missed_arc(lvf.digests(kit, stage), library="sample", arc="B_Y_A1", count=50)
+    misses = write_misses(kit, tmp_path / "record", [record])
+
+    # the main library keeps both arcs
+    content, notes = lvf.library_lvf(kit, stage, nominal, path=committed, misses=misses)
+    print(f"  main library: {len(content['cells'][NAND2])} arcs, notes {notes}")
+    assert len(content["cells"][NAND2]) == 2 and notes == []
+    assert not any("Arcs without LVF" in line for line in content["comment"])
+
+    # the sample library leaves the arc out and names it
+    content, notes = lvf.library_lvf(kit, stage, nominal, sample=True, path=committed, misses=misses)
+    path = tmp_path / "sample.lib"
+    write_liberty(nominal, kit, path, lvf=content)
+    library = read_library(path)
+    print(f"  sample library: notes {notes}, ocv tables by related pin {pin_counts(library)}")
+    assert pin_counts(library) == {"A": 8, "B": 0}
+    assert notes == [(NAND2, "missed", f"B_Y_A1: CI's held-out gate missed it, {record['error']}")]
+    assert "Arcs without LVF: nand2_1 B_Y_A1." in path.read_text()
+
+
+STALE_MISSES = {
+    "digests differ": (lambda record, cells: record["digests"].update(deck="0" * 64),
+                       "the models, the sample deck or the fit module changed"),
+    "main count above the entry's": (lambda record, cells: record.update(count=COUNT + 1),
+                                     f"it judged a fit of {COUNT + 1} samples, the committed file has {COUNT}"),
+    "main count below the entry's": (lambda record, cells: record.update(count=COUNT - 1),
+                                     f"it judged a fit of {COUNT - 1} samples, the committed file has {COUNT}"),
+    "cell without an entry": (lambda record, cells: cells.pop(NAND2), "its cell has no entry in the committed file"),
+}
+
+
+@pytest.mark.parametrize("case", list(STALE_MISSES))
+def test_stale_record_is_reported(kit, nominal, judged, stage, tmp_path, case):
+    change, reason = STALE_MISSES[case]
+    cells = {NAND2: judged}
+    record = missed_arc(lvf.digests(kit, stage))
+    change(record, cells)
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, parameter_file(kit, nominal, cells))
+    write_misses(kit, tmp_path, [record])
+
+    # the cell's row stands for the missed arc or the missing entry, so only the record is at fault
+    problems = lvf.check_stale(kit, stage, [(PENDING_ROW, "left out: held-out gate")], path=committed)
+    print(f"  {case}: {problems}")
+    assert len(problems) == 1
+    assert reason in problems[0] and "A_Y_B1" in problems[0] and "make heldout-record" in problems[0]
+
+
+def test_current_record_wants_a_row_for_each_library(kit, nominal, judged, stage, tmp_path):
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
+    lvf.write_file(lvf.sample_path(stage, kit),
+                   parameter_file(kit, nominal, {NAND2: {**judged, "verdict": None, "count": 50}}))
+    current = lvf.digests(kit, stage)
+
+    # a sample record takes its count from the build's own fit, not from the committed entry
+    write_misses(kit, tmp_path, [missed_arc(current), missed_arc(current, library="sample", arc="B_Y_A1", count=50)])
+    main_row, sample_row = (PENDING_ROW, "left out: A_Y_B1"), (f"pilot-skew:lvf-sample:{NAND2}", "left out: B_Y_A1")
+
+    # each library's missed arc wants its own row
+    for rows in ([], [main_row], [sample_row]):
+        problems = lvf.check_stale(kit, stage, rows, path=committed)
+        wanted = [row[0] for row in (main_row, sample_row) if row not in rows]
+        print(f"  rows {[row[0] for row in rows]}: {problems}")
+        assert len(problems) == len(wanted)
+        assert all(f"no row {key}" in problem for key, problem in zip(wanted, problems))
+
+    problems = lvf.check_stale(kit, stage, [main_row, sample_row], path=committed)
+    print(f"  both rows: {problems}")
+    assert problems == []
+
+
+def test_sample_record_is_judged_against_the_build_fit(kit, nominal, judged, stage, tmp_path):
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
+    lvf.write_file(lvf.sample_path(stage, kit),
+                   parameter_file(kit, nominal, {NAND2: {**judged, "verdict": None, "count": 50}}))
+    current = lvf.digests(kit, stage)
+    rows = [(f"pilot-skew:lvf-sample:{NAND2}", "left out: B_Y_A1")]
+
+    # a sample record of another count than the build's fit is stale
+    write_misses(kit, tmp_path, [missed_arc(current, library="sample", arc="B_Y_A1", count=200)])
+    problems = lvf.check_stale(kit, stage, rows, path=committed)
+    print(f"  count 200 against a fit of 50: {problems}")
+    assert len(problems) == 1 and "this build's own fit has 50" in problems[0]
+
+    # and so is a record of an arc that the fit does not have
+    write_misses(kit, tmp_path, [missed_arc(current, library="sample", arc="C_Y_A1", count=50)])
+    problems = lvf.check_stale(kit, stage, rows, path=committed)
+    print(f"  arc C_Y_A1: {problems}")
+    assert any("has no arc C_Y_A1" in problem for problem in problems)
+
+
+def test_record_of_an_arc_the_entry_lacks_is_stale(kit, nominal, judged, stage, tmp_path):
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
+    write_misses(kit, tmp_path, [missed_arc(lvf.digests(kit, stage), arc="C_Y_A1")])
+    problems = lvf.check_stale(kit, stage, [(PENDING_ROW, "left out: C_Y_A1")], path=committed)
+    print(f"  {problems}")
+    assert any("the committed file has no arc C_Y_A1" in problem for problem in problems)
+
+
 # Liberty
 
 def test_library_carries_the_sigmas(kit, nominal, judged, stage, tmp_path):

@@ -1,5 +1,6 @@
 """Report figures"""
 
+import functools
 import json
 import shutil
 from pathlib import Path
@@ -11,8 +12,8 @@ import pytest
 from pilot_skew import fit, montecarlo, report
 from pilot_skew.kits import get_kit
 from pilot_skew.project import source_revision
-from pilot_skew.report import (ReportError, arc_errors, fit_lines, largest_yield_error, main,
-                               model_ratios, pooled_figures, sample_statistics,
+from pilot_skew.report import (ReportError, arc_errors, fit_lines, heldout_lines, largest_yield_error,
+                               main, model_ratios, pooled_figures, sample_statistics,
                                statistics_report)
 
 
@@ -45,6 +46,8 @@ def test_item_without_ngspice_value_fails():
 # Statistics report
 
 CASES = Path(__file__).parent / "cases"
+HELDOUT = CASES / "report_heldout"
+BOOTSTRAP = HELDOUT / "bootstrap.json"
 KIT = "sky130hd"
 COUNT = 40
 POINT = "5_5"
@@ -133,6 +136,10 @@ def small_build(tmp_path_factory):
                                   models=fit.MODELS[:1])
             pairs.append(skewed_by_hand({"arc": "A_Y", "edge": edge, "state": state, **record}, len(pairs)))
     write_fit(build, kit, pairs)
+
+    # add the held-out gates
+    (build / KIT / "tt" / "heldout").mkdir(parents=True)
+    shutil.copy(HELDOUT / "gates.json", build / KIT / "tt" / "heldout" / "gates.json")
     print(f"small build at {build}: {len(pairs)} pairs, the bivariate normal fitted")
     return build, kit, pairs
 
@@ -145,7 +152,7 @@ def copy_build(small_build, tmp_path):
 
 def test_statistics_match_numpy(small_build):
     build, kit, _ = small_build
-    text = statistics_report(build, KIT)
+    text = statistics_report(build, KIT, BOOTSTRAP)
     for run_seed in (1, 2):
         frame, _ = sample_frame(run_seed)
         statistics = sample_statistics(*montecarlo.read_table(
@@ -188,7 +195,7 @@ def test_worst_r2_pair_is_named_in_either_order(small_build, tmp_path, order):
     assert len(set(values)) == len(values)
     worst = min(pairs, key=lambda pair: pair["models"][NORMAL]["merit"]["r2"])
     write_fit(build, kit, pairs, order)
-    text = statistics_report(build, KIT)
+    text = statistics_report(build, KIT, BOOTSTRAP)
     row, = [line for line in text.splitlines() if line.startswith(f"| {NORMAL} | R2 |")]
     print(f"  order {order}: {row}, first pair R2 {pairs[::order][0]['models'][NORMAL]['merit']['r2']:.3f}")
     assert row.endswith(f"| {min(values):.3f} | A_Y {worst['edge']}, {worst['state']} |")
@@ -341,20 +348,23 @@ def test_missing_or_garbled_input_fails(small_build, tmp_path, label):
     change, message = FAULTS[label]
     change(build)
     with pytest.raises(ReportError, match=message) as error:
-        statistics_report(build, KIT)
+        statistics_report(build, KIT, BOOTSTRAP)
     print(f"  {label}: {error.value}")
 
 
 def test_report_names_runs_and_revisions(small_build, tmp_path, monkeypatch):
     build, _, _ = small_build
-    text = statistics_report(build, KIT)
+    text = statistics_report(build, KIT, BOOTSTRAP)
     print(f"  report of {len(text.splitlines())} lines on {source_revision()}")
     assert f"| mismatch | 1 | fit | inv_1 | {COUNT} | {SAMPLES_REVISION} | {FIT_REVISION} |" in text
     assert f"| mismatch | 2 | held-out | inv_1 | {COUNT} | {SAMPLES_REVISION} | not fitted |" in text
     assert f"on source revision {source_revision()}, " in text
     assert "The build holds no process run and no both run." in text
+    assert text.rstrip().endswith("split normal not fitted: no split normal fits")
 
-    # write it from the command line
+    # write it from the command line, which has no option for the bootstrap summary
+    monkeypatch.setattr(report, "statistics_report",
+                        functools.partial(statistics_report, bootstrap_path=BOOTSTRAP))
     monkeypatch.chdir(tmp_path)
     assert main([str(build), "--statistics", "--kit", KIT]) == 0
     written = (tmp_path / "reports" / f"{KIT}_tt.md").read_text()
@@ -404,3 +414,145 @@ def test_surface_record_without_a_field_fails(tmp_path):
     with pytest.raises(ReportError, match="lacks decks") as error:
         report.read_surfaces(tmp_path, get_kit(KIT))
     print(f"  {error.value}")
+
+
+# Held-out gates
+
+def heldout_build(tmp_path):
+    """A build holding only the hand-written gates, with a copy of the bootstrap summary beside it."""
+    folder = tmp_path / "build" / KIT / "tt" / "heldout"
+    folder.mkdir(parents=True)
+    shutil.copy(HELDOUT / "gates.json", folder / "gates.json")
+    shutil.copy(BOOTSTRAP, tmp_path / "bootstrap.json")
+    return tmp_path / "build", folder / "gates.json", tmp_path / "bootstrap.json"
+
+
+def change_json(path, change):
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+
+
+def test_heldout_rows_give_each_class(tmp_path):
+    build, _, bootstrap = heldout_build(tmp_path)
+    lines = heldout_lines(build, get_kit(KIT), bootstrap)
+    text = "\n".join(lines)
+    print(f"  {len(lines)} lines")
+
+    # find every class row in order
+    rows = ["| delay quantile (held-out sigma) | 416 | -2.345 | sky130hd sample sky130_fd_sc_hd__nand3_1 "
+            "B_Y_A1C1 rise delay quantile at 7_7 k=-2 | 3.182 | 0 | 2.871 |",
+            "| slew quantile (held-out sigma) | 418 | +3.587 | sky130hd main sky130_fd_sc_hd__nand3_1 "
+            "C_Y_A1B1 fall slew quantile at 7_2.5 k=+2 | 3.498 | 2 | 2.934 |",
+            "| delay scale (ln of the spread ratio) | 16 | +0.912 | sky130hd sample sky130_fd_sc_hd__nand3_1 "
+            "B_Y_A1C1 rise delay scale | 0.820 | 3 | 0.413 |",
+            "| slew scale (ln of the spread ratio) | 15 | -0.861 | sky130hd sample sky130_fd_sc_hd__xor2_1 "
+            "A_X_B0 fall slew scale | 0.824 | 1 | 0.387 |",
+            "| Y (probability) | 4000 | -0.244 | sky130hd mismatch sky130_fd_sc_hd__nand3_1 C_Y_A1B1 rise "
+            "A1_B0_C1 yield at D0 0.9913 (q0.25) P0 2.776 (q0.9) | 0.506 | 0 | 0.331 |"]
+    for row in rows:
+        print(f"  {row[:40]}...{row[-30:]}")
+        assert row in lines
+    assert lines.index(rows[0]) + 4 == lines.index(rows[-1])
+
+    # check the runs, revisions and bootstrap named above the table
+    for part in ("Y of nand3_1 and xor2_1", "(run seed 2) on source revision 9f8e7d6",
+                 "mismatch run of 50 samples", "both run of 200 samples", "(source revision 2c3d4e5)",
+                 "false-alarm rate of 0.001", "The bootstrap of nand3_1 (1000 replicates)"):
+        assert part in text, part
+
+
+def test_power_rows_give_ranges_and_single_values(tmp_path):
+    build, _, bootstrap = heldout_build(tmp_path)
+    lines = heldout_lines(build, get_kit(KIT), bootstrap)
+
+    # give a single value where both ends round alike to 3 digits
+    rows = ["| sigma factor, main library | 2.31 to 2.87 | 0.27 to 0.332 |",
+            "| sigma factor, sample library | 2.46 | 0.283 to 0.314 |",
+            "| Y shift, both run | +0.204 to +0.274 | -0.219 |",
+            "| Y shift, mismatch run | +0.247 | -0.221 to -0.303 |"]
+    for row in rows:
+        print(f"  {row}")
+    start = lines.index(rows[0])
+    assert lines[start:start + 4] == rows
+    assert any(line.startswith("With power 0.99 the LVF gates catch a sigma of one arc edge of nand3_1 ")
+               for line in lines)
+
+
+def test_not_judged_entries_are_listed(tmp_path):
+    build, gates, bootstrap = heldout_build(tmp_path)
+    lines = heldout_lines(build, get_kit(KIT), bootstrap)
+    listed = lines[lines.index("Not judged:") + 2:-1]
+    print(f"  {listed}")
+    assert listed == ["- sample sky130_fd_sc_hd__xor2_1 B_X_A0: not judged (no LVF)",
+                      "- both sky130_fd_sc_hd__nand3_1 A_Y_B1C1 fall / A1_B1_C0: split normal not fitted: "
+                      "no split normal fits"]
+
+    # drop the list when everything was judged
+    change_json(gates, lambda data: data.update(not_judged=[]))
+    lines = heldout_lines(build, get_kit(KIT), bootstrap)
+    print(f"  everything judged: last line {lines[-2]!r}")
+    assert "Not judged:" not in lines
+    assert lines[-2] == "| Y shift, mismatch run | +0.247 | -0.221 to -0.303 |"
+
+
+def garble(path):
+    path.write_text(path.read_text()[:-40])
+
+
+def heldout_classes(data):
+    return data["kits"][KIT]["classes"] if "kits" in data else data["classes"]
+
+
+HELDOUT_FAULTS = {
+    "missing gates": (lambda gates, bootstrap: gates.unlink(), "gates.json missing: run the heldout stage"),
+    "missing bootstrap": (lambda gates, bootstrap: bootstrap.unlink(),
+                          "bootstrap.json missing: run make bootstrap"),
+    "garbled gates": (lambda gates, bootstrap: garble(gates), "gates.json: not readable JSON"),
+    "garbled bootstrap": (lambda gates, bootstrap: garble(bootstrap), "bootstrap.json: not readable JSON"),
+    "gates not a mapping": (lambda gates, bootstrap: gates.write_text("[]"), "lack a field"),
+    "gates without a class": (lambda gates, bootstrap: change_json(
+        gates, lambda data: heldout_classes(data).pop("slew_scale")), "lack the classes slew_scale"),
+    "bootstrap without a class": (lambda gates, bootstrap: change_json(
+        bootstrap, lambda data: heldout_classes(data).pop("delay_quantile")), "lack the classes delay_quantile"),
+    "bootstrap without the kit": (lambda gates, bootstrap: change_json(
+        bootstrap, lambda data: data.update(kits={"sg13g2": data["kits"][KIT]})), "lack a field .*sky130hd"),
+    "bootstrap without power": (lambda gates, bootstrap: change_json(
+        bootstrap, lambda data: data["kits"][KIT].pop("power")), "lack a field .*power"),
+}
+
+HELDOUT_FAULTS["gates without not_judged"] = (lambda gates, bootstrap: change_json(
+    gates, lambda data: data.pop("not_judged")), "not_judged")
+HELDOUT_FAULTS["gates of another kit"] = (lambda gates, bootstrap: change_json(
+    gates, lambda data: data.update(kit="nokit")), "are of nokit")
+HELDOUT_FAULTS["bootstrap of other bounds"] = (lambda gates, bootstrap: change_json(
+    bootstrap, lambda data: data["kits"][KIT]["bounds"].update(source_revision="0000000")),
+    "confirmed the bounds of source revision 0000000")
+
+
+@pytest.mark.parametrize("label", list(HELDOUT_FAULTS))
+def test_missing_or_garbled_heldout_input_fails(tmp_path, label):
+    build, gates, bootstrap = heldout_build(tmp_path)
+    change, message = HELDOUT_FAULTS[label]
+    change(gates, bootstrap)
+    with pytest.raises(ReportError, match=message) as error:
+        heldout_lines(build, get_kit(KIT), bootstrap)
+    print(f"  {label}: {error.value}")
+
+
+def test_null_percentile_and_unreached_power_are_printed(tmp_path):
+    build, gates, bootstrap = heldout_build(tmp_path)
+    change_json(bootstrap, lambda data: heldout_classes(data)["yield"].update(p99=None))
+    change_json(bootstrap, lambda data: data["kits"][KIT]["power"]["sigma_factors"]["main"]["above"].update(
+        largest=None))
+    text = "\n".join(heldout_lines(build, get_kit(KIT), bootstrap))
+    print(text)
+    assert "| not finite |" in text
+    assert "to not reached |" in text
+
+
+def test_bootstrap_path_may_be_a_string(tmp_path):
+    build, _, bootstrap = heldout_build(tmp_path)
+    lines = heldout_lines(build, get_kit(KIT), str(bootstrap))
+    print(f"  {len(lines)} lines from {bootstrap}")
+    assert lines[0] == "## Held-out gates"

@@ -2,7 +2,7 @@
 
 pilot-skew characterises standard cells of the sky130 and IHP sg13g2 kits from the project's own ngspice runs and writes Liberty that OpenSTA and Yosys read. Its user is a reliability engineer who asks for the yield Y = P(D <= D0, P <= P0) of a cell, the probability that it meets a delay budget and a leakage budget together, rather than two separate sigmas.
 
-This release characterises the nominal corner of the five named cells (nand3_1, nor2_1, a21oi_1, mux2_1 and xor2_1) and of inv_1 and buf_1 in both kits, maps a small design with each written library, and audits what each kit's statistical sections really vary. It runs the Monte Carlo of each cell in the kits' mismatch and process sections and in both at once, fits four joint models of delay and log leakage (the bivariate normal, the split normal and the linear and logarithmic skewness models) with their Y on a grid of budgets, and builds a quadratic response surface of the mismatch mode from a screened central composite rotatable design. The written libraries carry LVF `ocv_sigma` tables fitted to a release run of the mismatch Monte Carlo, one cell at a time. The held-out gates, the sentinels and the statistical faults are not built yet, and each stands as a row in `signoff/pending`, as does every cell or arc without LVF.
+This release characterises the nominal corner of the five named cells (nand3_1, nor2_1, a21oi_1, mux2_1 and xor2_1) and of inv_1 and buf_1 in both kits, maps a small design with each written library, and audits what each kit's statistical sections really vary. It runs the Monte Carlo of each cell in the kits' mismatch and process sections and in both at once, fits four joint models of delay and log leakage (the bivariate normal, the split normal and the linear and logarithmic skewness models) with their Y on a grid of budgets, and builds a quadratic response surface of the mismatch mode from a screened central composite rotatable design. The written libraries carry LVF `ocv_sigma` tables fitted to a release run of the mismatch Monte Carlo, one cell at a time. A second Monte Carlo run with another seed, which no fit reads, judges the LVF of both written libraries and the split normal's Y in CI. The sentinels and the swap and linear-leakage faults are not built yet, and each stands as a row in `signoff/pending`, as does every cell or arc without LVF.
 
 ## Set-up and use
 
@@ -24,6 +24,11 @@ Both create a virtual environment in `.venv` with the pinned packages of `requir
 | `make lvf` | the LVF fit of the sampled cells' mismatch fit run in `build/KIT/tt/lvf/mismatch_run1.json` |
 | `make lvf-release` | the mismatch fit run of every cell in `LVF_CELLS` (default every cell) at the release count, fitted and merged into `liberty/lvf/KIT_tt.json` cell by cell |
 | `make lvf-check` | fails on a committed LVF entry that the build makes stale, and on a cell whose open LVF has no row in `signoff/pending` |
+| `make heldout` | the held-out gates on CI's sampled cells, `build/KIT/tt/heldout/gates.json`; `make heldout-gate` runs them on what is built |
+| `make heldout-record` | records each LVF arc that misses the gates in `liberty/lvf/KIT_tt_misses.json`, which the libraries then leave out |
+| `make bounds` | the gates' bounds from the CI fit runs, `doc/bounds.json` (after `make ci`, never in CI) |
+| `make bootstrap` | the bootstrap that confirms the bounds, `doc/bootstrap.json` (after `make bounds`, never in CI) |
+| `make libraries` | writes the libraries again from what is built, without rerunning any stage |
 | `make paths` | the 4-bit adder mapped and timed with each library, `build/KIT/paths/mapping.json` |
 | `make mc` | the fit and held-out runs of every mode, one samples table a cell in `build/KIT/tt/mc/MODE_runSEED/CELL/` |
 | `make fit` | the bivariate normal of every pair of the fit runs in `build/KIT/tt/fit/MODE_run1/CELL.json`, with error histograms beside it |
@@ -32,7 +37,7 @@ Both create a virtual environment in `.venv` with the pinned packages of `requir
 | `make signoff` | `signoff run` for both kits, on the main and on the sample library |
 | `make report` | `reports/nominal.md`, `reports/variation_audit.md` and the statistics of each kit in `reports/KIT_tt.md`, from the build and the last `signoff run` |
 
-The stages are also subcommands of `python -m pilot_skew.cli` (`kit`, `nominal`, `mc`, `fit`, `rsm`, `lvf`, `lvf-release`, `lvf-check`, `liberty`, `paths`), each taking `--kit` once or more and `--cells`. `mc` also takes `--mode`, `--run-seed`, `--count` and `--between`, and `fit` takes `--mode` and `--run-seed`. `python -m pilot_skew.benchmark` with `threads`, `parse`, `mc`, `stages` or `projection` repeats the timing figures below.
+The stages are also subcommands of `python -m pilot_skew.cli` (`kit`, `nominal`, `mc`, `fit`, `rsm`, `lvf`, `lvf-release`, `lvf-check`, `liberty`, `heldout`, `paths`), each taking `--kit` once or more and `--cells`. `mc` also takes `--mode`, `--run-seed`, `--count` and `--between`, and `fit` takes `--mode` and `--run-seed`. `python -m pilot_skew.benchmark` with `threads`, `parse`, `mc`, `stages` or `projection` repeats the timing figures below.
 
 ## Kits and cells
 
@@ -184,6 +189,31 @@ The whole run took 7.66 core-hours of CPU (3.11 for sky130hd and 4.55 for sg13g2
 
 One arc has no LVF. The fall slew of sky130hd inv_1 at the slowest input slew and the smallest load (1.5 ns, 0.5 fF) has a skewness of 1.95 and an excess kurtosis of 8.3 over 400 samples. No split normal reaches a skewness above 0.995, and the fit's likelihood still rises at the end of the mode's range, so inv_1 is written without LVF and stands in `signoff/pending`. Every other column of the 14 cells was fitted. No entry has a release held-out verdict yet, because that run is part of the held-out stage, so every cell also stands in `signoff/pending` as not yet judged.
 
+## Held-out gates
+
+The `heldout` stage judges CI's sampled cells (nand3_1 and xor2_1 of each kit) against the held-out runs, which no fit reads: the mismatch run with run seed 2 (50 samples at the 9 LVF points and the 4 points between them) and the `both` run with run seed 2 (200 samples at the reference point). `make ci` runs it, and CI fails when any value passes its bound. Each class has one absolute bound:
+
+| Class | Value judged | Bound |
+|---|---|---|
+| delay quantile, slew quantile | (nominal + k sigma - sample quantile at Phi(k)) / held-out sigma, for each library, arc edge, point and k = -2, -1, 1 and 2, with the late sigma for k > 0 and the early one for k < 0, both looked up bilinearly in the written tables as OpenSTA does | 3.182 and 3.498 held-out sigmas |
+| delay scale, slew scale | ln of the sum of sign(k) (implied quantile - nominal) / held-out sigma over the 13 points and 4 levels of an arc edge, over the same sum of the held-out quantiles | 0.820 and 0.824 |
+| Y | Y of the split normal fitted to the fit run, less the fraction of held-out samples within both budgets, on the 5 x 5 budget grid of every pair of the `both` and mismatch runs | 0.506 |
+
+The split normal is the project's joint model, whose Y the statistics report gives you. It was chosen from the fit runs before any gate read a held-out run: its Y is in closed form, it converged on all 320 pairs of the four CI fit runs, and it refits several times faster than the two skewness models, which the bootstrap needs. The other three models are reported beside it as scores.
+
+`make bounds` derives the bounds from the CI fit runs into `doc/bounds.json`. The file was derived on source revision 2bb9fe1 and committed in ead4e94, before the gate first read a held-out run. Each is the largest standard error of its class at the CI counts times 5.387, the normal quantile that holds the family-wise false-alarm rate of the 13,936 comparisons of a CI run at 1e-3. `doc/bounds.rst` gives the derivation, the bootstrap that confirms it (`make bootstrap`) and what each bound can catch. At these counts the LVF gates catch a sigma of one arc edge only when it is off by a factor of about BOOT_ABOVE or more (or BOOT_BELOW or less), and the Y gate a shift of Y of about BOOT_SHIFT, so CI's gates catch gross errors only. The stage refuses to judge runs or a release file whose counts differ from those of the bounds.
+
+In the CI build judged on source revision ead4e94 the worst value of each class was:
+
+| Kit | Delay quantile | Slew quantile | Delay scale | Slew scale | Y |
+|---|---|---|---|---|---|
+| sky130hd | -1.77 | -3.25 | 0.27 | -0.23 | -0.244 |
+| sg13g2 | -2.15 | 3.11 | 0.45 | 0.37 | 0.236 |
+
+The gate missed four LVF arcs of sky130hd xor2_1, all at the between point 7_2.5 and all in the slew: A_X_B1 (rise, -3.75 held-out sigmas), B_X_A0 (fall, +4.17) and B_X_A1 (rise, -6.68) in the main library, and A_X_B1 (fall, +3.99) in the sample library. There the held-out slew sigma of B_X_A1 rise is 0.42 ps, while the LVF template's neighbours hold 0.14 ps at 5_0 and 6.6 ps at 5_5, so the bilinear look-up gives about four times the measured sigma. The 3 x 3 LVF template is too coarse for the slew sigma between its middle and last slew, and the table is written out of the library rather than given a wider bound. `make heldout-record` wrote these arcs with their errors into `liberty/lvf/sky130hd_tt_misses.json`, and every Liberty build leaves a recorded arc out of the library it missed in. `make lvf-check` fails when an arc's record no longer matches the fit it judged (other digests or another count) or when the arc has no row in `signoff/pending`. After a recording, run `make libraries` and `make samples` to renew the committed libraries. A finer LVF template stands in `signoff/pending`.
+
+Each configuration also plants the fault `sigma_scaled` (`tests/faults/sigma_scaled.patch`), in which the Liberty writer multiplies nand3_1's late delay sigma of the A arc's falling output by 1000. Its build only writes the libraries again (`make libraries`), and `make heldout-gate` must then fail on that arc.
+
 ## Budget
 
 CI must end within 60 minutes on a two-core machine, which leaves about 100 core-minutes, and the requirements hold every Monte Carlo run in CI to 50 to 200 samples a seed. `python -m pilot_skew.benchmark mc` times one sample deck of every cell, kind and kit (the median CPU time of three samples, parsing included), `fits` times each joint model's integration, fit and error histogram on samples drawn from a known logarithmic skewness model, `stages` times every other CI step as CI runs it, and `projection` adds them up for a sample of cells and counts, with a line for each stage that is planned but not built yet. It exits with an error when the total passes 100 core-minutes. On source revision 623950b the decks of the CI sample cost this much CPU time:
@@ -276,6 +306,8 @@ The audit found that sky130's `mc` section draws `lint` and `wint` afresh for ev
 
 Each configuration plants the fault `length_doubled` (`tests/faults/length_doubled.patch`), in which the netlist reader doubles the length of the NMOS whose gate is A in nand3_1. Its build reruns only nand3_1 with `make rebuild`, and the `arcs` check must fail on it. That build makes nand3_1's committed LVF entry stale, so nand3_1 is written without LVF there, while the other cells keep theirs.
 
+The second fault, `sigma_scaled`, is described under Held-out gates.
+
 `-D variant=_sample` runs the same configuration on the sample library (`build/liberty/KIT_tt_sample.lib`, committed as `liberty/KIT_tt_sample.lib`), with the same limits and fault.
 
 The measured figures of the last run are in `reports/nominal.md`, which names the run that made them.
@@ -304,11 +336,17 @@ Checks of our own stand beside it where signoff compares only roughly or not at 
 | mean, sigma, skewness and correlation in the statistics report | a separate numpy calculation on the same table | 1e-12 |
 | LVF early and late sigma | the quantile at Phi(-3) and Phi(3) found by root-finding on a CDF integrated from the split normal's density, on a case whose sigmas differ by 67 % | 1e-9 |
 | split normal fit of one variable | a direct three-parameter maximisation of its likelihood (Nelder-Mead) on 300 samples | not beaten by more than 1e-7 |
+| held-out sample quantile at Phi(k) and the implied quantiles | hand calculations on nine values by numpy's linear rule | 1e-12 |
+| held-out Y on the budget grid | a hand count of the samples within both budgets | exact |
+| the gates' bilinear look-up between points | a hand bilinear value on a 3 x 3 table whose corners all differ, off the grid in both axes and in the last interval | 1e-12 |
+| information matrix, standard deviation and quantile gradient of the split normal of one variable | quadrature of the score's outer product and of the density, and central differences | 1e-6 relative |
+| standard error of the fitted 3-sigma quantile | 300 fits of 400 samples drawn from a split normal with equal sides (seed 7), ratio 1.022 | 15 % |
+| the held-out gates' bounds | a parametric bootstrap of the whole gate statistic, 1000 replicates of nand3_1 in each kit with every model refitted | 99th percentile under the bound |
 | OpenSTA's arrival through three cells in `sta_pocv_mode normal` | the nominal delays plus or minus 3 times the root sum of squares of the late or early sigmas, each looked up by hand in the written tables at the slew and load that OpenSTA reports | 1e-5 relative |
 
 ## CI
 
-`.ci/run` installs the apt packages and the virtual environment, runs `make test`, runs `make ci` (the nominal stage of every cell, the Monte Carlo, fits and LVF fit of the CI sample, the main and sample libraries and their mapping), writes the statistics report of each kit into its own work tree, runs `make lvf-check`, runs `signoff run` on both configurations for the main and the sample library, prints `signoff/pending`, and fails when any of these fails. It prints the time of each step and its total. It needs nothing from the home folder.
+`.ci/run` installs the apt packages and the virtual environment, runs `make test`, runs `make ci` (the nominal stage of every cell, the Monte Carlo, fits and LVF fit of the CI sample, the main and sample libraries and their mapping, and the held-out gates), writes the statistics report of each kit into its own work tree, runs `make lvf-check`, runs `signoff run` on both configurations for the main and the sample library, prints `signoff/pending`, and fails when any of these fails. It prints the time of each step and its total. It needs nothing from the home folder.
 
 ## Packages
 
