@@ -771,8 +771,15 @@ def run_chunks(jobs, replicates, workers, chunk=CHUNK):
         with ProcessPoolExecutor(max_workers=min(workers, len(pending)), initializer=_start_worker,
                                  initargs=(state,)) as pool:
             futures = [pool.submit(_run_chunk, *task) for task in pending]
-            for future in as_completed(futures):
-                finish(*future.result())
+
+            # stop the chunks not yet started on the first failure, rather than run them all first
+            try:
+                for future in as_completed(futures):
+                    finish(*future.result())
+            except BaseException:
+                for future in futures:
+                    future.cancel()
+                raise
     return {kit: [record for first in sorted(chunks) for record in chunks[first]]
             for kit, chunks in records.items()}
 

@@ -468,7 +468,9 @@ class SplitNormal(SkewedNormal):
             box = (bivariate_cdf(u_high, v_high, self.rho) - bivariate_cdf(u_low, v_high, self.rho)
                    - bivariate_cdf(u_high, v_low, self.rho) + bivariate_cdf(u_low, v_low, self.rho))
             total = total + sigma_d[i] * sigma_y[j] * box
-        result = total / self.normalisation()
+
+        # clip the rounding of the CDF differences, which can leave a few 1e-18 below 0
+        result = np.clip(total / self.normalisation(), 0.0, 1.0)
         return result if result.ndim else float(result)
 
     def yield_at(self, d0, y0):

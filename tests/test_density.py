@@ -233,3 +233,19 @@ def test_quadrant_masses_sum_to_the_closed_form():
           f"{density.SkewedNormal.normalisation(model):.10f}")
     assert model.normalisation() == pytest.approx(expected, rel=1e-14)
     assert density.SkewedNormal.normalisation(model) == pytest.approx(expected, rel=1e-8)
+
+
+def test_split_normal_yield_stays_a_probability():
+    # a bootstrap replicate's fit (rho near -0.96) whose quadrant sum came to -1.1e-18 at the lowest budgets
+    model = SplitNormal(mu_d=0.9970054659908234, sigma_d=0.03733105181161262, gamma_d=1.1271344689115457,
+                        mu_y=-0.12056909378364297, sigma_y=0.6558317647943827, gamma_y=1.3256415733976128,
+                        rho=-0.9616001968863893)
+    d0s = np.array([0.9561840503257268, 0.9690016703254711, 1.0021099421378223, 1.0184024255265194,
+                    1.0526223874671639])
+    y0s = np.log([0.5152463739642916, 0.651830101419206, 0.8948446391089944, 1.5362627093151273,
+                  3.4265934997707728])
+    grid = model.yield_at(d0s[:, None], y0s[None, :])
+    print(f"  smallest {grid.min():.3g}, largest {grid.max():.3g}")
+    assert np.all((grid >= 0.0) & (grid <= 1.0))
+    assert grid[0, 0] == pytest.approx(0.0, abs=1e-12)
+    assert model.yield_at(10.0, 10.0) == pytest.approx(1.0, abs=1e-12) and model.yield_at(10.0, 10.0) <= 1.0
