@@ -148,9 +148,152 @@ empirical Y of 0.5 is 0.071, so CI's gates can catch gross errors only.
 Bootstrap
 ---------
 
-BOOTSTRAP_SECTION
+``make bootstrap`` repeats the whole gate statistic 1000 times on nand3_1 of
+each kit, drawn from a model fixed before any replicate, and refits every
+model in every replicate. It never reads a held-out run.
+
+The truth model is a Gaussian copula with split normal marginals. The
+mismatch block holds every delay and slew column of nand3_1 at the 9 LVF
+points, each with the committed release fit's mode and sigmas (400 samples
+for sky130hd, 250 for sg13g2), and every state's ln P with a split normal
+fitted to CI's mismatch fit run. Its correlation is that of the normal scores
+of CI's 50-sample mismatch fit run (rank 49 over 116 columns), drawn through
+its eigenvectors. A between point takes the bilinear combination of its four
+grid neighbours' latents, with the weights of the LVF table look-up, rescaled
+to unit variance. Its sigmas are the same combination of the neighbours', and
+its mode is the nominal table's value at the point plus the same combination
+of the neighbours' offsets from their nominals. The combination of the modes
+alone would put the mode up to 25 sigmas from the nominal at a between point
+(sg13g2 slew at 7_2.5), because the nominal table is not bilinear, and every
+replicate would then miss on the truth's own interpolation. The ``both``
+block holds the delay D and ln P of every arc edge and state at the reference
+point, with split normals fitted to CI's ``both`` fit run and the correlation
+of its normal scores.
+
+Each replicate draws a CI mismatch fit run (50 samples), a release fit run
+(400 or 250), a mismatch held-out run at all 13 points (50), and ``both`` fit
+and held-out runs (200 each). It refits the split normal of every LVF column
+for both libraries and the joint split normal of every pair, and judges them
+exactly as the gate stage does, with the gate's own functions. An arc whose
+LVF fit fails is left out of that replicate's library, and a pair whose fit
+fails is not judged, as in CI.
+
+The run took 5.5 CPU seconds a replicate for sky130hd and 4.2 for sg13g2,
+2.69 core-hours in all, with seven workers on this eight-core machine. It
+began on source revision ead4e94 and, after a replicate stopped on a model Y
+of -1.1e-18, finished on e456e46, which clips the split normal's Y to
+0 .. 1. The 480 sky130hd replicates that ran before the change did not meet
+such a Y, so their results are the same under both revisions. Every class's
+99th percentile lies under its bound:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - sky130hd 50 %
+     - sky130hd 99 %
+     - sky130hd 99.9 %
+     - sg13g2 50 %
+     - sg13g2 99 %
+     - sg13g2 99.9 %
+     - Bound
+   * - delay quantile
+     - 1.192
+     - 2.240
+     - 2.872
+     - 1.243
+     - 2.269
+     - 2.914
+     - 3.182
+   * - slew quantile
+     - 1.280
+     - 2.278
+     - 3.150
+     - 1.293
+     - 2.238
+     - 3.183
+     - 3.498
+   * - delay scale
+     - 0.233
+     - 0.468
+     - 0.583
+     - 0.227
+     - 0.435
+     - 0.557
+     - 0.820
+   * - slew scale
+     - 0.199
+     - 0.416
+     - 0.499
+     - 0.206
+     - 0.407
+     - 0.490
+     - 0.824
+   * - Y
+     - 0.232
+     - 0.359
+     - 0.392
+     - 0.234
+     - 0.349
+     - 0.407
+     - 0.506
+
+The 99th percentiles sit at 0.49 to 0.71 of the bounds, about half for the
+scales and two thirds for the quantiles and Y, so the derivation, with its
+sums over fully correlated points and its Bonferroni quantile over 13,936
+comparisons, is conservative at these counts rather than too tight. The bounds stand as derived. In the replicates the
+50-sample LVF fit failed on 616 arcs of sky130hd (in 456 of the 1000
+replicates) and on 518 of sg13g2, and the 50-sample joint fit on 1920 and
+1161 of the 48,000 mismatch pairs, each ending with a skewness factor of y
+on the clamp. The release fits and the 200-sample ``both`` fits failed on 0
+and 2 of theirs.
 
 What the gates catch
 --------------------
 
-POWER_SECTION
+The same replicates give the smallest error that each gate catches with
+power 0.99. For the LVF gates a factor c scales one arc edge's early and late
+sigma tables of one quantity together, and a replicate catches c when any
+quantile or scale item of that arc edge passes its bound. For the Y gate a
+shift is added to the split normal's Y of one pair at the median budget (D0
+and P0 at the fit run's medians). Each figure is the range over the arc edges
+or pairs of nand3_1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Error caught with power 0.99
+     - sky130hd
+     - sg13g2
+   * - sigma factor above 1, main library
+     - 2.45 to 2.71
+     - 2.52 to 2.75
+   * - sigma factor below 1, main library
+     - 0.31 to 0.33
+     - 0.31 to 0.33
+   * - sigma factor above 1, sample library
+     - 2.55 to 2.96
+     - 2.60 to 2.90
+   * - sigma factor below 1, sample library
+     - 0.30 to 0.32
+     - 0.30 to 0.33
+   * - shift of Y, ``both`` run
+     - 0.54 to 0.60
+     - 0.55 to 0.61
+   * - shift of Y, mismatch run
+     - 0.58 to 0.73
+     - 0.60 to 0.73
+
+At CI's counts the gates therefore catch a sigma off by a factor of about
+2.5 to 3 or more, such as the ``sigma_scaled`` fault's factor of 1000, and a
+Y that is wrong by more than half. A sigma off by 20 %, a swap of early and
+late sigma and leakage fitted where its logarithm was meant all pass them.
+The sentinels and the release held-out run, both in ``signoff/pending``, are
+where such errors must be caught.
+
+The bound's class decides which comparisons fail. The held-out slew
+quantiles of sky130hd xor2_1 at the between point 7_2.5 missed by up to 6.68
+held-out sigmas, because the 3 x 3 LVF template's bilinear sigma is about
+four times the measured one there. That miss is one of the model, not of the
+sampling, and those arcs are left out of the libraries (see the README's
+Held-out gates).

@@ -1,5 +1,6 @@
 """Shared test set-up"""
 
+import json
 import os
 import sys
 from pathlib import Path
@@ -20,6 +21,20 @@ def build(tmp_path_factory):
     for name in ("sky130hd", "sg13g2"):
         models.prepare(get_kit(name), folder)
     return folder
+
+
+@pytest.fixture(scope="module")
+def kit():
+    """The sky130hd kit, which the small nominal results below belong to."""
+    from pilot_skew.kits import get_kit
+
+    return get_kit("sky130hd")
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    """Nominal results of a small sky130hd build (tests/cases/nominal_small.json)."""
+    return json.loads((ROOT / "tests" / "cases" / "nominal_small.json").read_text())
 
 
 def pytest_configure(config):

@@ -17,7 +17,6 @@ from pilot_skew.cells import read_cell
 from pilot_skew.chain import Table, read_library
 from pilot_skew.fit import QUANTILES, fit_folder
 from pilot_skew.heldout import HeldoutError
-from pilot_skew.kits import get_kit
 from pilot_skew.liberty import LVF_GROUPS, write_liberty
 from pilot_skew.montecarlo import read_table, sample_points, sample_seed, state_label, table_folder, write_table
 from pilot_skew.nominal import arc_label
@@ -246,16 +245,6 @@ def make_case(root, kit, nominal):
                               "count": COUNTS[f"{mode}_fit"], "point": REFERENCE, "pairs": pairs})
     case.write_bounds()
     return case
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit("sky130hd")
-
-
-@pytest.fixture(scope="module")
-def nominal():
-    return json.loads((CASES / "nominal_small.json").read_text())
 
 
 @pytest.fixture(scope="module")

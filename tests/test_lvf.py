@@ -15,7 +15,6 @@ from liberty.types import EscapedString
 
 from pilot_skew import lvf, models, montecarlo, sigma
 from pilot_skew.cells import read_cell
-from pilot_skew.kits import get_kit
 from pilot_skew.liberty import write_liberty
 from pilot_skew.montecarlo import sample_points
 from pilot_skew.nominal import arc_label
@@ -124,16 +123,6 @@ def write_library(kit, stage, nominal, committed, path):
 
 
 # Fixtures
-
-@pytest.fixture(scope="module")
-def kit():
-    return get_kit("sky130hd")
-
-
-@pytest.fixture(scope="module")
-def nominal():
-    return json.loads((CASES / "nominal_small.json").read_text())
-
 
 @pytest.fixture(scope="module")
 def fitted(kit, nominal):
@@ -805,12 +794,17 @@ def test_stale_record_is_reported(kit, nominal, judged, stage, tmp_path, case):
     assert reason in problems[0] and "A_Y_B1" in problems[0] and "make heldout-record" in problems[0]
 
 
-def test_current_record_wants_a_row_for_each_library(kit, nominal, judged, stage, tmp_path):
+def committed_and_sampled(kit, nominal, judged, stage, tmp_path):
+    """A committed file with the NAND2 and the build's own fit of it at 50 samples."""
     committed = tmp_path / "committed.json"
     lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
     lvf.write_file(lvf.sample_path(stage, kit),
                    parameter_file(kit, nominal, {NAND2: {**judged, "verdict": None, "count": 50}}))
-    current = lvf.digests(kit, stage)
+    return committed, lvf.digests(kit, stage)
+
+
+def test_current_record_wants_a_row_for_each_library(kit, nominal, judged, stage, tmp_path):
+    committed, current = committed_and_sampled(kit, nominal, judged, stage, tmp_path)
 
     # a sample record takes its count from the build's own fit, not from the committed entry
     write_misses(kit, tmp_path, [missed_arc(current), missed_arc(current, library="sample", arc="B_Y_A1", count=50)])
@@ -830,11 +824,7 @@ def test_current_record_wants_a_row_for_each_library(kit, nominal, judged, stage
 
 
 def test_sample_record_is_judged_against_the_build_fit(kit, nominal, judged, stage, tmp_path):
-    committed = tmp_path / "committed.json"
-    lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
-    lvf.write_file(lvf.sample_path(stage, kit),
-                   parameter_file(kit, nominal, {NAND2: {**judged, "verdict": None, "count": 50}}))
-    current = lvf.digests(kit, stage)
+    committed, current = committed_and_sampled(kit, nominal, judged, stage, tmp_path)
     rows = [(f"pilot-skew:lvf-sample:{NAND2}", "left out: B_Y_A1")]
 
     # a sample record of another count than the build's fit is stale

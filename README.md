@@ -201,7 +201,7 @@ The `heldout` stage judges CI's sampled cells (nand3_1 and xor2_1 of each kit) a
 
 The split normal is the project's joint model, whose Y the statistics report gives you. It was chosen from the fit runs before any gate read a held-out run: its Y is in closed form, it converged on all 320 pairs of the four CI fit runs, and it refits several times faster than the two skewness models, which the bootstrap needs. The other three models are reported beside it as scores.
 
-`make bounds` derives the bounds from the CI fit runs into `doc/bounds.json`. The file was derived on source revision 2bb9fe1 and committed in ead4e94, before the gate first read a held-out run. Each is the largest standard error of its class at the CI counts times 5.387, the normal quantile that holds the family-wise false-alarm rate of the 13,936 comparisons of a CI run at 1e-3. `doc/bounds.rst` gives the derivation, the bootstrap that confirms it (`make bootstrap`) and what each bound can catch. At these counts the LVF gates catch a sigma of one arc edge only when it is off by a factor of about BOOT_ABOVE or more (or BOOT_BELOW or less), and the Y gate a shift of Y of about BOOT_SHIFT, so CI's gates catch gross errors only. The stage refuses to judge runs or a release file whose counts differ from those of the bounds.
+`make bounds` derives the bounds from the CI fit runs into `doc/bounds.json`. The file was derived on source revision 2bb9fe1 and committed in ead4e94, before the gate first read a held-out run. Each is the largest standard error of its class at the CI counts times 5.387, the normal quantile that holds the family-wise false-alarm rate of the 13,936 comparisons of a CI run at 1e-3. `doc/bounds.rst` gives the derivation, the bootstrap that confirms it (`make bootstrap`) and what each bound can catch. At these counts the LVF gates catch a sigma of one arc edge only when it is off by a factor of 2.45 to 2.96 or more, or 0.30 to 0.33 or less, and the Y gate a shift of Y of 0.54 to 0.73 at the median budget, with power 0.99, so CI's gates catch gross errors only. The stage refuses to judge runs or a release file whose counts differ from those of the bounds.
 
 In the CI build judged on source revision ead4e94 the worst value of each class was:
 
