@@ -429,6 +429,12 @@ def _cell_items(items, cell_name, key=None, value=None):
             for name, found in items.items()}
 
 
+def _shown(path):
+    """A path as the project names it, relative to its root where it lies inside."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 def output_path(build, kit):
     return Path(build) / kit.short / kit.corner / "heldout" / "gates.json"
 
@@ -560,11 +566,11 @@ def run_stage(kit, cells, build, bounds_path=BOUNDS, libraries=LIBRARIES, releas
     yield_verdicts = {name: verdict(_cell_items({"yield": items["yield"]}, name), bounds) for name in names}
     first = {run: counts[(names[0], run)] for run in COUNTS}
     data = {"kit": kit.short, "corner": kit.corner, "source_revision": source_revision(),
-            "bounds": {"path": str(bounds_path), "source_revision": bounds["source_revision"],
+            "bounds": {"path": _shown(bounds_path), "source_revision": bounds["source_revision"],
                        "generator": bounds["generator"], "false_alarm": bounds["false_alarm"]},
             "runs": {run: {"mode": mode, "run_seed": run_seed, "count": first[run]}
                      for run, (mode, run_seed) in RUNS.items()},
-            "release": {"path": str(release), "count": first["release"]},
+            "release": {"path": _shown(release), "count": first["release"]},
             "cells": names, "libraries": {library: str(value) for library, value in library_paths.items()},
             "yield_model": gates.YIELD_MODEL, "levels": list(gates.LEVELS),
             "classes": summary, "verdicts": verdicts, "yield_verdicts": yield_verdicts,
