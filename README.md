@@ -203,14 +203,14 @@ The split normal is the project's joint model, whose Y the statistics report giv
 
 `make bounds` derives the bounds from the CI fit runs into `doc/bounds.json`. The file was derived on source revision 2bb9fe1 and committed in ead4e94, before the gate first read a held-out run. Each is the largest standard error of its class at the CI counts times 5.387, the normal quantile that holds the family-wise false-alarm rate of the 13,936 comparisons of a CI run at 1e-3. `doc/bounds.rst` gives the derivation, the bootstrap that confirms it (`make bootstrap`) and what each bound can catch. At these counts the LVF gates catch a sigma of one arc edge only when it is off by a factor of 2.45 to 2.96 or more, or 0.30 to 0.33 or less, and the Y gate a shift of Y of 0.54 to 0.73 at the median budget, with power 0.99, so CI's gates catch gross errors only. The stage refuses to judge runs or a release file whose counts differ from those of the bounds.
 
-In the CI build judged on source revision ead4e94 the worst value of each class was:
+The CI profile's runs made on source revision edbfd7a, judged on source revision f9c03a1 once the missed arcs below were left out, gave this worst value of each class (`reports/KIT_tt.md` gives where each lies):
 
 | Kit | Delay quantile | Slew quantile | Delay scale | Slew scale | Y |
 |---|---|---|---|---|---|
 | sky130hd | -1.77 | -3.25 | 0.27 | -0.23 | -0.244 |
 | sg13g2 | -2.15 | 3.11 | 0.45 | 0.37 | 0.236 |
 
-The gate missed four LVF arcs of sky130hd xor2_1, all at the between point 7_2.5 and all in the slew: A_X_B1 (rise, -3.75 held-out sigmas), B_X_A0 (fall, +4.17) and B_X_A1 (rise, -6.68) in the main library, and A_X_B1 (fall, +3.99) in the sample library. There the held-out slew sigma of B_X_A1 rise is 0.42 ps, while the LVF template's neighbours hold 0.14 ps at 5_0 and 6.6 ps at 5_5, so the bilinear look-up gives about four times the measured sigma. The 3 x 3 LVF template is too coarse for the slew sigma between its middle and last slew, and the table is written out of the library rather than given a wider bound. `make heldout-record` wrote these arcs with their errors into `liberty/lvf/sky130hd_tt_misses.json`, and every Liberty build leaves a recorded arc out of the library it missed in. `make lvf-check` fails when an arc's record no longer matches the fit it judged (other digests or another count) or when the arc has no row in `signoff/pending`. After a recording, run `make libraries` and `make samples` to renew the committed libraries. A finer LVF template stands in `signoff/pending`.
+On its first run, on source revision ead4e94, the gate missed four LVF arcs of sky130hd xor2_1, all at the between point 7_2.5 and all in the slew: A_X_B1 (rise, -3.75 held-out sigmas), B_X_A0 (fall, +4.17) and B_X_A1 (rise, -6.68) in the main library, and A_X_B1 (fall, +3.99) in the sample library. There the held-out slew sigma of B_X_A1 rise is 0.42 ps, while the LVF template's neighbours hold 0.14 ps at 5_0 and 6.6 ps at 5_5, so the bilinear look-up gives about four times the measured sigma. The 3 x 3 LVF template is too coarse for the slew sigma between its middle and last slew, and the table is written out of the library rather than given a wider bound. `make heldout-record` wrote these arcs with their errors into `liberty/lvf/sky130hd_tt_misses.json`, and every Liberty build leaves a recorded arc out of the library it missed in. `make lvf-check` fails when an arc's record no longer matches the fit it judged (other digests or another count) or when the arc has no row in `signoff/pending`. After a recording, run `make libraries` and `make samples` to renew the committed libraries. A finer LVF template stands in `signoff/pending`.
 
 Each configuration also plants the fault `sigma_scaled` (`tests/faults/sigma_scaled.patch`), in which the Liberty writer multiplies nand3_1's late delay sigma of the A arc's falling output by 1000. Its build only writes the libraries again (`make libraries`), and `make heldout-gate` must then fail on that arc.
 
