@@ -1,12 +1,5 @@
 """Bootstrap of the held-out gates"""
 
-import os
-
-# Set one BLAS thread before numpy loads, because the workers fork from this process
-# and idle threads spin on the fits' small matrices.
-os.environ["OMP_NUM_THREADS"] = "1"
-os.environ["OMP_WAIT_POLICY"] = "passive"
-
 import argparse
 import hashlib
 import json

@@ -273,7 +273,11 @@ The machine that ran the LVF release and the CI of source revision d72100a is sl
 
 With them, the measured fits and the measured steps (the tests 13.2 core-minutes, the kit stage 4.5, the nominal stage 15.7 and the four `signoff run`s, main and sample library of both kits, 7.2), `projection` comes to 114.0 core-minutes, over the 100 that two cores give in 60 minutes. CI itself measured 116.5 core-minutes (111.1 user and 5.4 system, printed by `times`) and 1687 s of wall time on eight cores, on a clean clone of d72100a with an empty HOME. Of that, the LVF stage added about 0.1 core-minutes, the sample libraries' two `signoff run`s about 3.6 (half of the four runs' 7.2) and the new tests under 1 (the tests' line was 7.2 core-minutes on the faster machine). The budget is therefore not met on this machine, and it stands in `signoff/pending` with these figures. The release profile's Monte Carlo comes to 30.9 core-hours there, and `make lvf-release` at its counts to 6.7 core-hours by the benchmark (7.66 measured, with eight runs sharing the cores).
 
-Every job runs with OMP_NUM_THREADS=1 and OMP_WAIT_POLICY=passive, which `.ci/run` and the Makefile set. Without them numpy's BLAS threads spin on the fits' small matrices, and a linear skewness fit of 200 samples took 2.35 s of CPU against 0.17 s, side by side on source revision 623950b.
+### Renewed with the held-out gates
+
+The benchmark was run again on this machine once the held-out gates and the `sigma_scaled` fault were built, in the build of `make ci`: the deck costs on source revision 8c43028, the fits and the steps on 187abfc. The machine ran the decks a little faster than for d72100a (sky130hd nand3_1 2.12 s against 2.28 s in the mismatch mode). The held-out gates of both kits took 0.1 core-minutes and 5 s of wall time. The four `signoff run`s rose to 10.6 core-minutes, because each now plants `sigma_scaled` too and runs its build and the gate in a patched and a clean copy. The tests took 13.8, the kit stage 4.4 and the nominal stage 12.0 core-minutes. `projection` comes to 102.6 core-minutes, still over the 100 of a two-core machine, so the budget stays in `signoff/pending`.
+
+Every job runs with OMP_NUM_THREADS=1 and OMP_WAIT_POLICY=passive, which `.ci/run` and the Makefile set, and which the package sets when they are not set already. Without them numpy's BLAS threads spin on the fits' small matrices, and a linear skewness fit of 200 samples took 2.35 s of CPU against 0.17 s, side by side on source revision 623950b. A benchmark of the fits started without them on source revision 8c43028 measured 1.5 to 2.4 s a skewness fit, against 0.16 to 0.27 s with them on 187abfc.
 
 ## Running ngspice
 
