@@ -1,7 +1,6 @@
 """Bounds of the held-out gates"""
 
 import argparse
-import json
 import math
 import sys
 from pathlib import Path
@@ -16,7 +15,7 @@ from .gates import CLASSES, LEVELS, QUANTITIES, YIELD_MODEL
 from .kits import KitError, get_kit
 from .montecarlo import FIT_RUN, SampleError, read_table, sample_points, state_label, table_folder
 from .nominal import arc_label, index_of
-from .project import ROOT, source_revision
+from .project import ROOT, read_json, source_revision
 from .sigma import K, split_normal_quantile
 
 GENERATOR = "make bounds"
@@ -367,16 +366,6 @@ def largest(items):
 
 # Inputs
 
-def _read_json(path, what):
-    path = Path(path)
-    if not path.exists():
-        raise BoundsError(f"{path} missing: {what}")
-    try:
-        return json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise BoundsError(f"{path}: not readable JSON ({error})") from None
-
-
 def _lvf_arcs(data, kit, cell, where):
     """The LVF file's arcs of one cell by (input, output, when), exactly the cell's own."""
     entry = data["cells"].get(cell.name)
@@ -411,7 +400,7 @@ def _one_count(values, what):
 def _fit_file(build, kit, mode, short, cell, count):
     """The fit file's pairs by (arc, edge, state), exactly the cell's own."""
     path = fit.fit_folder(build, kit, mode, FIT_RUN) / f"{short}.json"
-    data = _read_json(path, f"run the fit stage of {mode} run {FIT_RUN}")
+    data = read_json(path, BoundsError, f"run the fit stage of {mode} run {FIT_RUN}")
     if not isinstance(data, dict) or not isinstance(data.get("pairs"), list):
         raise BoundsError(f"{path}: no list of pairs")
     for key, value in (("kit", kit.short), ("mode", mode), ("run_seed", FIT_RUN), ("count", count)):
@@ -643,14 +632,7 @@ def check_bounds(data, where="bounds"):
 
 
 def read_bounds(path):
-    path = Path(path)
-    if not path.exists():
-        raise BoundsError(f"{path} missing: run make bounds")
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise BoundsError(f"{path}: not readable JSON ({error})") from None
-    return check_bounds(data, str(path))
+    return check_bounds(read_json(path, BoundsError, "run make bounds"), str(path))
 
 
 def table_lines(data):

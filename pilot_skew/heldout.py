@@ -14,7 +14,7 @@ from .liberty import LVF_GROUPS, NANOSECOND, PICOFARAD
 from .montecarlo import (FIT_RUN, HELDOUT_RUN, SampleError, read_table, reference_point, sample_points,
                          table_folder)
 from .nominal import arc_label
-from .project import ROOT, source_revision
+from .project import ROOT, read_json, source_revision
 from .sigma import LvfError
 
 BOUNDS = ROOT / "doc" / "bounds.json"
@@ -541,12 +541,7 @@ def run_stage(kit, cells, build, bounds_path=BOUNDS, libraries=LIBRARIES, releas
         for name in names:
             short = name[len(kit.prefix):]
             fit_path = fit_folder(build, kit, mode, FIT_RUN) / f"{short}.json"
-            if not fit_path.is_file():
-                raise HeldoutError(f"{fit_path} missing: run the fit stage first")
-            try:
-                fit_data = json.loads(fit_path.read_text())
-            except (json.JSONDecodeError, UnicodeDecodeError) as error:
-                raise HeldoutError(f"{fit_path}: not readable JSON ({error})") from None
+            fit_data = read_json(fit_path, HeldoutError, "run the fit stage first")
             frame, manifest = runs[(name, f"{mode}_heldout")]
             fit_manifest = runs[(name, f"{mode}_fit")][1]
             if manifest["reference_point"] != reference_point(kit, index):

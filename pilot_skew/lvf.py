@@ -15,7 +15,7 @@ from .cells import read_cell
 from .montecarlo import (FIT_RUN, SampleError, lvf_positions, read_table, run_stage, sample_points,
                          table_folder)
 from .nominal import arc_label
-from .project import ROOT, source_revision
+from .project import ROOT, read_json, source_revision
 from .sigma import K, LvfError, fit_split_normal, sigmas
 
 QUANTITIES = {"delay": {"rise": "cell_rise", "fall": "cell_fall"},
@@ -297,14 +297,7 @@ def check_file(data, kit, index, where):
 
 
 def read_file(path, kit, index):
-    path = Path(path)
-    if not path.exists():
-        raise LvfError(f"{path} missing")
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise LvfError(f"{path}: not readable JSON ({error})") from None
-    return check_file(data, kit, index, str(path))
+    return check_file(read_json(path, LvfError), kit, index, str(path))
 
 
 def write_file(path, data):
@@ -365,14 +358,9 @@ def check_misses(data, kit, where):
 
 def read_misses(path, kit):
     """The record of missed arcs; a kit with no record has none."""
-    path = Path(path)
-    if not path.exists():
+    if not Path(path).exists():
         return empty_misses(kit)
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise LvfError(f"{path}: not readable JSON ({error})") from None
-    return check_misses(data, kit, str(path))
+    return check_misses(read_json(path, LvfError), kit, str(path))
 
 
 def missed_arcs(data, library):
@@ -483,13 +471,8 @@ def select(data, nominal, current, cells=None, missed=None):
 # Stages
 
 def read_nominal(build, kit):
-    path = Path(build) / kit.short / kit.corner / "nominal.json"
-    if not path.exists():
-        raise LvfError(f"{path} missing: run the nominal stage first")
-    try:
-        return json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise LvfError(f"{path}: not readable JSON ({error})") from None
+    return read_json(Path(build) / kit.short / kit.corner / "nominal.json", LvfError,
+                     "run the nominal stage first")
 
 
 def _cpu_seconds():

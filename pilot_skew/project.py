@@ -1,5 +1,6 @@
 """Project settings"""
 
+import json
 import subprocess
 from pathlib import Path
 
@@ -19,3 +20,14 @@ def source_revision(root=ROOT):
     except (OSError, subprocess.CalledProcessError):
         return "unknown revision"
     return head + (" with uncommitted changes" if dirty else "")
+
+
+def read_json(path, error, missing=None):
+    """A JSON file, or error naming the path when it is missing or not readable JSON."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path} missing" + (f": {missing}" if missing else ""))
+    try:
+        return json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as problem:
+        raise error(f"{path}: not readable JSON ({problem})") from None

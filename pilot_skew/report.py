@@ -15,7 +15,7 @@ from .kits import get_kit
 from .mapping import MappingError, mapping_lines
 from .models import SECTIONS
 from .montecarlo import FIT_RUN, HELDOUT_RUN, MODES, TABLE, SampleError, read_table, table_folder
-from .project import CELLS, ROOT, source_revision
+from .project import CELLS, ROOT, read_json, source_revision
 
 
 class ReportError(Exception):
@@ -827,15 +827,6 @@ CLASS_NAMES = {"delay_quantile": "delay quantile", "slew_quantile": "slew quanti
                "delay_scale": "delay scale", "slew_scale": "slew scale", "yield": "Y"}
 
 
-def _read_json(path, what):
-    if not path.is_file():
-        raise ReportError(f"{path} missing: {what}")
-    try:
-        return json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise ReportError(f"{path}: not readable JSON ({error})") from None
-
-
 def _limit(value, sign=""):
     return "not reached" if value is None else f"{sign}{value:.3g}"
 
@@ -851,9 +842,9 @@ def _percentile(value):
 
 def heldout_lines(build, kit, bootstrap_path=ROOT / "doc" / "bootstrap.json"):
     """The held-out gates' worst error of each class beside its bound and what the bound catches."""
-    gates = _read_json(Path(build) / kit.short / kit.corner / "heldout" / "gates.json",
-                       "run the heldout stage first")
-    bootstrap = _read_json(Path(bootstrap_path), "run make bootstrap")
+    gates = read_json(Path(build) / kit.short / kit.corner / "heldout" / "gates.json", ReportError,
+                      "run the heldout stage first")
+    bootstrap = read_json(bootstrap_path, ReportError, "run make bootstrap")
     try:
         return _heldout_text(kit, gates, bootstrap)
     except (KeyError, TypeError, AttributeError) as error:

@@ -3,7 +3,10 @@
 import os
 import subprocess
 
+import pytest
+
 from pilot_skew import cli, project, report
+from pilot_skew.project import read_json
 
 
 def test_source_revision_names_the_project_from_another_folder(tmp_path, monkeypatch):
@@ -26,3 +29,21 @@ def test_cell_list_has_one_home():
     assert cli.CELLS is project.CELLS
     assert report.CELLS is project.CELLS
     assert set(project.CELLS) >= {"nand3_1", "nor2_1", "a21oi_1", "mux2_1", "xor2_1"}
+
+
+class Refused(Exception):
+    pass
+
+
+def test_read_json_reads_a_file_and_refuses_a_missing_or_garbled_one(tmp_path):
+    path = tmp_path / "data.json"
+    path.write_text('{"a": [1, 2]}')
+    assert read_json(path, Refused) == {"a": [1, 2]}
+
+    # a missing file names the step that writes it
+    with pytest.raises(Refused, match=r"other.json missing: run make x$") as missing:
+        read_json(tmp_path / "other.json", Refused, "run make x")
+    path.write_text('{"a": [1, ')
+    with pytest.raises(Refused, match="not readable JSON") as garbled:
+        read_json(path, Refused)
+    print(f"  {missing.value}\n  {garbled.value}")
