@@ -52,7 +52,7 @@ BOOTSTRAP_CELL := nand3_1
 BOOTSTRAP_REPLICATES := 1000
 
 .PHONY: all ci test venv kit nominal liberty libraries paths mc fit rsm lvf lvf-release lvf-check \
-	heldout heldout-gate heldout-record bounds bootstrap rebuild samples signoff report clean
+	heldout heldout-gate heldout-record bounds bootstrap sentinel-power rebuild samples signoff report clean
 
 # lvf comes ahead of paths, so that liberty writes the sample library too
 all: lvf paths fit rsm
@@ -131,6 +131,13 @@ bounds: venv
 bootstrap: venv
 	$(PYTHON) -m pilot_skew.bootstrap $(KIT_FLAGS) --cell $(BOOTSTRAP_CELL) --replicates $(BOOTSTRAP_REPLICATES) \
 	  --build $(BUILD) --bounds $(BOUNDS) --output doc/bootstrap.json
+
+# measure the sentinels' false alarm and power by simulation from the fitted models;
+# it resumes where it stopped, and never runs in CI
+SENTINEL_REPLICATES := 1000
+sentinel-power: venv
+	$(PYTHON) -m pilot_skew.sentinel_power $(KIT_FLAGS) --cells $(CI_MC_CELLS) --replicates $(SENTINEL_REPLICATES) \
+	  --build $(BUILD) --bounds $(BOUNDS) --output doc/sentinels.json
 
 # fail on a committed LVF entry that this build's nominal stage or files make stale
 lvf-check: venv

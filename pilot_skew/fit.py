@@ -322,6 +322,11 @@ def figures_of_merit(model, d, y):
             "errors": errors}
 
 
+def leakage_axis(p):
+    """ln P, the axis on which every joint model takes the normalised leakage."""
+    return np.log(p)
+
+
 def budget_grid(d, p):
     """D0 and P0 at QUANTILES of the samples."""
     d0s = np.quantile(np.asarray(d, dtype=float), QUANTILES, method=QUANTILE_METHOD)
@@ -338,7 +343,7 @@ def yield_grid(model, d0s, p0s):
     p0s = np.asarray(p0s, dtype=float)
     if np.any(p0s <= 0):
         raise FitError("leakage budgets must be positive")
-    d0s, y0s = np.asarray(d0s, dtype=float), np.log(p0s)
+    d0s, y0s = np.asarray(d0s, dtype=float), leakage_axis(p0s)
     if isinstance(model, (LinearSkewness, LogarithmicSkewness)):
         return model.yield_grid(d0s, y0s)
     return model.yield_at(d0s[:, None], y0s[None, :])
@@ -416,7 +421,7 @@ def fit_pair(d, p, models=MODELS):
     d, p = np.asarray(d, dtype=float), np.asarray(p, dtype=float)
     if np.any(~np.isfinite(p)) or np.any(p <= 0):
         raise FitError("leakage samples must be finite and positive")
-    y = np.log(p)
+    y = leakage_axis(p)
     d, y = _samples(d, y)
     estimates = moment_estimates(d, y)
     d0s, p0s = budget_grid(d, p)
