@@ -52,7 +52,7 @@ BOOTSTRAP_CELL := nand3_1
 BOOTSTRAP_REPLICATES := 1000
 
 .PHONY: all ci test venv kit nominal liberty libraries paths mc fit rsm lvf lvf-release lvf-check \
-	heldout heldout-gate heldout-record bounds bootstrap sentinel-power rebuild samples signoff report clean
+	heldout heldout-gate lvf-fits yield-fits heldout-record bounds bootstrap sentinel-power rebuild samples signoff report clean
 
 # lvf comes ahead of paths, so that liberty writes the sample library too
 all: lvf paths fit rsm
@@ -115,6 +115,16 @@ heldout: lvf fit liberty
 # the same gates on what is built, for a fault's build
 heldout-gate: venv
 	$(HELDOUT)
+
+# fit the sampled cells' LVF and the project's joint model again from the samples
+# already built, and write the libraries, for a fault's build; no Monte Carlo runs
+lvf-fits: venv
+	$(PYTHON) -m pilot_skew.cli lvf $(KIT_FLAGS) --cells $(CI_MC_CELLS) --build $(BUILD)
+	$(PYTHON) -m pilot_skew.cli liberty $(KIT_FLAGS) --build $(BUILD)
+
+yield-fits: venv
+	$(foreach mode,both mismatch,$(PYTHON) -m pilot_skew.cli fit $(KIT_FLAGS) --cells $(CI_MC_CELLS) \
+	  --build $(BUILD) --mode $(mode) --run-seed $(FIT_RUN) --model "split normal" &&) true
 
 # record every LVF arc that misses the gates, so that the libraries leave it out;
 # write the libraries again afterwards (make libraries), then make samples

@@ -68,7 +68,14 @@ def stage_mc(args, kit):
 
 
 def stage_fit(args, kit):
-    fit.run_stage(kit, args.cells, args.build, args.mode, args.run_seed)
+    models = fit.MODELS
+    if args.model:
+        models = tuple(cls for cls in fit.MODELS if cls.name in args.model)
+        unknown = sorted(set(args.model) - {cls.name for cls in models})
+        if unknown:
+            raise fit.FitError(f"no joint model named {', '.join(unknown)}; the models are "
+                               f"{', '.join(cls.name for cls in fit.MODELS)}")
+    fit.run_stage(kit, args.cells, args.build, args.mode, args.run_seed, models)
 
 
 def stage_lvf(args, kit):
@@ -116,6 +123,8 @@ def main(argv=None):
                         help="mc: add the points between the LVF grid points (mismatch mode)")
     parser.add_argument("--record", action="store_true",
                         help="heldout: add each LVF arc that misses to liberty/lvf/KIT_CORNER_misses.json")
+    parser.add_argument("--model", action="append",
+                        help="fit: fit only this joint model; may be given more than once")
     parser.add_argument("--workers", type=int, default=workers_from_environment())
     args = parser.parse_args(argv)
     try:

@@ -527,7 +527,7 @@ def fit_folder(build, kit, mode, run_seed):
     return Path(build) / kit.short / kit.corner / "fit" / f"{mode}_run{run_seed}"
 
 
-def run_stage(kit, cell_names, build, mode, run_seed):
+def run_stage(kit, cell_names, build, mode, run_seed, models=MODELS):
     """Fit every pair of every cell's samples and write one record file a cell."""
     from .montecarlo import SampleError, read_table, reference_point, table_folder
 
@@ -541,7 +541,7 @@ def run_stage(kit, cell_names, build, mode, run_seed):
             if point != reference_point(kit):
                 raise FitError(f"samples were taken with reference point {point}, "
                                f"the kit's is {reference_point(kit)}")
-            records = fit_cell(frame, manifest["nominal"], point)
+            records = fit_cell(frame, manifest["nominal"], point, models)
         except (SampleError, FitError) as error:
             failed.append(f"  {short}: {error}")
             print(f"{kit.short} {mode} run {run_seed} {short}: FAILED {error}", flush=True)
@@ -559,7 +559,7 @@ def run_stage(kit, cell_names, build, mode, run_seed):
         output = {"kit": kit.short, "corner": kit.corner, "cell": manifest["cell"], "mode": mode,
                   "run_seed": run_seed, "count": manifest["count"], "point": point,
                   "samples_revision": manifest["source_revision"], "source_revision": source_revision(),
-                  "models": [cls.name for cls in MODELS], "binning": BINNING, "budgets": BUDGETS,
+                  "models": [cls.name for cls in models], "binning": BINNING, "budgets": BUDGETS,
                   "skewness": SKEWNESS, "seconds": round(seconds, 2),
                   "summary": summary(records), "pairs": records}
         path = folder / f"{short}.json"

@@ -4,7 +4,9 @@ import json
 import math
 from pathlib import Path
 
-from . import gates, lvf
+import numpy as np
+
+from . import gates, lvf, sentinels
 from .bounds import BoundsError, read_bounds
 from .cells import CellError, read_cell
 from .chain import ChainError, Table, equivalent, read_library
@@ -15,7 +17,7 @@ from .montecarlo import (FIT_RUN, HELDOUT_RUN, SampleError, read_table, referenc
                          table_folder)
 from .nominal import arc_label
 from .project import ROOT, read_json, source_revision
-from .sigma import LvfError
+from .sigma import LvfError, fit_split_normal, sigmas
 
 BOUNDS = ROOT / "doc" / "bounds.json"
 EDGES = ("rise", "fall")
@@ -224,10 +226,11 @@ def judge_lvf(kit, cell, library_cell, frame, manifest, points, grid, library):
     cell is the cell as read_cell gives it, library_cell the library's (chain.Cell),
     frame and manifest the held-out run, points every judged point by name as
     (slew, load) and grid the names of those on the NLDM index. Returns the
-    judged items by class, as (value, label), and the arcs not judged.
+    judged items by class, as (value, label), the arcs not judged and the
+    written sigma pairs at the grid points.
     """
     items = {name: [] for name in gates.CLASSES if name != "yield"}
-    not_judged = []
+    not_judged, pairs = [], []
     for arc in cell.arcs:
         label = arc_label(arc)
         where = f"{kit.short} {library} {cell.name} {label}"
@@ -257,7 +260,15 @@ def judge_lvf(kit, cell, library_cell, frame, manifest, points, grid, library):
                         items[f"{quantity}_quantile"].append(
                             (float(result["errors"][row][column]), {**base, "point": point, "level": level}))
                 items[f"{quantity}_scale"].append((float(result["scale"]), base))
-    return items, not_judged
+
+                # keep the grid points' sigma pairs for the swap sentinel
+                for row, point in enumerate(result["points"]):
+                    if point in grid:
+                        column = f"{quantity}:{label}:{edge}:{point}"
+                        pairs.append({"early": float(result["early"][row]), "late": float(result["late"][row]),
+                                      "run": f"{cell.name} mismatch", "column": column,
+                                      "label": f"{library} {cell.name} {column}"})
+    return items, not_judged, pairs
 
 
 # Y gate
@@ -363,6 +374,122 @@ def judge_yield(kit, cell_name, mode, fit_data, fit_manifest, frame, manifest):
                               {**base, "d0": d0, "d0_quantile": quantiles[row], "p0": p0,
                                "p0_quantile": quantiles[column]}))
     return items, not_judged
+
+
+# Sentinels
+
+def both_pairs(name, frame, manifest, fit_manifest):
+    """Sigma pairs of the both fit run's delays over their nominal, and the columns whose fit failed."""
+    pairs, left_out = [], []
+    for column in frame.columns:
+        if not column.startswith("delay:"):
+            continue
+        where = f"{name} both fit run {column}"
+        values = _normalised(column, frame, fit_manifest, fit_manifest, where)
+        try:
+            early, late = sigmas(fit_split_normal(values), 1.0)
+        except LvfError as error:
+            left_out.append(f"{column}: {error}")
+            continue
+        pairs.append({"early": early, "late": late, "run": f"{name} both", "column": column,
+                      "label": f"both {name} {column}"})
+    return pairs, left_out
+
+
+def held_out_runs(names, runs, pairs):
+    """The held-out rows of every column that a pair names, by run, the both runs over their nominal."""
+    found = {}
+    for name in names:
+        for kind, run in (("mismatch", "mismatch_heldout"), ("both", "both_heldout")):
+            columns = sorted({pair["column"] for pair in pairs if pair["run"] == f"{name} {kind}"})
+            if not columns:
+                continue
+            frame, manifest = runs[(name, run)]
+            where = f"{name} {run}"
+            values = []
+            for column in columns:
+                if kind == "both":
+                    values.append(_normalised(column, frame, manifest, runs[(name, "both_fit")][1], where))
+                elif column not in frame.columns:
+                    raise HeldoutError(f"{where}: the held-out samples have no column {column}")
+                else:
+                    values.append(frame[column].to_numpy(dtype=float))
+            found[f"{name} {kind}"] = (columns, np.column_stack(values))
+    return found
+
+
+def swap_sentinel(kit, names, runs, library_pairs):
+    """The pooled asymmetry of every written sigma pair of both libraries and the both fit runs."""
+    pairs, left_out = list(library_pairs), []
+    for name in names:
+        frame, manifest = runs[(name, "both_fit")]
+        found, lost = both_pairs(name, frame, manifest, manifest)
+        pairs += found
+        left_out += [f"{name} {item}" for item in lost]
+    try:
+        result = sentinels.swap_statistic(pairs, sentinels.held_out_asymmetries(held_out_runs(names, runs, pairs)))
+    except GateError as error:
+        raise HeldoutError(f"{kit.short} swap sentinel: {error}") from None
+    passed = sentinels.swap_verdict(result)
+    sources = ", ".join(f"{source} {sum(1 for pair in pairs if pair['label'].split()[0] == source)}"
+                        for source in ("main", "sample", "both"))
+    text = (f"{kit.short} swap sentinel z {result['z']:+.3g} (pooled asymmetry {result['statistic']:.4g}, "
+            f"error {result['standard_error']:.4g}) over {result['pairs']} sigma pairs ({sources})")
+    if not passed:
+        text = (f"FAIL {text} below -{sentinels.SWAP_THRESHOLD:.3g}: the written late less early sigmas "
+                "oppose the held-out quantile asymmetry")
+    return {**result, "threshold": -sentinels.SWAP_THRESHOLD, "pass": passed, "left_out": left_out,
+            "text": text}
+
+
+def leakage_sentinel(kit, names, runs, build):
+    """Split normal Y at the leakage-tail budget of the widest state against the both held-out run."""
+    spreads = []
+    for name in names:
+        frame, manifest = runs[(name, "both_fit")]
+        for column in frame.columns:
+            if column.startswith("leakage:"):
+                values = _normalised(column, frame, manifest, manifest, f"{name} both fit run")
+                try:
+                    spreads.append((sentinels.log_spread(values, f"{name} {column}"), (name, column)))
+                except GateError as error:
+                    raise HeldoutError(f"{kit.short} linear-leakage sentinel: {error}") from None
+    try:
+        spread, (name, column) = sentinels.widest(spreads)
+    except GateError as error:
+        raise HeldoutError(f"{kit.short} linear-leakage sentinel: {error}") from None
+    state = column.split(":", 1)[1]
+    where = f"{kit.short} linear-leakage sentinel {name} {state}"
+    fit_frame, fit_manifest = runs[(name, "both_fit")]
+    frame, manifest = runs[(name, "both_heldout")]
+    p0 = sentinels.tail_budget(_normalised(column, fit_frame, fit_manifest, fit_manifest, where))
+    held = _normalised(column, frame, manifest, fit_manifest, where)
+
+    # every pair of the state, each of which must have the project's model
+    short = name[len(kit.prefix):]
+    fit_data = read_json(fit_folder(build, kit, "both", FIT_RUN) / f"{short}.json", HeldoutError,
+                         "run the fit stage first")
+    chosen = [(f"{pair.get('arc')} {pair.get('edge')}", (pair.get("models") or {}).get(gates.YIELD_MODEL))
+              for pair in fit_data.get("pairs") or [] if isinstance(pair, dict) and pair.get("state") == state]
+    if not chosen:
+        raise HeldoutError(f"{where}: the both fit file has no pair of the state")
+    base = {"cell": name, "state": state, "spread": spread, "p0": p0, "false_alarm": sentinels.FALSE_ALARM}
+    try:
+        yields, errors, unfitted = sentinels.tail_yields(chosen, p0)
+        if unfitted:
+            text = (f"FAIL {where}: {len(unfitted)} of {len(chosen)} pairs have no {gates.YIELD_MODEL} fit, so the "
+                    f"tail Y cannot be judged ({unfitted[0]})")
+            return {**base, "pass": False, "unfitted": unfitted, "text": text}
+        result = sentinels.leakage_statistic(yields, errors, held, p0)
+    except GateError as error:
+        raise HeldoutError(f"{where}: {error}") from None
+    passed = sentinels.leakage_verdict(result)
+    text = (f"{where} (ln P spread {spread:.3g}): model Y {result['model']:.4g} (fit error "
+            f"{result['fit_error']:.3g}), held-out {result['below']} of {result['held_out_count']} at P0 {p0:.4g} "
+            f"(q{sentinels.TAIL_QUANTILE:g}), two-sided probability {result['probability']:.3g}, z {result['z']:+.3g}")
+    if not passed:
+        text = f"FAIL {text}, below {sentinels.FALSE_ALARM:g}"
+    return {**base, **result, "pass": passed, "unfitted": [], "text": text}
 
 
 # Results
@@ -517,7 +644,7 @@ def run_stage(kit, cells, build, bounds_path=BOUNDS, libraries=LIBRARIES, releas
 
     # judge LVF in each library
     items = {name: [] for name in gates.CLASSES}
-    not_judged = []
+    not_judged, swap_pairs = [], []
     for name in names:
         try:
             cell = read_cell(kit, name)
@@ -528,7 +655,8 @@ def run_stage(kit, cells, build, bounds_path=BOUNDS, libraries=LIBRARIES, releas
         for library, cells_of in library_cells.items():
             if name not in cells_of:
                 raise HeldoutError(f"{library_paths[library]} has no cell {name}")
-            found, skipped = judge_lvf(kit, cell, cells_of[name], frame, manifest, points, grid, library)
+            found, skipped, pairs = judge_lvf(kit, cell, cells_of[name], frame, manifest, points, grid, library)
+            swap_pairs += pairs
             for key, values in found.items():
                 items[key] += values
             not_judged += skipped
@@ -553,6 +681,11 @@ def run_stage(kit, cells, build, bounds_path=BOUNDS, libraries=LIBRARIES, releas
             print(f"{kit.short} {mode} {name}: {len(found)} Y errors judged, {len(skipped)} pairs without "
                   f"a {gates.YIELD_MODEL} fit", flush=True)
 
+    # judge the sentinels
+    swap = swap_sentinel(kit, names, runs, swap_pairs)
+    leakage = leakage_sentinel(kit, names, runs, build)
+    failed_sentinels = [entry["text"] for entry in (swap, leakage) if not entry["pass"]]
+
     # sum up each class, and give each cell its verdict
     summary, misses = summarise(items, bounds)
     lvf_items = {key: values for key, values in items.items() if key != "yield"}
@@ -569,7 +702,8 @@ def run_stage(kit, cells, build, bounds_path=BOUNDS, libraries=LIBRARIES, releas
             "cells": names, "libraries": {library: str(value) for library, value in library_paths.items()},
             "yield_model": gates.YIELD_MODEL, "levels": list(gates.LEVELS),
             "classes": summary, "verdicts": verdicts, "yield_verdicts": yield_verdicts,
-            "not_judged": not_judged, "misses": misses}
+            "not_judged": not_judged, "misses": misses,
+            "sentinels": {"false_alarm": sentinels.FALSE_ALARM, "swap": swap, "linear_leakage": leakage}}
     _write(path, data)
 
     # report what was not judged, every miss and the worst of each class
@@ -584,6 +718,10 @@ def run_stage(kit, cells, build, bounds_path=BOUNDS, libraries=LIBRARIES, releas
     for name, entry in summary.items():
         print(f"  {name:<15} {entry['worst']:>10.4g} {entry['bound']:>8.4g} {entry['judged']:>7} "
               f"{entry['misses']:>7}  {entry['text']}", flush=True)
+    for line in [f"{kit.short} both fit run {item}: left out of the swap sentinel" for item in swap["left_out"]]:
+        print(line, flush=True)
+    print(swap["text"], flush=True)
+    print(leakage["text"], flush=True)
     print(f"wrote {path}", flush=True)
     if record is not None and any(miss["class"] != "yield" for miss in misses):
         recorded = record_misses(kit, build, misses, bounds, counts, release, Path(record))
@@ -591,7 +729,8 @@ def run_stage(kit, cells, build, bounds_path=BOUNDS, libraries=LIBRARIES, releas
             print(f"{kit.short} {library} {cell} {arc}: recorded as missed in {record}; write the libraries "
                   f"again, and the arc is left out", flush=True)
         misses = [miss for miss in misses if miss["class"] == "yield"]
-    if misses:
-        raise HeldoutError(f"{kit.short}: {len(misses)} held-out values miss their bounds\n"
-                           + "\n".join(f"  {miss['text']}" for miss in misses))
+    if misses or failed_sentinels:
+        raise HeldoutError(f"{kit.short}: {len(misses)} held-out values miss their bounds and "
+                           f"{len(failed_sentinels)} sentinels fail\n"
+                           + "\n".join(f"  {text}" for text in [miss["text"] for miss in misses] + failed_sentinels))
     return data

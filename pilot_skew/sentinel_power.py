@@ -1,6 +1,7 @@
 """Power of the sentinels"""
 
 import argparse
+import hashlib
 import json
 import math
 import sys
@@ -29,6 +30,9 @@ POWER = 0.99
 SEEDS = "numpy.random.default_rng(numpy.random.SeedSequence([kit number, 8, replicate]))"
 STREAM = 8
 EDGES = lvf.EDGES
+
+# the two-sided normal point of the false alarm, for the count estimate from the mean z alone
+LEAKAGE_Z = float(-ndtri(sentinels.FALSE_ALARM / 2.0))
 LIBRARIES = ("main", "sample")
 
 # what each swap case pools: the correct build, the fault as its CI build writes it (the
@@ -128,7 +132,8 @@ def leakage_case(truth, fit_draw, held_draw, state, linear):
     if unfitted:
         return {"z": None, "unfitted": unfitted}
     result = sentinels.leakage_statistic(yields, errors, np.exp(held_draw[f"leakage:{state}"]), p0)
-    return {"z": result["z"], "unfitted": [], "model": result["model"], "held_out": result["held_out"]}
+    return {"z": result["z"], "probability": result["probability"], "unfitted": [], "model": result["model"],
+            "fit_error": result["fit_error"], "below": result["below"], "p0": p0}
 
 
 # One replicate
@@ -205,8 +210,13 @@ def _run_chunk(kit, first, count):
     return kit, first, records
 
 
+def _module_digest():
+    """SHA-256 of the statistics and of this simulation, so a chunk of older code is refused."""
+    return hashlib.sha256(Path(sentinels.__file__).read_bytes() + Path(__file__).read_bytes()).hexdigest()
+
+
 def chunk_settings(truths, first, count):
-    return {"kit": truths[0].kit, "cells": [truth.short for truth in truths], "counts": dict(truths[0].counts),
+    return {"kit": truths[0].kit, "modules": _module_digest(), "cells": [truth.short for truth in truths], "counts": dict(truths[0].counts),
             "truths": [truth.digest for truth in truths], "replicates": [first, first + count - 1],
             "resamples": sentinels.RESAMPLES, "seed": sentinels.SEED, "tail_quantile": sentinels.TAIL_QUANTILE,
             "stream": STREAM}
@@ -310,14 +320,16 @@ def summarise(truths, records):
     for case in ("correct", "fault"):
         results = [record["leakage"][case] for record in records]
         unfitted = [result["z"] is None for result in results]
-        beyond = [result["z"] is not None and abs(result["z"]) > sentinels.LEAKAGE_THRESHOLD for result in results]
+        beyond = [result["z"] is not None and result["probability"] < sentinels.FALSE_ALARM for result in results]
+        probabilities = [result["probability"] for result in results if result["z"] is not None]
         leakage[case] = {"fails": _share([a or b for a, b in zip(unfitted, beyond)]),
+                         "smallest_probability": min(probabilities) if probabilities else None,
                          "fails_by_statistic": _share(beyond), "fails_unfitted": _share(unfitted),
                          "z": _moments([result["z"] for result in results]),
                          "first_unfitted": next((result["unfitted"][0] for result in results if result["unfitted"]),
                                                 None)}
     fault = leakage["fault"]["z"]
-    leakage["needed_both_count"] = needed_count(fault["mean"], fault["sigma"], sentinels.LEAKAGE_THRESHOLD,
+    leakage["needed_both_count"] = needed_count(fault["mean"], fault["sigma"], LEAKAGE_Z,
                                                 counts["both_fit"])
     states = {}
     for record in records:
@@ -364,7 +376,7 @@ def write_summary(path, sections):
     kits.update(sections)
     lvf.write_file(path, {"generator": GENERATOR, "source_revision": source_revision(), "power": POWER,
                           "false_alarm": sentinels.FALSE_ALARM, "swap_threshold": sentinels.SWAP_THRESHOLD,
-                          "leakage_threshold": sentinels.LEAKAGE_THRESHOLD, "seeds": SEEDS,
+                          "seeds": SEEDS,
                           "kits": dict(sorted(kits.items()))})
 
 

@@ -4,17 +4,17 @@ import math
 
 import numpy as np
 from scipy.special import ndtr, ndtri
+from scipy.stats import binom
 
 from . import fit
 from .density import FitError, SplitNormal
 from .gates import GateError
 
-# Each sentinel fails at the normal point of a 1e-3 false alarm under its null: the
-# swap sentinel on one side (written asymmetry opposed to the held-out one), the
-# linear-leakage sentinel on both.
+# Each sentinel fails at a false alarm of 1e-3 under its null. The swap sentinel
+# fails on one side, where the written asymmetry opposes the held-out one. The
+# linear-leakage sentinel fails on either side, by the held-out count's own tail.
 FALSE_ALARM = 1e-3
 SWAP_THRESHOLD = float(-ndtri(FALSE_ALARM))
-LEAKAGE_THRESHOLD = float(-ndtri(FALSE_ALARM / 2.0))
 
 # the held-out quantile asymmetry is taken at Phi(-1), the median and Phi(1)
 ASYMMETRY_LEVELS = (-1.0, 0.0, 1.0)
@@ -29,6 +29,9 @@ TAIL_QUANTILE = 0.02
 
 # central differences of the tail Y, in parts of each parameter's standard error
 STEP = 1e-3
+
+# Gauss-Hermite nodes over the tail Y's fit error in the held-out count's mixture
+NODES = 64
 
 
 def _matrix(values, where):
@@ -107,7 +110,7 @@ def swap_statistic(pairs, asymmetries):
         asymmetry, sigma, drawn, sigmas = asymmetries[key]
         term = (late - early) * asymmetry / sigma ** 2
         total += term
-        terms.append((term, pair["label"]))
+        terms.append([term, pair["label"]])
         more = (late - early) * drawn / sigmas ** 2
         resampled = more if resampled is None else resampled + more
     error = float(np.std(resampled, ddof=1))
@@ -211,13 +214,33 @@ def tail_yield(parameters, covariance, y0):
     return value, math.sqrt(variance)
 
 
+def count_probabilities(model, fit_error, count):
+    """P(K = j) for j = 0 .. count, with K binomial at a Y drawn from N(model, fit_error) clipped to 0 .. 1."""
+    if fit_error > 0:
+        nodes, weights = np.polynomial.hermite.hermgauss(NODES)
+        yields = np.clip(model + math.sqrt(2.0) * fit_error * nodes, 0.0, 1.0)
+        weights = weights / math.sqrt(math.pi)
+    else:
+        yields, weights = np.array([model]), np.array([1.0])
+    return weights @ binom.pmf(np.arange(count + 1)[None, :], count, yields[:, None])
+
+
+def two_sided_probability(probabilities, counted):
+    """Twice the smaller tail at the count, at most 1."""
+    low = float(np.sum(probabilities[:counted + 1]))
+    high = float(np.sum(probabilities[counted:]))
+    return min(1.0, 2.0 * min(low, high))
+
+
 def leakage_statistic(model_yields, model_errors, held, p0):
-    """Model Y at the leakage-tail budget less the held-out fraction, over their combined error.
+    """Model Y at the leakage-tail budget against the held-out count, with fit and held-out errors combined.
 
     model_yields and model_errors are the tail Y and its fit error of each pair of
     the chosen state. Their mean is the model Y, and the fit error is taken as the
-    mean error, because the pairs share the state's samples. The held-out error is
-    binomial at the model Y.
+    mean error, because the pairs share the state's samples. The held-out count
+    below P0 is judged by its two-sided tail probability under a binomial whose
+    Y spreads by the fit error, because at a Y near 0.02 and 200 samples the
+    normal z of the fraction is too light in its tails. z is given beside it.
     """
     yields = np.asarray(model_yields, dtype=float)
     errors = np.asarray(model_errors, dtype=float)
@@ -234,17 +257,18 @@ def leakage_statistic(model_yields, model_errors, held, p0):
         raise GateError(f"the leakage-tail budget {p0!r} is not a finite number")
     model = float(np.mean(yields))
     fit_error = float(np.mean(errors))
-    counted = float(np.mean(held <= p0))
+    below = int(np.sum(held <= p0))
     error = math.sqrt(fit_error ** 2 + model * (1.0 - model) / held.size)
     if not error > 0:
         raise GateError("the tail Y has no standard error")
-    return {"model": model, "held_out": counted, "fit_error": fit_error, "standard_error": error,
-            "z": (model - counted) / error, "pairs": int(yields.size), "held_out_count": int(held.size),
-            "p0": float(p0)}
+    probability = two_sided_probability(count_probabilities(model, fit_error, held.size), below)
+    return {"model": model, "held_out": below / held.size, "below": below, "fit_error": fit_error,
+            "standard_error": error, "z": (model - below / held.size) / error, "probability": probability,
+            "pairs": int(yields.size), "held_out_count": int(held.size), "p0": float(p0)}
 
 
-def leakage_verdict(result, threshold=LEAKAGE_THRESHOLD):
-    return abs(result["z"]) <= threshold
+def leakage_verdict(result, false_alarm=FALSE_ALARM):
+    return result["probability"] >= false_alarm
 
 
 def tail_yields(pairs, p0):

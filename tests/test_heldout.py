@@ -11,11 +11,12 @@ import pandas as pd
 import pytest
 from scipy.special import ndtr, ndtri
 
-from pilot_skew import gates, heldout, lvf, models
+from pilot_skew import gates, heldout, lvf, models, sentinels
 from pilot_skew.bounds import normal_quantile
 from pilot_skew.cells import read_cell
 from pilot_skew.chain import Table, read_library
-from pilot_skew.fit import QUANTILES, fit_folder
+from pilot_skew.density import SplitNormal
+from pilot_skew.fit import QUANTILES, fit_folder, fit_skewed
 from pilot_skew.heldout import HeldoutError
 from pilot_skew.liberty import LVF_GROUPS, write_liberty
 from pilot_skew.montecarlo import read_table, sample_points, sample_seed, state_label, table_folder, write_table
@@ -234,12 +235,17 @@ def make_case(root, kit, nominal):
                 p = frame[state].to_numpy() / manifest["nominal"][state]
                 d0s, p0s = np.quantile(d, QUANTILES), np.quantile(p, QUANTILES)
                 offsets = 0.005 * (1 + np.add.outer(np.arange(5), np.arange(5)) % 3)
+                model = {"yield_model": (hand_yield(d, p, d0s, p0s) + offsets).tolist()}
+
+                # fit the both pairs for the linear-leakage sentinel, which reads the model itself
+                if mode == "both":
+                    fitted = fit_skewed(SplitNormal, d, np.log(p))
+                    model.update(fit=fitted["model"].parameters(), covariance=fitted["covariance"])
                 pairs.append({"arc": label, "edge": edge, "state": state.split(":", 1)[1],
                               "budgets": {"quantiles": list(QUANTILES), "delay": d0s.tolist(),
                                           "leakage": p0s.tolist()},
                               "models": {"bivariate normal": {"failure": "not fitted in this test"},
-                                         gates.YIELD_MODEL: {"yield_model":
-                                                             (hand_yield(d, p, d0s, p0s) + offsets).tolist()}}})
+                                         gates.YIELD_MODEL: model}})
         case.fit_path(mode).parent.mkdir(parents=True, exist_ok=True)
         case.write_fit(mode, {"kit": kit.short, "corner": kit.corner, "cell": NAND2, "mode": mode, "run_seed": 1,
                               "count": COUNTS[f"{mode}_fit"], "point": REFERENCE, "pairs": pairs})
@@ -519,6 +525,98 @@ def test_class_with_nothing_judged_fails(case):
     case.write_library("main")
     case.write_library("sample")
     with pytest.raises(HeldoutError, match="class delay_quantile: nothing was judged") as caught:
+        case.run()
+    print(f"  {caught.value}")
+
+
+# Sentinels
+
+def sentinel_fails(printed):
+    return [text for text in printed.splitlines() if text.startswith("FAIL")]
+
+
+def leakage_pairs(case):
+    """The both fit file and the indices of the pairs of the linear-leakage sentinel's state."""
+    state = case.output()["sentinels"]["linear_leakage"]["state"]
+    data = case.fit("both")
+    return data, [index for index, pair in enumerate(data["pairs"]) if pair["state"] == state]
+
+
+def test_sentinels_pass_and_pool_every_source(case, capsys):
+    data = case.run()["sentinels"]
+    printed = capsys.readouterr().out
+    swap, leakage = data["swap"], data["linear_leakage"]
+    print(f"  {swap['text']}\n  {leakage['text']}")
+    assert swap["pass"] and leakage["pass"] and swap["z"] > 0
+    assert swap["by_run"] == {f"{NAND2} mismatch": 2 * 2 * 2 * 2 * 9, f"{NAND2} both": 4}
+    assert "(main 72, sample 72, both 4)" in swap["text"] and swap["text"] in printed
+    assert leakage["pairs"] == 4 and leakage["p0"] > 0
+
+
+def test_swapped_libraries_fail_the_swap_sentinel(case, capsys):
+    for name in ("main", "sample"):
+        for arc in case.contents[name]:
+            for points in arc["edges"].values():
+                for quantities in points.values():
+                    for values in quantities.values():
+                        values["early"], values["late"] = values["late"], values["early"]
+        case.write_library(name)
+    with pytest.raises(HeldoutError, match="0 held-out values miss their bounds and 1 sentinels fail"):
+        case.run()
+    fails = sentinel_fails(capsys.readouterr().out)
+    print(f"  {fails}")
+    assert len(fails) == 1 and fails[0].startswith("FAIL sky130hd swap sentinel z -")
+    swap = case.output()["sentinels"]["swap"]
+    assert swap["pass"] is False and swap["z"] < -sentinels.SWAP_THRESHOLD
+
+
+def test_swap_sentinel_pools_what_a_library_without_lvf_leaves(case):
+    for arc in case.contents["main"]:
+        del arc["edges"]
+    case.write_library("main")
+    swap = case.run()["sentinels"]["swap"]
+    assert "(main 0, sample 72, both 4)" in swap["text"] and swap["pass"]
+
+
+def test_pair_without_fit_fails_the_leakage_sentinel(case, capsys):
+    case.run()
+    data, chosen = leakage_pairs(case)
+    data["pairs"][chosen[1]]["models"][gates.YIELD_MODEL] = {"failure": "gamma_y reached its limit (5)"}
+    case.write_fit("both", data)
+    with pytest.raises(HeldoutError, match="1 sentinels fail"):
+        case.run()
+    fails = sentinel_fails(capsys.readouterr().out)
+    print(f"  {fails}")
+    assert len(fails) == 1 and "linear-leakage sentinel" in fails[0]
+    assert "1 of 4 pairs have no split normal fit" in fails[0] and "gamma_y reached its limit (5)" in fails[0]
+
+
+@pytest.mark.parametrize("shift", [-1.0, 1.0])
+def test_shifted_leakage_tail_fails_the_leakage_sentinel(case, shift, capsys):
+    case.run()
+    data, chosen = leakage_pairs(case)
+    for index in chosen:
+        data["pairs"][index]["models"][gates.YIELD_MODEL]["fit"]["mu_y"] += shift
+    case.write_fit("both", data)
+    with pytest.raises(HeldoutError, match="1 sentinels fail"):
+        case.run()
+    fails = sentinel_fails(capsys.readouterr().out)
+    print(f"  {fails}")
+    assert len(fails) == 1 and "linear-leakage sentinel" in fails[0] and "beyond" in fails[0]
+    assert math.copysign(1.0, case.output()["sentinels"]["linear_leakage"]["z"]) == -shift
+
+
+@pytest.mark.parametrize("garble", ["covariance", "parameter"])
+def test_garbled_fit_of_the_leakage_state_fails(case, garble):
+    case.run()
+    data, chosen = leakage_pairs(case)
+    model = data["pairs"][chosen[0]]["models"][gates.YIELD_MODEL]
+    if garble == "covariance":
+        model["covariance"] = [[1.0, 2.0]]
+    else:
+        del model["fit"]["rho"]
+    case.write_fit("both", data)
+    with pytest.raises(HeldoutError, match="linear-leakage sentinel") as caught:
         case.run()
     print(f"  {caught.value}")
 
