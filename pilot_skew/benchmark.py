@@ -334,8 +334,6 @@ ESTIMATES = {
     # a path Monte Carlo of three cells at the reference point, 100 samples a kit
     "path_samples": 100,
     "path_cells": 3,
-    # one pass of the sentinels over the tables of both kits, not built yet
-    "sentinel_seconds": 5.0,
     # the LVF fit of the four sampled cells, the stale check's digests and two
     # start-ups; the fits of IHP nand3_1 and xor2_1 at 50 samples took 0.37
     # and 0.48 s on source revision 5336154
@@ -430,22 +428,16 @@ def projection(costs, fits, stages, cells, mismatch_count, both_count):
                   histograms / 60, "measured histograms"))
     lines.append(("response surface of nand3_1, mismatch mode", reference / 60, "estimate from measured decks"))
 
-    # The scaled-sigma fault rewrites only the library. The swap fault refits
-    # the mismatch run and the linear-leakage fault the both run, with every
-    # model and without histograms.
-    refits = pair_count * sum(seconds for count in counts for seconds, _, _ in measured[count][0].values())
-    lines.append(("statistical fault builds' refits of every model", refits / 60, "measured fits"))
-    lines.append(("held-out gates of both kits", stages["heldout"] / 60, "measured"))
-    lines.append(("sentinels, in CI and in each statistical fault's patched and clean copy",
-                  ESTIMATES["sentinel_seconds"] * 5 / 60, "estimate"))
+    # the statistical faults' refits and gates run inside signoff, whose line measures them
+    lines.append(("held-out gates and sentinels of both kits", stages["heldout"] / 60, "measured"))
     lines.append(("LVF fits of the sampled cells and the stale check", ESTIMATES["lvf_seconds"] / 60,
                   "estimate from measured fits"))
     lines.append(("liberty, mapping and timing", stages["liberty and paths"] / 60, "measured"))
     path = 2 * ESTIMATES["path_samples"] * ESTIMATES["path_cells"] * max(
         decks[kit_name]["nand3_1"]["both"]["cpu"] for kit_name in KITS)
     lines.append(("path Monte Carlo", path / 60, "estimate from measured decks"))
-    lines.append(("signoff run of the main and sample libraries of both kits, the faults' clean-copy "
-                  "runs included", stages["signoff"] / 60, "measured"))
+    lines.append(("signoff run of the main and sample libraries of both kits, each fault's build and "
+                  "its patched and clean-copy runs included", stages["signoff"] / 60, "measured"))
     lines.append(("tests", stages["tests"] / 60, "measured"))
     return lines
 

@@ -915,7 +915,67 @@ def _heldout_text(kit, gates, bootstrap):
     return lines + [""]
 
 
-def statistics_report(build, kit_name, bootstrap_path=ROOT / "doc" / "bootstrap.json"):
+def sentinel_lines(build, kit, power_path=ROOT / "doc" / "sentinels.json"):
+    """Each sentinel's result in the held-out stage beside its simulated false alarm and power."""
+    gates = read_json(Path(build) / kit.short / kit.corner / "heldout" / "gates.json", ReportError,
+                      "run the heldout stage first")
+    power = read_json(power_path, ReportError, "run make sentinel-power")
+    try:
+        return _sentinel_text(kit, gates, power)
+    except (KeyError, TypeError, AttributeError) as error:
+        raise ReportError(f"sentinel results of {kit.short} lack a field or hold a wrong one ({error!r})") from None
+
+
+def _verdict(passed):
+    return "pass" if passed else "FAIL"
+
+
+def _sentinel_text(kit, gates, power):
+    swap, leakage = gates["sentinels"]["swap"], gates["sentinels"]["linear_leakage"]
+    simulated = power["kits"][kit.short]
+    if gates["kit"] != kit.short:
+        raise ReportError(f"the held-out results are of {gates['kit']}, not {kit.short}")
+    if sorted(simulated["cells"]) != sorted(name[len(kit.prefix):] for name in gates["cells"]):
+        raise ReportError(f"the sentinel power was simulated for {', '.join(simulated['cells'])}, the gates "
+                          f"judged {', '.join(gates['cells'])}")
+    counts = simulated["counts"]
+    lines = ["## Sentinels", "",
+             f"The sentinels read the same runs as the held-out gates and fail at a false alarm of "
+             f"{power['false_alarm']:g}. Their false alarm on the correct models and their power against the "
+             f"planted faults come from {simulated['replicates']} replicates simulated from the fitted models at "
+             f"the CI counts ({counts['mismatch_fit']} mismatch and {counts['both_fit']} both samples a seed, "
+             f"{counts['release']} in the release fit), by `{power['generator']}` on source revision "
+             f"{power['source_revision']}.", "",
+             "| Sentinel | Result | Fails at | Verdict | Simulated false alarm | Simulated power against its fault |",
+             "|---|---|---|---|---|---|"]
+    by_source = swap["text"][swap["text"].index("over "):].split(")")[0] + ")"
+    lines.append(f"| swap: late less early sigma against the held-out quantile asymmetry, {by_source} | "
+                 f"z {swap['z']:+.3f} | z below {swap['threshold']:.3f} | {_verdict(swap['pass'])} | "
+                 f"{simulated['swap']['correct']['fails']:.4f} | {simulated['swap']['fault']['fails']:.4f} |")
+    if leakage.get("unfitted"):
+        result = f"{len(leakage['unfitted'])} pairs without a fit"
+    else:
+        result = (f"model Y {leakage['model']:.4f}, held-out {leakage['below']} of {leakage['held_out_count']}, "
+                  f"probability {leakage['probability']:.3g}")
+    entry, fault = simulated["linear_leakage"]["correct"], simulated["linear_leakage"]["fault"]
+    lines.append(f"| linear leakage: tail Y of {leakage['cell'][len(kit.prefix):]} {leakage['state']} (ln P "
+                 f"spread {leakage['spread']:.3f}) at P0 {leakage['p0']:.4g} | {result} | two-sided "
+                 f"probability below {leakage['false_alarm']:g}, or a pair without a fit | "
+                 f"{_verdict(leakage['pass'])} | {entry['fails']:.4f} | {fault['fails']:.4f} "
+                 f"({fault['fails_by_statistic']:.4f} by the probability, {fault['fails_unfitted']:.4f} without "
+                 f"a fit) |")
+    lines += ["", f"Power {power['power']:g} would need about {simulated['swap']['needed_factor']:.0f} times "
+                  f"every CI count for the swap sentinel, and about {simulated['linear_leakage']['needed_factor']:.0f} "
+                  "times the both count for the linear-leakage sentinel's probability alone, estimated from the "
+                  "mean z of the fault's replicates, which grows as the root of the count.", ""]
+    if swap["left_out"]:
+        lines += ["Left out of the swap sentinel:", ""]
+        lines += [f"- {item}" for item in swap["left_out"]] + [""]
+    return lines
+
+
+def statistics_report(build, kit_name, bootstrap_path=ROOT / "doc" / "bootstrap.json",
+                      sentinels_path=ROOT / "doc" / "sentinels.json"):
     """Markdown report of one kit's Monte Carlo runs, fits, variation and held-out gates."""
     kit = get_kit(kit_name)
     runs = read_samples(build, kit)
@@ -937,6 +997,7 @@ def statistics_report(build, kit_name, bootstrap_path=ROOT / "doc" / "bootstrap.
                   "The build holds no fit, because it holds no fit run.", ""]
     lines += surface_lines(read_surfaces(build, kit))
     lines += heldout_lines(build, kit, bootstrap_path)
+    lines += sentinel_lines(build, kit, sentinels_path)
     return "\n".join(lines).rstrip() + "\n"
 
 

@@ -2,6 +2,7 @@
 
 import argparse
 import hashlib
+import inspect
 import json
 import math
 import sys
@@ -211,8 +212,14 @@ def _run_chunk(kit, first, count):
 
 
 def _module_digest():
-    """SHA-256 of the statistics and of this simulation, so a chunk of older code is refused."""
-    return hashlib.sha256(Path(sentinels.__file__).read_bytes() + Path(__file__).read_bytes()).hexdigest()
+    """SHA-256 of the statistics and of the code that draws and judges a replicate.
+
+    A chunk written by other code is refused; a change to the summary alone keeps the chunks.
+    """
+    parts = [Path(sentinels.__file__).read_text()]
+    parts += [inspect.getsource(function) for function in (sigma_pairs, library_pairs, both_pairs, _tail_of_fit,
+                                                           leakage_case, replicate)]
+    return hashlib.sha256("\n".join(parts).encode()).hexdigest()
 
 
 def chunk_settings(truths, first, count):
@@ -293,16 +300,16 @@ def _moments(values):
     return {"mean": float(np.mean(values)), "sigma": float(np.std(values, ddof=1)), "count": len(values)}
 
 
-def needed_count(mean, sigma, threshold, count, power=POWER):
-    """Samples a seed at which the mean z reaches the threshold plus the power's normal point.
+def needed_factor(mean, sigma, threshold, power=POWER):
+    """Factor on the counts at which the mean z reaches the threshold plus the power's normal point.
 
-    z grows as the root of the count where the sigma of z stays near 1, so this is
-    an estimate from the measured mean alone.
+    z grows as the root of the count while the sigma of z stays near 1, so this is an
+    estimate from the measured mean alone. None where the mean is 0.
     """
     if mean is None or mean == 0:
         return None
     target = threshold + float(ndtri(power)) * max(sigma, 1.0)
-    return int(math.ceil(count * (target / abs(mean)) ** 2))
+    return (target / abs(mean)) ** 2
 
 
 def summarise(truths, records):
@@ -314,8 +321,8 @@ def summarise(truths, records):
         caught = [value < -sentinels.SWAP_THRESHOLD for value in values]
         swap[case] = {"fails": _share(caught), "z": _moments(values)}
     fault = swap["fault"]["z"]
-    swap["needed_mismatch_count"] = needed_count(fault["mean"], fault["sigma"], sentinels.SWAP_THRESHOLD,
-                                                 counts["mismatch_fit"])
+    swap["needed_factor"] = (needed_factor(fault["mean"], fault["sigma"], sentinels.SWAP_THRESHOLD)
+                             if fault["mean"] is not None and fault["mean"] < 0 else None)
     leakage = {}
     for case in ("correct", "fault"):
         results = [record["leakage"][case] for record in records]
@@ -329,8 +336,7 @@ def summarise(truths, records):
                          "first_unfitted": next((result["unfitted"][0] for result in results if result["unfitted"]),
                                                 None)}
     fault = leakage["fault"]["z"]
-    leakage["needed_both_count"] = needed_count(fault["mean"], fault["sigma"], LEAKAGE_Z,
-                                                counts["both_fit"])
+    leakage["needed_factor"] = needed_factor(fault["mean"], fault["sigma"], LEAKAGE_Z)
     states = {}
     for record in records:
         states[record["leakage_state"]] = states.get(record["leakage_state"], 0) + 1
@@ -352,15 +358,15 @@ def summary_lines(kit, section):
         entry = section["swap"][case]
         lines.append(f"{kit} swap sentinel, {case}: fails in {entry['fails']:.4f} of {section['replicates']}, "
                      f"z mean {text(entry['z']['mean'])} sigma {text(entry['z']['sigma'])}")
-    lines.append(f"{kit} swap sentinel: power {POWER:g} needs about {section['swap']['needed_mismatch_count']} "
-                 "mismatch samples a seed")
+    lines.append(f"{kit} swap sentinel: power {POWER:g} needs about {text(section['swap']['needed_factor'])} "
+                 "times every CI count")
     for case in ("correct", "fault"):
         entry = section["linear_leakage"][case]
         lines.append(f"{kit} linear-leakage sentinel, {case}: fails in {entry['fails']:.4f} "
                      f"({entry['fails_by_statistic']:.4f} by its statistic, {entry['fails_unfitted']:.4f} "
                      f"without a fit), z mean {text(entry['z']['mean'])} sigma {text(entry['z']['sigma'])}")
-    lines.append(f"{kit} linear-leakage sentinel: power {POWER:g} by its statistic needs about "
-                 f"{section['linear_leakage']['needed_both_count']} both samples a seed; states "
+    lines.append(f"{kit} linear-leakage sentinel: power {POWER:g} by its probability needs about "
+                 f"{text(section['linear_leakage']['needed_factor'])} times the both count; states "
                  + ", ".join(f"{state} {count}" for state, count in section["leakage_states"].items()))
     return lines
 

@@ -52,16 +52,14 @@ def test_projection_adds_every_line():
         "mismatch held-out run with 4 between points, 50 samples": 2 * 2 * 50 * 3.0 / 60,
         "both mode, fit and held-out runs, 200 samples each": 2 * 2 * 2 * 200 * 0.5 / 60,
         "tests": 5.0,
-        "held-out gates of both kits": 0.2,
+        "held-out gates and sentinels of both kits": 0.2,
     }
 
-    # fits of 2 kits x (48 nand3_1 + 32 xor2_1) pairs in each mode, and the refits of every model
+    # fits of 2 kits x (48 nand3_1 + 32 xor2_1) pairs in each mode
     pairs = 2 * (48 + 32)
     for name, (mismatch, both) in FIT_SECONDS.items():
         expected[f"{name} fits, {pairs} pairs at 50 and at 200 samples"] = pairs * (mismatch + both) / 60
     expected[f"error histograms of 4 models, {pairs} pairs in each of two modes"] = pairs * 0.35 / 60
-    expected["statistical fault builds' refits of every model"] = (
-        pairs * sum(sum(seconds) for seconds in FIT_SECONDS.values()) / 60)
     for line, minutes in expected.items():
         print(f"  {line}: {named[line]:.4f} core-minutes, expected {minutes:.4f}")
         assert named[line] == pytest.approx(minutes)
@@ -72,7 +70,7 @@ def test_projection_adds_every_line():
     assert source == "measured fits, 2 of 20 did not converge"
     print(f"  total {total:.4f}, sum of lines {sum(named.values()):.4f}, {len(lines)} lines")
     assert total == pytest.approx(sum(named.values()))
-    assert len(lines) == 19
+    assert len(lines) == 17
 
 
 def write_measures(build, mismatch):

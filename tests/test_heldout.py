@@ -602,7 +602,7 @@ def test_shifted_leakage_tail_fails_the_leakage_sentinel(case, shift, capsys):
         case.run()
     fails = sentinel_fails(capsys.readouterr().out)
     print(f"  {fails}")
-    assert len(fails) == 1 and "linear-leakage sentinel" in fails[0] and "beyond" in fails[0]
+    assert len(fails) == 1 and "linear-leakage sentinel" in fails[0] and fails[0].endswith("below 0.001")
     assert math.copysign(1.0, case.output()["sentinels"]["linear_leakage"]["z"]) == -shift
 
 

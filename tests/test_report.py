@@ -13,7 +13,7 @@ from pilot_skew import fit, montecarlo, report
 from pilot_skew.kits import get_kit
 from pilot_skew.project import source_revision
 from pilot_skew.report import (ReportError, arc_errors, fit_lines, heldout_lines, largest_yield_error,
-                               main, model_ratios, pooled_figures, sample_statistics,
+                               main, model_ratios, pooled_figures, sample_statistics, sentinel_lines,
                                statistics_report)
 
 
@@ -47,6 +47,7 @@ def test_item_without_ngspice_value_fails():
 
 CASES = Path(__file__).parent / "cases"
 HELDOUT = CASES / "report_heldout"
+SENTINELS = CASES / "report_sentinels" / "sentinels.json"
 BOOTSTRAP = HELDOUT / "bootstrap.json"
 KIT = "sky130hd"
 COUNT = 40
@@ -152,7 +153,7 @@ def copy_build(small_build, tmp_path):
 
 def test_statistics_match_numpy(small_build):
     build, kit, _ = small_build
-    text = statistics_report(build, KIT, BOOTSTRAP)
+    text = statistics_report(build, KIT, BOOTSTRAP, SENTINELS)
     for run_seed in (1, 2):
         frame, _ = sample_frame(run_seed)
         statistics = sample_statistics(*montecarlo.read_table(
@@ -195,7 +196,7 @@ def test_worst_r2_pair_is_named_in_either_order(small_build, tmp_path, order):
     assert len(set(values)) == len(values)
     worst = min(pairs, key=lambda pair: pair["models"][NORMAL]["merit"]["r2"])
     write_fit(build, kit, pairs, order)
-    text = statistics_report(build, KIT, BOOTSTRAP)
+    text = statistics_report(build, KIT, BOOTSTRAP, SENTINELS)
     row, = [line for line in text.splitlines() if line.startswith(f"| {NORMAL} | R2 |")]
     print(f"  order {order}: {row}, first pair R2 {pairs[::order][0]['models'][NORMAL]['merit']['r2']:.3f}")
     assert row.endswith(f"| {min(values):.3f} | A_Y {worst['edge']}, {worst['state']} |")
@@ -348,23 +349,24 @@ def test_missing_or_garbled_input_fails(small_build, tmp_path, label):
     change, message = FAULTS[label]
     change(build)
     with pytest.raises(ReportError, match=message) as error:
-        statistics_report(build, KIT, BOOTSTRAP)
+        statistics_report(build, KIT, BOOTSTRAP, SENTINELS)
     print(f"  {label}: {error.value}")
 
 
 def test_report_names_runs_and_revisions(small_build, tmp_path, monkeypatch):
     build, _, _ = small_build
-    text = statistics_report(build, KIT, BOOTSTRAP)
+    text = statistics_report(build, KIT, BOOTSTRAP, SENTINELS)
     print(f"  report of {len(text.splitlines())} lines on {source_revision()}")
     assert f"| mismatch | 1 | fit | inv_1 | {COUNT} | {SAMPLES_REVISION} | {FIT_REVISION} |" in text
     assert f"| mismatch | 2 | held-out | inv_1 | {COUNT} | {SAMPLES_REVISION} | not fitted |" in text
     assert f"on source revision {source_revision()}, " in text
     assert "The build holds no process run and no both run." in text
-    assert text.rstrip().endswith("split normal not fitted: no split normal fits")
+    assert "split normal not fitted: no split normal fits\n\n## Sentinels" in text
+    assert text.rstrip().endswith("sigma not positive")
 
-    # write it from the command line, which has no option for the bootstrap summary
+    # write it from the command line, which has no option for the bootstrap or sentinel summaries
     monkeypatch.setattr(report, "statistics_report",
-                        functools.partial(statistics_report, bootstrap_path=BOOTSTRAP))
+                        functools.partial(statistics_report, bootstrap_path=BOOTSTRAP, sentinels_path=SENTINELS))
     monkeypatch.chdir(tmp_path)
     assert main([str(build), "--statistics", "--kit", KIT]) == 0
     written = (tmp_path / "reports" / f"{KIT}_tt.md").read_text()
@@ -556,3 +558,61 @@ def test_bootstrap_path_may_be_a_string(tmp_path):
     lines = heldout_lines(build, get_kit(KIT), str(bootstrap))
     print(f"  {len(lines)} lines from {bootstrap}")
     assert lines[0] == "## Held-out gates"
+
+
+# Sentinels
+
+def sentinel_build(tmp_path):
+    build, gates, _ = heldout_build(tmp_path)
+    shutil.copy(SENTINELS, tmp_path / "sentinels.json")
+    return build, gates, tmp_path / "sentinels.json"
+
+
+def test_sentinel_rows_give_result_threshold_and_simulated_rates(tmp_path):
+    build, _, power = sentinel_build(tmp_path)
+    lines = sentinel_lines(build, get_kit(KIT), power)
+    text = "\n".join(lines)
+    print(text)
+    rows = ["| swap: late less early sigma against the held-out quantile asymmetry, over 302 sigma pairs (main 144, "
+            "sample 144, both 14) | z -2.500 | z below -3.090 | pass | 0.0000 | 0.0125 |",
+            "| linear leakage: tail Y of nand3_1 A0_B1_C1 (ln P spread 0.774) at P0 0.2894 | model Y 0.0228, "
+            "held-out 10 of 200, probability 0.0213 | two-sided probability below 0.001, or a pair without a fit "
+            "| pass | 0.0010 | 0.9170 (0.0120 by the probability, 0.9160 without a fit) |"]
+    for row in rows:
+        assert row in lines
+    for part in ("1000 replicates", "(50 mismatch and 200 both samples a seed, 400 in the release fit)",
+                 "source revision 1a2b3c4", "about 57 times every CI count", "about 1600 times the both count",
+                 "- sky130_fd_sc_hd__xor2_1 delay:B_X_A1:fall:5_5: sigma not positive"):
+        assert part in text, part
+
+
+def test_failed_sentinel_and_unfitted_pairs_are_shown(tmp_path):
+    build, gates, power = sentinel_build(tmp_path)
+    change_json(gates, lambda data: data["sentinels"]["swap"].update({"z": -4.2, "pass": False}))
+    change_json(gates, lambda data: data["sentinels"]["linear_leakage"].update(
+        {"pass": False, "unfitted": ["A_Y_B1C1 rise: gamma_y reached its limit (5)"] * 3}))
+    text = "\n".join(sentinel_lines(build, get_kit(KIT), power))
+    assert "| z -4.200 | z below -3.090 | FAIL |" in text
+    assert "| 3 pairs without a fit | two-sided probability below 0.001, or a pair without a fit | FAIL |" in text
+
+
+SENTINEL_FAULTS = {
+    "missing power": (lambda gates, power: power.unlink(), "sentinels.json missing: run make sentinel-power"),
+    "garbled power": (lambda gates, power: garble(power), "sentinels.json: not readable JSON"),
+    "gates without sentinels": (lambda gates, power: change_json(gates, lambda data: data.pop("sentinels")),
+                                "sentinel results of sky130hd lack a field"),
+    "power without the kit": (lambda gates, power: change_json(power, lambda data: data.update(kits={})),
+                              "lack a field .*sky130hd"),
+    "power of other cells": (lambda gates, power: change_json(
+        power, lambda data: data["kits"][KIT].update(cells=["nand3_1"])), "simulated for nand3_1"),
+}
+
+
+@pytest.mark.parametrize("label", list(SENTINEL_FAULTS))
+def test_missing_or_garbled_sentinel_input_fails(tmp_path, label):
+    build, gates, power = sentinel_build(tmp_path)
+    change, message = SENTINEL_FAULTS[label]
+    change(gates, power)
+    with pytest.raises(ReportError, match=message) as error:
+        sentinel_lines(build, get_kit(KIT), power)
+    print(f"  {label}: {error.value}")
