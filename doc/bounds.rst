@@ -288,8 +288,8 @@ At CI's counts the gates therefore catch a sigma off by a factor of about
 2.5 to 3 or more, such as the ``sigma_scaled`` fault's factor of 1000, and a
 Y that is wrong by more than half. A sigma off by 20 %, a swap of early and
 late sigma and leakage fitted where its logarithm was meant all pass them.
-The sentinels and the release held-out run, both in ``signoff/pending``, are
-where such errors must be caught.
+The sentinels below are built for the last two, and the release held-out
+run, in ``signoff/pending``, for the first.
 
 The bound's class decides which comparisons fail. The held-out slew
 quantiles of sky130hd xor2_1 at the between point 7_2.5 missed by up to 6.68
@@ -297,3 +297,113 @@ held-out sigmas, because the 3 x 3 LVF template's bilinear sigma is about
 four times the measured one there. That miss is one of the model, not of the
 sampling, and those arcs are left out of the libraries (see the README's
 Held-out gates).
+
+Sentinels
+---------
+
+The sentinels catch two faults that move the written sigmas or Y too little
+for the wide bounds: a swap of the split normal's two sides in its quantile
+function, and leakage fitted linearly where ln P was meant. They read the runs
+that the held-out gates read, run on every CI build as part of the
+``heldout`` stage, and fail it like a miss. Each fails at a false alarm of
+1e-3 under its null.
+
+The swap sentinel pools one term for every written sigma pair at the 9 LVF
+points of the sampled cells in both libraries, and for every arc edge's delay
+in the ``both`` fit run at the reference point, whose split normal the stage
+fits and turns into early and late sigmas about the nominal with the same
+quantile function. Each term is (late - early) times the held-out quantile
+asymmetry (q(Phi(1)) - median) - (median - q(Phi(-1))) at its column, both in
+held-out sigmas. The standard error is the spread of the pooled sum over 1000
+resamples of the held-out rows (seed 20), with the rows of one run resampled
+together so that the correlation between its columns is kept. The sentinel
+fails when z, the sum over its error, is below -3.090, where the written
+skew opposes the held-out one. Correct pairs give a positive z wherever the
+columns are skewed, so the false alarm is 1e-3 at most. A column whose split
+normal cannot be fitted leaves its pair out, and the stage lists it.
+
+The linear-leakage sentinel takes the leakage state with the widest sigma of
+ln P in the ``both`` fit runs of the sampled cells (sky130hd nand3_1
+A0_B1_C1 and sg13g2 nand3_1 A1_B1_C0). P0 is the fit run's 2 % quantile of
+P, and D0 is open. The model Y is the mean of the split normal's Y over the
+state's pairs, and its fit error the mean of their delta-method errors from
+the stored covariance, because the pairs share the state's samples. The
+held-out count below P0 is judged by its two-sided tail probability under a
+binomial whose Y spreads normally by the fit error. The sentinel fails when
+that probability is below 1e-3, or when a pair of the state has no split
+normal fit, since its Y then cannot be judged. A first version judged the
+normal z of the difference at 3.29. It gave a false alarm of 6 in 960
+replicates of the sky130hd correct model, because a count with a mean near 4
+has a skewed tail, so that version was stopped and replaced before a
+threshold was fixed. The power figures below are all of the version in use.
+
+Before the simulation below, the statistics were computed once on CI's
+held-out runs of source revision edbfd7a while the form of the swap term was
+chosen. The thresholds come from the false alarm alone and not from those
+runs.
+
+``make sentinel-power`` measures both sentinels by simulation from the
+fitted models at the CI counts. Its truth model is the bootstrap's, built for
+nand3_1 and xor2_1 of each kit. Each replicate draws every run of both cells
+and refits as CI does: the LVF split normals of both libraries (50 and 400
+or 250 samples), the ``both`` delays (200) and the joint split normal of
+every pair of the widest state. It judges the correct fits and the faulty
+ones on the same draws. The swap fault is simulated as CI builds it, where
+the patched module makes the committed entries stale so that the main
+library carries no LVF, and with every source swapped. The linear fault fits
+P where ln P was meant. The runs in ``doc/sentinels.json`` hold 1000
+replicates a kit, drawn on source revision 9a62e6a and summed up on 6b43a1e,
+with 3.2 to 3.3 CPU seconds a replicate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share of replicates that fail
+     - sky130hd
+     - sg13g2
+   * - swap sentinel, correct fits
+     - 0 (z mean 1.23)
+     - 0 (z mean 0.89)
+   * - swap sentinel, the fault as CI builds it
+     - 0.012 (z mean -0.71)
+     - 0.006 (z mean -0.60)
+   * - swap sentinel, every source swapped
+     - 0.022
+     - 0.006
+   * - linear-leakage sentinel, correct fits
+     - 0
+     - 0.001 (one pair without a fit)
+   * - linear-leakage sentinel, linear fits
+     - 0.918
+     - 0.578
+   * - of which by the probability
+     - 0.001
+     - 0
+   * - of which by a pair without a fit
+     - 0.917
+     - 0.578
+
+Neither sentinel reaches power 0.99 at the CI counts. The mismatch skew of
+both kits is small. Over the release fits of nand3_1 and xor2_1 the late
+sigma is on average 1.12 to 1.19 times the early one in sky130hd and 1.02 to
+1.03 times in sg13g2, so a swap moves a written 1-sigma quantile by 0.12 to
+0.17 held-out sigmas on average, while the held-out asymmetry of one column
+spreads by about 0.3 at 50 samples. The z of the swap grows as the root of
+the counts, and
+power 0.99 would need about 58 (sky130hd) and 82 (sg13g2) times every CI
+count. The split normal's skew factor takes up most of the difference between
+a linear and a logarithmic fit in the leakage tail, so the probability alone
+catches the linear fit in 0.1 % of the replicates, and the linear fault is
+caught mostly where P is too skewed for the factor's clamp of 5. By the mean
+z alone the probability would need about 1400 and 900 times the ``both``
+count.
+
+On CI's own runs of source revision edbfd7a both sentinels pass with the
+correct fits: the swap z is +0.03 over 302 pairs (sky130hd) and -1.31 over
+518 (sg13g2), and the held-out counts are 10 of 200 where the model gives
+0.0228 (probability 0.091) and 2 of 200 where it gives 0.0158 (0.86). In the
+``linear_leakage`` fault's build 3 of the 6 pairs of the widest state have no
+split normal fit in each kit, so the sentinel fails there. In the
+``sigma_swap`` fault's build the swap z is -0.81 (sky130hd) and +1.04
+(sg13g2), and the sentinel passes. Both faults stand in ``signoff/pending``
+with these figures.

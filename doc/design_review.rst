@@ -93,9 +93,9 @@ that part, its fix is the rule the part must follow.
        1000 replicates of nand3_1 in each kit and puts each class's 99th
        percentile under its bound (``doc/bounds.rst``). The Y bound of 0.506
        catches a shift of Y of about 0.5 at the CI counts, so this finding's
-       small faults are left to the sentinels.
+       small faults are left to the sentinels (R15).
 
-       pending: ``pilot-skew:sentinels``, ``pilot-skew:fault:sigma_swap``,
+       pending: ``sky130hd:faults:sigma_swap``, ``sg13g2:faults:sigma_swap``,
        ``pilot-skew:fault:linear_leakage``
    * - R4
      - The sky130 ``mc`` section with seeds 1 to 3 left ``sw_nldd`` and
@@ -234,10 +234,9 @@ that part, its fix is the rule the part must follow.
        same decks. Count parsing and fault builds in the budget, and set the
        sentinel count from measured power before the other counts are fixed.
      - The measured deck costs include parsing, and the CI projection counts
-       the fault builds (README). The sentinels read the CI runs and have no
-       runs of their own.
-
-       pending: ``pilot-skew:sentinels``
+       the fault builds inside its measured ``signoff run`` line (README). The
+       sentinels read the CI runs and have no runs of their own; the
+       ``heldout`` stage with both sentinels took 0.1 core-minutes.
    * - R12
      - ``ngspice -b`` ran the sky130 inv_1 nominal deck (200 transients) on
        two OpenMP threads although OMP_NUM_THREADS=1 was set, because
@@ -294,8 +293,25 @@ that part, its fix is the rule the part must follow.
        of P, D0 open) with a standard error that combines both runs, which
        gave a power of 0.994 at 200 samples a seed. Pool the swap sentinel
        over every arc and LVF point. Sentinels read the CI runs.
-     - pending: ``pilot-skew:sentinels``. The CI profile runs the ``both``
-       mode at 200 samples a seed, the count that this power needs.
+     - ``pilot_skew/sentinels.py`` and the ``heldout`` stage judge both
+       sentinels on every CI run; ``tests/test_sentinels.py`` and the
+       sentinel tests of ``tests/test_heldout.py`` put each just either side
+       of its threshold and hold the pooled asymmetry, the tail Y, its error
+       and the count's tail probability to hand calculations.
+       ``make sentinel-power`` (``doc/sentinels.json``, ``doc/bounds.rst``)
+       measured the power at the CI counts with the split normal as the
+       project's model: 0.918 (sky130hd) and 0.578 (sg13g2) against linear
+       leakage, almost all of it from pairs of the widest state that cannot
+       be fitted, and 0.012 and 0.006 against the swap, because the mismatch
+       skew is small. The 0.994 above came from one simulated pair, whose
+       fitted model this finding does not name; the split normal's skew
+       factor takes up most of the linear fit's error in the leakage tail.
+       The ``sigma_swap`` and ``linear_leakage`` faults of each
+       configuration, run by ``signoff run`` in CI, catch the linear fault
+       on CI's runs and not the swap.
+
+       pending: ``sky130hd:faults:sigma_swap``, ``sg13g2:faults:sigma_swap``,
+       ``pilot-skew:fault:linear_leakage``
    * - R16
      - The budget counted 32 core-minutes of mismatch runs but left out the
        held-out between points (41 core-minutes with them), the ``both``

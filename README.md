@@ -2,7 +2,7 @@
 
 pilot-skew characterises standard cells of the sky130 and IHP sg13g2 kits from the project's own ngspice runs and writes Liberty that OpenSTA and Yosys read. Its user is a reliability engineer who asks for the yield Y = P(D <= D0, P <= P0) of a cell, the probability that it meets a delay budget and a leakage budget together, rather than two separate sigmas.
 
-This release characterises the nominal corner of the five named cells (nand3_1, nor2_1, a21oi_1, mux2_1 and xor2_1) and of inv_1 and buf_1 in both kits, maps a small design with each written library, and audits what each kit's statistical sections really vary. It runs the Monte Carlo of each cell in the kits' mismatch and process sections and in both at once, fits four joint models of delay and log leakage (the bivariate normal, the split normal and the linear and logarithmic skewness models) with their Y on a grid of budgets, and builds a quadratic response surface of the mismatch mode from a screened central composite rotatable design. The written libraries carry LVF `ocv_sigma` tables fitted to a release run of the mismatch Monte Carlo, one cell at a time. A second Monte Carlo run with another seed, which no fit reads, judges the LVF of both written libraries and the split normal's Y in CI. The sentinels and the swap and linear-leakage faults are not built yet, and each stands as a row in `signoff/pending`, as does every cell or arc without LVF.
+This release characterises the nominal corner of the five named cells (nand3_1, nor2_1, a21oi_1, mux2_1 and xor2_1) and of inv_1 and buf_1 in both kits, maps a small design with each written library, and audits what each kit's statistical sections really vary. It runs the Monte Carlo of each cell in the kits' mismatch and process sections and in both at once, fits four joint models of delay and log leakage (the bivariate normal, the split normal and the linear and logarithmic skewness models) with their Y on a grid of budgets, and builds a quadratic response surface of the mismatch mode from a screened central composite rotatable design. The written libraries carry LVF `ocv_sigma` tables fitted to a release run of the mismatch Monte Carlo, one cell at a time. A second Monte Carlo run with another seed, which no fit reads, judges the LVF of both written libraries and the split normal's Y in CI. Two sentinel statistics on the same runs look for a swap of the split normal's sides and for leakage fitted linearly. Neither reaches the power asked of it at the CI counts, so both faults stand as rows in `signoff/pending`, as does every cell or arc without LVF.
 
 ## Set-up and use
 
@@ -37,7 +37,7 @@ Both create a virtual environment in `.venv` with the pinned packages of `requir
 | `make signoff` | `signoff run` for both kits, on the main and on the sample library |
 | `make report` | `reports/nominal.md`, `reports/variation_audit.md` and the statistics of each kit in `reports/KIT_tt.md`, from the build and the last `signoff run` |
 
-The stages are also subcommands of `python -m pilot_skew.cli` (`kit`, `nominal`, `mc`, `fit`, `rsm`, `lvf`, `lvf-release`, `lvf-check`, `liberty`, `heldout`, `paths`), each taking `--kit` once or more and `--cells`. `mc` also takes `--mode`, `--run-seed`, `--count` and `--between`, and `fit` takes `--mode` and `--run-seed`. `python -m pilot_skew.benchmark` with `threads`, `parse`, `mc`, `stages` or `projection` repeats the timing figures below.
+The stages are also subcommands of `python -m pilot_skew.cli` (`kit`, `nominal`, `mc`, `fit`, `rsm`, `lvf`, `lvf-release`, `lvf-check`, `liberty`, `heldout`, `paths`), each taking `--kit` once or more and `--cells`. `mc` also takes `--mode`, `--run-seed`, `--count` and `--between`, and `fit` takes `--mode`, `--run-seed` and `--model` (one joint model alone, for a fault's build). `python -m pilot_skew.benchmark` with `threads`, `parse`, `mc`, `stages` or `projection` repeats the timing figures below.
 
 ## Kits and cells
 
@@ -214,6 +214,24 @@ On its first run, on source revision ead4e94, the gate missed four LVF arcs of s
 
 Each configuration also plants the fault `sigma_scaled` (`tests/faults/sigma_scaled.patch`), in which the Liberty writer multiplies nand3_1's late delay sigma of the A arc's falling output by 1000. Its build only writes the libraries again (`make libraries`), and `make heldout-gate` must then fail on that arc.
 
+### Sentinels
+
+The stage ends with two sentinels, which fail it like a miss at a false alarm of 1e-3:
+
+| Sentinel | Value judged | Fails at |
+|---|---|---|
+| swap | (late - early) times the held-out quantile asymmetry (q(Phi(1)) - median) - (median - q(Phi(-1))), both in held-out sigmas, summed over every LVF grid point of the sampled cells in both libraries and every delay of the `both` fit runs, over its spread in 1000 resamples of the held-out rows | z below -3.090 |
+| linear leakage | the split normal's Y of the state with the widest ln P sigma at P0 = the fit run's 2 % quantile of P with D0 open, against the count of held-out samples below P0, by the count's two-sided tail probability under a binomial whose Y spreads by the fit error | probability below 1e-3, or a pair of the state without a split normal fit |
+
+`make sentinel-power` measures both by simulation from the fitted models at the CI counts, 1000 replicates a kit (`doc/sentinels.json`, drawn on source revision 9a62e6a), and `doc/bounds.rst` gives the method. Neither false alarm passed 0.001. Against the faults the power falls short of 0.99:
+
+| Fault | Patch | sky130hd | sg13g2 |
+|---|---|---|---|
+| `sigma_swap` | the split normal's quantile function takes each side's sigma from the other | 0.012 | 0.006 |
+| `linear_leakage` | the joint models take P on their leakage axis where ln P was meant | 0.918 | 0.578 |
+
+The mismatch skew of both kits is small, so the swap moves a written 1-sigma quantile by only 0.12 to 0.17 held-out sigmas on average, and about 58 and 82 times every CI count would be needed. The split normal's skew factor takes up most of the linear fit's error in the leakage tail, and the linear fault is caught almost only where P is too skewed for the factor's clamp and a pair of the state cannot be fitted. Both faults are `[[fault]]` entries of each configuration. `sigma_swap` rebuilds the sample library's LVF from the samples already built (`make lvf-fits`), and `linear_leakage` refits the split normal of the `both` and mismatch fit runs (`make yield-fits`). `make heldout-gate` must then print the sentinel's FAIL line. On CI's runs `linear_leakage` is caught in both kits, because 3 of the 6 pairs of the widest state cannot be fitted, and `sigma_swap` is caught in neither. Both stand in `signoff/pending` with their measured power.
+
 ## Budget
 
 CI must end within 60 minutes on a two-core machine, which leaves about 100 core-minutes, and the requirements hold every Monte Carlo run in CI to 50 to 200 samples a seed. `python -m pilot_skew.benchmark mc` times one sample deck of every cell, kind and kit (the median CPU time of three samples, parsing included), `fits` times each joint model's integration, fit and error histogram on samples drawn from a known logarithmic skewness model, `stages` times every other CI step as CI runs it, and `projection` adds them up for a sample of cells and counts, with a line for each stage that is planned but not built yet. It exits with an error when the total passes 100 core-minutes. On source revision 623950b the decks of the CI sample cost this much CPU time:
@@ -342,6 +360,8 @@ Checks of our own stand beside it where signoff compares only roughly or not at 
 | split normal fit of one variable | a direct three-parameter maximisation of its likelihood (Nelder-Mead) on 300 samples | not beaten by more than 1e-7 |
 | held-out sample quantile at Phi(k) and the implied quantiles | hand calculations on nine values by numpy's linear rule | 1e-12 |
 | held-out Y on the budget grid | a hand count of the samples within both budgets | exact |
+| the swap sentinel's pooled asymmetry and its resampled error | the quantile asymmetry by numpy's linear rule and the sum written out by hand, on three columns, and the same row resamples summed by hand | 1e-12 and 1e-9 |
+| the linear-leakage sentinel's tail Y, its fit error and the count's tail probability | the split normal's quadrant masses at the mode, 2 share Phi at rho = 0, the y density times the error of mu_y, the binomial tail by hand, and the mixture on a fine normal grid | 1e-9, 1e-5 and 1e-3 |
 | the gates' bilinear look-up between points | a hand bilinear value on a 3 x 3 table whose corners all differ, off the grid in both axes and in the last interval | 1e-12 |
 | information matrix, standard deviation and quantile gradient of the split normal of one variable | quadrature of the score's outer product and of the density, and central differences | 1e-6 relative |
 | standard error of the fitted 3-sigma quantile | 300 fits of 400 samples drawn from a split normal with equal sides (seed 7), ratio 1.022 | 15 % |
