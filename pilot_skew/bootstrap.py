@@ -6,7 +6,6 @@ import json
 import math
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -25,7 +24,7 @@ from .montecarlo import (FIT_RUN, SampleError, lvf_positions, read_table, refere
                          state_label, table_folder)
 from .nominal import arc_label
 from .project import ROOT, source_revision
-from .runner import workers_from_environment
+from .runner import run_tasks, workers_from_environment
 from .sigma import LvfError, fit_split_normal, sigmas
 
 GENERATOR = "make bootstrap"
@@ -756,23 +755,7 @@ def run_chunks(jobs, replicates, workers, chunk=CHUNK):
               f"{worst:.3f}", flush=True)
 
     state = {kit: (truth, bounds) for kit, (truth, bounds, _) in jobs.items()}
-    if workers <= 1 or len(pending) <= 1:
-        _start_worker(state)
-        for kit, first, count in pending:
-            finish(*_run_chunk(kit, first, count))
-    else:
-        with ProcessPoolExecutor(max_workers=min(workers, len(pending)), initializer=_start_worker,
-                                 initargs=(state,)) as pool:
-            futures = [pool.submit(_run_chunk, *task) for task in pending]
-
-            # stop the chunks not yet started on the first failure, rather than run them all first
-            try:
-                for future in as_completed(futures):
-                    finish(*future.result())
-            except BaseException:
-                for future in futures:
-                    future.cancel()
-                raise
+    run_tasks(pending, _run_chunk, _start_worker, state, finish, workers)
     return {kit: [record for first in sorted(chunks) for record in chunks[first]]
             for kit, chunks in records.items()}
 

@@ -153,3 +153,25 @@ def workers_from_environment():
         return int(value)
     return os.cpu_count() or 1
 
+
+def run_tasks(tasks, function, start, state, finish, workers):
+    """Run function(*task) for every task in worker processes that start(state) prepares.
+
+    Each result goes to finish(*result) as it comes. With one worker or one task
+    everything runs in this process. The first failure cancels the tasks not yet
+    started, rather than leaving them all to run first.
+    """
+    if workers <= 1 or len(tasks) <= 1:
+        start(state)
+        for task in tasks:
+            finish(*function(*task))
+        return
+    with ProcessPoolExecutor(max_workers=min(workers, len(tasks)), initializer=start, initargs=(state,)) as pool:
+        futures = [pool.submit(function, *task) for task in tasks]
+        try:
+            for future in as_completed(futures):
+                finish(*future.result())
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise

@@ -7,7 +7,6 @@ import json
 import math
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -22,7 +21,7 @@ from .gates import QUANTITIES, GateError
 from .kits import KitError, get_kit
 from .montecarlo import SampleError
 from .project import source_revision
-from .runner import workers_from_environment
+from .runner import run_tasks, workers_from_environment
 from .sigma import LvfError, fit_split_normal, sigmas
 
 GENERATOR = "make sentinel-power"
@@ -269,21 +268,7 @@ def run_chunks(jobs, replicates, workers, chunk=CHUNK):
               flush=True)
 
     state = {kit: truths for kit, (truths, _) in jobs.items()}
-    if workers <= 1 or len(pending) <= 1:
-        _start_worker(state)
-        for task in pending:
-            finish(*_run_chunk(*task))
-    else:
-        with ProcessPoolExecutor(max_workers=min(workers, len(pending)), initializer=_start_worker,
-                                 initargs=(state,)) as pool:
-            futures = [pool.submit(_run_chunk, *task) for task in pending]
-            try:
-                for future in as_completed(futures):
-                    finish(*future.result())
-            except BaseException:
-                for future in futures:
-                    future.cancel()
-                raise
+    run_tasks(pending, _run_chunk, _start_worker, state, finish, workers)
     return {kit: [record for first in sorted(chunks) for record in chunks[first]] for kit, chunks in records.items()}
 
 

@@ -4,7 +4,7 @@ import pytest
 
 from pilot_skew import models
 from pilot_skew.kits import KitError, get_kit
-from pilot_skew.runner import Job, RunError, parse_output, run_job, run_jobs
+from pilot_skew.runner import Job, RunError, parse_output, run_job, run_jobs, run_tasks
 
 INVERTER = {
     "sky130hd": ("sky130_fd_sc_hd__inv_1", "a vgnd vgnd vpwr vpwr y", "vpwr", 1.8),
@@ -139,3 +139,33 @@ def test_error_lines_are_collected():
     values, errors = parse_output("d = 1.5e-11 targ= 2e-10\nError: measure  x  : out of interval\n")
     assert values == {"d": 1.5e-11}
     assert len(errors) == 1
+
+
+# Worker pool
+
+_SEEN = {}
+
+
+def _start(state):
+    _SEEN.update(state)
+
+
+def _square(number):
+    if number == _SEEN.get("fail"):
+        raise ValueError(f"task {number} failed")
+    return number, number * number * _SEEN["scale"]
+
+
+@pytest.mark.parametrize("workers", [1, 3])
+def test_run_tasks_hands_every_result_to_finish(workers):
+    results = {}
+    run_tasks([(number,) for number in range(6)], _square, _start, {"scale": 2, "fail": None},
+                     lambda number, value: results.update({number: value}), workers)
+    assert results == {number: 2 * number * number for number in range(6)}
+
+
+@pytest.mark.parametrize("workers", [1, 3])
+def test_run_tasks_raises_the_first_failure(workers):
+    with pytest.raises(ValueError, match="task 2 failed"):
+        run_tasks([(number,) for number in range(6)], _square, _start, {"scale": 1, "fail": 2},
+                         lambda number, value: None, workers)
