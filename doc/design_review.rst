@@ -96,7 +96,7 @@ that part, its fix is the rule the part must follow.
        small faults are left to the sentinels (R15).
 
        pending: ``sky130hd:faults:sigma_swap``, ``sg13g2:faults:sigma_swap``,
-       ``pilot-skew:fault:linear_leakage``
+       ``pilot-skew:sentinel-power:linear_leakage``
    * - R4
      - The sky130 ``mc`` section with seeds 1 to 3 left ``sw_nldd`` and
        every junction capacitance at nominal, because ``GAUSS(0, 0.025, 1)``
@@ -311,7 +311,7 @@ that part, its fix is the rule the part must follow.
        on CI's runs and not the swap.
 
        pending: ``sky130hd:faults:sigma_swap``, ``sg13g2:faults:sigma_swap``,
-       ``pilot-skew:fault:linear_leakage``
+       ``pilot-skew:sentinel-power:linear_leakage``
    * - R16
      - The budget counted 32 core-minutes of mismatch runs but left out the
        held-out between points (41 core-minutes with them), the ``both``

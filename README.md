@@ -252,7 +252,7 @@ The decks did not change between source revisions 55b6f07 and 623950b, and on 55
 | linear skewness | 2.42 ms | 151 ms | 124 ms |
 | logarithmic skewness | 2.99 ms | 132 ms | 134 ms |
 
-An integration is what one likelihood evaluation costs besides the samples (ln Z with its gradient) together with the 5 x 5 Y grid. For the bivariate and split normals both are in closed form. The PNG of a pair's error histograms took 137 to 142 ms. From these figures the CI profile samples nand3_1 and xor2_1 of each kit, 50 samples a seed in the mismatch runs and 200 in the `both` runs, whose count the planned leakage sentinel needs. The projection on the same revision:
+An integration is what one likelihood evaluation costs besides the samples (ln Z with its gradient) together with the 5 x 5 Y grid. For the bivariate and split normals both are in closed form. The PNG of a pair's error histograms took 137 to 142 ms. From these figures the CI profile samples nand3_1 and xor2_1 of each kit, 50 samples a seed in the mismatch runs and 200 in the `both` runs, whose count the linear-leakage sentinel reads. The projection on the same revision:
 
 | CI line | Core-minutes | Source |
 |---|---|---|
