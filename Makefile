@@ -116,15 +116,16 @@ heldout: lvf fit liberty
 heldout-gate: venv
 	$(HELDOUT)
 
-# fit the sampled cells' LVF and the project's joint model again from the samples
-# already built, and write the libraries, for a fault's build; no Monte Carlo runs
+# fit the sampled cells' LVF, or the project's joint model of the both run that the
+# linear-leakage sentinel reads, again from the samples already built, for a
+# fault's build; no Monte Carlo runs
 lvf-fits: venv
 	$(PYTHON) -m pilot_skew.cli lvf $(KIT_FLAGS) --cells $(CI_MC_CELLS) --build $(BUILD)
 	$(PYTHON) -m pilot_skew.cli liberty $(KIT_FLAGS) --build $(BUILD)
 
 yield-fits: venv
-	$(foreach mode,both mismatch,$(PYTHON) -m pilot_skew.cli fit $(KIT_FLAGS) --cells $(CI_MC_CELLS) \
-	  --build $(BUILD) --mode $(mode) --run-seed $(FIT_RUN) --model "split normal" &&) true
+	$(PYTHON) -m pilot_skew.cli fit $(KIT_FLAGS) --cells $(CI_MC_CELLS) --build $(BUILD) --mode both \
+	  --run-seed $(FIT_RUN) --model "split normal" --no-plots
 
 # record every LVF arc that misses the gates, so that the libraries leave it out;
 # write the libraries again afterwards (make libraries), then make samples

@@ -75,7 +75,7 @@ def stage_fit(args, kit):
         if unknown:
             raise fit.FitError(f"no joint model named {', '.join(unknown)}; the models are "
                                f"{', '.join(cls.name for cls in fit.MODELS)}")
-    fit.run_stage(kit, args.cells, args.build, args.mode, args.run_seed, models)
+    fit.run_stage(kit, args.cells, args.build, args.mode, args.run_seed, models, plots=not args.no_plots)
 
 
 def stage_lvf(args, kit):
@@ -125,6 +125,8 @@ def main(argv=None):
                         help="heldout: add each LVF arc that misses to liberty/lvf/KIT_CORNER_misses.json")
     parser.add_argument("--model", action="append",
                         help="fit: fit only this joint model; may be given more than once")
+    parser.add_argument("--no-plots", action="store_true",
+                        help="fit: write no error histograms")
     parser.add_argument("--workers", type=int, default=workers_from_environment())
     args = parser.parse_args(argv)
     try:

@@ -527,8 +527,8 @@ def fit_folder(build, kit, mode, run_seed):
     return Path(build) / kit.short / kit.corner / "fit" / f"{mode}_run{run_seed}"
 
 
-def run_stage(kit, cell_names, build, mode, run_seed, models=MODELS):
-    """Fit every pair of every cell's samples and write one record file a cell."""
+def run_stage(kit, cell_names, build, mode, run_seed, models=MODELS, plots=True):
+    """Fit every pair of every cell's samples and write one record file a cell, with its error histograms."""
     from .montecarlo import SampleError, read_table, reference_point, table_folder
 
     folder = fit_folder(build, kit, mode, run_seed)
@@ -549,12 +549,12 @@ def run_stage(kit, cell_names, build, mode, run_seed, models=MODELS):
         seconds = time.monotonic() - start
 
         # write the error histograms and the records
-        plots = folder / short
-        plots.mkdir(parents=True, exist_ok=True)
-        for record in records:
+        figures = folder / short
+        (figures if plots else folder).mkdir(parents=True, exist_ok=True)
+        for record in records if plots else []:
             name = f"{record['arc']}_{record['edge']}_{record['state']}"
             errors = {model: entry.get("errors") for model, entry in record["models"].items()}
-            write_error_histograms(errors, plots / f"{name}.png",
+            write_error_histograms(errors, figures / f"{name}.png",
                                    f"{short} {record['arc']} {record['edge']} / {record['state']}")
         output = {"kit": kit.short, "corner": kit.corner, "cell": manifest["cell"], "mode": mode,
                   "run_seed": run_seed, "count": manifest["count"], "point": point,

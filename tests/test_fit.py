@@ -491,3 +491,44 @@ def test_yield_grid_of_each_model():
         print(f"  {cls.name}: Y at the middle budgets {grid[1, 1]:.6f}")
         assert np.allclose(grid, single, atol=1e-9)
         assert np.all(np.diff(grid, axis=0) > 0) and np.all(np.diff(grid, axis=1) > 0)
+
+
+# Fit stage
+
+def write_run(build, kit, count=60):
+    """A both fit run of one arc edge and one leakage state at the kit's reference point."""
+    from pilot_skew.montecarlo import reference_point, sample_seed, table_folder, write_table
+
+    point = reference_point(kit)
+    rng = np.random.default_rng(4)
+    latent = rng.standard_normal((count, 2))
+    delay, leakage = f"delay:A_Y:rise:{point}", "leakage:A0"
+    frame = pd.DataFrame({"sample": np.arange(count), "seed": [sample_seed(1, sample) for sample in range(count)],
+                          delay: 1e-10 * (1 + 0.03 * latent[:, 0]),
+                          leakage: 1e-9 * np.exp(0.4 * (-0.6 * latent[:, 0] + 0.8 * latent[:, 1]))})
+    manifest = {"kit": kit.short, "corner": kit.corner, "cell": kit.cell_name("inv_1"), "mode": "both",
+                "run_seed": 1, "count": count, "reference_point": point, "source_revision": "test",
+                "nominal": {delay: 1e-10, leakage: 1e-9}}
+    write_table(table_folder(build, kit, "both", 1, "inv_1"), frame, manifest)
+
+
+def test_fit_stage_fits_one_model_without_plots(tmp_path, kit):
+    write_run(tmp_path, kit)
+    fit.run_stage(kit, ["inv_1"], tmp_path, "both", 1, (SplitNormal,), plots=False)
+    folder = fit.fit_folder(tmp_path, kit, "both", 1)
+    data = json.loads((folder / "inv_1.json").read_text())
+    print(f"  models {data['models']}, files {sorted(path.name for path in folder.iterdir())}")
+    assert data["models"] == ["split normal"] and list(data["pairs"][0]["models"]) == ["split normal"]
+    assert sorted(path.name for path in folder.iterdir()) == ["inv_1.json"]
+
+    # with plots each pair has its histogram
+    fit.run_stage(kit, ["inv_1"], tmp_path, "both", 1, (SplitNormal,))
+    assert [path.name for path in (folder / "inv_1").iterdir()] == ["A_Y_rise_A0.png"]
+
+
+def test_fit_command_refuses_an_unknown_model(tmp_path, capsys):
+    from pilot_skew import cli
+
+    arguments = ["fit", "--kit", "sky130hd", "--cells", "inv_1", "--build", str(tmp_path), "--mode", "both"]
+    assert cli.main(arguments + ["--model", "nokit model"]) == 1
+    assert "no joint model named nokit model" in capsys.readouterr().err

@@ -230,7 +230,7 @@ The stage ends with two sentinels, which fail it like a miss at a false alarm of
 | `sigma_swap` | the split normal's quantile function takes each side's sigma from the other | 0.012 | 0.006 |
 | `linear_leakage` | the joint models take P on their leakage axis where ln P was meant | 0.918 | 0.578 |
 
-The mismatch skew of both kits is small, so the swap moves a written 1-sigma quantile by only 0.12 to 0.17 held-out sigmas on average, and about 58 and 82 times every CI count would be needed. The split normal's skew factor takes up most of the linear fit's error in the leakage tail, and the linear fault is caught almost only where P is too skewed for the factor's clamp and a pair of the state cannot be fitted. Both faults are `[[fault]]` entries of each configuration. `sigma_swap` rebuilds the sample library's LVF from the samples already built (`make lvf-fits`), and `linear_leakage` refits the split normal of the `both` and mismatch fit runs (`make yield-fits`). `make heldout-gate` must then print the sentinel's FAIL line. On CI's runs `linear_leakage` is caught in both kits, because 3 of the 6 pairs of the widest state cannot be fitted, and `sigma_swap` is caught in neither. Both stand in `signoff/pending` with their measured power.
+The mismatch skew of both kits is small, so the swap moves a written 1-sigma quantile by only 0.12 to 0.17 held-out sigmas on average, and about 58 and 82 times every CI count would be needed. The split normal's skew factor takes up most of the linear fit's error in the leakage tail, and the linear fault is caught almost only where P is too skewed for the factor's clamp and a pair of the state cannot be fitted. Both faults are `[[fault]]` entries of each configuration. `sigma_swap` rebuilds the sample library's LVF from the samples already built (`make lvf-fits`), and `linear_leakage` refits the split normal of the `both` fit run, which the sentinel reads, without its error histograms (`make yield-fits`). `make heldout-gate` must then print the sentinel's FAIL line. On CI's runs `linear_leakage` is caught in both kits, because 3 of the 6 pairs of the widest state cannot be fitted, and `sigma_swap` is caught in neither. Both stand in `signoff/pending` with their measured power.
 
 ## Budget
 
