@@ -295,6 +295,8 @@ With them, the measured fits and the measured steps (the tests 13.2 core-minutes
 
 The benchmark was run again on this machine once the held-out gates and the `sigma_scaled` fault were built, in the build of `make ci`: the deck costs on source revision 8c43028, the fits and the steps on 187abfc. The machine ran the decks a little faster than for d72100a (sky130hd nand3_1 2.12 s against 2.28 s in the mismatch mode). The held-out gates of both kits took 0.1 core-minutes and 5 s of wall time. The four `signoff run`s rose to 10.6 core-minutes, because each now plants `sigma_scaled` too and runs its build and the gate in a patched and a clean copy. The tests took 13.8, the kit stage 4.4 and the nominal stage 12.0 core-minutes. `projection` comes to 102.6 core-minutes, still over the 100 of a two-core machine, so the budget stays in `signoff/pending`.
 
+With the sentinels and the `sigma_swap` and `linear_leakage` faults built, the steps were measured again on source revision 689fb7f in the same build. The held-out stage with both sentinels took 0.2 core-minutes for the two kits. The four `signoff run`s took 21.9 core-minutes, against 10.6 with two faults. Each run now builds four faults and runs each command fault's `make heldout-gate` in a patched and a clean copy. In one run the builds took about 40 s of wall time (`length_doubled`), 31 s (`sigma_swap`), 19 s (`linear_leakage`) and 15 s (`sigma_scaled`), and each gate about 17 s. The tests took 15.8, the kit stage 5.7 and the nominal stage 15.7 core-minutes, against 13.8, 4.4 and 12.0 on 187abfc, with no change to what they run beyond the new tests, so the machine was slower by about a fifth. `projection` comes to 118.2 core-minutes. A clean clone of 5391ad7 passed `.ci/run` in 2245 s with 126.9 core-minutes (119.7 user and 7.2 system), while the benchmark of the steps ran beside it. The budget stays in `signoff/pending`.
+
 Every job runs with OMP_NUM_THREADS=1 and OMP_WAIT_POLICY=passive, which `.ci/run` and the Makefile set, and which the package sets when they are not set already. Without them numpy's BLAS threads spin on the fits' small matrices, and a linear skewness fit of 200 samples took 2.35 s of CPU against 0.17 s, side by side on source revision 623950b. A benchmark of the fits started without them on source revision 8c43028 measured 1.5 to 2.4 s a skewness fit, against 0.16 to 0.27 s with them on 187abfc.
 
 ## Running ngspice
