@@ -266,7 +266,7 @@ def judge_lvf(kit, cell, library_cell, frame, manifest, points, grid, library):
                     if point in grid:
                         column = f"{quantity}:{label}:{edge}:{point}"
                         pairs.append({"early": float(result["early"][row]), "late": float(result["late"][row]),
-                                      "run": f"{cell.name} mismatch", "column": column,
+                                      "run": f"{cell.name} mismatch", "column": column, "source": library,
                                       "label": f"{library} {cell.name} {column}"})
     return items, not_judged, pairs
 
@@ -378,20 +378,20 @@ def judge_yield(kit, cell_name, mode, fit_data, fit_manifest, frame, manifest):
 
 # Sentinels
 
-def both_pairs(name, frame, manifest, fit_manifest):
+def both_pairs(name, frame, manifest):
     """Sigma pairs of the both fit run's delays over their nominal, and the columns whose fit failed."""
     pairs, left_out = [], []
     for column in frame.columns:
         if not column.startswith("delay:"):
             continue
         where = f"{name} both fit run {column}"
-        values = _normalised(column, frame, fit_manifest, fit_manifest, where)
+        values = _normalised(column, frame, manifest, manifest, where)
         try:
             early, late = sigmas(fit_split_normal(values), 1.0)
         except LvfError as error:
             left_out.append(f"{column}: {error}")
             continue
-        pairs.append({"early": early, "late": late, "run": f"{name} both", "column": column,
+        pairs.append({"early": early, "late": late, "run": f"{name} both", "column": column, "source": "both",
                       "label": f"both {name} {column}"})
     return pairs, left_out
 
@@ -422,8 +422,7 @@ def swap_sentinel(kit, names, runs, library_pairs):
     """The pooled asymmetry of every written sigma pair of both libraries and the both fit runs."""
     pairs, left_out = list(library_pairs), []
     for name in names:
-        frame, manifest = runs[(name, "both_fit")]
-        found, lost = both_pairs(name, frame, manifest, manifest)
+        found, lost = both_pairs(name, *runs[(name, "both_fit")])
         pairs += found
         left_out += [f"{name} {item}" for item in lost]
     try:
@@ -431,7 +430,7 @@ def swap_sentinel(kit, names, runs, library_pairs):
     except GateError as error:
         raise HeldoutError(f"{kit.short} swap sentinel: {error}") from None
     passed = sentinels.swap_verdict(result)
-    sources = ", ".join(f"{source} {sum(1 for pair in pairs if pair['label'].split()[0] == source)}"
+    sources = ", ".join(f"{source} {sum(1 for pair in pairs if pair['source'] == source)}"
                         for source in ("main", "sample", "both"))
     text = (f"{kit.short} swap sentinel z {result['z']:+.3g} (pooled asymmetry {result['statistic']:.4g}, "
             f"error {result['standard_error']:.4g}) over {result['pairs']} sigma pairs ({sources})")
