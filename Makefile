@@ -52,7 +52,8 @@ BOOTSTRAP_CELL := nand3_1
 BOOTSTRAP_REPLICATES := 1000
 
 .PHONY: all ci test venv kit nominal liberty libraries paths mc fit rsm lvf lvf-release lvf-check \
-	heldout heldout-gate lvf-fits yield-fits heldout-record bounds bootstrap sentinel-power rebuild samples signoff report clean
+	heldout heldout-gate lvf-fits yield-fits heldout-record bounds bootstrap sentinel-power rebuild samples signoff report clean \
+	yield-release yield-check yield-bounds yield-gate yield-record
 
 # lvf comes ahead of paths, so that liberty writes the sample library too
 all: lvf paths fit rsm
@@ -161,6 +162,32 @@ LVF_CELLS ?= $(CELLS)
 lvf-release: nominal
 	$(foreach kit,$(KITS),$(PYTHON) -m pilot_skew.cli lvf-release --kit $(kit) --cells $(LVF_CELLS) \
 	  --count $(LVF_COUNT_$(kit)) --build $(BUILD) &&) true
+
+# the both fit and held-out runs of each cell in YIELD_CELLS at the release count,
+# fitted with the four joint models and merged into yield/KIT_tt.json cell by
+# cell; cells already current are skipped, and a changed tracked file stops it
+YIELD_COUNT := 1000
+YIELD_CELLS ?= $(CELLS)
+yield-release: nominal
+	$(foreach kit,$(KITS),$(PYTHON) -m pilot_skew.yields release --kit $(kit) --cells $(YIELD_CELLS) \
+	  --count $(YIELD_COUNT) --build $(BUILD) &&) true
+
+# fail on a committed yield entry that this build's nominal stage or files make stale
+yield-check: venv
+	$(PYTHON) -m pilot_skew.yields check $(KIT_FLAGS) --build $(BUILD)
+
+# derive the release Y gate's bound from the committed models and counts alone;
+# never in CI
+yield-bounds: venv
+	$(PYTHON) -m pilot_skew.yield_gate bounds $(KIT_FLAGS) --build $(BUILD)
+
+# judge every committed model's Y, recomputed by this code, against the committed
+# held-out Y; yield-record lists each pair model that misses instead of failing
+yield-gate: venv
+	$(PYTHON) -m pilot_skew.yield_gate gate $(KIT_FLAGS) --build $(BUILD)
+
+yield-record: venv
+	$(PYTHON) -m pilot_skew.yield_gate record $(KIT_FLAGS) --build $(BUILD)
 
 # rerun only the cells in REBUILD and keep the others of the last build
 rebuild: venv
