@@ -151,6 +151,16 @@ sentinel-power: venv
 	$(PYTHON) -m pilot_skew.sentinel_power $(KIT_FLAGS) --cells $(CI_MC_CELLS) --replicates $(SENTINEL_REPLICATES) \
 	  --build $(BUILD) --bounds $(BOUNDS) --output doc/sentinels.json
 
+# compare each kit's ss and ff corners with its process Monte Carlo into
+# corners/KIT_tt.json, whatever the profile. It builds in a folder of its own,
+# because the kit stage rewrites the model copies of the build it is given
+# while other runs' decks read them.
+CORNERS_COUNT := 200
+CORNERS_BUILD := build/corners
+.PHONY: corners
+corners: venv
+	$(PYTHON) -m pilot_skew.corners $(KIT_FLAGS) --cells $(CELLS) --count $(CORNERS_COUNT) --build $(CORNERS_BUILD)
+
 # fail on a committed LVF entry that this build's nominal stage or files make stale
 lvf-check: venv
 	$(PYTHON) -m pilot_skew.cli lvf-check $(KIT_FLAGS) --build $(BUILD)
