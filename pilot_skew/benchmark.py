@@ -393,7 +393,7 @@ def projection(costs, fits, stages, cells, mismatch_count, both_count):
     measured = {count: fit_seconds(fits, count) for count in counts}
 
     lines = []
-    for name in ("kit", "nominal", "liberty and paths", "heldout", "tests", "signoff"):
+    for name in ("kit", "nominal", "liberty and paths", "heldout", "release yield gate", "tests", "signoff"):
         if name not in stages:
             raise RunError(f"no measured CPU time for the {name} step")
     lines.append(("kit stage (pruning, variation audit)", stages["kit"] / 60, "measured"))
@@ -430,14 +430,17 @@ def projection(costs, fits, stages, cells, mismatch_count, both_count):
 
     # the statistical faults' refits and gates run inside signoff, whose line measures them
     lines.append(("held-out gates and sentinels of both kits", stages["heldout"] / 60, "measured"))
+    lines.append(("release Y gate of every committed cell of both kits, with the stale check",
+                  stages["release yield gate"] / 60, "measured"))
     lines.append(("LVF fits of the sampled cells and the stale check", ESTIMATES["lvf_seconds"] / 60,
                   "estimate from measured fits"))
     lines.append(("liberty, mapping and timing", stages["liberty and paths"] / 60, "measured"))
     path = 2 * ESTIMATES["path_samples"] * ESTIMATES["path_cells"] * max(
         decks[kit_name]["nand3_1"]["both"]["cpu"] for kit_name in KITS)
     lines.append(("path Monte Carlo", path / 60, "estimate from measured decks"))
-    lines.append(("signoff run of the main and sample libraries of both kits, each fault's build and "
-                  "its patched and clean-copy runs included", stages["signoff"] / 60, "measured"))
+    lines.append(("signoff run of the main and sample libraries of both kits, the faults planted in the "
+                  "main library's runs with each fault's build and its patched and clean-copy runs",
+                  stages["signoff"] / 60, "measured"))
     lines.append(("tests", stages["tests"] / 60, "measured"))
     return lines
 
@@ -461,6 +464,7 @@ def stage_cost(build):
         "nominal": [stage + ["nominal"] + kits],
         "liberty and paths": [stage + ["liberty"] + kits, stage + ["paths"] + kits],
         "heldout": [stage + ["heldout"] + kits + ["--cells", "nand3_1", "xor2_1"]],
+        "release yield gate": [[python, "-m", "pilot_skew.yield_gate", "gate"] + kits],
         "signoff": [["signoff", "run", f"signoff/{kit}.toml", *variant] for kit in KITS
                     for variant in ([], ["-D", "variant=_sample"])],
     }

@@ -7,8 +7,8 @@ import pytest
 from pilot_skew import benchmark, fit
 from pilot_skew.runner import RunError
 
-STEPS = {"kit": 60.0, "nominal": 120.0, "liberty and paths": 6.0, "heldout": 12.0, "tests": 300.0,
-         "signoff": 90.0}
+STEPS = {"kit": 60.0, "nominal": 120.0, "liberty and paths": 6.0, "heldout": 12.0, "release yield gate": 9.0,
+         "tests": 300.0, "signoff": 90.0}
 CELLS = ["nand3_1", "xor2_1"]
 
 # CPU seconds of one fit at 50 and at 200 samples
@@ -53,6 +53,7 @@ def test_projection_adds_every_line():
         "both mode, fit and held-out runs, 200 samples each": 2 * 2 * 2 * 200 * 0.5 / 60,
         "tests": 5.0,
         "held-out gates and sentinels of both kits": 0.2,
+        "release Y gate of every committed cell of both kits, with the stale check": 0.15,
     }
 
     # fits of 2 kits x (48 nand3_1 + 32 xor2_1) pairs in each mode
@@ -70,7 +71,7 @@ def test_projection_adds_every_line():
     assert source == "measured fits, 2 of 20 did not converge"
     print(f"  total {total:.4f}, sum of lines {sum(named.values()):.4f}, {len(lines)} lines")
     assert total == pytest.approx(sum(named.values()))
-    assert len(lines) == 17
+    assert len(lines) == 18
 
 
 def write_measures(build, mismatch):
