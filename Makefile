@@ -53,7 +53,7 @@ BOOTSTRAP_REPLICATES := 1000
 
 .PHONY: all ci test venv kit nominal liberty libraries paths mc fit rsm lvf lvf-release lvf-check \
 	heldout heldout-gate lvf-fits yield-fits heldout-record bounds bootstrap sentinel-power rebuild samples signoff report clean \
-	yield-release yield-check yield-bounds yield-gate yield-record
+	yield-release yield-check yield-bounds yield-gate yield-record yield-bootstrap
 
 # lvf comes ahead of paths, so that liberty writes the sample library too
 all: lvf paths fit rsm
@@ -198,6 +198,13 @@ yield-gate: venv
 
 yield-record: venv
 	$(PYTHON) -m pilot_skew.yield_gate record $(KIT_FLAGS) --build $(BUILD)
+
+# confirm the release Y bound by a parametric bootstrap of the two closed-form
+# models on one cell a kit; never in CI
+YIELD_BOOTSTRAP_REPLICATES := 200
+yield-bootstrap: venv
+	$(PYTHON) -m pilot_skew.yield_bootstrap $(KIT_FLAGS) --cell $(BOOTSTRAP_CELL) \
+	  --replicates $(YIELD_BOOTSTRAP_REPLICATES)
 
 # rerun only the cells in REBUILD and keep the others of the last build
 rebuild: venv
