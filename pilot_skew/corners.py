@@ -298,6 +298,9 @@ def read_results(path):
 def run(kit, cell_names, build, count, workers=None, folder=FOLDER):
     """Run the corner decks and the process fit run, and write the comparison."""
     montecarlo.check_run(FIT_RUN, count)
+
+    # Take the revision before the run, because the tree may move on while it runs.
+    revision = source_revision()
     wall, cpu = time.monotonic(), cpu_seconds()
     models.prepare(kit, build)
     print(f"{kit.short}: corner decks of {len(cell_names)} cells", flush=True)
@@ -317,7 +320,7 @@ def run(kit, cell_names, build, count, workers=None, folder=FOLDER):
     index = index_of(kit)
     (name, (slew, load)), = montecarlo.sample_points(kit, "reference", index).items()
     data = {"kit": kit.short, "corner": kit.corner, "generator": GENERATOR, "count": count,
-            "run_seed": FIT_RUN, "source_revision": source_revision(),
+            "run_seed": FIT_RUN, "source_revision": revision,
             "sections": {corner: corner_section(kit, corner) for corner in CORNERS},
             "process_section": models.SECTIONS[(kit.short, "process")],
             "reference_point": name, "slew": slew, "load": load,
