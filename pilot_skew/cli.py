@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import audit, fit, heldout, lvf, models, montecarlo, nominal, pending, rsm, surface
+from . import audit, fit, heldout, lvf, models, montecarlo, nominal, pending, query, rsm, surface
 from .kits import KitError, get_kit
 from .liberty import LibertyError, write_liberty
 from .mapping import ADDER, MappingError, map_design
@@ -105,7 +105,13 @@ STAGES = {"kit": stage_kit, "nominal": stage_nominal, "mc": stage_mc, "fit": sta
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="pilot-skew")
+    # hand the yield query its own arguments, since it takes no stage options
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["yield"]:
+        return query.main(argv[1:])
+
+    parser = argparse.ArgumentParser(prog="pilot-skew", epilog="pilot-skew yield --help: the yield query "
+                                     "of a cell from the committed release yield file")
     parser.add_argument("stage", choices=sorted(STAGES))
     parser.add_argument("--kit", required=True, action="append",
                         help="sky130hd or sg13g2; may be given more than once")
