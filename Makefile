@@ -199,6 +199,12 @@ yield-gate: venv
 yield-record: venv
 	$(PYTHON) -m pilot_skew.yield_gate record $(KIT_FLAGS) --build $(BUILD)
 
+# write reports/KIT_tt_release.md of each kit from the committed yield file,
+# bound and misses alone; no simulation runs
+.PHONY: release-report
+release-report: venv
+	$(PYTHON) -m pilot_skew.release_report $(KIT_FLAGS)
+
 # confirm the release Y bound by a parametric bootstrap of the two closed-form
 # models on one cell a kit; never in CI
 YIELD_BOOTSTRAP_REPLICATES := 200
