@@ -234,6 +234,8 @@ def check_bounds(data, where="yield bounds"):
     for key in ("cells", "counts"):
         if not isinstance(data[key], dict) or not data[key]:
             raise YieldError(f"{where}: {key} must map each kit")
+    if sorted(data["cells"]) != sorted(data["counts"]):
+        raise YieldError(f"{where}: cells and counts must name the same kits")
     for kit, counts in data["counts"].items():
         for run in ("fit", "heldout"):
             value = counts.get(run) if isinstance(counts, dict) else None

@@ -458,7 +458,7 @@ def run_release(kit, cells, build, count, path=None, workers=None, root=ROOT):
             continue
 
         # refuse a dirty tree before each cell, since the revision names the code that made it
-        revision = clean_revision(result_files(path.parent), root)
+        revision = clean_revision(result_files(path.parent) + [path], root)
         cpu, wall = lvf._cpu_seconds(), time.monotonic()
         try:
             for seed in (FIT_RUN, HELDOUT_RUN):
