@@ -276,7 +276,8 @@ def compact_text(data):
 def read_results(path):
     """A written results file, refused unless every column holds every value."""
     data = read_json(path, CornerError, missing="run make corners")
-    for key in ("kit", "generator", "count", "run_seed", "source_revision", "reference_point", "cells"):
+    for key in ("kit", "generator", "count", "run_seed", "source_revision", "sections", "process_section",
+                "reference_point", "slew", "load", "cells"):
         if key not in data:
             raise CornerError(f"{path}: no '{key}'")
     if not data["cells"]:

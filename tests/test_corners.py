@@ -305,6 +305,10 @@ def without_revision(data):
     del data["source_revision"]
 
 
+def without_load(data):
+    del data["load"]
+
+
 def slew_column(data):
     data["cells"]["inv_1"]["slew:A_Y:rise:5_5"] = dict(data["cells"]["inv_1"][DELAY])
 
@@ -313,6 +317,7 @@ GARBLED = {
     "no sigma": (without_sigma, "inv_1 delay:A_Y:rise:5_5 has no number 'sigma'"),
     "ratio as text": (text_ratio, "inv_1 leakage:A0 has no number 'tt_ff'"),
     "no source revision": (without_revision, "no 'source_revision'"),
+    "no load": (without_load, "no 'load'"),
     "a slew column": (slew_column, "neither a delay nor a leakage"),
 }
 
