@@ -18,7 +18,7 @@ from .bounds import BoundsError, read_bounds
 from .cells import CellError, read_cell
 from .chain import Table
 from .density import FitError, SplitNormal
-from .gates import CLASSES, LEVELS, QUANTITIES, GateError
+from .gates import CLASSES, LEVELS, QUANTITIES, YIELD_CLASSES, GateError, yield_class
 from .kits import KitError, get_kit
 from .montecarlo import (FIT_RUN, SampleError, lvf_positions, read_table, reference_point, sample_points,
                          state_label, table_folder)
@@ -35,7 +35,7 @@ PERCENTILE_METHOD = "higher"
 NOTHING_JUDGED = "nothing judged"
 KIT_NUMBERS = {"sky130hd": 1, "sg13g2": 2}
 LIBRARIES = ("main", "sample")
-RUNS = ("both", "mismatch")
+RUNS = tuple(YIELD_CLASSES)
 EDGES = lvf.EDGES
 TABLE_GROUPS = lvf.QUANTITIES
 MEDIAN_BUDGET = (len(fit.QUANTILES) // 2, len(fit.QUANTILES) // 2)
@@ -52,6 +52,9 @@ EIGEN_FLOOR = 1e-12
 
 # a truth value is digested at this many significant digits, so the last bit of a sum cannot refuse a chunk
 DIGEST_DIGITS = 12
+
+# a bound of the LVF classes counts as unchanged within this share of itself
+SAME_BOUND = 1e-12
 
 
 class BootstrapError(Exception):
@@ -497,7 +500,7 @@ def replicate(truth, bounds, number):
                         result, bounds[f"{quantity}_quantile"], bounds[f"{quantity}_scale"])
 
     # fit the split normal of every pair and judge its Y
-    by_run, unfitted, median = {}, {}, {}
+    unfitted, median = {}, {}
     for run in RUNS:
         run_items, unfitted[run], median[run] = [], [], {}
         for label in truth.arcs:
@@ -519,11 +522,9 @@ def replicate(truth, bounds, number):
                                   for i, d_quantile in enumerate(fit.QUANTILES)
                                   for j, p_quantile in enumerate(fit.QUANTILES)]
                     median[run][pair] = float(errors[MEDIAN_BUDGET])
-        by_run[run] = _worst(run_items)
-        items["yield"] += run_items
+        items[yield_class(run)] += run_items
     return {"replicate": number, "cpu_seconds": round(time.process_time() - start, 4),
-            "worst": {name: _worst(items[name]) for name in CLASSES},
-            "yield_by_run": {run: by_run[run]["value"] for run in RUNS}, "left_out": left_out,
+            "worst": {name: _worst(items[name]) for name in CLASSES}, "left_out": left_out,
             "unfitted": unfitted, "factors": factors, "median_yield": median}
 
 
@@ -595,7 +596,7 @@ def power_figures(truth, records, bounds):
             errors = [record["median_yield"][run][pair] for record in records
                       if record["median_yield"][run][pair] is not None]
             judged[pair] = len(errors)
-            intervals = shift_intervals(errors, bounds["yield"])
+            intervals = shift_intervals(errors, bounds[yield_class(run)])
             raise_by[pair] = power_limit(intervals, 0.0, 1)
             lowest = power_limit(intervals, 0.0, -1)
             lower_by[pair] = None if lowest is None else -lowest
@@ -637,13 +638,11 @@ def check_record(record, truth, number, where):
             raise BootstrapError(f"{where}: worst {name} has no place")
         if worst[name].get("value") is not None or worst[name]["where"] != NOTHING_JUDGED:
             _finite(worst[name].get("value"), f"{where} worst {name}")
-    for key, names in (("yield_by_run", RUNS), ("unfitted", RUNS), ("median_yield", RUNS),
-                       ("left_out", LIBRARIES), ("factors", LIBRARIES)):
+    for key, names in (("unfitted", RUNS), ("median_yield", RUNS), ("left_out", LIBRARIES),
+                       ("factors", LIBRARIES)):
         if not isinstance(record.get(key), dict) or sorted(record[key]) != sorted(names):
             raise BootstrapError(f"{where}: {key} must cover {', '.join(names)}")
     for run in RUNS:
-        if record["yield_by_run"][run] is not None:
-            _finite(record["yield_by_run"][run], f"{where} yield_by_run {run}")
         if not (isinstance(record["unfitted"][run], list)
                 and all(isinstance(item, str) for item in record["unfitted"][run])):
             raise BootstrapError(f"{where}: unfitted {run} is not a list of reasons")
@@ -748,8 +747,7 @@ def run_chunks(jobs, replicates, workers, chunk=CHUNK):
         write_chunk(path, settings, result)
         records[kit][first] = result
         cpu = sum(record["cpu_seconds"] for record in result) / len(result)
-        worst = _magnitude(max(result, key=lambda record: _magnitude(record["worst"]["yield"]["value"]))
-                           ["worst"]["yield"]["value"])
+        worst = max(_magnitude(record["worst"][yield_class(run)]["value"]) for record in result for run in RUNS)
         print(f"{kit} {jobs[kit][0].short}: chunk {number + 1}/{total} (replicates {first} to "
               f"{first + len(result) - 1}) written, {cpu:.2f} CPU s a replicate, largest |Y error| "
               f"{worst:.3f}", flush=True)
@@ -798,8 +796,6 @@ def summarise(truth, records, bounds_data, bounds_path, chunk=CHUNK):
                          "under": entry["p99"] is not None and entry["p99"] <= bound,
                          "largest": {"value": largest["worst"][name]["value"], "replicate": largest["replicate"],
                                      "where": largest["worst"][name]["where"]}}
-    classes["yield"]["runs"] = {run: _percentiles([record["yield_by_run"][run] for record in records])
-                                for run in RUNS}
     cpu = [record["cpu_seconds"] for record in records]
     bounds = {name: bounds_data["classes"][name]["bound"] for name in CLASSES}
     return {"cell": truth.cell, "replicates": len(records), "chunk": chunk,
@@ -867,6 +863,92 @@ def summary_lines(kit, section):
     return lines
 
 
+# Summary with one Y class
+
+def _largest_rank(count):
+    """Whether the 99.9th percentile of count values is their largest, as _percentiles takes it."""
+    return int(np.percentile(np.arange(count), PERCENTILES[-1], method=PERCENTILE_METHOD)) == count - 1
+
+
+def _shifted(extent, delta):
+    return {key: value + delta if key in ("smallest", "largest") and value is not None else value
+            for key, value in extent.items()}
+
+
+def split_section(section, bounds_data, bounds_path):
+    """One kit's section with its one Y class set out in the per-run Y classes of bounds_data.
+
+    Each run's percentiles are the ones its replicates already hold. A shift caught at the
+    median budget moves by exactly the change of the bound when no replicate of the run
+    misses unshifted at either bound, which the run's largest Y error shows.
+    """
+    classes = {name: dict(entry) for name, entry in section["classes"].items()}
+    if "yield" not in classes or any(name in classes for name in YIELD_CLASSES.values()):
+        raise BootstrapError("the section holds no single Y class to split")
+    for name in gates.LVF_CLASSES:
+        old, new = classes[name]["bound"], bounds_data["classes"][name]["bound"]
+        if abs(old - new) > SAME_BOUND * abs(new):
+            raise BootstrapError(f"the {name} bound moved from {old!r} to {new!r}, so its replicates must "
+                                 "be judged again; run make bootstrap")
+    single = classes.pop("yield")
+    runs = single.get("runs")
+    if not isinstance(runs, dict) or sorted(runs) != sorted(RUNS):
+        raise BootstrapError(f"the Y class has no percentiles of each run ({', '.join(RUNS)})")
+    if not _largest_rank(section["replicates"]):
+        raise BootstrapError(f"the 99.9th percentile of {section['replicates']} replicates is not their largest, "
+                             "so it cannot show that every Y error lies inside the bounds")
+
+    # set each run's class and move its shifts by the change of its bound
+    power = {**section["power"], "yield_shifts": {}}
+    for run in RUNS:
+        name, entry = yield_class(run), runs[run]
+        for key in ("p50", "p99", "p99_9"):
+            if entry.get(key) is not None:
+                _finite(entry[key], f"Y {run} {key}")
+        if entry.get("p99_9") is None or entry.get("unjudged") != 0:
+            raise BootstrapError(f"a replicate judged no Y of the {run} run, so its shifts cannot be moved")
+        bound = bounds_data["classes"][name]["bound"]
+        if not entry["p99_9"] < min(bound, single["bound"]):
+            raise BootstrapError(f"the largest Y error of the {run} run, {entry['p99_9']:.4g}, reaches the bound "
+                                 f"{min(bound, single['bound']):.4g}, so its shifts do not move with the bound; "
+                                 "run make bootstrap")
+        classes[name] = {key: entry[key] for key in ("p50", "p99", "p99_9", "unjudged")}
+        classes[name].update(bound=bound, unit=bounds_data["classes"][name]["unit"], under=entry["p99"] <= bound)
+        delta = bound - single["bound"]
+        shifts = section["power"]["yield_shifts"][run]
+        power["yield_shifts"][run] = {**shifts, "raise": _shifted(shifts["raise"], delta),
+                                      "lower": _shifted(shifts["lower"], delta)}
+    return {**section, "classes": {name: classes[name] for name in CLASSES}, "power": power,
+            "bounds": {"path": _relative(bounds_path), "source_revision": bounds_data["source_revision"]},
+            "split_yield": {"bounds_source_revision": section["bounds"]["source_revision"],
+                            "yield_bound": single["bound"], "source_revision": source_revision()}}
+
+
+def split_summary(path, bounds_path):
+    """Rewrite every kit's section of a summary with one Y class in the per-run classes."""
+    path = Path(path)
+    bounds_data = read_bounds(bounds_path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise BootstrapError(f"{path} missing: run make bootstrap") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise BootstrapError(f"{path}: not readable JSON ({error})") from None
+    if not (isinstance(data, dict) and data.get("generator") == GENERATOR and isinstance(data.get("kits"), dict)
+            and data["kits"]):
+        raise BootstrapError(f"{path} is not a bootstrap summary")
+    sections = {}
+    for kit, section in data["kits"].items():
+        try:
+            sections[kit] = split_section(section, bounds_data, bounds_path)
+        except BootstrapError as error:
+            raise BootstrapError(f"{path} {kit}: {error}") from None
+        except (KeyError, TypeError, AttributeError) as error:
+            raise BootstrapError(f"{path} {kit}: a field is missing or wrong ({error!r})") from None
+    lvf.write_file(path, {**data, "kits": sections})
+    return sections
+
+
 def run(kits, cell, replicates, build, bounds_path, output, workers=1, release=None, work=None, chunk=CHUNK):
     """Bootstrap one cell of each kit, write its section of the summary and return the sections."""
     if isinstance(replicates, bool) or not isinstance(replicates, int) or replicates < 1:
@@ -902,7 +984,7 @@ def run(kits, cell, replicates, build, bounds_path, output, workers=1, release=N
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pilot_skew.bootstrap",
                                      description="confirm the held-out gates' bounds by a parametric bootstrap")
-    parser.add_argument("--kit", action="append", required=True, help="sky130hd or sg13g2; may be given twice")
+    parser.add_argument("--kit", action="append", help="sky130hd or sg13g2; may be given twice")
     parser.add_argument("--cell", default="nand3_1")
     parser.add_argument("--replicates", type=int, default=1000)
     parser.add_argument("--build", default="build")
@@ -911,10 +993,21 @@ def main(argv=None):
     parser.add_argument("--output", default="doc/bootstrap.json")
     parser.add_argument("--release", default=None, help="folder of the committed LVF files")
     parser.add_argument("--work", default=None, help="folder that holds the chunks (default the build folder)")
+    parser.add_argument("--split-yield", action="store_true",
+                        help="rewrite the output's one Y class in the bounds' per-run classes, running no replicate")
     options = parser.parse_args(argv)
+    if not (options.kit or options.split_yield):
+        parser.error("name at least one --kit")
     try:
-        sections = run(options.kit, options.cell, options.replicates, options.build, options.bounds,
-                       options.output, workers=options.workers, release=options.release, work=options.work)
+        if options.split_yield:
+            sections = split_summary(options.output, options.bounds)
+            for kit, section in sections.items():
+                for line in summary_lines(kit, section):
+                    print(line, flush=True)
+            print(f"wrote {options.output}", flush=True)
+        else:
+            sections = run(options.kit, options.cell, options.replicates, options.build, options.bounds,
+                           options.output, workers=options.workers, release=options.release, work=options.work)
     except (BootstrapError, BoundsError, lvf.LvfError, SampleError, KitError, CellError, GateError) as error:
         print(f"bootstrap: {error}", file=sys.stderr)
         return 1

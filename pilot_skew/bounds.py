@@ -11,7 +11,7 @@ from scipy.special import ndtr, ndtri
 from . import fit, lvf
 from .cells import CellError, read_cell
 from .density import FitError, SplitNormal
-from .gates import CLASSES, LEVELS, QUANTITIES, YIELD_MODEL
+from .gates import CLASSES, LEVELS, QUANTITIES, YIELD_CLASSES, YIELD_MODEL, yield_class
 from .kits import KitError, get_kit
 from .montecarlo import FIT_RUN, SampleError, read_table, sample_points, state_label, table_folder
 from .nominal import arc_label, index_of
@@ -27,7 +27,7 @@ COUNT_KEYS = ("mismatch_fit", "mismatch_heldout", "both_fit", "both_heldout", "r
 HELDOUT_KEYS = ("mismatch_heldout", "both_heldout")
 UNITS = {"delay_quantile": "held-out sigma", "slew_quantile": "held-out sigma",
          "delay_scale": "ln of the spread ratio", "slew_scale": "ln of the spread ratio",
-         "yield": "probability"}
+         **{name: "probability" for name in YIELD_CLASSES.values()}}
 POINTS = 13
 BUDGETS = len(fit.QUANTILES) ** 2
 
@@ -524,8 +524,8 @@ def _kit_items(build, kit, cells, counts, release, items):
                     raise BoundsError(f"{where}: budget quantiles must list {len(fit.QUANTILES)} values")
                 for i, d_quantile in enumerate(quantiles):
                     for j, p_quantile in enumerate(quantiles):
-                        items["yield"].append((float(errors[i, j]),
-                                               f"{where}, D0 at q{d_quantile:g} and P0 at q{p_quantile:g}"))
+                        items[yield_class(mode)].append(
+                            (float(errors[i, j]), f"{where}, D0 at q{d_quantile:g} and P0 at q{p_quantile:g}"))
                 fitted += 1
         print(f"{kit.short} {short}: {judged['main']} of {len(cell.arcs)} arcs in the main library, "
               f"{judged['sample']} in the sample library, Y of {fitted} pairs"
@@ -618,6 +618,9 @@ def check_bounds(data, where="bounds"):
     classes = data["classes"]
     if not isinstance(classes, dict):
         raise BoundsError(f"{where}: classes is not a mapping")
+    unknown = sorted(set(classes) - set(CLASSES))
+    if unknown:
+        raise BoundsError(f"{where}: unknown classes {', '.join(unknown)}, the gates judge {', '.join(CLASSES)}")
     for name in CLASSES:
         entry = classes.get(name)
         if not isinstance(entry, dict):

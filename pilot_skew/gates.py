@@ -17,11 +17,23 @@ QUANTITIES = ("delay", "slew")
 YIELD_MODEL = "split normal"
 
 # the classes, each with one bound
-CLASSES = ("delay_quantile", "slew_quantile", "delay_scale", "slew_scale", "yield")
+LVF_CLASSES = ("delay_quantile", "slew_quantile", "delay_scale", "slew_scale")
+
+# Judge Y with one class a fit run, because the both run's 200 samples and the
+# mismatch run's 50 give errors of different size, and a shared bound would be the larger.
+YIELD_CLASSES = {"both": "yield_both", "mismatch": "yield_mismatch"}
+CLASSES = LVF_CLASSES + tuple(YIELD_CLASSES.values())
 
 
 class GateError(Exception):
     pass
+
+
+def yield_class(run):
+    """The Y class that judges the pairs of one fit run."""
+    if run not in YIELD_CLASSES:
+        raise GateError(f"no Y class for the {run!r} run, only for {', '.join(YIELD_CLASSES)}")
+    return YIELD_CLASSES[run]
 
 
 def _samples(values, where):

@@ -23,7 +23,8 @@ BOUNDS = ROOT / "doc" / "bounds.json"
 EDGES = ("rise", "fall")
 SIDES = ("early", "late")
 LIBRARIES = ("", "_sample")
-YIELD_MODES = ("both", "mismatch")
+YIELD_MODES = tuple(gates.YIELD_CLASSES)
+YIELD_NAMES = tuple(gates.YIELD_CLASSES.values())
 
 # the runs whose counts a bound was derived at, and the release LVF run
 RUNS = {"mismatch_fit": ("mismatch", FIT_RUN), "mismatch_heldout": ("mismatch", HELDOUT_RUN),
@@ -229,7 +230,7 @@ def judge_lvf(kit, cell, library_cell, frame, manifest, points, grid, library):
     judged items by class, as (value, label), the arcs not judged and the
     written sigma pairs at the grid points.
     """
-    items = {name: [] for name in gates.CLASSES if name != "yield"}
+    items = {name: [] for name in gates.LVF_CLASSES}
     not_judged, pairs = [], []
     for arc in cell.arcs:
         label = arc_label(arc)
@@ -495,7 +496,7 @@ def leakage_sentinel(kit, names, runs, build):
 
 def describe(name, label):
     """One line naming where a judged value was found."""
-    if name == "yield":
+    if name in YIELD_NAMES:
         return (f"{label['kit']} {label['mode']} {label['cell']} {label['arc']} {label['edge']} {label['state']} "
                 f"yield at D0 {label['d0']:.4g} (q{label['d0_quantile']:g}) P0 {label['p0']:.4g} "
                 f"(q{label['p0_quantile']:g})")
@@ -508,7 +509,7 @@ def describe(name, label):
 def value_text(name, value):
     if name.endswith("_scale"):
         return f"ln {value:.3g}"
-    if name == "yield":
+    if name in YIELD_NAMES:
         return f"error {value:+.3g}"
     return f"error {value:+.3g} sigma"
 
@@ -583,7 +584,7 @@ def record_misses(kit, build, misses, bounds, counts, release, path):
     worst = {}
     for miss in misses:
         label = miss["label"]
-        if miss["class"] == "yield":
+        if miss["class"] in YIELD_NAMES:
             continue
         key = (label["library"], label["cell"], label["arc"])
         if key not in worst or abs(miss["value"]) / miss["bound"] > abs(worst[key]["value"]) / worst[key]["bound"]:
@@ -675,7 +676,7 @@ def run_stage(kit, cells, build, bounds_path=BOUNDS, libraries=LIBRARIES, releas
                 raise HeldoutError(f"{kit.short} {mode} {name}: held-out reference point "
                                    f"{manifest['reference_point']}, the kit's is {reference_point(kit, index)}")
             found, skipped = judge_yield(kit, name, mode, fit_data, fit_manifest, frame, manifest)
-            items["yield"] += found
+            items[gates.yield_class(mode)] += found
             not_judged += skipped
             print(f"{kit.short} {mode} {name}: {len(found)} Y errors judged, {len(skipped)} pairs without "
                   f"a {gates.YIELD_MODEL} fit", flush=True)
@@ -687,10 +688,11 @@ def run_stage(kit, cells, build, bounds_path=BOUNDS, libraries=LIBRARIES, releas
 
     # sum up each class, and give each cell its verdict
     summary, misses = summarise(items, bounds)
-    lvf_items = {key: values for key, values in items.items() if key != "yield"}
+    lvf_items = {key: items[key] for key in gates.LVF_CLASSES}
+    yield_items = {key: items[key] for key in YIELD_NAMES}
     verdicts = {library: {name: verdict(_cell_items(lvf_items, name, "library", library), bounds)
                           for name in names} for library in library_cells}
-    yield_verdicts = {name: verdict(_cell_items({"yield": items["yield"]}, name), bounds) for name in names}
+    yield_verdicts = {name: verdict(_cell_items(yield_items, name), bounds) for name in names}
     first = {run: counts[(names[0], run)] for run in COUNTS}
     data = {"kit": kit.short, "corner": kit.corner, "source_revision": source_revision(),
             "bounds": {"path": _shown(bounds_path), "source_revision": bounds["source_revision"],
@@ -722,12 +724,12 @@ def run_stage(kit, cells, build, bounds_path=BOUNDS, libraries=LIBRARIES, releas
     print(swap["text"], flush=True)
     print(leakage["text"], flush=True)
     print(f"wrote {path}", flush=True)
-    if record is not None and any(miss["class"] != "yield" for miss in misses):
+    if record is not None and any(miss["class"] not in YIELD_NAMES for miss in misses):
         recorded = record_misses(kit, build, misses, bounds, counts, release, Path(record))
         for library, cell, arc in recorded:
             print(f"{kit.short} {library} {cell} {arc}: recorded as missed in {record}; write the libraries "
                   f"again, and the arc is left out", flush=True)
-        misses = [miss for miss in misses if miss["class"] == "yield"]
+        misses = [miss for miss in misses if miss["class"] in YIELD_NAMES]
     if misses or failed_sentinels:
         raise HeldoutError(f"{kit.short}: {len(misses)} held-out values miss their bounds and "
                            f"{len(failed_sentinels)} sentinels fail\n"

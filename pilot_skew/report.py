@@ -824,7 +824,8 @@ def surface_lines(surfaces):
 # Held-out gates
 
 CLASS_NAMES = {"delay_quantile": "delay quantile", "slew_quantile": "slew quantile",
-               "delay_scale": "delay scale", "slew_scale": "slew scale", "yield": "Y"}
+               "delay_scale": "delay scale", "slew_scale": "slew scale", "yield_both": "Y of the both run",
+               "yield_mismatch": "Y of the mismatch run"}
 
 
 def _limit(value, sign=""):
@@ -838,6 +839,16 @@ def _extent(entry, sign=""):
 
 def _percentile(value):
     return "not finite" if value is None else f"{value:.3f}"
+
+
+def _split_text(confirmed):
+    """A sentence on a bootstrap whose one Y class was split by run, or nothing."""
+    split = confirmed.get("split_yield")
+    if split is None:
+        return ""
+    return (f" Its replicates were judged against the bounds of source revision {split['bounds_source_revision']}, "
+            f"with one Y bound of {split['yield_bound']:.3f} for both runs, and each run's Y figures were taken "
+            f"from them without running a replicate again.")
 
 
 def heldout_lines(build, kit, bootstrap_path=ROOT / "doc" / "bootstrap.json"):
@@ -882,7 +893,7 @@ def _heldout_text(kit, gates, bootstrap):
              f"from the standard errors of the fit runs at these counts with a family-wise false-alarm rate "
              f"of {gates['bounds']['false_alarm']:g}, and a value misses when its magnitude passes the bound. "
              f"The bootstrap of {short} ({confirmed['replicates']} replicates) gives the 99th percentile of "
-             f"each class's worst value.", "",
+             f"each class's worst value.{_split_text(confirmed)}", "",
              "| Class | Judged | Worst | Where | Bound | Misses | Bootstrap 99th percentile |",
              "|---|---|---|---|---|---|---|"]
     for name, label in CLASS_NAMES.items():

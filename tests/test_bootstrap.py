@@ -21,7 +21,7 @@ from pilot_skew.nominal import arc_label, index_of
 from pilot_skew.sigma import sigmas, split_normal_quantile
 
 TRIAL_BOUNDS = {"delay_quantile": 3.0, "slew_quantile": 3.0, "delay_scale": 0.9, "slew_scale": 0.9,
-                "yield": 0.45}
+                "yield_both": 0.4, "yield_mismatch": 0.45}
 COUNTS = {"mismatch_fit": 50, "mismatch_heldout": 50, "both_fit": 60, "both_heldout": 60, "release": 120}
 SEED = 1
 GROUPS = {"cell_rise": (1.0e-11, 0.30, 4.0e3), "cell_fall": (0.8e-11, 0.25, 3.0e3),
@@ -141,7 +141,6 @@ def synthetic(tmp_path_factory):
 def fake_record(truth, number, value=1.0):
     return {"replicate": number, "cpu_seconds": 0.1,
             "worst": {name: {"value": value, "where": "trial"} for name in gates.CLASSES},
-            "yield_by_run": {run: 0.1 for run in bootstrap.RUNS},
             "left_out": {library: [] for library in bootstrap.LIBRARIES},
             "unfitted": {run: [] for run in bootstrap.RUNS},
             "factors": {library: {unit: [0.5, 2.0] for unit in truth.units} for library in bootstrap.LIBRARIES},
@@ -302,6 +301,18 @@ def test_smallest_shift_caught_on_a_hand_case_in_both_orders():
         assert power_limit(intervals, 0.0, -1, power=0.6) == pytest.approx(-0.55)
 
 
+@pytest.mark.parametrize("both, mismatch", [(0.3, 0.45), (0.45, 0.3)])
+def test_shift_caught_takes_the_bound_of_its_own_run(synthetic, both, mismatch):
+    truth = synthetic["truth"]
+    records = [fake_record(truth, number) for number in range(10)]
+    shifts = bootstrap.power_figures(truth, records, {**TRIAL_BOUNDS, "yield_both": both,
+                                                      "yield_mismatch": mismatch})["yield_shifts"]
+    print(f"  both {both}, mismatch {mismatch}: {shifts}")
+    for run, bound in (("both", both), ("mismatch", mismatch)):
+        assert shifts[run]["raise"]["smallest"] == pytest.approx(bound - 0.01, rel=1e-12)
+        assert shifts[run]["lower"]["largest"] == pytest.approx(bound + 0.01, rel=1e-12)
+
+
 # Truth
 
 def test_truth_reads_no_held_out_run(synthetic, monkeypatch):
@@ -370,7 +381,7 @@ def test_chunk_with_other_settings_is_refused(synthetic, tmp_path):
     write_chunk(path, settings, [fake_record(truth, 0), fake_record(truth, 1)])
     assert len(read_chunk(path, settings, truth)) == 2
     for other in ({**settings, "truth": "0" * 64}, {**settings, "counts": {**COUNTS, "release": 121}},
-                  bootstrap.chunk_settings(truth, {**TRIAL_BOUNDS, "yield": 0.44}, 0, 2),
+                  bootstrap.chunk_settings(truth, {**TRIAL_BOUNDS, "yield_both": 0.39}, 0, 2),
                   bootstrap.chunk_settings(truth, TRIAL_BOUNDS, 0, 3)):
         with pytest.raises(BootstrapError, match="other settings"):
             read_chunk(path, other, truth)
@@ -392,9 +403,15 @@ def test_garbled_or_truncated_chunk_fails(synthetic, tmp_path):
         read_chunk(path, settings, truth)
 
     record = fake_record(truth, 1)
-    record["worst"]["yield"]["value"] = float("nan")
+    record["worst"]["yield_mismatch"]["value"] = float("nan")
     write_chunk(path, settings, [fake_record(truth, 0), record])
-    with pytest.raises(BootstrapError, match="worst yield"):
+    with pytest.raises(BootstrapError, match="worst yield_mismatch"):
+        read_chunk(path, settings, truth)
+
+    record = fake_record(truth, 1)
+    record["worst"]["yield"] = record["worst"].pop("yield_both")
+    write_chunk(path, settings, [fake_record(truth, 0), record])
+    with pytest.raises(BootstrapError, match="worst values must cover"):
         read_chunk(path, settings, truth)
 
     record = fake_record(truth, 1)
@@ -448,17 +465,20 @@ def test_replicate_that_judged_nothing_counts_as_a_miss(synthetic, tmp_path):
     assert quantile["unjudged"] == 0 and quantile["under"] is True
 
 
+@pytest.mark.parametrize("name", ["yield_both", "yield_mismatch"])
 @pytest.mark.parametrize("share, under", [(1 - 1e-9, True), (1.0, True), (1 + 1e-9, False)])
-def test_99th_percentile_just_inside_and_just_past_the_bound(synthetic, share, under):
+def test_99th_percentile_just_inside_and_just_past_the_bound(synthetic, name, share, under):
     truth = synthetic["truth"]
-    values = [0.1, 0.45 * share, 0.3, -0.2]
+    bound = TRIAL_BOUNDS[name]
+    values = [0.1, bound * share, 0.3, -0.2]
     for order in (values, values[::-1]):
         records = [fake_record(truth, number, value=value) for number, value in enumerate(order)]
         section = bootstrap.summarise(truth, records, bootstrap.read_bounds(synthetic["bounds"]),
                                       synthetic["bounds"])
-        entry = section["classes"]["yield"]
-        assert entry["p99"] == pytest.approx(0.45 * share, rel=1e-12) and entry["under"] is under
-        assert entry["largest"]["replicate"] == order.index(0.45 * share)
+        entry = section["classes"][name]
+        assert entry["bound"] == bound
+        assert entry["p99"] == pytest.approx(bound * share, rel=1e-12) and entry["under"] is under
+        assert entry["largest"]["replicate"] == order.index(bound * share)
 
 
 def test_extent_picks_the_smallest_and_largest_in_both_orders():
@@ -468,6 +488,166 @@ def test_extent_picks_the_smallest_and_largest_in_both_orders():
         assert (extent["smallest"], extent["smallest_at"]) == (2.25, "A_Y fall delay")
         assert (extent["largest"], extent["largest_at"]) == (2.75, "A_Y fall slew")
     assert bootstrap._extent({"A_Y rise delay": None})["smallest"] is None
+
+
+# Summary with one Y class
+
+SINGLE_BOUND = 0.5
+
+
+def y_records(truth, count=200, seed=4):
+    """Replicates whose median-budget Y errors spread 0.05 in the both run and 0.1 in the mismatch run."""
+    rng = np.random.default_rng(seed)
+    records = []
+    for number in range(count):
+        record = fake_record(truth, number, value=rng.uniform(0.1, 0.8))
+        for run, spread in (("both", 0.05), ("mismatch", 0.1)):
+            errors = rng.normal(0.0, spread, len(truth.pairs))
+            record["median_yield"][run] = dict(zip(truth.pairs, errors.tolist()))
+            record["worst"][gates.yield_class(run)] = {"value": float(-1.1 * np.max(np.abs(errors))),
+                                                       "where": f"{run} trial"}
+        records.append(record)
+    return records
+
+
+def trial_bounds(tmp_path, name, both, mismatch):
+    path = write_bounds(tmp_path / name, {"sky130hd": COUNTS}, ["inv_1"],
+                        {**TRIAL_BOUNDS, "yield_both": both, "yield_mismatch": mismatch})
+    return path, bootstrap.read_bounds(path)
+
+
+def single_section(truth, records, tmp_path):
+    """The section that make bootstrap wrote with one Y class for both runs, before the split."""
+    path, data = trial_bounds(tmp_path, "single.json", SINGLE_BOUND, SINGLE_BOUND)
+    section = bootstrap.summarise(truth, records, data, path)
+    runs = {}
+    for run in bootstrap.RUNS:
+        entry = section["classes"].pop(gates.yield_class(run))
+        runs[run] = {key: entry[key] for key in ("p50", "p99", "p99_9", "unjudged")}
+    either = [max(abs(record["worst"][gates.yield_class(run)]["value"]) for run in bootstrap.RUNS)
+              for record in records]
+    single = bootstrap._percentiles(either)
+    section["classes"]["yield"] = {**single, "bound": SINGLE_BOUND, "unit": "probability",
+                                   "under": single["p99"] <= SINGLE_BOUND, "runs": runs}
+    section["bounds"]["source_revision"] = "single"
+    return section
+
+
+@pytest.mark.parametrize("both, mismatch", [(0.36, 0.42), (0.42, 0.36)])
+def test_split_equals_a_summary_at_the_per_run_bounds(synthetic, tmp_path, both, mismatch):
+    truth = synthetic["truth"]
+    records = y_records(truth)
+    old = single_section(truth, records, tmp_path)
+    path, data = trial_bounds(tmp_path, "split.json", both, mismatch)
+    split = bootstrap.split_section(old, data, path)
+    expected = json.loads(json.dumps(bootstrap.summarise(truth, records, data, path)))
+    print(f"  both {both}, mismatch {mismatch}: shifts {split['power']['yield_shifts']}")
+
+    # each run's percentiles, bound and verdict, and the shifts caught at its own bound
+    assert list(split["classes"]) == list(gates.CLASSES)
+    for name in gates.YIELD_CLASSES.values():
+        found = split["classes"][name]
+        for key in ("p50", "p99", "p99_9", "unjudged", "bound", "unit", "under"):
+            assert found[key] == expected["classes"][name][key], (name, key)
+    for run in bootstrap.RUNS:
+        for direction in ("raise", "lower"):
+            found, wanted = split["power"]["yield_shifts"][run][direction], \
+                expected["power"]["yield_shifts"][run][direction]
+            for key in ("smallest", "largest"):
+                assert found[key] == pytest.approx(wanted[key], rel=1e-12)
+            assert (found["smallest_at"], found["largest_at"]) == (wanted["smallest_at"], wanted["largest_at"])
+    assert split["power"]["sigma_factors"] == expected["power"]["sigma_factors"]
+    assert split["bounds"] == expected["bounds"]
+    assert split["split_yield"]["bounds_source_revision"] == "single"
+    assert split["split_yield"]["yield_bound"] == SINGLE_BOUND
+
+
+@pytest.mark.parametrize("run", ["both", "mismatch"])
+def test_split_refuses_a_bound_just_below_the_largest_error(synthetic, tmp_path, run):
+    truth = synthetic["truth"]
+    records = y_records(truth)
+    old = single_section(truth, records, tmp_path)
+    largest = old["classes"]["yield"]["runs"][run]["p99_9"]
+    for share, passes in ((1 + 1e-9, True), (1.0, False), (1 - 1e-9, False)):
+        bounds = {"both": 0.45, "mismatch": 0.45, run: largest * share}
+        path, data = trial_bounds(tmp_path, "split.json", bounds["both"], bounds["mismatch"])
+        if passes:
+            assert bootstrap.split_section(old, data, path)["classes"][gates.yield_class(run)]["under"] is True
+        else:
+            with pytest.raises(BootstrapError, match=f"largest Y error of the {run} run") as caught:
+                bootstrap.split_section(old, data, path)
+            print(f"  {share}: {caught.value}")
+
+
+def test_split_refuses_a_moved_lvf_bound_or_a_summary_it_cannot_split(synthetic, tmp_path):
+    truth = synthetic["truth"]
+    records = y_records(truth)
+    old = single_section(truth, records, tmp_path)
+    path, data = trial_bounds(tmp_path, "split.json", 0.4, 0.45)
+
+    # an LVF bound may move by rounding alone
+    for share, passes in ((1 + 0.5e-12, True), (1 + 2e-12, False), (1 - 2e-12, False)):
+        moved = json.loads(json.dumps(old))
+        moved["classes"]["slew_scale"]["bound"] *= share
+        if passes:
+            bootstrap.split_section(moved, data, path)
+        else:
+            with pytest.raises(BootstrapError, match="the slew_scale bound moved"):
+                bootstrap.split_section(moved, data, path)
+
+    def changed(change):
+        section = json.loads(json.dumps(old))
+        change(section)
+        return section
+
+    cases = {
+        "already split": (bootstrap.split_section(old, data, path), "no single Y class"),
+        "without the runs": (changed(lambda section: section["classes"]["yield"].pop("runs")),
+                             "percentiles of each run"),
+        "one run only": (changed(lambda section: section["classes"]["yield"]["runs"].pop("both")),
+                         "percentiles of each run"),
+        "a replicate without Y": (changed(lambda section: section["classes"]["yield"]["runs"]["mismatch"].update(
+            unjudged=1, p99_9=None)), "judged no Y of the mismatch run"),
+        "a NaN percentile": (changed(lambda section: section["classes"]["yield"]["runs"]["both"].update(
+            p50=float("nan"))), "Y both p50"),
+        "2000 replicates": (changed(lambda section: section.update(replicates=2000)), "is not their largest"),
+    }
+    for label, (section, message) in cases.items():
+        with pytest.raises(BootstrapError, match=message) as caught:
+            bootstrap.split_section(section, data, path)
+        print(f"  {label}: {caught.value}")
+    assert bootstrap.split_section(changed(lambda section: section.update(replicates=1000)), data, path)
+
+
+def test_split_command_rewrites_the_summary(synthetic, tmp_path, capsys):
+    truth = synthetic["truth"]
+    records = y_records(truth)
+    output = tmp_path / "bootstrap.json"
+    bootstrap.write_summary(output, {"sky130hd": single_section(truth, records, tmp_path)})
+    path, data = trial_bounds(tmp_path, "split.json", 0.4, 0.45)
+    arguments = ["--split-yield", "--bounds", str(path), "--output", str(output)]
+    assert bootstrap.main(arguments) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    section = json.loads(output.read_text())["kits"]["sky130hd"]
+    assert section == json.loads(json.dumps(bootstrap.split_section(
+        single_section(truth, records, tmp_path), data, path)))
+    assert "sky130hd yield_both: 50 %" in printed and "sky130hd yield_mismatch: 50 %" in printed
+
+    # split only once, and refuse a missing, garbled or foreign summary
+    assert bootstrap.main(arguments) == 1
+    assert "no single Y class" in capsys.readouterr().err
+    for text, message in ((None, "missing: run make bootstrap"), ('{"generator": "make bootstrap", "kits": ',
+                                                                   "not readable JSON"),
+                          ('{"generator": "make bounds", "kits": {}}', "is not a bootstrap summary")):
+        if text is None:
+            output.unlink()
+        else:
+            output.write_text(text)
+        assert bootstrap.main(arguments) == 1
+        assert message in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        bootstrap.main(["--bounds", str(path)])
 
 
 # End to end
@@ -489,7 +669,8 @@ def test_tiny_run_writes_every_field(synthetic, tmp_path):
         assert entry["bound"] == bound
         assert 0 <= entry["p50"] <= entry["p99"] <= entry["p99_9"]
         assert entry["under"] == (entry["p99"] <= bound)
-    assert set(section["classes"]["yield"]["runs"]) == {"both", "mismatch"}
+    for run, name in gates.YIELD_CLASSES.items():
+        assert section["classes"][name]["largest"]["where"].startswith(f"{run} ")
     for library in ("main", "sample"):
         figures = section["power"]["sigma_factors"][library]
         assert figures["above"]["smallest"] >= 1.0 and figures["below"]["largest"] <= 1.0

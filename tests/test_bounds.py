@@ -14,7 +14,7 @@ from pilot_skew import bounds, fit, lvf, montecarlo
 from pilot_skew.bounds import BoundsError
 from pilot_skew.cells import Arc, Cell, read_cell
 from pilot_skew.density import CLAMP, SplitNormal
-from pilot_skew.gates import CLASSES, LEVELS
+from pilot_skew.gates import CLASSES, LEVELS, YIELD_CLASSES
 from pilot_skew.kits import get_kit
 from pilot_skew.montecarlo import sample_points, state_label
 from pilot_skew.nominal import arc_label, index_of
@@ -451,7 +451,8 @@ def write(path, data):
 
 def test_read_bounds_accepts_a_whole_file(tmp_path):
     data = bounds.read_bounds(write(tmp_path / "bounds.json", bounds_data()))
-    assert data["classes"]["yield"]["bound"] == pytest.approx(data["normal_quantile"] * 0.5)
+    assert data["classes"]["yield_both"]["bound"] == pytest.approx(data["normal_quantile"] * 0.5)
+    assert data["classes"]["yield_mismatch"]["bound"] == pytest.approx(data["normal_quantile"] * 0.6)
 
     # accept a bound just above 0
     tiny = bounds.read_bounds(write(tmp_path / "tiny.json", bounds_data(1e-12)))
@@ -490,6 +491,17 @@ def test_read_bounds_refuses_a_missing_class(tmp_path, name):
     data = bounds_data()
     del data["classes"][name]
     with pytest.raises(BoundsError, match=f"no class {name}"):
+        bounds.read_bounds(write(tmp_path / "bounds.json", data))
+
+
+def test_read_bounds_refuses_the_single_y_class_and_unknown_classes(tmp_path):
+    data = bounds_data()
+    data["classes"]["yield"] = data["classes"].pop("yield_both")
+    with pytest.raises(BoundsError, match="unknown classes yield, "):
+        bounds.read_bounds(write(tmp_path / "bounds.json", data))
+    data = bounds_data()
+    data["classes"]["yield_process"] = dict(data["classes"]["yield_both"])
+    with pytest.raises(BoundsError, match="unknown classes yield_process"):
         bounds.read_bounds(write(tmp_path / "bounds.json", data))
 
 
@@ -536,10 +548,11 @@ def test_read_bounds_refuses_figures_that_disagree(tmp_path):
     data["normal_quantile"] *= 1.001
     with pytest.raises(BoundsError, match="normal_quantile"):
         bounds.read_bounds(write(tmp_path / "bounds.json", data))
-    data = bounds_data()
-    data["classes"]["yield"]["bound"] *= 1.001
-    with pytest.raises(BoundsError, match="yield bound"):
-        bounds.read_bounds(write(tmp_path / "bounds.json", data))
+    for name in YIELD_CLASSES.values():
+        data = bounds_data()
+        data["classes"][name]["bound"] *= 1.001
+        with pytest.raises(BoundsError, match=f"{name} bound"):
+            bounds.read_bounds(write(tmp_path / "bounds.json", data))
 
 
 # Derivation on synthetic inputs
@@ -595,7 +608,7 @@ def write_manifest(build, kit, mode, short, count):
                             "count": count})
 
 
-def write_fit(build, kit, mode, short, count, failed=()):
+def write_fit(build, kit, mode, short, count, failed=(), scale=None):
     cell = read_cell(kit, kit.cell_name(short))
     pairs = []
     for number, (arc, edge, (vector, _)) in enumerate(
@@ -603,7 +616,7 @@ def write_fit(build, kit, mode, short, count, failed=()):
         label, state = arc_label(arc), state_label(vector)
         parameters = {**PARAMETERS, "rho": -0.4 + 0.1 * number}
         entry = {"failure": "gamma_d reached its limit"} if (label, edge, state) in failed \
-            else yield_entry(parameters, scale=math.sqrt(50 / count))
+            else yield_entry(parameters, scale=math.sqrt(50 / count) if scale is None else scale)
         pairs.append({"arc": label, "edge": edge, "state": state, "samples": count, "budgets": yield_budgets(),
                       "models": {"split normal": entry}})
     path = fit.fit_folder(build, kit, mode, 1) / f"{short}.json"
@@ -626,14 +639,14 @@ def synthetic(tmp_path, kits=("sky130hd",), release_shape=plain_shape, sample_sh
     return build, release, pairs
 
 
-def expected_yield(pairs):
-    """Largest Y error over every fitted pair, from yield_errors itself."""
+def expected_yield(pairs, run, held=HELD):
+    """Largest Y error over every fitted pair of one run, from yield_errors itself."""
     found = []
     for (kit, mode), records in pairs.items():
         for record in records:
             entry = record["models"]["split normal"]
-            if "failure" not in entry:
-                found.append(bounds.yield_errors(entry, record["budgets"], HELD[f"{mode}_heldout"]).max())
+            if mode == run and "failure" not in entry:
+                found.append(bounds.yield_errors(entry, record["budgets"], held[f"{mode}_heldout"]).max())
     return max(found)
 
 
@@ -666,7 +679,9 @@ def test_derive_on_synthetic_inputs(tmp_path, capsys):
     assert data["classes"]["delay_scale"]["where"] == "sky130hd sample library inv_1 A_Y rise delay"
     plain = bounds.point_terms(plain_shape(*where), 50, 50)
     assert data["classes"]["slew_quantile"]["largest_standard_error"] == pytest.approx(plain["quantile"].max())
-    assert data["classes"]["yield"]["largest_standard_error"] == pytest.approx(expected_yield(pairs), rel=1e-12)
+    for run, name in YIELD_CLASSES.items():
+        assert data["classes"][name]["largest_standard_error"] == pytest.approx(expected_yield(pairs, run), rel=1e-12)
+        assert data["classes"][name]["where"].startswith(f"sky130hd {run} fit inv_1 ")
     for name, entry in data["classes"].items():
         assert entry["bound"] == pytest.approx(data["normal_quantile"] * entry["largest_standard_error"])
         assert entry["unit"] == bounds.UNITS[name]
@@ -710,6 +725,25 @@ def test_derive_takes_the_largest_over_both_kits(tmp_path, order):
     assert data["classes"]["delay_quantile"]["largest_standard_error"] == pytest.approx(
         bounds.point_terms(plain_shape("rise", "0_0", "delay"), 50, 50)["quantile"].max(), rel=1e-12)
     assert data["comparisons"] == 2 * 624
+
+
+@pytest.mark.parametrize("larger", ["mismatch", "both"])
+def test_derive_gives_each_run_its_own_y_bound(tmp_path, larger):
+    build, release, pairs = synthetic(tmp_path)
+
+    # widen the both fit's covariance until its errors pass the mismatch run's
+    if larger == "both":
+        pairs[("sky130hd", "both")] = write_fit(build, get_kit("sky130hd"), "both", "inv_1", 200, scale=3.0)
+    data = bounds.derive(build, ["sky130hd"], ["inv_1"], HELD, release=release)
+    errors = {run: expected_yield(pairs, run) for run in YIELD_CLASSES}
+    print(f"  larger {larger}: largest Y errors {errors}")
+    assert max(errors, key=errors.get) == larger
+    for run, name in YIELD_CLASSES.items():
+        entry = data["classes"][name]
+        assert entry["largest_standard_error"] == pytest.approx(errors[run], rel=1e-12)
+        assert entry["bound"] == pytest.approx(data["normal_quantile"] * errors[run], rel=1e-12)
+        assert entry["where"].startswith(f"sky130hd {run} fit ")
+    assert data["comparisons"] == 624
 
 
 def break_fit_file(build, mode, change):

@@ -149,6 +149,14 @@ def test_yield_errors_refuse_bad_inputs(model, d, p, d0s, p0s, message):
     print(f"  {caught.value}")
 
 
+def test_each_fit_run_has_its_own_y_class():
+    assert gates.yield_class("both") == "yield_both" and gates.yield_class("mismatch") == "yield_mismatch"
+    assert gates.CLASSES == gates.LVF_CLASSES + ("yield_both", "yield_mismatch")
+    for run in ("process", "yield", ""):
+        with pytest.raises(GateError, match="no Y class"):
+            gates.yield_class(run)
+
+
 # Worst
 
 @pytest.mark.parametrize("items, expected", [

@@ -36,9 +36,10 @@ TABLES = {"delay": {"rise": "cell_rise", "fall": "cell_fall"},
 COUNTS = {"mismatch_fit": 30, "mismatch_heldout": 50, "both_fit": 40, "both_heldout": 60, "release": 400}
 RUNS = {"mismatch_fit": ("mismatch", 1), "mismatch_heldout": ("mismatch", 2),
         "both_fit": ("both", 1), "both_heldout": ("both", 2)}
-LOOSE = {"delay_quantile": 10.0, "slew_quantile": 10.0, "delay_scale": 5.0, "slew_scale": 5.0, "yield": 0.9}
+LOOSE = {"delay_quantile": 10.0, "slew_quantile": 10.0, "delay_scale": 5.0, "slew_scale": 5.0, "yield_both": 0.9,
+         "yield_mismatch": 0.8}
 UNITS = {"delay_quantile": "held-out sigma", "slew_quantile": "held-out sigma", "delay_scale": "ln ratio",
-         "slew_scale": "ln ratio", "yield": "probability"}
+         "slew_scale": "ln ratio", "yield_both": "probability", "yield_mismatch": "probability"}
 
 # share of each nominal value that the written early and late sigmas take
 EARLY, LATE = 0.04, 0.06
@@ -332,8 +333,15 @@ def plant_yield_error(case):
     return value, f"FAIL sky130hd both {NAND2} B_Y_A1 rise A1_B0 yield at D0"
 
 
+def plant_mismatch_yield_error(case):
+    value = plant_yield(case, "mismatch", "A_Y_B1", "fall", "A0_B0", 3, 1, -0.17)
+    return value, f"FAIL sky130hd mismatch {NAND2} A_Y_B1 fall A0_B0 yield at D0"
+
+
 PLANTS = {"delay_quantile": plant_delay_quantile, "slew_quantile": plant_slew_quantile,
-          "delay_scale": plant_delay_scale, "slew_scale": plant_slew_scale, "yield": plant_yield_error}
+          "delay_scale": plant_delay_scale, "slew_scale": plant_slew_scale, "yield_both": plant_yield_error,
+          "yield_mismatch": plant_mismatch_yield_error}
+YIELD_PLANTS = {"both": plant_yield_error, "mismatch": plant_mismatch_yield_error}
 
 
 # Normal operation
@@ -349,7 +357,7 @@ def test_synthetic_runs_pass_every_gate(case, capsys):
     # count what each class judged: 2 libraries x 2 arcs x 2 edges, 13 points x 4 levels each
     judged = {name: entry["judged"] for name, entry in data["classes"].items()}
     assert judged == {"delay_quantile": 8 * 13 * 4, "slew_quantile": 8 * 13 * 4, "delay_scale": 8,
-                      "slew_scale": 8, "yield": 2 * 16 * 25}
+                      "slew_scale": 8, "yield_both": 16 * 25, "yield_mismatch": 16 * 25}
     assert data["runs"] == {run: {"mode": mode, "run_seed": seed, "count": COUNTS[run]}
                             for run, (mode, seed) in RUNS.items()}
     assert data["release"]["count"] == COUNTS["release"]
@@ -380,8 +388,10 @@ def test_worst_of_each_class_matches_the_hand_calculation(case):
             assert data["classes"][name]["worst"] == pytest.approx(by_hand, rel=1e-9)
 
     # the fit files hold the hand count plus 0.005, 0.01 or 0.015
-    print(f"  yield: worst {data['classes']['yield']['worst']:.6g} ({data['classes']['yield']['text']})")
-    assert data["classes"]["yield"]["worst"] == pytest.approx(0.015, abs=1e-12)
+    for run, name in gates.YIELD_CLASSES.items():
+        print(f"  {name}: worst {data['classes'][name]['worst']:.6g} ({data['classes'][name]['text']})")
+        assert data["classes"][name]["worst"] == pytest.approx(0.015, abs=1e-12)
+        assert data["classes"][name]["label"]["mode"] == run
 
 
 # Bounds
@@ -414,7 +424,7 @@ def test_value_just_outside_its_bound_misses(case, name, capsys):
     assert data["classes"][name]["misses"] == 1
     assert data["classes"][name]["worst"] == pytest.approx(value, rel=1e-9)
     assert [miss["class"] for miss in data["misses"]] == [name]
-    if name == "yield":
+    if name in heldout.YIELD_NAMES:
         assert data["yield_verdicts"][NAND2]["pass"] is False
     else:
         library = line.split()[2]
@@ -447,11 +457,40 @@ def test_worst_yield_follows_the_larger_error_in_both_orders(case, order):
     first = plant_yield(case, "mismatch", "A_Y_B1", "fall", "A0_B1", 1, 3, offsets[0])
     second = plant_yield(case, "mismatch", "B_Y_A1", "fall", "A1_B1", 3, 3, offsets[1])
     data = case.run()
-    entry = data["classes"]["yield"]
+    entry = data["classes"]["yield_mismatch"]
     print(f"  errors {first:+.4f} and {second:+.4f}: worst {entry['worst']:+.4f} at {entry['text']}")
     expected = ("A_Y_B1", "A0_B1", first) if order == "first" else ("B_Y_A1", "A1_B1", second)
     assert (entry["label"]["arc"], entry["label"]["state"]) == expected[:2]
     assert entry["worst"] == pytest.approx(expected[2], abs=1e-12)
+
+
+@pytest.mark.parametrize("order", ["own bound larger", "own bound smaller"])
+@pytest.mark.parametrize("run", ["both", "mismatch"])
+def test_yield_item_is_judged_against_its_own_run_class(case, run, order, capsys):
+    value, line = YIELD_PLANTS[run](case)
+    own, other = gates.yield_class(run), gates.yield_class("mismatch" if run == "both" else "both")
+
+    # the other run's bound would give the opposite verdict
+    factors = (1 + JUST, 1 - JUST) if order == "own bound larger" else (1 - JUST, 1 + JUST)
+    case.write_bounds({own: abs(value) * factors[0], other: abs(value) * factors[1]})
+    if order == "own bound larger":
+        data = case.run()
+        assert data["misses"] == [] and data["yield_verdicts"][NAND2]["pass"] is True
+        assert data["yield_verdicts"][NAND2]["error"].startswith(f"{own} error")
+    else:
+        with pytest.raises(HeldoutError, match="1 held-out values miss their bounds"):
+            case.run()
+        data = case.output()
+        assert [miss["class"] for miss in data["misses"]] == [own]
+        assert data["misses"][0]["bound"] == pytest.approx(abs(value) * factors[0], rel=1e-12)
+        assert data["yield_verdicts"][NAND2]["pass"] is False
+    fails = [text for text in capsys.readouterr().out.splitlines() if text.startswith("FAIL")]
+    print(f"  {run} Y {value:+.4f}, {own} {abs(value) * factors[0]:.6f}, {other} {abs(value) * factors[1]:.6f}: "
+          f"{fails}")
+    assert data["classes"][own]["worst"] == pytest.approx(value, rel=1e-9)
+    assert data["classes"][own]["label"]["mode"] == run
+    assert abs(data["classes"][other]["worst"]) < abs(value)
+    assert len(fails) == (order == "own bound smaller") and all(text.startswith(line) for text in fails)
 
 
 def test_verdict_names_the_item_nearest_its_bound_across_classes(case):
@@ -516,7 +555,8 @@ def test_unfitted_pair_is_listed_and_not_judged(case, capsys):
     print(f"  {line}")
     assert line == [f"sky130hd mismatch {NAND2} {pair['arc']} {pair['edge']} / {pair['state']}: "
                     f"split normal not fitted: gamma_d reached its limit (4)"]
-    assert result["classes"]["yield"]["judged"] == (2 * 16 - 1) * 25
+    assert result["classes"]["yield_mismatch"]["judged"] == (16 - 1) * 25
+    assert result["classes"]["yield_both"]["judged"] == 16 * 25
 
 
 def test_class_with_nothing_judged_fails(case):
@@ -813,8 +853,14 @@ BROKEN = {
     "bounds garbled": (lambda case: case.bounds.write_text("classes = 3"), "not readable JSON"),
     "bounds truncated": (lambda case: cut(case.bounds), "not readable JSON"),
     "bounds without a class": (edit_bounds(lambda data: data["classes"].pop("slew_scale")), "no class slew_scale"),
-    "bounds with a NaN bound": (edit_bounds(lambda data: data["classes"]["yield"].update(bound=float("nan"))),
-                                "yield bound: nan is not a positive finite number"),
+    "bounds with a NaN bound": (edit_bounds(lambda data: data["classes"]["yield_both"].update(bound=float("nan"))),
+                                "yield_both bound: nan is not a positive finite number"),
+    "bounds without the mismatch Y class": (edit_bounds(lambda data: data["classes"].pop("yield_mismatch")),
+                                            "no class yield_mismatch"),
+    "bounds without the both Y class": (edit_bounds(lambda data: data["classes"].pop("yield_both")),
+                                        "no class yield_both"),
+    "bounds with one Y class": (edit_bounds(lambda data: data["classes"].update(
+        {"yield": data["classes"].pop("yield_both")})), "unknown classes yield,"),
     "bounds with a zero bound": (edit_bounds(lambda data: data["classes"]["delay_scale"].update(bound=0)),
                                  "delay_scale bound: 0 is not a positive finite number"),
     "bounds without a count": (edit_bounds(lambda data: data["counts"]["sky130hd"].pop("both_fit")),
@@ -877,8 +923,9 @@ def lvf_miss(name, value, bound, library="main", arc="A_Y_B1"):
 def yield_miss(value, bound):
     label = {"kit": "sky130hd", "mode": "both", "cell": NAND2, "arc": "A_Y_B1", "edge": "fall", "state": "A1_B1",
              "d0": 1.02, "d0_quantile": 0.9, "p0": 1.3, "p0_quantile": 0.9}
-    return {"class": "yield", "value": value, "bound": bound, "label": label,
-            "text": f"FAIL {heldout.describe('yield', label)} {heldout.value_text('yield', value)} beyond {bound:.3g}"}
+    return {"class": "yield_both", "value": value, "bound": bound, "label": label,
+            "text": f"FAIL {heldout.describe('yield_both', label)} {heldout.value_text('yield_both', value)} "
+                    f"beyond {bound:.3g}"}
 
 
 def record(case, misses):
@@ -984,7 +1031,7 @@ def test_recording_run_returns_after_recording_lvf_misses(recording, name, capsy
 def test_recording_run_still_fails_on_a_yield_miss(recording):
     value, _ = plant_delay_quantile(recording)
     error, line = plant_yield_error(recording)
-    recording.write_bounds({"delay_quantile": abs(value) * (1 - JUST), "yield": abs(error) * (1 - JUST)})
+    recording.write_bounds({"delay_quantile": abs(value) * (1 - JUST), "yield_both": abs(error) * (1 - JUST)})
     with pytest.raises(HeldoutError, match="1 held-out values miss their bounds") as caught:
         recording.run(record=recording.misses)
     print(f"  {caught.value}")
@@ -997,7 +1044,7 @@ def test_recording_run_still_fails_on_a_yield_miss(recording):
 
 def test_recording_run_with_only_a_yield_miss_writes_no_record(recording):
     error, _ = plant_yield_error(recording)
-    recording.write_bounds({"yield": abs(error) * (1 - JUST)})
+    recording.write_bounds({"yield_both": abs(error) * (1 - JUST)})
     with pytest.raises(HeldoutError, match="1 held-out values miss their bounds") as caught:
         recording.run(record=recording.misses)
     print(f"  {caught.value}")

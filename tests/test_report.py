@@ -450,12 +450,15 @@ def test_heldout_rows_give_each_class(tmp_path):
             "B_Y_A1C1 rise delay scale | 0.820 | 3 | 0.413 |",
             "| slew scale (ln of the spread ratio) | 15 | -0.861 | sky130hd sample sky130_fd_sc_hd__xor2_1 "
             "A_X_B0 fall slew scale | 0.824 | 1 | 0.387 |",
-            "| Y (probability) | 4000 | -0.244 | sky130hd mismatch sky130_fd_sc_hd__nand3_1 C_Y_A1B1 rise "
-            "A1_B0_C1 yield at D0 0.9913 (q0.25) P0 2.776 (q0.9) | 0.506 | 0 | 0.331 |"]
+            "| Y of the both run (probability) | 1975 | +0.119 | sky130hd both sky130_fd_sc_hd__nand3_1 B_Y_A1C1 "
+            "fall A0_B1_C1 yield at D0 1.004 (q0.5) P0 1.213 (q0.75) | 0.287 | 0 | 0.177 |",
+            "| Y of the mismatch run (probability) | 2000 | -0.244 | sky130hd mismatch sky130_fd_sc_hd__nand3_1 "
+            "C_Y_A1B1 rise A1_B0_C1 yield at D0 0.9913 (q0.25) P0 2.776 (q0.9) | 0.506 | 0 | 0.331 |"]
     for row in rows:
         print(f"  {row[:40]}...{row[-30:]}")
         assert row in lines
-    assert lines.index(rows[0]) + 4 == lines.index(rows[-1])
+    assert lines.index(rows[0]) + 5 == lines.index(rows[-1])
+    assert "without running a replicate again" not in text
 
     # check the runs, revisions and bootstrap named above the table
     for part in ("Y of nand3_1 and xor2_1", "(run seed 2) on source revision 9f8e7d6",
@@ -517,6 +520,15 @@ HELDOUT_FAULTS = {
         gates, lambda data: heldout_classes(data).pop("slew_scale")), "lack the classes slew_scale"),
     "bootstrap without a class": (lambda gates, bootstrap: change_json(
         bootstrap, lambda data: heldout_classes(data).pop("delay_quantile")), "lack the classes delay_quantile"),
+    "bootstrap without the mismatch Y class": (lambda gates, bootstrap: change_json(
+        bootstrap, lambda data: heldout_classes(data).pop("yield_mismatch")), "lack the classes yield_mismatch"),
+    "gates without the both Y class": (lambda gates, bootstrap: change_json(
+        gates, lambda data: heldout_classes(data).pop("yield_both")), "lack the classes yield_both"),
+    "bootstrap with one Y class": (lambda gates, bootstrap: change_json(
+        bootstrap, lambda data: heldout_classes(data).update({"yield": {
+            **heldout_classes(data).pop("yield_mismatch"),
+            "runs": {"both": heldout_classes(data).pop("yield_both")}}})),
+        "lack the classes yield_both, yield_mismatch"),
     "bootstrap without the kit": (lambda gates, bootstrap: change_json(
         bootstrap, lambda data: data.update(kits={"sg13g2": data["kits"][KIT]})), "lack a field .*sky130hd"),
     "bootstrap without power": (lambda gates, bootstrap: change_json(
@@ -544,13 +556,28 @@ def test_missing_or_garbled_heldout_input_fails(tmp_path, label):
 
 def test_null_percentile_and_unreached_power_are_printed(tmp_path):
     build, gates, bootstrap = heldout_build(tmp_path)
-    change_json(bootstrap, lambda data: heldout_classes(data)["yield"].update(p99=None))
+    change_json(bootstrap, lambda data: heldout_classes(data)["yield_both"].update(p99=None))
     change_json(bootstrap, lambda data: data["kits"][KIT]["power"]["sigma_factors"]["main"]["above"].update(
         largest=None))
     text = "\n".join(heldout_lines(build, get_kit(KIT), bootstrap))
     print(text)
     assert "| not finite |" in text
     assert "to not reached |" in text
+
+
+def test_split_bootstrap_is_named(tmp_path):
+    build, _, bootstrap = heldout_build(tmp_path)
+    change_json(bootstrap, lambda data: data["kits"][KIT].update(
+        split_yield={"bounds_source_revision": "1b2c3d4", "yield_bound": 0.5056, "source_revision": "2c3d4e5"}))
+    text = "\n".join(heldout_lines(build, get_kit(KIT), bootstrap))
+    print(text)
+    assert ("Its replicates were judged against the bounds of source revision 1b2c3d4, with one Y bound of 0.506 "
+            "for both runs, and each run's Y figures were taken from them without running a replicate again.") in text
+
+    # a split record without its revision fails
+    change_json(bootstrap, lambda data: data["kits"][KIT]["split_yield"].pop("bounds_source_revision"))
+    with pytest.raises(ReportError, match="bounds_source_revision"):
+        heldout_lines(build, get_kit(KIT), bootstrap)
 
 
 def test_bootstrap_path_may_be_a_string(tmp_path):
