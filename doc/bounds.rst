@@ -6,10 +6,12 @@ normal's Y of CI's sampled cells (nand3_1 and xor2_1 of each kit) against the
 held-out runs, which have run seed 2 and which no fit reads. Each class of
 quantity has one absolute bound. The bounds are fixed in ``doc/bounds.json``
 by ``make bounds``, which reads only the fit runs (run seed 1), the committed
-LVF file and the counts of the held-out runs. The file was derived on source
-revision 2bb9fe1 and committed in ead4e94, before any gate read a held-out
-run. A bound is never widened by hand. If it comes out too wide to catch what
-you need, raise the counts and derive it again.
+LVF file and the counts of the held-out runs. The file was first derived on
+source revision 2bb9fe1 and committed in ead4e94, before any gate read a
+held-out run. It was derived again on source revision d55360f, when Y took one
+class a fit run (see Derivation). A bound is never widened by hand. If it
+comes out too wide to catch what you need, raise the counts and derive it
+again.
 
 The gate stage refuses runs, fits or a committed LVF file whose counts differ
 from the ones in ``doc/bounds.json``:
@@ -54,8 +56,8 @@ failed fit cannot lower the count:
      - 14 arcs x 2 edges x 13 points x 4 levels x 2 libraries = 2,912 each
    * - delay scale and slew scale
      - 14 arcs x 2 edges x 2 libraries = 56 each
-   * - Y
-     - 160 pairs x 25 budgets x 2 runs (``both`` and mismatch) = 8,000
+   * - Y of the ``both`` run and Y of the mismatch run
+     - 160 pairs x 25 budgets = 4,000 each
    * - all classes
      - 13,936, so the normal quantile is z = 5.387
 
@@ -101,15 +103,33 @@ Scale classes
    added over the points rather than in quadrature, because every point of a
    sample shares one draw, and full correlation bounds the sum from above.
 
-Y class
+Y classes
    The error of the split normal's Y at a budget is
    :math:`\sqrt{Y(1-Y)/n_h + g^T C g}`, with C the covariance that the fit
    file stores (the inverse Fisher information of the fitted model) and g
    the gradient of Y by the seven parameters, taken by central differences.
+   Each fit run has a class of its own, because its counts set the size of
+   its errors. ``yield_both`` takes the largest error of the ``both`` run
+   (200 fit and 200 held-out samples) and ``yield_mismatch`` that of the
+   mismatch run (50 and 50). Both keep the normal quantile of all 13,936
+   comparisons.
 
 ``make bounds`` on source revision 2bb9fe1, reading the CI fit runs that
 were sampled and fitted on source revision edbfd7a with the fit files' stored
-covariance added (committed in 2bb9fe1), gave:
+covariance added (committed in 2bb9fe1), gave the LVF bounds below and one Y
+class for both runs. Its bound of 0.506 was set by the mismatch run's item
+below. A change of dependence alone moves Y at a budget by at most 0.5 (at
+the median budget, where Y may lie anywhere from 0 to 0.5), so with that
+bound the ``both`` run's Y gate could not fail on a wrong correlation.
+
+``make bounds`` on source revision d55360f gave each run its own Y class. It
+read the fit runs of a ``make ci`` build whose stages ran while the tree moved
+from source revision b3f7429 to 2c7d67a. The gates had read the held-out runs
+by then, but ``make bounds`` reads no held-out sample. The tables of nand3_1 in
+that build have the same SHA-256 as those the bootstrap below was built from.
+Every LVF bound and the mismatch run's Y bound came out exactly equal to those
+of 2bb9fe1, as the seeded runs must, and the ``both`` run's Y bound came out
+at 0.251:
 
 .. list-table::
    :header-rows: 1
@@ -134,16 +154,23 @@ covariance added (committed in 2bb9fe1), gave:
      - 0.153
      - sky130hd sample library, xor2_1 A_X_B0 fall
      - 0.824
-   * - Y
+   * - Y of the ``both`` run
+     - 0.0465
+     - sky130hd ``both`` run, nand3_1 A_Y_B1C1 rise against A0_B1_C0, D0 at
+       the 90 % and P0 at the 50 % quantile
+     - 0.251
+   * - Y of the mismatch run
      - 0.0939
      - sg13g2 mismatch run, nand3_1 A_Y_B1C1 rise against A0_B0_C1, D0 at
        the 90 % and P0 at the 50 % quantile
      - 0.506
 
-Every largest error lies in the sample library or the mismatch run, whose
-fits have 50 samples. The held-out sample quantile at Phi(2) of 50 samples
-alone has an error of 0.39 held-out sigmas, and the binomial error of an
-empirical Y of 0.5 is 0.071, so CI's gates can catch gross errors only.
+Every largest error of the LVF classes lies in the sample library, whose fits
+have 50 samples. The held-out sample quantile at Phi(2) of 50 samples alone
+has an error of 0.39 held-out sigmas, and the binomial error of an empirical
+Y of 0.5 is 0.071 at the mismatch run's 50 samples and 0.035 at the ``both``
+run's 200, so CI's gates can catch gross errors only. The mismatch run's Y
+bound still lies above 0.5.
 
 Bootstrap
 ---------
@@ -183,8 +210,19 @@ The run took 5.5 CPU seconds a replicate for sky130hd and 4.2 for sg13g2,
 began on source revision ead4e94 and, after a replicate stopped on a model Y
 of -1.1e-18, finished on e456e46, which clips the split normal's Y to
 0 .. 1. The 480 sky130hd replicates that ran before the change did not meet
-such a Y, so their results are the same under both revisions. Every class's
-99th percentile lies under its bound:
+such a Y, so their results are the same under both revisions.
+
+The bootstrap was not run again when Y took one class a fit run. Every
+replicate had already recorded the worst Y error of each run, and the summary
+in ``doc/bootstrap.json`` held the percentiles of each. ``python -m
+pilot_skew.bootstrap --split-yield`` on source revision 02d2ac4 set them out
+as the two Y classes of the bounds of d55360f, and moved each run's shifts
+caught (see What the gates catch) by the change of its bound. That move is
+exact, because the largest Y error of any replicate, 0.204 in the ``both``
+run and 0.407 in the mismatch run, lies inside both the old bound and the new
+one, so no replicate misses before a shift is added. The LVF bounds did not
+change, and their figures are those of the run. Every class's 99th
+percentile lies under its bound:
 
 .. list-table::
    :header-rows: 1
@@ -229,7 +267,15 @@ such a Y, so their results are the same under both revisions. Every class's
      - 0.407
      - 0.490
      - 0.824
-   * - Y
+   * - Y of the ``both`` run
+     - 0.115
+     - 0.179
+     - 0.193
+     - 0.109
+     - 0.176
+     - 0.204
+     - 0.251
+   * - Y of the mismatch run
      - 0.232
      - 0.359
      - 0.392
@@ -256,8 +302,9 @@ power 0.99. For the LVF gates a factor c scales one arc edge's early and late
 sigma tables of one quantity together, and a replicate catches c when any
 quantile or scale item of that arc edge passes its bound. For the Y gate a
 shift is added to the split normal's Y of one pair at the median budget (D0
-and P0 at the fit run's medians). Each figure is the range over the arc edges
-or pairs of nand3_1:
+and P0 at the fit run's medians), and a replicate catches it when that Y
+error passes the bound of its own run. Each figure is the range over the arc
+edges or pairs of nand3_1:
 
 .. list-table::
    :header-rows: 1
@@ -278,18 +325,21 @@ or pairs of nand3_1:
      - 0.30 to 0.32
      - 0.30 to 0.33
    * - shift of Y, ``both`` run
-     - 0.54 to 0.60
-     - 0.55 to 0.61
+     - 0.29 to 0.35
+     - 0.30 to 0.35
    * - shift of Y, mismatch run
      - 0.58 to 0.73
      - 0.60 to 0.73
 
 At CI's counts the gates therefore catch a sigma off by a factor of about
-2.5 to 3 or more, such as the ``sigma_scaled`` fault's factor of 1000, and a
-Y that is wrong by more than half. A sigma off by 20 %, a swap of early and
-late sigma and leakage fitted where its logarithm was meant all pass them.
-The sentinels below are built for the last two, and the release held-out
-run, in ``signoff/pending``, for the first.
+2.5 to 3 or more, such as the ``sigma_scaled`` fault's factor of 1000, a Y of
+the ``both`` run that is wrong by about 0.3 or more, and a Y of the mismatch
+run that is wrong by more than half. The ``both`` run's Y gate can thus catch
+a wrong correlation that moves Y at the median budget by 0.35 or more, while
+no wrong correlation alone can pass the mismatch run's bound. A sigma off by
+20 %, a swap of early and late sigma and leakage fitted where its logarithm
+was meant all pass them. The sentinels below are built for the last two, and
+the release held-out run, in ``signoff/pending``, for the first.
 
 The bound's class decides which comparisons fail. The held-out slew
 quantiles of sky130hd xor2_1 at the between point 7_2.5 missed by up to 6.68
