@@ -11,7 +11,9 @@ from one more review of the revised plan, which ran Yosys and small numerical
 simulations but no ngspice decks. Findings R17 to R22 came from planning the
 LVF tables once the first cells were built, and their figures come from the
 project's own benchmark and CI runs. Finding R23 came from the first run of
-the held-out gates on CI's build.
+the held-out gates on CI's build. Findings R24 to R30 came from planning the
+release evidence of LVF and Y, with figures from the committed release
+parameters, CI's fit runs and a clean-clone CI run.
 
 Every fix is part of the design. Where the part that a finding concerns is not
 built yet, the last column gives its key in ``signoff/pending``. When you build
@@ -435,3 +437,103 @@ that part, its fix is the rule the part must follow.
        pending: ``pilot-skew:lvf:sky130_fd_sc_hd__xor2_1``,
        ``pilot-skew:lvf-sample:sky130_fd_sc_hd__xor2_1``,
        ``pilot-skew:lvf-template``
+   * - R24
+     - The ``sigma_swap`` patch edits ``pilot_skew/sigma.py``, whose digest
+       every committed LVF entry carries, so in the fault's build every entry
+       is stale, the main library has no LVF, and the only gate left is a
+       sentinel with a measured power of 0.006 to 0.012. The same digest made
+       a mended quantile tail cost a release rerun of 7.7 core-hours.
+     - high
+     - Entries store fitted parameters, and every build computes what it
+       writes from them with the current code. Digests cover only what made
+       the samples (model files, sample deck, the code that plans it, the
+       ngspice version). Committed release held-out summaries judge every CI
+       build.
+     - The release Y file follows the rule now: ``yield/KIT_tt.json`` stores
+       each model's parameters and covariance, its digests cover the ``both``
+       model files, ``decks/sample.sp.j2``, ``pilot_skew/montecarlo.py`` and
+       the ngspice version, and ``make yield-gate`` recomputes every Y with
+       the current code on every CI build. ``tests/test_yields.py`` holds that
+       an edit of the Y code leaves an entry current while a changed model
+       file, deck template, deck plan or ngspice version makes it stale. The
+       LVF file follows in step 10 of the order of work.
+
+       pending: ``sky130hd:faults:sigma_swap``, ``sg13g2:faults:sigma_swap``
+   * - R25
+     - CI's Y bound is 0.506, set by a 50-sample mismatch pair. Swapping the
+       split normal's left and right sigmas in its Y moves Y on the 5 x 5
+       grid of CI's ``both`` fit runs (revision b3f7429) by a median of 0.27
+       and at most 0.60 (sky130 nand3_1 C rise against A1_B0_C1) and 0.37
+       (IHP), so the swap passes CI's gate almost everywhere, and twelve of
+       fourteen cells have no Y outside the release report.
+     - high
+     - ``make yield-release`` commits every cell's four models with their
+       covariance and the release held-out Y, and every CI build recomputes
+       each model's Y and judges it against that held-out Y with a bound
+       derived at the release counts. The swap is planted where only Y is
+       evaluated, the split normal's Y by quadrants. CI's own Y class is
+       derived per run.
+     - ``make yield-gate`` in CI, the ``split_normal_swap`` and
+       ``linear_leakage_release`` faults of ``signoff/KIT.faults.toml``,
+       ``tests/test_yield_gate.py``, the bound in ``doc/yield_bounds.json``
+       and its bootstrap in ``doc/yield_bootstrap.json``
+   * - R26
+     - At a between point the LVF gate takes the nominal from the NLDM
+       look-up. For sg13g2 nand3_1 A_Y_B1C1 rise slew at 2.5_2.5 the table
+       gives 39.28 ps and the nominal deck 38.58 ps, 1.65 held-out sigmas
+       against a release bound near 1.47, so right sigmas would fail.
+     - high
+     - The release summary carries the nominal deck's value at each point,
+       and the release LVF gate judges the held-out quantile's distance from
+       it against k times the written sigma.
+     - Step 11 of the order of work.
+
+       pending: ``pilot-skew:release``
+   * - R27
+     - With the committed sg13g2 parameters the swap's largest error is 1.26
+       held-out sigmas (mux2_1 A1_X_A01S1 rise slew at 9_0), so a release
+       bound of 1.47 catches it with power about 0.33 at 250 samples a seed.
+     - high
+     - Each kit's release held-out count is set from the swap's power at its
+       most skewed column, or the ``sigma_swap`` row stays with the measured
+       power.
+     - Step 11 of the order of work.
+
+       pending: ``sg13g2:faults:sigma_swap``
+   * - R28
+     - A clean clone of b3f7429 used 132 core-minutes, and each of the four
+       ``signoff run`` calls plants every fault (71 to 82 s of wall time a
+       run), while the plan added a fault and two gates with no budget line.
+     - high
+     - Plant the faults in the main variant of each kit only, because their
+       commands judge both libraries. Every new gate and fault enters the
+       projection before it lands, and what passes 100 core-minutes is named
+       in ``pilot-skew:budget``.
+     - ``signoff/KIT.toml`` includes ``signoff/KIT.faults$variant.toml``,
+       which holds the faults for the main library and none for
+       ``-D variant=_sample``. The projection has a line for the release Y
+       gate (``tests/test_benchmark.py``), and CI prints its own CPU time.
+
+       pending: ``pilot-skew:budget``
+   * - R29
+     - ``make lvf-release`` merges inv_1 into the tracked parameter file, the
+       tree is then dirty, and a rule that wants a clean tree refuses buf_1.
+       Two kits run side by side refuse each other.
+     - medium
+     - The rule ignores the result files that the part itself merges and
+       requires every other tracked file to be clean, naming the ones that
+       are not.
+     - ``tests/test_yields.py`` writes a second cell after the first merged
+       one and stops the part on a changed source file. The LVF part follows
+       in step 10 of the order of work.
+   * - R30
+     - The models work in D / Dnom and ln(P / Pnom), and a yield file without
+       its nominal values would make the query simulate on a fresh clone, or
+       answer from ``build/`` after the ``length_doubled`` build for a budget
+       21 % off without notice.
+     - high
+     - Each pair stores its nominal delay and leakage, and an entry whose
+       nominal values differ from the nominal stage is stale.
+     - ``tests/test_query.py`` runs the query from an empty folder with no
+       build, and ``tests/test_yields.py`` makes an entry stale by a nominal
+       value moved past the tolerance.

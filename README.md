@@ -4,6 +4,8 @@ pilot-skew characterises standard cells of the sky130 and IHP sg13g2 kits from t
 
 This release characterises the nominal corner of the five named cells (nand3_1, nor2_1, a21oi_1, mux2_1 and xor2_1) and of inv_1 and buf_1 in both kits, maps a small design with each written library, and audits what each kit's statistical sections really vary. It runs the Monte Carlo of each cell in the kits' mismatch and process sections and in both at once, fits four joint models of delay and log leakage (the bivariate normal, the split normal and the linear and logarithmic skewness models) with their Y on a grid of budgets, and builds a quadratic response surface of the mismatch mode from a screened central composite rotatable design. The written libraries carry LVF `ocv_sigma` tables fitted to a release run of the mismatch Monte Carlo, one cell at a time. A second Monte Carlo run with another seed, which no fit reads, judges the LVF of both written libraries and the split normal's Y in CI. Two sentinel statistics on the same runs look for a swap of the split normal's sides and for leakage fitted linearly. Neither reaches the power asked of it at the CI counts, so both faults stand as rows in `signoff/pending`, as does every cell or arc without LVF.
 
+A release run of the `both` mode gives you Y for every cell. Its four joint models and the held-out run's Y are committed in `yield/KIT_tt.json`, every CI build recomputes each model's Y from them and judges it against that held-out Y, and `pilot-skew yield` answers Y at a budget in ps and pW from them without a simulation.
+
 ## Set-up and use
 
 You need the process kits under `$PDK_ROOT`, ngspice 45, OpenSTA (`sta`), Yosys and `signoff` on your PATH, GNU make and Python 3.11. Two commands do the rest on a fresh machine:
@@ -26,6 +28,14 @@ Both create a virtual environment in `.venv` with the pinned packages of `requir
 | `make lvf-check` | fails on a committed LVF entry that the build makes stale, and on a cell whose open LVF has no row in `signoff/pending` |
 | `make heldout` | the held-out gates on CI's sampled cells, `build/KIT/tt/heldout/gates.json`; `make heldout-gate` runs them on what is built |
 | `make heldout-record` | records each LVF arc that misses the gates in `liberty/lvf/KIT_tt_misses.json`, which the libraries then leave out |
+| `make yield-release` | the `both` fit and held-out runs of every cell in `YIELD_CELLS` (default every cell) at 1000 samples a seed, fitted with the four models and merged into `yield/KIT_tt.json` cell by cell |
+| `make yield-check` | fails on a committed yield entry that the build makes stale |
+| `make yield-bounds` | the release Y gate's bound from the committed models and counts, `doc/yield_bounds.json` (never in CI) |
+| `make yield-gate` | the release Y gate on every committed pair, and the stale check; `make yield-record` lists each pair model that misses in `yield/KIT_tt_misses.json` |
+| `make yield-bootstrap` | the bootstrap that confirms the release Y bound, `doc/yield_bootstrap.json` (never in CI) |
+| `make release-report` | `reports/KIT_tt_release.md` from the committed yield files, bound and corners |
+| `make corners` | each cell at the kit's ss and ff corners against a process run of 200 samples, `corners/KIT_tt.json` |
+| `pilot-skew yield` | Y of a cell at a delay and leakage budget from the committed models (see Release yield) |
 | `make bounds` | the gates' bounds from the CI fit runs, `doc/bounds.json` (after `make ci`, never in CI) |
 | `make bootstrap` | the bootstrap that confirms the bounds, `doc/bootstrap.json` (after `make bounds`, never in CI) |
 | `make libraries` | writes the libraries again from what is built, without rerunning any stage |
@@ -197,18 +207,18 @@ The `heldout` stage judges CI's sampled cells (nand3_1 and xor2_1 of each kit) a
 |---|---|---|
 | delay quantile, slew quantile | (nominal + k sigma - sample quantile at Phi(k)) / held-out sigma, for each library, arc edge, point and k = -2, -1, 1 and 2, with the late sigma for k > 0 and the early one for k < 0, both looked up bilinearly in the written tables as OpenSTA does | 3.182 and 3.498 held-out sigmas |
 | delay scale, slew scale | ln of the sum of sign(k) (implied quantile - nominal) / held-out sigma over the 13 points and 4 levels of an arc edge, over the same sum of the held-out quantiles | 0.820 and 0.824 |
-| Y | Y of the split normal fitted to the fit run, less the fraction of held-out samples within both budgets, on the 5 x 5 budget grid of every pair of the `both` and mismatch runs | 0.506 |
+| Y of the `both` run, Y of the mismatch run | Y of the split normal fitted to the fit run, less the fraction of held-out samples within both budgets, on the 5 x 5 budget grid of every pair of the run | 0.251 and 0.506 |
 
 The split normal is the project's joint model, whose Y the statistics report gives you. It was chosen from the fit runs before any gate read a held-out run: its Y is in closed form, it converged on all 320 pairs of the four CI fit runs, and it refits several times faster than the two skewness models, which the bootstrap needs. The other three models are reported beside it as scores.
 
-`make bounds` derives the bounds from the CI fit runs into `doc/bounds.json`. The file was derived on source revision 2bb9fe1 and committed in ead4e94, before the gate first read a held-out run. Each is the largest standard error of its class at the CI counts times 5.387, the normal quantile that holds the family-wise false-alarm rate of the 13,936 comparisons of a CI run at 1e-3. `doc/bounds.rst` gives the derivation, the bootstrap that confirms it (`make bootstrap`) and what each bound can catch. At these counts the LVF gates catch a sigma of one arc edge only when it is off by a factor of 2.45 to 2.96 or more, or 0.30 to 0.33 or less, and the Y gate a shift of Y of 0.54 to 0.73 at the median budget, with power 0.99, so CI's gates catch gross errors only. The stage refuses to judge runs or a release file whose counts differ from those of the bounds.
+`make bounds` derives the bounds from the CI fit runs into `doc/bounds.json`. The file was derived on source revision 2bb9fe1 and committed in ead4e94, before the gate first read a held-out run. It was derived again on source revision d55360f, once the Y class was split into one class a run, because the `both` run at 200 samples and the mismatch run at 50 are different evidence. The LVF bounds came out equal to the committed ones, and the mismatch run's Y bound equal to the old single one, while the `both` run's Y bound fell from 0.506 to 0.251. That derivation came after the gates had read held-out runs, and it read no held-out sample. Each bound is the largest standard error of its class at the CI counts times 5.387, the normal quantile that holds the family-wise false-alarm rate of the 13,936 comparisons of a CI run at 1e-3. `doc/bounds.rst` gives the derivation, the bootstrap that confirms it (`make bootstrap`) and what each bound can catch. At these counts the LVF gates catch a sigma of one arc edge only when it is off by a factor of 2.45 to 2.96 or more, or 0.30 to 0.33 or less, and the Y gates a shift of Y of 0.29 to 0.35 (`both` run) and 0.58 to 0.73 (mismatch run) at the median budget, with power 0.99, so CI's gates catch gross errors only. The stage refuses to judge runs or a release file whose counts differ from those of the bounds.
 
-The CI profile's runs made on source revision edbfd7a, judged on source revision f9c03a1 once the missed arcs below were left out, gave this worst value of each class (`reports/KIT_tt.md` gives where each lies):
+The CI profile's runs made on source revision edbfd7a, judged on source revision f9c03a1 once the missed arcs below were left out, gave this worst value of each class (`reports/KIT_tt.md` gives where each lies). The Y columns come from the same runs judged again with the split bounds on source revision 02d2ac4:
 
-| Kit | Delay quantile | Slew quantile | Delay scale | Slew scale | Y |
-|---|---|---|---|---|---|
-| sky130hd | -1.77 | -3.25 | 0.27 | -0.23 | -0.244 |
-| sg13g2 | -2.15 | 3.11 | 0.45 | 0.37 | 0.236 |
+| Kit | Delay quantile | Slew quantile | Delay scale | Slew scale | Y, `both` run | Y, mismatch run |
+|---|---|---|---|---|---|---|
+| sky130hd | -1.77 | -3.25 | 0.27 | -0.23 | +0.127 | -0.244 |
+| sg13g2 | -2.15 | 3.11 | 0.45 | 0.37 | -0.110 | +0.236 |
 
 On its first run, on source revision ead4e94, the gate missed four LVF arcs of sky130hd xor2_1, all at the between point 7_2.5 and all in the slew: A_X_B1 (rise, -3.75 held-out sigmas), B_X_A0 (fall, +4.17) and B_X_A1 (rise, -6.68) in the main library, and A_X_B1 (fall, +3.99) in the sample library. There the held-out slew sigma of B_X_A1 rise is 0.42 ps, while the LVF template's neighbours hold 0.14 ps at 5_0 and 6.6 ps at 5_5, so the bilinear look-up gives about four times the measured sigma. The 3 x 3 LVF template is too coarse for the slew sigma between its middle and last slew, and the table is written out of the library rather than given a wider bound. `make heldout-record` wrote these arcs with their errors into `liberty/lvf/sky130hd_tt_misses.json`, and every Liberty build leaves a recorded arc out of the library it missed in. `make lvf-check` fails when an arc's record no longer matches the fit it judged (other digests or another count) or when the arc has no row in `signoff/pending`. After a recording, run `make libraries` and `make samples` to renew the committed libraries. A finer LVF template stands in `signoff/pending`.
 
@@ -328,11 +338,13 @@ The audit found that sky130's `mc` section draws `lint` and `wint` afresh for ev
 
 `signoff` is a tool this project needs. It reads the written Liberty in OpenSTA and Yosys, runs its own ngspice on and between grid points, and compares the tables with the kit's shipped ones. Only a run whose last line is SIGNOFF PASS is signed off. The configurations are `signoff/sky130hd.toml` and `signoff/sg13g2.toml`, each including the specification's locked limits (`signoff/*.limits.toml`: 5 % or 2 ps against ngspice, 25 % median against the kit's plain tables). Open items stand in `signoff/pending`, and CI prints that list and fails when a row of an accuracy check stands there.
 
+The faults are planted in the main variant only, because the command of each judges both libraries. Each configuration includes `signoff/KIT.faults$variant.toml`, which holds the faults for the main library (`signoff/KIT.faults.toml`) and none for `-D variant=_sample` (`signoff/KIT.faults_sample.toml`).
+
 Each configuration plants the fault `length_doubled` (`tests/faults/length_doubled.patch`), in which the netlist reader doubles the length of the NMOS whose gate is A in nand3_1. Its build reruns only nand3_1 with `make rebuild`, and the `arcs` check must fail on it. That build makes nand3_1's committed LVF entry stale, so nand3_1 is written without LVF there, while the other cells keep theirs.
 
-The second fault, `sigma_scaled`, is described under Held-out gates.
+The fault `sigma_scaled` is described under Held-out gates, `sigma_swap` and `linear_leakage` under Sentinels, and `split_normal_swap` and `linear_leakage_release` under Release yield.
 
-`-D variant=_sample` runs the same configuration on the sample library (`build/liberty/KIT_tt_sample.lib`, committed as `liberty/KIT_tt_sample.lib`), with the same limits and fault.
+`-D variant=_sample` runs the same configuration on the sample library (`build/liberty/KIT_tt_sample.lib`, committed as `liberty/KIT_tt_sample.lib`), with the same limits and no fault.
 
 The measured figures of the last run are in `reports/nominal.md`, which names the run that made them.
 
@@ -368,11 +380,17 @@ Checks of our own stand beside it where signoff compares only roughly or not at 
 | information matrix, standard deviation and quantile gradient of the split normal of one variable | quadrature of the score's outer product and of the density, and central differences | 1e-6 relative |
 | standard error of the fitted 3-sigma quantile | 300 fits of 400 samples drawn from a split normal with equal sides (seed 7), ratio 1.022 | 15 % |
 | the held-out gates' bounds | a parametric bootstrap of the whole gate statistic, 1000 replicates of nand3_1 in each kit with every model refitted | 99th percentile under the bound |
+| Y of the bivariate normal in the yield query | `scipy.stats.multivariate_normal.cdf` at the same budget | 1e-10 |
+| standard error of the query's Y | a delta method with its own central differences of the model's Y at one pair | 1e-3 relative |
+| standard error of the release Y gate at one point | sqrt(Y(1 - Y)/n + g'Cg), with g from central differences of `scipy.stats.multivariate_normal.cdf` | 1e-5 relative |
+| held-out Y of the yield file | a count of the held-out samples within both budgets | exact |
+| (ss - tt) and (tt - ff) in process sigmas | a hand calculation on a small table, with values that catch a factor of 2 and swapped corners | 1e-12 |
+| tt corner deck | the process run's nominal deck at the reference point | identical digits |
 | OpenSTA's arrival through three cells in `sta_pocv_mode normal` | the nominal delays plus or minus 3 times the root sum of squares of the late or early sigmas, each looked up by hand in the written tables at the slew and load that OpenSTA reports | 1e-5 relative |
 
 ## CI
 
-`.ci/run` installs the apt packages and the virtual environment, runs `make test`, runs `make ci` (the nominal stage of every cell, the Monte Carlo, fits and LVF fit of the CI sample, the main and sample libraries and their mapping, and the held-out gates), writes the statistics report of each kit into its own work tree, runs `make lvf-check`, runs `signoff run` on both configurations for the main and the sample library, prints `signoff/pending`, and fails when any of these fails. It prints the time of each step and its total. It needs nothing from the home folder.
+`.ci/run` installs the apt packages and the virtual environment, runs `make test`, runs `make ci` (the nominal stage of every cell, the Monte Carlo, fits and LVF fit of the CI sample, the main and sample libraries and their mapping, and the held-out gates), writes the statistics report of each kit into its own work tree, runs `make lvf-check`, runs the release Y gate with its stale check (`make yield-gate`), runs `signoff run` on both configurations for the main and the sample library, prints `signoff/pending`, and fails when any of these fails. It prints the time of each step and its total. It needs nothing from the home folder.
 
 ## Packages
 
