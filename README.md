@@ -242,6 +242,81 @@ The stage ends with two sentinels, which fail it like a miss at a false alarm of
 
 The mismatch skew of both kits is small, so the swap moves a written 1-sigma quantile by only 0.12 to 0.17 held-out sigmas on average, and about 58 and 82 times every CI count would be needed. The split normal's skew factor takes up most of the linear fit's error in the leakage tail, and the linear fault is caught almost only where P is too skewed for the factor's clamp and a pair of the state cannot be fitted. Both faults are `[[fault]]` entries of each configuration. `sigma_swap` rebuilds the sample library's LVF from the samples already built (`make lvf-fits`), and `linear_leakage` refits the split normal of the `both` fit run, which the sentinel reads, without its error histograms (`make yield-fits`). `make heldout-gate` must then print the sentinel's FAIL line. On CI's runs `linear_leakage` is caught in both kits, because 3 of the 6 pairs of the widest state cannot be fitted, and `sigma_swap` is caught in neither. Both stand in `signoff/pending` with their measured power.
 
+## Release yield
+
+The release run of the `both` mode gives you Y for every cell. `make yield-release` runs the fit run (run seed 1) and the held-out run (run seed 2) of one cell at the reference point, 1000 samples a seed, fits the four joint models to every pair of the fit run, counts the held-out run's Y on the pair's 5 x 5 budget grid, and merges the cell into `yield/KIT_tt.json` before it starts the next. Samples are never committed. The run writes its samples under `build/release/`, apart from CI's runs.
+
+| Field of a pair | Content |
+|---|---|
+| `nominal` | the nominal delay (s) and leakage (W) that D and P are taken over, from the run's own nominal deck, which must agree with the nominal stage within 1e-6 |
+| `budgets` | D0 and P0 at the 10, 25, 50, 75 and 90 % quantiles of the fit samples, normalised |
+| `range`, `moments` | the fit samples' range, mean, sigma and skewness of D and ln P, and their correlation |
+| `models` | each model's parameters, their covariance and R2, RMSE and SSE, or the reason its fit failed |
+| `heldout` | the fraction of held-out samples within both budgets, on the grid |
+
+Each cell also holds its counts, run seeds, source revision, the samples tables' SHA-256, its CPU time and the digests of what made its samples: the model files of the `both` mode, `decks/sample.sp.j2`, `pilot_skew/montecarlo.py`, which plans the deck, and the ngspice version. The fitting and Y code is not digested, because every build runs it. An entry whose digests or nominal values differ from the build's is stale, and `make yield-gate` (or `make yield-check`) then fails and names the command that renews it. A release entry is written only from a work tree whose tracked files, apart from the part's own result files, are clean. Otherwise the run names the changed files and stops, so the revision that an entry names is the code that made it.
+
+The committed files come from source revision 148ba36, each kit run in a clean clone of its own beside the other on this eight-core machine (5 ngspice workers for sky130hd and 4 for sg13g2, with CI and the corner runs sharing the cores for part of the time):
+
+| Kit | Cell | Pairs | CPU minutes | Wall minutes |
+|---|---|---|---|---|
+| sky130hd | inv_1 | 4 | 18.7 | 7.8 |
+| sky130hd | buf_1 | 4 | 17.9 | 5.6 |
+| sky130hd | nand3_1 | 48 | 25.1 | 6.5 |
+| sky130hd | nor2_1 | 16 | 22.3 | 6.0 |
+| sky130hd | a21oi_1 | 80 | 26.0 | 6.5 |
+| sky130hd | mux2_1 | 96 | 32.5 | 7.0 |
+| sky130hd | xor2_1 | 32 | 26.6 | 5.4 |
+| sg13g2 | inv_1 | 4 | 2.9 | 1.1 |
+| sg13g2 | buf_1 | 4 | 3.7 | 1.4 |
+| sg13g2 | nand3_1 | 48 | 10.4 | 3.2 |
+| sg13g2 | nor2_1 | 16 | 5.6 | 2.1 |
+| sg13g2 | a21oi_1 | 80 | 13.9 | 4.6 |
+| sg13g2 | xor2_1 | 32 | 15.8 | 4.4 |
+
+The 13 cells took 3.7 core-hours, well inside one part of about eight. No model fit failed on any of the 464 pairs. sg13g2 mux2_1 has no entry. In its fit run 2 of the 1000 samples (seeds 1000367 and 1000875) failed, because ngspice printed "singular matrix" at a leakage operating point (nodes `net6` of the cell and the ground source's branch) before its gmin stepping converged. A failed sample is never dropped, so the cell stands in `signoff/pending` and the query names it as a cell without a committed model.
+
+### Release Y gate
+
+Every CI build runs `make yield-gate`. It recomputes each committed model's Y on its pair's budget grid with the current code and compares it with the committed held-out Y. The gate's one bound is 0.117 in probability, derived by `make yield-bounds` from the committed models and counts alone (`doc/yield_bounds.json`, source revision b472e15, committed in d14fcc8 before the gate first read the held-out Y). It is the largest standard error of a model's Y, 0.0209 (the binomial error of the held-out count and the delta-method error of the fit from its stored covariance), times 5.599, which holds the family-wise false-alarm rate of the 46,400 comparisons at 1e-3. `doc/bounds.rst` gives the derivation, its bootstrap and what the gate catches with power 0.99: a shift of Y at the median budget of 0.13 on the pair model with the smallest error and 0.16 on the median one, and a change of rho of 0.20 on the most sensitive pair model.
+
+On its first reading of the held-out Y the gate passed every pair model of sg13g2 (worst -0.090, the bivariate normal of nand3_1 C_Y_A1B1 fall against A1_B0_C1) and all but seven of sky130hd. Those seven are the bivariate normal of sky130hd mux2_1 on pairs whose ln P has a skewness of 1.9 to 2.1, off by -0.117 to -0.124 at D0 at the 75 or 90 % quantile and P0 at 75 %. The other three models pass on the same pairs. `make yield-record` wrote them into `yield/sky130hd_tt_misses.json`, the query refuses that model on those pairs, and they stand in `signoff/pending`. The gate fails on a miss that is not recorded, on a record whose pair no longer misses and on a recorded miss without its row. `reports/KIT_tt_release.md` gives every cell's figures of merit, Y on the grid of its most skewed pair beside the held-out Y, the gate's worst errors and the paper's ratios beside the project's own.
+
+Three faults of each configuration are judged here. `split_normal_swap` (`tests/faults/split_normal_swap.patch`) gives each side of both variables the other side's sigma in the split normal's Y by quadrants, and leaves its likelihood alone, because a swap inside the likelihood is fitted away. `linear_leakage_release` plants the `linear_leakage` patch, so that the committed ln P models are evaluated at linear budgets. Neither needs a build, and `make yield-gate` must fail on a named pair. `split_normal_swap_ci` plants the swap in CI's own both fit run (`make yield-fits`), and CI's Y gate of the `both` run must fail. Measured on the committed evidence:
+
+| Fault | sky130hd | sg13g2 |
+|---|---|---|
+| `split_normal_swap` | 204 of 280 split normal pairs fail, among them the most skewed (buf_1 A_X rise against A1, gamma of ln P 1.85, error +0.54) | 137 of 184, among them the most skewed (inv_1 A_Y rise against A0, gamma 1.80, error +0.44) |
+| `linear_leakage_release` | every pair model fails, the widest ln P state (inv_1 A0) by +0.57 | every pair model fails, inv_1 A0 by +0.61 |
+| `split_normal_swap_ci` | CI's both-run gate fails on 312 of 2000 Y errors, worst +0.645 on nand3_1 C_Y_A1B1 rise against A1_B0_C1, against 0.251 | fails on 273, worst -0.444 on nand3_1 C_Y_A1B1 rise against A0_B1_C0 |
+
+### Yield query
+
+`pilot-skew yield` answers from the committed files without a simulation, so it works on a fresh clone with no `build/`. Give the kit, the cell and the two budgets with their units (s, ms, us, ns, ps, fs and W, mW, uW, nW, pW, fW, aW). It prints every pair of the cell, or those named with `--arc`, `--edge` and `--state`, with each model's Y and its standard error from the stored covariance, the held-out Y where the budget lies on the pair's grid, and the model that the release gate judges best. A budget outside the fit samples' range gives a warning that the models extrapolate. `--format csv` prints a table, and `--plot FILE` draws Y contours of one pair around the budget with the held-out Y of the grid marked. A garbled unit, an unknown name or a cell without a committed model is an error that names what exists. On source revision cdf2ad8:
+
+    $ pilot-skew yield --kit sky130hd --cell nand3_1 --arc A_Y_B1C1 --edge fall --state A0_B0_C0 --d0 200ps --p0 60fW
+    sky130hd sky130_fd_sc_hd__nand3_1: Y = P(D <= 200 ps, P <= 60 fW) from yield/sky130hd_tt.json
+    fit run 1000 samples, held-out run 1000 samples, source revision 148ba36
+
+    A_Y_B1C1 fall / A0_B0_C0: nominal delay 191.84 ps, leakage 56.211 fW; D0 = 1.04255 and P0 = 1.0674 of nominal
+      bivariate normal      Y = 0.561138 +- 0.011   worst grid error 0.040
+      split normal          Y = 0.558174 +- 0.011   worst grid error 0.036   best
+      linear skewness       Y = 0.533499 +- 0.01   worst grid error 0.045
+      logarithmic skewness  Y = 0.538838 +- 0.011   worst grid error 0.045
+      held-out Y: the budget is not on the pair's 5 x 5 budget grid
+      best model by the release gate: split normal (worst |model Y - held-out Y| 0.036 over the 5 x 5 grid)
+
+### Process corners
+
+`make corners` runs each cell's nominal deck at the reference point with the kit's tt, ss and ff sections (sky130 `tt`, `ss` and `ff`, IHP `mos_tt`, `mos_ss` and `mos_ff`) and the process Monte Carlo of the same point at 200 samples a cell, and writes `corners/KIT_tt.json`. The tt deck gives the process run's nominal values in every printed digit. The release report gives the table of every column. On source revision e6a3e98, in the process run's own sigmas:
+
+| Kit | Delay, (ss - tt) and (tt - ff) | ln P, (ss - tt) and (tt - ff) |
+|---|---|---|
+| sky130hd | 9.5 to 27.7 and 6.9 to 19.8 | -34.5 to +3.8 and -65.1 to +1.4 |
+| sg13g2 | 1.7 to 5.1 and 1.3 to 4.5 | -6.8 to -3.0 and -7.0 to -2.8 |
+
+sky130's `mc` section draws only `lint` and `wint` of each transistor, with no die-wide draw and no Vth term, so its spread is far narrower than the corners, and it cannot stand for die-to-die variation. IHP's `mos_tt_stat` draws 32 global parameters and comes near the corners, but not evenly: edges set by the NMOS pull-down lie 1.3 to 1.8 sigmas from ss and ff, those set by the PMOS pull-up 3.9 to 5.1, so it cannot stand for die-to-die variation as it is either. In four states of sky130 mux2_1 ss leaks more than tt, and in one ff leaks less.
+
 ## Budget
 
 CI must end within 60 minutes on a two-core machine, which leaves about 100 core-minutes, and the requirements hold every Monte Carlo run in CI to 50 to 200 samples a seed. `python -m pilot_skew.benchmark mc` times one sample deck of every cell, kind and kit (the median CPU time of three samples, parsing included), `fits` times each joint model's integration, fit and error histogram on samples drawn from a known logarithmic skewness model, `stages` times every other CI step as CI runs it, and `projection` adds them up for a sample of cells and counts, with a line for each stage that is planned but not built yet. It exits with an error when the total passes 100 core-minutes. On source revision 623950b the decks of the CI sample cost this much CPU time:
