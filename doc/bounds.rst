@@ -457,3 +457,84 @@ split normal fit in each kit, so the sentinel fails there. In the
 ``sigma_swap`` fault's build the swap z is -0.81 (sky130hd) and +1.04
 (sg13g2), and the sentinel passes. Both faults stand in ``signoff/pending``
 with these figures.
+
+Release Y gate
+--------------
+
+The release Y gate judges the committed release evidence of every cell
+(``yield/KIT_tt.json``, 1000 fit and 1000 held-out samples a cell of the
+``both`` mode at the reference point) on every CI build. For each pair and
+each of the four models it recomputes the model's Y on the pair's 5 x 5 budget
+grid from the stored parameters, with the current code, and takes the largest
+absolute difference from the held-out run's Y on that grid. It is one class
+with one bound in probability.
+
+The error of a model's Y at a budget is :math:`\sqrt{Y(1-Y)/n_h + g^T C g}`,
+as for CI's Y classes, with C the covariance that the yield file stores for
+that model and g the gradient of Y by the model's own parameters (five, seven
+or nine), taken by central differences of the current Y code. The bound is the
+largest of these errors over every fitted model, pair and budget, times the
+two-sided normal quantile of a family-wise false alarm of 1e-3 over all of
+them. ``make yield-bounds`` reads the models and the counts and no held-out Y.
+On source revision b472e15 it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparisons
+     - Normal quantile
+     - Largest standard error
+     - Where
+     - Bound
+   * - 46,400 (13 cells, 464 pairs, four models, 25 budgets)
+     - 5.599
+     - 0.0209
+     - sky130hd nor2_1 A_Y_B0 fall against A1_B1, logarithmic skewness
+     - 0.117
+
+``doc/yield_bounds.json`` was committed in d14fcc8, before the gate first read
+the held-out Y. At 1000 held-out samples the binomial error of a Y of 0.5 is
+0.016, so more than half of the largest error's variance is the held-out
+binomial part.
+
+What the release Y gate catches
+-------------------------------
+
+``make yield-bounds`` also finds, for every fitted pair model, the smallest
+error that the gate catches with power 0.99 at that model's own standard
+error. A shift of Y at the median budget is caught when it exceeds the bound
+plus 2.326 standard errors there, which is 0.129 on the pair model with the
+smallest error and 0.155 on the median one. A change of rho alone is caught
+when the largest change of Y that it makes on the grid, less 2.326 standard
+errors at that budget, exceeds the bound. The smallest such change is 0.199,
+on sky130hd nand3_1 B_Y_A1C1 fall against A0_B0_C0 (linear skewness), and the
+median over the pair models that have one is 0.84. On 247 of the 1856 pair
+models no change of rho inside plus or minus 0.999 is caught, because no such
+change moves their Y on the grid by more than the bound and that margin. The bound of 0.117 lies far
+below 0.5, so unlike CI's mismatch-run Y gate this gate can fail on a wrong
+dependence.
+
+The faults judged by this gate were planted in copies of the project on
+source revision 4904502, with the committed evidence. ``split_normal_swap``
+failed 204 of the 280 split normal pairs of sky130hd and 137 of 184 of
+sg13g2, among them the pair of each kit whose split normal marginal is most
+skewed (sky130hd buf_1 A_X rise against A1, gamma of ln P 1.85, error +0.54,
+and sg13g2 inv_1 A_Y rise against A0, gamma 1.80, error +0.44).
+``linear_leakage_release`` failed every pair model of both kits.
+
+Bootstrap of the release Y gate
+-------------------------------
+
+``make yield-bootstrap`` confirms the bound on nand3_1 of each kit, the cell
+whose 48 pairs the other bootstraps use too. It runs only the two models whose
+Y is in closed form, the bivariate and the split normal, because a refit of
+the two skewness models at 1000 samples costs about four times as much. For
+each pair model a replicate draws a fit run and a held-out run of 1000 samples
+each from that model's own committed fit, refits the model, takes the budgets
+from the replicate's fit samples, and records the largest absolute difference
+between the refitted model's Y and the replicate's held-out Y on the grid. The
+replicate's statistic is the worst of these over all 96 pair models of the
+cell. Pairs are drawn independently, although the pairs of one cell share
+their samples in the real runs.
+
+BOOTSTRAP_RESULTS
