@@ -537,4 +537,32 @@ replicate's statistic is the worst of these over all 96 pair models of the
 cell. Pairs are drawn independently, although the pairs of one cell share
 their samples in the real runs.
 
-BOOTSTRAP_RESULTS
+The run on source revision fe6bf48 (``doc/yield_bootstrap.json``, seed 26,
+200 replicates a kit, six workers beside other runs) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Median
+     - 99th percentile
+     - Largest
+     - Share of the bound at the 99th percentile
+     - Failed fits
+   * - sky130hd
+     - 0.062
+     - 0.087
+     - 0.092
+     - 0.74
+     - 0
+   * - sg13g2
+     - 0.062
+     - 0.081
+     - 0.091
+     - 0.69
+     - 0
+
+No replicate passed the bound of 0.117. The bootstrap covers 96 of the 1856
+pair models and only the two closed-form models, with 200 replicates rather
+than the 1000 of CI's bootstrap, so it confirms the bound on nand3_1 and is
+not run for the skewness models or the other cells.

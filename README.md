@@ -461,6 +461,7 @@ Checks of our own stand beside it where signoff compares only roughly or not at 
 | held-out Y of the yield file | a count of the held-out samples within both budgets | exact |
 | (ss - tt) and (tt - ff) in process sigmas | a hand calculation on a small table, with values that catch a factor of 2 and swapped corners | 1e-12 |
 | tt corner deck | the process run's nominal deck at the reference point | identical digits |
+| the release Y gate's bound | a parametric bootstrap of the gate statistic on nand3_1 of each kit, 200 replicates of the bivariate and split normals refitted at 1000 samples (`doc/yield_bootstrap.json`) | 99th percentile under the bound |
 | OpenSTA's arrival through three cells in `sta_pocv_mode normal` | the nominal delays plus or minus 3 times the root sum of squares of the late or early sigmas, each looked up by hand in the written tables at the slew and load that OpenSTA reports | 1e-5 relative |
 
 ## CI
