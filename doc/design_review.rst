@@ -453,10 +453,12 @@ that part, its fix is the rule the part must follow.
        each model's parameters and covariance, its digests cover the ``both``
        model files, ``decks/sample.sp.j2``, ``pilot_skew/montecarlo.py`` and
        the ngspice version, and ``make yield-gate`` recomputes every Y with
-       the current code on every CI build. ``tests/test_yields.py`` holds that
-       an edit of the Y code leaves an entry current while a changed model
-       file, deck template, deck plan or ngspice version makes it stale. The
-       LVF file follows in step 10 of the order of work.
+       the current code on every CI build.
+       ``test_changed_yield_code_leaves_the_entry_current`` and
+       ``test_changed_file_makes_the_entry_stale`` in ``tests/test_yields.py``
+       hold that an edit of the Y code leaves an entry current while a
+       changed model file, deck template, deck plan or ngspice version makes
+       it stale. The LVF file follows in step 10 of the order of work.
 
        pending: ``sky130hd:faults:sigma_swap``, ``sg13g2:faults:sigma_swap``
    * - R25
@@ -473,10 +475,18 @@ that part, its fix is the rule the part must follow.
        derived at the release counts. The swap is planted where only Y is
        evaluated, the split normal's Y by quadrants. CI's own Y class is
        derived per run.
-     - ``make yield-gate`` in CI, the ``split_normal_swap`` and
-       ``linear_leakage_release`` faults of ``signoff/KIT.faults.toml``,
-       ``tests/test_yield_gate.py``, the bound in ``doc/yield_bounds.json``
-       and its bootstrap in ``doc/yield_bootstrap.json``
+     - ``make yield-gate`` in CI judges the 13 committed cells (bound 0.117,
+       derived on source revision b472e15 before the gate first read the
+       held-out Y), and ``doc/yield_bootstrap.json`` confirms the bound on
+       nand3_1 of each kit (99th percentiles 0.087 and 0.081). With the
+       committed evidence ``split_normal_swap`` fails 204 and 137 split
+       normal pairs, the most skewed of each kit among them, and
+       ``linear_leakage_release`` every pair model (``signoff run`` on source
+       revision 4904502). CI's ``both`` run now has a Y bound of its own,
+       0.251, and ``split_normal_swap_ci`` fails it by up to 0.645 on sky130
+       nand3_1 C rise against A1_B0_C1. ``tests/test_yield_gate.py`` puts a
+       case just inside and just past the bound and applies both patches to a
+       copy.
    * - R26
      - At a between point the LVF gate takes the nominal from the NLDM
        look-up. For sg13g2 nand3_1 A_Y_B1C1 rise slew at 2.5_2.5 the table
@@ -523,9 +533,11 @@ that part, its fix is the rule the part must follow.
      - The rule ignores the result files that the part itself merges and
        requires every other tracked file to be clean, naming the ones that
        are not.
-     - ``tests/test_yields.py`` writes a second cell after the first merged
-       one and stops the part on a changed source file. The LVF part follows
-       in step 10 of the order of work.
+     - ``test_release_run_writes_the_next_cell_past_its_own_merged_file``
+       and ``test_changed_source_file_stops_the_release_run`` in
+       ``tests/test_yields.py``. The committed yield entries were written
+       this way from clean clones of source revision 148ba36, the two kits
+       side by side. The LVF part follows in step 10 of the order of work.
    * - R30
      - The models work in D / Dnom and ln(P / Pnom), and a yield file without
        its nominal values would make the query simulate on a fresh clone, or
@@ -534,6 +546,7 @@ that part, its fix is the rule the part must follow.
      - high
      - Each pair stores its nominal delay and leakage, and an entry whose
        nominal values differ from the nominal stage is stale.
-     - ``tests/test_query.py`` runs the query from an empty folder with no
-       build, and ``tests/test_yields.py`` makes an entry stale by a nominal
-       value moved past the tolerance.
+     - ``test_commands_run_from_an_empty_folder_without_build_or_kits`` in
+       ``tests/test_query.py``, and
+       ``test_nominal_moved_past_the_tolerance_makes_the_entry_stale`` in
+       ``tests/test_yields.py``.

@@ -223,11 +223,17 @@ def ask(kit, folder, cell, d0, p0, arc=None, edge=None, state=None):
 
 # Output
 
+def shown_path(path):
+    """A path relative to the project where it lies inside it."""
+    path = Path(path).resolve()
+    return str(path.relative_to(yields.ROOT)) if path.is_relative_to(yields.ROOT) else str(path)
+
+
 def text_lines(kit, path, entry, name, answers):
     counts = entry["counts"]
     d0, p0 = answers[0]["d0"], answers[0]["p0"]
     lines = [f"{kit.short} {name}: Y = P(D <= {format_quantity(d0, TIME_UNITS)}, "
-             f"P <= {format_quantity(p0, POWER_UNITS)}) from {path}",
+             f"P <= {format_quantity(p0, POWER_UNITS)}) from {shown_path(path)}",
              f"fit run {counts['fit']} samples, held-out run {counts['heldout']} samples, "
              f"source revision {entry['source_revision']}"]
     width = max(map(len, MODEL_NAMES))
