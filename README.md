@@ -292,7 +292,7 @@ Three faults of each configuration are judged here. `split_normal_swap` (`tests/
 
 ### Yield query
 
-`pilot-skew yield` answers from the committed files without a simulation, so it works on a fresh clone with no `build/`. Give the kit, the cell and the two budgets with their units (s, ms, us, ns, ps, fs and W, mW, uW, nW, pW, fW, aW). It prints every pair of the cell, or those named with `--arc`, `--edge` and `--state`, with each model's Y and its standard error from the stored covariance, the held-out Y where the budget lies on the pair's grid, and the model that the release gate judges best. A budget outside the fit samples' range gives a warning that the models extrapolate. `--format csv` prints a table, and `--plot FILE` draws Y contours of one pair around the budget with the held-out Y of the grid marked. A garbled unit, an unknown name or a cell without a committed model is an error that names what exists. On source revision cdf2ad8:
+`pilot-skew yield` answers from the committed files without a simulation, so it works on a fresh clone with no `build/`. Give the kit, the cell and the two budgets with their units (s, ms, us, ns, ps, fs and W, mW, uW, nW, pW, fW, aW). It prints every pair of the cell, or those named with `--arc`, `--edge` and `--state`, with each model's Y and its standard error from the stored covariance, the held-out Y where the budget lies on the pair's grid, and the model that the release gate judges best. A budget outside the fit samples' range gives a warning that the models extrapolate. `--format csv` prints a table, and `--plot FILE` draws Y contours of one pair around the budget with the held-out Y of the grid marked. A garbled unit, an unknown name or a cell without a committed model is an error that names what exists. On source revision 5705eda, in a fresh clone with no `build/`:
 
     $ pilot-skew yield --kit sky130hd --cell nand3_1 --arc A_Y_B1C1 --edge fall --state A0_B0_C0 --d0 200ps --p0 60fW
     sky130hd sky130_fd_sc_hd__nand3_1: Y = P(D <= 200 ps, P <= 60 fW) from yield/sky130hd_tt.json
