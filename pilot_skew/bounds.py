@@ -240,7 +240,7 @@ def scale_error(terms):
     return math.hypot(written_sd / written, measured_sd / measured)
 
 
-def _finite_array(value, shape, where):
+def finite_array(value, shape, where):
     try:
         array = np.asarray(value, dtype=float)
     except (TypeError, ValueError):
@@ -290,17 +290,17 @@ def yield_errors(model, budgets, held_count, where="pair"):
     parameters = model.get("fit")
     if not isinstance(parameters, dict) or sorted(parameters) != sorted(names):
         raise BoundsError(f"{where}: fit parameters must be {', '.join(names)}")
-    values = _finite_array([parameters[name] for name in names], (len(names),), f"{where} fit")
+    values = finite_array([parameters[name] for name in names], (len(names),), f"{where} fit")
     parameters = dict(zip(names, map(float, values)))
-    covariance = _finite_array(model.get("covariance"), (len(names), len(names)), f"{where} covariance")
+    covariance = finite_array(model.get("covariance"), (len(names), len(names)), f"{where} covariance")
     if np.any(np.diag(covariance) < 0):
         raise BoundsError(f"{where}: covariance has a negative variance")
     scale = np.sqrt(np.outer(np.diag(covariance), np.diag(covariance)))
     if np.any(np.abs(covariance - covariance.T) > 1e-8 * scale):
         raise BoundsError(f"{where}: covariance is not symmetric")
-    stored = _finite_array(model.get("yield_model"), (size, size), f"{where} yield_model")
-    d0s = _finite_array(budgets.get("delay"), (size,), f"{where} delay budgets")
-    p0s = _finite_array(budgets.get("leakage"), (size,), f"{where} leakage budgets")
+    stored = finite_array(model.get("yield_model"), (size, size), f"{where} yield_model")
+    d0s = finite_array(budgets.get("delay"), (size,), f"{where} delay budgets")
+    p0s = finite_array(budgets.get("leakage"), (size,), f"{where} leakage budgets")
     if np.any(p0s <= 0):
         raise BoundsError(f"{where}: a leakage budget is not positive")
     y0s = np.log(p0s)

@@ -401,15 +401,18 @@ def file_stale_reason(data, index):
     return None
 
 
+def changed_models(stored, now):
+    """Model files added, dropped or changed between two digest maps, sorted."""
+    return sorted(set(stored) ^ set(now) | {name for name in set(stored) & set(now) if stored[name] != now[name]})
+
+
 def stale_reason(entry, cell_name, nominal, current):
     """Why an entry no longer fits the nominal stage and files of this build, or None."""
     for key in ("deck", "module"):
         if entry["digests"][key] != current[key]:
             return f"the {'sample deck template' if key == 'deck' else 'LVF module'} changed"
-    stored, now = entry["digests"]["models"], current["models"]
-    if stored != now:
-        changed = sorted(set(stored) ^ set(now) | {name for name in set(stored) & set(now)
-                                                   if stored[name] != now[name]})
+    changed = changed_models(entry["digests"]["models"], current["models"])
+    if changed:
         return f"model files changed ({', '.join(changed)})"
     cell = nominal["cells"].get(cell_name)
     if cell is None:

@@ -9,7 +9,7 @@ import numpy as np
 from scipy.optimize import brentq
 from scipy.special import ndtri
 
-from . import fit, lvf, pending, yields
+from . import bounds, fit, lvf, pending, yields
 from .density import FitError
 from .kits import KitError, get_kit
 from .project import ROOT, read_json, source_revision
@@ -101,25 +101,19 @@ def standard_errors(name, model, d0s, p0s, held_count):
 
 
 def normal_quantile(false_alarm, comparisons):
-    """Two-sided normal quantile of a Bonferroni share of false_alarm."""
-    if not (isinstance(false_alarm, (int, float)) and 0.0 < false_alarm < 1.0):
-        raise YieldError(f"false-alarm rate {false_alarm!r} is not inside (0, 1)")
-    if isinstance(comparisons, bool) or not isinstance(comparisons, int) or comparisons < 1:
-        raise YieldError(f"comparison count {comparisons!r} is not a positive whole number")
-    return float(ndtri(1.0 - false_alarm / (2.0 * comparisons)))
+    """Two-sided normal quantile of a Bonferroni share of false_alarm, as the held-out bounds take it."""
+    try:
+        return bounds.normal_quantile(false_alarm, comparisons)
+    except bounds.BoundsError as error:
+        raise YieldError(str(error)) from None
 
 
 def largest(items):
     """The (error, where) pair with the largest error; the first wins a tie."""
-    best = None
-    for error, where in items:
-        if not (math.isfinite(error) and error >= 0):
-            raise YieldError(f"{where}: standard error {error!r} is not a finite non-negative number")
-        if best is None or error > best[0]:
-            best = (float(error), where)
-    if best is None:
-        raise YieldError("no standard error to bound")
-    return best
+    try:
+        return bounds.largest(items)
+    except bounds.BoundsError as error:
+        raise YieldError(str(error)) from None
 
 
 def _place(kit, cell, pair, name=None):

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit, lvf, models, montecarlo
+from . import bounds, fit, lvf, models, montecarlo
 from .cells import CellError, read_cell
 from .density import FitError
 from .kits import KitError, get_kit
@@ -127,14 +127,9 @@ def _number(value, where, positive=False):
 
 def _numbers(value, shape, where):
     try:
-        array = np.asarray(value, dtype=float)
-    except (TypeError, ValueError):
-        raise YieldError(f"{where} is not numbers") from None
-    if array.shape != shape:
-        raise YieldError(f"{where} has shape {array.shape}, not {shape}")
-    if not np.all(np.isfinite(array)):
-        raise YieldError(f"{where} holds a NaN or infinite value")
-    return array
+        return bounds.finite_array(value, shape, where)
+    except bounds.BoundsError as error:
+        raise YieldError(str(error)) from None
 
 
 def _check_model(name, model, where):
@@ -311,10 +306,8 @@ def stale_reason(entry, cell_name, kit, nominal, current):
                       ("ngspice", "the ngspice version")):
         if entry["digests"].get(key) != current[key]:
             return f"{text} changed"
-    stored, now = entry["digests"]["models"], current["models"]
-    if stored != now:
-        changed = sorted(set(stored) ^ set(now) | {name for name in set(stored) & set(now)
-                                                   if stored[name] != now[name]})
+    changed = lvf.changed_models(entry["digests"]["models"], current["models"])
+    if changed:
         return f"model files changed ({', '.join(changed)})"
     values = nominal_values(kit, cell_name, nominal)
     if values is None:
