@@ -29,8 +29,7 @@ STEP = 1e-5
 POWER = 0.99
 CHECK_TOLERANCE = 1e-9
 
-# Y here and in the committed held-out summary use the same budgets, so a stored
-# grid and the model's own must agree closely
+# the row that must list a kit's recorded misses
 PENDING_KEY = "pilot-skew:yield:{kit}"
 
 
