@@ -97,7 +97,7 @@ that part, its fix is the rule the part must follow.
        catches a shift of Y of about 0.5 at the CI counts, so this finding's
        small faults are left to the sentinels (R15).
 
-       pending: ``sky130hd:faults:sigma_swap``, ``sg13g2:faults:sigma_swap``,
+       pending: ``sky130hd-tt:faults:sigma_swap``, ``sg13g2-tt:faults:sigma_swap``,
        ``pilot-skew:sentinel-power:linear_leakage``
    * - R4
      - The sky130 ``mc`` section with seeds 1 to 3 left ``sw_nldd`` and
@@ -312,7 +312,7 @@ that part, its fix is the rule the part must follow.
        configuration, run by ``signoff run`` in CI, catch the linear fault
        on CI's runs and not the swap.
 
-       pending: ``sky130hd:faults:sigma_swap``, ``sg13g2:faults:sigma_swap``,
+       pending: ``sky130hd-tt:faults:sigma_swap``, ``sg13g2-tt:faults:sigma_swap``,
        ``pilot-skew:sentinel-power:linear_leakage``
    * - R16
      - The budget counted 32 core-minutes of mismatch runs but left out the
@@ -460,7 +460,7 @@ that part, its fix is the rule the part must follow.
        changed model file, deck template, deck plan or ngspice version makes
        it stale. The LVF file follows in step 10 of the order of work.
 
-       pending: ``sky130hd:faults:sigma_swap``, ``sg13g2:faults:sigma_swap``
+       pending: ``sky130hd-tt:faults:sigma_swap``, ``sg13g2-tt:faults:sigma_swap``
    * - R25
      - CI's Y bound is 0.506, set by a 50-sample mismatch pair. Swapping the
        split normal's left and right sigmas in its Y moves Y on the 5 x 5
@@ -509,7 +509,7 @@ that part, its fix is the rule the part must follow.
        power.
      - Step 11 of the order of work.
 
-       pending: ``sg13g2:faults:sigma_swap``
+       pending: ``sg13g2-tt:faults:sigma_swap``
    * - R28
      - A clean clone of b3f7429 used 132 core-minutes, and each of the four
        ``signoff run`` calls plants every fault (71 to 82 s of wall time a

@@ -47,7 +47,7 @@ def arc_errors(report):
 def kit_table(kit_name, build):
     kit = get_kit(kit_name)
     nominal_path = Path(build) / kit.short / kit.corner / "nominal.json"
-    report_path = Path(build) / "signoff" / kit.short / "report.json"
+    report_path = Path(build) / "signoff" / f"{kit.short}-{kit.corner}" / "report.json"
     for path in (nominal_path, report_path):
         if not path.exists():
             raise ReportError(f"{path} missing")

@@ -413,7 +413,7 @@ The audit found that sky130's `mc` section draws `lint` and `wint` afresh for ev
 
 `signoff` is a tool this project needs. It reads the written Liberty in OpenSTA and Yosys, runs its own ngspice on and between grid points, and compares the tables with the kit's shipped ones. Only a run whose last line is SIGNOFF PASS is signed off. The configurations are `signoff/sky130hd.toml` and `signoff/sg13g2.toml`, each including the specification's locked limits (`signoff/*.limits.toml`: 5 % or 2 ps against ngspice, 25 % median against the kit's plain tables). Open items stand in `signoff/pending`, and CI prints that list and fails when a row of an accuracy check stands there.
 
-The faults are planted in the main variant only, because the command of each judges both libraries. Each configuration includes `signoff/KIT.faults$variant.toml`, which holds the faults for the main library (`signoff/KIT.faults.toml`) and none for `-D variant=_sample` (`signoff/KIT.faults_sample.toml`).
+The faults are planted in the main variant only, because the command of each judges both libraries. Each configuration includes `signoff/KIT.faults$variant.toml`, which holds the faults for the main library (`signoff/KIT.faults.toml`) and none for `-D variant=_sample` (`signoff/KIT.faults_sample.toml`). The runs are named `KIT-tt` and `KIT-tt_sample`, and their reports are written to `build/signoff/KIT-tt/` and `build/signoff/KIT-tt_sample/`. A pending row of a fault is keyed by the main run's name (`sky130hd-tt:faults:sigma_swap`), because a row keyed by the kit's name would stand over the sample library's run too, where nothing fails under it, and signoff refuses such a row.
 
 Each configuration plants the fault `length_doubled` (`tests/faults/length_doubled.patch`), in which the netlist reader doubles the length of the NMOS whose gate is A in nand3_1. Its build reruns only nand3_1 with `make rebuild`, and the `arcs` check must fail on it. That build makes nand3_1's committed LVF entry stale, so nand3_1 is written without LVF there, while the other cells keep theirs.
 
