@@ -384,7 +384,7 @@ With the sentinels and the `sigma_swap` and `linear_leakage` faults built, the s
 
 ### Renewed with the release Y gate
 
-With the release Y gate and the faults planted in the main libraries only, the benchmark ran again on this machine in a clean clone with a copy of the `make ci` build: the deck costs and fits on source revision 7e956ab, while the bootstrap of the release Y gate ran beside them, and the steps on c7a8525, while a clean-clone `.ci/run` ran beside them. Both ran on a loaded machine, so these figures are high. The decks cost 2.99 s (sky130hd nand3_1, mismatch), 6.42 s (sky130hd xor2_1), 7.51 s and 13.25 s (sg13g2), against 2.12 to 2.28 s for sky130hd nand3_1 before. The release Y gate of both kits took 0.1 core-minutes and 9 s of wall time. The four `signoff run`s took 18.8 core-minutes, against 21.9 on 689fb7f, although the main libraries now plant seven faults each, because the sample libraries plant none. The tests took 18.3, the kit stage 6.3 and the nominal stage 16.4 core-minutes. `projection` comes to 137.9 core-minutes, over the 100 of a two-core machine, so the budget stays in `signoff/pending`. Most of the rise against 118.2 lies in lines whose work did not change (the mismatch runs 52.7 against 46.4 at the deck costs of d72100a, the tests 18.3 against 15.8 and the nominal stage 16.4 against 15.7), which the load of the machine explains.
+With the release Y gate and the faults planted in the main libraries only, the benchmark ran again on this machine in a clean clone with a copy of the `make ci` build: the deck costs and fits on source revision 7e956ab, while the bootstrap of the release Y gate ran beside them, and the steps on c7a8525, while a clean-clone `.ci/run` ran beside them. Both ran on a loaded machine, so these figures are high. The decks cost 2.99 s (sky130hd nand3_1, mismatch), 6.42 s (sky130hd xor2_1), 7.51 s and 13.25 s (sg13g2), against 2.12 to 2.28 s for sky130hd nand3_1 before. The release Y gate of both kits took 0.1 core-minutes and 9 s of wall time. The four `signoff run`s took 18.8 core-minutes, against 21.9 on 689fb7f, although the main libraries now plant seven faults each, because the sample libraries plant none. The tests took 18.3, the kit stage 6.3 and the nominal stage 16.4 core-minutes. `projection` comes to 137.9 core-minutes, over the 100 of a two-core machine, so the budget stays in `signoff/pending`. Most of the rise against 118.2 lies in lines whose work did not change (the mismatch runs 52.7 against 46.4 at the deck costs of d72100a, the tests 18.3 against 15.8 and the nominal stage 16.4 against 15.7), which the load of the machine explains. A clean clone of c7a8525 passed `.ci/run` with an empty HOME in 2391 s and 145.4 core-minutes (137.4 user and 8.0 system, printed by `times`), while the benchmark of the steps ran beside it.
 
 Every job runs with OMP_NUM_THREADS=1 and OMP_WAIT_POLICY=passive, which `.ci/run` and the Makefile set, and which the package sets when they are not set already. Without them numpy's BLAS threads spin on the fits' small matrices, and a linear skewness fit of 200 samples took 2.35 s of CPU against 0.17 s, side by side on source revision 623950b. A benchmark of the fits started without them on source revision 8c43028 measured 1.5 to 2.4 s a skewness fit, against 0.16 to 0.27 s with them on 187abfc.
 
