@@ -166,16 +166,19 @@ def model_files(first, section=None):
     return found
 
 
-def digests(kit, build):
-    """SHA-256 of the mismatch model files, the sample deck template and this module."""
-    line = models.model_lines(kit, build, "mismatch")
+def model_digests(kit, build, mode):
+    """SHA-256 of every model file that a mode's sample deck reads, by label."""
+    line = models.model_lines(kit, build, mode)
     first = line.splitlines()[0]
     if not DIRECTIVE.match(first):
         raise LvfError(f"cannot read the model file from '{line}'")
-    files = {}
-    for path in model_files(FILE_NAME.match(first).group(1), first.split()[-1]):
-        files[_file_label(path)] = hashlib.sha256(_model_text(path).encode()).hexdigest()
-    return {"models": files,
+    return {_file_label(path): hashlib.sha256(_model_text(path).encode()).hexdigest()
+            for path in model_files(FILE_NAME.match(first).group(1), first.split()[-1])}
+
+
+def digests(kit, build):
+    """SHA-256 of the mismatch model files, the sample deck template and this module."""
+    return {"models": model_digests(kit, build, "mismatch"),
             "deck": hashlib.sha256(DECK.read_bytes()).hexdigest(),
             "module": hashlib.sha256(Path(sigma.__file__).read_bytes()).hexdigest()}
 

@@ -4,7 +4,6 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
 
 from . import corners, fit, montecarlo, yield_gate, yields
 from .audit import joined
@@ -32,23 +31,6 @@ def shown_path(path):
 
 
 # Picks
-
-def worst_figure(pairs, name, key):
-    """Median and worst of one figure of one model over its fitted pairs, with the worst pair; the first wins a tie."""
-    fitted = [pair for pair in pairs if "failure" not in pair["models"][name]]
-    if not fitted:
-        return None
-    values = [float(pair["models"][name]["merit"][key]) for pair in fitted]
-    index = 0
-    for position, value in enumerate(values):
-        if (value < values[index]) if key == "r2" else (value > values[index]):
-            index = position
-    return {"median": float(np.median(values)), "worst": values[index], "pair": fitted[index]}
-
-
-def failed_count(pairs, name):
-    return sum(1 for pair in pairs if "failure" in pair["models"][name])
-
 
 def most_skewed(pairs):
     """The pair whose ln P has the largest |skewness|; the first wins a tie."""
@@ -206,16 +188,16 @@ def fit_lines(kit, data):
              "|---|---|---|---|---|---|---|---|---|"]
     for name in present:
         pairs = data["cells"][name]["pairs"]
+        summary = fit.summary(pairs)
         for model in MODEL_NAMES:
             cells = []
             for key, _, digits in FIGURES:
-                found = worst_figure(pairs, model, key)
+                found = summary[model][key]
                 if found is None:
                     cells += ["-", "not fitted"]
                 else:
-                    cells += [f"{found['median']:{digits}}",
-                              f"{found['worst']:{digits}} ({pair_name(found['pair'])})"]
-            lines.append(f"| {short_name(kit, name)} | {model} | {failed_count(pairs, model)} of {len(pairs)} | "
+                    cells += [f"{found['median']:{digits}}", f"{found['worst']:{digits}} ({pair_name(found)})"]
+            lines.append(f"| {short_name(kit, name)} | {model} | {len(summary[model]['failed'])} of {len(pairs)} | "
                          + " | ".join(cells) + " |")
     return lines + [""]
 

@@ -59,14 +59,8 @@ def ngspice_version():
 
 def digests(kit, build):
     """SHA-256 of the both mode's model files, the sample deck template and the deck plan, and ngspice's version."""
-    line = models.model_lines(kit, build, MODE)
-    first = line.splitlines()[0]
-    if not lvf.DIRECTIVE.match(first):
-        raise YieldError(f"cannot read the model file from '{line}'")
-    files = {}
     try:
-        for path in lvf.model_files(lvf.FILE_NAME.match(first).group(1), first.split()[-1]):
-            files[lvf._file_label(path)] = hashlib.sha256(lvf._model_text(path).encode()).hexdigest()
+        files = lvf.model_digests(kit, build, MODE)
     except lvf.LvfError as error:
         raise YieldError(str(error)) from None
     return {"models": files, "deck": hashlib.sha256(DECK.read_bytes()).hexdigest(),

@@ -180,19 +180,19 @@ def merit_pair(arc, r2, rmse, sse, failed=()):
 def test_worst_pair_in_both_orders():
     pairs = [merit_pair("X", 0.9, 0.1, 1.0), merit_pair("Y", 0.4, 0.3, 2.0), merit_pair("Z", 0.7, 0.2, 5.0)]
     for order in (pairs, pairs[::-1]):
-        found = {key: release_report.worst_figure(order, "split normal", key) for key in ("r2", "rmse", "sse")}
-        assert found["r2"]["pair"]["arc"] == "Y" and found["r2"]["worst"] == 0.4
-        assert found["rmse"]["pair"]["arc"] == "Y" and found["rmse"]["worst"] == 0.3
-        assert found["sse"]["pair"]["arc"] == "Z" and found["sse"]["worst"] == 5.0
+        found = fit.summary(order)["split normal"]
+        assert found["r2"]["arc"] == "Y" and found["r2"]["worst"] == 0.4
+        assert found["rmse"]["arc"] == "Y" and found["rmse"]["worst"] == 0.3
+        assert found["sse"]["arc"] == "Z" and found["sse"]["worst"] == 5.0
         assert found["r2"]["median"] == 0.7
 
     # the first wins a tie, and a failed pair is left out and counted
     tied = [merit_pair("X", 0.5, 0.2, 1.0), merit_pair("Y", 0.5, 0.2, 1.0), merit_pair("Z", 0.1, 9.0, 9.0,
                                                                                           failed=("split normal",))]
-    assert release_report.worst_figure(tied, "split normal", "r2")["pair"]["arc"] == "X"
-    assert release_report.worst_figure(tied[1::-1], "split normal", "rmse")["pair"]["arc"] == "Y"
-    assert release_report.failed_count(tied, "split normal") == 1
-    assert release_report.worst_figure(tied[2:], "split normal", "r2") is None
+    assert fit.summary(tied)["split normal"]["r2"]["arc"] == "X"
+    assert fit.summary(tied[1::-1])["split normal"]["rmse"]["arc"] == "Y"
+    assert len(fit.summary(tied)["split normal"]["failed"]) == 1
+    assert fit.summary(tied[2:])["split normal"]["r2"] is None
 
 
 def test_fits_table_names_the_worst_pair_in_both_orders(release):
