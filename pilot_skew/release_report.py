@@ -4,7 +4,6 @@ import argparse
 import sys
 from pathlib import Path
 
-
 from . import corners, fit, montecarlo, yield_gate, yields
 from .audit import joined
 from .corners import CornerError
