@@ -261,10 +261,10 @@ def build_truth(kit, short, build, counts, release=None):
     where = f"{kit.short} {short}"
     nominal = lvf.read_nominal(build, kit)
     index = nominal["index"]
-    template = lvf.template(index)
+    template = lvf.template(kit, index)
     release_path = lvf.release_path(kit, release) if release else lvf.release_path(kit)
     committed = lvf.read_file(release_path, kit, index)
-    stale = lvf.file_stale_reason(committed, index)
+    stale = lvf.file_stale_reason(committed, kit, index)
     if stale:
         raise BootstrapError(f"{release_path}: {stale}")
     entry = committed["cells"].get(name)
@@ -282,7 +282,7 @@ def build_truth(kit, short, build, counts, release=None):
     fitted = {(arc["input"], arc["output"], arc["when"]): arc for arc in entry["arcs"]}
     grid_points = sample_points(kit, "lvf", index)
     between_points = sample_points(kit, "between", index)
-    positions = lvf_positions(index)
+    positions = lvf_positions(kit, index)
     places = {point: (positions["slew"].index(int(point.split("_")[0])),
                       positions["load"].index(int(point.split("_")[1]))) for point in grid_points}
     labels, nominal_tables, nominal_values, grid_shapes = [], {}, {}, {}

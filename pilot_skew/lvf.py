@@ -34,9 +34,9 @@ FILE_NAME = re.compile(r"^\s*\.\w+\s+\"?([^\"\s]+)")
 
 # Cell fit
 
-def template(index):
-    """Slews and loads of the 3 x 3 LVF template, the first, middle and last of the NLDM index."""
-    positions = lvf_positions(index)
+def template(kit, index):
+    """Slews and loads of the kit's LVF template, a subset of the NLDM index."""
+    positions = lvf_positions(kit, index)
     return {axis: [index[axis][position] for position in positions[axis]] for axis in ("slew", "load")}
 
 
@@ -199,7 +199,7 @@ def misses_path(kit, folder=ROOT / "liberty" / "lvf"):
 
 def empty_file(kit, index, generator=GENERATOR):
     return {"generator": generator, "kit": kit.short, "corner": kit.corner, "mode": "mismatch",
-            "k": K, "template": template(index), "cells": {}}
+            "k": K, "template": template(kit, index), "cells": {}}
 
 
 def _number(value, where):
@@ -262,7 +262,7 @@ def check_file(data, kit, index, where):
     if not isinstance(cells, dict):
         raise LvfError(f"{where}: no cells")
     points = [f"{i}_{j}" for i in range(3) for j in range(3)]
-    if data["template"] == template(index):
+    if data["template"] == template(kit, index):
         points = list(sample_points(kit, "lvf", index))
     for name, entry in cells.items():
         if not isinstance(entry, dict):
@@ -395,10 +395,10 @@ def miss_stale_reason(record, entry, current):
 
 # Stale entries
 
-def file_stale_reason(data, index):
-    """Why no entry of a file fits a build with this NLDM index, or None."""
-    if data["template"] != template(index):
-        return f"the file's LVF template {data['template']} is not the NLDM index's {template(index)}"
+def file_stale_reason(data, kit, index):
+    """Why no entry of a file fits a build with this NLDM index and LVF template, or None."""
+    if data["template"] != template(kit, index):
+        return f"the file's LVF template {data['template']} is not the kit's {template(kit, index)}"
     if data["k"] != K:
         return f"the file's sigmas are for k = {data['k']:g}, the writer's for k = {K:g}"
     return None
@@ -437,7 +437,7 @@ def stale_reason(entry, cell_name, nominal, current):
     return None
 
 
-def select(data, nominal, current, cells=None, missed=None):
+def select(kit, data, nominal, current, cells=None, missed=None):
     """The arcs whose LVF a library may carry, and a note for every cell or arc left out or open.
 
     Notes are (cell, kind, text) with kind 'missing', 'stale', 'failed', 'arc', 'missed' or
@@ -445,7 +445,7 @@ def select(data, nominal, current, cells=None, missed=None):
     """
     missed = missed or {}
     chosen, notes = {}, []
-    whole = file_stale_reason(data, nominal["index"])
+    whole = file_stale_reason(data, kit, nominal["index"])
     for name in sorted(cells if cells is not None else nominal["cells"]):
         entry = data["cells"].get(name)
         if entry is None:
@@ -515,7 +515,7 @@ def run_release(kit, cells, build, count, path=None, workers=None):
     models.prepare(kit, build)
     current = digests(kit, build)
     data = read_file(path, kit, nominal["index"]) if path.exists() else empty_file(kit, nominal["index"])
-    whole = file_stale_reason(data, nominal["index"])
+    whole = file_stale_reason(data, kit, nominal["index"])
     if whole:
         print(f"{kit.short}: every entry of {path} is stale, because {whole}", flush=True)
         data = empty_file(kit, nominal["index"])
@@ -592,14 +592,14 @@ def library_lvf(kit, build, nominal, sample=False, path=None, misses=None):
     path = Path(path) if path else release_path(kit)
     committed = read_file(path, kit, nominal["index"])
     record = read_misses(Path(misses) if misses else misses_path(kit, path.parent), kit)
-    chosen, notes = select(committed, nominal, current, missed=missed_arcs(record, "main"))
+    chosen, notes = select(kit, committed, nominal, current, missed=missed_arcs(record, "main"))
     sources = [f"{path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} ({committed['generator']}, "
                f"{_counts(committed)}, source revisions {_revisions(committed['cells'].values())})"]
     if sample:
         own_path = sample_path(build, kit)
         own = read_file(own_path, kit, nominal["index"])
         sampled = sorted(own["cells"])
-        own_chosen, own_notes = select(own, nominal, current, cells=sampled,
+        own_chosen, own_notes = select(kit, own, nominal, current, cells=sampled,
                                        missed=missed_arcs(record, "sample"))
         for name in sampled:
             chosen.pop(name, None)
@@ -618,7 +618,7 @@ def library_lvf(kit, build, nominal, sample=False, path=None, misses=None):
                if kind in ("arc", "missed") and name not in left]
     if partial:
         comment.append(f"   Arcs without LVF: {', '.join(partial)}.")
-    return {"template": template(nominal["index"]), "cells": chosen, "comment": comment}, notes
+    return {"template": template(kit, nominal["index"]), "cells": chosen, "comment": comment}, notes
 
 
 def _counts(data):

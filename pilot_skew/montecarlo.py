@@ -1,5 +1,6 @@
 """Monte Carlo samples"""
 
+import ast
 import hashlib
 import json
 import math
@@ -66,9 +67,32 @@ def check_run(run_seed, count):
 
 # Points
 
-def lvf_positions(index):
-    """First, middle and last position of each NLDM axis."""
-    return {axis: (0, len(values) // 2, len(values) - 1) for axis, values in index.items()}
+# Positions of each kit's LVF template on its NLDM index, the same on both
+# axes' lists; the LVF template study chose them (doc/lvf_template.rst)
+LVF_POSITIONS = {
+    "sky130hd": {"slew": (0, 5, 9), "load": (0, 5, 9)},
+    "sg13g2": {"slew": (0, 5, 9), "load": (0, 5, 9)},
+}
+
+
+def reference_positions(index):
+    """The middle position of each NLDM axis, where the both and process runs sample."""
+    return {axis: len(values) // 2 for axis, values in index.items()}
+
+
+def lvf_positions(kit, index=None):
+    """Positions of the kit's LVF template on each NLDM axis, checked against the index."""
+    index = index or index_of(kit)
+    if kit.short not in LVF_POSITIONS:
+        raise SampleError(f"kit {kit.short} has no LVF template (known: {', '.join(LVF_POSITIONS)})")
+    positions = LVF_POSITIONS[kit.short]
+    for axis, values in index.items():
+        chosen = positions[axis]
+        if (len(chosen) < 2 or chosen[0] != 0 or chosen[-1] != len(values) - 1
+                or any(b <= a for a, b in zip(chosen, chosen[1:]))):
+            raise SampleError(f"{kit.short} LVF template {axis} positions {chosen} must rise from 0 "
+                              f"to {len(values) - 1}, the ends of the NLDM index")
+    return {axis: tuple(positions[axis]) for axis in index}
 
 
 def position_text(position):
@@ -84,20 +108,30 @@ def value_at(values, position):
     return values[low] ** (1 - share) * values[low + 1] ** share
 
 
+def _middles(positions):
+    return [(low + high) / 2 for low, high in zip(positions, positions[1:])]
+
+
 def sample_points(kit, where, index=None):
-    """Points by name as (slew, load) for 'reference', 'lvf' or 'between'."""
+    """Points by name as (slew, load) for 'reference', 'lvf', 'between' or 'grid'.
+
+    'between' holds the middle of each square of neighbouring LVF template
+    points; 'grid' holds every point of the NLDM index.
+    """
     index = index or index_of(kit)
-    positions = lvf_positions(index)
-    slews, loads = positions["slew"], positions["load"]
     if where == "reference":
-        pairs = [(slews[1], loads[1])]
-    elif where == "lvf":
+        middle = reference_positions(index)
+        pairs = [(middle["slew"], middle["load"])]
+    elif where in ("lvf", "between"):
+        positions = lvf_positions(kit, index)
+        slews, loads = positions["slew"], positions["load"]
+        if where == "between":
+            slews, loads = _middles(slews), _middles(loads)
         pairs = [(i, j) for i in slews for j in loads]
-    elif where == "between":
-        pairs = [(i, j) for i in ((slews[0] + slews[1]) / 2, (slews[1] + slews[2]) / 2)
-                 for j in ((loads[0] + loads[1]) / 2, (loads[1] + loads[2]) / 2)]
+    elif where == "grid":
+        pairs = [(i, j) for i in range(len(index["slew"])) for j in range(len(index["load"]))]
     else:
-        raise SampleError(f"unknown point set '{where}' (known: reference, lvf, between)")
+        raise SampleError(f"unknown point set '{where}' (known: reference, lvf, between, grid)")
     return {f"{position_text(i)}_{position_text(j)}": (value_at(index["slew"], i),
                                                       value_at(index["load"], j))
             for i, j in pairs}
@@ -106,6 +140,36 @@ def sample_points(kit, where, index=None):
 def reference_point(kit, index=None):
     (name, _), = sample_points(kit, "reference", index).items()
     return name
+
+
+# The parts of this module that plan a sample deck's points and transients. A
+# run's plan digest covers their source and the run's points, so an edit
+# elsewhere in the module, or of another run's points, leaves its samples current.
+PLAN_PARTS = ("SEEDS_PER_RUN", "STOP_FACTOR", "STOP_MARGIN", "STOP_STEPS", "sample_seed", "value_at",
+              "state_label", "sample_stop", "deck_plan", "variable_subckt", "sample_deck")
+
+
+def plan_digest(points, text=None):
+    """SHA-256 of the planning parts' source and of the points {name: (slew, load)}.
+
+    text is this module's source, or an earlier revision's to digest what made
+    earlier samples.
+    """
+    text = Path(__file__).read_text() if text is None else text
+    found = {}
+    for node in ast.parse(text).body:
+        names = ([node.name] if isinstance(node, ast.FunctionDef)
+                 else [target.id for target in node.targets if isinstance(target, ast.Name)]
+                 if isinstance(node, ast.Assign) else [])
+        for name in names:
+            if name in PLAN_PARTS:
+                found[name] = ast.get_source_segment(text, node)
+    missing = [name for name in PLAN_PARTS if name not in found]
+    if missing:
+        raise SampleError(f"the deck plan's source lacks {', '.join(missing)}")
+    content = {"parts": [found[name] for name in PLAN_PARTS],
+               "points": {name: [float(value) for value in points[name]] for name in sorted(points)}}
+    return hashlib.sha256(json.dumps(content, sort_keys=True).encode()).hexdigest()
 
 
 # Decks
@@ -284,16 +348,22 @@ def point_set(mode, between):
     return ("reference",)
 
 
-def run_stage(kit, cell_names, build, mode, run_seed, count, between=False, workers=None):
-    """Run every sample of every cell and write one table a cell."""
+def run_stage(kit, cell_names, build, mode, run_seed, count, between=False, workers=None, points=None):
+    """Run every sample of every cell and write one table a cell.
+
+    points ({name: (slew, load)}) replaces the mode's own point sets, for a study.
+    """
     if mode not in MODES:
         raise SampleError(f"unknown mode '{mode}' (known: {', '.join(MODES)})")
     check_run(run_seed, count)
     models.prepare(kit, build)
     index = index_of(kit)
-    points = {}
-    for where in point_set(mode, between):
-        points.update(sample_points(kit, where, index))
+    if points is None:
+        points = {}
+        for where in point_set(mode, between):
+            points.update(sample_points(kit, where, index))
+    elif between or not points:
+        raise SampleError("a run given its own points takes no between points, and needs one point at least")
     cells = [(name, read_cell(kit, kit.cell_name(name))) for name in cell_names]
 
     # run one nominal deck a cell first, since its measures set the sample decks' lengths
@@ -331,7 +401,7 @@ def run_stage(kit, cell_names, build, mode, run_seed, count, between=False, work
         manifest = {"kit": kit.short, "corner": kit.corner, "cell": cell.name, "mode": mode,
                     "run_seed": run_seed, "count": count, "models": models.model_lines(kit, build, mode),
                     "points": {name: list(value) for name, value in points.items()},
-                    "reference_point": reference_point(kit, index),
+                    "reference_point": reference_point(kit, index), "plan": plan_digest(points),
                     "source_revision": source_revision(), "seconds": round(seconds, 1)}
         errors = []
         if f"nominal_{short}" in failures:

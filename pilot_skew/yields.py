@@ -267,8 +267,8 @@ def nominal_values(kit, cell_name, nominal):
     if cell is None:
         return None
     index = nominal["index"]
-    positions = montecarlo.lvf_positions(index)
-    slew, load = positions["slew"][1], positions["load"][1]
+    middle = montecarlo.reference_positions(index)
+    slew, load = middle["slew"], middle["load"]
     try:
         own = read_cell(kit, cell_name)
     except CellError as error:

@@ -75,7 +75,7 @@ def lvf_arcs(kit, nominal, scale=1.0):
 
 
 def library_content(kit, nominal, arcs):
-    return {"template": lvf.template(nominal["index"]), "comment": ["LVF of the held-out stage's test"],
+    return {"template": lvf.template(kit, nominal["index"]), "comment": ["LVF of the held-out stage's test"],
             "cells": {NAND2: {(arc["input"], arc["output"], arc["when"]): arc for arc in arcs
                               if "edges" in arc}}}
 

@@ -153,7 +153,7 @@ def test_fit_gives_every_arc_edge_point_and_quantity(kit, nominal, fitted):
     frame, _, arcs = fitted
     points = list(sample_points(kit, "lvf", nominal["index"]))
     assert points == [f"{i}_{j}" for i in range(3) for j in range(3)]
-    assert lvf.template(nominal["index"]) == nominal["index"]
+    assert lvf.template(kit, nominal["index"]) == nominal["index"]
     assert [arc["label"] for arc in arcs] == list(LABELS)
     print(f"  {len(frame)} samples, {len(frame.columns) - 2} columns, arcs {[arc['label'] for arc in arcs]}")
 
@@ -371,7 +371,7 @@ def test_digests_travel_between_build_folders(kit, build, stage):
 def test_accepted_entry_is_written(kit, nominal, judged, stage, tmp_path):
     committed = tmp_path / "committed.json"
     lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
-    chosen, notes = lvf.select(lvf.read_file(committed, kit, nominal["index"]), nominal,
+    chosen, notes = lvf.select(kit, lvf.read_file(committed, kit, nominal["index"]), nominal,
                                lvf.digests(kit, stage))
     assert notes == [] and sorted(chosen) == [NAND2] and len(chosen[NAND2]) == 2
 

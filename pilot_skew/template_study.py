@@ -1,0 +1,330 @@
+"""The LVF template study: mismatch sigma at every NLDM point, and the smallest template that interpolates it
+
+`run` samples the mismatch fit run of each study cell at every point of the
+NLDM index, one slew row of the index at a time, so that a stopped run resumes
+at the row it stopped in. Every row runs the same sample seeds, so a sample
+draws the same mismatch at every point. `choose` fits the split normal to each
+column, takes the early and late sigma about the run's own nominal deck value,
+and tries every template that keeps both ends of both axes and at most six
+positions an axis.
+"""
+
+import argparse
+import itertools
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import montecarlo, sigma
+from .cells import read_cell
+from .kits import get_kit
+from .montecarlo import FIT_RUN, SampleError, read_table, sample_points, table_folder
+from .nominal import arc_label, index_of
+from .project import ROOT, source_revision
+
+STUDY_CELLS = {"sky130hd": ("nand3_1", "xor2_1"), "sg13g2": ("mux2_1", "xor2_1")}
+COUNT = 100
+BUILD = "build/study"
+OUTPUT = ROOT / "doc" / "lvf_template.json"
+
+# A template must keep every column's early and late sigma within NEAR of the
+# study's own at SHARE of the study's other points and within FAR at all of them.
+NEAR, SHARE, FAR = 0.30, 0.95, 0.50
+LARGEST_AXIS = 6
+QUANTITIES = ("delay", "slew")
+EDGES = ("rise", "fall")
+SIDES = ("early", "late")
+
+# replicates of the parametric bootstrap that gives the study's own sampling error
+ERROR_REPLICATES = 200
+ERROR_SEED = 20261221
+
+
+class StudyError(Exception):
+    pass
+
+
+# Run
+
+def row_build(build, row):
+    return Path(build) / f"slew{row}"
+
+
+def row_points(kit, row, index=None):
+    index = index or index_of(kit)
+    return {name: value for name, value in sample_points(kit, "grid", index).items()
+            if name.split("_")[0] == str(row)}
+
+
+def _row_done(kit, short, build, row, count, points):
+    folder = table_folder(row_build(build, row), kit, "mismatch", FIT_RUN, short)
+    try:
+        _, manifest = read_table(folder)
+    except SampleError:
+        return False
+    return manifest["count"] == count and manifest["points"] == {name: list(value) for name, value in points.items()}
+
+
+def run(kit, cells, build, count, workers=None):
+    """Sample every slew row of every cell that has no whole table yet."""
+    index = index_of(kit)
+    for short in cells:
+        for row in range(len(index["slew"])):
+            points = row_points(kit, row, index)
+            if _row_done(kit, short, build, row, count, points):
+                print(f"{kit.short} {short} slew row {row}: whole, skipped", flush=True)
+                continue
+            montecarlo.run_stage(kit, [short], row_build(build, row), "mismatch", FIT_RUN, count,
+                                 workers=workers, points=points)
+
+
+# Fit
+
+def _column_fit(values, nominal):
+    try:
+        fitted = sigma.fit_split_normal(values)
+        early, late = sigma.sigmas(fitted, nominal)
+    except sigma.LvfError as error:
+        return None, str(error)
+    return {"nominal": nominal, **fitted, "early": early, "late": late}, None
+
+
+def fit_cell(kit, short, build, count):
+    """Every column's split normal and sigmas on the whole grid, as {arc: {edge: {quantity: grid}}}."""
+    index = index_of(kit)
+    rows, loads = len(index["slew"]), len(index["load"])
+    cell = read_cell(kit, kit.cell_name(short))
+    tables = []
+    for row in range(rows):
+        folder = table_folder(row_build(build, row), kit, "mismatch", FIT_RUN, short)
+        try:
+            frame, manifest = read_table(folder)
+        except SampleError as error:
+            raise StudyError(f"{kit.short} {short} slew row {row}: {error}") from None
+        if manifest["count"] != count:
+            raise StudyError(f"{folder}: {manifest['count']} samples, the study takes {count}")
+        tables.append((frame, manifest))
+    revisions = sorted({manifest["source_revision"] for _, manifest in tables})
+    seconds = sum(manifest["seconds"] for _, manifest in tables)
+    arcs = {}
+    for arc in cell.arcs:
+        label = arc_label(arc)
+        arcs[label] = {}
+        for edge in EDGES:
+            arcs[label][edge] = {}
+            for quantity in QUANTITIES:
+                grid = {name: np.full((rows, loads), np.nan) for name in ("nominal", "mode", "left", "right",
+                                                                            "early", "late")}
+                failures = []
+                for row, (frame, manifest) in enumerate(tables):
+                    for load in range(loads):
+                        column = f"{quantity}:{label}:{edge}:{row}_{load}"
+                        if column not in frame.columns:
+                            raise StudyError(f"{kit.short} {short}: samples have no column {column}")
+                        fitted, error = _column_fit(frame[column].to_numpy(dtype=float),
+                                                    float(manifest["nominal"][column]))
+                        if fitted is None:
+                            failures.append(f"{row}_{load}: {error}")
+                            grid["nominal"][row, load] = float(manifest["nominal"][column])
+                            continue
+                        for name, value in fitted.items():
+                            grid[name][row, load] = value
+                arcs[label][edge][quantity] = {"grid": grid, "failures": failures}
+    return arcs, revisions, seconds
+
+
+# Templates
+
+def weights(values, positions):
+    """Linear interpolation in the index value from the template positions to every position."""
+    values = np.asarray(values, dtype=float)
+    matrix = np.zeros((values.size, len(positions)))
+    for target, value in enumerate(values):
+        upper = int(np.searchsorted(positions, target, side="left"))
+        if positions[min(upper, len(positions) - 1)] == target:
+            matrix[target, min(upper, len(positions) - 1)] = 1.0
+            continue
+        low, high = positions[upper - 1], positions[upper]
+        share = (value - values[low]) / (values[high] - values[low])
+        matrix[target, upper - 1], matrix[target, upper] = 1.0 - share, share
+    return matrix
+
+
+def axis_subsets(size, largest=LARGEST_AXIS):
+    """Every rising set of positions that keeps both ends, of two to largest positions."""
+    inner = range(1, size - 1)
+    return [(0, *middle, size - 1) for count in range(0, largest - 1) for middle in itertools.combinations(inner, count)]
+
+
+def template_errors(grids, index, slews, loads):
+    """Relative error of the interpolated sigma at every point off the template, NaN where a fit failed.
+
+    grids has shape (columns, slews, loads).
+    """
+    interpolated = np.einsum("ia,cab,jb->cij", weights(index["slew"], slews),
+                             grids[:, list(slews)][:, :, list(loads)], weights(index["load"], loads))
+    errors = interpolated / grids - 1.0
+    off = np.ones(grids.shape[1:], dtype=bool)
+    off[np.ix_(list(slews), list(loads))] = False
+    return errors[:, off]
+
+
+def judge(errors):
+    """(share within NEAR, largest error) of one arc's errors; a NaN counts as a miss."""
+    magnitude = np.abs(errors)
+    finite = np.isfinite(magnitude)
+    within = float(np.mean(finite & (magnitude <= NEAR)))
+    largest = float(np.max(np.where(finite, magnitude, np.inf)))
+    return within, largest
+
+
+def passes(within, largest):
+    return within >= SHARE and largest <= FAR
+
+
+def arc_grids(study):
+    """{(cell, arc): array (columns, slews, loads)} of every early and late sigma of the kit's study."""
+    grids = {}
+    for short, arcs in study.items():
+        for label, edges in arcs.items():
+            grids[(short, label)] = np.array([edges[edge][quantity]["grid"][side] for edge in EDGES
+                                              for quantity in QUANTITIES for side in SIDES])
+    return grids
+
+
+def choose(index, grids):
+    """The smallest template that every arc passes, or the one that the most arcs pass, with each arc's figures."""
+    subsets = {axis: axis_subsets(len(index[axis])) for axis in ("slew", "load")}
+    best = None
+    for slews in subsets["slew"]:
+        for loads in subsets["load"]:
+            figures = {key: judge(template_errors(grid, index, slews, loads)) for key, grid in grids.items()}
+            passed = sum(passes(*value) for value in figures.values())
+            worst = max(largest for _, largest in figures.values())
+            rank = (-passed, len(slews) * len(loads), worst, len(slews))
+            if best is None or rank < best[0]:
+                best = (rank, slews, loads, figures)
+    _, slews, loads, figures = best
+    return {"slew": list(slews), "load": list(loads)}, figures
+
+
+def figures_of(index, grids, slews, loads):
+    return {key: judge(template_errors(grid, index, slews, loads)) for key, grid in grids.items()}
+
+
+# Sampling error
+
+def sampling_error(study, count, replicates=ERROR_REPLICATES, seed=ERROR_SEED):
+    """Relative standard error of the early and late sigma at count samples, by a parametric bootstrap.
+
+    Each column is drawn from its own fitted split normal at the four corners
+    and the middle of the grid and fitted again; it gives the median and the
+    largest relative standard error over those columns.
+    """
+    rng = np.random.default_rng(seed)
+    errors = []
+    for arcs in study.values():
+        for edges in arcs.values():
+            for quantities in edges.values():
+                for fitted in quantities.values():
+                    grid = fitted["grid"]
+                    rows, loads = grid["mode"].shape
+                    for row, load in ((0, 0), (0, loads - 1), (rows - 1, 0), (rows - 1, loads - 1),
+                                      (rows // 2, loads // 2)):
+                        mode, left, right = (grid[name][row, load] for name in ("mode", "left", "right"))
+                        if not np.isfinite(mode):
+                            continue
+                        truth = [grid[side][row, load] for side in SIDES]
+                        draws = []
+                        for _ in range(replicates):
+                            values = sigma.split_normal_quantile(rng.random(count), mode, left, right)
+                            refit, _ = _column_fit(values, grid["nominal"][row, load])
+                            if refit is not None:
+                                draws.append([refit[side] for side in SIDES])
+                        draws = np.array(draws)
+                        errors.append(np.std(draws, axis=0, ddof=1) / np.array(truth))
+    errors = np.array(errors)
+    return {side: {"median": float(np.median(errors[:, number])), "largest": float(np.max(errors[:, number]))}
+            for number, side in enumerate(SIDES)}
+
+
+# Evidence
+
+def _grid_json(grid):
+    return {name: [[None if not np.isfinite(value) else float(f"{value:.6g}") for value in row] for row in values]
+            for name, values in grid.items() if name in ("nominal", "mode", "left", "right")}
+
+
+def _figures_json(figures):
+    return [{"cell": short, "arc": label, "within": round(within, 4), "largest": round(largest, 4),
+             "passes": passes(within, largest)} for (short, label), (within, largest) in sorted(figures.items())]
+
+
+def study_kit(kit, build, count):
+    index = index_of(kit)
+    study, revisions, seconds = {}, set(), 0.0
+    for short in STUDY_CELLS[kit.short]:
+        arcs, cell_revisions, cell_seconds = fit_cell(kit, short, build, count)
+        study[short] = arcs
+        revisions.update(cell_revisions)
+        seconds += cell_seconds
+    grids = arc_grids(study)
+    chosen, figures = choose(index, grids)
+    # the template before the study: the first, middle and last position of each axis
+    old = {axis: [0, len(index[axis]) // 2, len(index[axis]) - 1] for axis in ("slew", "load")}
+    old_figures = figures_of(index, grids, old["slew"], old["load"])
+    failures = [f"{short} {label} {edge} {quantity} at {text}" for short, arcs in study.items()
+                for label, edges in arcs.items() for edge, quantities in edges.items()
+                for quantity, fitted in quantities.items() for text in fitted["failures"]]
+    entry = {
+        "cells": list(STUDY_CELLS[kit.short]), "count": count, "run_seed": FIT_RUN,
+        "samples_revisions": sorted(revisions), "seconds": round(seconds, 1),
+        "index": index, "fit_failures": failures,
+        "sampling_error": sampling_error(study, count),
+        "old": {"positions": old, "arcs": _figures_json(old_figures)},
+        "chosen": {"positions": chosen, "arcs": _figures_json(figures)},
+        "columns": {short: {label: {edge: {quantity: _grid_json(fitted["grid"])
+                                           for quantity, fitted in quantities.items()}
+                                    for edge, quantities in edges.items()}
+                            for label, edges in arcs.items()} for short, arcs in study.items()},
+    }
+    return entry
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m pilot_skew.template_study", description=__doc__.splitlines()[0])
+    parser.add_argument("action", choices=("run", "choose"))
+    parser.add_argument("--kit", action="append", required=True)
+    parser.add_argument("--count", type=int, default=COUNT)
+    parser.add_argument("--build", default=BUILD)
+    parser.add_argument("--output", default=str(OUTPUT))
+    options = parser.parse_args(argv)
+    try:
+        if options.action == "run":
+            for name in options.kit:
+                kit = get_kit(name)
+                run(kit, STUDY_CELLS[kit.short], options.build, options.count)
+            return 0
+        output = Path(options.output)
+        data = json.loads(output.read_text()) if output.exists() else {}
+        data.update({"generator": "make lvf-template", "source_revision": source_revision(),
+                     "near": NEAR, "share": SHARE, "far": FAR, "largest_axis": LARGEST_AXIS})
+        data.setdefault("kits", {})
+        for name in options.kit:
+            kit = get_kit(name)
+            data["kits"][kit.short] = study_kit(kit, options.build, options.count)
+            chosen = data["kits"][kit.short]["chosen"]
+            print(f"{kit.short}: template slews {chosen['positions']['slew']} loads {chosen['positions']['load']}",
+                  flush=True)
+        output.write_text(json.dumps(data, indent=1) + "\n")
+        print(f"wrote {output}")
+        return 0
+    except (StudyError, SampleError) as error:
+        print(f"template study: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
