@@ -161,6 +161,17 @@ CORNERS_BUILD := build/corners
 corners: venv
 	$(PYTHON) -m pilot_skew.corners $(KIT_FLAGS) --cells $(CELLS) --count $(CORNERS_COUNT) --build $(CORNERS_BUILD)
 
+# the LVF template study: the mismatch fit run of each study cell at every NLDM
+# point, one slew row at a time so that a stop resumes at its row; then the
+# template choice into doc/lvf_template.json and doc/lvf_template.rst. Never in CI.
+STUDY_BUILD := build/study
+.PHONY: lvf-study lvf-template
+lvf-study: venv
+	$(foreach kit,$(KITS),$(PYTHON) -m pilot_skew.template_study run --kit $(kit) --build $(STUDY_BUILD) &&) true
+
+lvf-template: venv
+	$(PYTHON) -m pilot_skew.template_study choose $(KIT_FLAGS) --build $(STUDY_BUILD)
+
 # fail on a committed LVF entry that this build's nominal stage or files make stale
 lvf-check: venv
 	$(PYTHON) -m pilot_skew.cli lvf-check $(KIT_FLAGS) --build $(BUILD)

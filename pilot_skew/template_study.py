@@ -1,13 +1,4 @@
-"""The LVF template study: mismatch sigma at every NLDM point, and the smallest template that interpolates it
-
-`run` samples the mismatch fit run of each study cell at every point of the
-NLDM index, one slew row of the index at a time, so that a stopped run resumes
-at the row it stopped in. Every row runs the same sample seeds, so a sample
-draws the same mismatch at every point. `choose` fits the split normal to each
-column, takes the early and late sigma about the run's own nominal deck value,
-and tries every template that keeps both ends of both axes and at most six
-positions an axis.
-"""
+"""LVF template study"""
 
 import argparse
 import itertools
@@ -28,6 +19,36 @@ STUDY_CELLS = {"sky130hd": ("nand3_1", "xor2_1"), "sg13g2": ("mux2_1", "xor2_1")
 COUNT = 100
 BUILD = "build/study"
 OUTPUT = ROOT / "doc" / "lvf_template.json"
+DOCUMENT = ROOT / "doc" / "lvf_template.rst"
+
+INTRODUCTION = """\
+LVF template
+============
+
+.. This file is written by make lvf-template (pilot_skew/template_study.py)
+   from doc/lvf_template.json; edit the generator, not this file.
+
+OpenSTA interpolates an ``ocv_sigma`` table linearly in input slew and output
+load between the points of its LVF template. Each kit's template is the
+smallest subset of its 10 x 10 NLDM index that keeps both ends of both axes
+and whose interpolated early and late sigma stays within {near:.0%} of the
+sigma measured at {share:.0%} of the other index points, and within {far:.0%}
+at all of them, for every arc of the study cells. Templates of up to
+{largest} x {largest} points are tried, and among those that every arc
+meets, the one with the fewest points and then the smallest worst error is
+taken. Where none meets the limits for every arc, the template that the most
+arcs meet is taken and the others are named below.
+
+Each sigma is taken about the study run's own nominal deck value, from the
+split normal fitted to the column. The sampling error given below applies to
+the measured sigma and to the template's own points alike, so a part of each
+error is noise of the study itself. The table gives, for each arc, the
+largest error over its edges, delay and slew, early and late, and the share
+of errors within {near:.0%}, for the 3 x 3 template used before the study and
+for the chosen one. The template positions are set in
+``montecarlo.LVF_POSITIONS``, and a test compares them with this study.
+
+"""
 
 # A template must keep every column's early and late sigma within NEAR of the
 # study's own at SHARE of the study's other points and within FAR at all of them.
@@ -293,6 +314,60 @@ def study_kit(kit, build, count):
     return entry
 
 
+def _rst_table(rows, header):
+    widths = [max(len(str(row[i])) for row in rows + [header]) for i in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(text).ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(text).ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
+    return lines + [rule]
+
+
+def _positions_text(index, positions, axis, unit, scale):
+    return ", ".join(f"{index[axis][position] * scale:.4g}" for position in positions[axis]) + f" {unit}"
+
+
+def rst_lines(data):
+    """The study's table of doc/lvf_template.rst, one section a kit."""
+    lines = []
+    for kit_name, entry in data["kits"].items():
+        index = entry["index"]
+        chosen, old = entry["chosen"]["positions"], entry["old"]["positions"]
+        title = f"{kit_name}"
+        lines += [title, "-" * len(title), ""]
+        lines.append(f"The study ran {entry['count']} mismatch samples (run seed {entry['run_seed']}) of "
+                     f"{' and '.join(entry['cells'])} at all {len(index['slew'])} x {len(index['load'])} points, "
+                     f"on {', '.join(entry['samples_revisions'])}, in {entry['seconds'] / 3600:.1f} hours of "
+                     f"wall time. The chosen template has {len(chosen['slew'])} x {len(chosen['load'])} points, at "
+                     f"positions {chosen['slew']} of the slew index and {chosen['load']} of the load index:")
+        lines += ["", f"* input slew {_positions_text(index, chosen, 'slew', 'ns', 1e9)}",
+                  f"* output load {_positions_text(index, chosen, 'load', 'pF', 1e12)}", ""]
+        error = entry["sampling_error"]
+        lines.append(f"The study's own relative standard error of a sigma at {entry['count']} samples is "
+                     f"{error['early']['median']:.0%} (largest {error['early']['largest']:.0%}) for early and "
+                     f"{error['late']['median']:.0%} (largest {error['late']['largest']:.0%}) for late, from "
+                     f"{ERROR_REPLICATES} parametric bootstrap replicates of each column at the grid's corners "
+                     f"and middle.")
+        failing = [arc for arc in entry["chosen"]["arcs"] if not arc["passes"]]
+        if failing:
+            lines.append(f"No template of at most {data['largest_axis']} x {data['largest_axis']} points meets "
+                         f"the limits for {len(failing)} arcs: "
+                         + ", ".join(f"{arc['cell']} {arc['arc']}" for arc in failing) + ".")
+        if entry["fit_failures"]:
+            lines.append(f"{len(entry['fit_failures'])} columns had no split normal fit and count as misses: "
+                         + "; ".join(entry["fit_failures"]) + ".")
+        lines.append("")
+        old_arcs = {(arc["cell"], arc["arc"]): arc for arc in entry["old"]["arcs"]}
+        rows = []
+        for arc in entry["chosen"]["arcs"]:
+            before = old_arcs[(arc["cell"], arc["arc"])]
+            rows.append((arc["cell"], arc["arc"], f"{before['largest']:.0%}", f"{before['within']:.0%}",
+                         f"{arc['largest']:.0%}", f"{arc['within']:.0%}", "yes" if arc["passes"] else "no"))
+        lines += _rst_table(rows, ("cell", "arc", "3 x 3 worst", "3 x 3 within", "chosen worst",
+                                   "chosen within", "meets"))
+        lines.append("")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pilot_skew.template_study", description=__doc__.splitlines()[0])
     parser.add_argument("action", choices=("run", "choose"))
@@ -320,6 +395,9 @@ def main(argv=None):
                   flush=True)
         output.write_text(json.dumps(data, indent=1) + "\n")
         print(f"wrote {output}")
+        text = INTRODUCTION.format(near=NEAR, share=SHARE, far=FAR, largest=LARGEST_AXIS)
+        DOCUMENT.write_text(text + "\n".join(rst_lines(data)).rstrip() + "\n")
+        print(f"wrote {DOCUMENT}")
         return 0
     except (StudyError, SampleError) as error:
         print(f"template study: {error}", file=sys.stderr)

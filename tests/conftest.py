@@ -33,8 +33,16 @@ def kit():
 
 @pytest.fixture(scope="module")
 def nominal():
-    """Nominal results of a small sky130hd build (tests/cases/nominal_small.json)."""
-    return json.loads((ROOT / "tests" / "cases" / "nominal_small.json").read_text())
+    """Nominal results of a small sky130hd build (tests/cases/nominal_small.json).
+
+    Its NLDM index has three points an axis, so the kit's LVF template takes all
+    three while a test module holds these results.
+    """
+    from pilot_skew import montecarlo
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setitem(montecarlo.LVF_POSITIONS, "sky130hd", {"slew": (0, 1, 2), "load": (0, 1, 2)})
+        yield json.loads((ROOT / "tests" / "cases" / "nominal_small.json").read_text())
 
 
 def pytest_configure(config):
