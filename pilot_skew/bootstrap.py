@@ -25,7 +25,7 @@ from .montecarlo import (FIT_RUN, SampleError, lvf_positions, read_table, refere
 from .nominal import arc_label
 from .project import ROOT, source_revision
 from .runner import run_tasks, workers_from_environment
-from .sigma import LvfError, fit_split_normal, sigmas
+from .sigma import LvfError, fit_split_normal, sigmas, split_normal_quantile
 
 GENERATOR = "make bootstrap"
 CHUNK = 20
@@ -103,14 +103,10 @@ def copula_factor(correlation):
 def split_normal_values(latent, mode, left, right):
     """Split normal values at standard normal latents, with each tail taken from its own side's probability."""
     latent = np.asarray(latent, dtype=float)
-    share = left / (left + right)
     below, above = ndtr(latent), ndtr(-latent)
-
-    # either branch gives a NaN where it is not chosen
-    with np.errstate(invalid="ignore", divide="ignore"):
-        low = mode + left * ndtri(below / (2.0 * share))
-        high = mode - right * ndtri(above / (2.0 * (1.0 - share)))
-    return np.where(below <= share, low, high)
+    low = split_normal_quantile(below, mode, left, right)
+    high = split_normal_quantile(above, mode, left, right, upper=True)
+    return np.where(below <= left / (left + right), low, high)
 
 
 # Between points

@@ -27,13 +27,29 @@ def split_normal_cdf(x, mode, left, right):
     return np.where(x < mode, below, above)
 
 
-def split_normal_quantile(probability, mode, left, right):
-    """The value at which the split normal's CDF reaches probability."""
+def split_normal_quantile(probability, mode, left, right, upper=False):
+    """The value with probability below it, or above it when upper is set.
+
+    Each side's branch works from its own tail probability, so no 1 - tiny is formed
+    and either tail holds its accuracy out to about 37 sigma. A probability of 0 or 1
+    gives an infinite value, and one outside 0 .. 1 or a NaN gives NaN.
+    """
     probability = np.asarray(probability, dtype=float)
     share = left / (left + right)
-    below = mode + left * ndtri(probability / (2.0 * share))
-    above = mode + right * ndtri(0.5 + (probability - share) / (2.0 * (1.0 - share)))
-    return np.where(probability <= share, below, above)
+
+    # take each side's tail probability from the form given
+    if upper:
+        below, above = 1.0 - probability, probability
+    else:
+        below, above = probability, 1.0 - probability
+
+    # compute both branches, either giving a NaN where it is not chosen
+    with np.errstate(invalid="ignore", divide="ignore"):
+        low = mode + left * ndtri(below / (2.0 * share))
+        high = mode - right * ndtri(above / (2.0 * (1.0 - share)))
+    upper_side = above <= 1.0 - share if upper else below > share
+    values = np.where(upper_side, high, low)
+    return np.where((probability >= 0.0) & (probability <= 1.0), values, np.nan)
 
 
 def _profile(ordered, modes):
@@ -106,7 +122,7 @@ def fit_split_normal(values):
 def sigmas(fitted, nominal, k=K):
     """Early and late sigma about the nominal value that OpenSTA adds k of."""
     low = float(split_normal_quantile(ndtr(-k), fitted["mode"], fitted["left"], fitted["right"]))
-    high = float(split_normal_quantile(ndtr(k), fitted["mode"], fitted["left"], fitted["right"]))
+    high = float(split_normal_quantile(ndtr(-k), fitted["mode"], fitted["left"], fitted["right"], upper=True))
     early, late = (nominal - low) / k, (high - nominal) / k
     if not (early > 0 and late > 0):
         raise LvfError(f"sigma not positive (early {early:.4g}, late {late:.4g}) about the "

@@ -189,14 +189,22 @@ def test_normal_scores_refuse_bad_columns():
         copula_factor([[1.0, 0.5], [0.4, 1.0]])
 
 
-def test_split_normal_values_follow_the_quantile_function():
+@pytest.mark.parametrize("left, right", [(0.6, 1.4), (1.4, 0.6)])
+def test_split_normal_values_follow_the_quantile_function(left, right):
     latent = np.linspace(-4.0, 4.0, 33)
-    expected = split_normal_quantile(ndtr(latent), 1.0, 0.6, 1.4)
-    assert np.allclose(split_normal_values(latent, 1.0, 0.6, 1.4), expected, rtol=0, atol=1e-9)
+    expected = split_normal_quantile(ndtr(latent), 1.0, left, right)
+    assert np.allclose(split_normal_values(latent, 1.0, left, right), expected, rtol=0, atol=1e-9)
 
-    # the far tails stay finite where ndtr rounds to 1
-    far = split_normal_values(np.array([-9.0, 9.0]), 1.0, 0.6, 1.4)
-    assert np.all(np.isfinite(far)) and far[0] < 1.0 - 0.6 * 8.5 and far[1] > 1.0 + 1.4 * 8.5
+    # check the far tails, where ndtr rounds to 1, against each side's own form
+    far = np.array([-30.0, -9.0, 9.0, 30.0])
+    values = split_normal_values(far, 1.0, left, right)
+    lower = split_normal_quantile(ndtr(far[:2]), 1.0, left, right)
+    upper = split_normal_quantile(ndtr(-far[2:]), 1.0, left, right, upper=True)
+    print(f"  left {left}, right {right}: {values}")
+    assert np.all(np.isfinite(values))
+    assert list(values) == list(lower) + list(upper)
+    assert values[0] < 1.0 - left * 29.0 and values[1] < 1.0 - left * 8.0
+    assert values[2] > 1.0 + right * 8.0 and values[3] > 1.0 + right * 29.0
 
 
 # Between points

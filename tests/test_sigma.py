@@ -1,6 +1,7 @@
 """Split normal fit and LVF sigmas"""
 
 import math
+from statistics import NormalDist
 
 import numpy as np
 import pytest
@@ -64,6 +65,14 @@ def standard_errors(count, mode, left, right):
     return np.sqrt(np.diag(np.linalg.inv(information)) / count)
 
 
+def upper_tail(x, mode, left, right):
+    """P(X > x), from ndtr of a negative argument above the mode."""
+    share = left / (left + right)
+    if x >= mode:
+        return 2.0 * (1.0 - share) * ndtr(-(x - mode) / right)
+    return 1.0 - float(split_normal_cdf(x, mode, left, right))
+
+
 def outcome(values):
     try:
         fitted = fit_split_normal(values)
@@ -96,6 +105,89 @@ def test_cdf_and_quantile_are_inverse():
 
     points = np.array([-2.0, 0.5, 1.0, 1.3, 4.0])
     assert split_normal_quantile(split_normal_cdf(points, **SKEWED), **SKEWED) == pytest.approx(points, rel=1e-10)
+
+
+@pytest.mark.parametrize("left, right", [(1.4, 0.6), (0.6, 1.4)])
+@pytest.mark.parametrize("z", [-30.0, -8.0, -3.0, 0.0, 3.0, 8.5, 12.0, 30.0])
+def test_quantile_matches_root_finding_in_both_tails(z, left, right):
+    mode = 1.0
+    scale = left if z < 0 else right
+    target = mode + scale * z
+
+    # solve the lower tail on the CDF and the upper tail on its complement, in logs
+    if z <= 0:
+        probability = float(split_normal_cdf(target, mode, left, right))
+        quantile = float(split_normal_quantile(probability, mode, left, right))
+        tail = lambda x: math.log(split_normal_cdf(x, mode, left, right))
+    else:
+        probability = upper_tail(target, mode, left, right)
+        quantile = float(split_normal_quantile(probability, mode, left, right, upper=True))
+        tail = lambda x: -math.log(upper_tail(x, mode, left, right))
+    root = optimize.brentq(lambda x: tail(x) - tail(target), target - scale, target + scale, xtol=1e-14, rtol=1e-15)
+    print(f"  z {z:+5.1f}, left {left}, right {right}: probability {probability:.6e}, "
+          f"quantile {quantile:.15f}, root {root:.15f}")
+    assert quantile == pytest.approx(root, rel=0, abs=1e-12 * scale * max(1.0, abs(z)))
+    assert quantile == pytest.approx(target, rel=0, abs=1e-12 * scale * max(1.0, abs(z)))
+
+
+def test_lower_form_loses_the_far_upper_tail_where_the_upper_form_holds():
+    probability = upper_tail(SKEWED["mode"] + 12.0 * SKEWED["right"], **SKEWED)
+    lower = float(split_normal_quantile(1.0 - probability, **SKEWED))
+    upper = float(split_normal_quantile(probability, **SKEWED, upper=True))
+    print(f"  z 12: lower form {lower}, upper form {upper:.12f}")
+    assert lower == np.inf
+    assert upper == pytest.approx(SKEWED["mode"] + 12.0 * SKEWED["right"], rel=1e-13)
+
+
+@pytest.mark.parametrize("upper", [False, True])
+def test_quantile_ends_and_probabilities_out_of_range(upper):
+    values = split_normal_quantile([0.0, 1.0, -1e-300, np.nextafter(1.0, 2.0), -0.5, 1.5, np.nan],
+                                   **SKEWED, upper=upper)
+    print(f"  upper {upper}: {values}")
+    ends = [np.inf, -np.inf] if upper else [-np.inf, np.inf]
+    assert list(values[:2]) == ends
+    assert np.all(np.isnan(values[2:]))
+
+    # check that probabilities just inside the range stay finite
+    inside = split_normal_quantile([5e-324, 1e-300, np.nextafter(1.0, 0.0)], **SKEWED, upper=upper)
+    assert np.all(np.isfinite(inside))
+
+    # refuse a probability that is not a number
+    with pytest.raises(ValueError):
+        split_normal_quantile("late", **SKEWED, upper=upper)
+
+
+@pytest.mark.parametrize("left, right", [(1.4, 0.6), (0.6, 1.4)])
+def test_upper_form_matches_the_lower_form_away_from_tiny_tails(left, right):
+    share = left / (left + right)
+    tails = np.sort([1e-4, 1e-3, ndtr(-K), 0.1, 1.0 - share, share, 0.5, 0.9, 1.0 - ndtr(-K), 0.999])
+    upper = split_normal_quantile(tails, 1.0, left, right, upper=True)
+    lower = split_normal_quantile(1.0 - tails, 1.0, left, right)
+    print(f"  left {left}, right {right}: worst difference {np.max(np.abs(upper - lower)):.1e}")
+    assert upper == pytest.approx(lower, rel=0, abs=1e-12)
+    assert np.all(np.diff(upper) < 0)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize("k", [K, 12.0])
+def test_sigmas_match_a_hand_calculation(k, sign):
+    values = sign * draw(2000, seed=31)
+    fitted = fit_split_normal(values)
+    nominal = float(np.median(values))
+    early, late = sigmas(fitted, nominal, k)
+
+    # work out both quantiles with the standard library's normal
+    mode, left, right = fitted["mode"], fitted["left"], fitted["right"]
+    share = left / (left + right)
+    tail = 0.5 * math.erfc(k / math.sqrt(2.0))
+    low = mode + left * NormalDist().inv_cdf(tail / (2.0 * share))
+    high = mode - right * NormalDist().inv_cdf(tail / (2.0 * (1.0 - share)))
+    hand_early, hand_late = (nominal - low) / k, (high - nominal) / k
+    print(f"  k {k}: fit {fitted}, nominal {nominal:.6f}")
+    print(f"  early {early:.12f} (hand {hand_early:.12f}), late {late:.12f} (hand {hand_late:.12f})")
+    assert abs(early - late) > 0.1 * early
+    assert early == pytest.approx(hand_early, rel=1e-9)
+    assert late == pytest.approx(hand_late, rel=1e-9)
 
 
 def test_fit_recovers_a_known_split_normal():
@@ -173,7 +265,8 @@ def test_skewness_clamp(name, values, passes):
 
 
 def test_sigma_limits_about_the_nominal():
-    low, high = split_normal_quantile([ndtr(-K), ndtr(K)], **SKEWED)
+    low = split_normal_quantile(ndtr(-K), **SKEWED)
+    high = split_normal_quantile(ndtr(-K), **SKEWED, upper=True)
     for nominal, passes in ((high - 1e-9, True), (high, False), (high + 1e-9, False),
                             (low + 1e-9, True), (low, False), (low - 1e-9, False), (np.nan, False)):
         try:
