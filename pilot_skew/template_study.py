@@ -126,6 +126,9 @@ def fit_cell(kit, short, build, count):
             raise StudyError(f"{kit.short} {short} slew row {row}: {error}") from None
         if manifest["count"] != count:
             raise StudyError(f"{folder}: {manifest['count']} samples, the study takes {count}")
+        if manifest["points"] != {name: list(value) for name, value in row_points(kit, row, index).items()}:
+            raise StudyError(f"{kit.short} {short} slew row {row}: {folder} holds samples of other points "
+                             f"than this row of the index")
         tables.append((frame, manifest))
     revisions = sorted({manifest["source_revision"] for _, manifest in tables})
     seconds = sum(manifest["seconds"] for _, manifest in tables)
@@ -264,8 +267,13 @@ def sampling_error(study, count, replicates=ERROR_REPLICATES, seed=ERROR_SEED):
                             refit, _ = _column_fit(values, grid["nominal"][row, load])
                             if refit is not None:
                                 draws.append([refit[side] for side in SIDES])
+                        if len(draws) < replicates // 2:
+                            raise StudyError(f"sampling error: {len(draws)} of {replicates} refits at "
+                                             f"{row}_{load} gave a split normal")
                         draws = np.array(draws)
                         errors.append(np.std(draws, axis=0, ddof=1) / np.array(truth))
+    if not errors:
+        raise StudyError("sampling error: no column has a fitted split normal")
     errors = np.array(errors)
     return {side: {"median": float(np.median(errors[:, number])), "largest": float(np.max(errors[:, number]))}
             for number, side in enumerate(SIDES)}
@@ -350,10 +358,10 @@ def rst_lines(data):
         failing = [arc for arc in entry["chosen"]["arcs"] if not arc["passes"]]
         if failing:
             lines.append(f"No template of at most {data['largest_axis']} x {data['largest_axis']} points meets "
-                         f"the limits for {len(failing)} arcs: "
+                         f"the limits for these arcs: "
                          + ", ".join(f"{arc['cell']} {arc['arc']}" for arc in failing) + ".")
         if entry["fit_failures"]:
-            lines.append(f"{len(entry['fit_failures'])} columns had no split normal fit and count as misses: "
+            lines.append("These columns had no split normal fit, so every arc that holds one fails the limits: "
                          + "; ".join(entry["fit_failures"]) + ".")
         lines.append("")
         old_arcs = {(arc["cell"], arc["arc"]): arc for arc in entry["old"]["arcs"]}

@@ -406,7 +406,7 @@ def test_rst_lines_table():
     assert lines[:2] == ["sky130hd", "--------"]
     assert "* input slew 0.01, 0.1, 1.5 ns" in lines
     assert "* output load 0.0005, 0.05, 0.26 pF" in lines
-    assert "1 columns had no split normal fit" in text and "xor2_1 A_X_B0 rise delay at 3_2" in text
+    assert "These columns had no split normal fit" in text and "xor2_1 A_X_B0 rise delay at 3_2" in text
 
     # failing arcs
     failing = [line for line in lines if line.startswith("No template")]
