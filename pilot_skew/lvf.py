@@ -12,15 +12,19 @@ from pathlib import Path
 
 from . import models, sigma
 from .cells import read_cell
-from .montecarlo import (FIT_RUN, SampleError, lvf_positions, read_table, run_stage, sample_points,
+from .kits import KITS
+from .montecarlo import (FIT_RUN, SampleError, lvf_positions, plan_digest, read_table, run_stage, sample_points,
                          table_folder)
 from .nominal import arc_label
-from .project import ROOT, read_json, source_revision
-from .sigma import K, LvfError, fit_split_normal, sigmas
+from .project import ROOT, clean_revision, ngspice_version, read_json, source_revision
+from .sigma import LvfError, fit_split_normal
 
 QUANTITIES = {"delay": {"rise": "cell_rise", "fall": "cell_fall"},
               "slew": {"rise": "rise_transition", "fall": "fall_transition"}}
 EDGES = ("rise", "fall")
+PARAMETERS = ("nominal", "mode", "left", "right")
+DIGESTS = ("deck", "models", "ngspice", "plan")
+FILE_KEYS = ("cells", "corner", "generator", "kit", "mode", "template")
 DECK = ROOT / "decks" / "sample.sp.j2"
 GENERATOR = "make lvf-release"
 
@@ -45,10 +49,10 @@ def _arc_key(arc):
 
 
 def fit_cell(kit, cell_name, frame, manifest, nominal):
-    """LVF sigmas of every arc edge of one cell at each LVF point.
+    """The split normal of every arc edge of one cell at each LVF point, with its nominal value.
 
-    nominal is the nominal stage's results, whose tables the sigmas are taken
-    about; the fit run's own nominal deck must agree with them.
+    nominal is the nominal stage's results, whose tables the Liberty build takes
+    the sigmas about; the fit run's own nominal deck must agree with them.
     """
     index = nominal["index"]
     if nominal["cells"].get(cell_name) is None:
@@ -89,10 +93,10 @@ def fit_cell(kit, cell_name, frame, manifest, nominal):
             for (edge, point, quantity), (column, reference) in columns.items():
                 try:
                     fitted = fit_split_normal(frame[column].to_numpy(dtype=float))
-                    early, late = sigmas(fitted, reference)
+                    sigma.sigmas(fitted, reference, sigma.K)
                 except LvfError as error:
                     raise LvfError(f"{quantity} {edge} at {point}: {error}") from None
-                edges[edge][point][quantity] = {"nominal": reference, "early": early, "late": late, **fitted}
+                edges[edge][point][quantity] = {"nominal": reference, **fitted}
             entry["edges"] = edges
         except LvfError as error:
             entry["failure"] = str(error)
@@ -100,7 +104,7 @@ def fit_cell(kit, cell_name, frame, manifest, nominal):
     return arcs
 
 
-# Digests of what the sigmas depend on beyond the nominal values
+# Digests of what made the samples
 
 def _file_label(path):
     """A model file's name below $PDK_ROOT, or its last three parts for the build's own copies."""
@@ -176,11 +180,38 @@ def model_digests(kit, build, mode):
             for path in model_files(FILE_NAME.match(first).group(1), first.split()[-1])}
 
 
-def digests(kit, build):
-    """SHA-256 of the mismatch model files, the sample deck template and this module."""
+def digests(kit, build, index=None):
+    """SHA-256 of the mismatch model files, the sample deck template and the LVF deck plan, and ngspice's version.
+
+    index is the NLDM index of the nominal results, the kit's own when None.
+    """
+    try:
+        plan = plan_digest(sample_points(kit, "lvf", index))
+    except SampleError as error:
+        raise LvfError(str(error)) from None
     return {"models": model_digests(kit, build, "mismatch"),
             "deck": hashlib.sha256(DECK.read_bytes()).hexdigest(),
-            "module": hashlib.sha256(Path(sigma.__file__).read_bytes()).hexdigest()}
+            "plan": plan, "ngspice": ngspice_version(LvfError)}
+
+
+def _digest_change(stored, current):
+    """What changed between two digest maps, or None."""
+    for key, text in (("deck", "the sample deck template"), ("plan", "the sample deck's plan (montecarlo.py)"),
+                      ("ngspice", "the ngspice version")):
+        if stored[key] != current[key]:
+            return f"{text} changed"
+    changed = changed_models(stored["models"], current["models"])
+    if changed:
+        return f"model files changed ({', '.join(changed)})"
+    return None
+
+
+def _check_digests(digest, where):
+    if not (isinstance(digest, dict) and sorted(digest) == sorted(DIGESTS)
+            and isinstance(digest["models"], dict) and digest["models"]
+            and all(isinstance(value, str) for value in digest["models"].values())
+            and all(isinstance(digest[key], str) for key in DIGESTS if key != "models")):
+        raise LvfError(f"{where}: digests must name the models, the deck, the plan and ngspice, and nothing else")
 
 
 # Parameter files
@@ -199,7 +230,7 @@ def misses_path(kit, folder=ROOT / "liberty" / "lvf"):
 
 def empty_file(kit, index, generator=GENERATOR):
     return {"generator": generator, "kit": kit.short, "corner": kit.corner, "mode": "mismatch",
-            "k": K, "template": template(kit, index), "cells": {}}
+            "template": template(kit, index), "cells": {}}
 
 
 def _number(value, where):
@@ -234,18 +265,26 @@ def _check_arc(arc, points, where):
                 values = edges[edge][point].get(quantity) if isinstance(edges[edge][point], dict) else None
                 if not isinstance(values, dict):
                     raise LvfError(f"{where} {edge} {point}: no {quantity}")
+                place = f"{where} {edge} {point} {quantity}"
+                if sorted(values) != sorted(PARAMETERS):
+                    raise LvfError(f"{place}: holds {', '.join(sorted(values))}, not exactly "
+                                   f"{', '.join(PARAMETERS)}")
+
                 # a 50 % delay can be negative at a slow input and a small load, as the tables hold it
-                positive = ("early", "late", "left", "right") + (("nominal",) if quantity == "slew" else ())
-                for name in ("nominal", "mode") + positive:
+                positive = ("left", "right") + (("nominal",) if quantity == "slew" else ())
+                for name in PARAMETERS:
                     check = _positive if name in positive else _number
-                    check(values.get(name), f"{where} {edge} {point} {quantity} {name}")
+                    check(values[name], f"{place} {name}")
 
 
 def check_file(data, kit, index, where):
     """Refuse a parameter file that is not whole."""
     if not isinstance(data, dict):
         raise LvfError(f"{where}: not a mapping")
-    _positive(data.get("k"), f"{where} k")
+    unknown = sorted(set(data) - set(FILE_KEYS))
+    if unknown:
+        raise LvfError(f"{where}: holds {', '.join(unknown)}, which the file has no place for "
+                       f"(a Liberty build takes the sigmas from the fitted parameters)")
     for key, value in (("kit", kit.short), ("corner", kit.corner), ("mode", "mismatch")):
         if data.get(key) != value:
             raise LvfError(f"{where}: {key} is {data.get(key)!r}, not {value!r}")
@@ -253,16 +292,19 @@ def check_file(data, kit, index, where):
         raise LvfError(f"{where}: no generator, or one that would close the Liberty comment")
     shape = data.get("template")
     if not (isinstance(shape, dict) and sorted(shape) == ["load", "slew"]
-            and all(isinstance(shape[axis], list) and len(shape[axis]) == 3 for axis in shape)):
-        raise LvfError(f"{where}: template must give three slews and three loads")
+            and all(isinstance(shape[axis], list) and len(shape[axis]) >= 2 for axis in shape)):
+        raise LvfError(f"{where}: template must give two slews and two loads at least")
     for axis in ("slew", "load"):
-        for value in shape[axis]:
-            _positive(value, f"{where} template {axis}")
+        values = [_positive(value, f"{where} template {axis}") for value in shape[axis]]
+        if any(high <= low for low, high in zip(values, values[1:])):
+            raise LvfError(f"{where}: template {axis} {shape[axis]} does not rise strictly")
     cells = data.get("cells")
     if not isinstance(cells, dict):
         raise LvfError(f"{where}: no cells")
-    points = [f"{i}_{j}" for i in range(3) for j in range(3)]
-    if data["template"] == template(kit, index):
+
+    # a file on another template reads with points of its own sizes, and is stale as a whole
+    points = [f"{i}_{j}" for i in range(len(shape["slew"])) for j in range(len(shape["load"]))]
+    if shape == template(kit, index):
         points = list(sample_points(kit, "lvf", index))
     for name, entry in cells.items():
         if not isinstance(entry, dict):
@@ -277,10 +319,7 @@ def check_file(data, kit, index, where):
             raise LvfError(f"{where} {name}: {entry['count']} samples, at least {sigma.MIN_SAMPLES} are needed")
         if "verdict" not in entry:
             raise LvfError(f"{where} {name}: no verdict (null until the release held-out run judges it)")
-        digest = entry["digests"]
-        if not (isinstance(digest.get("models"), dict) and digest["models"]
-                and isinstance(digest.get("deck"), str) and isinstance(digest.get("module"), str)):
-            raise LvfError(f"{where} {name}: digests must name the models, the deck and the module")
+        _check_digests(entry["digests"], f"{where} {name}")
         verdict = entry.get("verdict")
         if verdict is not None and not (isinstance(verdict, dict) and isinstance(verdict.get("pass"), bool)
                                         and isinstance(verdict.get("error"), str)):
@@ -345,10 +384,7 @@ def check_misses(data, kit, where):
             raise LvfError(f"{place}: library {record.get('library')!r} is not one of {', '.join(LIBRARIES)}")
         if not record["cell"].startswith(kit.prefix):
             raise LvfError(f"{place}: {record['cell']} is not a {kit.short} cell")
-        digest = record.get("digests")
-        if not (isinstance(digest, dict) and isinstance(digest.get("models"), dict)
-                and isinstance(digest.get("deck"), str) and isinstance(digest.get("module"), str)):
-            raise LvfError(f"{place}: digests must name the models, the deck and the module")
+        _check_digests(record.get("digests"), place)
         count = record.get("count")
         if isinstance(count, bool) or not isinstance(count, int) or count < sigma.MIN_SAMPLES:
             raise LvfError(f"{place}: count {count!r} is not the whole count of the judged fit")
@@ -382,8 +418,9 @@ def miss_stale_reason(record, entry, current):
     from: the committed file for the main library, the build's own fit for the sample one.
     """
     source = "the committed file" if record["library"] == "main" else "this build's own fit"
-    if record["digests"] != current:
-        return "the models, the sample deck or the fit module changed since it was judged"
+    change = _digest_change(record["digests"], current)
+    if change:
+        return f"{change} since it was judged"
     if entry is None:
         return f"its cell has no entry in {source}"
     if record["count"] != entry["count"]:
@@ -399,8 +436,6 @@ def file_stale_reason(data, kit, index):
     """Why no entry of a file fits a build with this NLDM index and LVF template, or None."""
     if data["template"] != template(kit, index):
         return f"the file's LVF template {data['template']} is not the kit's {template(kit, index)}"
-    if data["k"] != K:
-        return f"the file's sigmas are for k = {data['k']:g}, the writer's for k = {K:g}"
     return None
 
 
@@ -411,12 +446,9 @@ def changed_models(stored, now):
 
 def stale_reason(entry, cell_name, nominal, current):
     """Why an entry no longer fits the nominal stage and files of this build, or None."""
-    for key in ("deck", "module"):
-        if entry["digests"][key] != current[key]:
-            return f"the {'sample deck template' if key == 'deck' else 'LVF module'} changed"
-    changed = changed_models(entry["digests"]["models"], current["models"])
-    if changed:
-        return f"model files changed ({', '.join(changed)})"
+    change = _digest_change(entry["digests"], current)
+    if change:
+        return change
     cell = nominal["cells"].get(cell_name)
     if cell is None:
         return "the cell is not in the nominal results"
@@ -437,8 +469,29 @@ def stale_reason(entry, cell_name, nominal, current):
     return None
 
 
+def arc_sigmas(arc):
+    """Early and late sigma of every column of a fitted arc, about its nominal value.
+
+    They are taken at build time with the current quantile code and k, so the
+    file holds none. A sigma that is not positive fails with the column named.
+    """
+    edges = {}
+    for edge, points in arc["edges"].items():
+        edges[edge] = {}
+        for point, quantities in points.items():
+            edges[edge][point] = {}
+            for quantity, values in quantities.items():
+                fitted = {name: values[name] for name in ("mode", "left", "right")}
+                try:
+                    early, late = sigma.sigmas(fitted, values["nominal"], sigma.K)
+                except LvfError as error:
+                    raise LvfError(f"{quantity} {edge} at {point}: {error}") from None
+                edges[edge][point][quantity] = {"nominal": values["nominal"], "early": early, "late": late}
+    return edges
+
+
 def select(kit, data, nominal, current, cells=None, missed=None):
-    """The arcs whose LVF a library may carry, and a note for every cell or arc left out or open.
+    """The arcs whose LVF a library may carry, with sigmas, and a note for every cell or arc left out or open.
 
     Notes are (cell, kind, text) with kind 'missing', 'stale', 'failed', 'arc', 'missed' or
     'not judged'. missed maps a cell to the labels of its arcs that CI's held-out gate missed.
@@ -469,7 +522,12 @@ def select(kit, data, nominal, current, cells=None, missed=None):
                 notes.append((name, "missed", f"{arc['label']}: CI's held-out gate missed it, "
                                               f"{missed[name][arc['label']]}"))
             else:
-                arcs[(arc["input"], arc["output"], arc["when"])] = arc
+                try:
+                    edges = arc_sigmas(arc)
+                except LvfError as error:
+                    notes.append((name, "arc", f"{arc['label']}: {error}"))
+                    continue
+                arcs[(arc["input"], arc["output"], arc["when"])] = {**arc, "edges": edges}
         chosen[name] = arcs
     return chosen, notes
 
@@ -486,13 +544,21 @@ def _cpu_seconds():
                for field in ("ru_utime", "ru_stime"))
 
 
-def cell_entry(kit, short, build, nominal, current, generator_run, revision):
-    """Fit one cell's mismatch fit run into an entry of the parameter file."""
+def cell_entry(kit, short, build, nominal, current, generator_run, revision, rerun):
+    """Fit one cell's mismatch fit run into an entry of the parameter file.
+
+    rerun is the command that samples the cell again.
+    """
     name = kit.cell_name(short)
     try:
         frame, manifest = read_table(table_folder(build, kit, "mismatch", FIT_RUN, short))
     except SampleError as error:
         raise LvfError(str(error)) from None
+    plan = manifest.get("plan")
+    if plan != current["plan"]:
+        found = f"plan {plan[:12]}" if isinstance(plan, str) else "the manifest names no plan"
+        raise LvfError(f"{name}: the samples were made by another deck plan ({found}, this build's "
+                       f"{current['plan'][:12]}); sample the cell again with {rerun}")
     arcs = fit_cell(kit, name, frame, manifest, nominal)
     return {"count": int(manifest["count"]), "run_seed": int(manifest["run_seed"]),
             "source_revision": revision, "samples_revision": manifest["source_revision"],
@@ -507,13 +573,23 @@ def _report(kit, name, entry):
         print(f"  {name} {arc['label']}: LVF fit failed, {arc['failure']}", flush=True)
 
 
-def run_release(kit, cells, build, count, path=None, workers=None):
-    """The mismatch fit run of each cell at count, merged into the committed file cell by cell."""
+def result_files(folder=ROOT / "liberty" / "lvf"):
+    """The part's own result files, which it may change while it runs."""
+    return [release_path(kit, folder) for kit in KITS.values()]
+
+
+def run_release(kit, cells, build, count, path=None, workers=None, root=ROOT):
+    """The mismatch fit run of each cell at count, merged into the committed file cell by cell.
+
+    Each entry is written from a work tree whose tracked files other than the
+    result files are committed, and names HEAD's revision.
+    """
     path = Path(path) if path else release_path(kit)
-    revision = source_revision()
+    allowed = result_files(path.parent) + [path]
+    clean_revision(allowed, LvfError, root)
     nominal = read_nominal(build, kit)
     models.prepare(kit, build)
-    current = digests(kit, build)
+    current = digests(kit, build, nominal["index"])
     data = read_file(path, kit, nominal["index"]) if path.exists() else empty_file(kit, nominal["index"])
     whole = file_stale_reason(data, kit, nominal["index"])
     if whole:
@@ -528,6 +604,9 @@ def run_release(kit, cells, build, count, path=None, workers=None):
             print(f"{kit.short} {name}: LVF entry of {count} samples is current, skipped", flush=True)
             continue
 
+        # check the tree again before each cell, because a part runs for hours
+        revision = clean_revision(allowed, LvfError, root)
+
         # run and fit one cell, then merge it at once so a stop loses only this cell
         cpu, wall = _cpu_seconds(), time.monotonic()
         # a cell whose samples failed gets no entry, and the run goes on with the others
@@ -539,7 +618,8 @@ def run_release(kit, cells, build, count, path=None, workers=None):
             continue
         timing = {"cpu_seconds": round(_cpu_seconds() - cpu, 1),
                   "seconds": round(time.monotonic() - wall, 1)}
-        entry = cell_entry(kit, short, build, nominal, current, timing, revision)
+        entry = cell_entry(kit, short, build, nominal, current, timing, revision,
+                           RENEW.format(kit=kit.short, cell=short))
         data["cells"][name] = entry
         data["cells"] = dict(sorted(data["cells"].items()))
         check_file(data, kit, nominal["index"], str(path))
@@ -555,11 +635,11 @@ def run_release(kit, cells, build, count, path=None, workers=None):
 def run_sample(kit, cells, build):
     """Fit the CI run's sampled cells into the build's own parameter file."""
     nominal = read_nominal(build, kit)
-    current = digests(kit, build)
+    current = digests(kit, build, nominal["index"])
     data = empty_file(kit, nominal["index"], generator="make ci (python -m pilot_skew.cli lvf)")
     revision = source_revision()
     for short in cells:
-        entry = cell_entry(kit, short, build, nominal, current, {}, revision)
+        entry = cell_entry(kit, short, build, nominal, current, {}, revision, f"make mc KITS={kit.short}")
         data["cells"][kit.cell_name(short)] = entry
         _report(kit, kit.cell_name(short), entry)
     path = sample_path(build, kit)
@@ -588,7 +668,7 @@ def library_lvf(kit, build, nominal, sample=False, path=None, misses=None):
     library is left out of it; the sample library's committed cells follow the
     main library's record.
     """
-    current = digests(kit, build)
+    current = digests(kit, build, nominal["index"])
     path = Path(path) if path else release_path(kit)
     committed = read_file(path, kit, nominal["index"])
     record = read_misses(Path(misses) if misses else misses_path(kit, path.parent), kit)
@@ -607,7 +687,7 @@ def library_lvf(kit, build, nominal, sample=False, path=None, misses=None):
         notes += [note for note in own_notes if note[1] != "not judged"]
         chosen.update(own_chosen)
         sources.insert(0, f"{_cell_names(kit, sampled)} from this build's fit run ({_counts(own)})")
-    comment = [f"LVF: ocv_sigma tables give early and late sigmas for sta_pocv_quantile k = {K:g},",
+    comment = [f"LVF: ocv_sigma tables give early and late sigmas for sta_pocv_quantile k = {sigma.K:g},",
                "   taken from the split normal fitted to each arc's delay and slew in the mismatch",
                f"   Monte Carlo fit run (run seed {FIT_RUN}) about the nominal tables, from"]
     comment += [f"   {source}" for source in sources]
@@ -672,7 +752,7 @@ def check_stale(kit, build, pending_rows, path=None):
     sources = {"main": read_file(release, kit, nominal["index"])}
     if sample_path(build, kit).exists():
         sources["sample"] = read_file(sample_path(build, kit), kit, nominal["index"])
-    current = digests(kit, build)
+    current = digests(kit, build, nominal["index"])
     for record in read_misses(misses_path(kit, release.parent), kit)["arcs"]:
         # a build without its own fit has no sample library for a sample record to act on
         if record["library"] not in sources:

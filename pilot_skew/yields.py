@@ -3,7 +3,6 @@
 import argparse
 import hashlib
 import math
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -17,7 +16,7 @@ from .density import FitError
 from .kits import KitError, get_kit
 from .montecarlo import FIT_RUN, HELDOUT_RUN, SampleError, read_table, reference_point, state_label, table_folder
 from .nominal import arc_label
-from .project import CELLS, ROOT, read_json
+from .project import CELLS, ROOT, clean_revision, ngspice_version, read_json
 from .runner import workers_from_environment
 
 GENERATOR = "make yield-release"
@@ -45,18 +44,6 @@ class YieldError(Exception):
 
 # Digests of what made the samples
 
-def ngspice_version():
-    """The version line that ngspice -v prints."""
-    try:
-        text = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60).stdout
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise YieldError(f"cannot run ngspice -v ({error})") from None
-    for line in text.splitlines():
-        if "ngspice-" in line:
-            return line.strip(" *\t")
-    raise YieldError("ngspice -v printed no version line")
-
-
 def digests(kit, build):
     """SHA-256 of the both mode's model files, the sample deck template and the deck plan, and ngspice's version."""
     try:
@@ -64,7 +51,7 @@ def digests(kit, build):
     except lvf.LvfError as error:
         raise YieldError(str(error)) from None
     return {"models": files, "deck": hashlib.sha256(DECK.read_bytes()).hexdigest(),
-            "plan": hashlib.sha256(PLAN.read_bytes()).hexdigest(), "ngspice": ngspice_version()}
+            "plan": hashlib.sha256(PLAN.read_bytes()).hexdigest(), "ngspice": ngspice_version(YieldError)}
 
 
 # Clean tree
@@ -72,31 +59,6 @@ def digests(kit, build):
 def result_files(folder=FOLDER):
     """The part's own result files, which it may change while it runs."""
     return [yield_path(kit, folder) for kit in map(get_kit, KITS)]
-
-
-def changed_files(root=ROOT):
-    """Tracked files with uncommitted changes, relative to the project."""
-    try:
-        text = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
-                              capture_output=True, text=True, check=True).stdout
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise YieldError(f"cannot read the work tree's state with git ({error})") from None
-    return sorted(line[3:].split(" -> ")[-1] for line in text.splitlines() if line.strip())
-
-
-def clean_revision(allowed, root=ROOT):
-    """HEAD's revision, where no tracked file outside allowed has changed; else an error naming them."""
-    root = Path(root).resolve()
-    own = {str(Path(path).resolve().relative_to(root)) for path in allowed if Path(path).resolve().is_relative_to(root)}
-    changed = [path for path in changed_files(root) if path not in own]
-    if changed:
-        raise YieldError("a release entry is written only from a clean work tree, so that its revision names "
-                         "the code that made it; commit or drop the changes of " + ", ".join(changed))
-    try:
-        return subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
-                              capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise YieldError(f"cannot read the revision with git ({error})") from None
 
 
 # File
@@ -445,7 +407,7 @@ def run_release(kit, cells, build, count, path=None, workers=None, root=ROOT):
             continue
 
         # refuse a dirty tree before each cell, since the revision names the code that made it
-        revision = clean_revision(result_files(path.parent) + [path], root)
+        revision = clean_revision(result_files(path.parent) + [path], YieldError, root)
         cpu, wall = lvf._cpu_seconds(), time.monotonic()
         try:
             for seed in (FIT_RUN, HELDOUT_RUN):

@@ -12,6 +12,8 @@ import pandas as pd
 import pytest
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
+from scipy.optimize import brentq
+from scipy.special import ndtr
 
 from pilot_skew import lvf, models, montecarlo, sigma
 from pilot_skew.cells import read_cell
@@ -19,6 +21,7 @@ from pilot_skew.liberty import write_liberty
 from pilot_skew.montecarlo import sample_points
 from pilot_skew.nominal import arc_label
 from pilot_skew.pending import read_rows
+from pilot_skew.project import changed_files
 from pilot_skew.sigma import LvfError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,19 +33,23 @@ TABLES = {"delay": {"rise": "cell_rise", "fall": "cell_fall"},
           "slew": {"rise": "rise_transition", "fall": "fall_transition"}}
 OCV_GROUPS = {("delay", "rise"): "ocv_sigma_cell_rise", ("delay", "fall"): "ocv_sigma_cell_fall",
               ("slew", "rise"): "ocv_sigma_rise_transition", ("slew", "fall"): "ocv_sigma_fall_transition"}
+INV = "sky130_fd_sc_hd__inv_1"
+PARAMETERS = ["left", "mode", "nominal", "right"]
 COUNT = 200
 DRAW_SEED = 20
 RENEW = "make lvf-release KITS=sky130hd LVF_CELLS=nand2_1"
+GIT = ["git", "-c", "user.name=pilot-skew tests", "-c", "user.email=tests@pilot-skew.invalid",
+       "-c", "commit.gpgsign=false", "-c", "init.defaultBranch=main"]
 PENDING_ROW = f"pilot-skew:lvf:{NAND2}"
 
 
 # Samples and entries
 
-def sample_columns(kit, nominal):
-    """(column, nominal table value) of every arc, edge, LVF point and quantity of the NAND2."""
-    tables = {(arc["input"], arc["output"], arc["when"]): arc for arc in nominal["cells"][NAND2]["arcs"]}
+def sample_columns(kit, nominal, name=NAND2):
+    """(column, nominal table value) of every arc, edge, LVF point and quantity of a cell."""
+    tables = {(arc["input"], arc["output"], arc["when"]): arc for arc in nominal["cells"][name]["arcs"]}
     columns = []
-    for arc in read_cell(kit, NAND2).arcs:
+    for arc in read_cell(kit, name).arcs:
         table = tables[(arc.input, arc.output, arc.when)]
         for edge in EDGES:
             for point in sample_points(kit, "lvf", nominal["index"]):
@@ -53,7 +60,7 @@ def sample_columns(kit, nominal):
     return columns
 
 
-def samples(kit, nominal, count=COUNT, spaced=False):
+def samples(kit, nominal, count=COUNT, spaced=False, name=NAND2):
     """A samples frame and its manifest, each column skewed about its nominal value.
 
     The draws are split normal with sigma 0.7 below the mode and 1.4 above,
@@ -64,7 +71,7 @@ def samples(kit, nominal, count=COUNT, spaced=False):
     points = sample_points(kit, "lvf", nominal["index"])
     data = {"sample": np.arange(count), "seed": 1_000_000 + np.arange(count)}
     own = {}
-    for column, reference in sample_columns(kit, nominal):
+    for column, reference in sample_columns(kit, nominal, name):
         if spaced:
             draws = generator.permutation(
                 sigma.split_normal_quantile((np.arange(count) + 0.5) / count, 0.0, 0.7, 1.4))
@@ -73,8 +80,8 @@ def samples(kit, nominal, count=COUNT, spaced=False):
             draws = np.where(normal < 0, 0.7 * normal, 1.4 * normal)
         data[column] = reference * (1 + 0.05 * draws)
         own[column] = reference
-    manifest = {"points": {name: list(value) for name, value in points.items()}, "nominal": own,
-                "count": count, "run_seed": 1, "source_revision": "test"}
+    manifest = {"points": {point: list(value) for point, value in points.items()}, "nominal": own,
+                "count": count, "run_seed": 1, "source_revision": "test", "plan": montecarlo.plan_digest(points)}
     return pd.DataFrame(data), manifest
 
 
@@ -142,9 +149,9 @@ def stage(tmp_path, kit, nominal):
 
 
 @pytest.fixture
-def judged(fitted, stage, kit):
+def judged(fitted, stage, kit, nominal):
     """An entry that select() accepts, judged and passed."""
-    return cell_entry(fitted[2], lvf.digests(kit, stage), {"pass": True, "error": "0.8 %"})
+    return cell_entry(fitted[2], lvf.digests(kit, stage, nominal["index"]), {"pass": True, "error": "0.8 %"})
 
 
 # Cell fit
@@ -157,7 +164,7 @@ def test_fit_gives_every_arc_edge_point_and_quantity(kit, nominal, fitted):
     assert [arc["label"] for arc in arcs] == list(LABELS)
     print(f"  {len(frame)} samples, {len(frame.columns) - 2} columns, arcs {[arc['label'] for arc in arcs]}")
 
-    # check every sigma and nominal value
+    # check every fitted column and nominal value
     tables = {(arc["input"], arc["output"], arc["when"]): arc for arc in nominal["cells"][NAND2]["arcs"]}
     ratios, later = [], 0
     for arc in arcs:
@@ -170,24 +177,23 @@ def test_fit_gives_every_arc_edge_point_and_quantity(kit, nominal, fitted):
                 slew, load = (int(part) for part in point.split("_"))
                 for quantity, groups in TABLES.items():
                     values = arc["edges"][edge][point][quantity]
+                    assert sorted(values) == PARAMETERS
                     assert values["nominal"] == table[groups[edge]][slew][load]
-                    assert values["early"] > 0 and values["late"] > 0
-                    ratios += [values["early"] / values["nominal"], values["late"] / values["nominal"]]
-                    later += values["late"] > values["early"]
-    print(f"  72 sigma pairs, sigma / nominal {min(ratios):.4f} .. {max(ratios):.4f}, "
-          f"late above early in {later}")
+                    assert values["left"] > 0 and values["right"] > 0
+                    ratios += [values["left"] / values["nominal"], values["right"] / values["nominal"]]
+                    later += values["right"] > values["left"]
+    print(f"  72 columns, left and right / nominal {min(ratios):.4f} .. {max(ratios):.4f}, "
+          f"right above left in {later}")
 
-    # the draws put the longer tail late, so no pair may come out the other way round
+    # the draws put the longer tail right, so no column may come out the other way round
     assert later == 72
 
-    # fit one column by hand about its nominal stage value
+    # fit one column by hand
     column = "slew:B_Y_A1:fall:2_1"
-    by_hand = sigma.sigmas(sigma.fit_split_normal(frame[column].to_numpy()), 5.247e-11)
+    by_hand = sigma.fit_split_normal(frame[column].to_numpy())
     values = arc_by_label(arcs, "B_Y_A1")["edges"]["fall"]["2_1"]["slew"]
-    print(f"  {column}: early {values['early']:.5e}, late {values['late']:.5e}, "
-          f"by hand {by_hand[0]:.5e}, {by_hand[1]:.5e}")
-    assert (values["early"], values["late"]) == by_hand
-    assert values["nominal"] == 5.247e-11
+    print(f"  {column}: stored {values}, by hand {by_hand}")
+    assert values == {"nominal": 5.247e-11, **by_hand}
 
 
 def test_fit_run_nominal_must_agree_with_the_nominal_stage(kit, nominal, fitted):
@@ -209,7 +215,7 @@ def test_fit_run_nominal_must_agree_with_the_nominal_stage(kit, nominal, fitted)
         changed["nominal"][column] *= 1 + offset
         arcs = lvf.fit_cell(kit, NAND2, frame, changed, nominal)
         values = arc_by_label(arcs, "B_Y_A1")["edges"]["fall"]["2_1"]["delay"]
-        print(f"  {offset:+.2e}: fitted, nominal {values['nominal']:.7g}, late {values['late']:.4e}")
+        print(f"  {offset:+.2e}: fitted, nominal {values['nominal']:.7g}, right {values['right']:.4e}")
         assert all("failure" not in arc for arc in arcs)
         assert values["nominal"] == 7.847e-11
 
@@ -261,8 +267,8 @@ def test_fit_needs_twenty_samples(kit, nominal):
     assert all("19 samples, at least 20" in arc.get("failure", "") for arc in arcs)
 
     arcs = lvf.fit_cell(kit, NAND2, frame, manifest, nominal)
-    late = [arc["edges"]["rise"]["1_1"]["delay"]["late"] for arc in arcs if "failure" not in arc]
-    print(f"  20 samples: failures {[arc.get('failure') for arc in arcs]}, late sigmas at 1_1 {late}")
+    right = [arc["edges"]["rise"]["1_1"]["delay"]["right"] for arc in arcs if "failure" not in arc]
+    print(f"  20 samples: failures {[arc.get('failure') for arc in arcs]}, right sigmas at 1_1 {right}")
     assert all("failure" not in arc for arc in arcs)
 
 
@@ -273,7 +279,7 @@ def parameter_data(kit, nominal, fitted, build):
     arcs = copy.deepcopy(fitted[2])
     failed = {key: arcs[1][key] for key in ("label", "input", "output", "when")}
     entry = cell_entry([arcs[0], {**failed, "failure": "slew rise at 1_2: samples have no spread"}],
-                       lvf.digests(kit, build))
+                       lvf.digests(kit, build, nominal["index"]))
     return parameter_file(kit, nominal, {NAND2: entry})
 
 
@@ -297,16 +303,26 @@ def _sigmas(data):
 GARBLED = {
     "wrong kit": lambda data: data.update(kit="sg13g2"),
     "made-up kit": lambda data: data.update(kit="nokit"),
-    "k as text": lambda data: data.update(k="3"),
-    "k of 0": lambda data: data.update(k=0.0),
+    "k stored": lambda data: data.update(k=3.0),
     "wrong mode": lambda data: data.update(mode="both"),
     "no generator": lambda data: data.pop("generator"),
-    "template of two points": lambda data: data["template"]["load"].pop(),
+    "template of one load": lambda data: data["template"].update(load=data["template"]["load"][:1]),
+    "template of equal slews": lambda data: data["template"]["slew"].__setitem__(1, data["template"]["slew"][0]),
+    "template of falling loads": lambda data: data["template"]["load"].reverse(),
+    "template of a zero slew": lambda data: data["template"]["slew"].__setitem__(0, 0.0),
     "no digests": lambda data: _entry(data).pop("digests"),
     "digests without models": lambda data: _entry(data)["digests"].pop("models"),
     "digests without the deck": lambda data: _entry(data)["digests"].pop("deck"),
-    "zero early sigma": lambda data: _sigmas(data).update(early=0.0),
-    "negative late sigma": lambda data: _sigmas(data).update(late=-1e-13),
+    "digests without the plan": lambda data: _entry(data)["digests"].pop("plan"),
+    "digests without ngspice": lambda data: _entry(data)["digests"].pop("ngspice"),
+    "digests with the module": lambda data: _entry(data)["digests"].update(module="0" * 64),
+    "plan digest as a number": lambda data: _entry(data)["digests"].update(plan=0),
+    "zero left sigma": lambda data: _sigmas(data).update(left=0.0),
+    "negative right sigma": lambda data: _sigmas(data).update(right=-1e-13),
+    "column without right": lambda data: _sigmas(data).pop("right"),
+    "column without mode": lambda data: _sigmas(data).pop("mode"),
+    "column with a stored sigma": lambda data: _sigmas(data).update(early=1e-12),
+    "mode as text": lambda data: _sigmas(data).update(mode="7.8e-11"),
     "point missing": lambda data: _entry(data)["arcs"][0]["edges"]["rise"].pop("1_1"),
     "edge missing": lambda data: _entry(data)["arcs"][0]["edges"].pop("fall"),
     "failed arc with sigmas": lambda data: _entry(data)["arcs"][1].update(edges={}),
@@ -359,12 +375,37 @@ def test_truncated_and_missing_files_fail(kit, nominal, parameter_data, tmp_path
     print(f"  absent file: {error.value}")
 
 
+UNREADABLE = {
+    "not JSON": lambda data, whole: (CASES / "lvf_garbled.json").read_text(),
+    "cut short": lambda data, whole: whole[:-40],
+    "column without right": lambda data, whole: json.dumps(_without_right(data)),
+}
+
+
+def _without_right(data):
+    data = copy.deepcopy(data)
+    _sigmas(data).pop("right")
+    return data
+
+
+@pytest.mark.parametrize("case", list(UNREADABLE))
+def test_unreadable_file_fails(kit, nominal, parameter_data, tmp_path, case):
+    path = tmp_path / "file.json"
+    lvf.write_file(path, parameter_data)
+    path.write_text(UNREADABLE[case](parameter_data, path.read_text()))
+    with pytest.raises(LvfError) as error:
+        lvf.read_file(path, kit, nominal["index"])
+    print(f"  {case}: {str(error.value)[:160]}")
+    assert str(path) in str(error.value)
+
+
 # Stale entries
 
-def test_digests_travel_between_build_folders(kit, build, stage):
-    here, there = lvf.digests(kit, build), lvf.digests(kit, stage)
-    print(f"  {len(here['models'])} model files: {sorted(here['models'])}")
+def test_digests_travel_between_build_folders(kit, nominal, build, stage):
+    here, there = lvf.digests(kit, build, nominal["index"]), lvf.digests(kit, stage, nominal["index"])
+    print(f"  {len(here['models'])} model files: {sorted(here['models'])}, ngspice {here['ngspice']!r}")
     assert here == there
+    assert sorted(here) == ["deck", "models", "ngspice", "plan"]
     assert all(name.startswith(("$BUILD/", "$PDK_ROOT/")) for name in here["models"])
 
 
@@ -372,7 +413,7 @@ def test_accepted_entry_is_written(kit, nominal, judged, stage, tmp_path):
     committed = tmp_path / "committed.json"
     lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
     chosen, notes = lvf.select(kit, lvf.read_file(committed, kit, nominal["index"]), nominal,
-                               lvf.digests(kit, stage))
+                               lvf.digests(kit, stage, nominal["index"]))
     assert notes == [] and sorted(chosen) == [NAND2] and len(chosen[NAND2]) == 2
 
     library, _, notes = write_library(kit, stage, nominal, committed, tmp_path / "main.lib")
@@ -414,14 +455,27 @@ STALE = {
     "model file dropped": (_model_dropped, "extra.spice"),
     "model file edited in the build": (_model_edited, "sky130.lib.spice"),
     "deck digest": (lambda entry, stage: entry["digests"].update(deck="0" * 64), "sample deck template changed"),
-    "module digest": (lambda entry, stage: entry["digests"].update(module="0" * 64), "LVF module changed"),
+    "plan digest": (lambda entry, stage: entry["digests"].update(plan="0" * 64),
+                    "the sample deck's plan (montecarlo.py) changed"),
+    "ngspice version": (lambda entry, stage: entry["digests"].update(ngspice="ngspice-44"),
+                        "the ngspice version changed"),
 }
 
 
+def _on_template(data, slews, loads):
+    """Move the file to a template of the index's slews and loads at these positions, with points i_j."""
+    index = copy.deepcopy(data["template"])
+    data["template"] = {"slew": [index["slew"][i] for i in slews], "load": [index["load"][j] for j in loads]}
+    for arc in _entry(data)["arcs"]:
+        arc["edges"] = {edge: {f"{row}_{column}": points[f"{i}_{j}"] for row, i in enumerate(slews)
+                               for column, j in enumerate(loads)} for edge, points in arc["edges"].items()}
+
+
 FILE_CHANGES = {
-    "k of 2": lambda data: data.update(k=2.0),
-    "k just off 3": lambda data: data.update(k=3.000001),
     "template off the index": lambda data: data["template"]["slew"].__setitem__(1, 1.1e-10),
+    "template of two by two": lambda data: _on_template(data, (0, 2), (0, 2)),
+    "template of two slews": lambda data: _on_template(data, (0, 2), (0, 1, 2)),
+    "template of two loads": lambda data: _on_template(data, (0, 1, 2), (1, 2)),
 }
 
 
@@ -461,7 +515,7 @@ def test_stale_entry_is_left_out_and_reported(kit, nominal, judged, stage, tmp_p
     lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: entry}))
 
     # the stale reason names what changed
-    stale = lvf.stale_reason(entry, NAND2, nominal, lvf.digests(kit, stage))
+    stale = lvf.stale_reason(entry, NAND2, nominal, lvf.digests(kit, stage, nominal["index"]))
     print(f"  {case}: {stale}")
     assert stale is not None and reason in stale
 
@@ -476,6 +530,86 @@ def test_stale_entry_is_left_out_and_reported(kit, nominal, judged, stage, tmp_p
     problems = lvf.check_stale(kit, stage, [], path=committed)
     print(f"  problems {problems}")
     assert len(problems) == 1 and NAND2 in problems[0] and problems[0].endswith(RENEW)
+
+
+def _deck_edited(stage, monkeypatch, tmp_path):
+    copy_path = tmp_path / "sample.sp.j2"
+    copy_path.write_text(lvf.DECK.read_text() + "* one more line\n")
+    monkeypatch.setattr(lvf, "DECK", copy_path)
+
+
+def _plan_edited(stage, monkeypatch, tmp_path):
+    source = Path(montecarlo.__file__).read_text()
+    assert "STOP_FACTOR = 1.5\n" in source
+    copy_path = tmp_path / "montecarlo.py"
+    copy_path.write_text(source.replace("STOP_FACTOR = 1.5\n", "STOP_FACTOR = 1.6\n"))
+    monkeypatch.setattr(montecarlo, "__file__", str(copy_path))
+
+
+def _ngspice_changed(stage, monkeypatch, tmp_path):
+    monkeypatch.setattr(lvf, "ngspice_version", lambda error: "ngspice-46 : Circuit level simulation program")
+
+
+INPUT_CHANGES = {
+    "model file": (lambda stage, monkeypatch, tmp_path: _model_edited(None, stage),
+                   "model files changed ($BUILD/models/sky130hd/sky130.lib.spice)"),
+    "sample deck template": (_deck_edited, "the sample deck template changed"),
+    "deck plan": (_plan_edited, "the sample deck's plan (montecarlo.py) changed"),
+    "ngspice version": (_ngspice_changed, "the ngspice version changed"),
+}
+
+
+@pytest.mark.parametrize("case", list(INPUT_CHANGES))
+def test_changed_sample_input_makes_the_entry_stale(kit, nominal, judged, stage, tmp_path, monkeypatch, case):
+    change, reason = INPUT_CHANGES[case]
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
+    change(stage, monkeypatch, tmp_path)
+    current = lvf.digests(kit, stage, nominal["index"])
+    changed = sorted(key for key in current if current[key] != judged["digests"][key])
+    stale = lvf.stale_reason(judged, NAND2, nominal, current)
+    print(f"  {case}: digests changed {changed}, {stale}")
+    assert stale == reason and len(changed) == 1
+
+    # left out of the library, and named with its renewal
+    _, content, notes = write_library(kit, stage, nominal, committed, tmp_path / "main.lib")
+    problems = lvf.check_stale(kit, stage, [], path=committed)
+    print(f"  notes {notes}\n  problems {problems}")
+    assert notes == [(NAND2, "stale", reason)] and NAND2 not in content["cells"]
+    assert len(problems) == 1 and reason in problems[0] and problems[0].endswith(RENEW)
+
+
+def _shifted_quantile(original):
+    def quantile(probability, mode, left, right, **options):
+        return original(probability, mode, left, right, **options) + 0.1 * (right - left)
+    return quantile
+
+
+QUANTILE_EDITS = {
+    "k of 2.5": lambda monkeypatch: monkeypatch.setattr(sigma, "K", 2.5),
+    "quantile shifted": lambda monkeypatch: monkeypatch.setattr(
+        sigma, "split_normal_quantile", _shifted_quantile(sigma.split_normal_quantile)),
+}
+
+
+@pytest.mark.parametrize("case", list(QUANTILE_EDITS))
+def test_quantile_code_edit_leaves_the_entry_current(kit, nominal, judged, stage, tmp_path, monkeypatch, case):
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
+    before = lvf.library_lvf(kit, stage, nominal, path=committed)[0]
+    QUANTILE_EDITS[case](monkeypatch)
+
+    # still current and written, with sigmas of the edited code
+    after, notes = lvf.library_lvf(kit, stage, nominal, path=committed)
+    key = ("B", "Y", "A")
+    old, new = (content["cells"][NAND2][key]["edges"]["fall"]["2_1"]["delay"] for content in (before, after))
+    stale = lvf.stale_reason(judged, NAND2, nominal, lvf.digests(kit, stage, nominal["index"]))
+    problems = lvf.check_stale(kit, stage, [], path=committed)
+    print(f"  {case}: stale {stale}, notes {notes}, problems {problems}")
+    print(f"  late sigma {old['late']:.6e} before, {new['late']:.6e} after; {after['comment'][0]}")
+    assert stale is None and problems == [] and notes == []
+    assert len(after["cells"][NAND2]) == 2
+    assert new["late"] != old["late"] and new["nominal"] == old["nominal"]
 
 
 # Open cells and the pending list
@@ -605,8 +739,8 @@ def pin_counts(library):
 
 
 @pytest.fixture(scope="module")
-def misses_data(kit, build):
-    current = lvf.digests(kit, build)
+def misses_data(kit, nominal, build):
+    current = lvf.digests(kit, build, nominal["index"])
     data = lvf.empty_misses(kit)
     data["arcs"] = [missed_arc(current), missed_arc(current, library="sample", count=50),
                     missed_arc(current, arc="B_Y_A1")]
@@ -681,7 +815,9 @@ GARBLED_MISSES = {
     "no digests": (lambda data: _missed(data).pop("digests"), "digests must name"),
     "digests without models": (lambda data: _missed(data)["digests"].pop("models"), "digests must name"),
     "digests without the deck": (lambda data: _missed(data)["digests"].pop("deck"), "digests must name"),
-    "digests without the module": (lambda data: _missed(data)["digests"].pop("module"), "digests must name"),
+    "digests without the plan": (lambda data: _missed(data)["digests"].pop("plan"), "digests must name"),
+    "digests without ngspice": (lambda data: _missed(data)["digests"].pop("ngspice"), "digests must name"),
+    "digests with the module": (lambda data: _missed(data)["digests"].update(module="0" * 64), "digests must name"),
     "deck digest as a number": (lambda data: _missed(data)["digests"].update(deck=0), "digests must name"),
     "no count": (lambda data: _missed(data).pop("count"), "count None"),
     "19 samples": (lambda data: _missed(data).update(count=19), "count 19"),
@@ -708,7 +844,7 @@ def test_garbled_record_fails(kit, misses_data, tmp_path, case):
 def test_missed_main_arc_is_left_out_of_the_main_library(kit, nominal, judged, stage, tmp_path):
     committed = tmp_path / "committed.json"
     lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
-    record = missed_arc(lvf.digests(kit, stage))
+    record = missed_arc(lvf.digests(kit, stage, nominal["index"]))
     write_misses(kit, tmp_path, [record])
 
     # the main library leaves the arc out and names it
@@ -746,7 +882,7 @@ def test_missed_sample_arc_is_left_out_of_the_sample_library_only(kit, nominal, 
     committed = tmp_path / "committed.json"
     lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
     lvf.write_file(lvf.sample_path(stage, kit), parameter_file(kit, nominal, {NAND2: {**judged, "verdict": None}}))
-    record = missed_arc(lvf.digests(kit, stage), library="sample", arc="B_Y_A1", count=50)
+    record = missed_arc(lvf.digests(kit, stage, nominal["index"]), library="sample", arc="B_Y_A1", count=50)
     misses = write_misses(kit, tmp_path / "record", [record])
 
     # the main library keeps both arcs
@@ -767,8 +903,12 @@ def test_missed_sample_arc_is_left_out_of_the_sample_library_only(kit, nominal, 
 
 
 STALE_MISSES = {
-    "digests differ": (lambda record, cells: record["digests"].update(deck="0" * 64),
-                       "the models, the sample deck or the fit module changed"),
+    "deck digest differs": (lambda record, cells: record["digests"].update(deck="0" * 64),
+                            "the sample deck template changed since it was judged"),
+    "plan digest differs": (lambda record, cells: record["digests"].update(plan="0" * 64),
+                            "the sample deck's plan (montecarlo.py) changed since it was judged"),
+    "ngspice version differs": (lambda record, cells: record["digests"].update(ngspice="ngspice-44"),
+                                "the ngspice version changed since it was judged"),
     "main count above the entry's": (lambda record, cells: record.update(count=COUNT + 1),
                                      f"it judged a fit of {COUNT + 1} samples, the committed file has {COUNT}"),
     "main count below the entry's": (lambda record, cells: record.update(count=COUNT - 1),
@@ -781,7 +921,7 @@ STALE_MISSES = {
 def test_stale_record_is_reported(kit, nominal, judged, stage, tmp_path, case):
     change, reason = STALE_MISSES[case]
     cells = {NAND2: judged}
-    record = missed_arc(lvf.digests(kit, stage))
+    record = missed_arc(lvf.digests(kit, stage, nominal["index"]))
     change(record, cells)
     committed = tmp_path / "committed.json"
     lvf.write_file(committed, parameter_file(kit, nominal, cells))
@@ -800,7 +940,7 @@ def committed_and_sampled(kit, nominal, judged, stage, tmp_path):
     lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
     lvf.write_file(lvf.sample_path(stage, kit),
                    parameter_file(kit, nominal, {NAND2: {**judged, "verdict": None, "count": 50}}))
-    return committed, lvf.digests(kit, stage)
+    return committed, lvf.digests(kit, stage, nominal["index"])
 
 
 def test_current_record_wants_a_row_for_each_library(kit, nominal, judged, stage, tmp_path):
@@ -843,7 +983,7 @@ def test_sample_record_is_judged_against_the_build_fit(kit, nominal, judged, sta
 def test_record_of_an_arc_the_entry_lacks_is_stale(kit, nominal, judged, stage, tmp_path):
     committed = tmp_path / "committed.json"
     lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
-    write_misses(kit, tmp_path, [missed_arc(lvf.digests(kit, stage), arc="C_Y_A1")])
+    write_misses(kit, tmp_path, [missed_arc(lvf.digests(kit, stage, nominal["index"]), arc="C_Y_A1")])
     problems = lvf.check_stale(kit, stage, [(PENDING_ROW, "left out: C_Y_A1")], path=committed)
     print(f"  {problems}")
     assert any("the committed file has no arc C_Y_A1" in problem for problem in problems)
@@ -861,8 +1001,9 @@ def test_library_carries_the_sigmas(kit, nominal, judged, stage, tmp_path):
     assert np.allclose(template.get_array("index_1")[0], slews, rtol=1e-7, atol=0)
     assert np.allclose(template.get_array("index_2")[0], loads, rtol=1e-7, atol=0)
 
-    # compare every table with the entry
-    arcs = {arc["input"]: arc for arc in judged["arcs"]}
+    # compare every table with the sigmas of the entry's fits
+    arcs = {arc["input"]: {**arc, "edges": lvf.arc_sigmas(arc)} for arc in judged["arcs"]}
+    slew_points, load_points = len(slews), len(loads)
     checked = 0
     for timing in timing_groups(library, NAND2):
         arc = arcs[text(timing["related_pin"])]
@@ -874,8 +1015,8 @@ def test_library_carries_the_sigmas(kit, nominal, judged, stage, tmp_path):
                 assert text(group.args[0]) == "lvf_3x3"
                 assert np.allclose(group.get_array("index_1")[0], slews, rtol=1e-7, atol=0)
                 assert np.allclose(group.get_array("index_2")[0], loads, rtol=1e-7, atol=0)
-                expected = [[arc["edges"][edge][f"{i}_{j}"][quantity][side] * 1e9 for j in range(3)]
-                            for i in range(3)]
+                expected = [[arc["edges"][edge][f"{i}_{j}"][quantity][side] * 1e9 for j in range(load_points)]
+                            for i in range(slew_points)]
                 assert np.allclose(group.get_array("values"), expected, rtol=1e-7, atol=0)
                 checked += 1
     print(f"  {checked} ocv tables match the entry, template {slews} ns by {loads} pF")
@@ -885,9 +1026,81 @@ def test_library_carries_the_sigmas(kit, nominal, judged, stage, tmp_path):
     timing = [timing for timing in timing_groups(library, NAND2) if text(timing["related_pin"]) == "B"][0]
     group = [group for group in timing.get_groups("ocv_sigma_cell_fall") if text(group["sigma_type"]) == "late"][0]
     value = group.get_array("values")[2][1]
-    entry_value = arc_by_label(judged["arcs"], "B_Y_A1")["edges"]["fall"]["2_1"]["delay"]["late"]
+    entry_value = arcs["B"]["edges"]["fall"]["2_1"]["delay"]["late"]
     print(f"  B fall late 2_1: {value} ns, entry {entry_value:.8e} s")
     assert value == pytest.approx(entry_value * 1e9, rel=1e-7)
+
+
+def test_written_sigmas_match_a_second_computation(kit, nominal, judged, stage, tmp_path):
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
+    library, content, _ = write_library(kit, stage, nominal, committed, tmp_path / "main.lib")
+    stored = arc_by_label(judged["arcs"], "B_Y_A1")["edges"]["fall"]["2_1"]["delay"]
+    mode, left, right, reference = (stored[name] for name in ("mode", "left", "right", "nominal"))
+    print(f"  B_Y_A1 fall delay at 2_1: mode {mode:.6e}, left {left:.4e}, right {right:.4e}, nominal {reference:.6e}")
+    assert right > 1.5 * left
+
+    # the split normal's Phi(-3) and Phi(3) quantiles by root-finding on its CDF
+    def quantile(probability):
+        return brentq(lambda x: float(sigma.split_normal_cdf(x, mode, left, right)) - probability,
+                      mode - 20 * left, mode + 20 * right, xtol=1e-30, rtol=1e-15, maxiter=500)
+
+    low, high = quantile(ndtr(-3.0)), quantile(ndtr(3.0))
+    early, late = (reference - low) / 3.0, (high - reference) / 3.0
+    written = content["cells"][NAND2][("B", "Y", "A")]["edges"]["fall"]["2_1"]["delay"]
+    print(f"  by root-finding early {early:.9e}, late {late:.9e}; "
+          f"written {written['early']:.9e}, {written['late']:.9e}")
+    assert written["early"] == pytest.approx(early, rel=1e-9, abs=0)
+    assert written["late"] == pytest.approx(late, rel=1e-9, abs=0)
+
+    # the library's text, at its eight digits
+    timing = [timing for timing in timing_groups(library, NAND2) if text(timing["related_pin"]) == "B"][0]
+    for side, value in (("early", early), ("late", late)):
+        group = [group for group in timing.get_groups("ocv_sigma_cell_fall") if text(group["sigma_type"]) == side][0]
+        assert group.get_array("values")[2][1] == pytest.approx(value * 1e9, rel=1e-7)
+
+
+@pytest.mark.parametrize("side, shift", [("early", 10.0), ("late", -10.0)])
+def test_sigma_not_positive_takes_its_arc_out(kit, nominal, judged, stage, tmp_path, side, shift):
+    entry = copy.deepcopy(judged)
+    values = arc_by_label(entry["arcs"], "A_Y_B1")["edges"]["rise"]["1_2"]["delay"]
+    values["mode"] = values["nominal"] + shift * (values["left"] if shift > 0 else values["right"])
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: entry}))
+
+    # the build goes on without the arc, and names the column
+    library, content, notes = write_library(kit, stage, nominal, committed, tmp_path / "main.lib")
+    print(f"  {side} below zero: notes {notes}, ocv tables by related pin {pin_counts(library)}")
+    assert [note[:2] for note in notes] == [(NAND2, "arc")]
+    assert notes[0][2].startswith("A_Y_B1: delay rise at 1_2: sigma not positive")
+    assert pin_counts(library) == {"A": 0, "B": 8}
+    assert "   Arcs without LVF: nand2_1 A_Y_B1." in content["comment"]
+
+    # the cell stays open until its row is written
+    assert len(lvf.check_stale(kit, stage, [], path=committed)) == 1
+    assert lvf.check_stale(kit, stage, [(PENDING_ROW, "left out: A_Y_B1")], path=committed) == []
+
+
+@pytest.mark.parametrize("slews, loads", [((0, 2), (0, 1, 2)), ((0, 1, 2), (0, 2)), ((0, 2), (0, 2))])
+def test_template_of_another_size_is_fitted_and_written(kit, nominal, stage, tmp_path, monkeypatch, slews, loads):
+    monkeypatch.setitem(montecarlo.LVF_POSITIONS, "sky130hd", {"slew": slews, "load": loads})
+    frame, manifest = samples(kit, nominal)
+    arcs = lvf.fit_cell(kit, NAND2, frame, manifest, nominal)
+    entry = cell_entry(arcs, lvf.digests(kit, stage, nominal["index"]), {"pass": True, "error": "0.8 %"})
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: entry}))
+
+    # the file reads current, and every table has the template's shape
+    library, content, notes = write_library(kit, stage, nominal, committed, tmp_path / "main.lib")
+    shapes = {np.shape(group.get_array("values")) for timing in timing_groups(library, NAND2)
+              for group in ocv_tables(timing)}
+    problems = lvf.check_stale(kit, stage, [], path=committed)
+    print(f"  template {len(slews)} x {len(loads)}: points {sorted(arcs[0]['edges']['rise'])}, "
+          f"table shapes {shapes}, notes {notes}, problems {problems}")
+    assert sorted(arcs[0]["edges"]["rise"]) == sorted(f"{i}_{j}" for i in slews for j in loads)
+    assert notes == [] and problems == [] and pin_counts(library) == {"A": 8, "B": 8}
+    assert shapes == {(len(slews), len(loads))}
+    assert "cells 1" in read_in_pocv_mode(tmp_path / "main.lib", tmp_path)
 
 
 def read_in_pocv_mode(path, folder):
@@ -951,45 +1164,156 @@ def test_committed_library_carries_lvf_or_names_the_cell(name):
 
 # Release run
 
-def test_release_run_merges_skips_and_goes_on(kit, nominal, stage, tmp_path, monkeypatch):
-    calls = []
+def git(root, *arguments):
+    return subprocess.run(GIT + ["-C", str(root), *arguments], capture_output=True, text=True,
+                          check=True).stdout.strip()
 
-    # stand in for the Monte Carlo: write the synthetic table, or fail one cell's samples
-    def run_stage(kit_, cells, build, mode, run_seed, count, workers=None):
-        calls.extend(cells)
-        if cells == ["nand2_1"] and fail["now"]:
-            raise montecarlo.SampleError("nand2_1: 1 of 200 samples failed")
-        frame, manifest = samples(kit_, nominal, count)
-        folder = montecarlo.table_folder(build, kit_, mode, run_seed, cells[0])
-        montecarlo.write_table(folder, frame, manifest)
 
-    monkeypatch.setattr(lvf, "run_stage", run_stage)
+@pytest.fixture
+def project(tmp_path, kit, nominal):
+    """A git repository standing in for the project, with one source file and the kit's LVF file tracked."""
+    root = tmp_path / "project"
+    (root / "pilot_skew").mkdir(parents=True)
+    shutil.copy(ROOT / "pilot_skew" / "sigma.py", root / "pilot_skew" / "sigma.py")
+    lvf.write_file(lvf.release_path(kit, root / "liberty" / "lvf"), lvf.empty_file(kit, nominal["index"]))
+    git(root, "init", "-q")
+    git(root, "add", "pilot_skew/sigma.py", "liberty/lvf/sky130hd_tt.json")
+    git(root, "commit", "-q", "-m", "Start the stand-in project")
+    return root
+
+
+@pytest.fixture(scope="module")
+def release_nominal(nominal):
+    """The nominal results with an inv_1 beside the NAND2, on the tables of the NAND2's first arc."""
+    data = copy.deepcopy(nominal)
+    arc = {**copy.deepcopy(data["cells"][NAND2]["arcs"][0]), "when": ""}
+    data["cells"][INV] = {**copy.deepcopy(data["cells"][NAND2]), "arcs": [arc]}
+    return data
+
+
+def stand_in_stage(calls, nominal, failing=(), after=None):
+    """montecarlo.run_stage writing synthetic tables, failing the cells in failing, and calling after each run."""
+    def run_stage(kit, cells, build, mode, run_seed, count, workers=None):
+        assert mode == "mismatch" and run_seed == montecarlo.FIT_RUN and len(cells) == 1
+        calls.append(cells[0])
+        if cells[0] in failing:
+            raise montecarlo.SampleError(f"{cells[0]}: 1 of {count} samples failed")
+        frame, manifest = samples(kit, nominal, count, name=kit.cell_name(cells[0]))
+        montecarlo.write_table(montecarlo.table_folder(build, kit, mode, run_seed, cells[0]), frame, manifest)
+        if after:
+            after()
+    return run_stage
+
+
+def test_release_run_merges_skips_and_goes_on(kit, nominal, stage, project, tmp_path, monkeypatch):
+    calls, failing = [], {"nand2_1"}
+    monkeypatch.setattr(lvf, "run_stage", stand_in_stage(calls, nominal, failing))
     committed = tmp_path / "committed.json"
-    fail = {"now": True}
 
     # a cell whose samples fail gets no entry and fails the run
     with pytest.raises(LvfError, match="1 cells failed"):
-        lvf.run_release(kit, ["nand2_1"], stage, COUNT, path=committed)
+        lvf.run_release(kit, ["nand2_1"], stage, COUNT, path=committed, root=project)
     print(f"  failed run: calls {calls}, file written {committed.exists()}")
     assert not committed.exists()
 
     # the first run merges the cell, and a second one skips it
-    fail["now"] = False
-    lvf.run_release(kit, ["nand2_1"], stage, COUNT, path=committed)
-    lvf.run_release(kit, ["nand2_1"], stage, COUNT, path=committed)
+    failing.clear()
+    lvf.run_release(kit, ["nand2_1"], stage, COUNT, path=committed, root=project)
+    lvf.run_release(kit, ["nand2_1"], stage, COUNT, path=committed, root=project)
     data = lvf.read_file(committed, kit, nominal["index"])
     print(f"  calls {calls}, entry of {data['cells'][NAND2]['count']} samples")
     assert calls == ["nand2_1", "nand2_1"]
     assert data["cells"][NAND2]["verdict"] is None
+    assert data["cells"][NAND2]["source_revision"] == git(project, "rev-parse", "--short", "HEAD")
 
     # another count, or a changed nominal digit, runs it again
-    lvf.run_release(kit, ["nand2_1"], stage, COUNT + 1, path=committed)
+    lvf.run_release(kit, ["nand2_1"], stage, COUNT + 1, path=committed, root=project)
     changed = copy.deepcopy(nominal)
     changed["cells"][NAND2]["arcs"][0]["cell_rise"][0][0] *= 1 + 1e-7
     (stage / kit.short / kit.corner / "nominal.json").write_text(json.dumps(changed))
-    lvf.run_release(kit, ["nand2_1"], stage, COUNT + 1, path=committed)
+    lvf.run_release(kit, ["nand2_1"], stage, COUNT + 1, path=committed, root=project)
     entry = lvf.read_file(committed, kit, nominal["index"])["cells"][NAND2]
     stored = entry["arcs"][0]["edges"]["rise"]["0_0"]["delay"]["nominal"]
     print(f"  calls {calls}, nominal now {stored!r}")
     assert calls == ["nand2_1"] * 4
     assert stored == changed["cells"][NAND2]["arcs"][0]["cell_rise"][0][0]
+
+
+def test_release_run_writes_the_next_cell_past_its_own_merged_file(kit, release_nominal, stage, project,
+                                                                  monkeypatch):
+    (stage / kit.short / kit.corner / "nominal.json").write_text(json.dumps(release_nominal))
+    calls = []
+    monkeypatch.setattr(lvf, "run_stage", stand_in_stage(calls, release_nominal))
+    path = lvf.release_path(kit, project / "liberty" / "lvf")
+    lvf.run_release(kit, ["nand2_1", "inv_1"], stage, COUNT, path=path, root=project)
+
+    # the second cell is written although the first one changed the tracked file
+    data = lvf.read_file(path, kit, release_nominal["index"])
+    revision = git(project, "rev-parse", "--short", "HEAD")
+    changed = changed_files(LvfError, project)
+    print(f"  calls {calls}, cells {sorted(data['cells'])}, changed {changed}, revision {revision}")
+    assert calls == ["nand2_1", "inv_1"]
+    assert sorted(data["cells"]) == [INV, NAND2]
+    assert changed == ["liberty/lvf/sky130hd_tt.json"]
+    assert [entry["source_revision"] for entry in data["cells"].values()] == [revision, revision]
+
+
+def test_changed_source_file_stops_the_release_run(kit, release_nominal, stage, project, monkeypatch):
+    (stage / kit.short / kit.corner / "nominal.json").write_text(json.dumps(release_nominal))
+    calls = []
+    monkeypatch.setattr(lvf, "run_stage", stand_in_stage(calls, release_nominal))
+    path = lvf.release_path(kit, project / "liberty" / "lvf")
+    lvf.run_release(kit, ["nand2_1"], stage, COUNT, path=path, root=project)
+    source = project / "pilot_skew" / "sigma.py"
+    with open(source, "a") as stream:
+        stream.write("# one more line\n")
+
+    # a changed tracked source stops the part before any cell runs
+    with pytest.raises(LvfError) as error:
+        lvf.run_release(kit, ["nand2_1", "inv_1"], stage, COUNT + 1, path=path, root=project)
+    data = lvf.read_file(path, kit, release_nominal["index"])
+    print(f"  calls {calls}, cells {sorted(data['cells'])}\n  {error.value}")
+    assert "pilot_skew/sigma.py" in str(error.value) and "sky130hd_tt.json" not in str(error.value)
+    assert calls == ["nand2_1"] and sorted(data["cells"]) == [NAND2]
+    assert data["cells"][NAND2]["count"] == COUNT
+
+
+def test_source_changed_during_the_part_stops_the_next_cell(kit, release_nominal, stage, project, monkeypatch):
+    (stage / kit.short / kit.corner / "nominal.json").write_text(json.dumps(release_nominal))
+    calls = []
+
+    def edit():
+        with open(project / "pilot_skew" / "sigma.py", "a") as stream:
+            stream.write("# one more line\n")
+
+    monkeypatch.setattr(lvf, "run_stage", stand_in_stage(calls, release_nominal, after=edit))
+    path = lvf.release_path(kit, project / "liberty" / "lvf")
+    with pytest.raises(LvfError) as error:
+        lvf.run_release(kit, ["nand2_1", "inv_1"], stage, COUNT, path=path, root=project)
+
+    # the cell that ran keeps its entry, and the next one never runs
+    data = lvf.read_file(path, kit, release_nominal["index"])
+    print(f"  calls {calls}, cells {sorted(data['cells'])}\n  {error.value}")
+    assert "pilot_skew/sigma.py" in str(error.value)
+    assert calls == ["nand2_1"] and sorted(data["cells"]) == [NAND2]
+
+
+@pytest.mark.parametrize("case", ["another plan", "no plan"])
+def test_samples_of_another_deck_plan_are_refused(kit, nominal, stage, case):
+    frame, manifest = samples(kit, nominal)
+    folder = montecarlo.table_folder(stage, kit, "mismatch", montecarlo.FIT_RUN, "nand2_1")
+    current = lvf.digests(kit, stage, nominal["index"])
+    montecarlo.write_table(folder, frame, manifest)
+    entry = lvf.cell_entry(kit, "nand2_1", stage, nominal, current, {}, "test", RENEW)
+    assert entry["digests"] == current and len(entry["arcs"]) == 2
+
+    # the manifest's plan differs from this build's, or is missing
+    if case == "another plan":
+        manifest["plan"] = "0" * 64
+    else:
+        del manifest["plan"]
+    montecarlo.write_table(folder, frame, manifest)
+    with pytest.raises(LvfError) as error:
+        lvf.cell_entry(kit, "nand2_1", stage, nominal, current, {}, "test", RENEW)
+    print(f"  {case}: {error.value}")
+    assert "made by another deck plan" in str(error.value) and str(error.value).endswith(RENEW)

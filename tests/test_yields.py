@@ -15,6 +15,7 @@ from pilot_skew import density, fit, lvf, models, montecarlo, yield_gate, yields
 from pilot_skew.cells import read_cell
 from pilot_skew.density import SplitNormal
 from pilot_skew.montecarlo import FIT_RUN, HELDOUT_RUN
+from pilot_skew.project import changed_files, clean_revision
 from pilot_skew.yields import YieldError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -172,7 +173,7 @@ def test_release_run_writes_the_next_cell_past_its_own_merged_file(kit, stage, p
 
     # second cell past the changed result file
     data = yields.read_file(path, kit)
-    changed = yields.changed_files(project)
+    changed = changed_files(YieldError, project)
     revision = git(project, "rev-parse", "--short", "HEAD")
     print(f"  calls {calls}, cells {sorted(data['cells'])}, changed {changed}, revision {revision}")
     assert calls == [("inv_1", FIT_RUN), ("inv_1", HELDOUT_RUN), ("buf_1", FIT_RUN), ("buf_1", HELDOUT_RUN)]
@@ -197,7 +198,7 @@ def test_release_run_into_a_file_of_another_name_writes_the_next_cell(kit, stage
     monkeypatch.setattr(fit, "fit_pair", stand_in_fit(record))
     yields.run_release(kit, ["inv_1", "buf_1"], stage, COUNT, path=path, workers=1, root=project)
     data = yields.read_file(path, kit)
-    print(f"  calls {calls}, cells {sorted(data['cells'])}, changed {yields.changed_files(project)}")
+    print(f"  calls {calls}, cells {sorted(data['cells'])}, changed {changed_files(YieldError, project)}")
     assert sorted(data["cells"]) == [BUF, INV]
 
 
@@ -223,7 +224,7 @@ def test_changed_source_file_stops_the_release_run(kit, stage, project, release_
 
 def test_untracked_file_does_not_stop_the_release_run(kit, project):
     (project / "notes.txt").write_text("untracked\n")
-    revision = yields.clean_revision(yields.result_files(project / "yield"), project)
+    revision = clean_revision(yields.result_files(project / "yield"), YieldError, project)
     print(f"  revision {revision}")
     assert revision == git(project, "rev-parse", "--short", "HEAD")
 
@@ -261,7 +262,7 @@ def _plan_edited(stage, monkeypatch, tmp_path):
 
 
 def _ngspice_changed(stage, monkeypatch, tmp_path):
-    monkeypatch.setattr(yields, "ngspice_version", lambda: "ngspice-46 : Circuit level simulation program")
+    monkeypatch.setattr(yields, "ngspice_version", lambda error: "ngspice-46 : Circuit level simulation program")
 
 
 FILE_CHANGES = {
