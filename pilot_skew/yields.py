@@ -3,6 +3,7 @@
 import argparse
 import hashlib
 import math
+import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -24,7 +25,7 @@ MODE = "both"
 KITS = ("sky130hd", "sg13g2")
 FOLDER = ROOT / "yield"
 DECK = ROOT / "decks" / "sample.sp.j2"
-PLAN = Path(montecarlo.__file__)
+PLAN_SOURCE = "pilot_skew/montecarlo.py"
 MODEL_NAMES = tuple(cls.name for cls in fit.MODELS)
 MERIT = ("r2", "rmse", "sse")
 
@@ -44,6 +45,14 @@ class YieldError(Exception):
 
 # Digests of what made the samples
 
+def plan(kit, text=None):
+    """Digest of the deck plan at the reference point, of this montecarlo.py or of an earlier text of it."""
+    try:
+        return montecarlo.plan_digest(montecarlo.sample_points(kit, "reference"), text)
+    except (SampleError, SyntaxError) as error:
+        raise YieldError(f"cannot digest the deck plan ({error})") from None
+
+
 def digests(kit, build):
     """SHA-256 of the both mode's model files, the sample deck template and the deck plan, and ngspice's version."""
     try:
@@ -51,7 +60,37 @@ def digests(kit, build):
     except lvf.LvfError as error:
         raise YieldError(str(error)) from None
     return {"models": files, "deck": hashlib.sha256(DECK.read_bytes()).hexdigest(),
-            "plan": hashlib.sha256(PLAN.read_bytes()).hexdigest(), "ngspice": ngspice_version(YieldError)}
+            "plan": plan(kit), "ngspice": ngspice_version(YieldError)}
+
+
+def convert_plan(data, kit, source_at):
+    """Give entries whose plan digest is of the whole montecarlo.py the digest of its planning parts.
+
+    source_at(revision) returns montecarlo.py's text at a revision. An entry is
+    converted only when that text, at the revision that made its samples,
+    hashes to the stored digest, so the new digest is of the same code.
+    """
+    converted = []
+    for name, entry in data["cells"].items():
+        stored = entry["digests"]["plan"]
+        text = source_at(entry["samples_revision"])
+        if hashlib.sha256(text.encode()).hexdigest() != stored:
+            if stored == plan(kit, text):
+                continue
+            raise YieldError(f"{name}: {PLAN_SOURCE} at {entry['samples_revision']} does not hash to the "
+                             f"entry's plan digest, so the entry cannot be converted")
+        entry["digests"]["plan"] = plan(kit, text)
+        converted.append(name)
+    return converted
+
+
+def git_source(revision, path=PLAN_SOURCE, root=ROOT):
+    """A tracked file's text at a revision."""
+    try:
+        return subprocess.run(["git", "-C", str(root), "show", f"{revision}:{path}"], capture_output=True,
+                              check=True).stdout.decode()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise YieldError(f"cannot read {path} at {revision} with git ({error})") from None
 
 
 # Clean tree
@@ -335,6 +374,9 @@ def cell_entry(kit, short, build, nominal, current, revision, timing, workers):
         if found["reference_point"] != point:
             raise YieldError(f"{name}: the {where} run's reference point is {found['reference_point']}, "
                              f"the kit's {point}")
+        if found.get("plan") != current["plan"]:
+            raise YieldError(f"{name}: the {where} run's samples were made by another deck plan; sample the "
+                             f"cell again with make yield-release KITS={kit.short} YIELD_CELLS={short}")
 
     # check the run's nominal deck against the nominal stage
     values = nominal_values(kit, name, nominal)
@@ -452,7 +494,7 @@ def check_stale(kit, build, path=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pilot_skew.yields",
                                      description="the release both runs of each cell, fitted and committed cell by cell")
-    parser.add_argument("command", choices=("release", "check"))
+    parser.add_argument("command", choices=("release", "check", "convert-plan"))
     parser.add_argument("--kit", action="append", required=True)
     parser.add_argument("--cells", nargs="+", default=list(CELLS))
     parser.add_argument("--count", type=int)
@@ -463,7 +505,14 @@ def main(argv=None):
         problems = []
         for name in options.kit:
             kit = get_kit(name)
-            if options.command == "release":
+            if options.command == "convert-plan":
+                path = yield_path(kit)
+                data = read_file(path, kit)
+                converted = convert_plan(data, kit, git_source)
+                check_file(data, kit, str(path))
+                lvf.write_file(path, data)
+                print(f"{kit.short}: plan digest converted in {len(converted)} entries of {path}", flush=True)
+            elif options.command == "release":
                 if options.count is None:
                     raise YieldError("the release run needs --count")
                 run_release(kit, options.cells, options.build, options.count, workers=options.workers)

@@ -71,7 +71,8 @@ def write_run(build, kit, short, nominal, run_seed, count):
         normal = generator.standard_normal(count)
         data[column] = reference * (np.exp(0.3 * normal) if column.startswith("leakage:") else 1 + 0.05 * normal)
     manifest = {"kit": kit.short, "corner": kit.corner, "cell": name, "mode": yields.MODE, "run_seed": run_seed,
-                "count": count, "reference_point": point, "source_revision": "test", "nominal": references}
+                "count": count, "reference_point": point, "source_revision": "test", "nominal": references,
+                "plan": yields.plan(kit)}
     montecarlo.write_table(montecarlo.table_folder(build, kit, yields.MODE, run_seed, short), pd.DataFrame(data),
                            manifest)
 
@@ -256,9 +257,10 @@ def _deck_edited(stage, monkeypatch, tmp_path):
 
 
 def _plan_edited(stage, monkeypatch, tmp_path):
-    copy_path = tmp_path / "montecarlo.py"
-    copy_path.write_text(yields.PLAN.read_text() + "# one more line\n")
-    monkeypatch.setattr(yields, "PLAN", copy_path)
+    # lengthen every sample's transient margin in a copy of the planning source
+    text = Path(montecarlo.__file__).read_text().replace("STOP_MARGIN = 20e-12", "STOP_MARGIN = 30e-12")
+    original = yields.plan
+    monkeypatch.setattr(yields, "plan", lambda kit, source=None: original(kit, text if source is None else source))
 
 
 def _ngspice_changed(stage, monkeypatch, tmp_path):
@@ -335,7 +337,7 @@ def test_changed_yield_code_leaves_the_entry_current(kit, release_nominal, entry
     print(f"  largest moves of Y {moved}")
     assert all(value > 0.1 for value in moved.values())
     assert current == entry["digests"]
-    assert current["plan"] == hashlib.sha256(Path(montecarlo.__file__).read_bytes()).hexdigest()
+    assert current["plan"] == montecarlo.plan_digest(montecarlo.sample_points(kit, "reference"))
     assert yields.stale_reason(entry, INV, kit, release_nominal, current) is None
 
 
@@ -448,3 +450,67 @@ def test_held_out_y_is_the_count_of_samples_within_both_budgets(kit, entry, runs
     print(f"  fall / A1 at D0 q0.25 and P0 q0.75: {counted} of {COUNT}, entry {pair['heldout']['yield'][1][3]}")
     assert pair["heldout"]["yield"][1][3] == counted / COUNT
 
+
+
+# Plan digest of the planning parts
+
+def test_edit_outside_the_planning_parts_leaves_the_plan(kit):
+    text = Path(montecarlo.__file__).read_text()
+    edited = text.replace('TABLE = "samples.csv"', 'TABLE = "samples.csv"\n\n# one more line')
+    assert edited != text
+    assert yields.plan(kit, edited) == yields.plan(kit)
+    print("  an edit outside the planning parts keeps the plan digest")
+
+    # a planning part and the reference point both count
+    assert yields.plan(kit, text.replace("STOP_FACTOR = 1.5", "STOP_FACTOR = 1.6")) != yields.plan(kit)
+    points = montecarlo.sample_points(kit, "reference")
+    moved = {name: (slew * 1.01, load) for name, (slew, load) in points.items()}
+    assert montecarlo.plan_digest(moved) != montecarlo.plan_digest(points)
+
+
+def test_plan_digest_refuses_a_source_without_a_part(kit):
+    text = Path(montecarlo.__file__).read_text().replace("def sample_stop(", "def sample_end(")
+    with pytest.raises(YieldError, match="sample_stop"):
+        yields.plan(kit, text)
+
+
+def _entry_file(kit, entry, plan):
+    data = yields.empty_file(kit)
+    data["cells"][INV] = copy.deepcopy(entry)
+    data["cells"][INV]["digests"]["plan"] = plan
+    return data
+
+
+def test_convert_plan_of_the_whole_file(kit, entry):
+    text = Path(montecarlo.__file__).read_text()
+    whole = hashlib.sha256(text.encode()).hexdigest()
+    data = _entry_file(kit, entry, whole)
+    revisions = []
+    converted = yields.convert_plan(data, kit, lambda revision: revisions.append(revision) or text)
+    print(f"  converted {converted} at revisions {revisions}")
+    assert converted == [INV] and revisions == [entry["samples_revision"]]
+    assert data["cells"][INV]["digests"]["plan"] == yields.plan(kit)
+
+    # a second conversion leaves it as it is
+    assert yields.convert_plan(data, kit, lambda revision: text) == []
+
+
+def test_convert_plan_refuses_another_text(kit, entry):
+    text = Path(montecarlo.__file__).read_text()
+    data = _entry_file(kit, entry, hashlib.sha256(text.encode()).hexdigest())
+    with pytest.raises(YieldError, match="does not hash to the entry's plan digest"):
+        yields.convert_plan(data, kit, lambda revision: text + "# another text\n")
+    assert data["cells"][INV]["digests"]["plan"] == hashlib.sha256(text.encode()).hexdigest()
+
+
+def test_samples_of_another_plan_are_refused(kit, release_nominal, stage, monkeypatch):
+    original = yields.plan
+    edited = Path(montecarlo.__file__).read_text().replace("STOP_STEPS = 100", "STOP_STEPS = 200")
+    for run_seed in (FIT_RUN, HELDOUT_RUN):
+        write_run(stage, kit, "inv_1", release_nominal, run_seed, COUNT)
+    current = yields.digests(kit, stage)
+    monkeypatch.setattr(yields, "plan", lambda kit, source=None: original(kit, edited))
+    changed = yields.digests(kit, stage)
+    assert changed["plan"] != current["plan"]
+    with pytest.raises(YieldError, match="made by another deck plan.*make yield-release KITS=sky130hd YIELD_CELLS=inv_1"):
+        yields.cell_entry(kit, "inv_1", stage, release_nominal, changed, "test", {}, 1)
