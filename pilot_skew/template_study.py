@@ -33,19 +33,21 @@ load between the points of its LVF template. Each kit's template is the
 smallest subset of its 10 x 10 NLDM index that keeps both ends of both axes
 and whose interpolated early and late sigma stays within {near:.0%} of the
 sigma measured at {share:.0%} of the other index points, and within {far:.0%}
-at all of them, for every arc of the study cells. Templates of up to
-{largest} x {largest} points are tried, and among those that every arc
-meets, the one with the fewest points and then the smallest worst error is
-taken. Where none meets the limits for every arc, the template that the most
-arcs meet is taken and the others are named below.
+at all of them, for the delay and for the slew of every arc of the study
+cells. Templates of up to {largest} x {largest} points are tried. An arc's
+delay or slew that no such template meets is named below, and the template
+is the smallest that meets all the others. Among templates of that size the
+one with the smallest worst error of the named ones is taken, then the one
+with the smallest worst error of the others.
 
 Each sigma is taken about the study run's own nominal deck value, from the
 split normal fitted to the column. The sampling error given below applies to
 the measured sigma and to the template's own points alike, so a part of each
-error is noise of the study itself. The table gives, for each arc, the
-largest error over its edges, delay and slew, early and late, and the share
-of errors within {near:.0%}, for the 3 x 3 template used before the study and
-for the chosen one. The template positions are set in
+error is noise of the study itself. The table gives, for each arc's
+delay and slew, the largest error over its edges, early and late, and the share
+of errors within {near:.0%}, for the 3 x 3 template used before the study, for
+the chosen one, and the best that any template of up to {largest} x {largest}
+points reaches. The template positions are set in
 ``montecarlo.LVF_POSITIONS``, and a test compares them with this study.
 
 """
@@ -209,33 +211,50 @@ def passes(within, largest):
 
 
 def arc_grids(study):
-    """{(cell, arc): array (columns, slews, loads)} of every early and late sigma of the kit's study."""
+    """{(cell, arc, quantity): array (columns, slews, loads)} of every early and late sigma of the kit's study."""
     grids = {}
     for short, arcs in study.items():
         for label, edges in arcs.items():
-            grids[(short, label)] = np.array([edges[edge][quantity]["grid"][side] for edge in EDGES
-                                              for quantity in QUANTITIES for side in SIDES])
+            for quantity in QUANTITIES:
+                grids[(short, label, quantity)] = np.array([edges[edge][quantity]["grid"][side]
+                                                            for edge in EDGES for side in SIDES])
     return grids
-
-
-def choose(index, grids):
-    """The smallest template that every arc passes, or the one that the most arcs pass, with each arc's figures."""
-    subsets = {axis: axis_subsets(len(index[axis])) for axis in ("slew", "load")}
-    best = None
-    for slews in subsets["slew"]:
-        for loads in subsets["load"]:
-            figures = {key: judge(template_errors(grid, index, slews, loads)) for key, grid in grids.items()}
-            passed = sum(passes(*value) for value in figures.values())
-            worst = max(largest for _, largest in figures.values())
-            rank = (-passed, len(slews) * len(loads), worst, len(slews))
-            if best is None or rank < best[0]:
-                best = (rank, slews, loads, figures)
-    _, slews, loads, figures = best
-    return {"slew": list(slews), "load": list(loads)}, figures
 
 
 def figures_of(index, grids, slews, loads):
     return {key: judge(template_errors(grid, index, slews, loads)) for key, grid in grids.items()}
+
+
+def choose(index, grids):
+    """The smallest template that meets every group that some template meets, with every template's figures.
+
+    A group is one arc's delay or slew. Among the smallest templates the one
+    with the smallest worst error of the groups that no template meets is
+    taken, then the one with the smallest worst error of the others. Returns
+    the positions, the chosen template's figures and each group's best share
+    and smallest largest error over all templates.
+    """
+    subsets = {axis: axis_subsets(len(index[axis])) for axis in ("slew", "load")}
+    tried = [(slews, loads, figures_of(index, grids, slews, loads))
+             for slews in subsets["slew"] for loads in subsets["load"]]
+    reach = {key: {"within": max(figures[key][0] for _, _, figures in tried),
+                   "largest": min(figures[key][1] for _, _, figures in tried),
+                   "met": any(passes(*figures[key]) for _, _, figures in tried)} for key in grids}
+    met = [key for key in grids if reach[key]["met"]]
+    unmet = [key for key in grids if not reach[key]["met"]]
+
+    def worst(figures, keys):
+        return max((figures[key][1] for key in keys), default=0.0)
+
+    best = None
+    for slews, loads, figures in tried:
+        if not all(passes(*figures[key]) for key in met):
+            continue
+        rank = (len(slews) * len(loads), worst(figures, unmet), worst(figures, met), len(slews))
+        if best is None or rank < best[0]:
+            best = (rank, slews, loads, figures)
+    _, slews, loads, figures = best
+    return {"slew": list(slews), "load": list(loads)}, figures, reach
 
 
 # Sampling error
@@ -286,9 +305,17 @@ def _grid_json(grid):
             for name, values in grid.items() if name in ("nominal", "mode", "left", "right")}
 
 
-def _figures_json(figures):
-    return [{"cell": short, "arc": label, "within": round(within, 4), "largest": round(largest, 4),
-             "passes": passes(within, largest)} for (short, label), (within, largest) in sorted(figures.items())]
+def _figures_json(figures, reach=None):
+    rows = []
+    for (short, label, quantity), (within, largest) in sorted(figures.items()):
+        row = {"cell": short, "arc": label, "quantity": quantity, "within": round(within, 4),
+               "largest": round(largest, 4), "passes": passes(within, largest)}
+        if reach is not None:
+            found = reach[(short, label, quantity)]
+            row["best"] = {"within": round(found["within"], 4), "largest": round(found["largest"], 4),
+                           "met": found["met"]}
+        rows.append(row)
+    return rows
 
 
 def study_kit(kit, build, count):
@@ -300,7 +327,7 @@ def study_kit(kit, build, count):
         revisions.update(cell_revisions)
         seconds += cell_seconds
     grids = arc_grids(study)
-    chosen, figures = choose(index, grids)
+    chosen, figures, reach = choose(index, grids)
     # the template before the study: the first, middle and last position of each axis
     old = {axis: [0, len(index[axis]) // 2, len(index[axis]) - 1] for axis in ("slew", "load")}
     old_figures = figures_of(index, grids, old["slew"], old["load"])
@@ -313,7 +340,7 @@ def study_kit(kit, build, count):
         "index": index, "fit_failures": failures,
         "sampling_error": sampling_error(study, count),
         "old": {"positions": old, "arcs": _figures_json(old_figures)},
-        "chosen": {"positions": chosen, "arcs": _figures_json(figures)},
+        "chosen": {"positions": chosen, "arcs": _figures_json(figures, reach)},
         "columns": {short: {label: {edge: {quantity: _grid_json(fitted["grid"])
                                            for quantity, fitted in quantities.items()}
                                     for edge, quantities in edges.items()}
@@ -355,23 +382,27 @@ def rst_lines(data):
                      f"{error['late']['median']:.0%} (largest {error['late']['largest']:.0%}) for late, from "
                      f"{ERROR_REPLICATES} parametric bootstrap replicates of each column at the grid's corners "
                      f"and middle.")
-        failing = [arc for arc in entry["chosen"]["arcs"] if not arc["passes"]]
-        if failing:
+        unmet = [arc for arc in entry["chosen"]["arcs"] if not arc["best"]["met"]]
+        if unmet:
             lines.append(f"No template of at most {data['largest_axis']} x {data['largest_axis']} points meets "
-                         f"the limits for these arcs: "
-                         + ", ".join(f"{arc['cell']} {arc['arc']}" for arc in failing) + ".")
+                         f"the limits for the {', '.join(sorted({arc['quantity'] for arc in unmet}))} of these "
+                         f"arcs: " + ", ".join(f"{arc['cell']} {arc['arc']} {arc['quantity']}" for arc in unmet)
+                         + ". The best columns give the share within and the smallest worst error that any "
+                         "template reaches for each.")
         if entry["fit_failures"]:
             lines.append("These columns had no split normal fit, so every arc that holds one fails the limits: "
                          + "; ".join(entry["fit_failures"]) + ".")
         lines.append("")
-        old_arcs = {(arc["cell"], arc["arc"]): arc for arc in entry["old"]["arcs"]}
+        old_arcs = {(arc["cell"], arc["arc"], arc["quantity"]): arc for arc in entry["old"]["arcs"]}
         rows = []
         for arc in entry["chosen"]["arcs"]:
-            before = old_arcs[(arc["cell"], arc["arc"])]
-            rows.append((arc["cell"], arc["arc"], f"{before['largest']:.0%}", f"{before['within']:.0%}",
-                         f"{arc['largest']:.0%}", f"{arc['within']:.0%}", "yes" if arc["passes"] else "no"))
-        lines += _rst_table(rows, ("cell", "arc", "3 x 3 worst", "3 x 3 within", "chosen worst",
-                                   "chosen within", "meets"))
+            before = old_arcs[(arc["cell"], arc["arc"], arc["quantity"])]
+            rows.append((arc["cell"], arc["arc"], arc["quantity"], f"{before['largest']:.0%}",
+                         f"{before['within']:.0%}", f"{arc['largest']:.0%}", f"{arc['within']:.0%}",
+                         "yes" if arc["passes"] else "no", f"{arc['best']['largest']:.0%}",
+                         f"{arc['best']['within']:.0%}"))
+        lines += _rst_table(rows, ("cell", "arc", "quantity", "3 x 3 worst", "3 x 3 within", "chosen worst",
+                                   "chosen within", "meets", "best worst", "best within"))
         lines.append("")
     return lines
 
