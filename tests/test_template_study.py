@@ -14,8 +14,8 @@ from pilot_skew import montecarlo, sigma, template_study
 from pilot_skew.kits import get_kit
 from pilot_skew.montecarlo import FIT_RUN, sample_seed, table_folder, write_table
 from pilot_skew.nominal import index_of
-from pilot_skew.template_study import (FAR, NEAR, SHARE, StudyError, axis_subsets, choose, figures_of, fit_cell,
-                                       judge, passes, row_build, row_points, rst_lines, sampling_error,
+from pilot_skew.template_study import (FAR, NEAR, SHARE, StudyError, arc_grids, axis_subsets, choose, figures_of,
+                                       fit_cell, judge, passes, row_build, row_points, rst_lines, sampling_error,
                                        template_errors, weights)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -30,6 +30,8 @@ INDEX = {"slew": [2.0 ** i for i in range(10)], "load": [3.0 ** j for j in range
 SMALL = {"slew": [2.0 ** i for i in range(7)], "load": [3.0 ** j for j in range(6)]}
 
 COUNT = 100
+
+DELAY = ("nand3_1", "A_Y", "delay")
 
 
 def bilinear(grid, index, slews, loads, i, j):
@@ -60,6 +62,19 @@ def bend(values, position, rise):
 def curve(values, depth):
     values = np.asarray(values)
     return 1.0 + depth * (values / values[-1]) ** 2
+
+
+def valley(base, loads, depth=0.01):
+    """base repeated along loads, dropping to depth of itself on the diagonal."""
+    grid = np.repeat(np.asarray(base, dtype=float)[:, None], loads, axis=1)
+    for position in range(min(grid.shape)):
+        grid[position, position] *= depth
+    return grid
+
+
+def every_template(index, grids):
+    return {(slews, loads): figures_of(index, grids, slews, loads)
+            for slews in axis_subsets(len(index["slew"])) for loads in axis_subsets(len(index["load"]))}
 
 
 # Interpolation
@@ -127,20 +142,22 @@ def test_exactly_bilinear_grid_takes_two_by_two():
     assert errors.size == 7 * 6 - 4
     assert np.max(np.abs(errors)) < 1e-12
 
-    chosen, figures = choose(SMALL, {("nand3_1", "A_Y"): grid[None]})
+    chosen, figures, reach = choose(SMALL, {DELAY: grid[None]})
     print(f"  chosen {chosen}, figures {figures}")
     assert chosen == {"slew": [0, 6], "load": [0, 5]}
-    within, largest = figures[("nand3_1", "A_Y")]
+    within, largest = figures[DELAY]
     assert within == 1.0 and largest < 1e-12
+    assert reach[DELAY]["met"] and reach[DELAY]["within"] == 1.0 and reach[DELAY]["largest"] < 1e-12
 
 
 def test_bend_keeps_its_position():
     print("choose: a bend at slew position 2 keeps position 2")
     grid = np.outer(bend(SMALL["slew"], 2, 100.0), 1.0 + np.asarray(SMALL["load"]) / SMALL["load"][-1])
-    chosen, figures = choose(SMALL, {("nand3_1", "A_Y"): grid[None]})
+    chosen, figures, reach = choose(SMALL, {DELAY: grid[None]})
     print(f"  chosen {chosen}, figures {figures}")
     assert chosen == {"slew": [0, 2, 6], "load": [0, 5]}
-    assert figures[("nand3_1", "A_Y")][1] < 1e-12
+    assert figures[DELAY][1] < 1e-12
+    assert reach[DELAY]["met"]
 
     # without position 2 the bend is missed by far
     _, largest = judge(template_errors(grid[None], SMALL, (0, 1, 3, 6), (0, 5)))
@@ -152,16 +169,17 @@ def test_worst_error_breaks_a_tie_in_both_orders():
     index = {"slew": [float(i) for i in range(7)], "load": SMALL["load"]}
     row = 1.0 + 5.0 * (np.arange(7) / 6) ** 2
     for values, expected in ((row, [0, 2, 6]), (row[::-1], [0, 4, 6])):
-        grids = {("nand3_1", "A_Y"): np.repeat(values[:, None], 6, axis=1)[None]}
-        chosen, figures = choose(index, grids)
-        candidates = {middle: figures_of(index, grids, (0, middle, 6), (0, 5))[("nand3_1", "A_Y")]
+        grids = {DELAY: np.repeat(values[:, None], 6, axis=1)[None]}
+        chosen, figures, reach = choose(index, grids)
+        candidates = {middle: figures_of(index, grids, (0, middle, 6), (0, 5))[DELAY]
                       for middle in range(1, 6)}
         passing = {middle: largest for middle, (within, largest) in candidates.items() if passes(within, largest)}
         print(f"  chosen {chosen['slew']}, passing 3 x 2 worst errors {passing}")
         assert len(passing) == 2
         assert chosen == {"slew": expected, "load": [0, 5]}
-        assert figures[("nand3_1", "A_Y")][1] == min(passing.values())
-        assert not passes(*figures_of(index, grids, (0, 6), (0, 5))[("nand3_1", "A_Y")])
+        assert figures[DELAY][1] == min(passing.values())
+        assert not passes(*figures_of(index, grids, (0, 6), (0, 5))[DELAY])
+        assert reach[DELAY]["met"]
 
 
 def test_two_arcs_in_both_orders():
@@ -170,12 +188,13 @@ def test_two_arcs_in_both_orders():
                       for depth in (0.1, 0.05)])
     second = np.array([np.outer(curve(SMALL["slew"], depth), bend(SMALL["load"], 3, 100.0))
                        for depth in (0.3, 0.2)])
-    keys = (("nand3_1", "A_Y"), ("xor2_1", "A_X"))
+    keys = (DELAY, ("xor2_1", "A_X", "slew"))
     results = []
     for grids in ({keys[0]: first, keys[1]: second}, {keys[1]: second, keys[0]: first}):
-        chosen, figures = choose(SMALL, grids)
+        chosen, figures, reach = choose(SMALL, grids)
         print(f"  order {list(grids)}: chosen {chosen}, figures {figures}")
-        results.append((chosen, figures))
+        results.append((chosen, figures, reach))
+        assert all(reach[key]["met"] for key in keys)
 
         # each arc's figures are its own at the chosen template
         for key, grid in grids.items():
@@ -183,7 +202,7 @@ def test_two_arcs_in_both_orders():
             assert passes(*figures[key])
 
     assert results[0] == results[1]
-    chosen, figures = results[0]
+    chosen, figures, _ = results[0]
     assert chosen == {"slew": [0, 2, 6], "load": [0, 3, 5]}
     assert figures[keys[0]][1] != figures[keys[1]][1]
     assert 0 < figures[keys[0]][1] < figures[keys[1]][1]
@@ -191,6 +210,134 @@ def test_two_arcs_in_both_orders():
     # the smaller template that the first arc alone passes loses to the one both pass
     alone = figures_of(SMALL, {keys[0]: first, keys[1]: second}, (0, 2, 6), (0, 5))
     assert passes(*alone[keys[0]]) and not passes(*alone[keys[1]])
+
+
+def test_unmet_group_beside_a_met_one():
+    print("choose: a diagonal valley that no template meets beside a bend that 3 x 2 meets, in both dict orders")
+    met = np.outer(bend(SMALL["slew"], 2, 100.0), 1.0 + np.asarray(SMALL["load"]) / SMALL["load"][-1])[None]
+    unmet = valley(np.ones(7), 6)[None]
+    keys = (("nand3_1", "B_Y", "slew"), DELAY)
+    grids = {keys[0]: unmet, keys[1]: met}
+
+    # hand search over every template
+    tried = every_template(SMALL, grids)
+    assert len(tried) == 31 * 16
+    assert not any(passes(*figures[keys[0]]) for figures in tried.values())
+    sizes = {len(slews) * len(loads) for (slews, loads), figures in tried.items() if passes(*figures[keys[1]])}
+    smallest = [(slews, loads) for (slews, loads), figures in tried.items()
+                if passes(*figures[keys[1]]) and len(slews) * len(loads) == min(sizes)]
+    assert smallest == [((0, 2, 6), (0, 5))]
+    best = {"within": max(figures[keys[0]][0] for figures in tried.values()),
+            "largest": min(figures[keys[0]][1] for figures in tried.values()), "met": False}
+
+    results = []
+    for order in (grids, {keys[1]: met, keys[0]: unmet}):
+        chosen, figures, reach = choose(SMALL, order)
+        print(f"  order {list(order)}: chosen {chosen}, unmet best {reach[keys[0]]}")
+        results.append((chosen, figures, reach))
+
+    assert results[0] == results[1]
+    chosen, figures, reach = results[0]
+    assert chosen == {"slew": [0, 2, 6], "load": [0, 5]}
+    assert figures == tried[((0, 2, 6), (0, 5))]
+    assert passes(*figures[keys[1]]) and not passes(*figures[keys[0]])
+
+    # the unmet group's best figures, each over all templates
+    assert reach[keys[0]] == best
+    assert reach[keys[0]]["largest"] > FAR
+    assert reach[keys[0]]["largest"] < figures[keys[0]][1]
+    assert reach[keys[0]]["within"] > figures[keys[0]][0]
+    assert reach[keys[1]]["met"] and reach[keys[1]]["within"] == 1.0 and reach[keys[1]]["largest"] < 1e-12
+
+    # the unmet group does not move the choice
+    assert choose(SMALL, {keys[1]: met})[0] == chosen
+
+
+def test_unmet_worst_error_breaks_a_tie_in_both_orders():
+    print("choose: of two 3 x 2 templates that meet the met group, the smaller worst error of the unmet one wins")
+    index = {"slew": [float(i) for i in range(7)], "load": SMALL["load"]}
+    row = 1.0 + 5.0 * (np.arange(7) / 6) ** 2
+    keys = (("xor2_1", "A_X_B0", "delay"), DELAY)
+
+    # the met group favours the first middle position, the unmet valley on a ridge the second
+    for values, ridge, middles in ((row, 2, (2, 3)), (row[::-1], 4, (4, 3))):
+        base = np.ones(7)
+        base[ridge] = 10.0
+        met = np.repeat(values[:, None], 6, axis=1)[None]
+        unmet = valley(base, 6)[None]
+        grids = {keys[0]: unmet, keys[1]: met}
+        tried = every_template(index, grids)
+        assert not any(passes(*figures[keys[0]]) for figures in tried.values())
+        meeting = {template: figures for template, figures in tried.items() if passes(*figures[keys[1]])}
+        smallest = min(len(slews) * len(loads) for slews, loads in meeting)
+        tied = {template for template in meeting if len(template[0]) * len(template[1]) == smallest}
+        assert tied == {((0, middle, 6), (0, 5)) for middle in middles}
+        favoured, other = (tried[((0, middle, 6), (0, 5))] for middle in middles)
+        print(f"  middles {middles}: met worst {favoured[keys[1]][1]:.4f} and {other[keys[1]][1]:.4f}, "
+              f"unmet worst {favoured[keys[0]][1]:.1f} and {other[keys[0]][1]:.1f}")
+        assert favoured[keys[1]][1] < other[keys[1]][1]
+        assert other[keys[0]][1] < favoured[keys[0]][1]
+
+        for order in (grids, {keys[1]: met, keys[0]: unmet}):
+            chosen, figures, reach = choose(index, order)
+            print(f"  order {list(order)}: chosen {chosen['slew']}")
+            assert chosen == {"slew": [0, middles[1], 6], "load": [0, 5]}
+            assert figures == other
+            assert not reach[keys[0]]["met"] and reach[keys[1]]["met"]
+
+
+def test_arc_grids_key_each_quantity():
+    print("arc_grids: one group an arc's delay or slew, columns rise early, rise late, fall early, fall late")
+
+    # each column a constant that names its edge, quantity and side
+    def fitted(edge, quantity):
+        number = 10 * ("rise", "fall").index(edge) + ("delay", "slew").index(quantity)
+        return {"grid": {"early": np.full((3, 2), number + 0.25), "late": np.full((3, 2), number + 0.75)},
+                "failures": []}
+
+    arcs = {label: {edge: {quantity: fitted(edge, quantity) for quantity in ("slew", "delay")}
+                    for edge in ("fall", "rise")} for label in ("A_Y", "B_Y")}
+    grids = arc_grids({"nand3_1": arcs, "xor2_1": {"A_X": arcs["A_Y"]}})
+    print(f"  groups {sorted(grids)}")
+    assert sorted(grids) == [(cell, label, quantity) for cell, label in
+                             (("nand3_1", "A_Y"), ("nand3_1", "B_Y"), ("xor2_1", "A_X"))
+                             for quantity in ("delay", "slew")]
+    for (_, _, quantity), grid in grids.items():
+        assert grid.shape == (4, 3, 2)
+        offset = ("delay", "slew").index(quantity)
+        assert [float(column[0, 0]) for column in grid] == [offset + 0.25, offset + 0.75,
+                                                             10 + offset + 0.25, 10 + offset + 0.75]
+
+    # an arc without its slew columns
+    del arcs["B_Y"]["fall"]["slew"]
+    with pytest.raises(KeyError):
+        arc_grids({"nand3_1": arcs})
+
+
+def test_figures_json_rows():
+    print("_figures_json: sorted rows with the quantity, and the best figures only for the chosen template")
+    figures = {("xor2_1", "A_X_B0", "delay"): (0.9, 0.74), ("nand3_1", "A_Y", "slew"): (SHARE, FAR),
+               DELAY: (0.987654, 0.123456)}
+    reach = {("xor2_1", "A_X_B0", "delay"): {"within": 0.96, "largest": 0.58, "met": False},
+             ("nand3_1", "A_Y", "slew"): {"within": 0.99, "largest": 0.14, "met": True},
+             DELAY: {"within": 1.0, "largest": 0.0612345, "met": True}}
+    rows = template_study._figures_json(figures)
+    assert [(row["cell"], row["arc"], row["quantity"]) for row in rows] == sorted(figures)
+    assert all("best" not in row for row in rows)
+    assert [row["passes"] for row in rows] == [True, True, False]
+    assert (rows[0]["within"], rows[0]["largest"]) == (0.9877, 0.1235)
+
+    rows = template_study._figures_json(figures, reach)
+    for row in rows:
+        print(f"  {row}")
+    assert [row["best"] for row in rows] == [{"within": 1.0, "largest": 0.0612, "met": True},
+                                             {"within": 0.99, "largest": 0.14, "met": True},
+                                             {"within": 0.96, "largest": 0.58, "met": False}]
+
+    # a group without its best figures
+    del reach[DELAY]
+    with pytest.raises(KeyError):
+        template_study._figures_json(figures, reach)
 
 
 # Limits
@@ -398,6 +545,15 @@ def test_sampling_error_near_normal_theory():
 
 # Document
 
+def table_cells(line, rule):
+    """Split a table line at the column spans of its rule."""
+    spans, start = [], 0
+    for width in (len(part) for part in rule.split("  ")):
+        spans.append((start, start + width))
+        start += width + 2
+    return [line[begin:end].strip() for begin, end in spans]
+
+
 def test_rst_lines_table():
     print("rst_lines: one table row an arc, failing arcs named")
     data = json.loads((CASES / "template_study_entry.json").read_text())
@@ -408,26 +564,51 @@ def test_rst_lines_table():
     assert "* output load 0.0005, 0.05, 0.26 pF" in lines
     assert "These columns had no split normal fit" in text and "xor2_1 A_X_B0 rise delay at 3_2" in text
 
-    # failing arcs
-    failing = [line for line in lines if line.startswith("No template")]
-    print(f"  {failing}")
-    assert len(failing) == 1
-    assert failing[0].endswith(": nand3_1 B_Y.") and "A_Y" not in failing[0] and "xor2_1" not in failing[0]
+    # groups that no template meets, whatever the chosen template passes
+    unmet = [line for line in lines if line.startswith("No template")]
+    print(f"  {unmet}")
+    assert len(unmet) == 1
+    assert unmet[0].startswith("No template of at most 6 x 6 points meets the limits for the delay, slew of "
+                               "these arcs: nand3_1 B_Y slew, xor2_1 A_X_B0 delay. ")
+    assert "A_Y" not in unmet[0] and "B_Y delay" not in unmet[0] and "A_X_B0 slew" not in unmet[0]
 
-    # table between its rules, with the 3 x 3 figures looked up by arc
+    # table between its rules, with the 3 x 3 figures looked up by arc and quantity
     rules = [number for number, line in enumerate(lines) if line.startswith("=====")]
     assert len(rules) == 3
-    header = lines[rules[0] + 1].split()
-    assert header[:2] == ["cell", "arc"] and header[-1] == "meets"
-    rows = [line.split() for line in lines[rules[1] + 1:rules[2]]]
+    rule = lines[rules[0]]
+    assert lines[rules[1]] == lines[rules[2]] == rule
+    assert table_cells(lines[rules[0] + 1], rule) == ["cell", "arc", "quantity", "3 x 3 worst", "3 x 3 within",
+                                                      "chosen worst", "chosen within", "meets", "best worst",
+                                                      "best within"]
+    rows = [table_cells(line, rule) for line in lines[rules[1] + 1:rules[2]]]
     for row in rows:
         print(f"  {' '.join(row)}")
-    assert rows == [["nand3_1", "A_Y", "42%", "90%", "12%", "98%", "yes"],
-                    ["nand3_1", "B_Y", "80%", "70%", "61%", "93%", "no"],
-                    ["xor2_1", "A_X_B0", "35%", "93%", "21%", "100%", "yes"]]
+    assert rows == [["nand3_1", "A_Y", "delay", "42%", "90%", "12%", "98%", "yes", "6%", "100%"],
+                    ["nand3_1", "A_Y", "slew", "47%", "88%", "26%", "97%", "yes", "14%", "99%"],
+                    ["nand3_1", "B_Y", "delay", "55%", "86%", "44%", "96%", "yes", "21%", "98%"],
+                    ["nand3_1", "B_Y", "slew", "80%", "70%", "61%", "93%", "no", "52%", "94%"],
+                    ["xor2_1", "A_X_B0", "delay", "95%", "81%", "74%", "90%", "no", "58%", "96%"],
+                    ["xor2_1", "A_X_B0", "slew", "35%", "93%", "21%", "100%", "yes", "9%", "100%"]]
 
-    # no failing sentence when every arc passes
-    passing = copy.deepcopy(data)
-    for arc in passing["kits"]["sky130hd"]["chosen"]["arcs"]:
-        arc["passes"] = True
-    assert not any(line.startswith("No template") for line in rst_lines(passing))
+    # one quantity unmet
+    slew_only = copy.deepcopy(data)
+    slew_only["kits"]["sky130hd"]["chosen"]["arcs"][4]["best"]["met"] = True
+    unmet = [line for line in rst_lines(slew_only) if line.startswith("No template")]
+    assert unmet[0].startswith("No template of at most 6 x 6 points meets the limits for the slew of these arcs: "
+                               "nand3_1 B_Y slew. ")
+
+    # no unmet sentence when some template meets every group, even one the chosen template fails
+    met = copy.deepcopy(data)
+    for arc in met["kits"]["sky130hd"]["chosen"]["arcs"]:
+        arc["best"]["met"] = True
+    assert not any(line.startswith("No template") for line in rst_lines(met))
+
+    # an entry without the best figures or without a group's 3 x 3 figures
+    missing_best = copy.deepcopy(data)
+    del missing_best["kits"]["sky130hd"]["chosen"]["arcs"][2]["best"]
+    with pytest.raises(KeyError):
+        rst_lines(missing_best)
+    missing_old = copy.deepcopy(data)
+    del missing_old["kits"]["sky130hd"]["old"]["arcs"][3]
+    with pytest.raises(KeyError):
+        rst_lines(missing_old)
