@@ -35,7 +35,7 @@ export OMP_NUM_THREADS OMP_WAIT_POLICY
 
 # samples a cell in each kit's release LVF run, sized so that the 14 cells
 # take about eight core-hours (see the README's LVF section)
-LVF_COUNT_sky130hd := 400
+LVF_COUNT_sky130hd := 120
 LVF_COUNT_sg13g2 := 250
 
 FIT_RUN := 1

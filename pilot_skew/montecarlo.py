@@ -67,10 +67,11 @@ def check_run(run_seed, count):
 
 # Points
 
-# Positions of each kit's LVF template on its NLDM index, the same on both
-# axes' lists; the LVF template study chose them (doc/lvf_template.rst)
+# Positions of each kit's LVF template on its NLDM index. The template study
+# chose sky130hd's (doc/lvf_template.rst); sg13g2 keeps the first, middle and
+# last position until its study is whole.
 LVF_POSITIONS = {
-    "sky130hd": {"slew": (0, 5, 9), "load": (0, 5, 9)},
+    "sky130hd": {"slew": (0, 5, 6, 7, 8, 9), "load": (0, 2, 3, 4, 5, 9)},
     "sg13g2": {"slew": (0, 5, 9), "load": (0, 5, 9)},
 }
 

@@ -253,6 +253,9 @@ def choose(index, grids):
         rank = (len(slews) * len(loads), worst(figures, unmet), worst(figures, met), len(slews))
         if best is None or rank < best[0]:
             best = (rank, slews, loads, figures)
+    if best is None:
+        raise StudyError(f"no template of at most {LARGEST_AXIS} x {LARGEST_AXIS} points meets every group that "
+                         f"some template meets: " + ", ".join(" ".join(key) for key in met))
     _, slews, loads, figures = best
     return {"slew": list(slews), "load": list(loads)}, figures, reach
 

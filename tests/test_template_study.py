@@ -612,3 +612,12 @@ def test_rst_lines_table():
     del missing_old["kits"]["sky130hd"]["old"]["arcs"][3]
     with pytest.raises(KeyError):
         rst_lines(missing_old)
+
+
+def test_committed_template_is_the_study_choice():
+    """montecarlo.LVF_POSITIONS holds the template that the committed study chose for each kit it covers."""
+    study = json.loads((template_study.OUTPUT).read_text())
+    for kit_name, entry in study["kits"].items():
+        chosen = {axis: tuple(values) for axis, values in entry["chosen"]["positions"].items()}
+        print(f"  {kit_name}: study {chosen}, code {montecarlo.LVF_POSITIONS[kit_name]}")
+        assert montecarlo.LVF_POSITIONS[kit_name] == chosen

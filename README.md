@@ -158,17 +158,20 @@ The split normal is fitted by maximum likelihood. For a trial mode the best left
 
 ### Committed parameters
 
-The main library takes its sigmas from `liberty/lvf/KIT_tt.json`, which `make lvf-release` writes. It runs the mismatch fit run of one cell at the release count, fits it, and merges the cell into the file before it starts the next, so a stop loses only the cell in progress. For every arc, edge and LVF point an entry holds the nominal delay and slew it was fitted about, the fitted mode and sigmas and the early and late sigma of each. For every cell it holds the count, the run seed, the source revision, the CPU time of the run, the release held-out verdict (null until the release held-out run judges it) and the SHA-256 of what the sigmas depend on beyond the nominal values:
+The main library takes its sigmas from `liberty/lvf/KIT_tt.json`, which `make lvf-release` writes. It runs the mismatch fit run of one cell at the release count, fits it, and merges the cell into the file before it starts the next, so a stop loses only the cell in progress. For every arc, edge and LVF point an entry holds the nominal delay and slew it was fitted about and the fitted split normal (mode, left and right sigma). It holds no early or late sigma and no k. Every Liberty build, CI's included, computes early and late from the stored parameters with the current quantile code and k, so a change of `pilot_skew/sigma.py`, of k or of the Liberty writer reaches every library and every gate at once. A column whose computed sigma is not positive takes its arc out of the library with a note, and the build goes on.
+
+For every cell an entry holds the count, the run seed, the source revision, the CPU time of the run, the release held-out verdict (null until the release held-out run judges it) and the SHA-256 of what made the samples:
 
 | Digest | Of |
 |---|---|
 | `models` | every mismatch model file that the sample deck reads, from the `.lib` line through each `.include` and sectioned `.lib` in the section used, each with its included paths cut to file names so that a clean clone's copies digest alike |
 | `deck` | `decks/sample.sp.j2` |
-| `module` | `pilot_skew/sigma.py`, which holds k and the fit |
+| `plan` | the parts of `pilot_skew/montecarlo.py` that plan a sample deck's points and transients (`montecarlo.PLAN_PARTS`, read from the source) and the LVF template's points |
+| `ngspice` | the version line of `ngspice -v` |
 
-The digests do not cover the Python that plans the sample deck (`pilot_skew/montecarlo.py`, which sets each transient's length), the clamp that `pilot_skew/sigma.py` takes from `pilot_skew/density.py`, or the ngspice version, so a change there must be followed by a release run by hand. A sky130 entry also goes stale on a change to any section of the pruned library file, not only to the `tt_mm` section that the deck reads. A cell already in the file with the same count, run seed, nominal values and digests is skipped, so you can stop the run and start it again with the same command on any machine. `make lvf-release KITS=sg13g2 LVF_CELLS="mux2_1"` renews one cell, and the nominal stage still runs every cell of the kit.
+The fitting code is named by the entry's source revision and is not digested. A sky130 entry also goes stale on a change to any section of the pruned library file, not only to the `tt_mm` section that the deck reads. The samples' own manifest carries the plan digest that made them, and an entry is refused when it differs from the build's. `make lvf-release` writes only from a work tree whose tracked files, other than the kits' `liberty/lvf/KIT_tt.json`, have no uncommitted changes, and it stops with the changed files named otherwise. It checks again before each cell, so the source revision of every entry names the code that made it. A cell already in the file with the same count, run seed, nominal values and digests is skipped, so you can stop the run and start it again with the same command on any machine. `make lvf-release KITS=sg13g2 LVF_CELLS="mux2_1"` renews one cell, and the nominal stage still runs every cell of the kit.
 
-Every Liberty build, CI's included, writes LVF from the committed file. The writer compares each entry with the build's own nominal tables and files. A cell whose stored nominal values or digests differ is stale. It is written without LVF and named in the build's output, so that a fault's build that reruns a cell's nominal stage still yields a library to judge. `make lvf-check` fails on any stale entry, naming the cell and the command that renews it, and CI runs it on its clean build. A cell with no entry, a cell whose verdict failed and an arc whose fit failed are written without LVF. Each of these, and every entry not yet judged, must stand in `signoff/pending` as `pilot-skew:lvf:CELL`, and `make lvf-check` also fails when such a row is missing or stands for a cell that is written and judged.
+Every Liberty build compares each entry with the build's own nominal tables and files. A cell whose stored nominal values or digests differ is stale. It is written without LVF and named in the build's output, so that a fault's build that reruns a cell's nominal stage still yields a library to judge. `make lvf-check` fails on any stale entry, naming the cell and the command that renews it, and CI runs it on its clean build. A cell with no entry, a cell whose verdict failed and an arc whose fit failed are written without LVF. Each of these, and every entry not yet judged, must stand in `signoff/pending` as `pilot-skew:lvf:CELL`, and `make lvf-check` also fails when such a row is missing or stands for a cell that is written and judged.
 
 ### Sample library
 
@@ -254,7 +257,7 @@ The release run of the `both` mode gives you Y for every cell. `make yield-relea
 | `models` | each model's parameters, their covariance and R2, RMSE and SSE, or the reason its fit failed |
 | `heldout` | the fraction of held-out samples within both budgets, on the grid |
 
-Each cell also holds its counts, run seeds, source revision, the samples tables' SHA-256, its CPU time and the digests of what made its samples: the model files of the `both` mode, `decks/sample.sp.j2`, `pilot_skew/montecarlo.py`, which plans the deck, and the ngspice version. The fitting and Y code is not digested, because every build runs it. An entry whose digests or nominal values differ from the build's is stale, and `make yield-gate` (or `make yield-check`) then fails and names the command that renews it. A release entry is written only from a work tree whose tracked files, apart from the part's own result files, are clean. Otherwise the run names the changed files and stops, so the revision that an entry names is the code that made it.
+Each cell also holds its counts, run seeds, source revision, the samples tables' SHA-256, its CPU time and the digests of what made its samples: the model files of the `both` mode, `decks/sample.sp.j2`, the planning parts of `pilot_skew/montecarlo.py` with the reference point (the `plan` digest of the LVF file, see Committed parameters), and the ngspice version. The fitting and Y code is not digested, because every build runs it. The entries of source revision 148ba36 were written with a digest of the whole of `montecarlo.py`. `python -m pilot_skew.yields convert-plan` gave them the planning parts' digest, taken from `montecarlo.py` as it stood at 148ba36 after checking that this text hashes to the stored digest, so the samples were not run again. An entry whose digests or nominal values differ from the build's is stale, and `make yield-gate` (or `make yield-check`) then fails and names the command that renews it. A release entry is written only from a work tree whose tracked files, apart from the part's own result files, are clean. Otherwise the run names the changed files and stops, so the revision that an entry names is the code that made it.
 
 The committed files come from source revision 148ba36, each kit run in a clean clone of its own beside the other on this eight-core machine (5 ngspice workers for sky130hd and 4 for sg13g2, with CI and the corner runs sharing the cores for part of the time):
 
