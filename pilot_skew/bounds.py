@@ -28,7 +28,6 @@ HELDOUT_KEYS = ("mismatch_heldout", "both_heldout")
 UNITS = {"delay_quantile": "held-out sigma", "slew_quantile": "held-out sigma",
          "delay_scale": "ln of the spread ratio", "slew_scale": "ln of the spread ratio",
          **{name: "probability" for name in YIELD_CLASSES.values()}}
-POINTS = 13
 BUDGETS = len(fit.QUANTILES) ** 2
 
 # central differences of Y take this fraction of each parameter, or of its standard error when larger
@@ -333,11 +332,12 @@ def normal_quantile(false_alarm, comparisons):
     return float(ndtri(1.0 - false_alarm / (2.0 * comparisons)))
 
 
-def comparisons(cells, points=POINTS):
+def comparisons(cells, points):
     """Every comparison the held-out stage can judge on these cells.
 
-    Quantiles and scales count per library, Y per pair of the both and mismatch
-    fit files, all from each cell's arcs and leakage states.
+    points is the count of judged points an arc edge, the LVF template's and
+    those between them. Quantiles and scales count per library, Y per pair of
+    the both and mismatch fit files, all from each cell's arcs and leakage states.
     """
     total = 0
     for cell in cells:

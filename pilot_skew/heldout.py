@@ -573,14 +573,15 @@ def _write(path, data):
     temporary.replace(path)
 
 
-def record_misses(kit, build, misses, bounds, counts, release, path):
+def record_misses(kit, build, index, misses, bounds, counts, release, path):
     """Add every LVF arc that missed to the kit's record, which the Liberty writer leaves out.
 
     Each arc is recorded once a library, with its worst miss and the digests and
     count of the fit that it judged, so that a new fit makes the record stale.
+    index is the NLDM index of the nominal results, whose LVF points the plan digest covers.
     """
     record = lvf.read_misses(path, kit)
-    current = lvf.digests(kit, build)
+    current = lvf.digests(kit, build, index)
     worst = {}
     for miss in misses:
         label = miss["label"]
@@ -725,7 +726,7 @@ def run_stage(kit, cells, build, bounds_path=BOUNDS, libraries=LIBRARIES, releas
     print(leakage["text"], flush=True)
     print(f"wrote {path}", flush=True)
     if record is not None and any(miss["class"] not in YIELD_NAMES for miss in misses):
-        recorded = record_misses(kit, build, misses, bounds, counts, release, Path(record))
+        recorded = record_misses(kit, build, index, misses, bounds, counts, release, Path(record))
         for library, cell, arc in recorded:
             print(f"{kit.short} {library} {cell} {arc}: recorded as missed in {record}; write the libraries "
                   f"again, and the arc is left out", flush=True)

@@ -20,7 +20,6 @@ DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ENERGY_TABLES = {"rise_energy": "rise_power", "fall_energy": "fall_power"}
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 PG_LEVELS = {"primary_power": "vdd", "nwell": "vdd", "primary_ground": "0", "pwell": "0"}
-LVF_TEMPLATE = "lvf_3x3"
 LVF_GROUPS = {"delay": {"rise": "ocv_sigma_cell_rise", "fall": "ocv_sigma_cell_fall"},
               "slew": {"rise": "ocv_sigma_rise_transition", "fall": "ocv_sigma_fall_transition"}}
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_\[\]]*")
@@ -195,6 +194,11 @@ def _check_cell(name, cell, shape):
 
 # LVF
 
+def lvf_template_name(template):
+    """Name of the LVF table template, from its slews by loads."""
+    return f"lvf_{len(template['slew'])}x{len(template['load'])}"
+
+
 def _check_lvf(lvf, slews, loads, names, nominal):
     """The template's positions on the NLDM index, and every written sigma positive."""
     template = _require(lvf, "template", "lvf")
@@ -224,8 +228,8 @@ def _check_lvf(lvf, slews, loads, names, nominal):
                                 if _scalar(values[side], f"{name} {key} {edge} {side}") <= 0:
                                     raise LibertyError(f"{name} {key} {edge} {i}_{j}: {side} {quantity} "
                                                        f"sigma is not positive")
-    return {**lvf, "template": {**template, "slew_positions": positions["slew"],
-                                "load_positions": positions["load"]}}
+    return {**lvf, "template": {**template, "name": lvf_template_name(template),
+                                "slew_positions": positions["slew"], "load_positions": positions["load"]}}
 
 
 # Text
@@ -324,7 +328,7 @@ def _header(lines, kit, vdd, temp, thresholds, slews, loads, supplies, templates
         ]
     if lvf is not None:
         lines += [
-            f"  lu_table_template ({_quoted(LVF_TEMPLATE)}) {{",
+            f"  lu_table_template ({_quoted(lvf['template']['name'])}) {{",
             '    variable_1 : "input_net_transition";',
             '    variable_2 : "total_output_net_capacitance";',
             f'    index_1 ("{_values_row(lvf["template"]["slew"], NANOSECOND)}");',
@@ -340,7 +344,7 @@ def _sigma_tables(lines, arc, template):
         for edge, group in groups.items():
             for side in ("early", "late"):
                 table = [[arc["edges"][edge][point][quantity][side] for point in row] for row in points]
-                _table(lines, 8, group, LVF_TEMPLATE, table, template["slew"], template["load"], NANOSECOND,
+                _table(lines, 8, group, template["name"], table, template["slew"], template["load"], NANOSECOND,
                        attributes=(f'sigma_type : "{side}";',))
 
 

@@ -8,7 +8,7 @@ import pandas as pd
 import pytest
 from scipy.special import ndtr, ndtri
 
-from pilot_skew import bootstrap, gates, lvf
+from pilot_skew import bootstrap, gates, lvf, montecarlo
 from pilot_skew.bootstrap import (BootstrapError, between_row, between_shape, bilinear_weights, copula_factor,
                                   factor_interval, normal_scores, power_limit, read_chunk, score_correlation,
                                   shift_intervals, split_normal_values, write_chunk)
@@ -18,7 +18,7 @@ from pilot_skew.chain import Table
 from pilot_skew.kits import get_kit
 from pilot_skew.montecarlo import read_table, sample_points, sample_seed, state_label, write_table
 from pilot_skew.nominal import arc_label, index_of
-from pilot_skew.sigma import sigmas, split_normal_quantile
+from pilot_skew.sigma import split_normal_quantile
 
 TRIAL_BOUNDS = {"delay_quantile": 3.0, "slew_quantile": 3.0, "delay_scale": 0.9, "slew_scale": 0.9,
                 "yield_both": 0.4, "yield_mismatch": 0.45}
@@ -116,18 +116,28 @@ def synthetic_build(folder, short="inv_1", seed=SEED):
                 edges[edge][point] = {}
                 for quantity in lvf.QUANTITIES:
                     value = grid_values[f"{quantity}:{arc_label(arc)}:{edge}:{point}"]
-                    shape = {"mode": value * 0.999, "left": 0.015 * value, "right": 0.02 * value}
-                    early, late = sigmas(shape, value)
-                    edges[edge][point][quantity] = {"nominal": value, "early": early, "late": late, **shape}
+                    edges[edge][point][quantity] = {"nominal": value, "mode": value * 0.999, "left": 0.015 * value,
+                                                    "right": 0.02 * value}
         entries.append({"label": arc_label(arc), "input": arc.input, "output": arc.output, "when": arc.when,
                         "edges": edges})
     release = lvf.empty_file(kit, index)
     release["cells"][name] = {"count": COUNTS["release"], "run_seed": 1, "source_revision": "synthetic",
-                              "digests": {"models": {"synthetic": "0"}, "deck": "0", "module": "0"},
+                              "digests": {"models": {"synthetic": "0"}, "deck": "0", "plan": "0", "ngspice": "0"},
                               "verdict": None, "arcs": entries}
     lvf.write_file(lvf.release_path(kit, folder / "lvf"), release)
     bounds = write_bounds(folder / "bounds.json", {kit.short: COUNTS}, [short])
     return {"kit": kit, "short": short, "build": folder / "build", "release": folder / "lvf", "bounds": bounds}
+
+
+@pytest.fixture(scope="module", autouse=True)
+def pinned_template():
+    """Pin sky130hd's LVF template to three slews and three loads, which the point names below are on.
+
+    The template study chooses each kit's template, and these tests must not follow it.
+    """
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setitem(montecarlo.LVF_POSITIONS, "sky130hd", {"slew": (0, 5, 9), "load": (0, 5, 9)})
+        yield
 
 
 @pytest.fixture(scope="module")

@@ -18,7 +18,7 @@ from pilot_skew.gates import CLASSES, LEVELS, YIELD_CLASSES
 from pilot_skew.kits import get_kit
 from pilot_skew.montecarlo import sample_points, state_label
 from pilot_skew.nominal import arc_label, index_of
-from pilot_skew.sigma import LvfError, fit_split_normal, sigmas, split_normal_quantile
+from pilot_skew.sigma import LvfError, fit_split_normal, split_normal_quantile
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -35,6 +35,17 @@ MC_TOLERANCE = 0.15
 
 def phi(z):
     return math.exp(-0.5 * z * z) / math.sqrt(2.0 * math.pi)
+
+
+@pytest.fixture(autouse=True)
+def pinned_template(monkeypatch):
+    """Pin both kits' LVF template to three slews and three loads.
+
+    The point names and counts below are worked out on it, and must not follow
+    the template study's choice of each kit's template.
+    """
+    for name in ("sky130hd", "sg13g2"):
+        monkeypatch.setitem(montecarlo.LVF_POSITIONS, name, {"slew": (0, 5, 9), "load": (0, 5, 9)})
 
 
 def density(x, mode, left, right):
@@ -397,16 +408,19 @@ def test_comparisons_on_a_small_cell_set():
     nand2_count = 4 * 13 * 4 * 2 * 2 + 4 * 2 * 2 + 4 * 4 * 2 * 25
     inverter_count = 2 * 13 * 4 * 2 * 2 + 2 * 2 * 2 + 2 * 2 * 2 * 25
     assert nand2_count == 1648 and inverter_count == 624
-    assert bounds.comparisons([nand2]) == nand2_count
-    assert bounds.comparisons([nand2, inverter]) == nand2_count + inverter_count
-    assert bounds.comparisons([inverter], points=9) == inverter_count - 2 * 4 * 4 * 2 * 2
+    assert bounds.comparisons([nand2], 13) == nand2_count
+    assert bounds.comparisons([nand2, inverter], 13) == nand2_count + inverter_count
+    assert bounds.comparisons([inverter], 9) == inverter_count - 2 * 4 * 4 * 2 * 2
+
+    # a 4 x 3 template judges 12 points and the 6 between them
+    assert bounds.comparisons([inverter], 18) == inverter_count + 2 * 5 * 4 * 2 * 2
 
 
 def test_comparisons_refuse_a_cell_without_arcs():
     empty = Cell(name="nokit_tie", kit="nokit", ports=("Y",), inputs=(), outputs=("Y",),
                  supplies={}, devices=())
     with pytest.raises(BoundsError, match="no arcs"):
-        bounds.comparisons([empty])
+        bounds.comparisons([empty], 13)
 
 
 @pytest.mark.parametrize("items, expected", [
@@ -576,12 +590,11 @@ def lvf_data(kit, count, shape_of, failure=None, cells=("inv_1",)):
                         entry["edges"][edge][point] = {}
                         for quantity in ("delay", "slew"):
                             shape = shape_of(edge, point, quantity)
-                            early, late = sigmas(shape, shape["mode"])
-                            entry["edges"][edge][point][quantity] = {"nominal": shape["mode"], "early": early,
-                                                                     "late": late, **shape}
+                            entry["edges"][edge][point][quantity] = {"nominal": shape["mode"], **shape}
             arcs.append(entry)
         data["cells"][cell.name] = {"count": count, "run_seed": 1, "source_revision": "test",
-                                    "digests": {"models": {"model": "0"}, "deck": "0", "module": "0"},
+                                    "digests": {"models": {"model": "0"}, "deck": "0", "plan": "0",
+                                                "ngspice": "0"},
                                     "verdict": None, "arcs": arcs}
     return data
 
@@ -696,6 +709,24 @@ def test_derive_scale_error_by_hand(tmp_path):
     hand = math.hypot(terms["written_sd"] / terms["written"], terms["measured_sd"] / terms["measured"])
     assert data["classes"]["delay_scale"]["largest_standard_error"] == pytest.approx(hand, rel=1e-12)
     assert data["classes"]["slew_scale"]["largest_standard_error"] == pytest.approx(hand, rel=1e-12)
+
+
+def test_derive_on_a_template_of_four_slews_and_three_loads(tmp_path, monkeypatch, capsys):
+    monkeypatch.setitem(montecarlo.LVF_POSITIONS, "sky130hd", {"slew": (0, 3, 6, 9), "load": (0, 5, 9)})
+    where = ("fall", "6_9", "slew")
+    build, release, _ = synthetic(tmp_path, release_shape=skewed_at(where), sample_shape=skewed_at(where))
+    data = bounds.derive(build, ["sky130hd"], ["inv_1"], HELD, release=release)
+    print(capsys.readouterr().out)
+
+    # 12 template points and 6 between them, the skewed point one the 3 x 3 template lacks
+    inverter = read_cell(get_kit("sky130hd"), "sky130_fd_sc_hd__inv_1")
+    terms = bounds.point_terms(skewed_at(where)(*where), 50, 50)
+    level = LEVELS[int(np.argmax(terms["quantile"]))]
+    slew = data["classes"]["slew_quantile"]
+    print(f"  comparisons {data['comparisons']}, slew_quantile at {slew['where']}")
+    assert data["comparisons"] == bounds.comparisons([inverter], 18) == 784
+    assert slew["where"] == f"sky130hd sample library inv_1 A_Y fall slew at 6_9, level {level:+g}"
+    assert slew["largest_standard_error"] == pytest.approx(terms["quantile"].max(), rel=1e-12)
 
 
 def test_derive_skips_an_arc_whose_release_fit_failed(tmp_path, capsys):

@@ -186,21 +186,24 @@ def test_worst_refuses_nan_and_nothing(items, message):
 # Judged points
 
 def tables():
-    """A 3 x 3 table whose corners all differ, with early a tenth and late a fifth of it."""
-    slews, loads = (1.0, 2.0, 4.0), (10.0, 20.0, 40.0)
-    nominal = ((1.0, 2.0, 4.0), (3.0, 5.0, 8.0), (6.0, 9.0, 15.0))
+    """A 3 x 4 table whose corners all differ, with early a tenth and late a fifth of it."""
+    slews, loads = (1.0, 2.0, 4.0), (10.0, 20.0, 40.0, 80.0)
+    nominal = ((1.0, 2.0, 4.0, 7.0), (3.0, 5.0, 8.0, 12.0), (6.0, 9.0, 15.0, 20.0))
     return {"nominal": Table(slews, loads, nominal),
             "early": Table(slews, loads, tuple(tuple(0.1 * value for value in row) for row in nominal)),
             "late": Table(slews, loads, tuple(tuple(0.2 * value for value in row) for row in nominal))}
 
 
 def test_judge_points_interpolates_off_the_grid_in_the_last_interval():
-    # (2.5, 35) lies a quarter across the last slew interval and three quarters across the last
-    # load interval: 0.75 (0.25 x 5 + 0.75 x 8) + 0.25 (0.25 x 9 + 0.75 x 15) = 8.8125
+    # (2.5, 70) lies a quarter across the last slew interval and three quarters across the last
+    # load interval: 0.75 (0.25 x 8 + 0.75 x 12) + 0.25 (0.25 x 15 + 0.75 x 20) = 12.9375
     # (1.5, 12.5) lies half across the first slew interval and a quarter across the first load
     # interval: 0.5 (0.75 x 1 + 0.25 x 2) + 0.5 (0.75 x 3 + 0.25 x 5) = 2.375
-    points = {"last": (2.5, 35.0), "first": (1.5, 12.5), "grid": (2.0, 20.0)}
-    by_hand = {"last": 8.8125, "first": 2.375, "grid": 5.0}
+    # (1.5, 30) lies half across the first slew interval and half across the middle load
+    # interval: 0.5 (0.5 x 2 + 0.5 x 4) + 0.5 (0.5 x 5 + 0.5 x 8) = 4.75
+    points = {"last": (2.5, 70.0), "first": (1.5, 12.5), "middle": (1.5, 30.0), "grid": (2.0, 40.0),
+              "corner": (4.0, 80.0)}
+    by_hand = {"last": 12.9375, "first": 2.375, "middle": 4.75, "grid": 8.0, "corner": 20.0}
     samples = {name: by_hand[name] + np.array(NINE) - 4.0 for name in points}
     result = gates.judge_points(tables(), samples, points)
     print(f"  points {result['points']}, nominal {result['nominal'].tolist()}, by hand {by_hand}")
@@ -208,12 +211,19 @@ def test_judge_points_interpolates_off_the_grid_in_the_last_interval():
     assert result["early"] == pytest.approx([0.1 * by_hand[name] for name in result["points"]], rel=1e-14)
     assert result["late"] == pytest.approx([0.2 * by_hand[name] for name in result["points"]], rel=1e-14)
 
+    # a point of the table, the last corner included, gives the stored value exactly
+    stored = tables()
+    for name, (row, column) in (("grid", (1, 2)), ("corner", (2, 3))):
+        place = result["points"].index(name)
+        for side in ("nominal", "early", "late"):
+            assert result[side][place] == stored[side].values[row][column], f"{name} {side}"
+
     # check the errors and scale at the last point against the hand quantiles of NINE
     row = result["points"].index("last")
     sigma = gates.held_out_sigma(NINE)
-    empirical = 8.8125 + np.array([1.0910005277927168, 1.7961662345968223, 7.192273905645029,
-                                   8.817998944414566]) - 4.0
-    implied = 8.8125 + np.array([-2.0 * 0.88125, -0.88125, 1.7625, 2.0 * 1.7625])
+    empirical = 12.9375 + np.array([1.0910005277927168, 1.7961662345968223, 7.192273905645029,
+                                    8.817998944414566]) - 4.0
+    implied = 12.9375 + np.array([-2.0 * 1.29375, -1.29375, 2.5875, 2.0 * 2.5875])
     print(f"  last point: implied {result['implied'][row].tolist()}, errors {result['errors'][row].tolist()}")
     assert result["implied"][row] == pytest.approx(implied, rel=1e-14)
     assert result["errors"][row] == pytest.approx((implied - empirical) / sigma, rel=1e-12, abs=1e-12)
@@ -230,7 +240,7 @@ def test_judge_points_refuses_other_points_and_a_sigma_that_is_not_positive():
 
     broken = tables()
     broken["late"] = Table(broken["late"].slews, broken["late"].loads,
-                           ((0.1, 0.2, 0.3), (0.1, 0.2, 0.3), (0.1, 0.2, -0.3)))
+                           ((0.1, 0.2, 0.3, 0.4), (0.1, 0.2, 0.3, 0.4), (0.1, 0.2, 0.3, -0.4)))
     with pytest.raises(GateError, match="written sigma is not positive") as caught:
-        gates.judge_points(broken, {"last": np.array(NINE)}, {"last": (4.0, 40.0)})
+        gates.judge_points(broken, {"last": np.array(NINE)}, {"last": (4.0, 80.0)})
     print(f"  {caught.value}")

@@ -9,9 +9,10 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 import pytest
+from scipy.optimize import brentq
 from scipy.special import ndtr, ndtri
 
-from pilot_skew import gates, heldout, lvf, models, sentinels
+from pilot_skew import gates, heldout, lvf, models, sentinels, sigma
 from pilot_skew.bounds import normal_quantile
 from pilot_skew.cells import read_cell
 from pilot_skew.chain import Table, read_library
@@ -52,8 +53,25 @@ COMPARISONS = 100
 
 # Synthetic inputs
 
+def split_normal(nominal, early, late):
+    """Entry values whose split normal gives exactly early and late at a Liberty build.
+
+    With the mode on the nominal, each sigma is its side's sigma times a factor of
+    the ratio right / left alone, so that ratio is solved from late / early first.
+    """
+    tail = ndtr(-sigma.K)
+
+    def factor(ratio):
+        return -ndtri(tail * (1.0 + ratio) / 2.0) / sigma.K
+
+    ratio = brentq(lambda ratio: ratio * factor(1.0 / ratio) / factor(ratio) - late / early, 0.02, 50.0,
+                   xtol=1e-14, rtol=1e-14)
+    left = float(early / factor(ratio))
+    return {"nominal": nominal, "mode": nominal, "left": left, "right": float(ratio * left)}
+
+
 def lvf_arcs(kit, nominal, scale=1.0):
-    """LVF entries of every NAND2 arc, the sigmas a fixed share of the nominal tables."""
+    """LVF entries of every NAND2 arc, the build's sigmas a fixed share of the nominal tables."""
     tables = {(arc["input"], arc["output"], arc["when"]): arc for arc in nominal["cells"][NAND2]["arcs"]}
     arcs = []
     for arc in read_cell(kit, NAND2).arcs:
@@ -67,17 +85,17 @@ def lvf_arcs(kit, nominal, scale=1.0):
                     value = table[groups[edge]][i][j]
                     early = EARLY * scale * value * (1 + 0.1 * i)
                     late = LATE * scale * value * (1 + 0.05 * j)
-                    edges[edge][point][quantity] = {"nominal": value, "early": early, "late": late,
-                                                    "mode": value, "left": early, "right": late}
+                    edges[edge][point][quantity] = split_normal(value, early, late)
         arcs.append({"label": arc_label(arc), "input": arc.input, "output": arc.output, "when": arc.when,
                      "edges": edges})
     return arcs
 
 
 def library_content(kit, nominal, arcs):
+    """The Liberty writer's LVF, with the sigmas taken from the entries as a build takes them."""
     return {"template": lvf.template(kit, nominal["index"]), "comment": ["LVF of the held-out stage's test"],
-            "cells": {NAND2: {(arc["input"], arc["output"], arc["when"]): arc for arc in arcs
-                              if "edges" in arc}}}
+            "cells": {NAND2: {(arc["input"], arc["output"], arc["when"]): {**arc, "edges": lvf.arc_sigmas(arc)}
+                              for arc in arcs if "edges" in arc}}}
 
 
 def si(table):
@@ -147,11 +165,18 @@ class Case:
                       lvf=library_content(self.kit, self.nominal, self.contents[name]))
 
     def scale_sigma(self, name, label, edge, quantity, factor, points=None, sides=("early", "late")):
+        """Scale the written early or late sigmas, or both, by factor at the points.
+
+        The entry's split normal is solved again from the scaled pair, so the other
+        side's sigma stays as it was.
+        """
         (arc,) = [arc for arc in self.contents[name] if arc["label"] == label]
         for point, values in arc["edges"][edge].items():
             if points is None or point in points:
-                for side in sides:
-                    values[quantity][side] *= factor
+                entry = values[quantity]
+                pair = dict(zip(("early", "late"), sigma.sigmas(entry, entry["nominal"])))
+                scaled = {side: value * (factor if side in sides else 1.0) for side, value in pair.items()}
+                values[quantity] = split_normal(entry["nominal"], scaled["early"], scaled["late"])
         self.write_library(name)
 
     def write_bounds(self, classes=None, counts=None, cells=(CELL,)):
@@ -203,7 +228,8 @@ def make_case(root, kit, nominal):
     # write the release file and both libraries
     data = lvf.empty_file(kit, nominal["index"])
     data["cells"][NAND2] = {"count": COUNTS["release"], "run_seed": 1, "source_revision": "test",
-                            "digests": {"models": {"$BUILD/models": "0"}, "deck": "0", "module": "0"},
+                            "digests": {"models": {"$BUILD/models": "0"}, "deck": "0", "plan": "0",
+                                        "ngspice": "0"},
                             "verdict": None, "arcs": contents["main"]}
     lvf.write_file(case.release, data)
     for name in contents:
@@ -345,6 +371,32 @@ YIELD_PLANTS = {"both": plant_yield_error, "mismatch": plant_mismatch_yield_erro
 
 
 # Normal operation
+
+def test_entries_give_the_planted_sigmas_at_a_build(case):
+    # the planted shares of each nominal value, as lvf_arcs sets them
+    def planted(arc, edge, point, quantity):
+        value = arc["edges"][edge][point][quantity]["nominal"]
+        i, j = (int(part) for part in point.split("_"))
+        return EARLY * value * (1 + 0.1 * i), LATE * value * (1 + 0.05 * j)
+
+    (arc,) = [arc for arc in case.contents["main"] if arc["label"] == "A_Y_B1"]
+    before = copy.deepcopy(arc)
+    for edge, points in lvf.arc_sigmas(arc).items():
+        for point, quantities in points.items():
+            for quantity, values in quantities.items():
+                assert (values["early"], values["late"]) == pytest.approx(planted(arc, edge, point, quantity),
+                                                                          rel=1e-12)
+
+    # scale one side at one point, and the other side and the other points keep their sigmas
+    case.scale_sigma("main", "A_Y_B1", "fall", "delay", 1.8, points=["2_2"], sides=["late"])
+    found = lvf.arc_sigmas(arc)["fall"]
+    early, late = planted(before, "fall", "2_2", "delay")
+    print(f"  fall delay 2_2: early {found['2_2']['delay']['early']:.6g} of {early:.6g}, "
+          f"late {found['2_2']['delay']['late']:.6g} of 1.8 x {late:.6g}")
+    assert found["2_2"]["delay"]["early"] == pytest.approx(early, rel=1e-12)
+    assert found["2_2"]["delay"]["late"] == pytest.approx(1.8 * late, rel=1e-12)
+    assert found["2_1"]["delay"]["late"] == pytest.approx(planted(before, "fall", "2_1", "delay")[1], rel=1e-12)
+
 
 def test_synthetic_runs_pass_every_gate(case, capsys):
     data = case.run()
@@ -594,12 +646,13 @@ def test_sentinels_pass_and_pool_every_source(case, capsys):
 
 
 def test_swapped_libraries_fail_the_swap_sentinel(case, capsys):
+    # mirror each split normal about its mode, the nominal, so that early and late change places exactly
     for name in ("main", "sample"):
         for arc in case.contents[name]:
             for points in arc["edges"].values():
                 for quantities in points.values():
                     for values in quantities.values():
-                        values["early"], values["late"] = values["late"], values["early"]
+                        values["left"], values["right"] = values["right"], values["left"]
         case.write_library(name)
     with pytest.raises(HeldoutError, match="0 held-out values miss their bounds and 1 sentinels fail"):
         case.run()
@@ -930,8 +983,8 @@ def yield_miss(value, bound):
 
 def record(case, misses):
     """Record the misses, and read the record back as the Liberty writer does."""
-    recorded = heldout.record_misses(case.kit, case.build, misses, case.write_bounds(), RECORD_COUNTS,
-                                     case.release, case.misses)
+    recorded = heldout.record_misses(case.kit, case.build, case.nominal["index"], misses, case.write_bounds(),
+                                     RECORD_COUNTS, case.release, case.misses)
     return recorded, lvf.read_misses(case.misses, case.kit)
 
 
@@ -951,7 +1004,11 @@ def test_record_keeps_the_miss_furthest_past_its_bound(recording, order):
     (entry,) = data["arcs"]
     assert entry["error"] == error_of(scale)
     assert entry["count"] == COUNTS["release"] and entry["bounds_revision"] == "test"
-    assert entry["digests"] == lvf.digests(recording.kit, recording.build)
+    assert entry["digests"] == lvf.digests(recording.kit, recording.build, recording.nominal["index"])
+
+    # the digests need the nominal results' index, because the template held here does not fit the kit's own
+    with pytest.raises(LvfError, match="must rise from 0 to 9"):
+        lvf.digests(recording.kit, recording.build)
 
 
 def test_record_keeps_libraries_and_arcs_apart(recording):
@@ -968,8 +1025,8 @@ def test_record_keeps_libraries_and_arcs_apart(recording):
 
 def test_record_keeps_other_arcs_and_replaces_the_same_arc(recording):
     earlier = {"library": "main", "cell": NAND2, "arc": "B_Y_A1", "error": "earlier miss", "count": COUNTS["release"],
-               "digests": lvf.digests(recording.kit, recording.build), "revision": "earlier",
-               "bounds_revision": "earlier"}
+               "digests": lvf.digests(recording.kit, recording.build, recording.nominal["index"]),
+               "revision": "earlier", "bounds_revision": "earlier"}
     others = [earlier, {**earlier, "library": "sample", "arc": "A_Y_B1", "count": COUNTS["mismatch_fit"]}]
     data = lvf.empty_misses(recording.kit)
     data["arcs"] = others + [{**earlier, "arc": "A_Y_B1"}]

@@ -14,14 +14,25 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
+from pilot_skew import heldout, lvf, montecarlo
+from pilot_skew.chain import Table, read_library
 from pilot_skew.kits import get_kit
 from pilot_skew.lef import LefError, cell_area
-from pilot_skew.liberty import LibertyError, write_liberty
+from pilot_skew.liberty import LVF_GROUPS, LibertyError, write_liberty
+from pilot_skew.montecarlo import sample_points
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 READ_SCRIPT = ROOT / "sta" / "read_liberty.tcl"
 NAND2 = "sky130_fd_sc_hd__nand2_1"
+
+# An NLDM index of five slews and four loads (s, F), and an LVF template of four slews and three loads on it
+WIDE_INDEX = {"slew": [1e-11, 5e-11, 1.5e-10, 2.5e-10, 4.5e-10], "load": [5e-16, 2.5e-15, 4.5e-15, 8.5e-15]}
+WIDE_POSITIONS = {"slew": (0, 1, 3, 4), "load": (0, 2, 3)}
+
+# Early delay sigmas of the A arc's rising edge in ps, one row a template slew; every other
+# table is this one times its own factor
+SIGMAS = ((2.0, 3.0, 5.0), (4.0, 6.0, 9.0), (7.0, 11.0, 16.0), (10.0, 15.0, 23.0))
 
 
 # Liberty reading
@@ -54,9 +65,9 @@ def numbers(value):
     return [float(item) for item in text(value).split(",")]
 
 
-def table(group, kind):
+def table(group, kind, **attributes):
     """Values, index_1 and index_2 of one table group."""
-    found = one(group, kind)
+    found = one(group, kind, **attributes)
     (index_1,), (index_2,) = found["index_1"], found["index_2"]
     rows = [numbers(row) for row in found["values"]]
     return np.array(rows), np.array(numbers(index_1)), np.array(numbers(index_2))
@@ -91,6 +102,56 @@ def library_file(request, nominal, tmp_path):
         nominal = sg13g2_nominal(nominal)
     path = write_liberty(nominal, kit, tmp_path / f"{kit.liberty_name()}.lib")
     print(f"wrote {path.name}")
+    return path
+
+
+def wide_nominal(nominal):
+    """nominal_small.json taken onto WIDE_INDEX, each table interpolated between its own values."""
+    wide = copy.deepcopy(nominal)
+    wide["index"] = copy.deepcopy(WIDE_INDEX)
+    for cell in wide["cells"].values():
+        for arc in cell["arcs"]:
+            for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy",
+                        "fall_energy"):
+                table = Table(tuple(nominal["index"]["slew"]), tuple(nominal["index"]["load"]),
+                              tuple(map(tuple, arc[key])))
+                arc[key] = [[table.lookup(slew, load) for load in WIDE_INDEX["load"]] for slew in WIDE_INDEX["slew"]]
+    return wide
+
+
+def sigma_factor(quantity, edge, side, related):
+    """Factor of one ocv table over SIGMAS, different for every table of both arcs."""
+    number = [(name, rise_fall, early_late) for name in LVF_GROUPS for rise_fall in ("rise", "fall")
+              for early_late in ("early", "late")].index((quantity, edge, side))
+    return 1.0 + 0.25 * number + 0.5 * (related == "B")
+
+
+def wide_lvf(kit, nominal):
+    """LVF of every NAND2 arc on the kit's template, the sigmas SIGMAS times each table's factor."""
+    index = nominal["index"]
+    positions = montecarlo.lvf_positions(kit, index)
+    cells = {}
+    for arc in nominal["cells"][NAND2]["arcs"]:
+        edges = {}
+        for edge in ("rise", "fall"):
+            edges[edge] = {}
+            for point in sample_points(kit, "lvf", index):
+                i, j = (int(part) for part in point.split("_"))
+                value = SIGMAS[positions["slew"].index(i)][positions["load"].index(j)] * 1e-12
+                edges[edge][point] = {quantity: {side: value * sigma_factor(quantity, edge, side, arc["input"])
+                                                 for side in ("early", "late")} for quantity in LVF_GROUPS}
+        cells[(arc["input"], arc["output"], arc["when"])] = {"edges": edges}
+    return {"template": lvf.template(kit, index), "comment": ["LVF of the Liberty writer's test"],
+            "cells": {NAND2: cells}}
+
+
+@pytest.fixture
+def wide_library(nominal, sky130, tmp_path, monkeypatch):
+    """A sky130hd library on WIDE_INDEX whose LVF template is the kit's, patched to four slews and three loads."""
+    monkeypatch.setitem(montecarlo.LVF_POSITIONS, "sky130hd", WIDE_POSITIONS)
+    wide = wide_nominal(nominal)
+    path = write_liberty(wide, sky130, tmp_path / "wide.lib", lvf=wide_lvf(sky130, wide))
+    print(f"wrote {path.name} with the LVF template {lvf.template(sky130, wide['index'])}")
     return path
 
 
@@ -296,6 +357,78 @@ def test_opensta_reads_clean(library_file):
     assert not problems, problems
     assert code == 0
     assert any(line.startswith("read_liberty: 1 cells") for line in lines)
+
+
+def test_opensta_reads_an_lvf_template_of_four_slews_and_three_loads(wide_library):
+    library = read_liberty(wide_library)
+    slews = [WIDE_INDEX["slew"][i] * 1e9 for i in WIDE_POSITIONS["slew"]]
+    loads = [WIDE_INDEX["load"][j] * 1e12 for j in WIDE_POSITIONS["load"]]
+
+    # the template is named from its size and lies on the kit's positions
+    template = one(library, "lu_table_template", "lvf_4x3")
+    print(f"  lvf_4x3: index_1 {text(template['index_1'][0])}, index_2 {text(template['index_2'][0])}")
+    assert numbers(template["index_1"][0]) == pytest.approx(slews, rel=1e-12)
+    assert numbers(template["index_2"][0]) == pytest.approx(loads, rel=1e-12)
+    assert text(template["variable_1"]) == "input_net_transition"
+    assert text(template["variable_2"]) == "total_output_net_capacitance"
+
+    # check every ocv table's template, indices and values
+    output = one(one(library, "cell"), "pin", direction="output")
+    checked = 0
+    for timing in find(output, "timing"):
+        related = text(timing["related_pin"])
+        for quantity, groups in LVF_GROUPS.items():
+            for edge, group in groups.items():
+                for side in ("early", "late"):
+                    values, index_1, index_2 = table(timing, group, sigma_type=side)
+                    assert text(one(timing, group, sigma_type=side).args[0]) == "lvf_4x3"
+                    assert index_1 == pytest.approx(slews, rel=1e-12)
+                    assert index_2 == pytest.approx(loads, rel=1e-12)
+                    expected = np.array(SIGMAS) * 1e-3 * sigma_factor(quantity, edge, side, related)
+                    np.testing.assert_allclose(values, expected, rtol=1e-12)
+                    checked += 1
+    print(f"  {checked} ocv tables of 4 x 3 values match")
+    assert checked == 16
+
+    environment = dict(os.environ, LIBERTY_FILE=str(wide_library))
+    code, lines = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(READ_SCRIPT)], environment)
+    print("\n".join(lines))
+    problems = [line for line in lines if "Warning" in line or "Error" in line]
+    assert not problems, problems
+    assert code == 0
+    assert any(line.startswith("read_liberty: 1 cells") for line in lines)
+
+
+# Worked by hand on SIGMAS in ns at template slews 0.01, 0.05, 0.25, 0.45 ns and loads 0.0005,
+# 0.0045, 0.0085 pF, as OpenSTA interpolates between the index values
+WIDE_LOOKUPS = {
+    # fractions 1/2 and 1/2 between 0.004, 0.006, 0.007 and 0.011
+    "off grid, inner slew interval": (0.15, 0.0025, 0.007),
+    # fractions 3/4 and 3/4: 1/16 * 0.011 + 3/16 * 0.016 + 3/16 * 0.015 + 9/16 * 0.023
+    "off grid, last interval of both": (0.4, 0.0075, 0.0194375),
+}
+
+
+def test_gate_lookup_of_the_written_lvf_tables(wide_library):
+    arc = [arc for arc in read_library(wide_library)[NAND2].arcs if arc.input == "A"][0]
+    early = arc.sigmas[("ocv_sigma_cell_rise", "early")]
+    print(f"  A rise early delay sigma: slews {early.slews}, loads {early.loads}")
+    for case, (slew, load, expected) in WIDE_LOOKUPS.items():
+        value = early.lookup(slew, load)
+        print(f"  {case}: ({slew}, {load}) gives {value:.8g} ns, by hand {expected}")
+        assert value == pytest.approx(expected, rel=1e-12)
+
+    # a template point gives the stored value exactly, the last corner included
+    for slew, load, row, column in ((0.25, 0.0045, 2, 1), (0.45, 0.0085, 3, 2)):
+        value = early.lookup(slew, load)
+        print(f"  template point ({slew}, {load}): {value!r}, stored {early.values[row][column]!r}")
+        assert value == early.values[row][column] == SIGMAS[row][column] * 1e-3
+
+    # the held-out gate reads the same tables in seconds and farads
+    tables = heldout.arc_tables(arc, "wide library A_Y_B1")
+    found = tables[("delay", "rise")]["early"].lookup(0.4e-9, 0.0075e-12)
+    print(f"  held-out gate at (0.4 ns, 0.0075 pF): {found:.8g} s")
+    assert found == pytest.approx(0.0194375e-9, rel=1e-12)
 
 
 def test_yosys_reads_clean(library_file):
