@@ -194,14 +194,14 @@ def stop_ratio(build, repeats, cells=("nand3_1", "xor2_1")):
     return output
 
 
-def monte_carlo_cost(build, repeats):
+def monte_carlo_cost(build, repeats, cells=MC_CELLS):
     output = {"decks": {}}
     for name in KITS:
         kit = get_kit(name)
         models.prepare(kit, build)
         output["decks"][name] = {short: {kind: deck_cost(kit, build, short, kind, repeats)
                                          for kind in DECK_KINDS}
-                                 for short in MC_CELLS}
+                                 for short in cells}
     return output
 
 
@@ -343,7 +343,7 @@ ESTIMATES = {
 RELEASE_COUNTS = {"mismatch": 500, "both": 1000, "process": 1000}
 
 # samples a cell of make lvf-release in each kit, as the Makefile sets them
-LVF_COUNTS = {"sky130hd": 400, "sg13g2": 250}
+LVF_COUNTS = {"sky130hd": 120, "sg13g2": 250}
 
 
 def release_hours(costs):
@@ -411,7 +411,7 @@ def projection(costs, fits, stages, cells, mismatch_count, both_count):
             pair_count += pairs_of(kit, short)
         reference += ESTIMATES["rsm_decks"][kit_name] * decks[kit_name]["nand3_1"]["both"]["cpu"]
     lines.append((f"mismatch fit run, {mismatch_count} samples a cell", mismatch / 60, "measured decks"))
-    lines.append((f"mismatch held-out run with 4 between points, {mismatch_count} samples",
+    lines.append((f"mismatch held-out run with the between points, {mismatch_count} samples",
                   held_out / 60, "measured decks"))
     lines.append((f"both mode, fit and held-out runs, {both_count} samples each", both / 60, "measured decks"))
 
@@ -504,13 +504,17 @@ def print_projection(args):
     print(f"CI sample {', '.join(args.cells)} with {args.mismatch_count} mismatch and {args.both_count} "
           f"both samples a seed, {sources}\n")
     print(table)
+    timed = {short for cells in measured["mc"]["mc"]["decks"].values() for short in cells}
     hours = release_hours(measured["mc"]["mc"])
-    print(f"\nThe release profile's Monte Carlo ({RELEASE_COUNTS['mismatch']} mismatch samples a seed in "
-          f"the fit and held-out runs, {RELEASE_COUNTS['both']} both samples a seed, "
-          f"{RELEASE_COUNTS['process']} process samples, every cell of both kits) comes to "
-          f"{hours:.1f} core-hours, {hours / 8:.1f} hours on eight cores. Its LVF part, make lvf-release "
-          f"at {LVF_COUNTS['sky130hd']} (sky130hd) and {LVF_COUNTS['sg13g2']} (sg13g2) mismatch samples a cell, "
-          f"comes to {lvf_release_hours(measured['mc']['mc']):.1f} core-hours.")
+    if timed != set(MC_CELLS):
+        print(f"\nThe deck costs cover {', '.join(sorted(timed))} only, so the release profile is not projected.")
+    else:
+        print(f"\nThe release profile's Monte Carlo ({RELEASE_COUNTS['mismatch']} mismatch samples a seed in "
+              f"the fit and held-out runs, {RELEASE_COUNTS['both']} both samples a seed, "
+              f"{RELEASE_COUNTS['process']} process samples, every cell of both kits) comes to "
+              f"{hours:.1f} core-hours, {hours / 8:.1f} hours on eight cores. Its LVF part, make lvf-release "
+              f"at {LVF_COUNTS['sky130hd']} (sky130hd) and {LVF_COUNTS['sg13g2']} (sg13g2) mismatch samples a "
+              f"cell, comes to {lvf_release_hours(measured['mc']['mc']):.1f} core-hours.")
     if total > BUDGET_CORE_MINUTES:
         print(f"benchmark: {total:.0f} core-minutes is over the {BUDGET_CORE_MINUTES} of a two-core CI",
               file=sys.stderr)
@@ -526,6 +530,8 @@ def main(argv=None):
                         help=f"{FIT_REPEATS} for the fits measure and {REPEATS} for the others unless given")
     parser.add_argument("--cells", nargs="+", default=["nand3_1", "xor2_1"],
                         help="projection: the CI sample of cells")
+    parser.add_argument("--mc-cells", nargs="+", default=list(MC_CELLS),
+                        help="mc: the cells whose decks are timed; the release profile needs all of them")
     parser.add_argument("--mismatch-count", type=int, default=50,
                         help="fits and projection: samples a seed of the mismatch runs")
     parser.add_argument("--both-count", type=int, default=200,
@@ -545,7 +551,7 @@ def main(argv=None):
         elif args.measure == "parse":
             output["parse"] = parse_cost(args.build, args.repeats)
         elif args.measure == "mc":
-            output["mc"] = monte_carlo_cost(args.build, args.repeats)
+            output["mc"] = monte_carlo_cost(args.build, args.repeats, args.mc_cells)
         elif args.measure == "fits":
             counts = sorted({args.mismatch_count, args.both_count})
             output["fits"] = fit_cost(counts, args.repeats)

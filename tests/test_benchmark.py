@@ -49,7 +49,7 @@ def test_projection_adds_every_line():
     # mismatch runs from the deck costs: 2 kits x 2 cells x 50 samples x 2 s, and 1.5 times that held out
     expected = {
         "mismatch fit run, 50 samples a cell": 2 * 2 * 50 * 2.0 / 60,
-        "mismatch held-out run with 4 between points, 50 samples": 2 * 2 * 50 * 3.0 / 60,
+        "mismatch held-out run with the between points, 50 samples": 2 * 2 * 50 * 3.0 / 60,
         "both mode, fit and held-out runs, 200 samples each": 2 * 2 * 2 * 200 * 0.5 / 60,
         "tests": 5.0,
         "held-out gates and sentinels of both kits": 0.2,
