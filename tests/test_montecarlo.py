@@ -48,7 +48,8 @@ def test_last_run_seed_that_fits():
 # Points
 
 def test_points_on_and_between_the_lvf_grid():
-    kit = get_kit("sky130hd")
+    # sg13g2 keeps the 3 x 3 template of the first, middle and last positions
+    kit = get_kit("sg13g2")
     index = nominal.index_of(kit)
     grid = montecarlo.sample_points(kit, "lvf", index)
     between = montecarlo.sample_points(kit, "between", index)
@@ -63,6 +64,32 @@ def test_points_on_and_between_the_lvf_grid():
     assert slew == pytest.approx(math.sqrt(index["slew"][2] * index["slew"][3]), rel=1e-12)
     assert load == index["load"][7]
     assert index["slew"][0] < slew < index["slew"][5]
+
+
+def test_points_of_a_six_by_six_template():
+    kit = get_kit("sky130hd")
+    index = nominal.index_of(kit)
+    grid = montecarlo.sample_points(kit, "lvf", index)
+    between = montecarlo.sample_points(kit, "between", index)
+    print(f"  {len(grid)} template points, {len(between)} between them")
+    assert len(grid) == 36 and len(between) == 25
+    assert "5_2" in grid and "4_2" not in grid
+    assert list(between)[:5] == ["2.5_1", "2.5_2.5", "2.5_3.5", "2.5_4.5", "2.5_7"]
+    assert list(between)[-1] == "8.5_7"
+
+    # the reference point stays the middle of the index, whatever the template
+    assert montecarlo.reference_point(kit, index) == "5_5"
+
+
+def test_template_positions_must_keep_both_ends(monkeypatch):
+    kit = get_kit("sky130hd")
+    for positions in ((1, 5, 9), (0, 5, 8), (0, 5, 5, 9), (0,)):
+        monkeypatch.setitem(montecarlo.LVF_POSITIONS, "sky130hd", {"slew": positions, "load": (0, 9)})
+        with pytest.raises(SampleError, match="must rise from 0 to 9"):
+            montecarlo.sample_points(kit, "lvf")
+    monkeypatch.delitem(montecarlo.LVF_POSITIONS, "sky130hd")
+    with pytest.raises(SampleError, match="has no LVF template"):
+        montecarlo.sample_points(kit, "lvf")
 
 
 def test_index_value_between_positions():
@@ -159,9 +186,9 @@ def test_deck_columns_name_every_arc_edge_point_and_state(build):
     print(f"  {len(columns)} columns, seed {seed}")
     assert seed == 2_000_017
     assert ".option seed=2000017" in deck
-    assert len([c for c in columns.values() if c.startswith("delay:")]) == 3 * 2 * 9
+    assert len([c for c in columns.values() if c.startswith("delay:")]) == 3 * 2 * len(points)
     assert len([c for c in columns.values() if c.startswith("leakage:")]) == 8
-    assert "delay:A_Y_B1C1:fall:5_5" in columns.values()
+    assert "delay:A_Y_B1C1:fall:5_2" in columns.values()
     assert "leakage:A0_B1_C1" in columns.values()
     assert len(set(columns.values())) == len(columns)
 

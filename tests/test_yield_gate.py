@@ -68,7 +68,8 @@ def write_run(build, kit, nominal, run_seed):
     frame = pd.DataFrame({"sample": np.arange(COUNT), "seed": montecarlo.sample_seed(run_seed, np.arange(COUNT)),
                           **{column: references[column] * values[column] for column in references}})
     manifest = {"kit": kit.short, "corner": kit.corner, "cell": INV, "mode": yields.MODE, "run_seed": run_seed,
-                "count": COUNT, "reference_point": point, "source_revision": "test", "nominal": references}
+                "count": COUNT, "reference_point": point, "source_revision": "test", "nominal": references,
+                "plan": yields.plan(kit)}
     montecarlo.write_table(montecarlo.table_folder(build, kit, yields.MODE, run_seed, "inv_1"), frame, manifest)
 
 
