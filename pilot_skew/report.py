@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import audit as audit_module
+from . import pending
 from .audit import joined
 from .fit import MODELS, SKEWNESS, FitError, empirical_yield, moments, summary
 from .kits import get_kit
@@ -851,18 +852,29 @@ def _split_text(confirmed):
             f"from them without running a replicate again.")
 
 
-def heldout_lines(build, kit, bootstrap_path=ROOT / "doc" / "bootstrap.json"):
+# the open item that lets the report print a bootstrap of earlier bounds, saying so
+BOOTSTRAP_ROW = "pilot-skew:bootstrap"
+
+
+def _open_keys(path):
+    try:
+        return {key for key, _ in pending.read_rows(Path(path).read_text())}
+    except (OSError, pending.PendingError) as error:
+        raise ReportError(f"cannot read the open items list {path} ({error})") from None
+
+
+def heldout_lines(build, kit, bootstrap_path=ROOT / "doc" / "bootstrap.json", pending_path=ROOT / "signoff" / "pending"):
     """The held-out gates' worst error of each class beside its bound and what the bound catches."""
     gates = read_json(Path(build) / kit.short / kit.corner / "heldout" / "gates.json", ReportError,
                       "run the heldout stage first")
     bootstrap = read_json(bootstrap_path, ReportError, "run make bootstrap")
     try:
-        return _heldout_text(kit, gates, bootstrap)
+        return _heldout_text(kit, gates, bootstrap, BOOTSTRAP_ROW in _open_keys(pending_path))
     except (KeyError, TypeError, AttributeError) as error:
         raise ReportError(f"held-out results of {kit.short} lack a field or hold a wrong one ({error!r})") from None
 
 
-def _heldout_text(kit, gates, bootstrap):
+def _heldout_text(kit, gates, bootstrap, bootstrap_open=False):
     runs, classes, confirmed = gates["runs"], gates["classes"], bootstrap["kits"][kit.short]
     power = confirmed["power"]
     missing = [name for name in CLASS_NAMES if name not in classes or name not in confirmed["classes"]]
@@ -875,10 +887,18 @@ def _heldout_text(kit, gates, bootstrap):
         raise ReportError(f"the held-out results are of {gates['kit']}, not {kit.short}")
     if cell not in gates["cells"]:
         raise ReportError(f"the bootstrap cell {cell} is not one of the judged cells")
-    if confirmed["bounds"]["source_revision"] != gates["bounds"]["source_revision"]:
+    earlier = confirmed["bounds"]["source_revision"] != gates["bounds"]["source_revision"]
+    if earlier and not bootstrap_open:
         raise ReportError(f"the bootstrap confirmed the bounds of source revision "
                           f"{confirmed['bounds']['source_revision']}, the gates used those of "
-                          f"{gates['bounds']['source_revision']}")
+                          f"{gates['bounds']['source_revision']}; run make bootstrap, or list the row "
+                          f"{BOOTSTRAP_ROW} in signoff/pending")
+    unconfirmed = ""
+    if earlier:
+        unconfirmed = (f" That bootstrap confirmed the bounds of source revision "
+                       f"{confirmed['bounds']['source_revision']} and has not been run on these, so its "
+                       f"percentiles and the powers below belong to the earlier bounds ({BOOTSTRAP_ROW} in "
+                       f"signoff/pending).")
 
     mismatch, both = runs["mismatch_heldout"], runs["both_heldout"]
     short = cell[len(kit.prefix):]
@@ -886,14 +906,14 @@ def _heldout_text(kit, gates, bootstrap):
              f"The held-out stage judged the LVF of both libraries and the {gates['yield_model']}'s Y of "
              f"{joined([name[len(kit.prefix):] for name in gates['cells']])} against the held-out runs "
              f"(run seed {mismatch['run_seed']}) on source revision {gates['source_revision']}: the mismatch "
-             f"run of {mismatch['count']} samples at the 9 LVF points and the 4 points between them, and the "
+             f"run of {mismatch['count']} samples at the LVF template's points and the points between them, and the "
              f"both run of {both['count']} samples at the reference point. The {gates['yield_model']} is the "
              f"project's joint model, whose Y the report gives the user. The bounds come from "
              f"`{gates['bounds']['path']}` (source revision {gates['bounds']['source_revision']}), derived "
              f"from the standard errors of the fit runs at these counts with a family-wise false-alarm rate "
              f"of {gates['bounds']['false_alarm']:g}, and a value misses when its magnitude passes the bound. "
              f"The bootstrap of {short} ({confirmed['replicates']} replicates) gives the 99th percentile of "
-             f"each class's worst value.{_split_text(confirmed)}", "",
+             f"each class's worst value.{_split_text(confirmed)}{unconfirmed}", "",
              "| Class | Judged | Worst | Where | Bound | Misses | Bootstrap 99th percentile |",
              "|---|---|---|---|---|---|---|"]
     for name, label in CLASS_NAMES.items():

@@ -549,9 +549,31 @@ def test_missing_or_garbled_heldout_input_fails(tmp_path, label):
     build, gates, bootstrap = heldout_build(tmp_path)
     change, message = HELDOUT_FAULTS[label]
     change(gates, bootstrap)
+    no_rows = tmp_path / "pending"
+    no_rows.write_text("pilot-skew:other    not built: another item\n")
     with pytest.raises(ReportError, match=message) as error:
-        heldout_lines(build, get_kit(KIT), bootstrap)
+        heldout_lines(build, get_kit(KIT), bootstrap, no_rows)
     print(f"  {label}: {error.value}")
+
+
+def test_bootstrap_of_earlier_bounds_is_printed_as_such_with_its_row(tmp_path):
+    build, gates, bootstrap = heldout_build(tmp_path)
+    change_json(bootstrap, lambda data: data["kits"][KIT]["bounds"].update(source_revision="0000000"))
+    rows = tmp_path / "pending"
+    rows.write_text("pilot-skew:bootstrap    not built: the bootstrap of the current bounds\n")
+    text = "\n".join(heldout_lines(build, get_kit(KIT), bootstrap, rows))
+    print(f"  {text.splitlines()[2][-260:]}")
+    assert "confirmed the bounds of source revision 0000000 and has not been run on these" in text
+    assert "pilot-skew:bootstrap in signoff/pending" in text
+
+    # the row alone changes nothing when the bootstrap is of the gates' own bounds
+    build, gates, bootstrap = heldout_build(tmp_path / "own")
+    assert "has not been run on these" not in "\n".join(heldout_lines(build, get_kit(KIT), bootstrap, rows))
+
+    # a garbled list fails
+    rows.write_text("no key here\n")
+    with pytest.raises(ReportError, match="cannot read the open items list"):
+        heldout_lines(build, get_kit(KIT), bootstrap, rows)
 
 
 def test_null_percentile_and_unreached_power_are_printed(tmp_path):
