@@ -9,7 +9,10 @@ by ``make bounds``, which reads only the fit runs (run seed 1), the committed
 LVF file and the counts of the held-out runs. The file was first derived on
 source revision 2bb9fe1 and committed in ead4e94, before any gate read a
 held-out run. It was derived again on source revision d55360f, when Y took one
-class a fit run (see Derivation). A bound is never widened by hand. If it
+class a fit run, and a third time on source revision 66c3965 (committed in
+f4f2ebf), when sky130hd's LVF template grew to 6 x 6 and its release count
+fell to 120, before any gate read a held-out run of the new points (see
+Derivation). A bound is never widened by hand. If it
 comes out too wide to catch what you need, raise the counts and derive it
 again.
 
@@ -25,7 +28,8 @@ from the ones in ``doc/bounds.json``:
    * - mismatch fit run (run seed 1), the sample library's LVF
      - 50
      - 50
-   * - mismatch held-out run (run seed 2), 13 points
+   * - mismatch held-out run (run seed 2), the template's and the between
+       points (61 in sky130hd, 13 in sg13g2)
      - 50
      - 50
    * - ``both`` fit run (run seed 1), reference point
@@ -35,7 +39,7 @@ from the ones in ``doc/bounds.json``:
      - 200
      - 200
    * - release LVF fit, the main library's LVF
-     - 400
+     - 120
      - 250
 
 Derivation
@@ -53,13 +57,15 @@ failed fit cannot lower the count:
    * - Class
      - Comparisons in a CI run (both kits)
    * - delay quantile and slew quantile
-     - 14 arcs x 2 edges x 13 points x 4 levels x 2 libraries = 2,912 each
+     - 7 arcs x 2 edges x 4 levels x 2 libraries x 61 points (sky130hd) and
+       x 13 points (sg13g2) = 8,288 each
    * - delay scale and slew scale
      - 14 arcs x 2 edges x 2 libraries = 56 each
    * - Y of the ``both`` run and Y of the mismatch run
      - 160 pairs x 25 budgets = 4,000 each
    * - all classes
-     - 13,936, so the normal quantile is z = 5.387
+     - 24,688, so the normal quantile is z = 5.489 (13,936 and 5.387 on the
+       3 x 3 template of both kits)
 
 All standard errors of the LVF classes are in units of the standard
 deviation of the split normal fitted at the point. The split normal of one
@@ -84,7 +90,7 @@ Quantile classes
    :math:`q(\Phi(\pm 3))` by (m, l, r). The held-out sample quantile at
    :math:`p = \Phi(k)` has the order-statistic error
    :math:`\sqrt{p(1-p)/n_h} / f(q(p))`, with f the density of the committed
-   release fit at that point, whose 250 or 400 samples give the best estimate
+   release fit at that point, whose 120 or 250 samples give the best estimate
    of the shape for both libraries. The two errors are independent and add
    in quadrature. The main library's n is the release count and the sample
    library's the CI fit count. A between point has no fit of its own, so it
@@ -94,7 +100,7 @@ Scale classes
    The scale of an arc edge is
    :math:`T = \ln(S_L / S_h)`, where :math:`S_L = \sum_j (q_j(\Phi(3)) - q_j(\Phi(-3)))/s_j`
    is the written spread and :math:`S_h = \sum_j \sum_k \mathrm{sign}(k)\,\hat q_j(\Phi(k))/s_j`
-   the held-out one over the 13 points. Its error is
+   the held-out one over the template's and the between points. Its error is
    :math:`\sqrt{(\sigma_{S_L}/S_L)^2 + (\sigma_{S_h}/S_h)^2}`. Each point's
    share of :math:`\sigma_{S_h}` comes from the order-statistic covariance
    :math:`\min(p_a, p_b)(1 - \max(p_a, p_b)) / (n_h f_a f_b)` of its four
@@ -111,7 +117,7 @@ Y classes
    Each fit run has a class of its own, because its counts set the size of
    its errors. ``yield_both`` takes the largest error of the ``both`` run
    (200 fit and 200 held-out samples) and ``yield_mismatch`` that of the
-   mismatch run (50 and 50). Both keep the normal quantile of all 13,936
+   mismatch run (50 and 50). Both keep the normal quantile of all the
    comparisons.
 
 ``make bounds`` on source revision 2bb9fe1, reading the CI fit runs that
@@ -165,6 +171,46 @@ at 0.251:
        the 90 % and P0 at the 50 % quantile
      - 0.506
 
+``make bounds`` on source revision 66c3965 read the CI fit runs of a clean
+clone of aa02cc7 (sky130hd on its 6 x 6 template) and the committed release
+files of aa02cc7. It gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Largest standard error
+     - Where
+     - Bound
+   * - delay quantile
+     - 0.617 held-out sigma
+     - sky130hd sample library, nand3_1 A_Y_B1C1 fall at 0_0, k = +2
+     - 3.389
+   * - slew quantile
+     - 0.660 held-out sigma
+     - sky130hd sample library, nand3_1 A_Y_B1C1 fall at 9_0, k = +2
+     - 3.620
+   * - delay scale
+     - 0.153
+     - sky130hd sample library, nand3_1 A_Y_B1C1 fall
+     - 0.842
+   * - slew scale
+     - 0.153
+     - sky130hd sample library, xor2_1 A_X_B0 fall
+     - 0.842
+   * - Y of the ``both`` run
+     - 0.0466
+     - as on d55360f
+     - 0.256
+   * - Y of the mismatch run
+     - 0.0939
+     - as on d55360f
+     - 0.515
+
+The largest errors barely moved, and each bound rose by the larger normal
+quantile of the larger count of comparisons. The table above it gives the
+bounds of d55360f.
+
 Every largest error of the LVF classes lies in the sample library, whose fits
 have 50 samples. The held-out sample quantile at Phi(2) of 50 samples alone
 has an error of 0.39 held-out sigmas, and the binomial error of an empirical
@@ -181,8 +227,9 @@ model in every replicate. It never reads a held-out run.
 
 The truth model is a Gaussian copula with split normal marginals. The
 mismatch block holds every delay and slew column of nand3_1 at the 9 LVF
-points, each with the committed release fit's mode and sigmas (400 samples
-for sky130hd, 250 for sg13g2), and every state's ln P with a split normal
+points of the 3 x 3 template, each with the mode and sigmas of the release
+fit committed then (400 samples for sky130hd, 250 for sg13g2), and every
+state's ln P with a split normal
 fitted to CI's mismatch fit run. Its correlation is that of the normal scores
 of CI's 50-sample mismatch fit run (rank 49 over 116 columns), drawn through
 its eigenvectors. A between point takes the bilinear combination of its four
@@ -212,7 +259,11 @@ of -1.1e-18, finished on e456e46, which clips the split normal's Y to
 0 .. 1. The 480 sky130hd replicates that ran before the change did not meet
 such a Y, so their results are the same under both revisions.
 
-The bootstrap was not run again when Y took one class a fit run. Every
+The bootstrap was not run again on the bounds of 66c3965. Each sky130hd
+replicate would refit 61 points instead of 13, about four times the work of
+the 2.69 core-hours above, so it stands in ``signoff/pending`` as
+``pilot-skew:bootstrap``, and the statistics reports print its percentiles
+and powers as those of the earlier bounds. The bootstrap was not run again when Y took one class a fit run. Every
 replicate had already recorded the worst Y error of each run, and the summary
 in ``doc/bootstrap.json`` held the percentiles of each. ``python -m
 pilot_skew.bootstrap --split-yield`` on source revision 02d2ac4 set them out

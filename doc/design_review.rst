@@ -337,11 +337,12 @@ that part, its fix is the rule the part must follow.
        fits one cell at a time and merges each finished cell into
        ``liberty/lvf/KIT_tt.json`` at once, skipping a cell that is already
        current, so the run resumes after a stop on any machine.
-     - ``liberty/lvf/sky130hd_tt.json`` (400 samples a cell) and
+     - ``liberty/lvf/sky130hd_tt.json`` (then 400 samples a cell) and
        ``liberty/lvf/sg13g2_tt.json`` (250), which ``make lvf-release`` wrote
        one cell at a time in 7.66 core-hours, and were committed as cells
        landed. The sky130hd run was started again after a stop and skipped
-       its four finished cells.
+       its four finished cells. The files were written again the same way
+       on aa02cc7 (120 and 250 samples a cell).
        ``test_release_run_merges_skips_and_goes_on`` in ``tests/test_lvf.py``
        covers the merge, the skip and the renewal.
    * - R18
@@ -431,12 +432,21 @@ that part, its fix is the rule the part must follow.
        lacks its row in ``signoff/pending``. The LVF template must gain slews
        between its middle and last one, which the mismatch runs must then
        measure.
-     - ``make heldout`` in CI, and the record tests in ``tests/test_lvf.py``
-       and ``tests/test_heldout.py``
+     - The template study (``make lvf-study`` and ``make lvf-template``,
+       ``doc/lvf_template.rst``) measured sky130hd at all 10 x 10 index
+       points on ab33f32 and chose a 6 x 6 template, which brings the slew of
+       xor2_1 A_X_B0 and B_X_A0 within the limits (worst 26 % and 43 %,
+       against 485 % and 188 % on 3 x 3). The slew of five arcs meets them on
+       no template of up to 6 x 6, because its sigma falls almost to zero
+       along a diagonal valley of the index. ``tests/test_template_study.py``
+       holds the interpolation, the limits, the choice and
+       ``montecarlo.LVF_POSITIONS`` equal to the study's choice. ``make
+       heldout`` in CI judges the 25 between points, and the record tests in
+       ``tests/test_lvf.py`` and ``tests/test_heldout.py`` hold a missed arc
+       out of the library. sg13g2's study is not whole, so it keeps 3 x 3.
 
-       pending: ``pilot-skew:lvf:sky130_fd_sc_hd__xor2_1``,
-       ``pilot-skew:lvf-sample:sky130_fd_sc_hd__xor2_1``,
-       ``pilot-skew:lvf-template``
+       pending: ``pilot-skew:lvf-template`` and the ``pilot-skew:lvf`` rows
+       of the arcs that the held-out gate misses
    * - R24
      - The ``sigma_swap`` patch edits ``pilot_skew/sigma.py``, whose digest
        every committed LVF entry carries, so in the fault's build every entry
@@ -449,16 +459,26 @@ that part, its fix is the rule the part must follow.
        the samples (model files, sample deck, the code that plans it, the
        ngspice version). Committed release held-out summaries judge every CI
        build.
-     - The release Y file follows the rule now: ``yield/KIT_tt.json`` stores
-       each model's parameters and covariance, its digests cover the ``both``
-       model files, ``decks/sample.sp.j2``, ``pilot_skew/montecarlo.py`` and
-       the ngspice version, and ``make yield-gate`` recomputes every Y with
-       the current code on every CI build.
-       ``test_changed_yield_code_leaves_the_entry_current`` and
-       ``test_changed_file_makes_the_entry_stale`` in ``tests/test_yields.py``
-       hold that an edit of the Y code leaves an entry current while a
-       changed model file, deck template, deck plan or ngspice version makes
-       it stale. The LVF file follows in step 10 of the order of work.
+     - The LVF file and the release Y file follow the rule.
+       ``liberty/lvf/KIT_tt.json`` stores each column's nominal value and
+       fitted split normal, and every Liberty build computes early and late
+       from them (``lvf.arc_sigmas``). Both files digest the model files,
+       ``decks/sample.sp.j2``, the planning parts of
+       ``pilot_skew/montecarlo.py`` with the run's points
+       (``montecarlo.plan_digest``) and the ngspice version.
+       ``test_quantile_code_edit_leaves_the_entry_current`` and
+       ``test_changed_sample_input_makes_the_entry_stale`` in
+       ``tests/test_lvf.py``, and
+       ``test_changed_yield_code_leaves_the_entry_current``,
+       ``test_changed_file_makes_the_entry_stale`` and
+       ``test_edit_outside_the_planning_parts_leaves_the_plan`` in
+       ``tests/test_yields.py`` hold this.
+       ``test_written_sigmas_match_a_second_computation`` compares the
+       written sigmas with a root-finding on the split normal's CDF. The
+       quantile's upper tail was mended in the same change
+       (``tests/test_sigma.py``), which staled nothing. The
+       ``sigma_swap`` build now writes both libraries with the patched
+       sigmas. The release held-out summaries are step 11.
 
        pending: ``sky130hd-tt:faults:sigma_swap``, ``sg13g2-tt:faults:sigma_swap``
    * - R25
@@ -537,7 +557,13 @@ that part, its fix is the rule the part must follow.
        and ``test_changed_source_file_stops_the_release_run`` in
        ``tests/test_yields.py``. The committed yield entries were written
        this way from clean clones of source revision 148ba36, the two kits
-       side by side. The LVF part follows in step 10 of the order of work.
+       side by side. ``make lvf-release`` follows the same rule
+       (``test_release_run_writes_the_next_cell_past_its_own_merged_file``,
+       ``test_changed_source_file_stops_the_release_run`` and
+       ``test_source_changed_during_the_part_stops_the_next_cell`` in
+       ``tests/test_lvf.py``), and the committed LVF entries were written so
+       from a clean clone of source revision aa02cc7, the two kits side by
+       side.
    * - R30
      - The models work in D / Dnom and ln(P / Pnom), and a yield file without
        its nominal values would make the query simulate on a fresh clone, or

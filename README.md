@@ -147,7 +147,7 @@ At 50 samples the KS distance that one sample set reaches by chance 5 % of the t
 
 ## LVF
 
-Every written library carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` in each timing group whose arc has LVF, each once with `sigma_type : "early"` and once with `"late"`, on a 3 x 3 template `lvf_3x3` at the first, middle and last slew and load of the NLDM index. OpenSTA applies a sigma as the nominal table value plus or minus k sigma, with k its `sta_pocv_quantile`. The tables are written for k = 3, which the library's header comment states with the run that made them:
+Every written library carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` in each timing group whose arc has LVF, each once with `sigma_type : "early"` and once with `"late"`, on an LVF template whose slews and loads are a subset of the NLDM index (`lvf_6x6` in sky130hd, `lvf_3x3` in sg13g2, see LVF template). OpenSTA applies a sigma as the nominal table value plus or minus k sigma, with k its `sta_pocv_quantile`. The tables are written for k = 3, which the library's header comment states with the run that made them:
 
     sigma_early = (nominal - q(Phi(-3))) / 3
     sigma_late  = (q(Phi(3)) - nominal) / 3
@@ -155,6 +155,12 @@ Every written library carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv
 Here nominal is the nominal stage's table value at the point, and q is the quantile function of a split normal (sigma left below the mode, sigma right above it) fitted to the delay or the slew of that arc edge and point in the mismatch Monte Carlo fit run (run seed 1). OpenSTA's k-sigma bound then lands on the fitted distribution's own 3-sigma quantiles, whatever its skew, and a skewed arc gets different early and late sigmas. Only the mismatch mode feeds LVF, because LVF describes on-chip random variation and the global part belongs to corners. Set `sta_pocv_mode` and `sta_pocv_quantile` before `read_liberty`, because OpenSTA 3.1 aborts when the mode changes after a timing update.
 
 The split normal is fitted by maximum likelihood. For a trial mode the best left and right sigmas follow in closed form from the summed squared offsets below and above it, so the fit searches the mode alone (`pilot_skew/sigma.py`). The search descends from the median within the sample quantiles that a skewness factor gamma = sqrt(right / left) between 0.2 and 5 allows, the clamp of the joint models. At 50 samples the likelihood's largest value often lies on the outermost sample, where one sigma is zero, and that half normal is no fit of the data. A column whose likelihood still rises at the end of that range, whose gamma lies outside the clamp, or whose sigma about the nominal is not positive fails, and its whole arc is written without LVF. Such arcs stand in `signoff/pending` by name with the reason, and they are never given a default.
+
+### LVF template
+
+OpenSTA interpolates a sigma table linearly between its points, so the template must hold enough points that the interpolated sigma stays near the one measured between them. The template study (`make lvf-study`, then `make lvf-template`, outside CI) runs 100 mismatch samples of the fit run at every point of the 10 x 10 NLDM index for the cells whose sigma bends most, fits each column, and tries every template of up to 6 x 6 index points that keeps both ends of both axes. It takes the smallest template whose early and late sigma stays within 30 % of the measured one at 95 % of the other points and within 50 % at all of them, for the delay and the slew of every arc that some template can meet. `doc/lvf_template.rst` gives its table and `doc/lvf_template.json` each column's fitted parameters at every point. The chosen positions are set in `montecarlo.LVF_POSITIONS`, and a test holds them equal to the study's choice.
+
+The study of sky130hd (nand3_1 and xor2_1, source revision ab33f32, 0.4 hours on eight cores) chose 6 x 6 points, slew positions 0, 5, 6, 7, 8 and 9 and load positions 0, 2, 3, 4, 5 and 9. The delay of every arc needs no more than the old 3 x 3 template (worst error 44 %), but the slew of xor2_1 A_X_B0 and B_X_A0 does (485 % and 188 % on 3 x 3, 26 % and 43 % on the chosen one). The slew of the other five arcs meets the limits on no template of up to 6 x 6. Its sigma falls almost to zero along a diagonal valley of the index, where the output slew passes from following the input ramp to following the load, and no rectilinear grid of six points an axis follows that valley. The study's own relative standard error of a sigma at 100 samples is about 12 %. sg13g2 keeps the 3 x 3 template of the first, middle and last slew and load until its study (mux2_1 and xor2_1, about 19 core-hours) is whole, and `pilot-skew:lvf-template` stands in `signoff/pending` until then. The held-out mismatch runs measure the middle of every square of four neighbouring template points, 25 points in sky130hd and 4 in sg13g2.
 
 ### Committed parameters
 
@@ -179,51 +185,51 @@ CI reruns the mismatch fit run of its sampled cells (nand3_1 and xor2_1 of each 
 
 ### Release run
 
-The committed files come from `make lvf-release`, run cell by cell on this eight-core machine with one thread a ngspice run. sky130hd took 400 samples a cell and sg13g2 250, sized so that the 14 cells come to about eight core-hours here. Counted as a cell's CPU time over its samples, nand3_1 and xor2_1 cost 3.4 and 6.0 s a sample in sky130hd and 6.8 and 14.1 s in sg13g2, about twice the deck costs that Budget gives for source revision 623950b, so sg13g2 was set to 250 samples once the first sky130hd cells had been timed. These figures include each cell's nominal deck and the run's own Python, and eight ngspice runs shared the machine's cores. The source revisions are d1bef33 for sky130hd inv_1, buf_1, nor2_1 and nand3_1, de24210 for the other sky130hd cells and 20a666f for sg13g2. Between these revisions no file that the sample decks, the models or the fit are made from changed (`git diff` of `pilot_skew/sigma.py`, `montecarlo.py`, `density.py`, `models.py`, `runner.py`, `nominal.py`, `cells.py` and `decks/` is empty), and every entry of a kit holds the same digests.
+The committed files come from `make lvf-release`, run from a clean clone of source revision aa02cc7 on this eight-core machine with one thread a ngspice run, the two kits side by side beside CI's Monte Carlo runs. sky130hd took 120 samples a cell on its 6 x 6 template and sg13g2 250 on its 3 x 3 one. Side by side on one loaded machine, a sky130hd mismatch deck on the 6 x 6 template cost 3.8 (nand3_1) and 4.0 (xor2_1) times one on the old 3 x 3 template, so the 400 samples of the earlier sky130hd run would have cost about 12 core-hours alone. The count of 120 keeps the two kits near eight core-hours. Its sigma carries a relative standard error of about 11 % (the template study measured 12 % at 100 samples), so a late over early ratio between 0.8 and 1.25 at one point is within the noise of one fit.
 
 | Kit | Cell | Samples | Arcs with LVF | CPU minutes | Late delay sigma at the middle point (ps) | Late over early there |
 |---|---|---|---|---|---|---|
-| sky130hd | inv_1 | 400 | 0 of 1 | 5.0 | none | none |
-| sky130hd | buf_1 | 400 | 1 of 1 | 6.7 | 5.91 to 8.37 | 1.02 to 1.26 |
-| sky130hd | nand3_1 | 400 | 3 of 3 | 22.6 | 3.78 to 7.96 | 0.91 to 1.21 |
-| sky130hd | nor2_1 | 400 | 2 of 2 | 11.7 | 5.33 to 5.94 | 0.96 to 1.09 |
-| sky130hd | a21oi_1 | 400 | 5 of 5 | 32.9 | 4.93 to 7.27 | 1.01 to 1.10 |
-| sky130hd | mux2_1 | 400 | 6 of 6 | 67.9 | 6.82 to 11.55 | 0.94 to 1.23 |
-| sky130hd | xor2_1 | 400 | 4 of 4 | 40.1 | 4.86 to 8.50 | 1.09 to 1.21 |
-| sg13g2 | inv_1 | 250 | 1 of 1 | 5.1 | 3.34 to 5.41 | 0.95 to 1.05 |
-| sg13g2 | buf_1 | 250 | 1 of 1 | 7.4 | 3.94 to 6.52 | 1.05 to 1.14 |
-| sg13g2 | nand3_1 | 250 | 3 of 3 | 28.3 | 3.30 to 6.63 | 0.87 to 1.16 |
-| sg13g2 | nor2_1 | 250 | 2 of 2 | 14.0 | 3.36 to 5.51 | 0.83 to 1.11 |
-| sg13g2 | a21oi_1 | 250 | 5 of 5 | 48.4 | 2.92 to 5.87 | 0.78 to 1.06 |
-| sg13g2 | mux2_1 | 250 | 6 of 6 | 110.8 | 3.41 to 6.48 | 0.73 to 1.25 |
-| sg13g2 | xor2_1 | 250 | 4 of 4 | 58.8 | 3.49 to 7.40 | 0.72 to 1.20 |
+| sky130hd | inv_1 | 120 | 0 of 1 | 4.7 | none | none |
+| sky130hd | buf_1 | 120 | no entry | not recorded | none | none |
+| sky130hd | nand3_1 | 120 | 3 of 3 | 27.0 | 3.17 to 8.18 | 0.72 to 1.62 |
+| sky130hd | nor2_1 | 120 | 2 of 2 | 12.7 | 4.77 to 5.86 | 0.83 to 1.05 |
+| sky130hd | a21oi_1 | 120 | 5 of 5 | 44.7 | 5.06 to 7.09 | 0.85 to 1.65 |
+| sky130hd | mux2_1 | 120 | 6 of 6 | 90.3 | 7.27 to 11.89 | 0.95 to 1.41 |
+| sky130hd | xor2_1 | 120 | 4 of 4 | 47.7 | 4.54 to 8.18 | 1.05 to 1.33 |
+| sg13g2 | inv_1 | 250 | 1 of 1 | 5.5 | 3.34 to 5.41 | 0.95 to 1.05 |
+| sg13g2 | buf_1 | 250 | 1 of 1 | 8.2 | 3.94 to 6.52 | 1.05 to 1.14 |
+| sg13g2 | nand3_1 | 250 | 3 of 3 | 35.0 | 3.30 to 6.63 | 0.87 to 1.16 |
+| sg13g2 | nor2_1 | 250 | 2 of 2 | 17.5 | 3.36 to 5.51 | 0.83 to 1.11 |
+| sg13g2 | a21oi_1 | 250 | 5 of 5 | 56.7 | 2.92 to 5.87 | 0.78 to 1.06 |
+| sg13g2 | mux2_1 | 250 | 6 of 6 | 126.7 | 3.41 to 6.48 | 0.73 to 1.25 |
+| sg13g2 | xor2_1 | 250 | 4 of 4 | 66.5 | 3.49 to 7.40 | 0.72 to 1.20 |
 
-The whole run took 7.66 core-hours of CPU (3.11 for sky130hd and 4.55 for sg13g2). The cells' wall times add up to 0.72 hours for sky130hd and 1.19 hours for sg13g2, and the two kits ran side by side for most of the run with three to seven workers each. The middle point is the middle slew and load of the NLDM index. There the late sigma runs from 0.72 to 1.26 times the early one, so the skew that the split normal carries is not small.
+The cells' own CPU times add up to 9.05 core-hours (3.78 for sky130hd without the failed buf_1, and 5.27 for sg13g2), with the two kits and CI's Monte Carlo runs of the same build sharing the eight cores, so these figures are high. The sg13g2 entries ran the same seeds at the same points as the earlier run, and the written sg13g2 libraries differ from the earlier ones only in the comment line that names the revision. At 120 samples the sky130hd late over early ratio spreads wider than at 400 (0.72 to 1.62 for nand3_1, against 0.91 to 1.21), which is the sampling error of the smaller count.
 
-One arc has no LVF. The fall slew of sky130hd inv_1 at the slowest input slew and the smallest load (1.5 ns, 0.5 fF) has a skewness of 1.95 and an excess kurtosis of 8.3 over 400 samples. No split normal reaches a skewness above 0.995, and the fit's likelihood still rises at the end of the mode's range, so inv_1 is written without LVF and stands in `signoff/pending`. Every other column of the 14 cells was fitted. No entry has a release held-out verdict yet, because that run is part of the held-out stage, so every cell also stands in `signoff/pending` as not yet judged.
+Two sky130hd cells have no LVF. The fall slew of inv_1 at the slowest input slew and the smallest load (9_0) has no split normal fit, as in the earlier run at 400 samples, because its skewness lies past what any split normal reaches. buf_1 has no entry, because 112 of its 120 samples failed. Each failed at the rising input of the point 8_0 (0.86 ns, 0.5 fF), a point that the 6 x 6 template added, with ngspice's "Timestep too small" exactly at the end of the sample's shortened transient (1.3109 ns), before the input ramp ends. The nominal deck, whose transient runs to its full length, measures the point, and no failed sample is dropped or defaulted. Both cells stand in `signoff/pending`. No entry has a release held-out verdict yet, because that run is part of the held-out stage, so every cell also stands in `signoff/pending` as not yet judged.
 
 ## Held-out gates
 
-The `heldout` stage judges CI's sampled cells (nand3_1 and xor2_1 of each kit) against the held-out runs, which no fit reads: the mismatch run with run seed 2 (50 samples at the 9 LVF points and the 4 points between them) and the `both` run with run seed 2 (200 samples at the reference point). `make ci` runs it, and CI fails when any value passes its bound. Each class has one absolute bound:
+The `heldout` stage judges CI's sampled cells (nand3_1 and xor2_1 of each kit) against the held-out runs, which no fit reads: the mismatch run with run seed 2 (50 samples at the LVF template's points and the middle of every square of four neighbouring ones, 36 and 25 points in sky130hd and 9 and 4 in sg13g2) and the `both` run with run seed 2 (200 samples at the reference point). `make ci` runs it, and CI fails when any value passes its bound. Each class has one absolute bound:
 
 | Class | Value judged | Bound |
 |---|---|---|
-| delay quantile, slew quantile | (nominal + k sigma - sample quantile at Phi(k)) / held-out sigma, for each library, arc edge, point and k = -2, -1, 1 and 2, with the late sigma for k > 0 and the early one for k < 0, both looked up bilinearly in the written tables as OpenSTA does | 3.182 and 3.498 held-out sigmas |
-| delay scale, slew scale | ln of the sum of sign(k) (implied quantile - nominal) / held-out sigma over the 13 points and 4 levels of an arc edge, over the same sum of the held-out quantiles | 0.820 and 0.824 |
-| Y of the `both` run, Y of the mismatch run | Y of the split normal fitted to the fit run, less the fraction of held-out samples within both budgets, on the 5 x 5 budget grid of every pair of the run | 0.251 and 0.506 |
+| delay quantile, slew quantile | (nominal + k sigma - sample quantile at Phi(k)) / held-out sigma, for each library, arc edge, point and k = -2, -1, 1 and 2, with the late sigma for k > 0 and the early one for k < 0, both looked up bilinearly in the written tables as OpenSTA does | 3.389 and 3.620 held-out sigmas |
+| delay scale, slew scale | ln of the sum of sign(k) (implied quantile - nominal) / held-out sigma over the points and 4 levels of an arc edge, over the same sum of the held-out quantiles | 0.842 and 0.842 |
+| Y of the `both` run, Y of the mismatch run | Y of the split normal fitted to the fit run, less the fraction of held-out samples within both budgets, on the 5 x 5 budget grid of every pair of the run | 0.256 and 0.515 |
 
 The split normal is the project's joint model, whose Y the statistics report gives you. It was chosen from the fit runs before any gate read a held-out run: its Y is in closed form, it converged on all 320 pairs of the four CI fit runs, and it refits several times faster than the two skewness models, which the bootstrap needs. The other three models are reported beside it as scores.
 
-`make bounds` derives the bounds from the CI fit runs into `doc/bounds.json`. The file was derived on source revision 2bb9fe1 and committed in ead4e94, before the gate first read a held-out run. It was derived again on source revision d55360f, once the Y class was split into one class a run, because the `both` run at 200 samples and the mismatch run at 50 are different evidence. The LVF bounds came out equal to the committed ones, and the mismatch run's Y bound equal to the old single one, while the `both` run's Y bound fell from 0.506 to 0.251. That derivation came after the gates had read held-out runs, and it read no held-out sample. Each bound is the largest standard error of its class at the CI counts times 5.387, the normal quantile that holds the family-wise false-alarm rate of the 13,936 comparisons of a CI run at 1e-3. `doc/bounds.rst` gives the derivation, the bootstrap that confirms it (`make bootstrap`) and what each bound can catch. At these counts the LVF gates catch a sigma of one arc edge only when it is off by a factor of 2.45 to 2.96 or more, or 0.30 to 0.33 or less, and the Y gates a shift of Y of 0.29 to 0.35 (`both` run) and 0.58 to 0.73 (mismatch run) at the median budget, with power 0.99, so CI's gates catch gross errors only. The stage refuses to judge runs or a release file whose counts differ from those of the bounds.
+`make bounds` derives the bounds from the CI fit runs and the committed release LVF file into `doc/bounds.json`. It reads no held-out sample. The file was first derived on source revision 2bb9fe1 and committed in ead4e94, before the gate first read a held-out run, and again on d55360f, once the Y class was split into one class a run, because the `both` run at 200 samples and the mismatch run at 50 are different evidence. It was derived a third time on source revision 66c3965 and committed in f4f2ebf, after sky130hd's LVF template grew to 6 x 6 and its release count fell to 120, and before any gate read a held-out run of the new points. The sky130hd mismatch runs now judge 61 points, so a CI run makes 24,688 comparisons, and each bound is the largest standard error of its class at the CI counts times 5.489, the normal quantile that holds their family-wise false-alarm rate at 1e-3. The largest errors did not change much (0.617 against 0.591 held-out sigmas for the delay quantile), and every one still lies in the sample library, whose fits have 50 samples. `doc/bounds.rst` gives the derivation, the bootstrap that confirmed the earlier bounds (`make bootstrap`, not run again on the new ones) and what each bound can catch. At these counts the LVF gates catch a sigma of one arc edge only when it is off by a factor of about 2.5 to 3 or more, or about 0.3 or less, and the Y gates a shift of Y of 0.29 to 0.35 (`both` run) and 0.58 to 0.73 (mismatch run) at the median budget, with power 0.99, figures from the bootstrap of the earlier bounds, so CI's gates catch gross errors only. The stage refuses to judge runs or a release file whose counts differ from those of the bounds.
 
-The CI profile's runs made on source revision edbfd7a, judged on source revision f9c03a1 once the missed arcs below were left out, gave this worst value of each class (`reports/KIT_tt.md` gives where each lies). The Y columns come from the same runs judged again with the split bounds on source revision 02d2ac4:
+The CI profile's runs of a clean clone of aa02cc7, judged on source revision f4f2ebf once the missed arcs below were left out, gave this worst value of each class (`reports/KIT_tt.md` gives where each lies):
 
 | Kit | Delay quantile | Slew quantile | Delay scale | Slew scale | Y, `both` run | Y, mismatch run |
 |---|---|---|---|---|---|---|
-| sky130hd | -1.77 | -3.25 | 0.27 | -0.23 | +0.127 | -0.244 |
+| sky130hd | -1.54 | -3.49 | 0.22 | -0.21 | +0.127 | -0.244 |
 | sg13g2 | -2.15 | 3.11 | 0.45 | 0.37 | -0.110 | +0.236 |
 
-On its first run, on source revision ead4e94, the gate missed four LVF arcs of sky130hd xor2_1, all at the between point 7_2.5 and all in the slew: A_X_B1 (rise, -3.75 held-out sigmas), B_X_A0 (fall, +4.17) and B_X_A1 (rise, -6.68) in the main library, and A_X_B1 (fall, +3.99) in the sample library. There the held-out slew sigma of B_X_A1 rise is 0.42 ps, while the LVF template's neighbours hold 0.14 ps at 5_0 and 6.6 ps at 5_5, so the bilinear look-up gives about four times the measured sigma. The 3 x 3 LVF template is too coarse for the slew sigma between its middle and last slew, and the table is written out of the library rather than given a wider bound. `make heldout-record` wrote these arcs with their errors into `liberty/lvf/sky130hd_tt_misses.json`, and every Liberty build leaves a recorded arc out of the library it missed in. `make lvf-check` fails when an arc's record no longer matches the fit it judged (other digests or another count) or when the arc has no row in `signoff/pending`. After a recording, run `make libraries` and `make samples` to renew the committed libraries. A finer LVF template stands in `signoff/pending`.
+On the 3 x 3 template, on source revision ead4e94, the gate missed four LVF arcs of sky130hd xor2_1, all at the between point 7_2.5 and all in the slew, where the bilinear look-up gave about four times the measured slew sigma. That led to the template study (see LVF template). On the 6 x 6 template the gate's first run, on f4f2ebf, missed three arcs, again all in the slew and next to the valley of the slew sigma that no template of up to 6 x 6 points follows: nand3_1 B_Y_A1C1 (rise, -4.46 held-out sigmas at 7.5_4.5) and xor2_1 B_X_A1 (rise, -4.27 at 7.5_2.5) in the main library, and xor2_1 A_X_B1 (rise, -3.72 at 8.5_3.5) in the sample library. The xor2_1 arcs A_X_B1 and B_X_A0 of the main library, which missed before, pass. A table is written out of the library rather than given a wider bound. `make heldout-record` wrote these arcs with their errors into `liberty/lvf/sky130hd_tt_misses.json`, and every Liberty build leaves a recorded arc out of the library it missed in. `make lvf-check` fails when an arc's record no longer matches the fit it judged (other digests or another count) or when the arc has no row in `signoff/pending`. After a recording, run `make libraries` and `make samples` to renew the committed libraries.
 
 Each configuration also plants the fault `sigma_scaled` (`tests/faults/sigma_scaled.patch`), in which the Liberty writer multiplies nand3_1's late delay sigma of the A arc's falling output by 1000. Its build only writes the libraries again (`make libraries`), and `make heldout-gate` must then fail on that arc.
 
@@ -458,7 +464,9 @@ Checks of our own stand beside it where signoff compares only roughly or not at 
 | held-out Y on the budget grid | a hand count of the samples within both budgets | exact |
 | the swap sentinel's pooled asymmetry and its resampled error | the quantile asymmetry by numpy's linear rule and the sum written out by hand, on three columns, and the same row resamples summed by hand | 1e-12 and 1e-9 |
 | the linear-leakage sentinel's tail Y, its fit error and the count's tail probability | the split normal's quadrant masses at the mode, 2 share Phi at rho = 0, the y density times the error of mu_y, the binomial tail by hand, and the mixture on a fine normal grid | 1e-9, 1e-5 and 1e-3 |
-| the gates' bilinear look-up between points | a hand bilinear value on a 3 x 3 table whose corners all differ, off the grid in both axes and in the last interval | 1e-12 |
+| the gates' bilinear look-up between points | a hand bilinear value on a 3 x 4 table whose corners all differ, off the grid in both axes and in the last interval (`tests/test_gates.py`), and on a written 4 x 3 LVF template read back from the library (`tests/test_liberty.py`) | 1e-12 |
+| the template study's interpolation | a hand bilinear value in the index values on a table whose corners all differ, off the grid in both axes and in the last interval (`tests/test_template_study.py`) | 1e-12 |
+| LVF early and late sigma computed at each build | the split normal's Phi(-3) and Phi(3) quantiles found by root-finding on its CDF, at a column whose right sigma is over 1.5 times its left (`tests/test_lvf.py`) | 1e-9 |
 | information matrix, standard deviation and quantile gradient of the split normal of one variable | quadrature of the score's outer product and of the density, and central differences | 1e-6 relative |
 | standard error of the fitted 3-sigma quantile | 300 fits of 400 samples drawn from a split normal with equal sides (seed 7), ratio 1.022 | 15 % |
 | the held-out gates' bounds | a parametric bootstrap of the whole gate statistic, 1000 replicates of nand3_1 in each kit with every model refitted | 99th percentile under the bound |
