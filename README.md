@@ -397,6 +397,10 @@ With the release Y gate and the faults planted in the main libraries only, the b
 
 Every job runs with OMP_NUM_THREADS=1 and OMP_WAIT_POLICY=passive, which `.ci/run` and the Makefile set, and which the package sets when they are not set already. Without them numpy's BLAS threads spin on the fits' small matrices, and a linear skewness fit of 200 samples took 2.35 s of CPU against 0.17 s, side by side on source revision 623950b. A benchmark of the fits started without them on source revision 8c43028 measured 1.5 to 2.4 s a skewness fit, against 0.16 to 0.27 s with them on 187abfc.
 
+### Renewed with the LVF template of the study
+
+With sky130hd's 6 x 6 template, the benchmark timed the CI cells' decks again on source revision 638f18b in a clean clone, on an idle machine (`python -m pilot_skew.benchmark mc --mc-cells nand3_1 xor2_1`). A sky130hd mismatch deck now holds 36 points and a held-out deck 61, and they cost 9.11 and 17.53 s (nand3_1) and 22.70 and 36.74 s (xor2_1), against 2.12 to 2.99 s for the nand3_1 mismatch deck on the 3 x 3 template. With the fits of 7e956ab and the steps of c7a8525, `projection` comes to 204.2 core-minutes, against 137.9 before, of which the mismatch runs take 113.9. The release profile was not projected, because only the CI cells were timed. The budget stays in `signoff/pending`.
+
 ## Running ngspice
 
 Every job runs `ngspice -b` in a folder of its own under `build/run/`, holding its deck and a `.spiceinit`. For IHP jobs that file holds the kit's own `.spiceinit` lines, and for every job it ends with `set num_threads=1`. ngspice takes its OpenMP thread count from that variable, which defaults to two and ignores OMP_NUM_THREADS, and two threads spin in libgomp without changing a single value. OMP_NUM_THREADS=1 and OMP_WAIT_POLICY=passive stay in every job's environment for any other OpenMP code.
