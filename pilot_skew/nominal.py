@@ -15,12 +15,22 @@ THRESHOLDS = {"delay": 0.5, "slew_low": 0.2, "slew_high": 0.8}
 # gmin of the leakage operating points, in S; each kit sets their abstol
 LEAKAGE_GMIN = 1e-17
 
-# Index of every table, geometric between the extremes of each kit's range
-# of slews and loads. Points are added where a between-points run misses.
-INDEX = {
+# Each kit's grid is geometric between the extremes of its range of slews and
+# loads. The LVF template and the Monte Carlo points are named by their
+# positions on it. The NLDM index is the grid with points added at the given
+# grid positions (8.5 is the geometric middle of grid points 8 and 9), where
+# the between-points sweep found the grid too coarse.
+GRID = {
     "sky130hd": {"slew": (0.01e-9, 1.5e-9, 10), "load": (0.5e-15, 260e-15, 10)},
     "sg13g2": {"slew": (0.0186e-9, 2.5e-9, 10), "load": (1e-15, 300e-15, 10)},
 }
+ADDED = {
+    "sky130hd": {"slew": (), "load": ()},
+    "sg13g2": {"slew": (), "load": ()},
+}
+
+# two index values closer than this share of their size are one point
+SAME_POINT = 1e-9
 
 # Rough output resistance of the weakest stage, used only to size the
 # transient's length and step. The step follows the output edge, not the
@@ -35,10 +45,48 @@ SETTLE_TAUS = 8
 SETTLED = 0.01
 
 
-def index_of(kit):
-    spec = INDEX[kit.short]
+def grid_of(kit):
+    """The kit's geometric grid, by axis."""
+    spec = GRID[kit.short]
     return {axis: [float(v) for v in np.geomspace(low, high, count)]
             for axis, (low, high, count) in spec.items()}
+
+
+def grid_value(values, position):
+    """The value at a whole or fractional grid position, geometric between neighbours."""
+    low = math.floor(position)
+    if not 0 <= low < len(values) or (position != low and low + 1 >= len(values)):
+        raise ValueError(f"position {position:g} lies outside a grid of {len(values)} points")
+    if position == low:
+        return values[low]
+    share = position - low
+    return values[low] ** (1 - share) * values[low + 1] ** share
+
+
+def index_of(kit):
+    """The NLDM index: the grid with the kit's added points, by axis."""
+    grid = grid_of(kit)
+    index = {}
+    for axis, values in grid.items():
+        positions = ADDED[kit.short][axis]
+        if any(position == math.floor(position) for position in positions) or len(set(positions)) != len(positions):
+            raise ValueError(f"{kit.short} added {axis} positions {positions} must be distinct and between grid points")
+        added = [grid_value(values, position) for position in positions]
+        index[axis] = sorted(set(values) | set(added))
+    return index
+
+
+def index_position(values, value, axis="index"):
+    """The position of a value on one axis of an index; it must be one of its points."""
+    for position, known in enumerate(values):
+        if abs(known - value) <= SAME_POINT * abs(value):
+            return position
+    raise ValueError(f"{value:.6g} is not a point of the {axis} ({', '.join(f'{v:.6g}' for v in values)})")
+
+
+def table_value(table, index, slew, load):
+    """A table's entry at a point of its index, given by slew and load."""
+    return table[index_position(index["slew"], slew, "slew index")][index_position(index["load"], load, "load index")]
 
 
 def point_timing(slew, load):
@@ -60,32 +108,40 @@ def arc_label(arc):
     return f"{arc.input}_{arc.output}" + (f"_{side}" if side else "")
 
 
-def arc_points(kit, arc, index):
-    points = []
-    for i, slew in enumerate(index["slew"]):
-        for j, load in enumerate(index["load"]):
-            ramp, stop, step = point_timing(slew, load)
-            for input_rises in (True, False):
-                output_rises = input_rises == (arc.sense == "positive_unate")
-                low, high = THRESHOLDS["slew_low"] * kit.vdd, THRESHOLDS["slew_high"] * kit.vdd
-                points.append({
-                    "tag": f"{i}_{j}_{'r' if output_rises else 'f'}",
-                    "pwl": ramp_pwl(input_rises, ramp, kit.vdd),
-                    "load": f"{load:.6g}",
-                    "step": f"{step:.6g}",
-                    "stop": f"{stop:.6g}",
-                    "start": f"{START:.6g}",
-                    "quiet": f"{START * 0.9:.6g}",
-                    "last": f"{stop * 0.9999:.6g}",
-                    "input_edge": "rise" if input_rises else "fall",
-                    "output_edge": "rise" if output_rises else "fall",
-                    "slew_from": f"{low if output_rises else high:.6g}",
-                    "slew_to": f"{high if output_rises else low:.6g}",
-                })
-    return points
+def index_points(index):
+    """Every point of an index by tag 'i_j', as (slew, load)."""
+    return {f"{i}_{j}": (slew, load) for i, slew in enumerate(index["slew"])
+            for j, load in enumerate(index["load"])}
 
 
-def arc_deck(kit, cell, arc, index, build, mode="nominal", seed=None, full_models=False):
+def arc_points(kit, arc, index=None, points=None):
+    """Both edges of the arc at every point of the index, or at the given points by tag."""
+    points = index_points(index) if points is None else points
+    transients = []
+    for tag, (slew, load) in points.items():
+        ramp, stop, step = point_timing(slew, load)
+        for input_rises in (True, False):
+            output_rises = input_rises == (arc.sense == "positive_unate")
+            low, high = THRESHOLDS["slew_low"] * kit.vdd, THRESHOLDS["slew_high"] * kit.vdd
+            transients.append({
+                "tag": f"{tag}_{'r' if output_rises else 'f'}",
+                "pwl": ramp_pwl(input_rises, ramp, kit.vdd),
+                "load": f"{load:.6g}",
+                "step": f"{step:.6g}",
+                "stop": f"{stop:.6g}",
+                "start": f"{START:.6g}",
+                "quiet": f"{START * 0.9:.6g}",
+                "last": f"{stop * 0.9999:.6g}",
+                "input_edge": "rise" if input_rises else "fall",
+                "output_edge": "rise" if output_rises else "fall",
+                "slew_from": f"{low if output_rises else high:.6g}",
+                "slew_to": f"{high if output_rises else low:.6g}",
+            })
+    return transients
+
+
+def arc_deck(kit, cell, arc, index, build, mode="nominal", seed=None, full_models=False, points=None):
+    """One deck of both edges at every point of the index, or at the given points by tag."""
     levels = dict(arc.side)
     sources = decks.supply_levels(kit, cell) + [(pin, kit.vdd * levels[pin]) for pin in levels]
     supply_pins = [pin for pin, kind in cell.supplies.items() if kind in ("primary_power", "nwell")]
@@ -96,7 +152,7 @@ def arc_deck(kit, cell, arc, index, build, mode="nominal", seed=None, full_model
         models=models.model_lines(kit, build, mode, full=full_models),
         subckt=decks.subckt_text(cell), temp=kit.temp, sources=sources,
         input=arc.input, output=arc.output, ports=cell.ports,
-        points=arc_points(kit, arc, index), half=kit.vdd * THRESHOLDS["delay"],
+        points=arc_points(kit, arc, index, points), half=kit.vdd * THRESHOLDS["delay"],
         supply_sources=supply_pins,
     )
 
@@ -163,9 +219,9 @@ def arc_tables(kit, cell, arc, values, index):
     return result
 
 
-def input_capacitance(kit, values, index):
-    """Charge over swing at the middle slew and the smallest load."""
-    middle = len(index["slew"]) // 2
+def input_capacitance(kit, values, index, grid):
+    """Charge over swing at the grid's middle slew and the smallest load."""
+    middle = index_position(index["slew"], grid["slew"][len(grid["slew"]) // 2], "slew index")
     rise, fall = [], []
     for tag_edge in ("r", "f"):
         charge = values[f"q_{middle}_0_{tag_edge}"]
@@ -175,7 +231,7 @@ def input_capacitance(kit, values, index):
 
 def merged(previous, output, names):
     """The earlier results with the given cells replaced by new ones."""
-    for key in ("kit", "corner", "vdd", "temp", "thresholds", "index"):
+    for key in ("kit", "corner", "vdd", "temp", "thresholds", "grid", "index"):
         if previous.get(key) != output[key]:
             raise RunError(f"earlier nominal results differ in '{key}', rerun every cell")
     cells = dict(previous.get("cells") or {})
@@ -188,7 +244,7 @@ def merged(previous, output, names):
 def characterise(kit, cell_names, build, workers=None, merge=False):
     build = Path(build)
     models.prepare(kit, build)
-    index = index_of(kit)
+    grid, index = grid_of(kit), index_of(kit)
     cells = [read_cell(kit, name) for name in cell_names]
     path = build / kit.short / kit.corner / "nominal.json"
     if merge and not path.exists():
@@ -214,7 +270,7 @@ def characterise(kit, cell_names, build, workers=None, merge=False):
 
     # assemble the tables
     output = {"kit": kit.short, "corner": kit.corner, "vdd": kit.vdd, "temp": kit.temp,
-              "thresholds": THRESHOLDS, "index": index, "cells": {}}
+              "thresholds": THRESHOLDS, "grid": grid, "index": index, "cells": {}}
     for cell in cells:
         entry = {"ports": list(cell.ports), "inputs": list(cell.inputs),
                  "outputs": list(cell.outputs), "supplies": dict(cell.supplies),
@@ -227,7 +283,7 @@ def characterise(kit, cell_names, build, workers=None, merge=False):
             tables = arc_tables(kit, cell, arc, values, index)
             entry["arcs"].append({"input": arc.input, "output": arc.output, "sense": arc.sense,
                                   "when": arc.when, "sdf_cond": arc.sdf_cond, **tables})
-            rise, fall = input_capacitance(kit, values, index)
+            rise, fall = input_capacitance(kit, values, index, grid)
             charges[arc.input][0].extend(rise)
             charges[arc.input][1].extend(fall)
         for pin, (rise, fall) in charges.items():
