@@ -16,14 +16,33 @@ THRESHOLDS = {"delay": 0.5, "slew_low": 0.2, "slew_high": 0.8}
 LEAKAGE_GMIN = 1e-17
 
 # Each kit's grid is geometric between the extremes of its range of slews and
-# loads. The LVF template and the Monte Carlo points are named by their
-# positions on it. The NLDM index is the grid with points added at the given
-# grid positions (8.5 is the geometric middle of grid points 8 and 9), where
-# the between-points sweep found the grid too coarse.
+# loads, 10 points an axis. The LVF template and the Monte Carlo points are
+# named by their positions on it. The values are written out because numpy's
+# geomspace differs between machines in the last bit (sky130hd slew 4 and load 2
+# on one without AVX-512), and the values enter the plan digests of the
+# committed Monte Carlo evidence.
 GRID = {
-    "sky130hd": {"slew": (0.01e-9, 1.5e-9, 10), "load": (0.5e-15, 260e-15, 10)},
-    "sg13g2": {"slew": (0.0186e-9, 2.5e-9, 10), "load": (1e-15, 300e-15, 10)},
+    "sky130hd": {
+        "slew": (1e-11, 1.7449698104440152e-11, 3.044919639361023e-11, 5.313292845913063e-11,
+                 9.271535610166459e-11, 1.6178549736197038e-10, 2.823108086643082e-10,
+                 4.926238382812546e-10, 8.59613725705844e-10, 1.5e-09),
+        "load": (5e-16, 1.001724172071233e-15, 2.006902633823603e-15, 4.020725758589053e-15,
+                 8.055316363296233e-15, 1.6138410229589554e-14, 3.2332471251563164e-14,
+                 6.477643599097812e-14, 1.2977624342557612e-13, 2.6e-13),
+    },
+    "sg13g2": {
+        "slew": (1.86e-11, 3.206305058992412e-11, 5.5270925437206026e-11, 9.527712249704615e-11,
+                 1.642406020798486e-10, 2.831212222261169e-10, 4.88050003834254e-10,
+                 8.413103206102325e-10, 1.4502674930941466e-09, 2.5e-09),
+        "load": (1e-15, 1.8846716378431166e-15, 3.5519871824902707e-15, 6.694329500821696e-15,
+                 1.261661294457512e-14, 2.3778172582285155e-14, 4.4814047465571656e-14,
+                 8.445976423531811e-14, 1.5917892219322113e-13, 3e-13),
+    },
 }
+
+# The NLDM index is the grid with points added at these grid positions (8.5 is
+# the geometric middle of grid points 8 and 9), where the between-points sweep
+# found the grid too coarse.
 ADDED = {
     "sky130hd": {"slew": (), "load": ()},
     "sg13g2": {"slew": (), "load": ()},
@@ -47,9 +66,7 @@ SETTLED = 0.01
 
 def grid_of(kit):
     """The kit's geometric grid, by axis."""
-    spec = GRID[kit.short]
-    return {axis: [float(v) for v in np.geomspace(low, high, count)]
-            for axis, (low, high, count) in spec.items()}
+    return {axis: list(values) for axis, values in GRID[kit.short].items()}
 
 
 def grid_value(values, position):

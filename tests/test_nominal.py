@@ -2,6 +2,7 @@
 
 import dataclasses
 
+import numpy as np
 import pytest
 
 from pilot_skew import models, nominal
@@ -193,7 +194,7 @@ def test_xor2_arcs_of_opposite_sense(kit_name, build, tmp_path):
 @pytest.fixture
 def earlier():
     return {"kit": "sky130hd", "corner": "tt", "vdd": 1.8, "temp": 25.0, "thresholds": {},
-            "index": {"slew": [1.0], "load": [2.0]},
+            "grid": {"slew": [1.0], "load": [2.0]}, "index": {"slew": [1.0], "load": [2.0]},
             "cells": {"a": {"arcs": "old a"}, "b": {"arcs": "old b"}}}
 
 
@@ -205,6 +206,7 @@ def test_merge_replaces_only_rerun_cells(earlier):
 
 
 @pytest.mark.parametrize("key, value", [("index", {"slew": [1.0], "load": [3.0]}),
+                                        ("grid", {"slew": [1.0], "load": [3.0]}),
                                         ("vdd", 1.62), ("kit", "nokit")])
 def test_merge_refuses_other_settings(earlier, key, value):
     new = {**earlier, key: value, "cells": {"b": {}}}
@@ -223,3 +225,46 @@ def test_merge_needs_earlier_results(build, tmp_path):
     models.prepare(kit, folder)
     with pytest.raises(RunError, match="nothing to merge"):
         nominal.characterise(kit, [kit.cell_name("inv_1")], folder, merge=True)
+
+
+# Grid and index
+
+@pytest.mark.parametrize("kit_name", ["sky130hd", "sg13g2"])
+def test_grid_is_geometric_between_the_range_ends(kit_name):
+    kit = get_kit(kit_name)
+    for axis, values in nominal.grid_of(kit).items():
+        expected = np.geomspace(values[0], values[-1], len(values))
+        print(f"  {kit_name} {axis}: {len(values)} points, worst {np.max(np.abs(values / expected - 1)):.2g} off")
+        assert len(values) == 10
+        np.testing.assert_allclose(values, expected, rtol=1e-14, atol=0)
+
+
+def test_index_adds_geometric_middles(monkeypatch):
+    kit = get_kit("sky130hd")
+    monkeypatch.setitem(nominal.ADDED, "sky130hd", {"slew": (8.5, 7.25), "load": (0.5,)})
+    grid, index = nominal.grid_of(kit), nominal.index_of(kit)
+    assert len(index["slew"]) == 12 and len(index["load"]) == 11
+    assert index["slew"][:8] == grid["slew"][:8]
+    assert index["slew"][8] == pytest.approx(grid["slew"][7] ** 0.75 * grid["slew"][8] ** 0.25, rel=1e-15)
+    assert index["slew"][10] == pytest.approx((grid["slew"][8] * grid["slew"][9]) ** 0.5, rel=1e-15)
+    assert index["load"][1] == pytest.approx((grid["load"][0] * grid["load"][1]) ** 0.5, rel=1e-15)
+    assert all(low < high for values in index.values() for low, high in zip(values, values[1:]))
+
+    # a grid point is found on the index by value, and its table entry with it
+    assert nominal.index_position(index["slew"], grid["slew"][9]) == 11
+    table = [[10 * i + j for j in range(11)] for i in range(12)]
+    assert nominal.table_value(table, index, grid["slew"][8], grid["load"][1]) == 92
+
+
+@pytest.mark.parametrize("added", [(8.0,), (8.5, 8.5), (9.5,), (-0.5,)])
+def test_index_refuses_added_points_on_or_off_the_grid(monkeypatch, added):
+    monkeypatch.setitem(nominal.ADDED, "sky130hd", {"slew": added, "load": ()})
+    with pytest.raises(ValueError):
+        nominal.index_of(get_kit("sky130hd"))
+
+
+def test_index_position_refuses_a_value_off_the_index():
+    values = [1e-11, 2e-11, 4e-11]
+    assert nominal.index_position(values, 2e-11 * (1 + 1e-12)) == 1
+    with pytest.raises(ValueError, match="not a point"):
+        nominal.index_position(values, 2e-11 * (1 + 1e-8))
