@@ -52,14 +52,14 @@ BOOTSTRAP_CELL := nand3_1
 BOOTSTRAP_REPLICATES := 1000
 
 .PHONY: all ci test venv kit nominal liberty libraries paths mc fit rsm lvf lvf-release lvf-check \
-	heldout heldout-gate lvf-fits yield-fits heldout-record bounds bootstrap sentinel-power rebuild samples signoff report clean \
+	heldout heldout-gate sweep lvf-fits yield-fits heldout-record bounds bootstrap sentinel-power rebuild samples signoff report clean \
 	yield-release yield-check yield-bounds yield-gate yield-record yield-bootstrap
 
 # lvf comes ahead of paths, so that liberty writes the sample library too
-all: lvf paths fit rsm
+all: lvf paths fit rsm sweep
 
 ci:
-	$(MAKE) PROFILE=ci lvf paths fit rsm heldout
+	$(MAKE) PROFILE=ci lvf paths fit rsm heldout sweep
 
 $(VENV)/.installed: requirements.txt pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -81,6 +81,11 @@ liberty: nominal
 # write the libraries again from what is built, for a fault's build
 libraries: venv
 	$(PYTHON) -m pilot_skew.cli liberty $(KIT_FLAGS) --build $(BUILD)
+
+# judge each written library's NLDM tables at the middle of every index interval
+# against direct ngspice runs
+sweep: liberty
+	$(PYTHON) -m pilot_skew.sweep $(KIT_FLAGS) --cells $(CELLS) --build $(BUILD)
 
 # map the 4-bit adder with each written library and time it
 paths: liberty
