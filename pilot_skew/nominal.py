@@ -80,17 +80,23 @@ def grid_value(values, position):
     return values[low] ** (1 - share) * values[low + 1] ** share
 
 
+def index_positions(kit):
+    """Grid positions of the NLDM index points, by axis: the grid's and the added ones."""
+    positions = {}
+    for axis, values in GRID[kit.short].items():
+        added = ADDED[kit.short][axis]
+        if (any(position == math.floor(position) or not 0 < position < len(values) - 1 for position in added)
+                or len(set(added)) != len(added)):
+            raise ValueError(f"{kit.short} added {axis} positions {added} must be distinct and between grid points")
+        positions[axis] = sorted(set(range(len(values))) | set(added))
+    return positions
+
+
 def index_of(kit):
     """The NLDM index: the grid with the kit's added points, by axis."""
     grid = grid_of(kit)
-    index = {}
-    for axis, values in grid.items():
-        positions = ADDED[kit.short][axis]
-        if any(position == math.floor(position) for position in positions) or len(set(positions)) != len(positions):
-            raise ValueError(f"{kit.short} added {axis} positions {positions} must be distinct and between grid points")
-        added = [grid_value(values, position) for position in positions]
-        index[axis] = sorted(set(values) | set(added))
-    return index
+    return {axis: [grid_value(grid[axis], position) for position in positions]
+            for axis, positions in index_positions(kit).items()}
 
 
 def index_position(values, value, axis="index"):

@@ -29,28 +29,30 @@ class SweepError(Exception):
 
 # Points
 
-def axis_positions(count):
-    """Every index position of one axis and the middle of every interval."""
-    return [position / 2 for position in range(2 * count - 1)]
+def axis_positions(positions):
+    """The grid positions of one axis's index points and the middle of every interval."""
+    middles = [(low + high) / 2 for low, high in zip(positions, positions[1:])]
+    return sorted(set(positions) | set(middles))
 
 
 def position_text(position):
     return f"{position:g}"
 
 
-def sweep_points(index):
-    """Points by name 'i_j' on index positions, where i or j lies between index points.
+def sweep_points(grid, positions):
+    """Points by name 'i_j' on grid positions, where i or j lies between index points.
 
-    Each is the geometric middle of its interval, and the other axis takes both
-    its index points and its middles.
+    positions gives the grid positions of the index points of each axis. Each
+    sweep point is the geometric middle of its interval, and the other axis takes
+    both its index points and its middles.
     """
     points = {}
-    for i in axis_positions(len(index["slew"])):
-        for j in axis_positions(len(index["load"])):
-            if i == int(i) and j == int(j):
+    for i in axis_positions(positions["slew"]):
+        for j in axis_positions(positions["load"]):
+            if i in positions["slew"] and j in positions["load"]:
                 continue
-            points[f"{position_text(i)}_{position_text(j)}"] = (nominal.grid_value(index["slew"], i),
-                                                                nominal.grid_value(index["load"], j))
+            points[f"{position_text(i)}_{position_text(j)}"] = (nominal.grid_value(grid["slew"], i),
+                                                                nominal.grid_value(grid["load"], j))
     return points
 
 
@@ -177,8 +179,8 @@ def run_stage(kit, cell_names, build, workers=None):
     path = build / kit.short / kit.corner / "sweep.json"
     path.unlink(missing_ok=True)
     models.prepare(kit, build)
-    index = nominal.index_of(kit)
-    points = sweep_points(index)
+    grid, index = nominal.grid_of(kit), nominal.index_of(kit)
+    points = sweep_points(grid, nominal.index_positions(kit))
     cells = [read_cell(kit, kit.cell_name(name)) for name in cell_names]
 
     # read the libraries first, so a missing one fails before the runs

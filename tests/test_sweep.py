@@ -19,7 +19,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 def test_points_are_the_middles_of_every_interval():
     index = {"slew": [1e-11, 4e-11, 1.6e-10, 6.4e-10], "load": [1e-15, 9e-15, 8.1e-14]}
-    points = sweep.sweep_points(index)
+    points = sweep.sweep_points(index, {"slew": [0, 1, 2, 3], "load": [0, 1, 2]})
     print(f"  {len(points)} points on a 4 x 3 index")
     assert len(points) == 7 * 5 - 4 * 3
 
@@ -37,11 +37,28 @@ def test_points_are_the_middles_of_every_interval():
     assert points["0_1.5"] == pytest.approx((1e-11, math.sqrt(9e-15 * 8.1e-14)), rel=1e-14)
 
 
-def test_points_of_the_kits_reach_the_issue_point():
-    points = sweep.sweep_points(nominal.index_of(get_kit("sky130hd")))
+def test_points_between_added_index_points():
+    grid = {"slew": [1e-11, 4e-11, 1.6e-10], "load": [1e-15, 9e-15]}
+    points = sweep.sweep_points(grid, {"slew": [0, 1, 1.5, 2], "load": [0, 0.5, 1]})
+    print(f"  {len(points)} points: {', '.join(sorted(points))}")
+    assert len(points) == 7 * 5 - 4 * 3
+    assert {"1.25_0", "1.75_0.25", "0.5_0.75", "2_0.75"} <= set(points)
+    assert not any(name in points for name in ("1.5_0.5", "1_0.5", "1.5_0", "2_1"))
+
+    # a middle of two added points is the geometric middle of their values
+    low, high = math.sqrt(4e-11 * 1.6e-10), 1.6e-10
+    assert points["1.75_0"][0] == pytest.approx(math.sqrt(low * high), rel=1e-14)
+    assert points["0_0.25"][1] == pytest.approx(math.sqrt(1e-15 * math.sqrt(1e-15 * 9e-15)), rel=1e-14)
+
+
+def test_points_of_the_grid_reach_the_slowest_interval():
+    kit = get_kit("sky130hd")
+    grid = nominal.grid_of(kit)
+    points = sweep.sweep_points(grid, {axis: list(range(10)) for axis in grid})
     slew, load = points["8.5_2.5"]
     print(f"  sky130hd 8.5_2.5 at {slew * 1e9:.4f} ns, {load * 1e15:.3f} fF")
     assert slew == pytest.approx(1.1355e-9, rel=1e-4) and load == pytest.approx(2.8406e-15, rel=1e-4)
+    assert len(points) == 19 * 19 - 10 * 10
 
 
 # Bound
@@ -159,7 +176,8 @@ echo "seed_echo = 0"
 def test_stage_on_a_small_library_against_a_hand_deck(tmp_path, monkeypatch):
     kit = get_kit("sky130hd")
     data = json.loads((CASES / "nominal_small.json").read_text())
-    monkeypatch.setattr(nominal, "index_of", lambda _: data["index"])
+    monkeypatch.setitem(nominal.GRID, "sky130hd", data["index"])
+    monkeypatch.setitem(nominal.ADDED, "sky130hd", {"slew": (), "load": ()})
     models.prepare(kit, tmp_path)
     write_liberty(data, kit, tmp_path / "liberty" / "sky130hd_tt.lib")
 
@@ -177,7 +195,7 @@ def test_stage_on_a_small_library_against_a_hand_deck(tmp_path, monkeypatch):
         print(f"  {line}")
 
     # the sweep's own ngspice value at a between point against a hand deck
-    slew, load = sweep.sweep_points(data["index"])["1.5_0.5"]
+    slew, load = sweep.sweep_points(data["index"], {"slew": [0, 1, 2], "load": [0, 1, 2]})["1.5_0.5"]
     hand = run_job(Job("hand", kit.short, hand_deck(kit, tmp_path, slew, load), ("delay", "slew")), tmp_path / "hand")
     jobs, plan = sweep.sweep_jobs(kit, [read_cell(kit, kit.cell_name("nand2_1"))], tmp_path,
                                   data["index"], {"1.5_0.5": (slew, load)})
@@ -191,7 +209,8 @@ def test_stage_on_a_small_library_against_a_hand_deck(tmp_path, monkeypatch):
 def test_stage_fails_without_a_library(tmp_path, monkeypatch):
     kit = get_kit("sky130hd")
     data = json.loads((CASES / "nominal_small.json").read_text())
-    monkeypatch.setattr(nominal, "index_of", lambda _: data["index"])
+    monkeypatch.setitem(nominal.GRID, "sky130hd", data["index"])
+    monkeypatch.setitem(nominal.ADDED, "sky130hd", {"slew": (), "load": ()})
     with pytest.raises(sweep.SweepError, match="missing"):
         sweep.run_stage(kit, ["nand2_1"], tmp_path, workers=1)
 
@@ -199,7 +218,8 @@ def test_stage_fails_without_a_library(tmp_path, monkeypatch):
 def test_stage_fails_on_a_library_without_the_cell(tmp_path, monkeypatch):
     kit = get_kit("sky130hd")
     data = json.loads((CASES / "nominal_small.json").read_text())
-    monkeypatch.setattr(nominal, "index_of", lambda _: data["index"])
+    monkeypatch.setitem(nominal.GRID, "sky130hd", data["index"])
+    monkeypatch.setitem(nominal.ADDED, "sky130hd", {"slew": (), "load": ()})
     write_liberty(data, kit, tmp_path / "liberty" / "sky130hd_tt.lib")
     with pytest.raises(sweep.SweepError, match="no cell sky130_fd_sc_hd__inv_1"):
         sweep.run_stage(kit, ["inv_1"], tmp_path, workers=1)

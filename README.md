@@ -469,6 +469,8 @@ Checks of our own stand beside it where signoff compares only roughly or not at 
 | the swap sentinel's pooled asymmetry and its resampled error | the quantile asymmetry by numpy's linear rule and the sum written out by hand, on three columns, and the same row resamples summed by hand | 1e-12 and 1e-9 |
 | the linear-leakage sentinel's tail Y, its fit error and the count's tail probability | the split normal's quadrant masses at the mode, 2 share Phi at rho = 0, the y density times the error of mu_y, the binomial tail by hand, and the mixture on a fine normal grid | 1e-9, 1e-5 and 1e-3 |
 | the gates' bilinear look-up between points | a hand bilinear value on a 3 x 4 table whose corners all differ, off the grid in both axes and in the last interval (`tests/test_gates.py`), and on a written 4 x 3 LVF template read back from the library (`tests/test_liberty.py`) | 1e-12 |
+| the between-points sweep's ngspice value | a deck of nand2_1 written by hand with a 0.2 ps step, A rising with B high, at a point between grid points in both axes (`tests/test_sweep.py`) | 0.5 % or 0.1 ps |
+| the between-points sweep's library value | a hand bilinear value on a 2 x 3 table whose corners all differ, off the grid in both axes and in the last interval (`tests/test_sweep.py`) | 1e-20 s |
 | the template study's interpolation | a hand bilinear value in the index values on a table whose corners all differ, off the grid in both axes and in the last interval (`tests/test_template_study.py`) | 1e-12 |
 | LVF early and late sigma computed at each build | the split normal's Phi(-3) and Phi(3) quantiles found by root-finding on its CDF, at a column whose right sigma is over 1.5 times its left (`tests/test_lvf.py`) | 1e-9 |
 | information matrix, standard deviation and quantile gradient of the split normal of one variable | quadrature of the score's outer product and of the density, and central differences | 1e-6 relative |
@@ -485,7 +487,7 @@ Checks of our own stand beside it where signoff compares only roughly or not at 
 
 ## CI
 
-`.ci/run` installs the apt packages and the virtual environment, runs `make test`, runs `make ci` (the nominal stage of every cell, the Monte Carlo, fits and LVF fit of the CI sample, the main and sample libraries and their mapping, and the held-out gates), writes the statistics report of each kit into its own work tree, runs `make lvf-check`, runs the release Y gate with its stale check (`make yield-gate`), runs `signoff run` on both configurations for the main and the sample library, prints `signoff/pending`, and fails when any of these fails. It prints the time of each step and its total. It needs nothing from the home folder.
+`.ci/run` installs the apt packages and the virtual environment, runs `make test`, runs `make ci` (the nominal stage of every cell, the Monte Carlo, fits and LVF fit of the CI sample, the main and sample libraries and their mapping, the held-out gates and the between-points sweep), writes the statistics report of each kit into its own work tree, runs `make lvf-check`, runs the release Y gate with its stale check (`make yield-gate`), runs `signoff run` on both configurations for the main and the sample library, prints `signoff/pending`, and fails when any of these fails. It prints the time of each step and its total. It needs nothing from the home folder.
 
 ## Packages
 
