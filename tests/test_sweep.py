@@ -223,3 +223,28 @@ def test_stage_fails_on_a_library_without_the_cell(tmp_path, monkeypatch):
     write_liberty(data, kit, tmp_path / "liberty" / "sky130hd_tt.lib")
     with pytest.raises(sweep.SweepError, match="no cell sky130_fd_sc_hd__inv_1"):
         sweep.run_stage(kit, ["inv_1"], tmp_path, workers=1)
+
+
+# Report
+
+def _sweep(first, second):
+    item = lambda share, point: {"share": share, "error": -share * 1e-12, "ngspice": 40e-12, "point": point}
+    return {"libraries": {"kit_tt.lib": {"cell": {"A_Y": {"delay_fall": item(first, "8.5_2.5"),
+                                                             "slew_rise": item(second, "9_2.5")}}}}}
+
+
+@pytest.mark.parametrize("first, second, point", [(0.7, 0.4, "delay_fall/A_Y/8.5_2.5"),
+                                                  (0.4, 0.7, "slew_rise/A_Y/9_2.5")])
+def test_report_takes_the_worst_share_in_either_order(first, second, point):
+    from pilot_skew.report import sweep_worst
+    share, error, reference, where = sweep_worst(_sweep(first, second), "kit_tt.lib")["cell"]
+    assert (share, where) == (0.7, point)
+    assert error / reference == pytest.approx(-0.7e-12 / 40e-12)
+
+
+def test_report_refuses_sweep_results_without_the_library():
+    from pilot_skew.report import ReportError, sweep_worst
+    with pytest.raises(ReportError, match="lack"):
+        sweep_worst(_sweep(0.7, 0.4), "other_tt.lib")
+    with pytest.raises(ReportError, match="lack"):
+        sweep_worst({"libraries": {"kit_tt.lib": {"cell": {"A_Y": {"delay_fall": {"share": 1}}}}}}, "kit_tt.lib")
