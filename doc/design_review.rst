@@ -13,7 +13,8 @@ LVF tables once the first cells were built, and their figures come from the
 project's own benchmark and CI runs. Finding R23 came from the first run of
 the held-out gates on CI's build. Findings R24 to R30 came from planning the
 release evidence of LVF and Y, with figures from the committed release
-parameters, CI's fit runs and a clean-clone CI run.
+parameters, CI's fit runs and a clean-clone CI run. Finding R31 came from
+direct ngspice runs between the grid points of the sky130hd tables.
 
 Every fix is part of the design. Where the part that a finding concerns is not
 built yet, the last column gives its key in ``signoff/pending``. When you build
@@ -576,3 +577,9 @@ that part, its fix is the rule the part must follow.
        ``tests/test_query.py``, and
        ``test_nominal_moved_past_the_tolerance_makes_the_entry_stale`` in
        ``tests/test_yields.py``.
+   * - R31
+     - The 10 x 10 sky130hd tables missed 5 % or 2 ps between grid points at
+       slow slews and small loads (inv_1 A fall).
+     - high
+     - The index adds grid positions slew 8.5 and loads 1.5, 2.5 and 3.5.
+     - ``make sweep``

@@ -62,18 +62,18 @@ Both profiles characterise all seven cells of both kits at the nominal corner. T
 
 ## Measurement
 
-The input is a straight ramp whose 20 to 80 % time is the index slew. Delay runs from 50 % of the input to 50 % of the output, and slew from 20 % to 80 % of the output. The load is an ideal capacitor. Each arc is one deck that runs every grid point and both edges in a `.control` loop, changing the load with `alter`. The transient's largest step follows the expected output edge of each point, because a buffer's output stays sharp under a slow input ramp. With a step tied to the ramp, `signoff run signoff/sky130hd.toml` found sky130 buf_1's fall slew 14 % off at a 733 ps input slew.
+The input is a straight ramp whose 20 to 80 % time is the index slew. Delay runs from 50 % of the input to 50 % of the output, and slew from 20 % to 80 % of the output. The load is an ideal capacitor. Each arc is one deck that runs every index point and both edges in a `.control` loop, changing the load with `alter`. The transient's largest step follows the expected output edge of each point, because a buffer's output stays sharp under a slow input ramp. With a step tied to the ramp, `signoff run signoff/sky130hd.toml` found sky130 buf_1's fall slew 14 % off at a 733 ps input slew.
 
-The index is geometric over each kit's range, 10 slews by 10 loads:
+The index starts from a geometric grid over each kit's range, 10 slews by 10 loads. The LVF template and the Monte Carlo points are named by their positions on this grid, and grid position 8.5 is the geometric middle of grid points 8 and 9. The NLDM index adds grid points where the sweep between points needs them:
 
-| Kit | Slew | Load |
-|---|---|---|
-| sky130hd | 10 ps to 1.5 ns | 0.5 fF to 260 fF |
-| sg13g2 | 18.6 ps to 2.5 ns | 1 fF to 300 fF |
+| Kit | Slew | Load | Added grid positions | Index |
+|---|---|---|---|---|
+| sky130hd | 10 ps to 1.5 ns | 0.5 fF to 260 fF | slew 8.5 (1.136 ns), loads 1.5, 2.5 and 3.5 (1.42, 2.84 and 5.69 fF) | 11 x 13 |
+| sg13g2 | 18.6 ps to 2.5 ns | 1 fF to 300 fF | none | 10 x 10 |
 
-With an 8 by 8 index the worst between-points error in `signoff` was 3.5 % of the 5 % allowed for sg13g2 inv_1. On the 10 by 10 index every cell but one stays under 3 % (`reports/nominal.md`). The exception is sky130 nor2_1, whose B fall delay misses by 4.69 % (5.46 ps) between grid points, inside the bound but with little margin.
+`make sweep`, which `make ci` runs, simulates every arc at the geometric middle of every index interval of each axis, with the other axis both on and between its points, 382 points an arc for sky130hd and 261 for sg13g2. Each delay and slew table of both written libraries is interpolated there bilinearly, as OpenSTA does, and any value more than 5 % or 2 ps (whichever is larger) from ngspice fails the step. The added sky130hd points lie where the fall delay of inv_1, nor2_1 B and a21oi_1 B1 bends in both axes, because the output switches before a slow input ramp reaches half the supply and the delay is a small difference of two large times. SWEEP_RESULT `reports/nominal.md` gives the worst point of each cell.
 
-Leakage is the power of every source (supplies and inputs) at an operating point of each input state, with gmin at 1e-17 S in that operating point only, and abstol at 1e-19 A for sky130 and 1e-15 A for IHP. At ngspice's default gmin the sky130 nand3_1 would show the gmin current (a few pA) rather than its 33 fA. With an abstol of 1e-19 A Newton failed on some IHP mismatch draws of nand3_1 in states with the stack partly off, and ngspice fell back to the end of a short transient in which the inputs sat at 0 V, which gave up to 2400 times the leakage. At 1e-15 A every such draw of the CI runs on source revision 623950b converges, and the values that had converged before moved by at most 4.4e-6 of their value (mismatch fit run of IHP nand3_1). Any job whose log says "Transient op started" now fails. Internal energy is the supply energy of an edge less leakage and, on a rising output, the load's CV2. Pin capacitance is the input charge over the swing at the middle slew and the smallest load.
+Leakage is the power of every source (supplies and inputs) at an operating point of each input state, with gmin at 1e-17 S in that operating point only, and abstol at 1e-19 A for sky130 and 1e-15 A for IHP. At ngspice's default gmin the sky130 nand3_1 would show the gmin current (a few pA) rather than its 33 fA. With an abstol of 1e-19 A Newton failed on some IHP mismatch draws of nand3_1 in states with the stack partly off, and ngspice fell back to the end of a short transient in which the inputs sat at 0 V, which gave up to 2400 times the leakage. At 1e-15 A every such draw of the CI runs on source revision 623950b converges, and the values that had converged before moved by at most 4.4e-6 of their value (mismatch fit run of IHP nand3_1). Any job whose log says "Transient op started" now fails. Internal energy is the supply energy of an edge less leakage and, on a rising output, the load's CV2. Pin capacitance is the input charge over the swing at the grid's middle slew and the smallest load.
 
 ## Monte Carlo
 
@@ -83,8 +83,8 @@ The transient step at each point is the nominal decks' step. A sample's transien
 
 | Mode | Models | Points |
 |---|---|---|
-| `mismatch` | sky130 `tt_mm` (pruned), IHP `mos_tt_mismatch` | the LVF grid, the first, middle and last slew and load of the NLDM index (9 points); the held-out run adds the 4 points between them |
-| `process` | sky130 `mc` (pruned), IHP `mos_tt_stat` | the reference point (middle slew and middle load) |
+| `mismatch` | sky130 `tt_mm` (pruned), IHP `mos_tt_mismatch` | the LVF template's points on the grid (36 in sky130hd, 9 in sg13g2); the held-out run adds the points between them (25 and 4) |
+| `process` | sky130 `mc` (pruned), IHP `mos_tt_stat` | the reference point (the grid's middle slew and middle load) |
 | `both` | sky130 `mc` with MC_MM_SWITCH=1 (pruned), IHP `mos_tt_stat` parameters with the mismatch subcircuits, composed by the `kit` stage | the reference point |
 
 The kit ships no section with both at once. The `kit` stage composes it from the kit's own files as the table gives, and `tests/test_audit.py` shows for each kit, under two seeds, that the `both` models move exactly the parameters that the two sections move alone. The pruned sky130 sections with process variation also read the kit's legacy `parameters/critical.spice` and `parameters/montecarlo.spice`, because their draws come ahead of the transistors' own, and without them a seed gives other devices than the kit's section.
@@ -147,7 +147,7 @@ At 50 samples the KS distance that one sample set reaches by chance 5 % of the t
 
 ## LVF
 
-Every written library carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` in each timing group whose arc has LVF, each once with `sigma_type : "early"` and once with `"late"`, on an LVF template whose slews and loads are a subset of the NLDM index (`lvf_6x6` in sky130hd, `lvf_3x3` in sg13g2, see LVF template). OpenSTA applies a sigma as the nominal table value plus or minus k sigma, with k its `sta_pocv_quantile`. The tables are written for k = 3, which the library's header comment states with the run that made them:
+Every written library carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` in each timing group whose arc has LVF, each once with `sigma_type : "early"` and once with `"late"`, on an LVF template whose slews and loads are grid points and so a subset of the NLDM index (`lvf_6x6` in sky130hd, `lvf_3x3` in sg13g2, see LVF template). OpenSTA applies a sigma as the nominal table value plus or minus k sigma, with k its `sta_pocv_quantile`. The tables are written for k = 3, which the library's header comment states with the run that made them:
 
     sigma_early = (nominal - q(Phi(-3))) / 3
     sigma_late  = (q(Phi(3)) - nominal) / 3
@@ -158,9 +158,9 @@ The split normal is fitted by maximum likelihood. For a trial mode the best left
 
 ### LVF template
 
-OpenSTA interpolates a sigma table linearly between its points, so the template must hold enough points that the interpolated sigma stays near the one measured between them. The template study (`make lvf-study`, then `make lvf-template`, outside CI) runs 100 mismatch samples of the fit run at every point of the 10 x 10 NLDM index for the cells whose sigma bends most, fits each column, and tries every template of up to 6 x 6 index points that keeps both ends of both axes. It takes the smallest template whose early and late sigma stays within 30 % of the measured one at 95 % of the other points and within 50 % at all of them, for the delay and the slew of every arc that some template can meet. `doc/lvf_template.rst` gives its table and `doc/lvf_template.json` each column's fitted parameters at every point. The chosen positions are set in `montecarlo.LVF_POSITIONS`, and a test holds them equal to the study's choice.
+OpenSTA interpolates a sigma table linearly between its points, so the template must hold enough points that the interpolated sigma stays near the one measured between them. The template study (`make lvf-study`, then `make lvf-template`, outside CI) runs 100 mismatch samples of the fit run at every point of the 10 x 10 grid for the cells whose sigma bends most, fits each column, and tries every template of up to 6 x 6 grid points that keeps both ends of both axes. It takes the smallest template whose early and late sigma stays within 30 % of the measured one at 95 % of the other points and within 50 % at all of them, for the delay and the slew of every arc that some template can meet. `doc/lvf_template.rst` gives its table and `doc/lvf_template.json` each column's fitted parameters at every point. The chosen positions are set in `montecarlo.LVF_POSITIONS`, and a test holds them equal to the study's choice.
 
-The study of sky130hd (nand3_1 and xor2_1, source revision ab33f32, 0.4 hours on eight cores) chose 6 x 6 points, slew positions 0, 5, 6, 7, 8 and 9 and load positions 0, 2, 3, 4, 5 and 9. The delay of every arc needs no more than the old 3 x 3 template (worst error 44 %), but the slew of xor2_1 A_X_B0 and B_X_A0 does (485 % and 188 % on 3 x 3, 26 % and 43 % on the chosen one). The slew of the other five arcs meets the limits on no template of up to 6 x 6. Its sigma falls almost to zero along a diagonal valley of the index, where the output slew passes from following the input ramp to following the load, and no rectilinear grid of six points an axis follows that valley. The study's own relative standard error of a sigma at 100 samples is about 12 %. sg13g2 keeps the 3 x 3 template of the first, middle and last slew and load until its study (mux2_1 and xor2_1, about 19 core-hours) is whole, and `pilot-skew:lvf-template` stands in `signoff/pending` until then. The held-out mismatch runs measure the middle of every square of four neighbouring template points, 25 points in sky130hd and 4 in sg13g2.
+The study of sky130hd (nand3_1 and xor2_1, source revision ab33f32, 0.4 hours on eight cores) chose 6 x 6 points, slew positions 0, 5, 6, 7, 8 and 9 and load positions 0, 2, 3, 4, 5 and 9. The delay of every arc needs no more than the old 3 x 3 template (worst error 44 %), but the slew of xor2_1 A_X_B0 and B_X_A0 does (485 % and 188 % on 3 x 3, 26 % and 43 % on the chosen one). The slew of the other five arcs meets the limits on no template of up to 6 x 6. Its sigma falls almost to zero along a diagonal valley of the grid, where the output slew passes from following the input ramp to following the load, and no rectilinear grid of six points an axis follows that valley. The study's own relative standard error of a sigma at 100 samples is about 12 %. sg13g2 keeps the 3 x 3 template of the first, middle and last slew and load until its study (mux2_1 and xor2_1, about 19 core-hours) is whole, and `pilot-skew:lvf-template` stands in `signoff/pending` until then. The held-out mismatch runs measure the middle of every square of four neighbouring template points, 25 points in sky130hd and 4 in sg13g2.
 
 ### Committed parameters
 
