@@ -256,11 +256,11 @@ def build_truth(kit, short, build, counts, release=None):
     short = name[len(kit.prefix):]
     where = f"{kit.short} {short}"
     nominal = lvf.read_nominal(build, kit)
-    index = nominal["index"]
-    template = lvf.template(kit, index)
+    grid, index = lvf.nominal_grid(nominal), nominal["index"]
+    template = lvf.template(kit, grid)
     release_path = lvf.release_path(kit, release) if release else lvf.release_path(kit)
-    committed = lvf.read_file(release_path, kit, index)
-    stale = lvf.file_stale_reason(committed, kit, index)
+    committed = lvf.read_file(release_path, kit, grid)
+    stale = lvf.file_stale_reason(committed, kit, grid)
     if stale:
         raise BootstrapError(f"{release_path}: {stale}")
     entry = committed["cells"].get(name)
@@ -276,9 +276,9 @@ def build_truth(kit, short, build, counts, release=None):
         raise BootstrapError(f"{name} is not in the nominal results")
     stage = {(arc["input"], arc["output"], arc["when"]): arc for arc in nominal["cells"][name]["arcs"]}
     fitted = {(arc["input"], arc["output"], arc["when"]): arc for arc in entry["arcs"]}
-    grid_points = sample_points(kit, "lvf", index)
-    between_points = sample_points(kit, "between", index)
-    positions = lvf_positions(kit, index)
+    grid_points = sample_points(kit, "lvf", grid)
+    between_points = sample_points(kit, "between", grid)
+    positions = lvf_positions(kit, grid)
     places = {point: (positions["slew"].index(int(point.split("_")[0])),
                       positions["load"].index(int(point.split("_")[1]))) for point in grid_points}
     labels, nominal_tables, nominal_values, grid_shapes = [], {}, {}, {}
@@ -345,7 +345,7 @@ def build_truth(kit, short, build, counts, release=None):
                     np.vstack([rows, between_rows]))
 
     # both columns: D at the reference point and log leakage, all from CI's both fit run
-    reference = reference_point(kit, index)
+    reference = reference_point(kit, grid)
     both_frame, both_manifest = _fit_run(build, kit, "both", short, counts["both_fit"])
     both_columns, both_shapes, both_samples = [], [], []
     for label in labels:

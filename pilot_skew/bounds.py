@@ -14,7 +14,7 @@ from .density import FitError, SplitNormal
 from .gates import CLASSES, LEVELS, QUANTITIES, YIELD_CLASSES, YIELD_MODEL, yield_class
 from .kits import KitError, get_kit
 from .montecarlo import FIT_RUN, SampleError, read_table, sample_points, state_label, table_folder
-from .nominal import arc_label, index_of
+from .nominal import arc_label, grid_of
 from .project import ROOT, read_json, source_revision
 from .sigma import K, split_normal_quantile
 
@@ -458,12 +458,12 @@ def _library_items(kit, short, label, library, entry, shapes, fit_count, held_co
 
 def _kit_items(build, kit, cells, counts, release, items):
     """Add every item of one kit and return its counts."""
-    index = index_of(kit)
-    grid = list(sample_points(kit, "lvf", index))
-    between = list(sample_points(kit, "between", index))
+    kit_grid = grid_of(kit)
+    grid = list(sample_points(kit, "lvf", kit_grid))
+    between = list(sample_points(kit, "between", kit_grid))
     try:
-        committed = lvf.read_file(lvf.release_path(kit, release), kit, index)
-        sampled = lvf.read_file(lvf.sample_path(build, kit), kit, index)
+        committed = lvf.read_file(lvf.release_path(kit, release), kit, kit_grid)
+        sampled = lvf.read_file(lvf.sample_path(build, kit), kit, kit_grid)
     except lvf.LvfError as error:
         raise BoundsError(str(error)) from None
     read = {short: read_cell(kit, kit.cell_name(short)) for short in cells}

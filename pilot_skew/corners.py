@@ -14,7 +14,7 @@ from . import models, montecarlo
 from .cells import CellError, read_cell
 from .kits import KitError, get_kit
 from .montecarlo import FIT_RUN, SampleError
-from .nominal import index_of
+from .nominal import grid_of
 from .project import CELLS, ROOT, read_json, source_revision
 from .runner import Job, RunError, run_jobs, workers_from_environment
 
@@ -86,13 +86,13 @@ def corner_models(kit, corner):
     return f'.lib "{library}" {section}'
 
 
-def corner_deck(kit, cell, build, corner, index=None):
+def corner_deck(kit, cell, build, corner, grid=None):
     """The nominal sample deck at the reference point, with the corner's section of the kit library.
 
     sky130 reads the kit's combined library rather than the pruned copy, which
     holds the tt section only.
     """
-    points = montecarlo.sample_points(kit, "reference", index)
+    points = montecarlo.sample_points(kit, "reference", grid)
     deck, _, columns = montecarlo.sample_deck(kit, cell, build, "nominal", points)
     nominal_models = models.model_lines(kit, build, "nominal")
     if deck.count(nominal_models) != 1:
@@ -108,12 +108,12 @@ def corner_deck(kit, cell, build, corner, index=None):
 
 def run_corners(kit, cell_names, build, workers=None):
     """Every corner deck of every cell, as {cell: {corner: {column: value}}}."""
-    index = index_of(kit)
+    grid = grid_of(kit)
     jobs, plans = [], {}
     for short in cell_names:
         cell = read_cell(kit, kit.cell_name(short))
         for corner in CORNERS:
-            deck, columns = corner_deck(kit, cell, build, corner, index)
+            deck, columns = corner_deck(kit, cell, build, corner, grid)
             jobs.append(Job(f"{short}_{corner}", kit.short, deck, tuple(columns)))
             plans[short] = columns
     base = Path(build) / "run" / kit.short / "corners"
@@ -318,8 +318,7 @@ def run(kit, cell_names, build, count, workers=None, folder=FOLDER):
         print(f"{kit.short} {short}: {len(cells[short])} columns compared", flush=True)
 
     # write the results
-    index = index_of(kit)
-    (name, (slew, load)), = montecarlo.sample_points(kit, "reference", index).items()
+    (name, (slew, load)), = montecarlo.sample_points(kit, "reference", grid_of(kit)).items()
     data = {"kit": kit.short, "corner": kit.corner, "generator": GENERATOR, "count": count,
             "run_seed": FIT_RUN, "source_revision": revision,
             "sections": {corner: corner_section(kit, corner) for corner in CORNERS},

@@ -123,24 +123,27 @@ def read_run(build, kit, mode, run_seed, cell):
     return frame, manifest
 
 
-def heldout_points(kit, manifest, index, where):
-    """The held-out run's points, exactly the LVF grid and the points between it."""
-    grid = sample_points(kit, "lvf", index)
-    expected = {**grid, **sample_points(kit, "between", index)}
+def heldout_points(kit, manifest, grid, where):
+    """The held-out run's points, exactly the LVF template's and the points between them.
+
+    Returns every point by name as (slew, load) and the names of the template's.
+    """
+    template = sample_points(kit, "lvf", grid)
+    expected = {**template, **sample_points(kit, "between", grid)}
     found = manifest["points"]
     if sorted(found) != sorted(expected):
         raise HeldoutError(f"{where}: points {sorted(found)} are not the LVF and between points "
                            f"{sorted(expected)}")
     for name, value in expected.items():
         if not all(math.isclose(got, want, rel_tol=RUN_TOLERANCE) for got, want in zip(found[name], value)):
-            raise HeldoutError(f"{where}: point {name} is at {found[name]}, the NLDM index puts it at {list(value)}")
-    return {name: tuple(found[name]) for name in expected}, list(grid)
+            raise HeldoutError(f"{where}: point {name} is at {found[name]}, the grid puts it at {list(value)}")
+    return {name: tuple(found[name]) for name in expected}, list(template)
 
 
-def release_counts(path, kit, cells, index):
+def release_counts(path, kit, cells, grid):
     """Samples of each sampled cell's committed LVF entry."""
     try:
-        data = lvf.read_file(path, kit, index)
+        data = lvf.read_file(path, kit, grid)
     except LvfError as error:
         raise HeldoutError(str(error)) from None
     counts = {}
@@ -193,42 +196,51 @@ def arc_tables(library_arc, where):
     return tables
 
 
-def _check_nominal(library_arc, label, manifest, points, grid, where):
-    """The library's nominal tables at every grid point against the held-out run's nominal deck."""
+def _library_position(values, value):
+    """The position of a value on one axis of a library table's index, or None."""
+    found = [position for position, known in enumerate(values)
+             if math.isclose(known, value, rel_tol=LIBRARY_TOLERANCE)]
+    return found[0] if len(found) == 1 else None
+
+
+def _check_nominal(library_arc, label, manifest, points, template, where):
+    """The library's nominal tables at every LVF template point against the held-out run's nominal deck.
+
+    Each point is found on the library's index by its slew and load, which
+    the index may hold at other positions than the point's name gives.
+    """
     for quantity, groups in lvf.QUANTITIES.items():
         for edge, group in groups.items():
             if group not in library_arc.tables:
                 raise HeldoutError(f"{where}: the library has no {group} table")
             table = _si(library_arc.tables[group])
-            for point in grid:
+            for point in template:
                 column = f"{quantity}:{label}:{edge}:{point}"
                 if column not in manifest["nominal"]:
                     raise HeldoutError(f"{where}: the held-out run has no nominal {column}")
-                slew_position, load_position = (int(part) for part in point.split("_"))
                 slew, load = points[point]
+                row, place = _library_position(table.slews, slew), _library_position(table.loads, load)
+                if row is None or place is None:
+                    raise HeldoutError(f"{where}: the library's {group} index has no point {point} "
+                                       f"({slew:.6g} s, {load:.6g} F)")
                 try:
-                    axes = (table.slews[slew_position], table.loads[load_position])
-                    reference = table.values[slew_position][load_position]
+                    reference = table.values[row][place]
                 except IndexError:
-                    raise HeldoutError(f"{where}: the library's {group} index has no point {point}") from None
-                if not (math.isclose(axes[0], slew, rel_tol=LIBRARY_TOLERANCE)
-                        and math.isclose(axes[1], load, rel_tol=LIBRARY_TOLERANCE)):
-                    raise HeldoutError(f"{where}: the library's {group} index puts {point} at {axes}, "
-                                       f"the held-out run at ({slew}, {load})")
+                    raise HeldoutError(f"{where}: the library's {group} table is smaller than its index") from None
                 own = manifest["nominal"][column]
                 if abs(own - reference) > LIBRARY_TOLERANCE * abs(reference):
                     raise HeldoutError(f"{where} {column}: the library gives {reference:.7g}, the held-out run's "
                                        f"nominal deck {own:.7g}, so the library and the run disagree")
 
 
-def judge_lvf(kit, cell, library_cell, frame, manifest, points, grid, library):
+def judge_lvf(kit, cell, library_cell, frame, manifest, points, template, library):
     """Quantile errors and scales of every arc, edge and quantity of one cell in one library.
 
     cell is the cell as read_cell gives it, library_cell the library's (chain.Cell),
     frame and manifest the held-out run, points every judged point by name as
-    (slew, load) and grid the names of those on the NLDM index. Returns the
-    judged items by class, as (value, label), the arcs not judged and the
-    written sigma pairs at the grid points.
+    (slew, load) and template the names of those on the LVF template. Returns
+    the judged items by class, as (value, label), the arcs not judged and the
+    written sigma pairs at the template points.
     """
     items = {name: [] for name in gates.LVF_CLASSES}
     not_judged, pairs = [], []
@@ -236,7 +248,7 @@ def judge_lvf(kit, cell, library_cell, frame, manifest, points, grid, library):
         label = arc_label(arc)
         where = f"{kit.short} {library} {cell.name} {label}"
         found = library_arc(library_cell, arc, where)
-        _check_nominal(found, label, manifest, points, grid, where)
+        _check_nominal(found, label, manifest, points, template, where)
         tables = arc_tables(found, where)
         if tables is None:
             not_judged.append({"kit": kit.short, "library": library, "cell": cell.name, "arc": label,
@@ -262,9 +274,9 @@ def judge_lvf(kit, cell, library_cell, frame, manifest, points, grid, library):
                             (float(result["errors"][row][column]), {**base, "point": point, "level": level}))
                 items[f"{quantity}_scale"].append((float(result["scale"]), base))
 
-                # keep the grid points' sigma pairs for the swap sentinel
+                # keep the template points' sigma pairs for the swap sentinel
                 for row, point in enumerate(result["points"]):
-                    if point in grid:
+                    if point in template:
                         column = f"{quantity}:{label}:{edge}:{point}"
                         pairs.append({"early": float(result["early"][row]), "late": float(result["late"][row]),
                                       "run": f"{cell.name} mismatch", "column": column, "source": library,
@@ -573,15 +585,15 @@ def _write(path, data):
     temporary.replace(path)
 
 
-def record_misses(kit, build, index, misses, bounds, counts, release, path):
+def record_misses(kit, build, grid, misses, bounds, counts, release, path):
     """Add every LVF arc that missed to the kit's record, which the Liberty writer leaves out.
 
     Each arc is recorded once a library, with its worst miss and the digests and
     count of the fit that it judged, so that a new fit makes the record stale.
-    index is the NLDM index of the nominal results, whose LVF points the plan digest covers.
+    grid is the grid of the nominal results, whose LVF points the plan digest covers.
     """
     record = lvf.read_misses(path, kit)
-    current = lvf.digests(kit, build, index)
+    current = lvf.digests(kit, build, grid)
     worst = {}
     for miss in misses:
         label = miss["label"]
@@ -617,9 +629,9 @@ def run_stage(kit, cells, build, bounds_path=BOUNDS, libraries=LIBRARIES, releas
     path.unlink(missing_ok=True)
     bounds = _read_bounds(bounds_path)
     try:
-        index = lvf.read_nominal(build, kit)["index"]
-    except (LvfError, KeyError, TypeError) as error:
-        raise HeldoutError(f"{kit.short}: no NLDM index in the nominal results ({error})") from None
+        grid = lvf.nominal_grid(lvf.read_nominal(build, kit))
+    except LvfError as error:
+        raise HeldoutError(f"{kit.short}: {error}") from None
     names = [kit.cell_name(cell) for cell in cells]
     release = Path(release) if release else lvf.release_path(kit)
 
@@ -629,7 +641,7 @@ def run_stage(kit, cells, build, bounds_path=BOUNDS, libraries=LIBRARIES, releas
         for run, (mode, run_seed) in RUNS.items():
             runs[(name, run)] = read_run(build, kit, mode, run_seed, name)
             counts[(name, run)] = runs[(name, run)][1]["count"]
-    for name, count in release_counts(release, kit, names, index).items():
+    for name, count in release_counts(release, kit, names, grid).items():
         counts[(name, "release")] = count
     check_counts(bounds, kit, names, counts)
 
@@ -652,11 +664,12 @@ def run_stage(kit, cells, build, bounds_path=BOUNDS, libraries=LIBRARIES, releas
         except CellError as error:
             raise HeldoutError(f"{name}: {error}") from None
         frame, manifest = runs[(name, "mismatch_heldout")]
-        points, grid = heldout_points(kit, manifest, index, f"{kit.short} {name} held-out run")
+        points, template = heldout_points(kit, manifest, grid, f"{kit.short} {name} held-out run")
         for library, cells_of in library_cells.items():
             if name not in cells_of:
                 raise HeldoutError(f"{library_paths[library]} has no cell {name}")
-            found, skipped, pairs = judge_lvf(kit, cell, cells_of[name], frame, manifest, points, grid, library)
+            found, skipped, pairs = judge_lvf(kit, cell, cells_of[name], frame, manifest, points, template,
+                                              library)
             swap_pairs += pairs
             for key, values in found.items():
                 items[key] += values
@@ -673,9 +686,9 @@ def run_stage(kit, cells, build, bounds_path=BOUNDS, libraries=LIBRARIES, releas
             fit_data = read_json(fit_path, HeldoutError, "run the fit stage first")
             frame, manifest = runs[(name, f"{mode}_heldout")]
             fit_manifest = runs[(name, f"{mode}_fit")][1]
-            if manifest["reference_point"] != reference_point(kit, index):
+            if manifest["reference_point"] != reference_point(kit, grid):
                 raise HeldoutError(f"{kit.short} {mode} {name}: held-out reference point "
-                                   f"{manifest['reference_point']}, the kit's is {reference_point(kit, index)}")
+                                   f"{manifest['reference_point']}, the kit's is {reference_point(kit, grid)}")
             found, skipped = judge_yield(kit, name, mode, fit_data, fit_manifest, frame, manifest)
             items[gates.yield_class(mode)] += found
             not_judged += skipped
@@ -726,7 +739,7 @@ def run_stage(kit, cells, build, bounds_path=BOUNDS, libraries=LIBRARIES, releas
     print(leakage["text"], flush=True)
     print(f"wrote {path}", flush=True)
     if record is not None and any(miss["class"] not in YIELD_NAMES for miss in misses):
-        recorded = record_misses(kit, build, index, misses, bounds, counts, release, Path(record))
+        recorded = record_misses(kit, build, grid, misses, bounds, counts, release, Path(record))
         for library, cell, arc in recorded:
             print(f"{kit.short} {library} {cell} {arc}: recorded as missed in {record}; write the libraries "
                   f"again, and the arc is left out", flush=True)

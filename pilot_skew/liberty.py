@@ -199,17 +199,35 @@ def lvf_template_name(template):
     return f"lvf_{len(template['slew'])}x{len(template['load'])}"
 
 
+def _template_points(template):
+    """The names of the template's points, one row a template slew, each point named once."""
+    points = _require(template, "points", "lvf template")
+    shape = (len(template["slew"]), len(template["load"]))
+    if not (isinstance(points, list) and len(points) == shape[0]
+            and all(isinstance(row, list) and len(row) == shape[1] for row in points)
+            and all(isinstance(name, str) and name for row in points for name in row)):
+        raise LibertyError(f"lvf template points must name each of its {shape[0]} x {shape[1]} points, "
+                           f"one row a slew")
+    flat = [name for row in points for name in row]
+    if len(set(flat)) != len(flat):
+        raise LibertyError(f"lvf template points {flat} name a point twice")
+    return flat
+
+
 def _check_lvf(lvf, slews, loads, names, nominal):
-    """The template's positions on the NLDM index, and every written sigma positive."""
+    """The template on the NLDM index with its points named, and every written sigma positive.
+
+    The sigmas are keyed by the names that the LVF data gives its template's
+    points, because their positions on the NLDM index move when it gains points.
+    """
     template = _require(lvf, "template", "lvf")
-    positions = {}
     for axis, index in (("slew", slews), ("load", loads)):
         values = _array(_require(template, axis, "lvf template"), f"lvf template {axis}")
         found = [int(np.flatnonzero(np.isclose(index, value, rtol=1e-12, atol=0))[0])
                  if np.any(np.isclose(index, value, rtol=1e-12, atol=0)) else None for value in values]
         if None in found or found != sorted(set(found)):
             raise LibertyError(f"lvf template {axis} {values.tolist()} is not a rising subset of the NLDM index")
-        positions[axis] = found
+    points = _template_points(template)
     cells = _require(lvf, "cells", "lvf")
     for name, arcs in cells.items():
         if name not in names:
@@ -219,17 +237,15 @@ def _check_lvf(lvf, slews, loads, names, nominal):
             if key not in known:
                 raise LibertyError(f"{name}: lvf arc {key} is not among the cell's arcs")
             for edge in ("rise", "fall"):
-                for i in positions["slew"]:
-                    for j in positions["load"]:
-                        for quantity in LVF_GROUPS:
-                            values = _require(_require(_require(arc, "edges", name), edge, name), f"{i}_{j}",
-                                              f"{name} {key} {edge}")[quantity]
-                            for side in ("early", "late"):
-                                if _scalar(values[side], f"{name} {key} {edge} {side}") <= 0:
-                                    raise LibertyError(f"{name} {key} {edge} {i}_{j}: {side} {quantity} "
-                                                       f"sigma is not positive")
-    return {**lvf, "template": {**template, "name": lvf_template_name(template),
-                                "slew_positions": positions["slew"], "load_positions": positions["load"]}}
+                for point in points:
+                    for quantity in LVF_GROUPS:
+                        values = _require(_require(_require(arc, "edges", name), edge, name), point,
+                                          f"{name} {key} {edge}")[quantity]
+                        for side in ("early", "late"):
+                            if _scalar(values[side], f"{name} {key} {edge} {side}") <= 0:
+                                raise LibertyError(f"{name} {key} {edge} {point}: {side} {quantity} "
+                                                   f"sigma is not positive")
+    return {**lvf, "template": {**template, "name": lvf_template_name(template)}}
 
 
 # Text
@@ -339,11 +355,11 @@ def _header(lines, kit, vdd, temp, thresholds, slews, loads, supplies, templates
 
 def _sigma_tables(lines, arc, template):
     """ocv_sigma tables of one arc, early and late, on the LVF template."""
-    points = [[f"{i}_{j}" for j in template["load_positions"]] for i in template["slew_positions"]]
     for quantity, groups in LVF_GROUPS.items():
         for edge, group in groups.items():
             for side in ("early", "late"):
-                table = [[arc["edges"][edge][point][quantity][side] for point in row] for row in points]
+                table = [[arc["edges"][edge][point][quantity][side] for point in row]
+                         for row in template["points"]]
                 _table(lines, 8, group, template["name"], table, template["slew"], template["load"], NANOSECOND,
                        attributes=(f'sigma_type : "{side}";',))
 
@@ -465,8 +481,9 @@ def _selected(nominal, kit, cells):
 def render_liberty(nominal, kit, cells=None, lvf=None):
     """Liberty text for the nominal results, cells sorted by name.
 
-    lvf holds the template, the header comment and, by cell and arc key
-    (input, output, when), the sigma entries of each arc that carries LVF.
+    lvf holds the template (its slews, loads and the names of its points by
+    row), the header comment and, by cell and arc key (input, output, when),
+    the sigma entries of each arc that carries LVF.
     """
     vdd, temp = _check_kit(nominal, kit)
     thresholds = _thresholds(nominal)

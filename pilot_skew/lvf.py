@@ -15,7 +15,7 @@ from .cells import read_cell
 from .kits import KITS
 from .montecarlo import (FIT_RUN, SampleError, lvf_positions, plan_digest, read_table, run_stage, sample_points,
                          table_folder)
-from .nominal import arc_label
+from .nominal import arc_label, table_value
 from .project import ROOT, clean_revision, ngspice_version, read_json, source_revision
 from .sigma import LvfError, fit_split_normal
 
@@ -38,10 +38,40 @@ FILE_NAME = re.compile(r"^\s*\.\w+\s+\"?([^\"\s]+)")
 
 # Cell fit
 
-def template(kit, index):
-    """Slews and loads of the kit's LVF template, a subset of the NLDM index."""
-    positions = lvf_positions(kit, index)
-    return {axis: [index[axis][position] for position in positions[axis]] for axis in ("slew", "load")}
+def template(kit, grid):
+    """Slews and loads of the kit's LVF template, a subset of the grid."""
+    positions = lvf_positions(kit, grid)
+    return {axis: [grid[axis][position] for position in positions[axis]] for axis in ("slew", "load")}
+
+
+def template_points(kit, grid):
+    """Names of the LVF template's points, one row a template slew."""
+    names = list(sample_points(kit, "lvf", grid))
+    width = len(lvf_positions(kit, grid)["load"])
+    return [names[start:start + width] for start in range(0, len(names), width)]
+
+
+def nominal_grid(nominal):
+    """The grid of nominal results, on which every LVF point is named."""
+    grid = nominal.get("grid") if isinstance(nominal, dict) else None
+    if not (isinstance(grid, dict) and all(isinstance(grid.get(axis), list) and grid[axis]
+                                           for axis in ("slew", "load"))):
+        raise LvfError("the nominal results hold no grid of slews and loads; run the nominal stage again")
+    return grid
+
+
+def nominal_entry(table, nominal, slew, load):
+    """A nominal table's entry at a point, found by its slew and load on the NLDM index."""
+    index = nominal.get("index")
+    if not (isinstance(index, dict) and all(isinstance(index.get(axis), list) for axis in ("slew", "load"))):
+        raise LvfError("the nominal results hold no NLDM index of slews and loads")
+    try:
+        return float(table_value(table, index, slew, load))
+    except ValueError as error:
+        raise LvfError(f"the nominal results' tables lack the point: {error}") from None
+    except IndexError:
+        raise LvfError(f"a nominal table is smaller than its NLDM index of {len(index['slew'])} x "
+                       f"{len(index['load'])} points") from None
 
 
 def _arc_key(arc):
@@ -54,11 +84,11 @@ def fit_cell(kit, cell_name, frame, manifest, nominal):
     nominal is the nominal stage's results, whose tables the Liberty build takes
     the sigmas about; the fit run's own nominal deck must agree with them.
     """
-    index = nominal["index"]
+    grid = nominal_grid(nominal)
     if nominal["cells"].get(cell_name) is None:
         raise LvfError(f"{cell_name} is not in the nominal results")
     tables = {_arc_key(arc): arc for arc in nominal["cells"][cell_name]["arcs"]}
-    points = sample_points(kit, "lvf", index)
+    points = sample_points(kit, "lvf", grid)
     missing = sorted(set(points) - set(manifest["points"]))
     if missing:
         raise LvfError(f"{cell_name}: the samples lack LVF points {', '.join(missing)}")
@@ -73,13 +103,15 @@ def fit_cell(kit, cell_name, frame, manifest, nominal):
         # check every column against the nominal stage first, because a mismatch fails the cell
         columns = {}
         for edge in EDGES:
-            for point in points:
-                slew_position, load_position = (int(part) for part in point.split("_"))
+            for point, (slew, load) in points.items():
                 for quantity, groups in QUANTITIES.items():
                     column = f"{quantity}:{label}:{edge}:{point}"
                     if column not in frame.columns or column not in manifest["nominal"]:
                         raise LvfError(f"{cell_name}: samples have no column {column}")
-                    reference = float(tables[key][groups[edge]][slew_position][load_position])
+                    try:
+                        reference = nominal_entry(tables[key][groups[edge]], nominal, slew, load)
+                    except LvfError as error:
+                        raise LvfError(f"{cell_name} {column}: {error}") from None
                     own = float(manifest["nominal"][column])
                     if abs(own - reference) > NOMINAL_TOLERANCE * abs(reference):
                         raise LvfError(f"{cell_name} {column}: the fit run's nominal deck gives {own:.7g}, "
@@ -180,13 +212,13 @@ def model_digests(kit, build, mode):
             for path in model_files(FILE_NAME.match(first).group(1), first.split()[-1])}
 
 
-def digests(kit, build, index=None):
+def digests(kit, build, grid=None):
     """SHA-256 of the mismatch model files, the sample deck template and the LVF deck plan, and ngspice's version.
 
-    index is the NLDM index of the nominal results, the kit's own when None.
+    grid is the grid of the nominal results, the kit's own when None.
     """
     try:
-        plan = plan_digest(sample_points(kit, "lvf", index))
+        plan = plan_digest(sample_points(kit, "lvf", grid))
     except SampleError as error:
         raise LvfError(str(error)) from None
     return {"models": model_digests(kit, build, "mismatch"),
@@ -228,9 +260,9 @@ def misses_path(kit, folder=ROOT / "liberty" / "lvf"):
     return Path(folder) / f"{kit.short}_{kit.corner}_misses.json"
 
 
-def empty_file(kit, index, generator=GENERATOR):
+def empty_file(kit, grid, generator=GENERATOR):
     return {"generator": generator, "kit": kit.short, "corner": kit.corner, "mode": "mismatch",
-            "template": template(kit, index), "cells": {}}
+            "template": template(kit, grid), "cells": {}}
 
 
 def _number(value, where):
@@ -277,7 +309,7 @@ def _check_arc(arc, points, where):
                     check(values[name], f"{place} {name}")
 
 
-def check_file(data, kit, index, where):
+def check_file(data, kit, grid, where):
     """Refuse a parameter file that is not whole."""
     if not isinstance(data, dict):
         raise LvfError(f"{where}: not a mapping")
@@ -304,8 +336,8 @@ def check_file(data, kit, index, where):
 
     # a file on another template reads with points of its own sizes, and is stale as a whole
     points = [f"{i}_{j}" for i in range(len(shape["slew"])) for j in range(len(shape["load"]))]
-    if shape == template(kit, index):
-        points = list(sample_points(kit, "lvf", index))
+    if shape == template(kit, grid):
+        points = list(sample_points(kit, "lvf", grid))
     for name, entry in cells.items():
         if not isinstance(entry, dict):
             raise LvfError(f"{where} {name}: not a mapping")
@@ -338,8 +370,8 @@ def check_file(data, kit, index, where):
     return data
 
 
-def read_file(path, kit, index):
-    return check_file(read_json(path, LvfError), kit, index, str(path))
+def read_file(path, kit, grid):
+    return check_file(read_json(path, LvfError), kit, grid, str(path))
 
 
 def write_file(path, data):
@@ -432,10 +464,10 @@ def miss_stale_reason(record, entry, current):
 
 # Stale entries
 
-def file_stale_reason(data, kit, index):
-    """Why no entry of a file fits a build with this NLDM index and LVF template, or None."""
-    if data["template"] != template(kit, index):
-        return f"the file's LVF template {data['template']} is not the kit's {template(kit, index)}"
+def file_stale_reason(data, kit, grid):
+    """Why no entry of a file fits a build with this grid and LVF template, or None."""
+    if data["template"] != template(kit, grid):
+        return f"the file's LVF template {data['template']} is not the kit's {template(kit, grid)}"
     return None
 
 
@@ -444,7 +476,7 @@ def changed_models(stored, now):
     return sorted(set(stored) ^ set(now) | {name for name in set(stored) & set(now) if stored[name] != now[name]})
 
 
-def stale_reason(entry, cell_name, nominal, current):
+def stale_reason(entry, cell_name, kit, nominal, current):
     """Why an entry no longer fits the nominal stage and files of this build, or None."""
     change = _digest_change(entry["digests"], current)
     if change:
@@ -456,16 +488,22 @@ def stale_reason(entry, cell_name, nominal, current):
     keys = {(arc["input"], arc["output"], arc["when"]) for arc in entry["arcs"]}
     if keys != set(tables):
         return "its arcs are not the nominal stage's arcs"
+    known = sample_points(kit, "lvf", nominal_grid(nominal))
     for arc in entry["arcs"]:
         for edge, points in arc.get("edges", {}).items():
             for point, values in points.items():
-                slew_position, load_position = (int(part) for part in point.split("_"))
+                if point not in known:
+                    return f"{arc['label']} {edge} has a point {point}, which is not on the LVF template"
+                slew, load = known[point]
                 for quantity, groups in QUANTITIES.items():
                     table = tables[(arc["input"], arc["output"], arc["when"])][groups[edge]]
-                    if values[quantity]["nominal"] != float(table[slew_position][load_position]):
+                    try:
+                        value = nominal_entry(table, nominal, slew, load)
+                    except LvfError as error:
+                        return f"{arc['label']} {edge} at {point}: {error}"
+                    if values[quantity]["nominal"] != value:
                         return (f"nominal {quantity} of {arc['label']} {edge} at {point} is "
-                                f"{float(table[slew_position][load_position]):.7g}, the entry was fitted "
-                                f"about {values[quantity]['nominal']:.7g}")
+                                f"{value:.7g}, the entry was fitted about {values[quantity]['nominal']:.7g}")
     return None
 
 
@@ -498,13 +536,13 @@ def select(kit, data, nominal, current, cells=None, missed=None):
     """
     missed = missed or {}
     chosen, notes = {}, []
-    whole = file_stale_reason(data, kit, nominal["index"])
+    whole = file_stale_reason(data, kit, nominal_grid(nominal))
     for name in sorted(cells if cells is not None else nominal["cells"]):
         entry = data["cells"].get(name)
         if entry is None:
             notes.append((name, "missing", "no LVF entry"))
             continue
-        reason = whole or stale_reason(entry, name, nominal, current)
+        reason = whole or stale_reason(entry, name, kit, nominal, current)
         if reason:
             notes.append((name, "stale", reason))
             continue
@@ -588,19 +626,20 @@ def run_release(kit, cells, build, count, path=None, workers=None, root=ROOT):
     allowed = result_files(path.parent) + [path]
     clean_revision(allowed, LvfError, root)
     nominal = read_nominal(build, kit)
+    grid = nominal_grid(nominal)
     models.prepare(kit, build)
-    current = digests(kit, build, nominal["index"])
-    data = read_file(path, kit, nominal["index"]) if path.exists() else empty_file(kit, nominal["index"])
-    whole = file_stale_reason(data, kit, nominal["index"])
+    current = digests(kit, build, grid)
+    data = read_file(path, kit, grid) if path.exists() else empty_file(kit, grid)
+    whole = file_stale_reason(data, kit, grid)
     if whole:
         print(f"{kit.short}: every entry of {path} is stale, because {whole}", flush=True)
-        data = empty_file(kit, nominal["index"])
+        data = empty_file(kit, grid)
     failed = []
     for short in cells:
         name = kit.cell_name(short)
         entry = data["cells"].get(name)
         if (entry and entry["count"] == count and entry["run_seed"] == FIT_RUN
-                and stale_reason(entry, name, nominal, current) is None):
+                and stale_reason(entry, name, kit, nominal, current) is None):
             print(f"{kit.short} {name}: LVF entry of {count} samples is current, skipped", flush=True)
             continue
 
@@ -622,7 +661,7 @@ def run_release(kit, cells, build, count, path=None, workers=None, root=ROOT):
                            RENEW.format(kit=kit.short, cell=short))
         data["cells"][name] = entry
         data["cells"] = dict(sorted(data["cells"].items()))
-        check_file(data, kit, nominal["index"], str(path))
+        check_file(data, kit, grid, str(path))
         write_file(path, data)
         _report(kit, name, entry)
         print(f"{kit.short} {name}: merged into {path} ({timing['cpu_seconds']} CPU s, "
@@ -635,15 +674,16 @@ def run_release(kit, cells, build, count, path=None, workers=None, root=ROOT):
 def run_sample(kit, cells, build):
     """Fit the CI run's sampled cells into the build's own parameter file."""
     nominal = read_nominal(build, kit)
-    current = digests(kit, build, nominal["index"])
-    data = empty_file(kit, nominal["index"], generator="make ci (python -m pilot_skew.cli lvf)")
+    grid = nominal_grid(nominal)
+    current = digests(kit, build, grid)
+    data = empty_file(kit, grid, generator="make ci (python -m pilot_skew.cli lvf)")
     revision = source_revision()
     for short in cells:
         entry = cell_entry(kit, short, build, nominal, current, {}, revision, f"make mc KITS={kit.short}")
         data["cells"][kit.cell_name(short)] = entry
         _report(kit, kit.cell_name(short), entry)
     path = sample_path(build, kit)
-    check_file(data, kit, nominal["index"], str(path))
+    check_file(data, kit, grid, str(path))
     write_file(path, data)
     print(f"wrote {path}", flush=True)
     return path
@@ -668,16 +708,17 @@ def library_lvf(kit, build, nominal, sample=False, path=None, misses=None):
     library is left out of it; the sample library's committed cells follow the
     main library's record.
     """
-    current = digests(kit, build, nominal["index"])
+    grid = nominal_grid(nominal)
+    current = digests(kit, build, grid)
     path = Path(path) if path else release_path(kit)
-    committed = read_file(path, kit, nominal["index"])
+    committed = read_file(path, kit, grid)
     record = read_misses(Path(misses) if misses else misses_path(kit, path.parent), kit)
     chosen, notes = select(kit, committed, nominal, current, missed=missed_arcs(record, "main"))
     sources = [f"{path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} ({committed['generator']}, "
                f"{_counts(committed)}, source revisions {_revisions(committed['cells'].values())})"]
     if sample:
         own_path = sample_path(build, kit)
-        own = read_file(own_path, kit, nominal["index"])
+        own = read_file(own_path, kit, grid)
         sampled = sorted(own["cells"])
         own_chosen, own_notes = select(kit, own, nominal, current, cells=sampled,
                                        missed=missed_arcs(record, "sample"))
@@ -698,7 +739,8 @@ def library_lvf(kit, build, nominal, sample=False, path=None, misses=None):
                if kind in ("arc", "missed") and name not in left]
     if partial:
         comment.append(f"   Arcs without LVF: {', '.join(partial)}.")
-    return {"template": template(kit, nominal["index"]), "cells": chosen, "comment": comment}, notes
+    shape = {**template(kit, grid), "points": template_points(kit, grid)}
+    return {"template": shape, "cells": chosen, "comment": comment}, notes
 
 
 def _counts(data):
@@ -748,11 +790,12 @@ def check_stale(kit, build, pending_rows, path=None):
                 for name, kind, text in notes if kind == "stale"]
 
     # a missed arc's record holds only while the LVF it judged is unchanged
+    grid = nominal_grid(nominal)
     release = Path(path) if path else release_path(kit)
-    sources = {"main": read_file(release, kit, nominal["index"])}
+    sources = {"main": read_file(release, kit, grid)}
     if sample_path(build, kit).exists():
-        sources["sample"] = read_file(sample_path(build, kit), kit, nominal["index"])
-    current = digests(kit, build, nominal["index"])
+        sources["sample"] = read_file(sample_path(build, kit), kit, grid)
+    current = digests(kit, build, grid)
     for record in read_misses(misses_path(kit, release.parent), kit)["arcs"]:
         # a build without its own fit has no sample library for a sample record to act on
         if record["library"] not in sources:
@@ -772,7 +815,7 @@ def check_stale(kit, build, pending_rows, path=None):
     # the build's own fit of the sampled cells, where there is one
     if sample_path(build, kit).exists():
         _, sample_notes = library_lvf(kit, build, nominal, sample=True, path=path)
-        sampled = set(read_file(sample_path(build, kit), kit, nominal["index"])["cells"])
+        sampled = set(read_file(sample_path(build, kit), kit, grid)["cells"])
         own = [note for note in sample_notes if note[0] in sampled]
         problems += [f"{name}: this build's own LVF fit is {kind} ({text})" for name, kind, text in own
                      if kind not in ("arc", "missed")]

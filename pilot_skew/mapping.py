@@ -14,7 +14,7 @@ from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_liber
 from liberty.types import EscapedString
 
 from .kits import Kit, KitError, get_kit
-from .nominal import index_of
+from .nominal import grid_of
 
 ROOT = Path(__file__).resolve().parent.parent
 YOSYS_SCRIPT = ROOT / "yosys" / "map.tcl"
@@ -92,10 +92,10 @@ def library_cells(liberty):
 
 
 def stated_conditions(kit):
-    """Input slew (ns) and output load (pF) at the middle of the kit's index."""
-    index = index_of(kit)
-    slew = index["slew"][(len(index["slew"]) - 1) // 2] * 1e9
-    load = index["load"][(len(index["load"]) - 1) // 2] * 1e12
+    """Input slew (ns) and output load (pF) at the middle of the kit's grid."""
+    grid = grid_of(kit)
+    slew = grid["slew"][(len(grid["slew"]) - 1) // 2] * 1e9
+    load = grid["load"][(len(grid["load"]) - 1) // 2] * 1e12
     return slew, load
 
 

@@ -12,7 +12,7 @@ import pandas as pd
 
 from . import decks, models
 from .cells import read_cell
-from .nominal import LEAKAGE_GMIN, START, THRESHOLDS, arc_label, index_of, point_timing, ramp_pwl
+from .nominal import LEAKAGE_GMIN, START, THRESHOLDS, arc_label, grid_of, point_timing, ramp_pwl
 from .project import source_revision
 from .runner import Job, run_jobs
 
@@ -67,33 +67,34 @@ def check_run(run_seed, count):
 
 # Points
 
-# Positions of each kit's LVF template on its NLDM index. The template study
-# chose sky130hd's (doc/lvf_template.rst); sg13g2 keeps the first, middle and
-# last position until its study is whole.
+# Positions of each kit's LVF template on its grid. The template study chose
+# sky130hd's (doc/lvf_template.rst); sg13g2 keeps the first, middle and last
+# position until its study is whole. Every sample point is named by its grid
+# positions, never by its place on the NLDM index, which may hold added points.
 LVF_POSITIONS = {
     "sky130hd": {"slew": (0, 5, 6, 7, 8, 9), "load": (0, 2, 3, 4, 5, 9)},
     "sg13g2": {"slew": (0, 5, 9), "load": (0, 5, 9)},
 }
 
 
-def reference_positions(index):
-    """The middle position of each NLDM axis, where the both and process runs sample."""
-    return {axis: len(values) // 2 for axis, values in index.items()}
+def reference_positions(grid):
+    """The middle position of each grid axis, where the both and process runs sample."""
+    return {axis: len(values) // 2 for axis, values in grid.items()}
 
 
-def lvf_positions(kit, index=None):
-    """Positions of the kit's LVF template on each NLDM axis, checked against the index."""
-    index = index or index_of(kit)
+def lvf_positions(kit, grid=None):
+    """Positions of the kit's LVF template on each grid axis, checked against the grid."""
+    grid = grid or grid_of(kit)
     if kit.short not in LVF_POSITIONS:
         raise SampleError(f"kit {kit.short} has no LVF template (known: {', '.join(LVF_POSITIONS)})")
     positions = LVF_POSITIONS[kit.short]
-    for axis, values in index.items():
+    for axis, values in grid.items():
         chosen = positions[axis]
         if (len(chosen) < 2 or chosen[0] != 0 or chosen[-1] != len(values) - 1
                 or any(b <= a for a, b in zip(chosen, chosen[1:]))):
             raise SampleError(f"{kit.short} LVF template {axis} positions {chosen} must rise from 0 "
-                              f"to {len(values) - 1}, the ends of the NLDM index")
-    return {axis: tuple(positions[axis]) for axis in index}
+                              f"to {len(values) - 1}, the ends of the grid")
+    return {axis: tuple(positions[axis]) for axis in grid}
 
 
 def position_text(position):
@@ -113,33 +114,34 @@ def _middles(positions):
     return [(low + high) / 2 for low, high in zip(positions, positions[1:])]
 
 
-def sample_points(kit, where, index=None):
+def sample_points(kit, where, grid=None):
     """Points by name as (slew, load) for 'reference', 'lvf', 'between' or 'grid'.
 
-    'between' holds the middle of each square of neighbouring LVF template
-    points; 'grid' holds every point of the NLDM index.
+    Names are grid positions ('5_5', '7.5_4.5'). 'between' holds the middle of
+    each square of neighbouring LVF template points; 'grid' holds every point
+    of the grid.
     """
-    index = index or index_of(kit)
+    grid = grid or grid_of(kit)
     if where == "reference":
-        middle = reference_positions(index)
+        middle = reference_positions(grid)
         pairs = [(middle["slew"], middle["load"])]
     elif where in ("lvf", "between"):
-        positions = lvf_positions(kit, index)
+        positions = lvf_positions(kit, grid)
         slews, loads = positions["slew"], positions["load"]
         if where == "between":
             slews, loads = _middles(slews), _middles(loads)
         pairs = [(i, j) for i in slews for j in loads]
     elif where == "grid":
-        pairs = [(i, j) for i in range(len(index["slew"])) for j in range(len(index["load"]))]
+        pairs = [(i, j) for i in range(len(grid["slew"])) for j in range(len(grid["load"]))]
     else:
         raise SampleError(f"unknown point set '{where}' (known: reference, lvf, between, grid)")
-    return {f"{position_text(i)}_{position_text(j)}": (value_at(index["slew"], i),
-                                                      value_at(index["load"], j))
+    return {f"{position_text(i)}_{position_text(j)}": (value_at(grid["slew"], i),
+                                                      value_at(grid["load"], j))
             for i, j in pairs}
 
 
-def reference_point(kit, index=None):
-    (name, _), = sample_points(kit, "reference", index).items()
+def reference_point(kit, grid=None):
+    (name, _), = sample_points(kit, "reference", grid).items()
     return name
 
 
@@ -358,11 +360,11 @@ def run_stage(kit, cell_names, build, mode, run_seed, count, between=False, work
         raise SampleError(f"unknown mode '{mode}' (known: {', '.join(MODES)})")
     check_run(run_seed, count)
     models.prepare(kit, build)
-    index = index_of(kit)
+    grid = grid_of(kit)
     if points is None:
         points = {}
         for where in point_set(mode, between):
-            points.update(sample_points(kit, where, index))
+            points.update(sample_points(kit, where, grid))
     elif between or not points:
         raise SampleError("a run given its own points takes no between points, and needs one point at least")
     cells = [(name, read_cell(kit, kit.cell_name(name))) for name in cell_names]
@@ -402,7 +404,7 @@ def run_stage(kit, cell_names, build, mode, run_seed, count, between=False, work
         manifest = {"kit": kit.short, "corner": kit.corner, "cell": cell.name, "mode": mode,
                     "run_seed": run_seed, "count": count, "models": models.model_lines(kit, build, mode),
                     "points": {name: list(value) for name, value in points.items()},
-                    "reference_point": reference_point(kit, index), "plan": plan_digest(points),
+                    "reference_point": reference_point(kit, grid), "plan": plan_digest(points),
                     "source_revision": source_revision(), "seconds": round(seconds, 1)}
         errors = []
         if f"nominal_{short}" in failures:

@@ -12,7 +12,7 @@ from .cells import read_cell
 from .fit import budget_grid, empirical_yield
 from .montecarlo import (FIT_RUN, SampleError, read_table, reference_point, sample_deck, sample_points,
                          table_folder)
-from .nominal import index_of
+from .nominal import grid_of
 from .project import source_revision
 from .runner import Job, run_jobs
 
@@ -103,9 +103,9 @@ def monte_carlo_values(build, kit, mode, short, point, nominal, columns):
 def surface_cell(kit, short, build, mode, workers):
     """Screen, design, fit and compare one cell, and return its record."""
     cell = read_cell(kit, kit.cell_name(short))
-    index = index_of(kit)
-    points = sample_points(kit, "reference", index)
-    point = reference_point(kit, index)
+    grid = grid_of(kit)
+    points = sample_points(kit, "reference", grid)
+    point = reference_point(kit, grid)
     base = Path(build) / "run" / kit.short / "rsm" / mode / short
     label = f"{kit.short} {mode} {short}"
 

@@ -12,7 +12,7 @@ from . import montecarlo, sigma
 from .cells import read_cell
 from .kits import get_kit
 from .montecarlo import FIT_RUN, SampleError, read_table, sample_points, table_folder
-from .nominal import arc_label, index_of
+from .nominal import arc_label, grid_of
 from .project import ROOT, source_revision
 
 STUDY_CELLS = {"sky130hd": ("nand3_1", "xor2_1"), "sg13g2": ("mux2_1", "xor2_1")}
@@ -75,9 +75,9 @@ def row_build(build, row):
     return Path(build) / f"slew{row}"
 
 
-def row_points(kit, row, index=None):
-    index = index or index_of(kit)
-    return {name: value for name, value in sample_points(kit, "grid", index).items()
+def row_points(kit, row, grid=None):
+    grid = grid or grid_of(kit)
+    return {name: value for name, value in sample_points(kit, "grid", grid).items()
             if name.split("_")[0] == str(row)}
 
 
@@ -92,10 +92,10 @@ def _row_done(kit, short, build, row, count, points):
 
 def run(kit, cells, build, count, workers=None):
     """Sample every slew row of every cell that has no whole table yet."""
-    index = index_of(kit)
+    grid = grid_of(kit)
     for short in cells:
-        for row in range(len(index["slew"])):
-            points = row_points(kit, row, index)
+        for row in range(len(grid["slew"])):
+            points = row_points(kit, row, grid)
             if _row_done(kit, short, build, row, count, points):
                 print(f"{kit.short} {short} slew row {row}: whole, skipped", flush=True)
                 continue
@@ -116,8 +116,8 @@ def _column_fit(values, nominal):
 
 def fit_cell(kit, short, build, count):
     """Every column's split normal and sigmas on the whole grid, as {arc: {edge: {quantity: grid}}}."""
-    index = index_of(kit)
-    rows, loads = len(index["slew"]), len(index["load"])
+    kit_grid = grid_of(kit)
+    rows, loads = len(kit_grid["slew"]), len(kit_grid["load"])
     cell = read_cell(kit, kit.cell_name(short))
     tables = []
     for row in range(rows):
@@ -128,9 +128,9 @@ def fit_cell(kit, short, build, count):
             raise StudyError(f"{kit.short} {short} slew row {row}: {error}") from None
         if manifest["count"] != count:
             raise StudyError(f"{folder}: {manifest['count']} samples, the study takes {count}")
-        if manifest["points"] != {name: list(value) for name, value in row_points(kit, row, index).items()}:
+        if manifest["points"] != {name: list(value) for name, value in row_points(kit, row, kit_grid).items()}:
             raise StudyError(f"{kit.short} {short} slew row {row}: {folder} holds samples of other points "
-                             f"than this row of the index")
+                             f"than this row of the grid")
         tables.append((frame, manifest))
     revisions = sorted({manifest["source_revision"] for _, manifest in tables})
     seconds = sum(manifest["seconds"] for _, manifest in tables)
@@ -322,7 +322,7 @@ def _figures_json(figures, reach=None):
 
 
 def study_kit(kit, build, count):
-    index = index_of(kit)
+    kit_grid = grid_of(kit)
     study, revisions, seconds = {}, set(), 0.0
     for short in STUDY_CELLS[kit.short]:
         arcs, cell_revisions, cell_seconds = fit_cell(kit, short, build, count)
@@ -330,17 +330,17 @@ def study_kit(kit, build, count):
         revisions.update(cell_revisions)
         seconds += cell_seconds
     grids = arc_grids(study)
-    chosen, figures, reach = choose(index, grids)
+    chosen, figures, reach = choose(kit_grid, grids)
     # the template before the study: the first, middle and last position of each axis
-    old = {axis: [0, len(index[axis]) // 2, len(index[axis]) - 1] for axis in ("slew", "load")}
-    old_figures = figures_of(index, grids, old["slew"], old["load"])
+    old = {axis: [0, len(kit_grid[axis]) // 2, len(kit_grid[axis]) - 1] for axis in ("slew", "load")}
+    old_figures = figures_of(kit_grid, grids, old["slew"], old["load"])
     failures = [f"{short} {label} {edge} {quantity} at {text}" for short, arcs in study.items()
                 for label, edges in arcs.items() for edge, quantities in edges.items()
                 for quantity, fitted in quantities.items() for text in fitted["failures"]]
     entry = {
         "cells": list(STUDY_CELLS[kit.short]), "count": count, "run_seed": FIT_RUN,
         "samples_revisions": sorted(revisions), "seconds": round(seconds, 1),
-        "index": index, "fit_failures": failures,
+        "index": kit_grid, "fit_failures": failures,
         "sampling_error": sampling_error(study, count),
         "old": {"positions": old, "arcs": _figures_json(old_figures)},
         "chosen": {"positions": chosen, "arcs": _figures_json(figures, reach)},

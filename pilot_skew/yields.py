@@ -267,12 +267,10 @@ def nominal_values(kit, cell_name, nominal):
     cell = nominal["cells"].get(cell_name)
     if cell is None:
         return None
-    index = nominal["index"]
-    middle = montecarlo.reference_positions(index)
-    slew, load = middle["slew"], middle["load"]
     try:
+        (point, (slew, load)), = montecarlo.sample_points(kit, "reference", lvf.nominal_grid(nominal)).items()
         own = read_cell(kit, cell_name)
-    except CellError as error:
+    except (lvf.LvfError, CellError) as error:
         raise YieldError(str(error)) from None
     tables = {(arc["input"], arc["output"], arc.get("when", "")): arc for arc in cell["arcs"]}
     delays = {}
@@ -281,7 +279,11 @@ def nominal_values(kit, cell_name, nominal):
         if table is None:
             return None
         for edge in lvf.EDGES:
-            delays[(arc_label(arc), edge)] = float(table[f"cell_{edge}"][slew][load])
+            try:
+                delays[(arc_label(arc), edge)] = lvf.nominal_entry(table[f"cell_{edge}"], nominal, slew, load)
+            except lvf.LvfError as error:
+                raise YieldError(f"{cell_name} {arc_label(arc)} {edge} at the reference point {point}: "
+                                 f"{error}") from None
     leakage = {entry["when"]: float(entry["power"]) for entry in cell["leakage"]}
     leakages = {}
     for vector, when in own.states():
@@ -369,7 +371,10 @@ def cell_entry(kit, short, build, nominal, current, revision, timing, workers):
         except SampleError as error:
             raise YieldError(str(error)) from None
     (frame, manifest), (held, held_manifest) = runs["fit"], runs["heldout"]
-    point = reference_point(kit, nominal["index"])
+    try:
+        point = reference_point(kit, lvf.nominal_grid(nominal))
+    except lvf.LvfError as error:
+        raise YieldError(str(error)) from None
     for where, found in (("fit", manifest), ("held-out", held_manifest)):
         if found["reference_point"] != point:
             raise YieldError(f"{name}: the {where} run's reference point is {found['reference_point']}, "

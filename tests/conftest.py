@@ -1,5 +1,6 @@
 """Shared test set-up"""
 
+import copy
 import json
 import os
 import sys
@@ -9,6 +10,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+
+# grid positions added to the small nominal results' NLDM index
+ADDED_POSITIONS = {"slew": (0.5,), "load": (1.5,)}
+NLDM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy")
 
 
 @pytest.fixture(scope="session")
@@ -43,6 +48,40 @@ def nominal():
     with pytest.MonkeyPatch.context() as patch:
         patch.setitem(montecarlo.LVF_POSITIONS, "sky130hd", {"slew": (0, 1, 2), "load": (0, 1, 2)})
         yield json.loads((ROOT / "tests" / "cases" / "nominal_small.json").read_text())
+
+
+def widened(nominal, added=ADDED_POSITIONS):
+    """Nominal results on an NLDM index with points added at these grid positions.
+
+    Every table keeps its entries at the grid points, and an added entry is the
+    grid's bilinear value there times 1.01, so no two entries of a table are
+    equal and a lookup at a wrong position reads a wrong value.
+    """
+    from pilot_skew.chain import Table
+    from pilot_skew.nominal import grid_value
+
+    data = copy.deepcopy(nominal)
+    grid = data["grid"]
+    index = {axis: sorted(grid[axis] + [grid_value(grid[axis], position) for position in added[axis]])
+             for axis in ("slew", "load")}
+    data["index"] = index
+    for cell in data["cells"].values():
+        for arc in cell["arcs"]:
+            for key in (key for key in NLDM_TABLES if key in arc):
+                rows = arc[key]
+                table = Table(tuple(grid["slew"]), tuple(grid["load"]), tuple(map(tuple, rows)))
+                arc[key] = [[rows[grid["slew"].index(slew)][grid["load"].index(load)]
+                             if slew in grid["slew"] and load in grid["load"] else 1.01 * table.lookup(slew, load)
+                             for load in index["load"]] for slew in index["slew"]]
+                entries = [value for row in arc[key] for value in row]
+                assert len(set(entries)) == len(entries), f"{key} holds equal entries"
+    return data
+
+
+@pytest.fixture(scope="module")
+def widen():
+    """The function that takes nominal results onto an NLDM index with added points."""
+    return widened
 
 
 def pytest_configure(config):

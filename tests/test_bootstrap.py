@@ -9,6 +9,7 @@ import pytest
 from scipy.special import ndtr, ndtri
 
 from pilot_skew import bootstrap, gates, lvf, montecarlo
+from pilot_skew import nominal as nominal_module
 from pilot_skew.bootstrap import (BootstrapError, between_row, between_shape, bilinear_weights, copula_factor,
                                   factor_interval, normal_scores, power_limit, read_chunk, score_correlation,
                                   shift_intervals, split_normal_values, write_chunk)
@@ -17,7 +18,7 @@ from pilot_skew.cells import read_cell
 from pilot_skew.chain import Table
 from pilot_skew.kits import get_kit
 from pilot_skew.montecarlo import read_table, sample_points, sample_seed, state_label, write_table
-from pilot_skew.nominal import arc_label, index_of
+from pilot_skew.nominal import arc_label, grid_of, index_of, table_value
 from pilot_skew.sigma import split_normal_quantile
 
 TRIAL_BOUNDS = {"delay_quantile": 3.0, "slew_quantile": 3.0, "delay_scale": 0.9, "slew_scale": 0.9,
@@ -59,7 +60,7 @@ def synthetic_build(folder, short="inv_1", seed=SEED):
     name = kit.cell_name(short)
     cell = read_cell(kit, name)
     index = index_of(kit)
-    grid = sample_points(kit, "lvf", index)
+    grid = sample_points(kit, "lvf", grid_of(kit))
     leakage = {state_label(vector): 1e-11 * (1 + number) for number, (vector, _) in enumerate(cell.states())}
 
     # nominal stage
@@ -69,8 +70,8 @@ def synthetic_build(folder, short="inv_1", seed=SEED):
                  "sdf_cond": arc.sdf_cond}
         entry.update({group: nominal_table(group, index) for group in GROUPS})
         arcs.append(entry)
-    nominal = {"kit": kit.short, "corner": kit.corner, "vdd": kit.vdd, "temp": kit.temp, "index": index,
-               "cells": {name: {"arcs": arcs}}}
+    nominal = {"kit": kit.short, "corner": kit.corner, "vdd": kit.vdd, "temp": kit.temp, "grid": grid_of(kit),
+               "index": index, "cells": {name: {"arcs": arcs}}}
     stage = folder / "build" / kit.short / kit.corner
     stage.mkdir(parents=True)
     (stage / "nominal.json").write_text(json.dumps(nominal))
@@ -80,9 +81,9 @@ def synthetic_build(folder, short="inv_1", seed=SEED):
     for arc, entry in zip(cell.arcs, arcs):
         for edge in lvf.EDGES:
             for quantity, groups in lvf.QUANTITIES.items():
-                for point in grid:
-                    slew, load = (int(part) for part in point.split("_"))
-                    grid_values[f"{quantity}:{arc_label(arc)}:{edge}:{point}"] = entry[groups[edge]][slew][load]
+                for point, (slew, load) in grid.items():
+                    grid_values[f"{quantity}:{arc_label(arc)}:{edge}:{point}"] = table_value(
+                        entry[groups[edge]], index, slew, load)
 
     # fit runs, split normal and correlated through a shared draw
     rng = np.random.default_rng(seed)
@@ -120,7 +121,7 @@ def synthetic_build(folder, short="inv_1", seed=SEED):
                                                     "right": 0.02 * value}
         entries.append({"label": arc_label(arc), "input": arc.input, "output": arc.output, "when": arc.when,
                         "edges": edges})
-    release = lvf.empty_file(kit, index)
+    release = lvf.empty_file(kit, grid_of(kit))
     release["cells"][name] = {"count": COUNTS["release"], "run_seed": 1, "source_revision": "synthetic",
                               "digests": {"models": {"synthetic": "0"}, "deck": "0", "plan": "0", "ngspice": "0"},
                               "verdict": None, "arcs": entries}
@@ -346,6 +347,22 @@ def test_truth_reads_no_held_out_run(synthetic, monkeypatch):
                                   synthetic["release"])
     assert truth.digest == synthetic["truth"].digest
     assert read and not any("_run2" in folder for folder in read)
+
+
+def test_truth_on_an_index_with_added_points_keeps_its_grid_columns(synthetic, tmp_path, monkeypatch):
+    monkeypatch.setitem(nominal_module.ADDED, "sky130hd", {"slew": (7.5, 8.5), "load": (0.5, 2.5)})
+    inputs = synthetic_build(tmp_path)
+    truth = bootstrap.build_truth(inputs["kit"], inputs["short"], inputs["build"], COUNTS, inputs["release"])
+    base = synthetic["truth"]
+    table = truth.nominal_tables[("A_Y", "rise", "delay")]
+    print(f"  nominal tables of {len(table.slews)} x {len(table.loads)}, {len(truth.grid)} template points")
+    assert (len(table.slews), len(table.loads)) == (12, 12)
+
+    # the template's columns, their nominal values and the reference point are those of the grid alone
+    assert truth.points == base.points and truth.grid == base.grid and truth.reference == base.reference == "5_5"
+    assert truth.nominal_values == base.nominal_values
+    assert truth.mismatch.columns == base.mismatch.columns
+    assert np.array_equal(truth.mismatch.shapes, base.mismatch.shapes)
 
 
 def test_truth_refuses_counts_other_than_the_bounds(synthetic):

@@ -17,7 +17,7 @@ from pilot_skew.density import CLAMP, SplitNormal
 from pilot_skew.gates import CLASSES, LEVELS, YIELD_CLASSES
 from pilot_skew.kits import get_kit
 from pilot_skew.montecarlo import sample_points, state_label
-from pilot_skew.nominal import arc_label, index_of
+from pilot_skew.nominal import arc_label, grid_of
 from pilot_skew.sigma import LvfError, fit_split_normal, split_normal_quantile
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -573,8 +573,8 @@ def test_read_bounds_refuses_figures_that_disagree(tmp_path):
 
 def lvf_data(kit, count, shape_of, failure=None, cells=("inv_1",)):
     """An LVF parameter file whose every column has the split normal shape_of(edge, point, quantity)."""
-    index = index_of(kit)
-    data = lvf.empty_file(kit, index, generator="test")
+    grid = grid_of(kit)
+    data = lvf.empty_file(kit, grid, generator="test")
     for short in cells:
         cell = read_cell(kit, kit.cell_name(short))
         arcs = []
@@ -586,7 +586,7 @@ def lvf_data(kit, count, shape_of, failure=None, cells=("inv_1",)):
                 entry["edges"] = {}
                 for edge in bounds.EDGES:
                     entry["edges"][edge] = {}
-                    for point in sample_points(kit, "lvf", index):
+                    for point in sample_points(kit, "lvf", grid):
                         entry["edges"][edge][point] = {}
                         for quantity in ("delay", "slew"):
                             shape = shape_of(edge, point, quantity)

@@ -21,7 +21,7 @@ from pilot_skew.fit import QUANTILES, fit_folder, fit_skewed
 from pilot_skew.heldout import HeldoutError
 from pilot_skew.liberty import LVF_GROUPS, write_liberty
 from pilot_skew.montecarlo import read_table, sample_points, sample_seed, state_label, table_folder, write_table
-from pilot_skew.nominal import arc_label
+from pilot_skew.nominal import arc_label, table_value
 from pilot_skew.sigma import LvfError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -78,11 +78,11 @@ def lvf_arcs(kit, nominal, scale=1.0):
         table = tables[(arc.input, arc.output, arc.when)]
         edges = {edge: {} for edge in EDGES}
         for edge in EDGES:
-            for point in sample_points(kit, "lvf", nominal["index"]):
+            for point, (slew, load) in sample_points(kit, "lvf", nominal["grid"]).items():
                 i, j = (int(part) for part in point.split("_"))
                 edges[edge][point] = {}
                 for quantity, groups in TABLES.items():
-                    value = table[groups[edge]][i][j]
+                    value = table_value(table[groups[edge]], nominal["index"], slew, load)
                     early = EARLY * scale * value * (1 + 0.1 * i)
                     late = LATE * scale * value * (1 + 0.05 * j)
                     edges[edge][point][quantity] = split_normal(value, early, late)
@@ -93,7 +93,8 @@ def lvf_arcs(kit, nominal, scale=1.0):
 
 def library_content(kit, nominal, arcs):
     """The Liberty writer's LVF, with the sigmas taken from the entries as a build takes them."""
-    return {"template": lvf.template(kit, nominal["index"]), "comment": ["LVF of the held-out stage's test"],
+    template = {**lvf.template(kit, nominal["grid"]), "points": lvf.template_points(kit, nominal["grid"])}
+    return {"template": template, "comment": ["LVF of the held-out stage's test"],
             "cells": {NAND2: {(arc["input"], arc["output"], arc["when"]): {**arc, "edges": lvf.arc_sigmas(arc)}
                               for arc in arcs if "edges" in arc}}}
 
@@ -226,7 +227,7 @@ def make_case(root, kit, nominal):
     path.write_text(json.dumps(nominal))
 
     # write the release file and both libraries
-    data = lvf.empty_file(kit, nominal["index"])
+    data = lvf.empty_file(kit, nominal["grid"])
     data["cells"][NAND2] = {"count": COUNTS["release"], "run_seed": 1, "source_revision": "test",
                             "digests": {"models": {"$BUILD/models": "0"}, "deck": "0", "plan": "0",
                                         "ngspice": "0"},
@@ -236,9 +237,9 @@ def make_case(root, kit, nominal):
         case.write_library(name)
 
     # write the four runs about the main library
-    grid = sample_points(kit, "lvf", nominal["index"])
-    between = sample_points(kit, "between", nominal["index"])
-    reference = sample_points(kit, "reference", nominal["index"])
+    grid = sample_points(kit, "lvf", nominal["grid"])
+    between = sample_points(kit, "between", nominal["grid"])
+    reference = sample_points(kit, "reference", nominal["grid"])
     for run, (mode, run_seed) in RUNS.items():
         points = {**grid, **between} if run == "mismatch_heldout" else grid if mode == "mismatch" else reference
         frame, own = run_frame(kit, nominal, case.library("main"), points, COUNTS[run], run_seed, generator)
@@ -778,6 +779,66 @@ def test_fit_and_held_out_nominal_must_agree(case, column, offset, fails):
         print(f"  {column} {offset:+.2e}: judged")
 
 
+# An NLDM index with points added between grid points
+
+def template_nominal(kit, nominal):
+    """The held-out run's nominal values of every template point's delay and slew, read from the tables by value."""
+    tables = {(arc["input"], arc["output"], arc["when"]): arc for arc in nominal["cells"][NAND2]["arcs"]}
+    values = {}
+    for arc in read_cell(kit, NAND2).arcs:
+        table = tables[(arc.input, arc.output, arc.when)]
+        for edge in EDGES:
+            for point, (slew, load) in sample_points(kit, "lvf", nominal["grid"]).items():
+                for quantity, groups in TABLES.items():
+                    values[f"{quantity}:{arc_label(arc)}:{edge}:{point}"] = table_value(
+                        table[groups[edge]], nominal["index"], slew, load)
+    return values
+
+
+def test_nominal_check_finds_template_points_by_value_on_a_library_with_added_points(kit, nominal, widen, tmp_path):
+    wide = widen(nominal)
+    path = tmp_path / "wide.lib"
+    write_liberty(wide, kit, path, lvf=library_content(kit, wide, lvf_arcs(kit, wide)))
+    points = sample_points(kit, "lvf", wide["grid"])
+    manifest = {"nominal": template_nominal(kit, nominal)}
+    assert template_nominal(kit, wide) == manifest["nominal"]
+
+    # grid point 1_1 is at position 2_1 of the library's index, whose position 1_1 holds an added entry
+    found = library_arc(path, "A_Y_B1")
+    table = found.tables["cell_rise"]
+    print(f"  library slews {table.slews} ns, loads {table.loads} pF")
+    assert len(table.slews) == 4 and len(table.loads) == 4
+    at_position = table.values[1][1] * 1e-9
+    assert abs(at_position / manifest["nominal"]["delay:A_Y_B1:rise:1_1"] - 1) > 1e-3
+    for label in ("A_Y_B1", "B_Y_A1"):
+        heldout._check_nominal(library_arc(path, label), label, manifest, points, list(points), f"wide {label}")
+    print(f"  {len(manifest['nominal'])} template columns agree with the library")
+
+    # a library whose index lacks a template point fails with the point named
+    short = copy.deepcopy(wide)
+    row = short["index"]["slew"].index(short["grid"]["slew"][1])
+    del short["index"]["slew"][row]
+    for arc in short["cells"][NAND2]["arcs"]:
+        for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy"):
+            del arc[key][row]
+    path = tmp_path / "short.lib"
+    write_liberty(short, kit, path)
+    with pytest.raises(HeldoutError, match="the library's cell_rise index has no point 1_0") as caught:
+        heldout._check_nominal(library_arc(path, "A_Y_B1"), "A_Y_B1", manifest, points, list(points), "short")
+    print(f"  index without the grid slew 1: {caught.value}")
+
+
+def test_stage_passes_on_a_build_whose_index_has_added_points(kit, nominal, widen, tmp_path, capsys):
+    case = make_case(tmp_path, kit, widen(nominal))
+    data = case.run()
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "FAIL" not in printed and data["misses"] == [] and data["not_judged"] == []
+    judged = {name: entry["judged"] for name, entry in data["classes"].items()}
+    assert judged == {"delay_quantile": 8 * 13 * 4, "slew_quantile": 8 * 13 * 4, "delay_scale": 8,
+                      "slew_scale": 8, "yield_both": 16 * 25, "yield_mismatch": 16 * 25}
+
+
 # Unreadable inputs
 
 def cut(path, share=0.5):
@@ -848,6 +909,12 @@ def drop_sigma_group(case):
     case.library("sample").write_text("\n".join(lines[:start] + lines[end + 1:]) + "\n")
 
 
+def without_grid(path):
+    data = json.loads(path.read_text())
+    del data["grid"]
+    path.write_text(json.dumps(data))
+
+
 def first_model(data):
     return data["pairs"][0]["models"][gates.YIELD_MODEL]
 
@@ -876,7 +943,7 @@ BROKEN = {
     "held-out point missing": (drop_point, "are not the LVF and between points"),
     "held-out sample NaN": (nan_sample, "not a finite number"),
     "held-out point moved": (edit_manifest("mismatch_heldout", lambda data: data["points"]["1.5_0.5"].__setitem__(
-        0, data["points"]["1.5_0.5"][0] * 1.001)), "the NLDM index puts it at"),
+        0, data["points"]["1.5_0.5"][0] * 1.001)), "the grid puts it at"),
     "fit run table missing": (lambda case: shutil.rmtree(case.folder("mismatch_fit")), "run the mc stage first"),
     "fit file missing": (lambda case: case.fit_path("both").unlink(), "missing: run the fit stage first"),
     "fit file garbled": (lambda case: case.fit_path("mismatch").write_text("{pairs: ["), "not readable JSON"),
@@ -935,6 +1002,8 @@ BROKEN = {
     "release file truncated": (lambda case: cut(case.release), "not readable JSON"),
     "nominal results missing": (lambda case: (case.build / "sky130hd" / "tt" / "nominal.json").unlink(),
                                 "run the nominal stage first"),
+    "nominal results without a grid": (lambda case: without_grid(case.build / "sky130hd" / "tt" / "nominal.json"),
+                                       "the nominal results hold no grid"),
 }
 
 
@@ -983,7 +1052,7 @@ def yield_miss(value, bound):
 
 def record(case, misses):
     """Record the misses, and read the record back as the Liberty writer does."""
-    recorded = heldout.record_misses(case.kit, case.build, case.nominal["index"], misses, case.write_bounds(),
+    recorded = heldout.record_misses(case.kit, case.build, case.nominal["grid"], misses, case.write_bounds(),
                                      RECORD_COUNTS, case.release, case.misses)
     return recorded, lvf.read_misses(case.misses, case.kit)
 
@@ -1004,9 +1073,9 @@ def test_record_keeps_the_miss_furthest_past_its_bound(recording, order):
     (entry,) = data["arcs"]
     assert entry["error"] == error_of(scale)
     assert entry["count"] == COUNTS["release"] and entry["bounds_revision"] == "test"
-    assert entry["digests"] == lvf.digests(recording.kit, recording.build, recording.nominal["index"])
+    assert entry["digests"] == lvf.digests(recording.kit, recording.build, recording.nominal["grid"])
 
-    # the digests need the nominal results' index, because the template held here does not fit the kit's own
+    # the digests need the nominal results' grid, because the template held here does not fit the kit's own
     with pytest.raises(LvfError, match="must rise from 0 to 9"):
         lvf.digests(recording.kit, recording.build)
 
@@ -1025,7 +1094,7 @@ def test_record_keeps_libraries_and_arcs_apart(recording):
 
 def test_record_keeps_other_arcs_and_replaces_the_same_arc(recording):
     earlier = {"library": "main", "cell": NAND2, "arc": "B_Y_A1", "error": "earlier miss", "count": COUNTS["release"],
-               "digests": lvf.digests(recording.kit, recording.build, recording.nominal["index"]),
+               "digests": lvf.digests(recording.kit, recording.build, recording.nominal["grid"]),
                "revision": "earlier", "bounds_revision": "earlier"}
     others = [earlier, {**earlier, "library": "sample", "arc": "A_Y_B1", "count": COUNTS["mismatch_fit"]}]
     data = lvf.empty_misses(recording.kit)

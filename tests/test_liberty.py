@@ -15,6 +15,7 @@ from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
 from pilot_skew import heldout, lvf, montecarlo
+from pilot_skew import nominal as nominal_module
 from pilot_skew.chain import Table, read_library
 from pilot_skew.kits import get_kit
 from pilot_skew.lef import LefError, cell_area
@@ -105,18 +106,23 @@ def library_file(request, nominal, tmp_path):
     return path
 
 
-def wide_nominal(nominal):
-    """nominal_small.json taken onto WIDE_INDEX, each table interpolated between its own values."""
-    wide = copy.deepcopy(nominal)
-    wide["index"] = copy.deepcopy(WIDE_INDEX)
-    for cell in wide["cells"].values():
+def moved_nominal(nominal, grid, index):
+    """nominal_small.json taken onto another grid and index, each table interpolated between its own values."""
+    moved = copy.deepcopy(nominal)
+    moved["grid"], moved["index"] = copy.deepcopy(grid), copy.deepcopy(index)
+    for cell in moved["cells"].values():
         for arc in cell["arcs"]:
             for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy",
                         "fall_energy"):
                 table = Table(tuple(nominal["index"]["slew"]), tuple(nominal["index"]["load"]),
                               tuple(map(tuple, arc[key])))
-                arc[key] = [[table.lookup(slew, load) for load in WIDE_INDEX["load"]] for slew in WIDE_INDEX["slew"]]
-    return wide
+                arc[key] = [[table.lookup(slew, load) for load in index["load"]] for slew in index["slew"]]
+    return moved
+
+
+def wide_nominal(nominal):
+    """nominal_small.json taken onto WIDE_INDEX as its grid and its index."""
+    return moved_nominal(nominal, WIDE_INDEX, WIDE_INDEX)
 
 
 def sigma_factor(quantity, edge, side, related):
@@ -128,21 +134,21 @@ def sigma_factor(quantity, edge, side, related):
 
 def wide_lvf(kit, nominal):
     """LVF of every NAND2 arc on the kit's template, the sigmas SIGMAS times each table's factor."""
-    index = nominal["index"]
-    positions = montecarlo.lvf_positions(kit, index)
+    grid = nominal["grid"]
+    positions = montecarlo.lvf_positions(kit, grid)
     cells = {}
     for arc in nominal["cells"][NAND2]["arcs"]:
         edges = {}
         for edge in ("rise", "fall"):
             edges[edge] = {}
-            for point in sample_points(kit, "lvf", index):
+            for point in sample_points(kit, "lvf", grid):
                 i, j = (int(part) for part in point.split("_"))
                 value = SIGMAS[positions["slew"].index(i)][positions["load"].index(j)] * 1e-12
                 edges[edge][point] = {quantity: {side: value * sigma_factor(quantity, edge, side, arc["input"])
                                                  for side in ("early", "late")} for quantity in LVF_GROUPS}
         cells[(arc["input"], arc["output"], arc["when"])] = {"edges": edges}
-    return {"template": lvf.template(kit, index), "comment": ["LVF of the Liberty writer's test"],
-            "cells": {NAND2: cells}}
+    return {"template": {**lvf.template(kit, grid), "points": lvf.template_points(kit, grid)},
+            "comment": ["LVF of the Liberty writer's test"], "cells": {NAND2: cells}}
 
 
 @pytest.fixture
@@ -151,7 +157,7 @@ def wide_library(nominal, sky130, tmp_path, monkeypatch):
     monkeypatch.setitem(montecarlo.LVF_POSITIONS, "sky130hd", WIDE_POSITIONS)
     wide = wide_nominal(nominal)
     path = write_liberty(wide, sky130, tmp_path / "wide.lib", lvf=wide_lvf(sky130, wide))
-    print(f"wrote {path.name} with the LVF template {lvf.template(sky130, wide['index'])}")
+    print(f"wrote {path.name} with the LVF template {lvf.template(sky130, wide['grid'])}")
     return path
 
 
@@ -397,6 +403,120 @@ def test_opensta_reads_an_lvf_template_of_four_slews_and_three_loads(wide_librar
     assert not problems, problems
     assert code == 0
     assert any(line.startswith("read_liberty: 1 cells") for line in lines)
+
+
+# An NLDM index with points added between grid points
+
+# grid positions that sky130hd's NLDM index gains in these tests, and the kit's
+# template as the template study chose it (LVF template, sky130hd)
+ADDED = {"slew": (7.5, 8.5), "load": (0.5, 2.5)}
+TEMPLATE_POSITIONS = {"slew": (0, 5, 6, 7, 8, 9), "load": (0, 2, 3, 4, 5, 9)}
+
+
+def point_sigma(point, quantity, edge, side, related):
+    """A sigma of its own at every grid point 'i_j' and in every table, in s."""
+    i, j = (int(part) for part in point.split("_"))
+    return (1.0 + i + 0.01 * (1 + j)) * 1e-12 * sigma_factor(quantity, edge, side, related)
+
+
+@pytest.fixture
+def added_index(nominal, sky130, monkeypatch):
+    """nominal_small.json on sky130hd's grid and on its index with ADDED, and LVF on the kit's own template."""
+    monkeypatch.setitem(montecarlo.LVF_POSITIONS, "sky130hd", TEMPLATE_POSITIONS)
+    monkeypatch.setitem(nominal_module.ADDED, "sky130hd", ADDED)
+    grid, index = nominal_module.grid_of(sky130), nominal_module.index_of(sky130)
+    moved = moved_nominal(nominal, grid, index)
+    cells = {}
+    for arc in moved["cells"][NAND2]["arcs"]:
+        edges = {edge: {point: {quantity: {side: point_sigma(point, quantity, edge, side, arc["input"])
+                                           for side in ("early", "late")} for quantity in LVF_GROUPS}
+                        for point in sample_points(sky130, "lvf", grid)} for edge in ("rise", "fall")}
+        cells[(arc["input"], arc["output"], arc["when"])] = {"edges": edges}
+    data = {"template": {**lvf.template(sky130, grid), "points": lvf.template_points(sky130, grid)},
+            "comment": ["LVF of the Liberty writer's test"], "cells": {NAND2: cells}}
+    return moved, data
+
+
+def test_sigma_tables_are_named_on_the_grid_of_an_index_with_added_points(added_index, sky130, tmp_path):
+    moved, data = added_index
+    print(f"  index of {len(moved['index']['slew'])} slews and {len(moved['index']['load'])} loads, "
+          f"template points {data['template']['points'][-1]}")
+    assert (len(moved["index"]["slew"]), len(moved["index"]["load"])) == (12, 12)
+    library = read_liberty(write_liberty(moved, sky130, tmp_path / "added.lib", lvf=data))
+
+    # the NLDM tables hold every index point, and the template the grid's own points
+    slews = [moved["grid"]["slew"][i] * 1e9 for i in TEMPLATE_POSITIONS["slew"]]
+    loads = [moved["grid"]["load"][j] * 1e12 for j in TEMPLATE_POSITIONS["load"]]
+    template = one(library, "lu_table_template", "lvf_6x6")
+    assert numbers(template["index_1"][0]) == pytest.approx(slews, rel=1e-7)
+    assert numbers(template["index_2"][0]) == pytest.approx(loads, rel=1e-7)
+    output = one(one(library, "cell"), "pin", direction="output")
+    checked = 0
+    for timing in find(output, "timing"):
+        related = text(timing["related_pin"])
+        assert table(timing, "cell_rise")[0].shape == (12, 12)
+
+        # every ocv table read back holds the sigma of its grid point at each place
+        for quantity, groups in LVF_GROUPS.items():
+            for edge, group in groups.items():
+                for side in ("early", "late"):
+                    values, index_1, index_2 = table(timing, group, sigma_type=side)
+                    assert index_1 == pytest.approx(slews, rel=1e-7) and index_2 == pytest.approx(loads, rel=1e-7)
+                    expected = [[point_sigma(f"{i}_{j}", quantity, edge, side, related) * 1e9
+                                 for j in TEMPLATE_POSITIONS["load"]] for i in TEMPLATE_POSITIONS["slew"]]
+                    np.testing.assert_allclose(values, expected, rtol=1e-7)
+                    checked += 1
+    print(f"  {checked} ocv tables of 6 x 6 values match their grid points")
+    assert checked == 16
+
+
+def _points_dropped(template, index):
+    del template["points"]
+
+
+def _points_short(template, index):
+    template["points"] = template["points"][:-1]
+
+
+def _point_twice(template, index):
+    template["points"][1][0] = template["points"][0][0]
+
+
+def _point_unnamed(template, index):
+    template["points"][2][3] = 5
+
+
+def _slew_off_the_index(template, index):
+    template["slew"][1] *= 1.001
+
+
+def _points_on_the_index(template, index):
+    # the template's positions on the NLDM index, as the writer named the points before the grid
+    template["points"] = [[f"{index['slew'].index(slew)}_{index['load'].index(load)}" for load in template["load"]]
+                          for slew in template["slew"]]
+
+
+TEMPLATE_DAMAGE = {
+    "no point names": (_points_dropped, "lvf template: missing 'points'"),
+    "a row of names short": (_points_short, "must name each of its 6 x 6 points"),
+    "a name twice": (_point_twice, "name a point twice"),
+    "a name not text": (_point_unnamed, "must name each of its 6 x 6 points"),
+    "a slew off the index": (_slew_off_the_index, "is not a rising subset of the NLDM index"),
+    "names of index positions": (_points_on_the_index, "missing '0_6'"),
+}
+
+
+@pytest.mark.parametrize("case", list(TEMPLATE_DAMAGE))
+def test_lvf_template_without_its_point_names_is_refused(added_index, sky130, tmp_path, case):
+    moved, data = added_index
+    damage, message = TEMPLATE_DAMAGE[case]
+    data = copy.deepcopy(data)
+    damage(data["template"], moved["index"])
+    target = tmp_path / "damaged.lib"
+    with pytest.raises(LibertyError, match=message) as error:
+        write_liberty(moved, sky130, target, lvf=data)
+    print(f"  {case}: {error.value}")
+    assert not target.exists()
 
 
 # Worked by hand on SIGMAS in ns at template slews 0.01, 0.05, 0.25, 0.45 ns and loads 0.0005,

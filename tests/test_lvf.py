@@ -16,10 +16,12 @@ from scipy.optimize import brentq
 from scipy.special import ndtr
 
 from pilot_skew import lvf, models, montecarlo, sigma
+from pilot_skew import nominal as nominal_module
 from pilot_skew.cells import read_cell
+from pilot_skew.kits import get_kit
 from pilot_skew.liberty import write_liberty
 from pilot_skew.montecarlo import sample_points
-from pilot_skew.nominal import arc_label
+from pilot_skew.nominal import arc_label, grid_of, table_value
 from pilot_skew.pending import read_rows
 from pilot_skew.project import changed_files
 from pilot_skew.sigma import LvfError
@@ -52,11 +54,10 @@ def sample_columns(kit, nominal, name=NAND2):
     for arc in read_cell(kit, name).arcs:
         table = tables[(arc.input, arc.output, arc.when)]
         for edge in EDGES:
-            for point in sample_points(kit, "lvf", nominal["index"]):
-                slew, load = (int(part) for part in point.split("_"))
+            for point, (slew, load) in sample_points(kit, "lvf", nominal["grid"]).items():
                 for quantity, groups in TABLES.items():
                     columns.append((f"{quantity}:{arc_label(arc)}:{edge}:{point}",
-                                    table[groups[edge]][slew][load]))
+                                    table_value(table[groups[edge]], nominal["index"], slew, load)))
     return columns
 
 
@@ -68,7 +69,7 @@ def samples(kit, nominal, count=COUNT, spaced=False, name=NAND2):
     when spaced.
     """
     generator = np.random.default_rng(DRAW_SEED)
-    points = sample_points(kit, "lvf", nominal["index"])
+    points = sample_points(kit, "lvf", nominal["grid"])
     data = {"sample": np.arange(count), "seed": 1_000_000 + np.arange(count)}
     own = {}
     for column, reference in sample_columns(kit, nominal, name):
@@ -91,7 +92,7 @@ def cell_entry(arcs, current, verdict=None):
 
 
 def parameter_file(kit, nominal, cells):
-    data = lvf.empty_file(kit, nominal["index"])
+    data = lvf.empty_file(kit, nominal["grid"])
     data["cells"].update(copy.deepcopy(cells))
     return data
 
@@ -151,16 +152,16 @@ def stage(tmp_path, kit, nominal):
 @pytest.fixture
 def judged(fitted, stage, kit, nominal):
     """An entry that select() accepts, judged and passed."""
-    return cell_entry(fitted[2], lvf.digests(kit, stage, nominal["index"]), {"pass": True, "error": "0.8 %"})
+    return cell_entry(fitted[2], lvf.digests(kit, stage, nominal["grid"]), {"pass": True, "error": "0.8 %"})
 
 
 # Cell fit
 
 def test_fit_gives_every_arc_edge_point_and_quantity(kit, nominal, fitted):
     frame, _, arcs = fitted
-    points = list(sample_points(kit, "lvf", nominal["index"]))
-    assert points == [f"{i}_{j}" for i in range(3) for j in range(3)]
-    assert lvf.template(kit, nominal["index"]) == nominal["index"]
+    points = sample_points(kit, "lvf", nominal["grid"])
+    assert list(points) == [f"{i}_{j}" for i in range(3) for j in range(3)]
+    assert lvf.template(kit, nominal["grid"]) == nominal["grid"]
     assert [arc["label"] for arc in arcs] == list(LABELS)
     print(f"  {len(frame)} samples, {len(frame.columns) - 2} columns, arcs {[arc['label'] for arc in arcs]}")
 
@@ -172,13 +173,12 @@ def test_fit_gives_every_arc_edge_point_and_quantity(kit, nominal, fitted):
         table = tables[(arc["input"], arc["output"], arc["when"])]
         assert sorted(arc["edges"]) == sorted(EDGES)
         for edge in EDGES:
-            assert sorted(arc["edges"][edge]) == points
-            for point in points:
-                slew, load = (int(part) for part in point.split("_"))
+            assert sorted(arc["edges"][edge]) == list(points)
+            for point, (slew, load) in points.items():
                 for quantity, groups in TABLES.items():
                     values = arc["edges"][edge][point][quantity]
                     assert sorted(values) == PARAMETERS
-                    assert values["nominal"] == table[groups[edge]][slew][load]
+                    assert values["nominal"] == table_value(table[groups[edge]], nominal["index"], slew, load)
                     assert values["left"] > 0 and values["right"] > 0
                     ratios += [values["left"] / values["nominal"], values["right"] / values["nominal"]]
                     later += values["right"] > values["left"]
@@ -272,6 +272,64 @@ def test_fit_needs_twenty_samples(kit, nominal):
     assert all("failure" not in arc for arc in arcs)
 
 
+# An index with points added between grid points
+
+def nand2_arc(nominal, pin):
+    (arc,) = [arc for arc in nominal["cells"][NAND2]["arcs"] if arc["input"] == pin]
+    return arc
+
+
+def without_grid_slew(nominal, position):
+    """Nominal results whose NLDM index and tables lack the grid slew at this position."""
+    data = copy.deepcopy(nominal)
+    row = data["index"]["slew"].index(data["grid"]["slew"][position])
+    del data["index"]["slew"][row]
+    for arc in data["cells"][NAND2]["arcs"]:
+        for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy"):
+            del arc[key][row]
+    return data
+
+
+def test_fit_reads_each_point_by_value_on_an_index_with_added_points(kit, nominal, fitted, widen):
+    frame, manifest, arcs = fitted
+    wide = widen(nominal)
+    print(f"  index slews {wide['index']['slew']}, loads {wide['index']['load']}")
+    assert len(wide["index"]["slew"]) == 4 and len(wide["index"]["load"]) == 4
+
+    # grid point 1_1 lies at index position 2_1, and position 1_1 holds an added slew's entry
+    table = nand2_arc(wide, "A")["cell_rise"]
+    assert table[2][1] == nand2_arc(nominal, "A")["cell_rise"][1][1]
+    assert table[1][1] != nand2_arc(nominal, "A")["cell_rise"][1][1]
+
+    # the fit takes every nominal value from its grid point, as on the grid alone
+    again = lvf.fit_cell(kit, NAND2, frame, manifest, wide)
+    print(f"  {sum(len(points) for arc in again for points in arc['edges'].values())} points fitted")
+    assert again == arcs
+
+
+def test_fit_refuses_nominal_results_without_a_grid_point(kit, nominal, fitted, widen):
+    frame, manifest, _ = fitted
+    with pytest.raises(LvfError, match="is not a point of the slew index") as error:
+        lvf.fit_cell(kit, NAND2, frame, manifest, without_grid_slew(widen(nominal), 1))
+    print(f"  index without the grid slew 1: {error.value}")
+    assert "delay:A_Y_B1:rise:1_0" in str(error.value)
+
+    # results without their grid, and a table shorter than its index
+    bare = copy.deepcopy(nominal)
+    del bare["grid"]
+    for grid in (None, {"slew": "1e-11 1e-10 5e-10", "load": nominal["grid"]["load"]}):
+        if grid is not None:
+            bare["grid"] = grid
+        with pytest.raises(LvfError, match="hold no grid") as error:
+            lvf.fit_cell(kit, NAND2, frame, manifest, bare)
+        print(f"  grid {grid}: {error.value}")
+    short = widen(nominal)
+    del nand2_arc(short, "A")["cell_rise"][3]
+    with pytest.raises(LvfError, match="smaller than its NLDM index") as error:
+        lvf.fit_cell(kit, NAND2, frame, manifest, short)
+    print(f"  short table: {error.value}")
+
+
 # Parameter files
 
 @pytest.fixture(scope="module")
@@ -279,14 +337,14 @@ def parameter_data(kit, nominal, fitted, build):
     arcs = copy.deepcopy(fitted[2])
     failed = {key: arcs[1][key] for key in ("label", "input", "output", "when")}
     entry = cell_entry([arcs[0], {**failed, "failure": "slew rise at 1_2: samples have no spread"}],
-                       lvf.digests(kit, build, nominal["index"]))
+                       lvf.digests(kit, build, nominal["grid"]))
     return parameter_file(kit, nominal, {NAND2: entry})
 
 
 def test_file_round_trip(kit, nominal, parameter_data, tmp_path):
     path = tmp_path / "lvf" / "sky130hd_tt.json"
     lvf.write_file(path, parameter_data)
-    back = lvf.read_file(path, kit, nominal["index"])
+    back = lvf.read_file(path, kit, nominal["grid"])
     print(f"  wrote and read {path.stat().st_size} bytes, {len(back['cells'][NAND2]['arcs'])} arcs")
     assert back == parameter_data
     assert [item.name for item in path.parent.iterdir()] == [path.name]
@@ -348,7 +406,7 @@ def test_garbled_file_fails(kit, nominal, parameter_data, tmp_path, case):
     path = tmp_path / "garbled.json"
     lvf.write_file(path, data)
     with pytest.raises(LvfError) as error:
-        lvf.read_file(path, kit, nominal["index"])
+        lvf.read_file(path, kit, nominal["grid"])
     print(f"  {case}: {error.value}")
 
 
@@ -357,7 +415,7 @@ def test_verdict_null_or_pass_and_error_is_read(kit, nominal, parameter_data, tm
     data = copy.deepcopy(parameter_data)
     _entry(data)["verdict"] = verdict
     lvf.write_file(tmp_path / "file.json", data)
-    assert _entry(lvf.read_file(tmp_path / "file.json", kit, nominal["index"]))["verdict"] == verdict
+    assert _entry(lvf.read_file(tmp_path / "file.json", kit, nominal["grid"]))["verdict"] == verdict
     print(f"  verdict {verdict} read")
 
 
@@ -367,11 +425,11 @@ def test_truncated_and_missing_files_fail(kit, nominal, parameter_data, tmp_path
     whole = path.read_text()
     path.write_text(whole[:len(whole) // 2])
     with pytest.raises(LvfError, match="not readable JSON") as error:
-        lvf.read_file(path, kit, nominal["index"])
+        lvf.read_file(path, kit, nominal["grid"])
     print(f"  half of {len(whole)} characters: {str(error.value)[:100]}")
 
     with pytest.raises(LvfError, match="missing") as error:
-        lvf.read_file(tmp_path / "absent.json", kit, nominal["index"])
+        lvf.read_file(tmp_path / "absent.json", kit, nominal["grid"])
     print(f"  absent file: {error.value}")
 
 
@@ -394,7 +452,7 @@ def test_unreadable_file_fails(kit, nominal, parameter_data, tmp_path, case):
     lvf.write_file(path, parameter_data)
     path.write_text(UNREADABLE[case](parameter_data, path.read_text()))
     with pytest.raises(LvfError) as error:
-        lvf.read_file(path, kit, nominal["index"])
+        lvf.read_file(path, kit, nominal["grid"])
     print(f"  {case}: {str(error.value)[:160]}")
     assert str(path) in str(error.value)
 
@@ -402,7 +460,7 @@ def test_unreadable_file_fails(kit, nominal, parameter_data, tmp_path, case):
 # Stale entries
 
 def test_digests_travel_between_build_folders(kit, nominal, build, stage):
-    here, there = lvf.digests(kit, build, nominal["index"]), lvf.digests(kit, stage, nominal["index"])
+    here, there = lvf.digests(kit, build, nominal["grid"]), lvf.digests(kit, stage, nominal["grid"])
     print(f"  {len(here['models'])} model files: {sorted(here['models'])}, ngspice {here['ngspice']!r}")
     assert here == there
     assert sorted(here) == ["deck", "models", "ngspice", "plan"]
@@ -412,8 +470,8 @@ def test_digests_travel_between_build_folders(kit, nominal, build, stage):
 def test_accepted_entry_is_written(kit, nominal, judged, stage, tmp_path):
     committed = tmp_path / "committed.json"
     lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
-    chosen, notes = lvf.select(kit, lvf.read_file(committed, kit, nominal["index"]), nominal,
-                               lvf.digests(kit, stage, nominal["index"]))
+    chosen, notes = lvf.select(kit, lvf.read_file(committed, kit, nominal["grid"]), nominal,
+                               lvf.digests(kit, stage, nominal["grid"]))
     assert notes == [] and sorted(chosen) == [NAND2] and len(chosen[NAND2]) == 2
 
     library, _, notes = write_library(kit, stage, nominal, committed, tmp_path / "main.lib")
@@ -501,7 +559,7 @@ def test_negative_nominal_delay_is_read(kit, nominal, judged, stage, tmp_path):
     _sigmas(data).update(nominal=-1.2e-11)
     committed = tmp_path / "committed.json"
     lvf.write_file(committed, data)
-    back = lvf.read_file(committed, kit, nominal["index"])
+    back = lvf.read_file(committed, kit, nominal["grid"])
     print(f"  nominal delay {_sigmas(back)['nominal']} read back")
     assert _sigmas(back)["nominal"] == -1.2e-11
 
@@ -515,7 +573,7 @@ def test_stale_entry_is_left_out_and_reported(kit, nominal, judged, stage, tmp_p
     lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: entry}))
 
     # the stale reason names what changed
-    stale = lvf.stale_reason(entry, NAND2, nominal, lvf.digests(kit, stage, nominal["index"]))
+    stale = lvf.stale_reason(entry, NAND2, kit, nominal, lvf.digests(kit, stage, nominal["grid"]))
     print(f"  {case}: {stale}")
     assert stale is not None and reason in stale
 
@@ -565,9 +623,9 @@ def test_changed_sample_input_makes_the_entry_stale(kit, nominal, judged, stage,
     committed = tmp_path / "committed.json"
     lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
     change(stage, monkeypatch, tmp_path)
-    current = lvf.digests(kit, stage, nominal["index"])
+    current = lvf.digests(kit, stage, nominal["grid"])
     changed = sorted(key for key in current if current[key] != judged["digests"][key])
-    stale = lvf.stale_reason(judged, NAND2, nominal, current)
+    stale = lvf.stale_reason(judged, NAND2, kit, nominal, current)
     print(f"  {case}: digests changed {changed}, {stale}")
     assert stale == reason and len(changed) == 1
 
@@ -603,13 +661,62 @@ def test_quantile_code_edit_leaves_the_entry_current(kit, nominal, judged, stage
     after, notes = lvf.library_lvf(kit, stage, nominal, path=committed)
     key = ("B", "Y", "A")
     old, new = (content["cells"][NAND2][key]["edges"]["fall"]["2_1"]["delay"] for content in (before, after))
-    stale = lvf.stale_reason(judged, NAND2, nominal, lvf.digests(kit, stage, nominal["index"]))
+    stale = lvf.stale_reason(judged, NAND2, kit, nominal, lvf.digests(kit, stage, nominal["grid"]))
     problems = lvf.check_stale(kit, stage, [], path=committed)
     print(f"  {case}: stale {stale}, notes {notes}, problems {problems}")
     print(f"  late sigma {old['late']:.6e} before, {new['late']:.6e} after; {after['comment'][0]}")
     assert stale is None and problems == [] and notes == []
     assert len(after["cells"][NAND2]) == 2
     assert new["late"] != old["late"] and new["nominal"] == old["nominal"]
+
+
+def test_stale_check_reads_each_point_by_value_on_an_index_with_added_points(kit, nominal, judged, stage, widen):
+    wide = widen(nominal)
+    current = judged["digests"]
+    assert lvf.stale_reason(judged, NAND2, kit, wide, current) is None
+
+    # a digit changed at grid point 1_1, index position 2_1, makes the entry stale
+    changed = copy.deepcopy(wide)
+    nand2_arc(changed, "A")["cell_rise"][2][1] *= 1 + 1e-7
+    reason = lvf.stale_reason(judged, NAND2, kit, changed, current)
+    print(f"  changed at index position 2_1: {reason}")
+    assert reason.startswith("nominal delay of A_Y_B1 rise at 1_1 is")
+
+    # a digit changed at an added point, index position 1_1, leaves it current
+    changed = copy.deepcopy(wide)
+    nand2_arc(changed, "A")["cell_rise"][1][1] *= 1 + 1e-7
+    assert lvf.stale_reason(judged, NAND2, kit, changed, current) is None
+
+    # an index without a grid point, and an entry with a point off the template
+    reason = lvf.stale_reason(judged, NAND2, kit, without_grid_slew(wide, 2), current)
+    print(f"  index without the grid slew 2: {reason}")
+    assert "is not a point of the slew index" in reason
+    odd = copy.deepcopy(judged)
+    points = arc_by_label(odd["arcs"], "B_Y_A1")["edges"]["fall"]
+    points["1.5_1"] = points.pop("1_1")
+    reason = lvf.stale_reason(odd, NAND2, kit, wide, current)
+    print(f"  point 1.5_1: {reason}")
+    assert reason == "B_Y_A1 fall has a point 1.5_1, which is not on the LVF template"
+
+
+def test_template_is_the_committed_one_when_the_index_gains_points(monkeypatch):
+    # the conftest's small results narrow sky130hd's template, so take the study's choice again
+    study = json.loads((ROOT / "doc" / "lvf_template.json").read_text())
+    chosen = {axis: tuple(values) for axis, values in study["kits"]["sky130hd"]["chosen"]["positions"].items()}
+    monkeypatch.setitem(montecarlo.LVF_POSITIONS, "sky130hd", chosen)
+    for name in ("sky130hd", "sg13g2"):
+        kit = get_kit(name)
+        committed = json.loads(lvf.release_path(kit).read_text())["template"]
+        before = lvf.template(kit, grid_of(kit))
+        monkeypatch.setitem(nominal_module.ADDED, kit.short, {"slew": (7.5, 8.5), "load": (0.5, 2.5)})
+        assert len(nominal_module.index_of(kit)["slew"]) == 12
+        after = lvf.template(kit, grid_of(kit))
+        print(f"  {name}: {len(after['slew'])} x {len(after['load'])} template, as committed {after == committed}")
+        assert before == after == committed
+        assert lvf.empty_file(kit, grid_of(kit))["template"] == committed
+        points = lvf.template_points(kit, grid_of(kit))
+        assert [len(row) for row in points] == [len(committed["load"])] * len(committed["slew"])
+        assert points[0][0] == "0_0" and points[-1][-1] == "9_9"
 
 
 # Open cells and the pending list
@@ -740,7 +847,7 @@ def pin_counts(library):
 
 @pytest.fixture(scope="module")
 def misses_data(kit, nominal, build):
-    current = lvf.digests(kit, build, nominal["index"])
+    current = lvf.digests(kit, build, nominal["grid"])
     data = lvf.empty_misses(kit)
     data["arcs"] = [missed_arc(current), missed_arc(current, library="sample", count=50),
                     missed_arc(current, arc="B_Y_A1")]
@@ -844,7 +951,7 @@ def test_garbled_record_fails(kit, misses_data, tmp_path, case):
 def test_missed_main_arc_is_left_out_of_the_main_library(kit, nominal, judged, stage, tmp_path):
     committed = tmp_path / "committed.json"
     lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
-    record = missed_arc(lvf.digests(kit, stage, nominal["index"]))
+    record = missed_arc(lvf.digests(kit, stage, nominal["grid"]))
     write_misses(kit, tmp_path, [record])
 
     # the main library leaves the arc out and names it
@@ -882,7 +989,7 @@ def test_missed_sample_arc_is_left_out_of_the_sample_library_only(kit, nominal, 
     committed = tmp_path / "committed.json"
     lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
     lvf.write_file(lvf.sample_path(stage, kit), parameter_file(kit, nominal, {NAND2: {**judged, "verdict": None}}))
-    record = missed_arc(lvf.digests(kit, stage, nominal["index"]), library="sample", arc="B_Y_A1", count=50)
+    record = missed_arc(lvf.digests(kit, stage, nominal["grid"]), library="sample", arc="B_Y_A1", count=50)
     misses = write_misses(kit, tmp_path / "record", [record])
 
     # the main library keeps both arcs
@@ -921,7 +1028,7 @@ STALE_MISSES = {
 def test_stale_record_is_reported(kit, nominal, judged, stage, tmp_path, case):
     change, reason = STALE_MISSES[case]
     cells = {NAND2: judged}
-    record = missed_arc(lvf.digests(kit, stage, nominal["index"]))
+    record = missed_arc(lvf.digests(kit, stage, nominal["grid"]))
     change(record, cells)
     committed = tmp_path / "committed.json"
     lvf.write_file(committed, parameter_file(kit, nominal, cells))
@@ -940,7 +1047,7 @@ def committed_and_sampled(kit, nominal, judged, stage, tmp_path):
     lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
     lvf.write_file(lvf.sample_path(stage, kit),
                    parameter_file(kit, nominal, {NAND2: {**judged, "verdict": None, "count": 50}}))
-    return committed, lvf.digests(kit, stage, nominal["index"])
+    return committed, lvf.digests(kit, stage, nominal["grid"])
 
 
 def test_current_record_wants_a_row_for_each_library(kit, nominal, judged, stage, tmp_path):
@@ -983,7 +1090,7 @@ def test_sample_record_is_judged_against_the_build_fit(kit, nominal, judged, sta
 def test_record_of_an_arc_the_entry_lacks_is_stale(kit, nominal, judged, stage, tmp_path):
     committed = tmp_path / "committed.json"
     lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
-    write_misses(kit, tmp_path, [missed_arc(lvf.digests(kit, stage, nominal["index"]), arc="C_Y_A1")])
+    write_misses(kit, tmp_path, [missed_arc(lvf.digests(kit, stage, nominal["grid"]), arc="C_Y_A1")])
     problems = lvf.check_stale(kit, stage, [(PENDING_ROW, "left out: C_Y_A1")], path=committed)
     print(f"  {problems}")
     assert any("the committed file has no arc C_Y_A1" in problem for problem in problems)
@@ -1029,6 +1136,30 @@ def test_library_carries_the_sigmas(kit, nominal, judged, stage, tmp_path):
     entry_value = arcs["B"]["edges"]["fall"]["2_1"]["delay"]["late"]
     print(f"  B fall late 2_1: {value} ns, entry {entry_value:.8e} s")
     assert value == pytest.approx(entry_value * 1e9, rel=1e-7)
+
+
+def test_library_on_an_index_with_added_points_keeps_its_sigmas(kit, nominal, judged, stage, widen, tmp_path):
+    committed = tmp_path / "committed.json"
+    lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: judged}))
+    plain, content, _ = write_library(kit, stage, nominal, committed, tmp_path / "plain.lib")
+
+    # the same entry on the wider index reads current and writes the same ocv tables
+    wide = widen(nominal)
+    (stage / kit.short / kit.corner / "nominal.json").write_text(json.dumps(wide))
+    library, wide_content, notes = write_library(kit, stage, wide, committed, tmp_path / "wide.lib")
+    print(f"  notes {notes}, template points {wide_content['template']['points']}")
+    assert notes == [] and wide_content == content
+    assert wide_content["template"]["points"] == [[f"{i}_{j}" for j in range(3)] for i in range(3)]
+    compared = 0
+    for before, after in zip(timing_groups(plain, NAND2), timing_groups(library, NAND2)):
+        assert len(ocv_tables(after)) == 8
+        for old, new in zip(ocv_tables(before), ocv_tables(after)):
+            assert str(old) == str(new)
+            compared += 1
+        assert np.shape(after.get_groups("cell_rise")[0].get_array("values")) == (4, 4)
+    print(f"  {compared} ocv tables identical")
+    assert compared == 16
+    assert lvf.check_stale(kit, stage, [], path=committed) == []
 
 
 def test_written_sigmas_match_a_second_computation(kit, nominal, judged, stage, tmp_path):
@@ -1086,7 +1217,7 @@ def test_template_of_another_size_is_fitted_and_written(kit, nominal, stage, tmp
     monkeypatch.setitem(montecarlo.LVF_POSITIONS, "sky130hd", {"slew": slews, "load": loads})
     frame, manifest = samples(kit, nominal)
     arcs = lvf.fit_cell(kit, NAND2, frame, manifest, nominal)
-    entry = cell_entry(arcs, lvf.digests(kit, stage, nominal["index"]), {"pass": True, "error": "0.8 %"})
+    entry = cell_entry(arcs, lvf.digests(kit, stage, nominal["grid"]), {"pass": True, "error": "0.8 %"})
     committed = tmp_path / "committed.json"
     lvf.write_file(committed, parameter_file(kit, nominal, {NAND2: entry}))
 
@@ -1175,7 +1306,7 @@ def project(tmp_path, kit, nominal):
     root = tmp_path / "project"
     (root / "pilot_skew").mkdir(parents=True)
     shutil.copy(ROOT / "pilot_skew" / "sigma.py", root / "pilot_skew" / "sigma.py")
-    lvf.write_file(lvf.release_path(kit, root / "liberty" / "lvf"), lvf.empty_file(kit, nominal["index"]))
+    lvf.write_file(lvf.release_path(kit, root / "liberty" / "lvf"), lvf.empty_file(kit, nominal["grid"]))
     git(root, "init", "-q")
     git(root, "add", "pilot_skew/sigma.py", "liberty/lvf/sky130hd_tt.json")
     git(root, "commit", "-q", "-m", "Start the stand-in project")
@@ -1220,7 +1351,7 @@ def test_release_run_merges_skips_and_goes_on(kit, nominal, stage, project, tmp_
     failing.clear()
     lvf.run_release(kit, ["nand2_1"], stage, COUNT, path=committed, root=project)
     lvf.run_release(kit, ["nand2_1"], stage, COUNT, path=committed, root=project)
-    data = lvf.read_file(committed, kit, nominal["index"])
+    data = lvf.read_file(committed, kit, nominal["grid"])
     print(f"  calls {calls}, entry of {data['cells'][NAND2]['count']} samples")
     assert calls == ["nand2_1", "nand2_1"]
     assert data["cells"][NAND2]["verdict"] is None
@@ -1232,7 +1363,7 @@ def test_release_run_merges_skips_and_goes_on(kit, nominal, stage, project, tmp_
     changed["cells"][NAND2]["arcs"][0]["cell_rise"][0][0] *= 1 + 1e-7
     (stage / kit.short / kit.corner / "nominal.json").write_text(json.dumps(changed))
     lvf.run_release(kit, ["nand2_1"], stage, COUNT + 1, path=committed, root=project)
-    entry = lvf.read_file(committed, kit, nominal["index"])["cells"][NAND2]
+    entry = lvf.read_file(committed, kit, nominal["grid"])["cells"][NAND2]
     stored = entry["arcs"][0]["edges"]["rise"]["0_0"]["delay"]["nominal"]
     print(f"  calls {calls}, nominal now {stored!r}")
     assert calls == ["nand2_1"] * 4
@@ -1248,7 +1379,7 @@ def test_release_run_writes_the_next_cell_past_its_own_merged_file(kit, release_
     lvf.run_release(kit, ["nand2_1", "inv_1"], stage, COUNT, path=path, root=project)
 
     # the second cell is written although the first one changed the tracked file
-    data = lvf.read_file(path, kit, release_nominal["index"])
+    data = lvf.read_file(path, kit, release_nominal["grid"])
     revision = git(project, "rev-parse", "--short", "HEAD")
     changed = changed_files(LvfError, project)
     print(f"  calls {calls}, cells {sorted(data['cells'])}, changed {changed}, revision {revision}")
@@ -1271,7 +1402,7 @@ def test_changed_source_file_stops_the_release_run(kit, release_nominal, stage, 
     # a changed tracked source stops the part before any cell runs
     with pytest.raises(LvfError) as error:
         lvf.run_release(kit, ["nand2_1", "inv_1"], stage, COUNT + 1, path=path, root=project)
-    data = lvf.read_file(path, kit, release_nominal["index"])
+    data = lvf.read_file(path, kit, release_nominal["grid"])
     print(f"  calls {calls}, cells {sorted(data['cells'])}\n  {error.value}")
     assert "pilot_skew/sigma.py" in str(error.value) and "sky130hd_tt.json" not in str(error.value)
     assert calls == ["nand2_1"] and sorted(data["cells"]) == [NAND2]
@@ -1292,7 +1423,7 @@ def test_source_changed_during_the_part_stops_the_next_cell(kit, release_nominal
         lvf.run_release(kit, ["nand2_1", "inv_1"], stage, COUNT, path=path, root=project)
 
     # the cell that ran keeps its entry, and the next one never runs
-    data = lvf.read_file(path, kit, release_nominal["index"])
+    data = lvf.read_file(path, kit, release_nominal["grid"])
     print(f"  calls {calls}, cells {sorted(data['cells'])}\n  {error.value}")
     assert "pilot_skew/sigma.py" in str(error.value)
     assert calls == ["nand2_1"] and sorted(data["cells"]) == [NAND2]
@@ -1302,7 +1433,7 @@ def test_source_changed_during_the_part_stops_the_next_cell(kit, release_nominal
 def test_samples_of_another_deck_plan_are_refused(kit, nominal, stage, case):
     frame, manifest = samples(kit, nominal)
     folder = montecarlo.table_folder(stage, kit, "mismatch", montecarlo.FIT_RUN, "nand2_1")
-    current = lvf.digests(kit, stage, nominal["index"])
+    current = lvf.digests(kit, stage, nominal["grid"])
     montecarlo.write_table(folder, frame, manifest)
     entry = lvf.cell_entry(kit, "nand2_1", stage, nominal, current, {}, "test", RENEW)
     assert entry["digests"] == current and len(entry["arcs"]) == 2

@@ -10,10 +10,11 @@ from pathlib import Path
 import pytest
 
 from pilot_skew import cli, mapping
+from pilot_skew import nominal as nominal_module
 from pilot_skew.kits import get_kit
 from pilot_skew.liberty import write_liberty
 from pilot_skew.mapping import MappingError, map_design, netlist_cells, parse_timing
-from pilot_skew.nominal import index_of
+from pilot_skew.nominal import grid_of
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -102,9 +103,25 @@ def test_adder_timing(mapped, kit_name):
     # Search the log for complaints
     log = (Path(result["netlist"]).parent / "sta.log").read_text()
     assert not [line for line in log.splitlines() if "Warning" in line or "Error" in line]
-    index = index_of(get_kit(kit_name))
-    assert result["input_slew_ns"] in [slew * 1e9 for slew in index["slew"]]
-    assert result["output_load_pf"] in [load * 1e12 for load in index["load"]]
+    grid = grid_of(get_kit(kit_name))
+    assert result["input_slew_ns"] in [slew * 1e9 for slew in grid["slew"]]
+    assert result["output_load_pf"] in [load * 1e12 for load in grid["load"]]
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_stated_conditions_stay_on_the_grid_when_the_index_gains_points(kit_name, monkeypatch):
+    kit = get_kit(kit_name)
+    grid = grid_of(kit)
+    before = mapping.stated_conditions(kit)
+    assert before == (grid["slew"][4] * 1e9, grid["load"][4] * 1e12)
+
+    # added points move the middle of the index, never the stated slew and load
+    monkeypatch.setitem(nominal_module.ADDED, kit.short, {"slew": (7.5, 8.5), "load": (0.5, 2.5)})
+    index = nominal_module.index_of(kit)
+    middle = (index["slew"][(len(index["slew"]) - 1) // 2] * 1e9, index["load"][(len(index["load"]) - 1) // 2] * 1e12)
+    print(f"  {kit.short}: {before[0]:.4g} ns and {before[1]:.4g} pF, the index's middle {middle}")
+    assert middle != before
+    assert mapping.stated_conditions(kit) == before
 
 
 def test_mapping_lines(mapped):

@@ -2,6 +2,7 @@
 
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pandas as pd
@@ -12,6 +13,12 @@ from pilot_skew.cells import read_cell
 from pilot_skew.kits import get_kit
 from pilot_skew.montecarlo import SampleError
 from pilot_skew.runner import Job, run_jobs
+
+ROOT = Path(__file__).resolve().parents[1]
+POINT_SETS = ("reference", "lvf", "between", "grid")
+
+# added NLDM index positions for the tests of an index that is more than the grid
+ADDED = {"slew": (7.5, 8.5), "load": (0.5, 2.5)}
 
 
 # Seeds
@@ -50,35 +57,81 @@ def test_last_run_seed_that_fits():
 def test_points_on_and_between_the_lvf_grid():
     # sg13g2 keeps the 3 x 3 template of the first, middle and last positions
     kit = get_kit("sg13g2")
-    index = nominal.index_of(kit)
-    grid = montecarlo.sample_points(kit, "lvf", index)
-    between = montecarlo.sample_points(kit, "between", index)
-    print(f"  grid {list(grid)}, between {list(between)}")
-    assert list(grid) == ["0_0", "0_5", "0_9", "5_0", "5_5", "5_9", "9_0", "9_5", "9_9"]
-    assert grid["9_5"] == (index["slew"][9], index["load"][5])
+    grid = nominal.grid_of(kit)
+    template = montecarlo.sample_points(kit, "lvf", grid)
+    between = montecarlo.sample_points(kit, "between", grid)
+    print(f"  template {list(template)}, between {list(between)}")
+    assert list(template) == ["0_0", "0_5", "0_9", "5_0", "5_5", "5_9", "9_0", "9_5", "9_9"]
+    assert template["9_5"] == (grid["slew"][9], grid["load"][5])
     assert list(between) == ["2.5_2.5", "2.5_7", "7_2.5", "7_7"]
-    assert montecarlo.reference_point(kit, index) == "5_5"
+    assert montecarlo.reference_point(kit, grid) == "5_5"
 
     # a between point lies off the grid in both axes, geometrically between neighbours
     slew, load = between["2.5_7"]
-    assert slew == pytest.approx(math.sqrt(index["slew"][2] * index["slew"][3]), rel=1e-12)
-    assert load == index["load"][7]
-    assert index["slew"][0] < slew < index["slew"][5]
+    assert slew == pytest.approx(math.sqrt(grid["slew"][2] * grid["slew"][3]), rel=1e-12)
+    assert load == grid["load"][7]
+    assert grid["slew"][0] < slew < grid["slew"][5]
 
 
 def test_points_of_a_six_by_six_template():
     kit = get_kit("sky130hd")
-    index = nominal.index_of(kit)
-    grid = montecarlo.sample_points(kit, "lvf", index)
-    between = montecarlo.sample_points(kit, "between", index)
-    print(f"  {len(grid)} template points, {len(between)} between them")
-    assert len(grid) == 36 and len(between) == 25
-    assert "5_2" in grid and "4_2" not in grid
+    grid = nominal.grid_of(kit)
+    template = montecarlo.sample_points(kit, "lvf", grid)
+    between = montecarlo.sample_points(kit, "between", grid)
+    print(f"  {len(template)} template points, {len(between)} between them")
+    assert len(template) == 36 and len(between) == 25
+    assert "5_2" in template and "4_2" not in template
     assert list(between)[:5] == ["2.5_1", "2.5_2.5", "2.5_3.5", "2.5_4.5", "2.5_7"]
     assert list(between)[-1] == "8.5_7"
 
-    # the reference point stays the middle of the index, whatever the template
-    assert montecarlo.reference_point(kit, index) == "5_5"
+    # the reference point stays the middle of the grid, whatever the template
+    assert montecarlo.reference_point(kit, grid) == "5_5"
+
+
+def committed_plans(kit):
+    """Plan digests of the committed LVF and yield entries of a kit, by file."""
+    plans = {}
+    for folder in ("liberty/lvf", "yield"):
+        path = ROOT / folder / f"{kit.short}_{kit.corner}.json"
+        plans[folder] = {entry["digests"]["plan"] for entry in json.loads(path.read_text())["cells"].values()}
+    return plans
+
+
+@pytest.mark.parametrize("kit_name", ["sky130hd", "sg13g2"])
+def test_points_stay_on_the_grid_when_the_index_gains_points(monkeypatch, kit_name):
+    kit = get_kit(kit_name)
+    before = {where: montecarlo.sample_points(kit, where) for where in POINT_SETS}
+    plans = {where: montecarlo.plan_digest(points) for where, points in before.items()}
+
+    # the committed entries were sampled on these points
+    committed = committed_plans(kit)
+    print(f"  {kit.short}: committed plans {committed}")
+    assert committed["liberty/lvf"] == {plans["lvf"]}
+    assert committed["yield"] == {plans["reference"]}
+
+    # add index points between grid points on both axes
+    monkeypatch.setitem(nominal.ADDED, kit.short, ADDED)
+    index = nominal.index_of(kit)
+    print(f"  {kit.short}: index of {len(index['slew'])} slews and {len(index['load'])} loads")
+    assert (len(index["slew"]), len(index["load"])) == (12, 12)
+    for where in POINT_SETS:
+        after = montecarlo.sample_points(kit, where)
+        assert after == before[where] and list(after) == list(before[where])
+        assert montecarlo.plan_digest(after) == plans[where]
+    assert montecarlo.reference_point(kit) == "5_5"
+    assert montecarlo.lvf_positions(kit) == montecarlo.LVF_POSITIONS[kit.short]
+
+    # the index handed over where the grid is meant no longer fits the template
+    with pytest.raises(SampleError, match="must rise from 0 to 11, the ends of the grid"):
+        montecarlo.sample_points(kit, "lvf", index)
+
+
+def test_reference_point_of_sky130hd():
+    kit = get_kit("sky130hd")
+    (name, (slew, load)), = montecarlo.sample_points(kit, "reference").items()
+    print(f"  {name}: {slew * 1e12:.1f} ps, {load * 1e15:.2f} fF")
+    assert name == "5_5"
+    assert f"{slew * 1e12:.1f} {load * 1e15:.2f}" == "161.8 16.14"
 
 
 def test_template_positions_must_keep_both_ends(monkeypatch):
@@ -118,10 +171,10 @@ def test_unknown_point_set_and_mode_fail(build):
 def test_sample_deck_repeats_the_arc_and_leakage_decks(build, tmp_path, kit_name, short):
     kit = get_kit(kit_name)
     cell = read_cell(kit, kit.cell_name(short))
-    index = nominal.index_of(kit)
-    grid = montecarlo.sample_points(kit, "lvf", index)
-    points = {name: grid[name] for name in ("5_5", "9_0", "0_9", "5_9")}
-    corners = {axis: [values[position] for position in (0, 5, 9)] for axis, values in index.items()}
+    grid = nominal.grid_of(kit)
+    template = montecarlo.sample_points(kit, "lvf", grid)
+    points = {name: template[name] for name in ("5_5", "9_0", "0_9", "5_9")}
+    corners = {axis: [values[position] for position in (0, 5, 9)] for axis, values in grid.items()}
     run_seed, sample = 1, 5
     seed = montecarlo.sample_seed(run_seed, sample)
 
@@ -155,7 +208,7 @@ def test_sample_deck_repeats_the_arc_and_leakage_decks(build, tmp_path, kit_name
         for number, arc in enumerate(cell.arcs):
             single = results[f"arc{number}_{mode}"]
             for point_number, (slew, load) in enumerate(positions.values()):
-                tag = f"{corners['slew'].index(index['slew'][slew])}_{corners['load'].index(index['load'][load])}"
+                tag = f"{corners['slew'].index(grid['slew'][slew])}_{corners['load'].index(grid['load'][load])}"
                 for edge in ("r", "f"):
                     for kind in ("d", "t"):
                         assert sample_values[f"{kind}_{number}_{point_number}_{edge}"] == single[f"{kind}_{tag}_{edge}"]

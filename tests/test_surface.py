@@ -8,7 +8,7 @@ import pytest
 from pilot_skew import audit, models, montecarlo, surface
 from pilot_skew.cells import read_cell
 from pilot_skew.kits import KitError, get_kit
-from pilot_skew.nominal import index_of
+from pilot_skew.nominal import grid_of
 from pilot_skew.runner import Job, run_job, run_jobs
 
 # one draw of each kit, a device whose sigma the audit measures with 16 seeds
@@ -19,7 +19,7 @@ DRAWS = {"sky130hd": "X1:delvto", "sg13g2": "XN1:delvto"}
 def test_variables_at_zero_give_the_nominal_result(kit_name, build, tmp_path):
     kit = get_kit(kit_name)
     cell = read_cell(kit, kit.cell_name("nand3_1"))
-    points = montecarlo.sample_points(kit, "reference", index_of(kit))
+    points = montecarlo.sample_points(kit, "reference", grid_of(kit))
     deck, _, columns = montecarlo.sample_deck(kit, cell, build, "nominal", points)
     nominal = run_job(Job("nominal", kit.short, deck, tuple(columns)), tmp_path)
 

@@ -11,9 +11,10 @@ import pandas as pd
 import pytest
 
 from pilot_skew import montecarlo, sigma, template_study
+from pilot_skew import nominal as nominal_module
 from pilot_skew.kits import get_kit
 from pilot_skew.montecarlo import FIT_RUN, sample_seed, table_folder, write_table
-from pilot_skew.nominal import index_of
+from pilot_skew.nominal import grid_of
 from pilot_skew.template_study import (FAR, NEAR, SHARE, StudyError, arc_grids, axis_subsets, choose, figures_of,
                                        fit_cell, judge, passes, row_build, row_points, rst_lines, sampling_error,
                                        template_errors, weights)
@@ -433,7 +434,7 @@ def write_row(build, kit, row, count=COUNT, drop=None, points=None):
     nominal = {}
     for quantity in ("delay", "slew"):
         for edge in ("rise", "fall"):
-            for load in range(len(index_of(kit)["load"])):
+            for load in range(len(grid_of(kit)["load"])):
                 column = f"{quantity}:A_Y:{edge}:{row}_{load}"
                 if column == drop:
                     continue
@@ -458,9 +459,18 @@ def sky130():
 @pytest.fixture
 def samples(tmp_path, sky130):
     build = tmp_path / "study"
-    for row in range(len(index_of(sky130)["slew"])):
+    for row in range(len(grid_of(sky130)["slew"])):
         write_row(build, sky130, row)
     return build
+
+
+def test_rows_stay_on_the_grid_when_the_index_gains_points(sky130, monkeypatch):
+    before = {row: row_points(sky130, row) for row in range(10)}
+    monkeypatch.setitem(nominal_module.ADDED, "sky130hd", {"slew": (7.5, 8.5), "load": (0.5, 2.5)})
+    print(f"  index of {len(nominal_module.index_of(sky130)['slew'])} slews, grid of 10")
+    for row, points in before.items():
+        assert row_points(sky130, row) == points
+        assert list(points) == [f"{row}_{load}" for load in range(10)]
 
 
 def test_fit_cell_reads_every_row(samples, sky130):
@@ -615,9 +625,13 @@ def test_rst_lines_table():
 
 
 def test_committed_template_is_the_study_choice():
-    """montecarlo.LVF_POSITIONS holds the template that the committed study chose for each kit it covers."""
+    """montecarlo.LVF_POSITIONS holds the template that the committed study chose for each kit it covers.
+
+    The study's positions are on the grid it sampled, which must be the kit's grid.
+    """
     study = json.loads((template_study.OUTPUT).read_text())
     for kit_name, entry in study["kits"].items():
         chosen = {axis: tuple(values) for axis, values in entry["chosen"]["positions"].items()}
         print(f"  {kit_name}: study {chosen}, code {montecarlo.LVF_POSITIONS[kit_name]}")
         assert montecarlo.LVF_POSITIONS[kit_name] == chosen
+        assert entry["index"] == grid_of(get_kit(kit_name))

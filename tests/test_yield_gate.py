@@ -54,7 +54,7 @@ def inv_nominal(nominal, kit):
 def write_run(build, kit, nominal, run_seed):
     """inv_1's both-mode table: rise against A0 from the split normal, fall against A1 from the normal."""
     delays, leakages = yields.nominal_values(kit, INV, nominal)
-    point = montecarlo.reference_point(kit, nominal["index"])
+    point = montecarlo.reference_point(kit, nominal["grid"])
     seed = DRAW_SEEDS[run_seed]
     rise, y0 = SplitNormal(**SPLIT).draw(COUNT, seed)
     covariance = [[NORMAL["sigma_d"] ** 2, NORMAL["rho"] * NORMAL["sigma_d"] * NORMAL["sigma_y"]],

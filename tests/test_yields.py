@@ -62,7 +62,7 @@ def write_run(build, kit, short, nominal, run_seed, count):
     """One both-mode samples table of a cell about its nominal values, drawn at a fixed seed."""
     name = kit.cell_name(short)
     delays, leakages = yields.nominal_values(kit, name, nominal)
-    point = montecarlo.reference_point(kit, nominal["index"])
+    point = montecarlo.reference_point(kit, nominal["grid"])
     references = {f"delay:{label}:{edge}:{point}": value for (label, edge), value in delays.items()}
     references.update({f"leakage:{state}": value for state, value in leakages.items()})
     generator = np.random.default_rng(DRAW_SEED + run_seed)
@@ -317,6 +317,38 @@ def test_nominal_moved_past_the_tolerance_makes_the_entry_stale(kit, release_nom
         assert found is None
 
 
+def test_nominal_values_are_read_by_value_on_an_index_with_added_points(kit, release_nominal, entry, widen):
+    wide = widen(release_nominal)
+    values = yields.nominal_values(kit, INV, release_nominal)
+    print(f"  index slews {wide['index']['slew']}, loads {wide['index']['load']}")
+    assert yields.nominal_values(kit, INV, wide) == values
+
+    # the reference point 1_1 lies at index position 2_1, and position 1_1 holds an added slew's entry
+    table = wide["cells"][INV]["arcs"][0]["cell_fall"]
+    assert table[2][1] == values[0][("A_Y", "fall")] and table[1][1] != table[2][1]
+    assert yields.stale_reason(entry, INV, kit, wide, entry["digests"]) is None
+    for row, stale in ((2, True), (1, False)):
+        moved = copy.deepcopy(wide)
+        moved["cells"][INV]["arcs"][0]["cell_fall"][row][1] *= 1 + 2e-6
+        found = yields.stale_reason(entry, INV, kit, moved, entry["digests"])
+        print(f"  entry at index position {row}_1 moved: {found}")
+        assert (found is not None and found.startswith("nominal delay of A_Y fall")) if stale else found is None
+
+    # an index without the reference slew, and results without a grid
+    short = copy.deepcopy(wide)
+    row = short["index"]["slew"].index(short["grid"]["slew"][1])
+    del short["index"]["slew"][row]
+    for arc in short["cells"][INV]["arcs"]:
+        del arc["cell_rise"][row], arc["cell_fall"][row]
+    with pytest.raises(YieldError, match="A_Y rise at the reference point 1_1: .* is not a point of the slew index"):
+        yields.nominal_values(kit, INV, short)
+    bare = copy.deepcopy(release_nominal)
+    del bare["grid"]
+    with pytest.raises(YieldError, match="hold no grid") as error:
+        yields.nominal_values(kit, INV, bare)
+    print(f"  no grid: {error.value}")
+
+
 def test_entry_of_a_cell_the_nominal_stage_lacks_is_stale(kit, nominal, entry):
     found = yields.stale_reason(entry, INV, kit, nominal, entry["digests"])
     print(f"  {found}")
@@ -442,7 +474,7 @@ def test_unreadable_file_fails(kit, tmp_path, case, text, message):
 def test_held_out_y_is_the_count_of_samples_within_both_budgets(kit, entry, runs, release_nominal):
     pair = [pair for pair in entry["pairs"] if (pair["edge"], pair["state"]) == ("fall", "A1")][0]
     frame, _ = montecarlo.read_table(montecarlo.table_folder(runs, kit, yields.MODE, HELDOUT_RUN, "inv_1"))
-    point = montecarlo.reference_point(kit, release_nominal["index"])
+    point = montecarlo.reference_point(kit, release_nominal["grid"])
     d = frame[f"delay:A_Y:fall:{point}"].to_numpy() / pair["nominal"]["delay"]
     p = frame["leakage:A1"].to_numpy() / pair["nominal"]["leakage"]
     d0, p0 = pair["budgets"]["delay"][1], pair["budgets"]["leakage"][3]
