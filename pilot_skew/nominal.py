@@ -44,7 +44,7 @@ GRID = {
 # the geometric middle of grid points 8 and 9), where the between-points sweep
 # found the grid too coarse.
 ADDED = {
-    "sky130hd": {"slew": (), "load": ()},
+    "sky130hd": {"slew": (8.5,), "load": (1.5, 2.5, 3.5)},
     "sg13g2": {"slew": (), "load": ()},
 }
 
