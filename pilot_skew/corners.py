@@ -365,7 +365,7 @@ def corner_lines(data):
         raise CornerError("no corner results to report")
     lines = ["## Process spread against the corners", "",
              "For every cell of each kit the nominal sample deck ran at the reference point (the middle "
-             "slew and load of the NLDM index) once with each of the kit's tt, ss and ff sections, and "
+             "slew and load of the grid) once with each of the kit's tt, ss and ff sections, and "
              "the process-mode Monte Carlo ran on the same point. The table gives the process run's mean "
              "and sigma (the sample standard deviation) of each arc edge's delay and of each state's ln P, "
              "with P the leakage in W, and how far ss and ff lie from tt in those sigmas. Leakage is "

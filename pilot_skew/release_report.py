@@ -115,8 +115,7 @@ def run_lines(kit, inputs):
              f"together, composed by the kit stage as `{SECTIONS[(kit.short, 'both')]}`. The fit run has run seed "
              f"{FIT_RUN} and is the only run that the four models were fitted to. The held-out run has run seed "
              f"{HELDOUT_RUN}, and no fit reads it. The kit's reference point is {point}, an input slew of "
-             f"{slew * 1e12:.1f} ps and a load of {load * 1e15:.2f} fF, the middle slew and load of the NLDM "
-             "index.", "",
+             f"{slew * 1e12:.1f} ps and a load of {load * 1e15:.2f} fF, the middle slew and load of the grid.", "",
              "| Cell | Fit samples | Held-out samples | Point | Pairs | Entry made on source revision |",
              "|---|---|---|---|---|---|"]
     for name in present:
