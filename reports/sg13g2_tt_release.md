@@ -1,10 +1,10 @@
 # Release yield of sg13g2_stdcell (tt)
 
-This report gives the release yield evidence of sg13g2. It reads the committed yield file `yield/sg13g2_tt.json`, the release Y gate's bound file and the kit's recorded misses, and no simulation ran for it. It was written by `python -m pilot_skew.release_report` on source revision 4904502, whose code recomputed every model's Y from its committed parameters. Y = P(D <= D0, P <= P0) is the probability that a cell meets a delay budget D0 and a leakage budget P0 together. D is the delay of an arc edge at the reference point over its nominal delay, and P is the leakage of a state over its nominal leakage. A pair is one arc edge against one leakage state.
+This report gives the release yield evidence of sg13g2. It reads the committed yield file `yield/sg13g2_tt.json`, the release Y gate's bound file and the kit's recorded misses, and no simulation ran for it. It was written by `python -m pilot_skew.release_report` on source revision 9547506, whose code recomputed every model's Y from its committed parameters. Y = P(D <= D0, P <= P0) is the probability that a cell meets a delay budget D0 and a leakage budget P0 together. D is the delay of an arc edge at the reference point over its nominal delay, and P is the leakage of a state over its nominal leakage. A pair is one arc edge against one leakage state.
 
 ## What was run
 
-Every entry comes from the both mode, which reads the kit's process section `mos_tt_stat` and its mismatch section `mos_tt_mismatch` together, composed by the kit stage as `mos_tt_stat_mismatch`. The fit run has run seed 1 and is the only run that the four models were fitted to. The held-out run has run seed 2, and no fit reads it. The kit's reference point is 5_5, an input slew of 283.1 ps and a load of 23.78 fF, the middle slew and load of the NLDM index.
+Every entry comes from the both mode, which reads the kit's process section `mos_tt_stat` and its mismatch section `mos_tt_mismatch` together, composed by the kit stage as `mos_tt_stat_mismatch`. The fit run has run seed 1 and is the only run that the four models were fitted to. The held-out run has run seed 2, and no fit reads it. The kit's reference point is 5_5, an input slew of 283.1 ps and a load of 23.78 fF, the middle slew and load of the grid.
 
 | Cell | Fit samples | Held-out samples | Point | Pairs | Entry made on source revision |
 |---|---|---|---|---|---|
@@ -159,7 +159,7 @@ The abstract of "Estimation of Joint Probability Density Function of Delay and L
 
 ## Process spread against the kit's corners
 
-For every cell of each kit the nominal sample deck ran at the reference point (the middle slew and load of the NLDM index) once with each of the kit's tt, ss and ff sections, and the process-mode Monte Carlo ran on the same point. The table gives the process run's mean and sigma (the sample standard deviation) of each arc edge's delay and of each state's ln P, with P the leakage in W, and how far ss and ff lie from tt in those sigmas. Leakage is compared as ln P throughout. Its ratios are negative where ss leaks less than tt and ff more. A corner counts as near 3 sigmas when it lies 2 to 4 process sigmas from tt. No mismatch section and no other temperature or supply ran here.
+For every cell of each kit the nominal sample deck ran at the reference point (the middle slew and load of the grid) once with each of the kit's tt, ss and ff sections, and the process-mode Monte Carlo ran on the same point. The table gives the process run's mean and sigma (the sample standard deviation) of each arc edge's delay and of each state's ln P, with P the leakage in W, and how far ss and ff lie from tt in those sigmas. Leakage is compared as ln P throughout. Its ratios are negative where ss leaks less than tt and ff more. A corner counts as near 3 sigmas when it lies 2 to 4 process sigmas from tt. No mismatch section and no other temperature or supply ran here.
 
 ### sg13g2
 
