@@ -393,7 +393,7 @@ def projection(costs, fits, stages, cells, mismatch_count, both_count):
     measured = {count: fit_seconds(fits, count) for count in counts}
 
     lines = []
-    for name in ("kit", "nominal", "liberty and paths", "heldout", "release yield gate", "tests", "signoff"):
+    for name in ("kit", "nominal", "liberty and paths", "sweep", "heldout", "release yield gate", "tests", "signoff"):
         if name not in stages:
             raise RunError(f"no measured CPU time for the {name} step")
     lines.append(("kit stage (pruning, variation audit)", stages["kit"] / 60, "measured"))
@@ -435,6 +435,7 @@ def projection(costs, fits, stages, cells, mismatch_count, both_count):
     lines.append(("LVF fits of the sampled cells and the stale check", ESTIMATES["lvf_seconds"] / 60,
                   "estimate from measured fits"))
     lines.append(("liberty, mapping and timing", stages["liberty and paths"] / 60, "measured"))
+    lines.append(("between-points sweep of every table of both kits", stages["sweep"] / 60, "measured"))
     path = 2 * ESTIMATES["path_samples"] * ESTIMATES["path_cells"] * max(
         decks[kit_name]["nand3_1"]["both"]["cpu"] for kit_name in KITS)
     lines.append(("path Monte Carlo", path / 60, "estimate from measured decks"))
@@ -463,6 +464,7 @@ def stage_cost(build):
         "kit": [stage + ["kit"] + kits],
         "nominal": [stage + ["nominal"] + kits],
         "liberty and paths": [stage + ["liberty"] + kits, stage + ["paths"] + kits],
+        "sweep": [[python, "-m", "pilot_skew.sweep"] + kits],
         "heldout": [stage + ["heldout"] + kits + ["--cells", "nand3_1", "xor2_1"]],
         "release yield gate": [[python, "-m", "pilot_skew.yield_gate", "gate"] + kits],
         "signoff": [["signoff", "run", f"signoff/{kit}.toml", *variant] for kit in KITS

@@ -7,8 +7,8 @@ import pytest
 from pilot_skew import benchmark, fit
 from pilot_skew.runner import RunError
 
-STEPS = {"kit": 60.0, "nominal": 120.0, "liberty and paths": 6.0, "heldout": 12.0, "release yield gate": 9.0,
-         "tests": 300.0, "signoff": 90.0}
+STEPS = {"kit": 60.0, "nominal": 120.0, "liberty and paths": 6.0, "sweep": 240.0, "heldout": 12.0,
+         "release yield gate": 9.0, "tests": 300.0, "signoff": 90.0}
 CELLS = ["nand3_1", "xor2_1"]
 
 # CPU seconds of one fit at 50 and at 200 samples
@@ -52,6 +52,7 @@ def test_projection_adds_every_line():
         "mismatch held-out run with the between points, 50 samples": 2 * 2 * 50 * 3.0 / 60,
         "both mode, fit and held-out runs, 200 samples each": 2 * 2 * 2 * 200 * 0.5 / 60,
         "tests": 5.0,
+        "between-points sweep of every table of both kits": 4.0,
         "held-out gates and sentinels of both kits": 0.2,
         "release Y gate of every committed cell of both kits, with the stale check": 0.15,
     }
@@ -71,7 +72,7 @@ def test_projection_adds_every_line():
     assert source == "measured fits, 2 of 20 did not converge"
     print(f"  total {total:.4f}, sum of lines {sum(named.values()):.4f}, {len(lines)} lines")
     assert total == pytest.approx(sum(named.values()))
-    assert len(lines) == 18
+    assert len(lines) == 19
 
 
 def write_measures(build, mismatch):
@@ -115,6 +116,10 @@ def test_missing_step_fails():
     steps = dict(STEPS)
     del steps["signoff"]
     with pytest.raises(RunError, match="signoff"):
+        benchmark.projection(costs(), fit_costs(), steps, CELLS, 50, 200)
+    steps = dict(STEPS)
+    del steps["sweep"]
+    with pytest.raises(RunError, match="sweep"):
         benchmark.projection(costs(), fit_costs(), steps, CELLS, 50, 200)
 
 
