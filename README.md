@@ -62,7 +62,7 @@ Both profiles characterise all seven cells of both kits at the nominal corner. T
 
 ## Measurement
 
-The input is a straight ramp whose 20 to 80 % time is the index slew. Delay runs from 50 % of the input to 50 % of the output, and slew from 20 % to 80 % of the output. The load is an ideal capacitor. Each arc is one deck that runs every index point and both edges in a `.control` loop, changing the load with `alter`. The transient's largest step follows the expected output edge of each point, because a buffer's output stays sharp under a slow input ramp. With a step tied to the ramp, `signoff run signoff/sky130hd.toml` found sky130 buf_1's fall slew 14 % off at a 733 ps input slew.
+The input is a straight ramp whose 20 to 80 % time is the index slew. Delay runs from 50 % of the input to 50 % of the output, and slew from 20 % to 80 % of the output. The load is an ideal capacitor. Each arc is one deck that runs every index point and both edges in a `.control` loop, changing the load with `alter`. Each edge is a transient of its own that starts from the DC operating point of the input state before it, so the internal node of a transistor stack starts at its leakage level and not where a recent edge left it. The Monte Carlo decks measure their edges the same way. The transient's largest step follows the expected output edge of each point, because a buffer's output stays sharp under a slow input ramp. With a step tied to the ramp, `signoff run signoff/sky130hd.toml` found sky130 buf_1's fall slew 14 % off at a 733 ps input slew.
 
 The index starts from a geometric grid over each kit's range, 10 slews by 10 loads. The LVF template and the Monte Carlo points are named by their positions on this grid, and grid position 8.5 is the geometric middle of grid points 8 and 9. The NLDM index adds grid points where the sweep between points needs them:
 
