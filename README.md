@@ -71,7 +71,7 @@ The index starts from a geometric grid over each kit's range, 10 slews by 10 loa
 | sky130hd | 10 ps to 1.5 ns | 0.5 fF to 260 fF | slew 8.5 (1.136 ns), loads 1.5, 2.5 and 3.5 (1.42, 2.84 and 5.69 fF) | 11 x 13 |
 | sg13g2 | 18.6 ps to 2.5 ns | 1 fF to 300 fF | none | 10 x 10 |
 
-`make sweep`, which `make ci` runs, simulates every arc at the geometric middle of every index interval of each axis, with the other axis both on and between its points, 382 points an arc for sky130hd and 261 for sg13g2. Each delay and slew table of both written libraries is interpolated there bilinearly, as OpenSTA does, and any value more than 5 % or 2 ps (whichever is larger) from ngspice fails the step. The added sky130hd points lie where the fall delay of inv_1, nor2_1 B and a21oi_1 B1 bends in both axes, because the output switches before a slow input ramp reaches half the supply and the delay is a small difference of two large times. SWEEP_RESULT `reports/nominal.md` gives the worst point of each cell.
+`make sweep`, which `make ci` runs, simulates every arc at the geometric middle of every index interval of each axis, with the other axis both on and between its points, 382 points an arc for sky130hd and 261 for sg13g2. Each delay and slew table of both written libraries is interpolated there bilinearly, as OpenSTA does, and any value more than 5 % or 2 ps (whichever is larger) from ngspice fails the step. The added sky130hd points lie where the fall delay of inv_1, nor2_1 B and a21oi_1 B1 bends in both axes, because the output switches before a slow input ramp reaches half the supply and the delay is a small difference of two large times. The sweep of the `make ci` build on source revision 0e8edd5 puts every sky130hd table within 0.71 of the bound (the fall delay of nor2_1 B and a21oi_1 B1 at grid point 7.5_1.75, -1.46 ps against 40.75 ps, -3.6 %) and every sg13g2 table within 0.51 (inv_1 A rise delay at 8.5_6.5, -19.4 ps against 763.7 ps, -2.5 %). On the same build, `signoff run` found no table of either kit more than 2.21 % from its own ngspice runs on and between grid points (sky130hd nor2_1 B fall delay between points, 7.62 ps). `reports/nominal.md` gives the worst point of each cell.
 
 Leakage is the power of every source (supplies and inputs) at an operating point of each input state, with gmin at 1e-17 S in that operating point only, and abstol at 1e-19 A for sky130 and 1e-15 A for IHP. At ngspice's default gmin the sky130 nand3_1 would show the gmin current (a few pA) rather than its 33 fA. With an abstol of 1e-19 A Newton failed on some IHP mismatch draws of nand3_1 in states with the stack partly off, and ngspice fell back to the end of a short transient in which the inputs sat at 0 V, which gave up to 2400 times the leakage. At 1e-15 A every such draw of the CI runs on source revision 623950b converges, and the values that had converged before moved by at most 4.4e-6 of their value (mismatch fit run of IHP nand3_1). Any job whose log says "Transient op started" now fails. Internal energy is the supply energy of an edge less leakage and, on a rising output, the load's CV2. Pin capacitance is the input charge over the swing at the grid's middle slew and the smallest load.
 
@@ -222,11 +222,11 @@ The split normal is the project's joint model, whose Y the statistics report giv
 
 `make bounds` derives the bounds from the CI fit runs and the committed release LVF file into `doc/bounds.json`. It reads no held-out sample. The file was first derived on source revision 2bb9fe1 and committed in ead4e94, before the gate first read a held-out run, and again on d55360f, once the Y class was split into one class a run, because the `both` run at 200 samples and the mismatch run at 50 are different evidence. It was derived a third time on source revision 66c3965 and committed in f4f2ebf, after sky130hd's LVF template grew to 6 x 6 and its release count fell to 120, and before any gate read a held-out run of the new points. The sky130hd mismatch runs now judge 61 points, so a CI run makes 24,688 comparisons, and each bound is the largest standard error of its class at the CI counts times 5.489, the normal quantile that holds their family-wise false-alarm rate at 1e-3. The largest errors did not change much (0.617 against 0.591 held-out sigmas for the delay quantile), and every one still lies in the sample library, whose fits have 50 samples. `doc/bounds.rst` gives the derivation, the bootstrap that confirmed the earlier bounds (`make bootstrap`, not run again on the new ones) and what each bound can catch. At these counts the LVF gates catch a sigma of one arc edge only when it is off by a factor of about 2.5 to 3 or more, or about 0.3 or less, and the Y gates a shift of Y of 0.29 to 0.35 (`both` run) and 0.58 to 0.73 (mismatch run) at the median budget, with power 0.99, figures from the bootstrap of the earlier bounds, so CI's gates catch gross errors only. The stage refuses to judge runs or a release file whose counts differ from those of the bounds.
 
-The CI profile's runs of a clean clone of aa02cc7, judged on source revision f4f2ebf once the missed arcs below were left out, gave this worst value of each class (`reports/KIT_tt.md` gives where each lies):
+The CI profile's runs of a clean clone of 0e8edd5, on the 11 x 13 sky130hd index and with the missed arcs below left out, gave this worst value of each class (`reports/KIT_tt.md` gives where each lies):
 
 | Kit | Delay quantile | Slew quantile | Delay scale | Slew scale | Y, `both` run | Y, mismatch run |
 |---|---|---|---|---|---|---|
-| sky130hd | -1.54 | -3.49 | 0.22 | -0.21 | +0.127 | -0.244 |
+| sky130hd | -1.52 | +3.26 | 0.22 | -0.21 | +0.127 | -0.244 |
 | sg13g2 | -2.15 | 3.11 | 0.45 | 0.37 | -0.110 | +0.236 |
 
 On the 3 x 3 template, on source revision ead4e94, the gate missed four LVF arcs of sky130hd xor2_1, all at the between point 7_2.5 and all in the slew, where the bilinear look-up gave about four times the measured slew sigma. That led to the template study (see LVF template). On the 6 x 6 template the gate's first run, on f4f2ebf, missed three arcs, again all in the slew and next to the valley of the slew sigma that no template of up to 6 x 6 points follows: nand3_1 B_Y_A1C1 (rise, -4.46 held-out sigmas at 7.5_4.5) and xor2_1 B_X_A1 (rise, -4.27 at 7.5_2.5) in the main library, and xor2_1 A_X_B1 (rise, -3.72 at 8.5_3.5) in the sample library. The xor2_1 arcs A_X_B1 and B_X_A0 of the main library, which missed before, pass. A table is written out of the library rather than given a wider bound. `make heldout-record` wrote these arcs with their errors into `liberty/lvf/sky130hd_tt_misses.json`, and every Liberty build leaves a recorded arc out of the library it missed in. `make lvf-check` fails when an arc's record no longer matches the fit it judged (other digests or another count) or when the arc has no row in `signoff/pending`. After a recording, run `make libraries` and `make samples` to renew the committed libraries.
@@ -400,6 +400,10 @@ Every job runs with OMP_NUM_THREADS=1 and OMP_WAIT_POLICY=passive, which `.ci/ru
 ### Renewed with the LVF template of the study
 
 With sky130hd's 6 x 6 template, the benchmark timed the CI cells' decks again on source revision 638f18b in a clean clone, on an idle machine (`python -m pilot_skew.benchmark mc --mc-cells nand3_1 xor2_1`). A sky130hd mismatch deck now holds 36 points and a held-out deck 61, and they cost 9.11 and 17.53 s (nand3_1) and 22.70 and 36.74 s (xor2_1), against 2.12 to 2.99 s for the nand3_1 mismatch deck on the 3 x 3 template. With the fits of 7e956ab and the steps of c7a8525, `projection` comes to 204.2 core-minutes, against 137.9 before, of which the mismatch runs take 113.9. The release profile was not projected, because only the CI cells were timed. The budget stays in `signoff/pending`.
+
+### Measured with the between-points sweep
+
+The benchmark's deck costs and fits were not measured again on this machine, so the projection above was not renewed for the sweep and the 11 x 13 sky130hd index. `make ci` in a clean clone of source revision 0e8edd5 took 25.6 minutes of wall time and 148.4 core-minutes (140.7 user and 7.7 system) on eight cores, the sweep included. The sweep alone, run again on that build, took 33.5 core-minutes and 266 s of wall time. The budget stays in `signoff/pending`.
 
 ## Running ngspice
 
