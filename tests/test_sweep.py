@@ -248,3 +248,34 @@ def test_report_refuses_sweep_results_without_the_library():
         sweep_worst(_sweep(0.7, 0.4), "other_tt.lib")
     with pytest.raises(ReportError, match="lack"):
         sweep_worst({"libraries": {"kit_tt.lib": {"cell": {"A_Y": {"delay_fall": {"share": 1}}}}}}, "kit_tt.lib")
+
+
+# The slowest slew interval of sky130hd
+
+def test_issue_points_miss_on_the_grid_and_pass_on_the_index(build, tmp_path):
+    kit = get_kit("sky130hd")
+    cell = read_cell(kit, kit.cell_name("inv_1"))
+    grid, index = nominal.grid_of(kit), nominal.index_of(kit)
+    at = lambda i, j: (nominal.grid_value(grid["slew"], i), nominal.grid_value(grid["load"], j))
+    names = ["8_2", "8_3", "9_2", "9_3", "8.5_3", "8.5_2.5", "8.75_2.5", "9_2.5"]
+    points = {sweep.tag(name): at(*(float(part) for part in name.split("_"))) for name in names}
+    deck = nominal.arc_deck(kit, cell, cell.arcs[0], index, build, points=points)
+    values = run_job(Job("issue", kit.short, deck, tuple(f"d_{tag}_f" for tag in points)), tmp_path)
+    fall = {name: values[f"d_{sweep.tag(name)}_f"] for name in names}
+
+    # bilinear between the grid's points and between the index's, in ns and pF as the library holds them
+    def table(slews, loads):
+        rows = tuple(tuple(fall[f"{i:g}_{j:g}"] * 1e9 for j in loads) for i in slews)
+        return chain.Table(tuple(at(i, 0)[0] * 1e9 for i in slews), tuple(at(0, j)[1] * 1e12 for j in loads), rows)
+
+    on_grid, on_index = table((8, 9), (2, 3)), table((8.5, 9), (2.5, 3))
+    assert {8.5, 9} <= {i for i in nominal.index_positions(kit)["slew"]}
+    assert {2.5, 3} <= {j for j in nominal.index_positions(kit)["load"]}
+    for name in ("8.5_2.5", "8.75_2.5", "9_2.5"):
+        slew, load = points[sweep.tag(name)]
+        coarse = sweep.judge(sweep.lookup(on_grid, slew, load), fall[name])
+        fine = sweep.judge(sweep.lookup(on_index, slew, load), fall[name])
+        print(f"  inv_1 A fall at {name}: ngspice {fall[name] * 1e12:.2f} ps, grid {coarse['share']:.2f} "
+              f"and index {fine['share']:.2f} of the bound")
+        assert coarse["share"] > 1
+        assert fine["share"] < 1
