@@ -280,6 +280,17 @@ def read_library(path):
     return cells
 
 
+def find_arc(cell, input_pin, output_pin, when):
+    """The one arc of a library cell between the pins whose when is equivalent to the given one."""
+    pins = list(cell.inputs)
+    arcs = [arc for arc in cell.arcs
+            if arc.input == input_pin and arc.output == output_pin and equivalent(arc.when, when, pins)]
+    if len(arcs) != 1:
+        raise ChainError(f"{len(arcs)} library arcs of {cell.name} match {input_pin} to {output_pin} "
+                         f"when '{when}'")
+    return arcs[0]
+
+
 # Chain
 
 @dataclass
@@ -454,14 +465,7 @@ def _library_arc(cells, record):
     if cell is None:
         raise ChainError(f"{record['cell']} is not in the library")
     when = "" if record["when"] == "-" else record["when"]
-    pins = list(cell.inputs)
-    arcs = [arc for arc in cell.arcs
-            if arc.input == record["from"] and arc.output == record["to"]
-            and equivalent(arc.when, when, pins)]
-    if len(arcs) != 1:
-        raise ChainError(f"{len(arcs)} arcs of {cell.name} match {record['from']} to "
-                         f"{record['to']} when '{when}'")
-    return arcs[0]
+    return find_arc(cell, record["from"], record["to"], when)
 
 
 def hand_path(cells, records, output_load):

@@ -9,7 +9,7 @@ import numpy as np
 from . import gates, lvf, sentinels
 from .bounds import BoundsError, read_bounds
 from .cells import CellError, read_cell
-from .chain import ChainError, Table, equivalent, read_library
+from .chain import ChainError, Table, find_arc, read_library
 from .fit import fit_folder
 from .gates import GateError
 from .liberty import LVF_GROUPS, NANOSECOND, PICOFARAD
@@ -165,16 +165,10 @@ def _si(table):
 
 def library_arc(library_cell, arc, where):
     """The one library arc with the cell arc's pins and an equivalent when."""
-    pins = list(library_cell.inputs)
     try:
-        found = [item for item in library_cell.arcs if item.input == arc.input and item.output == arc.output
-                 and equivalent(item.when, arc.when, pins)]
+        return find_arc(library_cell, arc.input, arc.output, arc.when)
     except ChainError as error:
         raise HeldoutError(f"{where}: {error}") from None
-    if len(found) != 1:
-        raise HeldoutError(f"{where}: {len(found)} library arcs match {arc.input} to {arc.output} "
-                           f"when '{arc.when}'")
-    return found[0]
 
 
 def arc_tables(library_arc, where):

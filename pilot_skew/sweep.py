@@ -100,15 +100,10 @@ def worst(items):
 
 def library_arc(library_cell, arc, where):
     """The one library arc with the cell arc's pins and an equivalent when."""
-    pins = list(library_cell.inputs)
     try:
-        found = [item for item in library_cell.arcs if item.input == arc.input and item.output == arc.output
-                 and chain.equivalent(item.when, arc.when, pins)]
+        return chain.find_arc(library_cell, arc.input, arc.output, arc.when)
     except chain.ChainError as error:
         raise SweepError(f"{where}: {error}") from None
-    if len(found) != 1:
-        raise SweepError(f"{where}: {len(found)} library arcs match {arc.input} to {arc.output} when '{arc.when}'")
-    return found[0]
 
 
 def check_index(table, index, where):

@@ -996,7 +996,7 @@ BROKEN = {
         case.library("main").read_text().replace("values (", "values ((", 3)), "cannot parse"),
     "sample library truncated": (lambda case: cut(case.library("sample"), 0.6), "cannot parse"),
     "main library without the cell": (lambda case: other_library(case, rename=True), "has no cell " + NAND2),
-    "main library without an arc": (lambda case: other_library(case, rename=False), "0 library arcs match B to Y"),
+    "main library without an arc": (lambda case: other_library(case, rename=False), "0 library arcs of sky130_fd_sc_hd__nand2_1 match B to Y"),
     "sample library with part of an arc's LVF": (drop_sigma_group, "holds only 7 of its 8 ocv_sigma tables"),
     "release file missing": (lambda case: case.release.unlink(), "missing"),
     "release file truncated": (lambda case: cut(case.release), "not readable JSON"),

@@ -279,3 +279,17 @@ def test_issue_points_miss_on_the_grid_and_pass_on_the_index(build, tmp_path):
               f"and index {fine['share']:.2f} of the bound")
         assert coarse["share"] > 1
         assert fine["share"] < 1
+
+
+def test_library_arc_must_be_the_only_one_of_its_pins_and_when():
+    from types import SimpleNamespace
+    arc = SimpleNamespace(input="A", output="Y", when="B")
+    one, other = _library_arc(), _library_arc()
+    one.when, other.when = "B", "!B"
+    cell = chain.Cell("cell", {"A": {}, "B": {}}, {"Y": "!(A&B)"}, [one, other])
+    assert sweep.library_arc(cell, arc, "cell") is one
+    with pytest.raises(sweep.SweepError, match="0 library arcs of cell match A to Y when 'A'"):
+        sweep.library_arc(cell, SimpleNamespace(input="A", output="Y", when="A"), "cell")
+    cell.arcs.append(one)
+    with pytest.raises(sweep.SweepError, match="2 library arcs"):
+        sweep.library_arc(cell, arc, "cell")
